@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Loop bench: the whole MDLL on transistors (spice/mdll.sp with every block), locked from preset codes.
+
+Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would drive it:
+  1. Preset band: a short binary search on the corner's free-running ring (vco_ring + bias alone, trim 32,
+     vctrl at vmid), four steps and the nearer of the last two bands, as the band search of the plan does.
+  2. The transistor loop: ref from an ideal PWL through a two-inverter driver; ck_out loaded with 30 fF.
+     Reset for three reference cycles (rstb = 0, vc_hold = 1, cp_en = 0): the ring follows ref, vctrl sits at
+     vmid. rstb and vc_hold release after a ref falling edge; the next ref rising edge starts the ring; cp_en
+     rises at the following ref falling edge. vctrl starts at vmid, away from its locked value: the first
+     reference cycles carry the phase error that the loop then removes (start_err_ps).
+  3. Figures from the waveforms (luarin.measure): locked (the architecture's criterion over the last 16
+     reference cycles), start_err_ps (largest |e_k| in the first four compared cycles), phase_err_ps (output-
+     referred: |mean period error of the cycle that ends on the injected edge| over the last 16 cycles),
+     spur_dbc (from the ck_out phase sequence over the last 16 reference cycles), power_mw (the mdll supply
+     over the last 16 cycles).
+The run length is a fixed count of reference cycles (LOOP_CYCLES); a loop that has not settled within it
+prints locked = 0.
+"""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from luarin import measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+T0 = 1e-9                 # first ref rising edge
+RESET_CYCLES = 3          # ref cycles held in reset
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "30"))   # compared ref cycles after the start edge
+TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: over 100 steps a cycle at 4.5 GHz
+VCONT0 = "0.5*vdd"       # corrector control preset
+E_START = 25e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps
+
+
+def note(text):
+    """A diagnostic line: to stderr, so that only figures stand on stdout."""
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def corner_vdd():
+    return float(spice.env("SIGNOFF_VDD"))
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+DRIVER = """* bench clock driver: ideal PWL, then two transistor inverters (real source impedance, real edges)
+.subckt bench_drv a y vdd vss
+Nd1p m a vdd vdd pmos_lvt nfin=4
+Nd1n m a vss vss nmos_lvt nfin=4
+Nd2p y m vdd vdd pmos_lvt nfin=8
+Nd2n y m vss vss nmos_lvt nfin=8
+.ends bench_drv
+"""
+
+
+def freerun_deck(n, band, vdd, vctrl, tstop=4.5e-9):
+    """The whole top, free-running: PLL mode, pump parked, divider in reset, vctrl held at a preset value.
+
+    Every block loads the ring as in the loop, so the frequency measured here is the loop's own ring's.
+    """
+    return f"""* free-running ring in the whole top: band {band}, trim 32, vctrl {vctrl:.4f} V
+.include {spice.corner_header()}
+.include {spice.cells_netlist()}
+.include {ROOT / 'spice' / 'mdll.sp'}
+{DRIVER}
+.options method=trap klu
+vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+vref refi 0 0
+xrd refi ref vddb 0 bench_drv
+{codes(n, band)}
+vrst rstb 0 0
+vhold vc_hold 0 0
+vcpen cp_en 0 0
+vinj inj_en 0 0
+xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo vdd 0 mdll
+cload ck_out 0 30f
+.ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.rz)={vctrl:.5f} v(xdut.vcont)={{{VCONT0}}}
+.tran 2p {tstop:.4g} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat v(xdut.fb) v(xdut.vctrl)
+.endc
+.end
+"""
+
+
+def ring_point(n, band, vdd, vctrl, workdir, tag):
+    """(mean vctrl, frequency) of the free-running ring over 3-6 ns, after the bias has settled.
+
+    In PLL mode the filter's R separates C2 from C1, so the start-up kick moves vctrl by a few mV: the
+    frequency is paired with the vctrl it was measured at, not with the preset.
+    """
+    spice.run(freerun_deck(n, band, vdd, vctrl, tstop=6e-9), workdir, tag, expect=["ring.dat"])
+    w = spice.read_wrdata(workdir / "ring.dat", ["fb", "vctrl"])
+    rises = measure.crossings(w["time"], w["fb"], vdd / 2, "rise")
+    rises = rises[rises > 3e-9]
+    if len(rises) < 6:
+        raise spice.SimulationError(f"band {band}: the ring did not oscillate ({len(rises)} edges)")
+    sel = (w["time"] >= rises[0]) & (w["time"] <= rises[-1])
+    return float(np.mean(w["vctrl"][sel])), (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def preset(n, vdd, workdir):
+    """Preset band and vctrl, as the logic's band search and a vctrl offset would leave them.
+
+    Band: four binary steps toward N·f_ref with vctrl near vmid, then the nearer of the last two bands (the
+    plan's search). vctrl: from two points of the chosen band's curve, the value at which the ring runs
+    E_START slow, so the first compared cycle carries about E_START of phase error (fb late).
+    """
+    target = n * F_REF
+    vmid = 0.45 * vdd
+    band, step, seen = 8, 4, {}
+    for _ in range(4):
+        seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
+        band = band - step if seen[band][1] > target else band + step
+        band = min(max(band, 0), 15)
+        step = max(step // 2, 1)
+    if band not in seen:
+        seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
+    best = min(seen, key=lambda b: abs(seen[b][1] - target))
+    v1, f1 = seen[best]
+    v2, f2 = ring_point(n, best, vdd, vmid + 0.03, workdir, f"slope{best}")
+    kvco = (f2 - f1) / (v2 - v1)
+    if kvco <= 0:
+        raise spice.SimulationError(f"band {best}: frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
+    f_start = target / (1 + E_START / T_REF)
+    v_start = v1 + (f_start - f1) / kvco
+    return best, {b: f for b, (v, f) in seen.items()}, kvco, v_start
+
+
+def codes(n, band):
+    """The preset codes as the logic would hold them (the logic is not built yet): N, band, trim 32."""
+    nb, b, t = bits(n, 5), bits(band, 4), bits(32, 6)
+    lines = [f"vn{i} n{i} 0 {{{nb[i]}*vdd}}" for i in range(5)]
+    lines += [f"vb{i} b{i} 0 {{{b[i]}*vdd}}" for i in range(4)]
+    lines += [f"vt{i} t{i} 0 {{{t[i]}*vdd}}" for i in range(6)]
+    return "\n".join(lines)
+
+
+def loop_deck(n, band, vdd, v_start, t_stop):
+    # rstb and vc_hold release 1 ns after a ref falling edge: by then fb has answered that edge (it rises
+    # about a ring stage chain after ref falls while the mux passes ref), so the release cannot race an fb
+    # edge into the count. cp_en (which also releases the PFD's reset) follows one reference cycle later,
+    # between the start edge and the first compared edge.
+    t_rel = T0 + (RESET_CYCLES - 1) * T_REF + T_REF / 2 + 1.0e-9
+    t_cp = t_rel + T_REF
+    edge = 20e-12
+    return f"""* luarin-mdll loop bench: N = {n}, band {band}, trim 32
+.include {spice.corner_header()}
+.include {spice.cells_netlist()}
+.include {ROOT / 'spice' / 'mdll.sp'}
+{DRIVER}
+.options method=trap klu
+* supplies: the mdll's own (power_mw), the bench drivers' apart
+vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+* ref: 250 MHz ideal PWL square with 20 ps edges, then the two-inverter driver
+vref refi 0 pulse(0 {{vdd}} {T0 - edge / 2:.6g} {edge:.3g} {edge:.3g} {T_REF / 2 - edge:.6g} {T_REF:.6g})
+xrd refi ref vddb 0 bench_drv
+* preset codes from the logic (not built yet): N, band, trim
+{codes(n, band)}
+* sequence controls (the logic's outputs), released at ref falling edges
+vrst rstb 0 pwl(0 0 {t_rel:.6g} 0 {t_rel + edge:.6g} {{vdd}})
+vhold vc_hold 0 0
+vcpen cp_en 0 pwl(0 0 {t_cp:.6g} 0 {t_cp + edge:.6g} {{vdd}})
+vinj inj_en 0 {{vdd}}
+xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo vdd 0 mdll
+* the converter's sampling switches
+cload ck_out 0 30f
+* start: the filter's capacitors at the preset vctrl (the logic's hold would leave vmid; the preset offset
+* stands for the start error), the corrector's control near its settled value
+.ic v(xdut.vctrl)={v_start:.5f} v(xdut.xlpf.rz)={v_start:.5f} v(xdut.vcont)={{{VCONT0}}}
+.tran {TSTEP} {t_stop:.6g} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(xdut.fb) i(vdd)
+wrdata mux.dat v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)
+.endc
+.end
+"""
+
+
+def mux_dip(work, vdd, t_from):
+    """Worst dip of the ring's mux output below vdd as each select window closes (finding R8).
+
+    At the close, refc and fb are both high and the mux hands over from refc to fb: a hazard would show as a
+    dip of mx. Taken from 20 ps before to 40 ps after each sel falling edge after t_from.
+    """
+    m = spice.read_wrdata(work / "mux.dat", ["sel", "selb", "mx"])
+    closes = measure.crossings(m["time"], m["sel"], vdd / 2, "fall")
+    closes = closes[closes > t_from]
+    if len(closes) == 0:
+        raise spice.SimulationError("no select window closed in the measured cycles")
+    worst = 0.0
+    for tc in closes:
+        sel = (m["time"] >= tc - 20e-12) & (m["time"] <= tc + 40e-12)
+        worst = max(worst, vdd - float(np.min(m["mx"][sel])))
+    return worst
+
+
+def main():
+    n = int(float(spice.env("SIGNOFF_NDIV")))
+    vdd = corner_vdd()
+    work = spice.run_dir()
+    t_start = time.time()
+    band, seen, kvco, v_start = preset(n, vdd, work / "preset")
+    note(f"preset band {band} for N {n}: " +
+         ", ".join(f"b{b} {f / 1e9:.4f} GHz" for b, f in sorted(seen.items())) +
+         f"; K_VCO {kvco / 1e9:.3f} GHz/V; vctrl preset {v_start * 1e3:.1f} mV")
+    t_ring_start = T0 + RESET_CYCLES * T_REF
+    t_stop = t_ring_start + LOOP_CYCLES * T_REF + 0.3e-9
+    spice.run(loop_deck(n, band, vdd, v_start, t_stop), work, "loop", expect=["loop.dat", "mux.dat"])
+    w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])
+    t = w["time"]
+    half = vdd / 2
+    refg = measure.crossings(t, w["refg"], half, "rise")
+    fbg = measure.crossings(t, w["fbg"], half, "rise")
+    out = measure.crossings(t, w["ck_out"], half, "rise")
+    # compared cycles: ref edges after the start edge (the start edge itself has no fbg partner)
+    # Injection path: while in reset the mux passes ref, so each ref edge runs the injected edge's own path
+    # to ck_out. Its delay (which may exceed one output period) and the polarity it arrives with at ck_out
+    # name the injected output edge of every locked cycle.
+    t_probe = T0 + (RESET_CYCLES - 1) * T_REF
+    probe = refg[(refg > t_probe - T_REF / 4) & (refg < t_probe + T_REF / 4)]
+    if len(probe) != 1:
+        raise spice.SimulationError("no reference edge in the last reset cycle")
+    out_fall = measure.crossings(t, w["ck_out"], half, "fall")
+    nxt_r = out[out > probe[0]][:1]
+    nxt_f = out_fall[out_fall > probe[0]][:1]
+    if not len(nxt_r) or not len(nxt_f):
+        raise spice.SimulationError("ck_out did not follow ref during reset")
+    inj_pol = "rise" if nxt_r[0] < nxt_f[0] else "fall"
+    inj_delay = min(nxt_r[0], nxt_f[0]) - probe[0]
+    out_inj = out if inj_pol == "rise" else out_fall
+    note(f"injection path ref -> ck_out: {inj_delay * 1e12:.1f} ps, arriving as a {inj_pol} edge")
+    refg = refg[refg > t_ring_start + T_REF / 2]
+    if len(refg) < 20:
+        raise spice.SimulationError(f"only {len(refg)} compared reference edges")
+    e_k = measure.edge_errors(refg, fbg)
+    vc_at_ref = np.interp(refg, t, w["vctrl"])
+    counts = measure.counts_per_ref(out, refg)
+    st = measure.lock_status(refg, e_k, vc_at_ref, counts, n, window=16)
+    start_err = float(np.max(np.abs(e_k[:4])))
+    # the last 16 reference cycles
+    last = refg[-17:]
+    out_last = out[(out >= last[0]) & (out < last[-1])]
+    inj_last = out_inj[(out_inj >= last[0] - T_REF / 4) & (out_inj < last[-1] + inj_delay + T_REF / n)]
+    pe = measure.phase_error(inj_last, last[:-1], n, delay=inj_delay)
+    phase_err = abs(float(np.mean(pe)))
+    spur = measure.spur_dbc(out_last, n)
+    sel = (t >= last[0]) & (t <= last[-1])
+    i_avg = -np.trapezoid(w["ivdd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    power = i_avg * vdd
+    np.savetxt(work / "e_k.csv", np.column_stack([refg[:len(e_k)], e_k, vc_at_ref]),
+               delimiter=",", header="t_s,e_k_s,vctrl_v", comments="")
+    note(f"e_k (ps): {' '.join(f'{x * 1e12:.1f}' for x in e_k)}")
+    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.1f}' for x in vc_at_ref)}")
+    note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts)}")
+    note(f"lock: {st}".replace("=", ": "))
+    note(f"wall time {time.time() - t_start:.0f} s for N {n}")
+    spice.emit("locked", 1 if st.locked else 0)
+    spice.emit("start_err_ps", start_err * 1e12)
+    spice.emit("phase_err_ps", phase_err * 1e12)
+    spice.emit("spur_dbc", spur)
+    spice.emit("power_mw", power * 1e3)
+    spice.emit("preset_band", band)
+    spice.emit("mux_dip_mv", mux_dip(work, vdd, last[0]) * 1e3)
+
+
+if __name__ == "__main__":
+    main()

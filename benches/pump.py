@@ -1,0 +1,237 @@
+"""Pump bench (cells pfd, cp, lpf): reset pulse, pump currents in both modes, up/down match, offset, leakage.
+
+Two ngspice runs at the corner, one after the other:
+
+1. Held states, one transient: for each vctrl point (0.30, 0.45, 0.60 x vdd) three pumps, each on its
+   own vctrl source: one with up = 1 (Iup), one with dn = 1 (Idn), one with no pulse carrying the filter
+   (leakage of pump + filter). Levels, en = 1, vc_hold = 0 and inj_en come from ideal sources through
+   bench inverter drivers; inj_en = 1 (MDLL mode) for 30 ns, then 0 (PLL mode) for 30 ns, and each
+   source's current is averaged over the last 10 ns of each mode. vmid is held at 0.45 x vdd by a source
+   (it stands in for the window comparator's ladder tap). Each ibcp is an ideal 10 uA source into the
+   pump's diode: it stands in for the bias block's pmos mirror output.
+2. Transient (pfd and cp, MDLL mode, vctrl held at 0.45 x vdd): refg and fbg come from ideal PWL sources
+   through bench inverter drivers, one reference cycle (4 ns) for each lead or lag of fbg against refg in
+   OFFSETS_PS (the first cycle only starts the flip-flops). Per cycle: up and dn widths at vdd/2, the
+   actual refg-to-fbg skew at the PFD's inputs, and the charge into the held vctrl over the cycle.
+
+Prints:
+  reset_pulse_ps      mean of min(up width, dn width) over the measured cycles (the reset pulse)
+  reset_pulse_min_ps, reset_pulse_max_ps  its range over the cycles
+  pfd_gain_err_ps     worst |(up width - dn width) - input skew|: no dead zone, no gain error
+  icp_mdll_ua         (Iup + Idn)/2 at vctrl = 0.45 vdd, MDLL mode; icp_mdll_min_ua/max_ua over the window
+  icp_pll_ua          the same in PLL mode; icp_pll_min_ua/max_ua; cp_k_ratio = icp_mdll_ua / icp_pll_ua
+  cp_mismatch_pct     worst |Iup - Idn| / ((Iup + Idn)/2) over vctrl = 0.30, 0.45, 0.60 vdd, MDLL mode
+  cp_mismatch_pll_pct the same in PLL mode
+  cp_offset_ps        |net charge per cycle at zero skew| / icp_mdll_ua (signed: cp_offset_signed_ps,
+                      positive = charge into vctrl, as if refg led)
+  cp_gain_ratio       charge slope over skew between +20 and -20 ps, divided by icp_mdll_ua (ideal 1)
+  vctrl_leak_na       worst |leakage| into vctrl, pump + filter, en = 1, no pulses, vc_hold = 0, MDLL mode
+                      (the mode whose static phase error it sets), over the three vctrl points
+  vctrl_leak_pll_na   the same in PLL mode; 20 ns after the mode change it still holds the tail of the
+                      bypass gate's charge decaying through R into C1 (an upper bound on the leakage)
+  pump_power_uw       pfd + cp supply power in the transient
+  pump_wall_s         wall time of the bench
+"""
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from luarin import spice  # noqa: E402
+
+T_REF_PS = 4000.0
+T0_PS = 1000.0
+OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)   # fbg edge minus refg edge; first is warm-up
+VC_SHARES = (0.30, 0.45, 0.60)
+TEDGE_PS = 15.0
+IBCP = 10e-6
+
+COMMON = """.include {header}
+.include {netlist}
+.options method=trap
+
+* bench driver: two inverters from an ideal source
+.subckt bdrv in out vdd vss
+Np1 m in vdd vdd pmos_lvt nfin=2 delvtrand=0
+Nn1 m in vss vss nmos_lvt nfin=2 delvtrand=0
+Np2 out m vdd vdd pmos_lvt nfin=2 delvtrand=0
+Nn2 out m vss vss nmos_lvt nfin=2 delvtrand=0
+Cm m vss {{cwire}}
+Cout out vss {{cwire}}
+.ends bdrv
+"""
+
+DC_DECK = """* pump bench, held states: for each vctrl point one pump with up on, one with dn on, and one with no
+* pulse carrying the filter; vctrl of each held by its own source; MDLL mode, then PLL mode
+{common}
+Vdd vdd 0 {{vdd}}
+Vs_hi s_hi 0 {{vdd}}
+Vs_lo s_lo 0 0
+Vs_inj s_inj 0 PWL(0 {{vdd}} {t_switch}p {{vdd}} {t_switch_end}p 0)
+Xdhi s_hi hi vdd 0 bdrv
+Xdlo s_lo lo vdd 0 bdrv
+Xdinj s_inj inj_en vdd 0 bdrv
+* vmid stands in for the window comparator's mid tap; vc_hold = 0 (lo)
+Vmid vmid 0 {{0.45*vdd}}
+{instances}
+.tran 5p {tstop}p
+{meas}
+.end
+"""
+
+INSTANCE = """* vctrl = {share} vdd. Ideal 10 uA into each pump's diode: stands in for the bias block's mirror output
+Vvc_u{j} vcu{j} 0 {{{share}*vdd}}
+Vvc_d{j} vcd{j} 0 {{{share}*vdd}}
+Vvc_l{j} vcl{j} 0 {{{share}*vdd}}
+Ib_u{j} vdd ibu{j} {ibcp}
+Ib_d{j} vdd ibd{j} {ibcp}
+Ib_l{j} vdd ibl{j} {ibcp}
+Xcu{j} hi lo lo hi ibu{j} hi inj_en vcu{j} vdd 0 cp
+Xcd{j} lo hi hi lo ibd{j} hi inj_en vcd{j} vdd 0 cp
+Xcl{j} lo hi lo hi ibl{j} hi inj_en vcl{j} vdd 0 cp
+Xfl{j} vcl{j} lo inj_en vmid vdd 0 lpf
+"""
+
+TRAN_DECK = """* pump bench, transient: pfd + cp, MDLL mode, vctrl held at 0.45 vdd
+{common}
+Vdd vdd 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Ibcp vddd ibcp {ibcp}
+Vref refs 0 PWL({ref_pwl})
+Vfb fbs 0 PWL({fb_pwl})
+Xdr refs refg vdd 0 bdrv
+Xdf fbs fbg vdd 0 bdrv
+Ven en 0 {{vdd}}
+Vinj inj_en 0 {{vdd}}
+Vvc vctrl 0 {{0.45*vdd}}
+Xpfd refg fbg vddd up upb dn dnb vddd 0 pfd
+Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
+.tran 1p {tstop}p
+{meas}
+.meas tran iddd avg i(Vddd) from={tfrom}p to={tstop}p
+.end
+"""
+
+
+def header_vdd(path):
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", Path(path).read_text(), re.MULTILINE)
+    if not m:
+        raise spice.SimulationError(f"{path}: no .param vdd")
+    return float(m.group(1))
+
+
+STATE_PS = 30000.0     # each mode held this long; currents averaged over its last AVG_PS
+AVG_PS = 10000.0
+
+
+def dc_deck(common, vdd):
+    insts = "".join(INSTANCE.format(j=j, share=f"{sh:.2f}", ibcp=IBCP) for j, sh in enumerate(VC_SHARES))
+    meas = []
+    for m, mode in enumerate(("mdll", "pll")):
+        t1 = (m + 1) * STATE_PS
+        for j in range(len(VC_SHARES)):
+            for name, src in (("iup", "u"), ("idn", "d"), ("ilk", "l")):
+                meas.append(f".meas tran {name}_{mode}_{j} avg i(Vvc_{src}{j}) from={t1 - AVG_PS:.0f}p to={t1:.0f}p")
+    return DC_DECK.format(common=common, instances=insts, t_switch=f"{STATE_PS:.0f}",
+                          t_switch_end=f"{STATE_PS + 100:.0f}", tstop=f"{2 * STATE_PS:.0f}", meas="\n".join(meas))
+
+
+def pwl(edges_ps, tstop_ps, vdd):
+    """A clock starting low: rising at each edge time, falling half a period later."""
+    pts = [(0.0, 0.0)]
+    for t in edges_ps:
+        for tt, v in ((t, 0.0), (t + TEDGE_PS, vdd), (t + T_REF_PS / 2, vdd), (t + T_REF_PS / 2 + TEDGE_PS, 0.0)):
+            pts.append((tt, v))
+    pts.append((tstop_ps, 0.0))
+    return " ".join(f"{t:.3f}p {v:.6g}" for t, v in pts)
+
+
+def tran_meas(vdd):
+    h = vdd / 2
+    out = []
+    for k in range(1, len(OFFSETS_PS)):
+        td = T0_PS + k * T_REF_PS - 500.0
+        te = td + T_REF_PS
+        for sig, tag in (("up", "u"), ("dn", "d")):
+            out.append(f".meas tran {tag}r{k} when v({sig})={h:.6g} rise=1 td={td:.1f}p")
+            out.append(f".meas tran {tag}f{k} when v({sig})={h:.6g} fall=1 td={td:.1f}p")
+        out.append(f".meas tran rr{k} when v(refg)={h:.6g} rise=1 td={td:.1f}p")
+        out.append(f".meas tran fr{k} when v(fbg)={h:.6g} rise=1 td={td:.1f}p")
+        out.append(f".meas tran q{k} integ i(Vvc) from={td:.1f}p to={te:.1f}p")
+    return "\n".join(out)
+
+
+def main():
+    t_start = time.time()
+    header, netlist = spice.corner_header(), spice.cells_netlist()
+    vdd = header_vdd(header)
+    common = COMMON.format(header=header, netlist=netlist)
+
+    # 1. held states
+    log = spice.run(dc_deck(common, vdd), spice.run_dir("dc"), "pump_dc")
+    res = {}
+    for mode in ("mdll", "pll"):
+        iup = [spice.meas(log, f"iup_{mode}_{j}") for j in range(3)]
+        idn = [-spice.meas(log, f"idn_{mode}_{j}") for j in range(3)]
+        ilk = [spice.meas(log, f"ilk_{mode}_{j}") for j in range(3)]
+        if min(iup + idn) <= 0:
+            raise spice.SimulationError(f"{mode}: pump current of the wrong sign: up {iup}, dn {idn}")
+        mean = [(u + d) / 2 for u, d in zip(iup, idn)]
+        res[mode] = dict(iup=iup, idn=idn, ilk=ilk, mean=mean,
+                         mis=max(abs(u - d) / m for u, d, m in zip(iup, idn, mean)) * 100)
+        for j, share in enumerate(VC_SHARES):
+            print(f"# {mode} vctrl = {share:.2f} vdd: Iup = {iup[j]*1e6:.4g} uA, Idn = {idn[j]*1e6:.4g} uA, "
+                  f"leak = {ilk[j]*1e9:.4g} nA (positive into vctrl)")
+    icp = res["mdll"]["mean"][1]
+
+    # 2. transient
+    edges_r = [T0_PS + k * T_REF_PS for k in range(len(OFFSETS_PS))]
+    edges_f = [t + o for t, o in zip(edges_r, OFFSETS_PS)]
+    tstop = T0_PS + len(OFFSETS_PS) * T_REF_PS
+    deck = TRAN_DECK.format(common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd),
+                            fb_pwl=pwl(edges_f, tstop, vdd), tstop=f"{tstop:.0f}",
+                            tfrom=f"{T0_PS + T_REF_PS - 500:.0f}", meas=tran_meas(vdd))
+    log = spice.run(deck, spice.run_dir("tran"), "pump_tran")
+    rows = []
+    for k in range(1, len(OFFSETS_PS)):
+        m = {x: spice.meas(log, f"{x}{k}") for x in ("ur", "uf", "dr", "df", "rr", "fr", "q")}
+        upw = (m["uf"] - m["ur"]) * 1e12
+        dnw = (m["df"] - m["dr"]) * 1e12
+        skew = (m["fr"] - m["rr"]) * 1e12
+        if upw <= 0 or dnw <= 0:
+            raise spice.SimulationError(f"cycle {k}: up/dn edges out of order (up {upw:.3g} ps, dn {dnw:.3g} ps)")
+        rows.append(dict(off=OFFSETS_PS[k], skew=skew, upw=upw, dnw=dnw, q=m["q"]))
+        print(f"# cycle {k}: set skew {OFFSETS_PS[k]:+d} ps, measured {skew:+.2f} ps; up {upw:.2f} ps, "
+              f"dn {dnw:.2f} ps; charge {m['q']*1e15:+.4f} fC")
+    resets = [min(r["upw"], r["dnw"]) for r in rows]
+    gain_err = max(abs((r["upw"] - r["dnw"]) - r["skew"]) for r in rows)
+    q0 = [r["q"] for r in rows if r["off"] == 0]
+    q_net = sum(q0) / len(q0)
+    qp = [r for r in rows if r["off"] == 20][0]
+    qm = [r for r in rows if r["off"] == -20][0]
+    slope = (qp["q"] - qm["q"]) / ((qp["skew"] - qm["skew"]) * 1e-12)
+    power = -spice.meas(log, "iddd") * vdd
+
+    spice.emit("reset_pulse_ps", sum(resets) / len(resets))
+    spice.emit("reset_pulse_min_ps", min(resets))
+    spice.emit("reset_pulse_max_ps", max(resets))
+    spice.emit("pfd_gain_err_ps", gain_err)
+    for mode in ("mdll", "pll"):
+        spice.emit(f"icp_{mode}_ua", res[mode]["mean"][1] * 1e6)
+        spice.emit(f"icp_{mode}_min_ua", min(res[mode]["iup"] + res[mode]["idn"]) * 1e6)
+        spice.emit(f"icp_{mode}_max_ua", max(res[mode]["iup"] + res[mode]["idn"]) * 1e6)
+    spice.emit("cp_k_ratio", icp / res["pll"]["mean"][1])
+    spice.emit("cp_mismatch_pct", res["mdll"]["mis"])
+    spice.emit("cp_mismatch_pll_pct", res["pll"]["mis"])
+    spice.emit("cp_offset_ps", abs(q_net / icp) * 1e12)
+    spice.emit("cp_offset_signed_ps", q_net / icp * 1e12)
+    spice.emit("cp_gain_ratio", slope / icp)
+    spice.emit("vctrl_leak_na", max(abs(x) for x in res["mdll"]["ilk"]) * 1e9)
+    spice.emit("vctrl_leak_pll_na", max(abs(x) for x in res["pll"]["ilk"]) * 1e9)
+    spice.emit("pump_power_uw", power * 1e6)
+    spice.emit("pump_wall_s", time.time() - t_start, "{:.1f}")
+
+
+if __name__ == "__main__":
+    main()

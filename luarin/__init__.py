@@ -1,0 +1,1 @@
+"""luarin-mdll product code: bench plumbing, waveform measurements, loop design and fits."""

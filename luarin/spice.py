@@ -1,0 +1,125 @@
+"""Running ngspice from a command bench.
+
+A command bench (see signoff/mdll.toml) runs in the project's root with SIGNOFF_HEADER (models, corner
+temperature and parameters), SIGNOFF_NETLIST (the listed cells) and SIGNOFF_DIR (its run folder) set.
+This module writes the run folder's .spiceinit, runs one ngspice deck there on one thread, and raises
+SimulationError when the run did not complete, so that the bench exits non-zero.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, aborted or left its output unwritten."""
+
+
+def env(name):
+    """A SIGNOFF_* variable that must be set; a bench run outside signoff fails here."""
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through 'signoff sim' or 'signoff run'")
+    return value
+
+
+def corner_header():
+    return env("SIGNOFF_HEADER")
+
+
+def cells_netlist():
+    return env("SIGNOFF_NETLIST")
+
+
+def run_dir(sub=None):
+    d = Path(env("SIGNOFF_DIR"))
+    if sub:
+        d = d / sub
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}
+"""
+
+# Lines of an ngspice log that void a run. An aborted transient can still exit 0.
+_FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"doAnalyses: .*failed|no such vector|singular matrix|run simulation\(s\) aborted",
+                    re.IGNORECASE)
+# Lines ngspice prints that contain the word error but are not failures.
+_BENIGN = re.compile(r"reltol|error_?count|errors? = 0|print .*error", re.IGNORECASE)
+
+
+def run(deck_text, workdir, name, timeout_s=None, expect=()):
+    """Write deck NAME.sp in workdir, run ngspice in batch mode there, and return the log text.
+
+    expect: files the deck must write (wrdata outputs); a missing one is a failed run.
+    timeout_s is a safety stop only (None: none); a run that hits it has failed.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    for f in expect:
+        p = workdir / f
+        if p.exists():
+            p.unlink()
+    log = workdir / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout_s} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
+    bad = [ln for ln in text.splitlines() if _FATAL.search(ln) and not _BENIGN.search(ln)]
+    if bad:
+        raise SimulationError(f"{deck}: {bad[0].strip()} (see {log})")
+    for f in expect:
+        if not (workdir / f).exists() or (workdir / f).stat().st_size == 0:
+            raise SimulationError(f"{deck}: expected output {f} was not written; see {log}")
+    return text
+
+
+def meas(log_text, name):
+    """The value of a .meas result NAME in an ngspice log; a failed or missing measure raises."""
+    m = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise SimulationError(f"measure {name} missing or failed in the ngspice log")
+    return float(m.group(1))
+
+
+def read_wrdata(path, names):
+    """Read an ngspice 'wrdata' file written with 'set wr_singlescale' and 'set wr_vecnames'.
+
+    Returns a dict: 'time' and each name in names, as numpy arrays.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no waveform file")
+    with path.open() as fh:
+        head = fh.readline().split()
+        data = np.loadtxt(fh, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path}: empty waveform file")
+    if len(head) != data.shape[1] or len(head) != len(names) + 1:
+        raise SimulationError(f"{path}: columns {head} do not match the names {names}")
+    out = {"time": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, i + 1]
+    return out
+
+
+def emit(name, value, fmt="{:.6g}"):
+    """Print one figure in the form signoff reads: 'name = number'."""
+    print(f"{name} = {fmt.format(value)}", flush=True)

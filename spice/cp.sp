@@ -1,0 +1,109 @@
+* Current-steering charge pump with a replica-biased up source and a dump branch held at vctrl.
+* ibcp (10 uA, sourced by the bias block) enters the diode Nd0. Each source is always on and is steered
+* either to vctrl or to the dump node dmp; a buffer holds dmp at vctrl, so the sources' drains do not jump
+* when they are switched. A replica leg (1/5 scale, switches always on) meets at node x; the amplifier
+* arep moves pb until x = vctrl, so the up source matches the down sink at the present vctrl (up/down
+* mismatch over the window is then set by device mismatch alone).
+* MDLL mode (inj_en = 1): I_cp = 5 x ibcp = 50 uA (49-55 uA measured over the corners). PLL mode (inj_en = 0): Ndx joins the pump's
+* reference diode Ndn and I_cp falls by K: 1 + nfin(Ndx)/nfin(Ndn) = 60 nominally; the pump's sources then run
+* far below threshold, where drain bias counts, and the pump bench measured K = 44-49 over the corners.
+* K is set by Ndx's fins alone.
+* en = 0 parks both sources in the dump. Steering gates from complementary inputs, one gate each:
+*   gvp = nand(up,en) (p switch to vctrl)   gdp = nor(upb,enb) (p switch to dmp)
+*   gvn = nor(dnb,enb) (n switch to vctrl)  gdn = nand(dn,en) (n switch to dmp)
+.subckt cp up upb dn dnb ibcp en inj_en vctrl vdd vss
+* bias: ibcp into Nd0 (2.5 uA a fin); a fixed 10 uA p leg for the amplifier tails (pbr)
+Nd0 ibcp ibcp vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ ibcp diode, 2.5 uA a fin: moderate inversion, low Vdsat
+Nb1 pbr ibcp vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 10 uA into the p diode Pb1
+NPb1 pbr pbr vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ p diode: pbr biases the amplifier p tails and the pump reference leg
+NPb2 nb pbr vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 10 uA into the pump's reference diode Ndn
+Ndn nb nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ pump reference diode, same 2.5 uA a fin as the sinks
+Ndxs nbx inj_enb nb vss nmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)} $ PLL-mode switch: closes while inj_en = 0
+Ndx nbx nb vss vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)} $ PLL-mode diode: with Ndn, divides I_cp by K (1 + 236/4 = 60 nominal, 44-49 measured)
+* steering logic
+NPiep enb en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ en inverter, minimum size
+Nien enb en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+NPijp inj_enb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ inj_en inverter, minimum size
+Nijn inj_enb inj_en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+NPgvppa gvp up vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ 2 fins drive a 5-fin switch gate within a few ps
+NPgvppb gvp en vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngvpna gvp up gvp_s vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngvpnb gvp_s en vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPgdppa gdp upb gdp_s vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ same delay as gvp from the complementary input
+NPgdppb gdp_s enb vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngdpna gdp upb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngdpnb gdp enb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPgvnpa gvn dnb gvn_s vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPgvnpb gvn_s enb vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngvnna gvn dnb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngvnnb gvn enb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPgdnpa gdn dn vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPgdnpb gdn en vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngdnna gdn dn gdn_s vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ngdnnb gdn_s en vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+* main sources: 50 uA each in MDLL mode
+Nsk tn nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ down sink, 20 fins = 5 x Ndn: 50 uA
+Nswv vctrl gvn tn vss nmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to vctrl: 5 fins keep its drop near 20 mV at 50 uA
+Nswd dmp gdn tn vss nmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to dmp, equal to the vctrl switch
+NPsr tp pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ up source, gate from the replica loop
+NPswv vctrl gvp tp vdd pmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to vctrl
+NPswd dmp gdp tp vdd pmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to dmp
+* replica leg at 1/5 scale, switches always on
+Nrsk trn nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ replica sink, 1/5 of Nsk
+Nrsw x vdd trn vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ replica of the closed n switch, 1/5
+NPrsr trp pb vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ replica source, 1/5 of Nsr
+NPrsw x vss trp vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ replica of the closed p switch, 1/5
+* arep: replica amplifier: pb rises while x > vctrl, so x follows vctrl
+NPareppt arep_tp pbr vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p-pair tail, 5 uA from pbr
+NParepp1 arep_dp1 x arep_tp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ p pair: works from vss up to about 0.3 V
+NParepp2 pb vctrl arep_tp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Narepn3 arep_dp1 arep_dp1 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ n mirror load of the p pair
+Narepn4 pb arep_dp1 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Narepnt arep_tn ibcp vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ n-pair tail, 5 uA from the ibcp diode
+Narepn1 arep_dn1 x arep_tn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ n pair: works from about 0.25 V up
+Narepn2 pb vctrl arep_tn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NParepp3 arep_dn1 arep_dn1 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p mirror load of the n pair
+NParepp4 pb arep_dn1 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ccomp pb vss {50f*c_spread} $ dominant pole of the replica loop; also holds pb against switching kicks
+* abuf: unity-gain buffer: dmp follows vctrl
+NPabufpt abuf_tp pbr vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p-pair tail, 5 uA from pbr
+NPabufp1 abuf_dp1 vctrl abuf_tp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ p pair: works from vss up to about 0.3 V
+NPabufp2 dmp dmp abuf_tp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nabufn3 abuf_dp1 abuf_dp1 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ n mirror load of the p pair
+Nabufn4 dmp abuf_dp1 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nabufnt abuf_tn ibcp vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ n-pair tail, 5 uA from the ibcp diode
+Nabufn1 abuf_dn1 vctrl abuf_tn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ n pair: works from about 0.25 V up
+Nabufn2 dmp dmp abuf_tn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NPabufp3 abuf_dn1 abuf_dn1 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p mirror load of the n pair
+NPabufp4 dmp abuf_dn1 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Cdump dmp vss {50f*c_spread} $ absorbs the dump current of a phase-error pulse (50 uA x 20 ps = 1 fC: 20 mV)
+* wire load on every net this block drives
+Cw0 pbr vss {cwire}
+Cw1 nb vss {cwire}
+Cw2 nbx vss {cwire}
+Cw3 enb vss {cwire}
+Cw4 inj_enb vss {cwire}
+Cw5 gvp vss {cwire}
+Cw6 gvp_s vss {cwire}
+Cw7 gdp vss {cwire}
+Cw8 gdp_s vss {cwire}
+Cw9 gvn vss {cwire}
+Cw10 gvn_s vss {cwire}
+Cw11 gdn vss {cwire}
+Cw12 gdn_s vss {cwire}
+Cw13 tn vss {cwire}
+Cw14 tp vss {cwire}
+Cw15 dmp vss {cwire}
+Cw16 pb vss {cwire}
+Cw17 x vss {cwire}
+Cw18 trn vss {cwire}
+Cw19 trp vss {cwire}
+Cw20 arep_tp vss {cwire}
+Cw21 arep_dp1 vss {cwire}
+Cw22 arep_tn vss {cwire}
+Cw23 arep_dn1 vss {cwire}
+Cw24 abuf_tp vss {cwire}
+Cw25 abuf_dp1 vss {cwire}
+Cw26 abuf_tn vss {cwire}
+Cw27 abuf_dn1 vss {cwire}
+.ends cp

@@ -1,0 +1,36 @@
+* Loop filter: R in series with C1, and C2, each from vctrl to vss (second-order passive filter).
+* MDLL mode (inj_en = 1): a transmission gate shorts R, since injection clears the accumulated phase every
+* reference cycle and only the charge left on C1 + C2 corrects the ring period (G_C = N*I_cp*K_T/C_tot).
+* PLL mode (inj_en = 0): the gate opens and R gives the type-II zero.
+* vc_hold = 1 ties vctrl to vmid (the window comparator's mid tap) through a T-switch: S1 from vctrl to the
+* midpoint t, S2 from t to vmid, and S3 holding t at vmid while S1 and S2 are off. Off, S1's devices sit
+* at gate-source -0.3 V or less, far below threshold: their leakage into vctrl is in the pA range.
+* Since the midpoint is tied to vmid, the node S2 leads to, S2 and S3 both join t to vmid; S1 alone isolates.
+* Values from the loop design (python3 -m luarin.loopdesign --kvco 5.16e9 --fout 4e9 --n 16 --icp 52e-6
+* --kpll 0.021 --pm 50), each one line:
+.subckt lpf vctrl vc_hold inj_en vmid vdd vss
+R1 vctrl rz {125k*r_spread} $ R: PLL-mode zero; 7 MHz crossover at I_cp/48 (luarin.loopdesign, K_VCO 5.2 GHz/V at 4 GHz, ring bench tt)
+C1 rz vss {1.3p*c_spread} $ C1: with C2 sets C_tot = 1.34 pF for MDLL G_C = 0.2 at 52 uA, N = 16 (luarin.loopdesign)
+C2 vctrl vss {40f*c_spread} $ C2: ripple pole in PLL mode, C_tot/C2 = 34 keeps the phase margin above 70 deg
+* control inverters, minimum size
+Nijp injb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ inj_en inverter, minimum size
+Nijn injb inj_en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nhdp holdb vc_hold vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ vc_hold inverter, minimum size
+Nhdn holdb vc_hold vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+* R bypass, closed while inj_en = 1: 4 fins each side keep it near 2 kOhm over 0.2-0.45 V, small against R
+Nbyn vctrl inj_en rz vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ R bypass, n side
+Nbyp vctrl injb rz vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ R bypass, p side
+* T-switch for vc_hold: preset only, so minimum size (2 fins: 330 fF settles in tens of ns through the ladder)
+Ns1n vctrl vc_hold t vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ S1, n side
+Ns1p vctrl holdb t vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ S1, p side
+Ns2n t vc_hold vmid vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ S2, n side
+Ns2p t holdb vmid vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ S2, p side
+Ns3n t holdb vmid vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ S3: holds t at vmid while off, minimum size
+Ns3p t vc_hold vmid vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ S3, p side
+* wire load on every net this block drives
+Cw1 rz vss {cwire}
+Cw2 injb vss {cwire}
+Cw3 holdb vss {cwire}
+Cw4 t vss {cwire}
+Cw5 vctrl vss {cwire}
+.ends lpf
