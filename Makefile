@@ -18,9 +18,10 @@ signoff:
 # The main job: the typical loop at N = 14 and 18, then the lock transient plot from its waveforms.
 loop-tt:
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c
-	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop docs/plots/lock_tt.png
+	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
+	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 docs/plots/lock_tt.png
 
-# The 50-seed duty run (finding R11), recorded in docs/datasheet.md by hand from its log.
+# The 50-seed duty run (finding R11): mean, sigma and worst over 50 fixed seeds at tt.
 dcc-50:
 	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner tt_025c
 

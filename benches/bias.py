@@ -108,8 +108,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as exc:
-        print(f"bias bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "bias")

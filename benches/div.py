@@ -316,4 +316,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main(main, "div")

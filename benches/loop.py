@@ -35,7 +35,7 @@ RESET_CYCLES = 3          # ref cycles held in reset
 LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "30"))   # compared ref cycles after the start edge
 TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: over 100 steps a cycle at 4.5 GHz
 VCONT0 = "0.5*vdd"       # corrector control preset
-E_START = 25e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps
+E_START = 30e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps
 
 
 def note(text):
@@ -61,19 +61,25 @@ Nd2n y m vss vss nmos_lvt nfin=8
 """
 
 
-def freerun_deck(n, band, vdd, vctrl, tstop=4.5e-9):
-    """The whole top, free-running: PLL mode, pump parked, divider in reset, vctrl held at a preset value.
-
-    Every block loads the ring as in the loop, so the frequency measured here is the loop's own ring's.
-    """
-    return f"""* free-running ring in the whole top: band {band}, trim 32, vctrl {vctrl:.4f} V
+def deck_head(title):
+    """The lines every deck of this bench starts with: corner, cells, the top, the driver, the supplies
+    (the mdll's own, for power_mw, and the bench drivers' apart)."""
+    return f"""* {title}
 .include {spice.corner_header()}
 .include {spice.cells_netlist()}
 .include {ROOT / 'spice' / 'mdll.sp'}
 {DRIVER}
 .options method=trap klu
 vdd vdd 0 {{vdd}}
-vddb vddb 0 {{vdd}}
+vddb vddb 0 {{vdd}}"""
+
+
+def freerun_deck(n, band, vdd, vctrl, tstop=4.5e-9):
+    """The whole top, free-running: PLL mode, pump parked, divider in reset, vctrl held at a preset value.
+
+    Every block loads the ring as in the loop, so the frequency measured here is the loop's own ring's.
+    """
+    return f"""{deck_head(f"free-running ring in the whole top: band {band}, trim 32, vctrl {vctrl:.4f} V")}
 vref refi 0 0
 xrd refi ref vddb 0 bench_drv
 {codes(n, band)}
@@ -129,13 +135,20 @@ def preset(n, vdd, workdir):
     if band not in seen:
         seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
     best = min(seen, key=lambda b: abs(seen[b][1] - target))
-    v1, f1 = seen[best]
-    v2, f2 = ring_point(n, best, vdd, vmid + 0.03, workdir, f"slope{best}")
-    kvco = (f2 - f1) / (v2 - v1)
-    if kvco <= 0:
-        raise spice.SimulationError(f"band {best}: frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
     f_start = target / (1 + E_START / T_REF)
-    v_start = v1 + (f_start - f1) / kvco
+    # Two secant steps on the band's curve from vmid toward f_start (the curve bends: one slope measured at
+    # vmid misplaced the preset by up to 20 ps of start error at ss_105c). The first step is 30 mV toward it.
+    v1, f1 = seen[best]
+    v2, f2 = ring_point(n, best, vdd, v1 + (0.03 if f_start > f1 else -0.03), workdir, f"slope{best}")
+    for step in range(2):
+        kvco = (f2 - f1) / (v2 - v1)
+        if kvco <= 0:
+            raise spice.SimulationError(f"band {best}: frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
+        v_start = v2 + (f_start - f2) / kvco
+        if step == 1:
+            break
+        v1, f1 = v2, f2
+        v2, f2 = ring_point(n, best, vdd, v_start, workdir, f"secant{best}")
     return best, {b: f for b, (v, f) in seen.items()}, kvco, v_start
 
 
@@ -156,15 +169,7 @@ def loop_deck(n, band, vdd, v_start, t_stop):
     t_rel = T0 + (RESET_CYCLES - 1) * T_REF + T_REF / 2 + 1.0e-9
     t_cp = t_rel + T_REF
     edge = 20e-12
-    return f"""* luarin-mdll loop bench: N = {n}, band {band}, trim 32
-.include {spice.corner_header()}
-.include {spice.cells_netlist()}
-.include {ROOT / 'spice' / 'mdll.sp'}
-{DRIVER}
-.options method=trap klu
-* supplies: the mdll's own (power_mw), the bench drivers' apart
-vdd vdd 0 {{vdd}}
-vddb vddb 0 {{vdd}}
+    return f"""{deck_head(f"luarin-mdll loop bench: N = {n}, band {band}, trim 32")}
 * ref: 250 MHz ideal PWL square with 20 ps edges, then the two-inverter driver
 vref refi 0 pulse(0 {{vdd}} {T0 - edge / 2:.6g} {edge:.3g} {edge:.3g} {T_REF / 2 - edge:.6g} {T_REF:.6g})
 xrd refi ref vddb 0 bench_drv
@@ -281,4 +286,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main(main, "loop")

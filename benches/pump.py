@@ -32,7 +32,6 @@ Prints:
   pump_power_uw       pfd + cp supply power in the transient
   pump_wall_s         wall time of the bench
 """
-import re
 import sys
 import time
 from pathlib import Path
@@ -114,13 +113,6 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 """
 
 
-def header_vdd(path):
-    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", Path(path).read_text(), re.MULTILINE)
-    if not m:
-        raise spice.SimulationError(f"{path}: no .param vdd")
-    return float(m.group(1))
-
-
 STATE_PS = 30000.0     # each mode held this long; currents averaged over its last AVG_PS
 AVG_PS = 10000.0
 
@@ -165,7 +157,7 @@ def tran_meas(vdd):
 def main():
     t_start = time.time()
     header, netlist = spice.corner_header(), spice.cells_netlist()
-    vdd = header_vdd(header)
+    vdd = spice.header_vdd(header)
     common = COMMON.format(header=header, netlist=netlist)
 
     # 1. held states
@@ -234,4 +226,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main(main, "pump")

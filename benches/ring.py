@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT))
 from luarin import spice  # noqa: E402
 
 SETTLE = 1.0e-9            # bias start-up and ring start before crossings count (settled to 1e-6 by then)
-T_FREQ = 12.5e-9           # band sweep run length (20 cycles down to 1.8 GHz), max step 2 ps
+T_FREQ = 15e-9             # band sweep run length (20 cycles down to 1.45 GHz: band 0 at ss is 1.6 GHz), max step 2 ps
 STEP_FREQ = "2p"
 T_TRIM = 7.0e-9            # trim and K_VCO runs near 4 GHz (22 cycles), max step 1 ps
 STEP_TRIM = "1p"
@@ -250,8 +250,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as exc:
-        print(f"ring bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "ring")

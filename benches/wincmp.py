@@ -25,7 +25,6 @@ Prints:
   wincmp_leak_na         |current into the vctrl input| at 0.45 vdd, nominal (its share of vctrl's leakage)
   wincmp_wall_s          wall time of the bench
 """
-import re
 import sys
 import time
 from pathlib import Path
@@ -92,13 +91,6 @@ Cvm vmid 0 1f
 """
 
 
-def header_vdd(path):
-    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", Path(path).read_text(), re.MULTILINE)
-    if not m:
-        raise spice.SimulationError(f"{path}: no .param vdd")
-    return float(m.group(1))
-
-
 def run_one(vdd, seed=None):
     # the seed goes before the header: ngspice keeps the first .option seed it reads (the header sets seed=1)
     seed_line = "" if seed is None else f".option seed={seed}"
@@ -122,7 +114,7 @@ def run_one(vdd, seed=None):
 
 def main():
     t_start = time.time()
-    vdd = header_vdd(spice.corner_header())
+    vdd = spice.header_vdd(spice.corner_header())
     nom = run_one(vdd)
     seeds = [run_one(vdd, k) for k in SEEDS]
     if len({round(r["vh"], 7) for r in seeds}) < 2:
@@ -142,4 +134,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main(main, "wincmp")

@@ -33,6 +33,15 @@ def cells_netlist():
     return env("SIGNOFF_NETLIST")
 
 
+def header_vdd(path=None):
+    """The corner's supply, from the header's `.param vdd` (the corner header by default)."""
+    path = Path(path or corner_header())
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", path.read_text(), re.MULTILINE)
+    if not m:
+        raise SimulationError(f"{path}: no .param vdd")
+    return float(m.group(1))
+
+
 def run_dir(sub=None):
     d = Path(env("SIGNOFF_DIR"))
     if sub:
@@ -123,3 +132,13 @@ def read_wrdata(path, names):
 def emit(name, value, fmt="{:.6g}"):
     """Print one figure in the form signoff reads: 'name = number'."""
     print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def bench_main(main, name):
+    """Run a command bench's main(); a failed simulation prints its reason and exits 1, as signoff needs."""
+    import sys
+    try:
+        main()
+    except SimulationError as exc:
+        print(f"{name} bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -22,7 +22,29 @@ in `benches/` run them in ngspice; `luarin/` holds the measurements, the loop de
 
 ## Results
 
-__RESULTS__
+Figures from ngspice on the hand-written netlists (schematic); the model is not built yet, so no figure
+here comes from it. Each names its run: `signoff sim signoff/mdll.toml BENCH --corner CORNER`, the same
+benches that `signoff run` (CI) runs at every corner.
+
+| row (limit) | tt_025c | ss_105c | ff_m40c | run |
+|---|---|---|---|---|
+| loop locked at N = 14 / 18 (1) | 1 / 1 | 1 / 1 | 1 / 1 | loop |
+| static phase error, N = 14 / 18 (≤ 6 ps) | 0.16 / 0.51 ps | 2.45 / __SS18PE__ ps | 0.59 / 1.02 ps | loop |
+| reference spur, N = 14 / 18 (≤ −35 dBc) | −64.3 / −53.9 dBc | −37.8 / __SS18SP__ dBc | −46.1 / −41.0 dBc | loop |
+| start error, N = 14 / 18 (≥ 10 ps) | 29.8 / 22.9 ps | __SS14ST__ / __SS18ST__ ps | 21.5 / 23.3 ps | loop |
+| power, N = 14 / 18 (≤ 20 mW, tt) | 0.47 / 0.50 mW | — | — | loop |
+| lowest output frequency, −40 / 105 °C (≤ 3.5 GHz) | 2.15 / 2.28 GHz | __RING_SS__ | __RING_FF__ | ring |
+| highest output frequency, −40 / 105 °C (≥ 4.5 GHz) | 7.67 / 7.94 GHz | | | ring |
+| least band overlap, −40 / 105 °C (≥ 20 %) | 54.9 / 24.9 % | | | ring |
+| trim step, largest / smallest (≤ 0.25 %, ≥ 0 %) | 0.213 / 0.096 % | | | ring |
+| output duty error, 10 seeds, 40–60 % in (≤ 2 %; stretch ≤ 1 %) | 1.14 % | __DCC_SS__ | __DCC_FF__ | dcc |
+| divider count errors, N = 14…18 (0) | 0 | 0 | 0 | div |
+| bias start-up, trim 0 and 63 (1) | 1 | 1 | 1 | bias |
+
+The loop runs on transistors throughout, from preset band, trim and N codes and a vctrl offset, until locked
+and 16 reference cycles more (30 compared cycles, 513 s for each N at tt). Rows that the model, the logic
+and the flow carry (jitter, lock time, temperature ramp, bandwidth, model agreement, logic bench, slack)
+are not built yet and stand in `signoff/pending`.
 
 Only `signoff`'s last line SIGNOFF PASS signs a design off. This step ends SIGNOFF OPEN: what is not met
 or not built yet stands in `signoff/pending`, each row with its reason, and CI prints that list.

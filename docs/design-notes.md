@@ -39,3 +39,83 @@ Newest step last. Each names the run or test that showed it.
 - **Path skew 0.37–0.57 ps.** The fb-side clock inverter drives nine flops; its copy on the ref side drove
   nothing, so the input inverters saw unequal loads. Fix: an equal dummy load on the ref-side copy; skew
   0.11–0.15 ps over the three corners (div bench).
+- **Release racing an fb edge into the count.** While the divider is held, fb follows ref through the ring
+  and rises about 0.2 ns after each ref falling edge; a release of rstb just before that rise counted it, so
+  the first window landed one edge early, fbg carried fb's 13th edge at N = 14 and the pump drove vctrl the
+  wrong way (loop run at tt with rstb released 0.2 ns after the ref falling edge). Fix: the hold signal M,
+  set while rstb = 0 and cleared by the first ref rising edge after release, now also holds the count
+  (through a buffer pair, so M's own edge that closes the start window is not slowed): the start edge is
+  always edge 0. The div bench now starts every case as the loop does (fb high and static through reset)
+  and releases rstb at three times, one of them racing fb's rise.
+
+### Ring and bias (spice/vco_ring.sp, spice/bias.sp, benches/ring.py, benches/bias.py)
+- **Bias operating point did not converge,** or at ff −40 °C code 63 fell back to the zero-current state.
+  Cause: stacks with two adjacent floating internal nodes (series nmos switch chains, then a NOR3 and NAND3
+  in the decoder). Fix: one pmos switch per trim source, driven by static gates of at most two inputs.
+- **Trim steps dipped at codes 3→4 mod 8 and turned negative from code 50.** Cause: nmos switches with their
+  gate at vdd starved as ibias rose. Fix: pmos switches on every source.
+- **Band 8 ran slower than band 7.** Cause: band switches capped at 4 fins while the capacitors went up to 8
+  units. Fix: switch fins binary with the capacitors (1/2/4/8).
+- **Ring bench: "device already exists", then operating points failing after alterparam.** Causes: a stage
+  named d gave a device the diode's name; the operating point after alterparam. Fixes: renamed; every run
+  starts with uic and selb held low for 100 ps so the ring starts from a known state.
+- **Reference spur of −32.6 dBc from the mux's consensus term.** In the first closed loop (tt, N = 14) the
+  ring's period took two values, 284.8 ps and 286.2 ps, each for seven cycles of the fourteen: the consensus
+  NAND refc·fb toggles with fb only while refc is high, half of every reference period, and changes the
+  mux's loading and pull-down. A buffer between the ring and the divider (an experiment) left the spur at
+  −33.1 dBc; removing the consensus term gave −53.0 dBc. Fix: the mux is refc·sel + fb·selb, kept
+  hazard-free by the divider's overlapping sel and selb (R8); fb and refc each keep an equal dummy NAND
+  input. The tt loop bench then read −64.3 dBc (N = 14) and −53.9 dBc (N = 18), and the mux output dips at
+  most 44 mV below vdd as each window closes.
+
+### Duty-cycle corrector (spice/dcc_cor.sp, spice/outbuf.sp, spice/dcc_det.sp, benches/dcc.py)
+- **Corrector range ±7.6 ps at tt** with unloaded 2-fin stages. Fix: 2 fF on each starved output.
+- **Inv1 stopped switching at ss, 4.5 GHz, with 3 fF loads.** Fix: 2 fF with wider devices.
+- **1-fin keep-alive devices halved the range at ff.** Fix: stacks of two 1-fin devices.
+- **Pump ratio I1/I2 of 1.21** (26-fin stacks at Vgs 0.5 V, unequal drain voltages). Fix: lower overdrive,
+  more fins, pmos twice as wide; I1/I2 within 0.991–1.023 over vcont 0.25–0.45 V at tt.
+- **Steering switches of 8 fins limited the current** at Vgs = vdd − vcont. Fix: 40 fins.
+- **A follower on the dump node latched high** (its nmos starved I1). Fix: back to a resistive divider.
+- **First full tt run missed at 3.02 %:** under uic the dump node started at 0 V with a 50 ns time constant,
+  so the 40 % step never settled. Fix: .ic on the dump node.
+- **Seeds had no effect.** ngspice keeps the first `.option seed` it reads and the corner header sets seed 1.
+  Fix: every mismatch deck writes its seed before the header's include.
+
+### PFD, pump, filter, comparator (spice/pfd.sp, spice/cp.sp, spice/lpf.sp, spice/wincmp.sp)
+- **Pump offset of −18.8 ps:** up and upb were one gate apart, so both p switches were off and both n on
+  during each transition. Fix: up and upb from one node, an inverter against an always-on transmission gate;
+  offset about 1 ps (pump bench).
+- **Reset pulse of 55–62 ps and runt outputs** from that transmission gate loading the flip-flop's q. Fix:
+  outputs taken from qb through a buffer.
+- **PFD gain of 1.2–1.6 near zero skew:** the 1-fin output chain shortened the lagging side's pulse. Fix:
+  2-fin qb NAND, buffer and matched stages.
+- **Reset pulse near both ends of 15–30 ps** (ss/ff delay ratio 1.77). Fix: delay chain sized (2-fin plain
+  stage, 4/2-fin second stage): 15.9 ps at ff_m40c, 28.0 ps at ss_105c.
+- **Comparator offsets of 15–29 mV, one seed not switching:** 1-fin current sources below threshold. Fix:
+  every bias mirror degenerated with 50–100 kΩ: 2.8–11.0 mV over 10 seeds (still one seed over 10 mV).
+- **"timestep too small" as a comparator output flipped.** Cause not found. Workaround in the bench only:
+  0.02 ns maximum step, slow threshold crossings, gminsteps = 20.
+- **A PFD left in reset kept a stale up into the first compared cycle.** With the divider held, refg still
+  reaches the PFD and fbg does not, so up latches high; once the pump is enabled it would pump for the rest
+  of that reference cycle. Fix: an enable input on the PFD (the first reset-delay stage is a NAND with en,
+  tied to cp_en at the top): en = 0 holds both flip-flops cleared.
+
+### The closed loop (spice/mdll.sp, benches/loop.py)
+- **vctrl started at 0.17 V instead of vmid:** vc_hold's T-switch charges 1.3 pF through the ladder in tens
+  of ns, longer than the reset. Fix: the bench presets the filter's capacitors (.ic), as the plan's preset
+  start allows.
+- **Capture range of the first injection.** Started from vctrl = vmid at band 4 (about 1 % slow, 81 ps
+  of error at N = 14), refc reached the mux as the window opened, before fb's N-th rise: the mux output's low
+  pulse was cut to about 55 ps, the starved stages swallowed it, fb never rose, the window stayed open until
+  ref fell, and the loop locked to ref's falling edges with vctrl at the rail. The window opens about 40 ps
+  after fb's (N−1)-th fall, so ref may arrive early by well under half a ring period less that margin. Fix in
+  the bench: the preset band comes from a band search on the whole top in PLL mode, and the preset vctrl from
+  two points of that band's curve, so the first compared cycle carries about 25 ps of error (the loop_start
+  row asks ≥ 10 ps). The design keeps the plan's sequence (PLL mode first, injection on only after it has
+  settled); this case is why.
+- **Filter sized for the measured ring gain.** K_VCO measured 4.5–5.4 GHz/V at tt (ring bench), not the
+  3 GHz/V of the first worked example: C_tot = 1.34 pF for G_C = 0.2 at 52 µA and N = 16; R = 125 kΩ,
+  C2 = 40 fF for a 7 MHz PLL-mode crossover at I_cp/48 (luarin.loopdesign). The tt loop settles with a
+  factor of about 0.8 a cycle (e_k envelope 29.8 → 20.1 → 12.9 → 7.8 ps at N = 14), as G ≈ 0.2 predicts.
+- **Two `signoff sim` runs of one bench at once emptied each other's run folder** (every run empties it
+  first). Fix: side-by-side corner runs while designing go in separate copies of the project.

@@ -10,7 +10,18 @@ schematic (ngspice on the hand-written netlists).
 
 | id | finding (short) | state at step 1 | run or test that shows it |
 |---|---|---|---|
-__R_ROWS__
+| R1 | The feedback path to the PFD had a gate that the ref path lacked | closed at tt; corners in the CI run | refg through a replica of fbg's gate, fed from refc, the ring's conditioned ref (a copy of a starved stage), so the conditioner's delay stands in both the injection and the PFD paths. div bench: path_skew_ps 0.137 (tt_025c), 0.153 (ss_105c), 0.111 (ff_m40c), budget 1 ps. loop bench at tt: phase_err_ps 0.16 (N = 14) and 0.51 (N = 18), spur_dbc −64.3 and −53.9 |
+| R2 | The MDLL gain left out R, and one filter was asked to serve two modes | replaced by case S1 (below); closed at tt for MDLL mode, PLL mode by design only | luarin/loopdesign.py and tests/test_loopdesign.py (known cases: 11.5 and 24.5 MHz at G = 0.25 and 0.45; a PLL case worked by hand). Filter from the measured ring gain (ring bench at tt: K_VCO 4.5–5.4 GHz/V at 25 °C): C_tot 1.34 pF, R 125 kΩ bypassed in MDLL mode, PLL mode at I_cp/48 for a 7 MHz crossover. loop bench at tt: e_k shrinks by about 0.8 a cycle, as G ≈ 0.2 predicts. PLL mode is not simulated in a loop yet; the model row loop_bw is pending |
+| R3 | The start-up sequence did not fit the lock-time row | open: the logic and fcnt come in step 2 | listed in signoff/pending (logic, fcnt, lock_time) |
+| R4 | Band search resolution was coarser than a band's half-window | open: the logic and fcnt come in step 2 | listed in signoff/pending (logic, fcnt) |
+| R5 | A reference too slow for band 0 was never reported | open: the logic comes in step 2 | listed in signoff/pending (logic; its rules also carry cases S2 and S5) |
+| R6 | Trim reach did not cover the temperature drift | partly: the locked trim rows are met at tt (ring bench, −40 and 105 °C: steps 0.096–0.213 %, monotonic); the budget's 0.17 % floor is not (0.096 % at 105 °C), nor the 4 % drift (scratch runs: +3.2 % at ss, +14.9 % at ff, band 8, vmid, code 32) | ring bench at tt; drift from scratch runs of the ring designer, not a bench; the model's ramp rows are pending |
+| R7 | The static phase error budget did not add up | leakage closed by operating points; pump offset over its 0.8 ps share | vctrl leakage at ss_105c: pump and filter 0.52 nA (pump bench), ring gates 0.13 nA (ring designer's operating point), comparator inputs about 0.02 nA (estimate, not simulated at ss): under 1 nA against 10 nA. vc_hold goes through a T-switch. cp_offset_ps 1.0 (tt), 1.41 (ss_105c), 1.02 (ff_m40c) against the 0.8 ps share; the loop's phase_error row is met at tt |
+| R8 | The select mux glitched as the window closed | closed at tt | the divider's sel and selb overlap at each change; the mux has no consensus term (it modulated the ring period, design notes). loop bench at tt: mux_dip_mv 40.5 (N = 14) and 44.4 (N = 18), the mux output's worst dip below vdd within −20…+40 ps of every window close; every reference cycle counts exactly N |
+| R9 | The DCC loop's sign hung on the buffer's stage count | closed at tt | outbuf has 5 inverters: 5 inversions from Inv3 to the detector, odd, stated in outbuf.sp. dcc bench at tt converges from 40 % and from 60 % (duty_err_pct 1.14). tests/faults/dcc_det_swap.patch (I1 and I2 swapped) run by hand on a copy: duty_err_pct 50. Not a [[fault]] entry at this step (CI time): pending |
+| R10 | CI time did not fit | closed for step 1: each bench timed at tt before wiring | loop 513 s for each N (under 15 min: the whole loop runs on transistors, not the two-run form), dcc 1048 s (3 workers), ring 536–543 s a temperature (3 workers), div 383 s, pump 98 s, wincmp 445 s (no locked row reads pump or wincmp, so `signoff run` leaves them out). .ci/run prints the whole CI time |
+| R11 | Worst of 10 seeds is a weak stand-in | partly | dcc bench at tt prints duty_err_mean_pct 0.49 and duty_err_sigma_pct 0.38 (design: σ ≤ 0.43). The 50-seed make target (make dcc-50) is written; its run is not recorded yet (pending) |
+| R12 | Hand-offs into the divider and logic | partly: the divider side is built | divider released on a ref edge: the count is held until the first ref rising edge after rstb rises (div bench, three release times each case); NDIV is sampled once a count, three cycles after restart (a change mid-count takes effect at the next restart: divider designer's run). The logic's side is open (step 2) |
 
 ## Second review of the plan (cases S1–S5)
 
@@ -19,4 +30,8 @@ shows it.
 
 | id | case (short) | verdict | run, test or where it stands |
 |---|---|---|---|
-__S_ROWS__
+| S1 | The resistor adds no lasting correction in MDLL mode, so the bandwidth is far below plan | held; fixed | Injection clears the phase every cycle, so only capacitor charge corrects the period for good. The filter bypasses R while inj_en = 1 (lpf.sp) and MDLL gain is G_C alone ≈ 0.2; PLL mode switches R in and runs the pump at I_cp/48 (cp.sp). Shown by luarin/loopdesign.py (the recursion with G_R, tests/test_loopdesign.py) and the tt loop settling at about 0.8 a cycle. A lower bound on bw_mhz goes with the model (pending) |
+| S2 | Band search fails at legal frequencies that only the end bands reach | held for the plan; not built yet | The rule (end band: go on to PLL mode, raise search_fail only if the comparator still flags outward there) and the model bench at N = 14 and 18 are written into the logic's and model's pending rows |
+| S3 | The ten-cycle transistor run reads phase error and spur before the static offset | already handled at this step | The transistor loop runs whole (513 s for each N at tt, under the 15 minutes that would call for the two-run form): from a preset 25 ps error to lock (first locked cycle 3–4) and on, 30 compared cycles, with phase error and spur taken over the last 16 |
+| S4 | Static phase error and spur are signed off without mismatch | held; still open and listed | The loop bench runs with mc = 0. A short fixed-seed mc = 1 run of the conditioner, gates, PFD and pump, its worst offset added to phase_err_ps and spur_dbc, is not built yet (pending: case_S4_mismatch). The pump bench's cp_offset_ps (1.0–1.4 ps, mc = 0) is already over its 0.8 ps share |
+| S5 | The 9-bit frequency count wraps, so a slow reference passes band search | held for the plan; not built yet | fcnt and the logic come in step 2; their pending rows carry the sticky overflow bit and the failure exit after the retries, and the 50 MHz case for the logic bench |
