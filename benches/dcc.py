@@ -282,8 +282,9 @@ def main():
         if f == 3.5:
             # ck_out's duty is about D_in + s(vcont) (five inversions after Inv3): a 50 % input leaves at 50 %
             # where the 40 % curve reads 40 %; the range is s over RANGE_SPAN about that point, in ps
-            lo = float(np.interp(RANGE_SPAN[0], vc, d))
-            hi = float(np.interp(RANGE_SPAN[1], vc, d))
+            # open-loop points where ck_out stopped switching read NaN: interpolate over the others
+            lo = float(np.interp(RANGE_SPAN[0], vv, dd))
+            hi = float(np.interp(RANGE_SPAN[1], vv, dd))
             t = 1e3 / f
             spice.emit("range_up_ps", (hi - 0.40) * t)
             spice.emit("range_down_ps", (0.40 - lo) * t)

@@ -33,7 +33,8 @@ from luarin import spice  # noqa: E402
 SETTLE = 1.0e-9            # bias start-up and ring start before crossings count (settled to 1e-6 by then)
 T_FREQ = 15e-9             # band sweep run length (20 cycles down to 1.45 GHz: band 0 at ss is 1.6 GHz), max step 2 ps
 STEP_FREQ = "2p"
-T_TRIM = 7.0e-9            # trim and K_VCO runs near 4 GHz (22 cycles), max step 1 ps
+T_TRIM = 7.0e-9            # trim runs at the band nearest 4 GHz (22 cycles), max step 1 ps
+T_KVCO = 9.0e-9            # K_VCO runs: the band nearest 3.5 GHz may sit near 3.2 GHz at a corner (25 cycles)
 STEP_TRIM = "1p"
 MIN_CYCLES = 20
 VL, VMID, VH = 0.30, 0.45, 0.60   # window, fractions of vdd
@@ -192,7 +193,7 @@ def main():
 
     # C: K_VCO at the bands nearest 3.5, 4.0 and 4.5 GHz
     kb = [int(np.argmin(np.abs(f[:, 1] - ft_))) for ft_ in (3.5e9, 4.0e9, 4.5e9)]
-    rc = run_cases("kvco", [(b, VMID, 32, s * DV) for b in kb for s in (-1, 1)], T_TRIM, STEP_TRIM, vdd, workers)
+    rc = run_cases("kvco", [(b, VMID, 32, s * DV) for b in kb for s in (-1, 1)], T_KVCO, STEP_TRIM, vdd, workers)
     fk = np.array([r[0] for r in rc]).reshape(3, 2)
     kv = (fk[:, 1] - fk[:, 0]) / (2 * DV)
     kf = kv / fk.mean(axis=1)

@@ -119,3 +119,17 @@ Newest step last. Each names the run or test that showed it.
   factor of about 0.8 a cycle (e_k envelope 29.8 → 20.1 → 12.9 → 7.8 ps at N = 14), as G ≈ 0.2 predicts.
 - **Two `signoff sim` runs of one bench at once emptied each other's run folder** (every run empties it
   first). Fix: side-by-side corner runs while designing go in separate copies of the project.
+- **Start error of 5.6 ps at ss_105c, N = 18** (loop_start asks ≥ 10 ps; the first corner loop runs). The
+  preset vctrl came from one slope measured 30 mV above vmid and extrapolated 27 mV below it, along a bent
+  curve. Fix: the preset takes two secant steps toward the wanted frequency (a point 30 mV toward it, then
+  one at the first estimate), and aims at 30 ps of start error.
+- **Ring bench failed at ss_105c: "19 cycles after settling, need 20".** Band 0 at VL runs at about 1.6 GHz
+  at ss, slower than the 1.8 GHz the band runs were sized for. Fix: band runs of 15 ns.
+- **dcc and ring benches hit their 30-minute limit at ss_105c and ff_m40c** when run side by side with other
+  corner runs on the eight cores. Fix: minutes = 60 for both, and two ngspice workers each in CI, since
+  signoff already runs its benches side by side.
+- **Ring bench failed at ss_105c, −40 °C: "19 cycles after settling, need 20" in a K_VCO run.** The band
+  nearest 3.5 GHz sits near 3.2 GHz there with vctrl 20 mV low, and the 7 ns trim-length run held only 19
+  cycles. Fix: K_VCO runs of 9 ns. The dcc bench printed range_down_ps = nan at ss for the same reason one
+  level up: open-loop points where ck_out stopped switching read NaN; the range is now interpolated over
+  the finite points only.
