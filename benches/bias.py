@@ -64,7 +64,10 @@ Nlib lib lib vss vss nmos_lvt nfin=4
 Nlcp lcp lcp vss vss nmos_lvt nfin=2
 Nldc ldc ldc vss vss nmos_lvt nfin=2
 Nlcm lcm lcm vss vss nmos_lvt nfin=2
-.options method=trap
+* rshunt: at ff -40 C the operating point at code 63 found no solution by gmin or source stepping, and
+* ngspice's fallback transient op returned every node at 0 V, the supply too; 1 TOhm on every node (0.7 pA
+* at most, against microamp outputs) lets the operating point converge
+.options method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
@@ -81,7 +84,7 @@ def main():
     codes = (0, 63)
     for c in codes:
         loop += [f"alterparam code={c}", "reset", "op",
-                 f"wrdata op{c}.txt i(vmib) i(vmcp) i(vmdc) i(vmcm) i(vsup)",
+                 f"wrdata op{c}.txt i(vmib) i(vmcp) i(vmdc) i(vmcm) i(vsup) v(vdd)",
                  "reset", f"tran 0.1n {T_END:.4g} 0 0.2n uic",
                  f"wrdata ramp{c}.txt i(vmib) i(vmcp) i(vmdc) i(vmcm) v(vdd)"]
     deck = DECK.format(header=spice.corner_header(), netlist=spice.cells_netlist(), tr=f"{T_RAMP:.4g}",
@@ -90,7 +93,11 @@ def main():
     vdd = float(spice.env("SIGNOFF_VDD"))
     ok = 1
     for c in codes:
-        op = spice.read_wrdata(rd / f"op{c}.txt", OUTS + ["isup"])
+        op = spice.read_wrdata(rd / f"op{c}.txt", OUTS + ["isup", "vdd"])
+        if abs(op["vdd"][-1] - vdd) > 0.01 * vdd:
+            # an operating point without a solution can come back with the supply node at 0 V: no figure
+            raise spice.SimulationError(f"operating point at code {c} did not converge: vdd node at "
+                                        f"{op['vdd'][-1]:.4g} V, not {vdd:.4g} V")
         tr = spice.read_wrdata(rd / f"ramp{c}.txt", OUTS + ["vdd"])
         if tr["time"][-1] < 0.999 * T_END:
             raise spice.SimulationError(f"ramp run at code {c} stopped at {tr['time'][-1]:.3g} s")

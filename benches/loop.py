@@ -14,6 +14,13 @@ Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would 
      referred: |mean period error of the cycle that ends on the injected edge| over the last 16 cycles),
      spur_dbc (from the ck_out phase sequence over the last 16 reference cycles), power_mw (the mdll supply
      over the last 16 cycles).
+  4. Mismatch (second review, case S4): the loop run has mc = 0, so the pump bench's fixed-seed runs of pfd
+     and cp (benches/pump.py, seeds 1..10, mc = 1) are run here at the same corner: each seed's balance skew
+     (the refg-to-fbg skew at zero net charge a cycle) less the one at mc = 0 is the shift mismatch adds to
+     the loop's static offset. phase_err_ps and spur_dbc take the worst shift, magnitudes added (a bound):
+     phase_err_ps = |phase error at mc = 0| + max |shift|; spur_dbc from the sawtooth amplitudes added,
+     10^(spur/20) + f_out * max |shift|. The mc = 0 figures are printed as phase_err_mc0_ps and
+     spur_mc0_dbc. Mismatch in the ref conditioner and the divider's gates is not in this run.
 The run length is a fixed count of reference cycles (LOOP_CYCLES); a loop that has not settled within it
 prints locked = 0.
 """
@@ -27,15 +34,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from luarin import measure, spice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pump  # noqa: E402  (the pump bench's mismatch runs)
+
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 3          # ref cycles held in reset
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "30"))   # compared ref cycles after the start edge
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "48"))   # compared ref cycles after the start edge
 TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: over 100 steps a cycle at 4.5 GHz
 VCONT0 = "0.5*vdd"       # corrector control preset
-E_START = 30e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps
+E_START = 20e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
+#                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (docs/design-notes.md)
 
 
 def note(text):
@@ -216,6 +227,24 @@ def mux_dip(work, vdd, t_from):
     return worst
 
 
+def pump_mismatch(vdd, workdir):
+    """Shifts of the pfd + cp balance skew over the pump bench's fixed seeds (mc = 1) from mc = 0, in ps."""
+    from concurrent.futures import ThreadPoolExecutor
+    common = pump.COMMON.format(header=spice.corner_header(), netlist=spice.cells_netlist())
+    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
+    seeds = [None] + list(pump.MC_SEEDS)
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        runs = list(ex.map(lambda sd: pump.tran_run(common, vdd, pump.MC_OFFSETS_PS,
+                                                    f"{workdir}/{'mc0' if sd is None else f'mc{sd}'}",
+                                                    seed=sd)[1], seeds))
+    bal = [pump.balance_skew_ps(r) for r in runs]
+    if len({round(b, 6) for b in bal[1:]}) < 2:
+        raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
+    note(f"pfd + cp balance skew (ps): mc = 0 {bal[0]:+.3f}; seeds " +
+         " ".join(f"{sd}: {b:+.3f}" for sd, b in zip(pump.MC_SEEDS, bal[1:])))
+    return [b - bal[0] for b in bal[1:]]
+
+
 def main():
     n = int(float(spice.env("SIGNOFF_NDIV")))
     vdd = corner_vdd()
@@ -275,11 +304,18 @@ def main():
     note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.1f}' for x in vc_at_ref)}")
     note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts)}")
     note(f"lock: {st}".replace("=", ": "))
+    shifts = pump_mismatch(vdd, "mismatch")
+    worst = max(abs(x) for x in shifts)
+    phase_err_mc = phase_err * 1e12 + worst
+    spur_mc = 20 * np.log10(10 ** (spur / 20) + n * F_REF * worst * 1e-12)
     note(f"wall time {time.time() - t_start:.0f} s for N {n}")
     spice.emit("locked", 1 if st.locked else 0)
     spice.emit("start_err_ps", start_err * 1e12)
-    spice.emit("phase_err_ps", phase_err * 1e12)
-    spice.emit("spur_dbc", spur)
+    spice.emit("phase_err_ps", phase_err_mc)
+    spice.emit("spur_dbc", spur_mc)
+    spice.emit("phase_err_mc0_ps", phase_err * 1e12)
+    spice.emit("spur_mc0_dbc", spur)
+    spice.emit("pump_mc_shift_ps", worst)
     spice.emit("power_mw", power * 1e3)
     spice.emit("preset_band", band)
     spice.emit("mux_dip_mv", mux_dip(work, vdd, last[0]) * 1e3)

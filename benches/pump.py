@@ -1,6 +1,6 @@
 """Pump bench (cells pfd, cp, lpf): reset pulse, pump currents in both modes, up/down match, offset, leakage.
 
-Two ngspice runs at the corner, one after the other:
+Ngspice runs at the corner:
 
 1. Held states, one transient: for each vctrl point (0.30, 0.45, 0.60 x vdd) three pumps, each on its
    own vctrl source: one with up = 1 (Iup), one with dn = 1 (Idn), one with no pulse carrying the filter
@@ -30,10 +30,17 @@ Prints:
   vctrl_leak_pll_na   the same in PLL mode; 20 ns after the mode change it still holds the tail of the
                       bypass gate's charge decaying through R into C1 (an upper bound on the leakage)
   pump_power_uw       pfd + cp supply power in the transient
+  cp_balance_ps       the refg-to-fbg skew at which the net charge per cycle is zero (mc = 0): the static
+                      offset the pump alone gives the loop, from the zero-skew charge and the +-20 ps slope
+  cp_balance_mc_worst_ps, cp_balance_mc_shift_ps, cp_balance_mc_sigma_ps
+                      3. (second review, case S4) the same over fixed seeds 1..10 with mc = 1 in pfd and cp:
+                      worst |balance|, worst |shift from mc = 0| and the shift's sigma over the seeds
   pump_wall_s         wall time of the bench
 """
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -43,6 +50,13 @@ T_REF_PS = 4000.0
 T0_PS = 1000.0
 OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)   # fbg edge minus refg edge; first is warm-up
 VC_SHARES = (0.30, 0.45, 0.60)
+# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two zero-skew cycles and
+# +-20 ps for the slope, after one warm-up cycle
+MC_SEEDS = range(1, 11)
+MC_OFFSETS_PS = (0, 0, 0, 20, -20)
+# Some seeds leave the operating point without a solution (seed 3 at tt: "trouble with node ibcp"); a 1 TOhm
+# shunt on every node (0.7 pA at most, against the nA leakage figures) lets it converge
+RSHUNT_MC = "\n.options rshunt=1e12"
 TEDGE_PS = 15.0
 IBCP = 10e-6
 
@@ -92,8 +106,8 @@ Xcl{j} lo hi lo hi ibl{j} hi inj_en vcl{j} vdd 0 cp
 Xfl{j} vcl{j} lo inj_en vmid vdd 0 lpf
 """
 
-TRAN_DECK = """* pump bench, transient: pfd + cp, MDLL mode, vctrl held at 0.45 vdd
-{common}
+TRAN_DECK = """* pump bench, transient: pfd + cp, MDLL mode, vctrl held at 0.45 vdd{title}
+{seed}{common}.param mc={mc}{rshunt}
 Vdd vdd 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
 Ibcp vddd ibcp {ibcp}
@@ -139,10 +153,10 @@ def pwl(edges_ps, tstop_ps, vdd):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in pts)
 
 
-def tran_meas(vdd):
+def tran_meas(vdd, offsets):
     h = vdd / 2
     out = []
-    for k in range(1, len(OFFSETS_PS)):
+    for k in range(1, len(offsets)):
         td = T0_PS + k * T_REF_PS - 500.0
         te = td + T_REF_PS
         for sig, tag in (("up", "u"), ("dn", "d")):
@@ -152,6 +166,44 @@ def tran_meas(vdd):
         out.append(f".meas tran fr{k} when v(fbg)={h:.6g} rise=1 td={td:.1f}p")
         out.append(f".meas tran q{k} integ i(Vvc) from={td:.1f}p to={te:.1f}p")
     return "\n".join(out)
+
+
+def tran_run(common, vdd, offsets, tag, seed=None):
+    """One transient of pfd and cp, one reference cycle for each skew in offsets (the first only starts the
+    flip-flops). mc = 1 with .option seed = seed when a seed is given (it goes before the header: ngspice keeps
+    the first .option seed it reads), else mc = 0. Returns the log and one dict a measured cycle."""
+    edges_r = [T0_PS + k * T_REF_PS for k in range(len(offsets))]
+    edges_f = [t + o for t, o in zip(edges_r, offsets)]
+    tstop = T0_PS + len(offsets) * T_REF_PS
+    deck = TRAN_DECK.format(title=f", mismatch seed {seed}" if seed else "",
+                            seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0,
+                            rshunt=RSHUNT_MC if seed else "",
+                            common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd),
+                            fb_pwl=pwl(edges_f, tstop, vdd), tstop=f"{tstop:.0f}",
+                            tfrom=f"{T0_PS + T_REF_PS - 500:.0f}", meas=tran_meas(vdd, offsets))
+    log = spice.run(deck, spice.run_dir(tag), "pump_tran")
+    rows = []
+    for k in range(1, len(offsets)):
+        m = {x: spice.meas(log, f"{x}{k}") for x in ("ur", "uf", "dr", "df", "rr", "fr", "q")}
+        upw = (m["uf"] - m["ur"]) * 1e12
+        dnw = (m["df"] - m["dr"]) * 1e12
+        skew = (m["fr"] - m["rr"]) * 1e12
+        if upw <= 0 or dnw <= 0:
+            raise spice.SimulationError(f"{tag} cycle {k}: up/dn edges out of order (up {upw:.3g} ps, "
+                                        f"dn {dnw:.3g} ps)")
+        rows.append(dict(off=offsets[k], skew=skew, upw=upw, dnw=dnw, q=m["q"]))
+    return log, rows
+
+
+def balance_skew_ps(rows):
+    """The refg-to-fbg skew at which the pump's net charge per cycle is zero: the static offset the loop
+    settles to, from the zero-skew cycles' mean charge and the slope between +20 and -20 ps."""
+    q0 = [r["q"] for r in rows if r["off"] == 0]
+    qp = [r for r in rows if r["off"] == 20][0]
+    qm = [r for r in rows if r["off"] == -20][0]
+    slope = (qp["q"] - qm["q"]) / (qp["skew"] - qm["skew"])     # C a ps
+    skew0 = sum(r["skew"] for r in rows if r["off"] == 0) / len(q0)
+    return skew0 - (sum(q0) / len(q0)) / slope
 
 
 def main():
@@ -178,24 +230,10 @@ def main():
     icp = res["mdll"]["mean"][1]
 
     # 2. transient
-    edges_r = [T0_PS + k * T_REF_PS for k in range(len(OFFSETS_PS))]
-    edges_f = [t + o for t, o in zip(edges_r, OFFSETS_PS)]
-    tstop = T0_PS + len(OFFSETS_PS) * T_REF_PS
-    deck = TRAN_DECK.format(common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd),
-                            fb_pwl=pwl(edges_f, tstop, vdd), tstop=f"{tstop:.0f}",
-                            tfrom=f"{T0_PS + T_REF_PS - 500:.0f}", meas=tran_meas(vdd))
-    log = spice.run(deck, spice.run_dir("tran"), "pump_tran")
-    rows = []
-    for k in range(1, len(OFFSETS_PS)):
-        m = {x: spice.meas(log, f"{x}{k}") for x in ("ur", "uf", "dr", "df", "rr", "fr", "q")}
-        upw = (m["uf"] - m["ur"]) * 1e12
-        dnw = (m["df"] - m["dr"]) * 1e12
-        skew = (m["fr"] - m["rr"]) * 1e12
-        if upw <= 0 or dnw <= 0:
-            raise spice.SimulationError(f"cycle {k}: up/dn edges out of order (up {upw:.3g} ps, dn {dnw:.3g} ps)")
-        rows.append(dict(off=OFFSETS_PS[k], skew=skew, upw=upw, dnw=dnw, q=m["q"]))
-        print(f"# cycle {k}: set skew {OFFSETS_PS[k]:+d} ps, measured {skew:+.2f} ps; up {upw:.2f} ps, "
-              f"dn {dnw:.2f} ps; charge {m['q']*1e15:+.4f} fC")
+    log, rows = tran_run(common, vdd, OFFSETS_PS, "tran")
+    for k, r in enumerate(rows, 1):
+        print(f"# cycle {k}: set skew {r['off']:+d} ps, measured {r['skew']:+.2f} ps; up {r['upw']:.2f} ps, "
+              f"dn {r['dnw']:.2f} ps; charge {r['q']*1e15:+.4f} fC")
     resets = [min(r["upw"], r["dnw"]) for r in rows]
     gain_err = max(abs((r["upw"] - r["dnw"]) - r["skew"]) for r in rows)
     q0 = [r["q"] for r in rows if r["off"] == 0]
@@ -222,6 +260,24 @@ def main():
     spice.emit("vctrl_leak_na", max(abs(x) for x in res["mdll"]["ilk"]) * 1e9)
     spice.emit("vctrl_leak_pll_na", max(abs(x) for x in res["pll"]["ilk"]) * 1e9)
     spice.emit("pump_power_uw", power * 1e6)
+
+    # 3. mismatch (case S4): the static offset the loop settles to, over fixed seeds with mc = 1 in pfd and cp
+    bal0 = balance_skew_ps(rows)
+    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"mc{sd}", seed=sd)[1], MC_SEEDS))
+    bal = [balance_skew_ps(r) for r in runs]
+    for sd, b in zip(MC_SEEDS, bal):
+        print(f"# seed {sd:2d}: balance skew {b:+.3f} ps (mc = 0: {bal0:+.3f} ps)")
+    if len({round(b, 6) for b in bal}) < 2:
+        raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
+    shift = [b - bal0 for b in bal]
+    mean = sum(shift) / len(shift)
+    sigma = (sum((x - mean) ** 2 for x in shift) / (len(shift) - 1)) ** 0.5
+    spice.emit("cp_balance_ps", bal0)
+    spice.emit("cp_balance_mc_worst_ps", max(abs(b) for b in bal))
+    spice.emit("cp_balance_mc_shift_ps", max(abs(x) for x in shift))
+    spice.emit("cp_balance_mc_sigma_ps", sigma)
     spice.emit("pump_wall_s", time.time() - t_start, "{:.1f}")
 
 

@@ -133,3 +133,34 @@ Newest step last. Each names the run or test that showed it.
   cycles. Fix: K_VCO runs of 9 ns. The dcc bench printed range_down_ps = nan at ss for the same reason one
   level up: open-loop points where ck_out stopped switching read NaN; the range is now interpolated over
   the finite points only.
+
+### Mismatch in the PFD and pump (second review, case S4)
+- **Static offset of 5.3 ps sigma from pfd and cp mismatch** (pump bench at tt, seeds 1..10, mc = 1: balance
+  skew −11.1…+7.0 ps against −0.88 ps at mc = 0). The loop bench had run with mc = 0 only. Cause, from the
+  same decks with mismatch left in one part at a time (seeds 1, 5 and 7, labelled by reading each run's
+  charge): the PFD's 1- and 2-fin gates, whose up and dn paths (and the steering gates that follow) turn
+  into a timing difference at the pump one for one (+2.3, −7.6, +1.1 ps); and the pump's sources, where the
+  20-fin main devices copy 4-fin replica and reference devices at moderate inversion (σ about 11 mV between
+  each pair) for the 21 ps of the reset pulse (+8.8, −2.0, −3.4 ps); the rest of the pump adds under 2 ps.
+  Fix: not made at this step. The loop bench now reruns these seeds at its corner and adds the worst shift
+  to phase_err_ps and spur_dbc, so both rows read the mismatch; the PFD's path devices, the pump's
+  source/replica matching and the reset pulse length are the parts to resize. One seed (3 at tt) left the
+  operating point without a solution ("trouble with node ibcp"); the mismatch decks carry a 1 TΩ shunt on
+  every node (0.7 pA at most).
+
+### Second corner pass (a faster host; every bench run again)
+- **Bias bench read start_ok = 0 at ff_m40c, code 63.** The operating point found no solution by gmin or
+  source stepping; ngspice's fallback transient op then returned every node at 0 V, the supply node too,
+  and the bench read that as the zero-current state (the ramp run itself started the core normally). The same
+  netlist had converged on the earlier host. Fix: a 1 TΩ shunt on every node in the bias bench (0.7 pA at
+  most), and the bench fails outright when the operating point's supply node is not at vdd.
+- **A period-two state from 34 ps of start error (tt, N = 18; ss, N = 14 from 44 ps).** e_k settled to
+  +32/−33 ps in alternate cycles with vctrl still: the pump's charge averages to zero, so nothing corrects it.
+  The mux injects only ck_ring's rising edge; ck_ring's falling edge before it comes from the ring, and with
+  fb that late the low pulse before the injected edge was 79 ps in one cycle and 124 ps in the next, so the
+  starved stages started the following half period from different states (the next fall came 28 ps apart).
+  From 21–35 ps of start error the same alternation decays (by about 0.6 a cycle at tt, N = 14). Fix at this
+  step: the bench's preset aims at 20 ps (start errors 18–35 ps, the row asks ≥ 10 ps) and runs 48 compared
+  cycles, since at ss the loop needed more than the 30 it had (vctrl still moving 2.8 mV over the last 16).
+  The capture limit itself stays open: the logic's PLL-mode pre-lock must leave the phase error well inside it
+  before inj_en, and its lock detector must see the alternation as out of lock (pending: capture_range).
