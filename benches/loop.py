@@ -68,6 +68,9 @@ Nd1p m a vdd vdd pmos_lvt nfin=4
 Nd1n m a vss vss nmos_lvt nfin=4
 Nd2p y m vdd vdd pmos_lvt nfin=8
 Nd2n y m vss vss nmos_lvt nfin=8
+* wire loads like every local net: without them a deck at ff -40 C stopped on "timestep too small" at m
+Cm m vss {cwire}
+Cy y vss {cwire}
 .ends bench_drv
 """
 
@@ -236,7 +239,7 @@ def pump_mismatch(vdd, workdir):
     with ThreadPoolExecutor(max_workers=workers) as ex:
         runs = list(ex.map(lambda sd: pump.tran_run(common, vdd, pump.MC_OFFSETS_PS,
                                                     f"{workdir}/{'mc0' if sd is None else f'mc{sd}'}",
-                                                    seed=sd)[1], seeds))
+                                                    seed=sd, uic=True)[1], seeds))
     bal = [pump.balance_skew_ps(r) for r in runs]
     if len({round(b, 6) for b in bal[1:]}) < 2:
         raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")

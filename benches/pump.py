@@ -53,10 +53,11 @@ VC_SHARES = (0.30, 0.45, 0.60)
 # Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two zero-skew cycles and
 # +-20 ps for the slope, after one warm-up cycle
 MC_SEEDS = range(1, 11)
-MC_OFFSETS_PS = (0, 0, 0, 20, -20)
-# Some seeds leave the operating point without a solution (seed 3 at tt: "trouble with node ibcp"); a 1 TOhm
-# shunt on every node (0.7 pA at most, against the nA leakage figures) lets it converge
-RSHUNT_MC = "\n.options rshunt=1e12"
+MC_OFFSETS_PS = (0, 0, 0, 0, 20, -20)
+# Some seeds leave the operating point without a solution ("trouble with node ibcp", seed 3 at tt, with or
+# without a 1 TOhm shunt on every node): the mismatch runs, and the mc = 0 run they are compared with, start
+# from uic (every node at 0 V, the supplies on) and give two ref cycles to the start-up
+
 TEDGE_PS = 15.0
 IBCP = 10e-6
 
@@ -107,7 +108,7 @@ Xfl{j} vcl{j} lo inj_en vmid vdd 0 lpf
 """
 
 TRAN_DECK = """* pump bench, transient: pfd + cp, MDLL mode, vctrl held at 0.45 vdd{title}
-{seed}{common}.param mc={mc}{rshunt}
+{seed}{common}.param mc={mc}
 Vdd vdd 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
 Ibcp vddd ibcp {ibcp}
@@ -120,7 +121,7 @@ Vinj inj_en 0 {{vdd}}
 Vvc vctrl 0 {{0.45*vdd}}
 Xpfd refg fbg vddd up upb dn dnb vddd 0 pfd
 Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
-.tran 1p {tstop}p
+.tran 1p {tstop}p{uic}
 {meas}
 .meas tran iddd avg i(Vddd) from={tfrom}p to={tstop}p
 .end
@@ -168,16 +169,17 @@ def tran_meas(vdd, offsets):
     return "\n".join(out)
 
 
-def tran_run(common, vdd, offsets, tag, seed=None):
+def tran_run(common, vdd, offsets, tag, seed=None, uic=False):
     """One transient of pfd and cp, one reference cycle for each skew in offsets (the first only starts the
     flip-flops). mc = 1 with .option seed = seed when a seed is given (it goes before the header: ngspice keeps
-    the first .option seed it reads), else mc = 0. Returns the log and one dict a measured cycle."""
+    the first .option seed it reads), else mc = 0. uic: start from every node at 0 V instead of an operating
+    point. Returns the log and one dict a measured cycle (warm-up cycles at zero skew included)."""
     edges_r = [T0_PS + k * T_REF_PS for k in range(len(offsets))]
     edges_f = [t + o for t, o in zip(edges_r, offsets)]
     tstop = T0_PS + len(offsets) * T_REF_PS
     deck = TRAN_DECK.format(title=f", mismatch seed {seed}" if seed else "",
                             seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0,
-                            rshunt=RSHUNT_MC if seed else "",
+                            uic=" 0 uic" if uic else "",
                             common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd),
                             fb_pwl=pwl(edges_f, tstop, vdd), tstop=f"{tstop:.0f}",
                             tfrom=f"{T0_PS + T_REF_PS - 500:.0f}", meas=tran_meas(vdd, offsets))
@@ -197,13 +199,13 @@ def tran_run(common, vdd, offsets, tag, seed=None):
 
 def balance_skew_ps(rows):
     """The refg-to-fbg skew at which the pump's net charge per cycle is zero: the static offset the loop
-    settles to, from the zero-skew cycles' mean charge and the slope between +20 and -20 ps."""
-    q0 = [r["q"] for r in rows if r["off"] == 0]
+    settles to, from the last two zero-skew cycles' mean charge and the slope between +20 and -20 ps."""
+    zeros = [r for r in rows if r["off"] == 0][-2:]
     qp = [r for r in rows if r["off"] == 20][0]
     qm = [r for r in rows if r["off"] == -20][0]
     slope = (qp["q"] - qm["q"]) / (qp["skew"] - qm["skew"])     # C a ps
-    skew0 = sum(r["skew"] for r in rows if r["off"] == 0) / len(q0)
-    return skew0 - (sum(q0) / len(q0)) / slope
+    skew0 = sum(r["skew"] for r in zeros) / len(zeros)
+    return skew0 - (sum(r["q"] for r in zeros) / len(zeros)) / slope
 
 
 def main():
@@ -262,11 +264,12 @@ def main():
     spice.emit("pump_power_uw", power * 1e6)
 
     # 3. mismatch (case S4): the static offset the loop settles to, over fixed seeds with mc = 1 in pfd and cp
-    bal0 = balance_skew_ps(rows)
     workers = int(os.environ.get("LUARIN_WORKERS", "4"))
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"mc{sd}", seed=sd)[1], MC_SEEDS))
-    bal = [balance_skew_ps(r) for r in runs]
+        runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"mc{sd or 0}", seed=sd, uic=True)[1],
+                           [None] + list(MC_SEEDS)))
+    bal0 = balance_skew_ps(runs[0])
+    bal = [balance_skew_ps(r) for r in runs[1:]]
     for sd, b in zip(MC_SEEDS, bal):
         print(f"# seed {sd:2d}: balance skew {b:+.3f} ps (mc = 0: {bal0:+.3f} ps)")
     if len({round(b, 6) for b in bal}) < 2:

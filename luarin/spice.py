@@ -65,6 +65,29 @@ _FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) a
 _BENIGN = re.compile(r"reltol|error_?count|errors? = 0|print .*error", re.IGNORECASE)
 
 
+_STEPPING = re.compile(r"^Note: .*stepping|^Warning: .*stepping", re.IGNORECASE)
+
+
+def log_failures(text):
+    """Lines of an ngspice log that void the run.
+
+    A 'singular matrix' warning met while an operating point is being stepped (gmin or source stepping) is
+    not a failure when the next stepping message of the log says that stepping completed: the solver
+    recovered and the operating point stands. Met anywhere else, or followed by a failed stepping, it is.
+    """
+    lines = text.splitlines()
+    bad = []
+    for i, ln in enumerate(lines):
+        if not _FATAL.search(ln) or _BENIGN.search(ln):
+            continue
+        if "singular matrix" in ln.lower():
+            nxt = next((x for x in lines[i + 1:] if _STEPPING.search(x)), "")
+            if "completed" in nxt.lower():
+                continue
+        bad.append(ln)
+    return bad
+
+
 def run(deck_text, workdir, name, timeout_s=None, expect=()):
     """Write deck NAME.sp in workdir, run ngspice in batch mode there, and return the log text.
 
@@ -91,7 +114,7 @@ def run(deck_text, workdir, name, timeout_s=None, expect=()):
     log.write_text(text)
     if proc.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
-    bad = [ln for ln in text.splitlines() if _FATAL.search(ln) and not _BENIGN.search(ln)]
+    bad = log_failures(text)
     if bad:
         raise SimulationError(f"{deck}: {bad[0].strip()} (see {log})")
     for f in expect:

@@ -1,12 +1,20 @@
 * Current-steering charge pump with a replica-biased up source and a dump branch held at vctrl.
 * ibcp (10 uA, sourced by the bias block) enters the diode Nd0. Each source is always on and is steered
 * either to vctrl or to the dump node dmp; a buffer holds dmp at vctrl, so the sources' drains do not jump
-* when they are switched. A replica leg (1/5 scale, switches always on) meets at node x; the amplifier
+* when they are switched. A replica leg (full scale, switches always on) meets at node x; the amplifier
 * arep moves pb until x = vctrl, so the up source matches the down sink at the present vctrl (up/down
 * mismatch over the window is then set by device mismatch alone).
-* MDLL mode (inj_en = 1): I_cp = 5 x ibcp = 50 uA (49-55 uA measured over the corners). PLL mode (inj_en = 0): Ndx joins the pump's
+* Matching (second review, case S4): at zero phase error up and dn overlap for the reset pulse, so an up/down
+* current error e adds e x (reset pulse) of static offset. With single 20-fin sources copied from 4-fin replica
+* devices (about 11 mV sigma between each pair at 2.5 uA a fin) the pump bench read 2.7 ps sigma (tt, seeds
+* 1..10). Now every mirror device is a stack of four (four times the kit's length: sigma(Vt) halves for the
+* same fins and gm/I falls), the replica leg is a full-scale copy of the main devices (50 uA more supply
+* current), and the same part reads 0.13 ps sigma. The switches (10 fins) and steering gates (4 fins) are
+* twice their first size for the same reason: their mismatch moves the steering instants (0.55 and 0.30 ps
+* sigma at ss with 5 and 2 fins).
+* MDLL mode (inj_en = 1): I_cp = 5 x ibcp = 50 uA (46.9-52.7 uA measured over the corners, pump bench). PLL mode (inj_en = 0): Ndx joins the pump's
 * reference diode Ndn and I_cp falls by K: 1 + nfin(Ndx)/nfin(Ndn) = 60 nominally; the pump's sources then run
-* far below threshold, where drain bias counts, and the pump bench measured K = 44-49 over the corners.
+* far below threshold, where drain bias counts, and the pump bench measured K = 48.7-52.6 over the corners.
 * K is set by Ndx's fins alone.
 * en = 0 parks both sources in the dump. Steering gates from complementary inputs, one gate each:
 *   gvp = nand(up,en) (p switch to vctrl)   gdp = nor(upb,enb) (p switch to dmp)
@@ -17,42 +25,60 @@ Nd0 ibcp ibcp vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)
 Nb1 pbr ibcp vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 10 uA into the p diode Pb1
 NPb1 pbr pbr vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ p diode: pbr biases the amplifier p tails and the pump reference leg
 NPb2 nb pbr vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 10 uA into the pump's reference diode Ndn
-Ndn nb nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ pump reference diode, same 2.5 uA a fin as the sinks
+Ndn_0 nb nb ndn_x0 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ pump reference diode, stack of four 4-fin devices: the same current a fin as the sinks
+Ndn_1 ndn_x0 nb ndn_x1 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ndn_2 ndn_x1 nb ndn_x2 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ndn_3 ndn_x2 nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndxs nbx inj_enb nb vss nmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)} $ PLL-mode switch: closes while inj_en = 0
-Ndx nbx nb vss vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)} $ PLL-mode diode: with Ndn, divides I_cp by K (1 + 236/4 = 60 nominal, 44-49 measured)
+Ndx_0 nbx nb ndx_x0 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)} $ PLL-mode diode: with Ndn, divides I_cp by K (stacks of four: 1 + 236/4 = 60 nominal; the pump bench measures K as cp_k_ratio) 
+Ndx_1 ndx_x0 nb ndx_x1 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
+Ndx_2 ndx_x1 nb ndx_x2 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
+Ndx_3 ndx_x2 nb vss vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
 * steering logic
 NPiep enb en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ en inverter, minimum size
 Nien enb en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 NPijp inj_enb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ inj_en inverter, minimum size
 Nijn inj_enb inj_en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-NPgvppa gvp up vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ 2 fins drive a 5-fin switch gate within a few ps
-NPgvppb gvp en vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngvpna gvp up gvp_s vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngvpnb gvp_s en vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPgdppa gdp upb gdp_s vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ same delay as gvp from the complementary input
-NPgdppb gdp_s enb vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngdpna gdp upb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngdpnb gdp enb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPgvnpa gvn dnb gvn_s vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPgvnpb gvn_s enb vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngvnna gvn dnb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngvnnb gvn enb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPgdnpa gdn dn vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPgdnpb gdn en vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngdnna gdn dn gdn_s vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ngdnnb gdn_s en vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPgvppa gvp up vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 4 fins drive a 10-fin switch gate within a few ps
+NPgvppb gvp en vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngvpna gvp up gvp_s vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngvpnb gvp_s en vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NPgdppa gdp upb gdp_s vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ same delay as gvp from the complementary input
+NPgdppb gdp_s enb vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngdpna gdp upb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngdpnb gdp enb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NPgvnpa gvn dnb gvn_s vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NPgvnpb gvn_s enb vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngvnna gvn dnb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngvnnb gvn enb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NPgdnpa gdn dn vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+NPgdnpb gdn en vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngdnna gdn dn gdn_s vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ngdnnb gdn_s en vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 * main sources: 50 uA each in MDLL mode
-Nsk tn nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ down sink, 20 fins = 5 x Ndn: 50 uA
-Nswv vctrl gvn tn vss nmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to vctrl: 5 fins keep its drop near 20 mV at 50 uA
-Nswd dmp gdn tn vss nmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to dmp, equal to the vctrl switch
-NPsr tp pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ up source, gate from the replica loop
-NPswv vctrl gvp tp vdd pmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to vctrl
-NPswd dmp gdp tp vdd pmos_lvt nfin=5 delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)} $ switch to dmp
-* replica leg at 1/5 scale, switches always on
-Nrsk trn nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ replica sink, 1/5 of Nsk
-Nrsw x vdd trn vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ replica of the closed n switch, 1/5
-NPrsr trp pb vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ replica source, 1/5 of Nsr
-NPrsw x vss trp vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ replica of the closed p switch, 1/5
+Nsk_0 tn nb nsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ down sink, stack of four 20-fin devices = 5 x Ndn: 50 uA
+Nsk_1 nsk_x0 nb nsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nsk_2 nsk_x1 nb nsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nsk_3 nsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nswv vctrl gvn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl: 10 fins (matching; its drop at 50 uA is near 10 mV)
+Nswd dmp gdn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp, equal to the vctrl switch
+NPsr_0 tp pb npsr_x0 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ up source, stack of four 20-fin devices, gate from the replica loop
+NPsr_1 npsr_x0 pb npsr_x1 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPsr_2 npsr_x1 pb npsr_x2 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPsr_3 npsr_x2 pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPswv vctrl gvp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl
+NPswd dmp gdp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp
+* replica leg at full scale, switches always on
+Nrsk_0 trn nb nrsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ replica sink, equal to Nsk (a full-scale copy matches it to 3 mV sigma)
+Nrsk_1 nrsk_x0 nb nrsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nrsk_2 nrsk_x1 nb nrsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nrsk_3 nrsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nrsw x vdd trn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ replica of the closed n switch, equal to Nswv
+NPrsr_0 trp pb nprsr_x0 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ replica source, equal to NPsr
+NPrsr_1 nprsr_x0 pb nprsr_x1 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPrsr_2 nprsr_x1 pb nprsr_x2 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPrsr_3 nprsr_x2 pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPrsw x vss trp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ replica of the closed p switch, equal to NPswv
 * arep: replica amplifier: pb rises while x > vctrl, so x follows vctrl
 NPareppt arep_tp pbr vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p-pair tail, 5 uA from pbr
 NParepp1 arep_dp1 x arep_tp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ p pair: works from vss up to about 0.3 V
@@ -106,4 +132,22 @@ Cw24 abuf_tp vss {cwire}
 Cw25 abuf_dp1 vss {cwire}
 Cw26 abuf_tn vss {cwire}
 Cw27 abuf_dn1 vss {cwire}
+Cws0 ndn_x0 vss {cwire}
+Cws1 ndn_x1 vss {cwire}
+Cws2 ndn_x2 vss {cwire}
+Cws3 ndx_x0 vss {cwire}
+Cws4 ndx_x1 vss {cwire}
+Cws5 ndx_x2 vss {cwire}
+Cws6 nsk_x0 vss {cwire}
+Cws7 nsk_x1 vss {cwire}
+Cws8 nsk_x2 vss {cwire}
+Cws9 npsr_x0 vss {cwire}
+Cws10 npsr_x1 vss {cwire}
+Cws11 npsr_x2 vss {cwire}
+Cws12 nrsk_x0 vss {cwire}
+Cws13 nrsk_x1 vss {cwire}
+Cws14 nrsk_x2 vss {cwire}
+Cws15 nprsr_x0 vss {cwire}
+Cws16 nprsr_x1 vss {cwire}
+Cws17 nprsr_x2 vss {cwire}
 .ends cp

@@ -1,0 +1,39 @@
+"""Which ngspice log lines void a run (luarin.spice.log_failures). Log excerpts typed in here, in the form
+ngspice 45 prints them."""
+from luarin import spice
+
+OP_HEAD = "Note: No compatibility mode selected!\n"
+
+
+def test_clean_log_has_no_failure():
+    assert spice.log_failures(OP_HEAD + "Note: Starting dynamic gmin stepping\n"
+                              "Note: Dynamic gmin stepping completed\nvx = 2.98e-01\n") == []
+
+
+def test_singular_matrix_during_stepping_that_completes_is_not_a_failure():
+    log = (OP_HEAD + "Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node n.xcl0.ndn_2#di\n\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert spice.log_failures(log) == []
+
+
+def test_singular_matrix_followed_by_failed_stepping_is_a_failure():
+    log = (OP_HEAD + "Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node n.x1.a\n"
+           "Warning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+    bad = spice.log_failures(log)
+    assert len(bad) == 1 and "singular matrix" in bad[0]
+
+
+def test_singular_matrix_outside_stepping_is_a_failure():
+    log = OP_HEAD + "Warning: singular matrix:  check node n.x1.a\nvx = 1\n"
+    assert len(spice.log_failures(log)) == 1
+
+
+def test_aborted_transient_is_a_failure_and_benign_words_are_not():
+    log = ("Error: Transient op failed, timestep too small\n"
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node ibcp\n"
+           "run simulation(s) aborted\n")
+    assert len(spice.log_failures(log)) == 3
+    assert spice.log_failures("reltol = 0.001\nerrors = 0\n") == []

@@ -137,16 +137,33 @@ Newest step last. Each names the run or test that showed it.
 ### Mismatch in the PFD and pump (second review, case S4)
 - **Static offset of 5.3 ps sigma from pfd and cp mismatch** (pump bench at tt, seeds 1..10, mc = 1: balance
   skew −11.1…+7.0 ps against −0.88 ps at mc = 0). The loop bench had run with mc = 0 only. Cause, from the
-  same decks with mismatch left in one part at a time (seeds 1, 5 and 7, labelled by reading each run's
-  charge): the PFD's 1- and 2-fin gates, whose up and dn paths (and the steering gates that follow) turn
-  into a timing difference at the pump one for one (+2.3, −7.6, +1.1 ps); and the pump's sources, where the
-  20-fin main devices copy 4-fin replica and reference devices at moderate inversion (σ about 11 mV between
-  each pair) for the 21 ps of the reset pulse (+8.8, −2.0, −3.4 ps); the rest of the pump adds under 2 ps.
-  Fix: not made at this step. The loop bench now reruns these seeds at its corner and adds the worst shift
-  to phase_err_ps and spur_dbc, so both rows read the mismatch; the PFD's path devices, the pump's
-  source/replica matching and the reset pulse length are the parts to resize. One seed (3 at tt) left the
-  operating point without a solution ("trouble with node ibcp"); the mismatch decks carry a 1 TΩ shunt on
-  every node (0.7 pA at most).
+  pump bench's mismatch decks rerun with mismatch left in one group of devices at a time (tt, seeds 1..10;
+  the draws differ from the full run's, so each group gives a sigma, not a split of one seed): the pump's
+  sources, whose 20-fin main devices copied 4-fin replica and reference devices at 2.5 µA a fin, 2.7 ps; the
+  PFD's 1-fin flip-flop gates 2.0 ps and its 2-fin output stages 1.2 ps, whose up/dn delay differences reach
+  the pump one for one; switches, steering gates, amplifiers and reset chain 0.1–0.4 ps each. The loop bench
+  now reruns these seeds at its corner and adds the worst shift to phase_err_ps and spur_dbc. Three sizings
+  were run through the loop bench at tt, ss_105c and ff_m40c (worst shift over the seeds; spur at ss_105c,
+  N = 18, the worst case):
+  1. Pump mirror devices as stacks of four, replica leg at full scale, PFD at 4 times its fins: shift 2.2
+     (tt), 3.6 (ss), 2.0 ps (ff); phase error ≤ 4.7 ps everywhere; spur −33.3 dBc.
+  2. PFD at 8 times, pump switches and steering gates at twice their fins: shift 2.4 / 2.5 ps (tt / ss);
+     spur −34.6 dBc; the loop at ff_m40c stopped on "timestep too small" (refg and fbg then carried 32 fins
+     of gate).
+  3. As 2, with the PFD's clock-input devices at 4 fins (16 fins on refg and fbg): shift 2.0 / 3.3 / 3.3 ps;
+     phase error ≤ 4.8 ps; spur −33.0 dBc. Kept: its sigma is the lowest at tt and ss (1.14 and 1.46 ps).
+  (PFD at 4 times with sizing 2's pump read 3.7 / 3.9 ps at ss / ff, within the ten seeds' scatter.) The
+  spur row stays missed at ss_105c, N = 18 (pending); the ref conditioner's and divider's gates are not in a
+  mismatch run yet.
+- **The mismatch decks' operating point failed for some seeds** ("trouble with node ibcp", seed 3 at tt,
+  with or without a 1 TΩ shunt on every node). Fix: the mismatch decks, and the mc = 0 deck they are compared
+  with, start from uic and give the first two reference cycles to start-up.
+- **A "singular matrix" warning during gmin stepping voided a pump run at ff_m40c** although the stepping
+  completed. Fix: luarin.spice.log_failures lets that warning pass only when the next stepping message says
+  completed (tests/test_spice_log.py); anywhere else it still voids the run.
+- **Loop decks at ff_m40c stopped on "timestep too small" at the bench driver's inner node** once the PFD
+  was larger (sizings 2 and 3). The bench driver's nodes carried no wire load. Fix: cwire on both, as on every local
+  net; the same deck then ran through.
 
 ### Second corner pass (a faster host; every bench run again)
 - **Bias bench read start_ok = 0 at ff_m40c, code 63.** The operating point found no solution by gmin or
