@@ -27,6 +27,7 @@ prints locked = 0.
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +44,7 @@ T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 3          # ref cycles held in reset
 LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "48"))   # compared ref cycles after the start edge
-TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: over 100 steps a cycle at 4.5 GHz
+TSTEP = os.environ.get("LOOP_TSTEP", "1p")   # max step: over 200 steps a cycle at 4.5 GHz (2 ps stopped a deck at ff -40 C)
 VCONT0 = "0.5*vdd"       # corrector control preset
 E_START = 20e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
 #                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (docs/design-notes.md)
@@ -232,7 +233,6 @@ def mux_dip(work, vdd, t_from):
 
 def pump_mismatch(vdd, workdir):
     """Shifts of the pfd + cp balance skew over the pump bench's fixed seeds (mc = 1) from mc = 0, in ps."""
-    from concurrent.futures import ThreadPoolExecutor
     common = pump.COMMON.format(header=spice.corner_header(), netlist=spice.cells_netlist())
     workers = int(os.environ.get("LUARIN_WORKERS", "4"))
     seeds = [None] + list(pump.MC_SEEDS)

@@ -45,4 +45,4 @@ def plot(bands_csv, trim_csv, out_png, title="ring tuning"):
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         sys.exit("usage: plot_tuning.py ring_bands.csv ring_trim.csv out.png")
-    plot(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]), title="ring tuning, tt_025c")
+    plot(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]), title="ring tuning, tt_025c, 25 C")

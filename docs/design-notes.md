@@ -163,7 +163,11 @@ Newest step last. Each names the run or test that showed it.
   completed (tests/test_spice_log.py); anywhere else it still voids the run.
 - **Loop decks at ff_m40c stopped on "timestep too small" at the bench driver's inner node** once the PFD
   was larger (sizings 2 and 3). The bench driver's nodes carried no wire load. Fix: cwire on both, as on every local
-  net; the same deck then ran through.
+  net; the same deck then ran through. In the next CI run the deck at N = 18 stopped the same way, 100 ps after a
+  ref edge, after "singular matrix" warnings at the internal node of a divider dummy load (a device with its
+  drain, source and bulk tied). With KLU or without, a 1 TΩ shunt, gmin 1e-15, trtol 1 or xmu 0.4 it still
+  stopped; with a 1 ps maximum step (the kit notes allow ASAP7 to need it) it ran through. Fix: the loop bench's
+  maximum step is 1 ps.
 
 ### Second corner pass (a faster host; every bench run again)
 - **Bias bench read start_ok = 0 at ff_m40c, code 63.** The operating point found no solution by gmin or
