@@ -8,7 +8,9 @@ Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would 
      Reset for three reference cycles (rstb = 0, vc_hold = 1, cp_en = 0): the ring follows ref, vctrl sits at
      vmid. rstb and vc_hold release after a ref falling edge; the next ref rising edge starts the ring; cp_en
      rises at the following ref falling edge. vctrl starts at vmid, away from its locked value: the first
-     reference cycles carry the phase error that the loop then removes (start_err_ps).
+     reference cycles carry the phase error that the loop then removes (start_err_ps). A short probe run of
+     the same deck (two compared cycles) first measures the first cycle's error, and one secant step moves
+     the vctrl preset so that the first error is near E_START.
   3. Figures from the waveforms (luarin.measure): locked (the architecture's criterion over the last 16
      reference cycles), start_err_ps (largest |e_k| in the first four compared cycles), phase_err_ps (output-
      referred: |mean period error of the cycle that ends on the injected edge| over the last 16 cycles),
@@ -46,6 +48,7 @@ RESET_CYCLES = 3          # ref cycles held in reset
 LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "48"))   # compared ref cycles after the start edge
 TSTEP = os.environ.get("LOOP_TSTEP", "1p")   # max step: over 200 steps a cycle at 4.5 GHz (2 ps stopped a deck at ff -40 C)
 VCONT0 = "0.5*vdd"       # corrector control preset
+PROBE_CYCLES = 2           # compared cycles of the probe run that trims the vctrl preset
 E_START = 20e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
 #                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (docs/design-notes.md)
 
@@ -231,6 +234,17 @@ def mux_dip(work, vdd, t_from):
     return worst
 
 
+def first_error(work, vdd, t_ring_start):
+    """e_k of the first compared reference cycle of a loop run (fbg minus refg, s)."""
+    w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])
+    refg = measure.crossings(w["time"], w["refg"], vdd / 2, "rise")
+    fbg = measure.crossings(w["time"], w["fbg"], vdd / 2, "rise")
+    refg = refg[refg > t_ring_start + T_REF / 2]
+    if len(refg) < 1:
+        raise spice.SimulationError("the probe run has no compared reference edge")
+    return float(measure.edge_errors(refg, fbg)[0])
+
+
 def pump_mismatch(vdd, workdir):
     """Shifts of the pfd + cp balance skew over the pump bench's fixed seeds (mc = 1) from mc = 0, in ps."""
     common = pump.COMMON.format(header=spice.corner_header(), netlist=spice.cells_netlist())
@@ -258,6 +272,16 @@ def main():
          ", ".join(f"b{b} {f / 1e9:.4f} GHz" for b, f in sorted(seen.items())) +
          f"; K_VCO {kvco / 1e9:.3f} GHz/V; vctrl preset {v_start * 1e3:.1f} mV")
     t_ring_start = T0 + RESET_CYCLES * T_REF
+    # Probe: the loop's first compared cycles from this preset. Releasing the hold and the pump moves vctrl
+    # by about a millivolt, which at ff (K_VCO near 10 GHz/V) took half the preset error away; one secant
+    # step on the probe's first error sets the start error near E_START at every corner.
+    t_probe = t_ring_start + (PROBE_CYCLES + 0.5) * T_REF
+    spice.run(loop_deck(n, band, vdd, v_start, t_probe), work / "probe", "loop", expect=["loop.dat", "mux.dat"])
+    e1 = first_error(work / "probe", vdd, t_ring_start)
+    v_probe = v_start
+    v_start = v_probe + (e1 - E_START) / (T_REF * kvco / (n * F_REF))
+    note(f"probe from vctrl {v_probe * 1e3:.2f} mV: first error {e1 * 1e12:.1f} ps; vctrl preset moved to "
+         f"{v_start * 1e3:.2f} mV")
     t_stop = t_ring_start + LOOP_CYCLES * T_REF + 0.3e-9
     spice.run(loop_deck(n, band, vdd, v_start, t_stop), work, "loop", expect=["loop.dat", "mux.dat"])
     w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])

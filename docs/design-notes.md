@@ -183,5 +183,9 @@ Newest step last. Each names the run or test that showed it.
   From 21–35 ps of start error the same alternation decays (by about 0.6 a cycle at tt, N = 14). Fix at this
   step: the bench's preset aims at 20 ps (start errors 18–35 ps, the row asks ≥ 10 ps) and runs 48 compared
   cycles, since at ss the loop needed more than the 30 it had (vctrl still moving 2.8 mV over the last 16).
+  In the next corner pass the start error ranged 9.4–34 ps for the same 20 ps aim (ff_m40c, N = 18 under
+  the row's 10 ps): releasing the hold and the pump moved vctrl by about 1.4 mV, which at ff's 10.6 GHz/V
+  took most of the preset's offset away. Fix: a probe run of the same deck (two compared cycles) measures the
+  first error, and one secant step corrects the preset; start errors then read 19–20 ps at ff and ss.
   The capture limit itself stays open: the logic's PLL-mode pre-lock must leave the phase error well inside it
   before inj_en, and its lock detector must see the alternation as out of lock (pending: capture_range).

@@ -32,6 +32,6 @@ shows it.
 |---|---|---|---|
 | S1 | The resistor adds no lasting correction in MDLL mode, so the bandwidth is far below plan | held; fixed | Injection clears the phase every cycle, so only capacitor charge corrects the period for good. The filter bypasses R while inj_en = 1 (lpf.sp) and MDLL gain is G_C alone ≈ 0.2; PLL mode switches R in and runs the pump at I_cp/48 (cp.sp). Shown by luarin/loopdesign.py (the recursion with G_R, tests/test_loopdesign.py) and the tt loop settling at about 0.8 a cycle. A lower bound on bw_mhz goes with the model (pending) |
 | S2 | Band search fails at legal frequencies that only the end bands reach | held for the plan; not built yet | The rule (end band: go on to PLL mode, raise search_fail only if the comparator still flags outward there) and the model bench at N = 14 and 18 are written into the logic's and model's pending rows |
-| S3 | The ten-cycle transistor run reads phase error and spur before the static offset | already handled at this step | The transistor loop runs whole (513 s for each N at tt, under the 15 minutes that would call for the two-run form): from a preset 25 ps error to lock (first locked cycle 3–4) and on, 30 compared cycles, with phase error and spur taken over the last 16 |
-| S4 | Static phase error and spur are signed off without mismatch | held; still open and listed | The loop bench runs with mc = 0. A short fixed-seed mc = 1 run of the conditioner, gates, PFD and pump, its worst offset added to phase_err_ps and spur_dbc, is not built yet (pending: case_S4_mismatch). The pump bench's cp_offset_ps (1.0–1.4 ps, mc = 0) is already over its 0.8 ps share |
+| S3 | The ten-cycle transistor run reads phase error and spur before the static offset | already handled at this step | The transistor loop runs whole (__LOOP_T__ for each N at tt in the CI run named in the README, under the 15 minutes that would call for the two-run form): from a preset start error of 18–35 ps to lock and on, 48 compared cycles, phase error and spur over the last 16. The lock criterion guards the case: with 30 cycles the ss_105c, N = 18 run had not settled (vctrl still moving 2.8 mV over the last 16) and read locked = 0 |
+| S4 | Static phase error and spur are signed off without mismatch | held; partly fixed, still open and listed | Shown by the pump bench's new fixed-seed runs (seeds 1..10, mc = 1 in pfd and cp): the static offset's shift had 5.3 ps sigma at tt (worst 12.0 ps at ss_105c) with the first-cut PFD and pump, against a 0.8 ps share. The loop bench now reruns those seeds at its corner and adds the worst shift to phase_err_ps and spur_dbc (magnitudes added). Three sizings followed (design notes): pump mirrors as stacks of four with a full-scale replica, PFD at 8 times its fins: sigma 1.14 ps at tt, worst shift 1.95 (tt), 3.30 (ss_105c), 3.25 ps (ff_m40c). phase_error is met at every corner and N (worst __PE_MAX__); spur is met except at ss_105c, N = 18 (__SPUR_SS18__, pending). Not yet in a mismatch run: the ref conditioner and the divider's gates (pending: case_S4_mismatch) |
 | S5 | The 9-bit frequency count wraps, so a slow reference passes band search | held for the plan; not built yet | fcnt and the logic come in step 2; their pending rows carry the sticky overflow bit and the failure exit after the retries, and the 50 MHz case for the logic bench |
