@@ -14,7 +14,7 @@ in `benches/` run them in ngspice; `luarin/` holds the measurements, the loop de
                                    └──────► pfd ◄───────────────────┘                            │
                                              │ up/dn                                             │
                                              ▼                                                   │
-                              cp (I_cp; I_cp/48 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
+                              cp (I_cp; I_cp/K, K ≈ 50, in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
  bias (β-multiplier, trim[5:0]) ──► ibias (ring), ibcp, ibdcc, ibcmp
  ck_ring ──► dcc_cor (Inv1 starved, Inv2, Inv3 starved) ──► outbuf (5 stages) ──► ck_out (30 fF)
                     ▲ vcont ◄──────────── dcc_det (pump on C1) ◄────────────────────────┘
@@ -23,28 +23,43 @@ in `benches/` run them in ngspice; `luarin/` holds the measurements, the loop de
 ## Results
 
 Figures from ngspice on the hand-written netlists (schematic); the model is not built yet, so no figure
-here comes from it. Each names its run: `signoff sim signoff/mdll.toml BENCH --corner CORNER`, the same
-benches that `signoff run` (CI) runs at every corner.
+here comes from it. Every figure below comes from one CI run of commit 3dc5075 (`.ci/run`, which runs
+`signoff run signoff/mdll.toml`: every bench at every corner of the locked rows, 1030 s in all on this
+host), except where a row names another run. One bench at one corner is
+`signoff sim signoff/mdll.toml BENCH --corner CORNER`.
 
-| row (limit) | tt_025c | ss_105c | ff_m40c | run |
+| row (limit) | tt_025c | ss_105c | ff_m40c | bench |
 |---|---|---|---|---|
 | loop locked at N = 14 / 18 (1) | 1 / 1 | 1 / 1 | 1 / 1 | loop |
-| static phase error, N = 14 / 18 (≤ 6 ps) | 0.16 / 0.51 ps | 2.45 / __SS18PE__ ps | 0.59 / 1.02 ps | loop |
-| reference spur, N = 14 / 18 (≤ −35 dBc) | −64.3 / −53.9 dBc | −37.8 / __SS18SP__ dBc | −46.1 / −41.0 dBc | loop |
-| start error, N = 14 / 18 (≥ 10 ps) | 29.8 / 22.9 ps | __SS14ST__ / __SS18ST__ ps | 21.5 / 23.3 ps | loop |
-| power, N = 14 / 18 (≤ 20 mW, tt) | 0.47 / 0.50 mW | — | — | loop |
-| lowest output frequency, −40 / 105 °C (≤ 3.5 GHz) | 2.15 / 2.28 GHz | __RING_SS__ | __RING_FF__ | ring |
-| highest output frequency, −40 / 105 °C (≥ 4.5 GHz) | 7.67 / 7.94 GHz | | | ring |
-| least band overlap, −40 / 105 °C (≥ 20 %) | 54.9 / 24.9 % | | | ring |
-| trim step, largest / smallest (≤ 0.25 %, ≥ 0 %) | 0.213 / 0.096 % | | | ring |
-| output duty error, 10 seeds, 40–60 % in (≤ 2 %; stretch ≤ 1 %) | 1.14 % | __DCC_SS__ | __DCC_FF__ | dcc |
+| static phase error with mismatch, N = 14 / 18 (≤ 6 ps) | 2.12 / 2.56 ps | 4.02 / 4.90 ps | 3.30 / 3.35 ps | loop |
+| reference spur with mismatch, N = 14 / 18 (≤ −35 dBc) | −42.5 / −39.0 dBc | −36.5 / **−32.8 dBc, unmet** | −37.1 / −35.3 dBc | loop |
+| of which: phase error at mc = 0, N = 14 / 18 | 0.17 / 0.61 ps | 0.72 / 1.60 ps | 0.05 / 0.09 ps | loop |
+| of which: spur at mc = 0, N = 14 / 18 | −63.3 / −52.3 dBc | −49.6 / −42.0 dBc | −51.6 / −51.9 dBc | loop |
+| of which: worst PFD + pump mismatch shift, seeds 1..10 | 1.95 ps | 3.30 ps | 3.25 ps | loop |
+| start error, N = 14 / 18 (≥ 10 ps) | 20.2 / 20.2 ps | 20.2 / 19.2 ps | 20.0 / 19.2 ps | loop |
+| power, N = 14 / 18 (≤ 20 mW, tt) | 0.50 / 0.53 mW | — | — | loop |
+| lowest output frequency, −40 / 105 °C (≤ 3.5 GHz) | 2.15 / 2.28 GHz | 1.78 / 1.69 GHz | 2.59 / 2.98 GHz | ring |
+| highest output frequency, −40 / 105 °C (≥ 4.5 GHz) | 7.67 / 7.94 GHz | 6.10 / 6.19 GHz | 9.36 / 9.75 GHz | ring |
+| least band overlap, −40 / 105 °C (≥ 20 %) | 54.9 / 24.9 % | 38.3 / **14.3 %, unmet** | 64.8 / 33.3 % | ring |
+| largest trim step, −40 / 105 °C (≤ 0.25 %) | 0.213 / 0.141 % | 0.187 / 0.123 % | 0.224 / 0.153 % | ring |
+| smallest trim step, −40 / 105 °C (≥ 0 %) | 0.162 / 0.096 % | 0.135 / 0.084 % | 0.173 / 0.104 % | ring |
+| output duty error, 10 seeds, 40–60 % in (≤ 2 %; stretch ≤ 1 %, missed) | 1.14 % | 1.83 % | 1.24 % | dcc |
 | divider count errors, N = 14…18 (0) | 0 | 0 | 0 | div |
 | bias start-up, trim 0 and 63 (1) | 1 | 1 | 1 | bias |
 
-The loop runs on transistors throughout, from preset band, trim and N codes and a vctrl offset, until locked
-and 16 reference cycles more (30 compared cycles, 513 s for each N at tt). Rows that the model, the logic
-and the flow carry (jitter, lock time, temperature ramp, bandwidth, model agreement, logic bench, slack)
-are not built yet and stand in `signoff/pending`.
+The phase error and spur rows carry mismatch: the loop bench runs its loop at mc = 0 and then the pump
+bench's fixed-seed mismatch decks of the PFD and pump (seeds 1..10, mc = 1) at the same corner, and adds the
+worst shift of the static offset to both (magnitudes added, a bound). The ref conditioner's and divider's
+gates are not in that run yet. The loop runs on transistors throughout, from preset band, trim and N codes
+and a vctrl preset that a short probe run trims to about 20 ps of start error, until locked and on to 48
+compared reference cycles (350–400 s for each N and corner in the CI run above). The 50-seed duty run
+(`make dcc-50`, tt_025c): worst 1.26 %, mean 0.61 %, sigma 0.48 %. Rows that the model, the logic and the
+flow carry (jitter, lock time, temperature ramp, bandwidth, model agreement, logic bench, slack) are not
+built yet and stand in `signoff/pending`, as do the two unmet rows above.
+
+Plots (generated, each by the script named in it): `docs/plots/lock_tt.png`, vctrl and e_k of the loop bench
+at tt_025c, N = 14 and 18, from the CI run above; `docs/plots/tuning_tt.png`, the ring's bands and trim at
+tt_025c and 25 °C, from `signoff sim signoff/mdll.toml ring --corner tt_025c --at temp=25`.
 
 Only `signoff`'s last line SIGNOFF PASS signs a design off. This step ends SIGNOFF OPEN: what is not met
 or not built yet stands in `signoff/pending`, each row with its reason, and CI prints that list.
@@ -77,7 +92,7 @@ wall time.
 - `benches/`: the command benches that signoff runs (ring, bias, div, dcc, loop, pump, wincmp).
 - `luarin/`: measurements (`measure.py`), ngspice plumbing (`spice.py`), loop design (`loopdesign.py`), plot
   generators (`plot_lock.py`, `plot_tuning.py`).
-- `tests/`: pytest on the measurements and the loop design; `tests/faults/`: planted bugs for `[[fault]]`.
+- `tests/`: pytest on the measurements, the loop design and the ngspice log check; `tests/faults/`: planted bugs for `[[fault]]`.
 - `signoff/`: `mdll.toml`, the locked `mdll.limits.toml`, and `pending`.
 - `docs/`: `design-notes.md` (each design failure, cause and fix), `review.md` (the review findings and how
   each stands), `plots/`.
