@@ -29,7 +29,6 @@ prints locked = 0.
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -248,18 +247,10 @@ def first_error(work, vdd, t_ring_start):
 def pump_mismatch(vdd, workdir):
     """Shifts of the pfd + cp balance skew over the pump bench's fixed seeds (mc = 1) from mc = 0, in ps."""
     common = pump.COMMON.format(header=spice.corner_header(), netlist=spice.cells_netlist())
-    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
-    seeds = [None] + list(pump.MC_SEEDS)
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        runs = list(ex.map(lambda sd: pump.tran_run(common, vdd, pump.MC_OFFSETS_PS,
-                                                    f"{workdir}/{'mc0' if sd is None else f'mc{sd}'}",
-                                                    seed=sd, uic=True)[1], seeds))
-    bal = [pump.balance_skew_ps(r) for r in runs]
-    if len({round(b, 6) for b in bal[1:]}) < 2:
-        raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
-    note(f"pfd + cp balance skew (ps): mc = 0 {bal[0]:+.3f}; seeds " +
-         " ".join(f"{sd}: {b:+.3f}" for sd, b in zip(pump.MC_SEEDS, bal[1:])))
-    return [b - bal[0] for b in bal[1:]]
+    bal0, bal = pump.mismatch_balances(common, vdd, prefix=f"{workdir}/")
+    note(f"pfd + cp balance skew (ps): mc = 0 {bal0:+.3f}; seeds " +
+         " ".join(f"{sd}: {b:+.3f}" for sd, b in zip(pump.MC_SEEDS, bal)))
+    return [b - bal0 for b in bal]
 
 
 def main():

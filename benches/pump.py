@@ -50,8 +50,8 @@ T_REF_PS = 4000.0
 T0_PS = 1000.0
 OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)   # fbg edge minus refg edge; first is warm-up
 VC_SHARES = (0.30, 0.45, 0.60)
-# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two zero-skew cycles and
-# +-20 ps for the slope, after one warm-up cycle
+# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two start-up cycles, two
+# zero-skew cycles and +-20 ps for the slope
 MC_SEEDS = range(1, 11)
 MC_OFFSETS_PS = (0, 0, 0, 0, 20, -20)
 # Some seeds leave the operating point without a solution ("trouble with node ibcp", seed 3 at tt, with or
@@ -208,6 +208,19 @@ def balance_skew_ps(rows):
     return skew0 - (sum(r["q"] for r in zeros) / len(zeros)) / slope
 
 
+def mismatch_balances(common, vdd, prefix=""):
+    """Balance skews (ps) of pfd + cp at mc = 0 and over MC_SEEDS with mc = 1, each run from uic in its own
+    folder (prefix + mc0, mc1, ...); fails when mismatch visibly did not apply. Returns (mc = 0, [seeds])."""
+    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"{prefix}mc{sd or 0}", seed=sd,
+                                               uic=True)[1], [None] + list(MC_SEEDS)))
+    bal = [balance_skew_ps(r) for r in runs]
+    if len({round(b, 6) for b in bal[1:]}) < 2:
+        raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
+    return bal[0], bal[1:]
+
+
 def main():
     t_start = time.time()
     header, netlist = spice.corner_header(), spice.cells_netlist()
@@ -264,16 +277,9 @@ def main():
     spice.emit("pump_power_uw", power * 1e6)
 
     # 3. mismatch (case S4): the static offset the loop settles to, over fixed seeds with mc = 1 in pfd and cp
-    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"mc{sd or 0}", seed=sd, uic=True)[1],
-                           [None] + list(MC_SEEDS)))
-    bal0 = balance_skew_ps(runs[0])
-    bal = [balance_skew_ps(r) for r in runs[1:]]
+    bal0, bal = mismatch_balances(common, vdd)
     for sd, b in zip(MC_SEEDS, bal):
         print(f"# seed {sd:2d}: balance skew {b:+.3f} ps (mc = 0: {bal0:+.3f} ps)")
-    if len({round(b, 6) for b in bal}) < 2:
-        raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
     shift = [b - bal0 for b in bal]
     mean = sum(shift) / len(shift)
     sigma = (sum((x - mean) ** 2 for x in shift) / (len(shift) - 1)) ** 0.5

@@ -72,8 +72,9 @@ def log_failures(text):
     """Lines of an ngspice log that void the run.
 
     A 'singular matrix' warning met while an operating point is being stepped (gmin or source stepping) is
-    not a failure when the next stepping message of the log says that stepping completed: the solver
-    recovered and the operating point stands. Met anywhere else, or followed by a failed stepping, it is.
+    not a failure when the line that follows it (past blank lines and further singular-matrix warnings) says
+    that the stepping completed: the solver recovered and the operating point stands. Met anywhere else, or
+    followed by anything else, it is.
     """
     lines = text.splitlines()
     bad = []
@@ -81,8 +82,8 @@ def log_failures(text):
         if not _FATAL.search(ln) or _BENIGN.search(ln):
             continue
         if "singular matrix" in ln.lower():
-            nxt = next((x for x in lines[i + 1:] if _STEPPING.search(x)), "")
-            if "completed" in nxt.lower():
+            nxt = next((x for x in lines[i + 1:] if x.strip() and "singular matrix" not in x.lower()), "")
+            if _STEPPING.search(nxt) and "completed" in nxt.lower():
                 continue
         bad.append(ln)
     return bad

@@ -37,3 +37,11 @@ def test_aborted_transient_is_a_failure_and_benign_words_are_not():
            "run simulation(s) aborted\n")
     assert len(spice.log_failures(log)) == 3
     assert spice.log_failures("reltol = 0.001\nerrors = 0\n") == []
+
+
+def test_singular_matrix_in_a_transient_is_a_failure_even_if_a_later_stepping_completes():
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "Warning: singular matrix:  check node n.x1.a\n"
+           "No. of Data Rows : 1000\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert len(spice.log_failures(log)) == 1
