@@ -60,7 +60,7 @@ Nsk_0 tn nb nsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20)
 Nsk_1 nsk_x0 nb nsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nsk_2 nsk_x1 nb nsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nsk_3 nsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
-Nswv vctrl gvn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl: 10 fins (matching; its drop at 50 uA is near 10 mV)
+Nswv vctrl gvn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl: 10 fins (matching); twice the 5 fins that kept the drop near 20 mV at 50 uA
 Nswd dmp gdn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp, equal to the vctrl switch
 NPsr_0 tp pb npsr_x0 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ up source, stack of four 20-fin devices, gate from the replica loop
 NPsr_1 npsr_x0 pb npsr_x1 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
@@ -69,7 +69,7 @@ NPsr_3 npsr_x2 pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(
 NPswv vctrl gvp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl
 NPswd dmp gdp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp
 * replica leg at full scale, switches always on
-Nrsk_0 trn nb nrsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ replica sink, equal to Nsk (a full-scale copy matches it to 3 mV sigma)
+Nrsk_0 trn nb nrsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ replica sink, equal to Nsk (by fin count, 20 mV x sqrt(2/80) = 3.2 mV sigma between the two stacks; not simulated alone)
 Nrsk_1 nrsk_x0 nb nrsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nrsk_2 nrsk_x1 nb nrsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nrsk_3 nrsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
