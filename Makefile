@@ -1,28 +1,41 @@
-# luarin-mdll: the project's commands. Python comes from the venv that `make venv` (or .ci/run) makes.
-PY      ?= python3
+# ==============================================================================
+# Makefile              luarin-mdll commands
+# ==============================================================================
+
+VENV    := build/venv
+PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test pytest signoff loop-tt dcc-50 plots pending
+.PHONY: test pytest signoff loop-tt dcc-50 pending venv
 
-# The test command: measurements' tests, then the sign-off on every configuration in signoff/.
+# python environment
+# Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.stamp
+
+# test command
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/.stamp
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-# The main job: the typical loop at N = 14 and 18, then the lock transient plot from its waveforms.
-loop-tt:
+# main job
+loop-tt: $(VENV)/.stamp
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
 	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 docs/plots/lock_tt.png
 
-# The 50-seed duty run (finding R11): mean, sigma and worst over 50 fixed seeds at tt.
-dcc-50:
+# 50-seed duty run
+dcc-50: $(VENV)/.stamp
 	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner tt_025c
 
 pending:
