@@ -32,7 +32,7 @@ signoff: $(VENV)/.stamp
 loop-tt: $(VENV)/.stamp
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
-	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 docs/plots/lock_tt.png
+	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 doc/plots/lock_tt.png
 
 # 50-seed duty run
 dcc-50: $(VENV)/.stamp

@@ -9,7 +9,7 @@ ibcp, ibdcc and ibcmp 2-fin nmos diodes (the pump's, detector's and comparator's
 start_ok = 1 when, at both codes, every output current at the end of the ramp run is within 10 % of its
 operating-point value and the operating point is not the zero-current state; else 0.
 Prints start_ok and the currents at code 0 and 63 (ibias_ua_t0, ibias_ua_t63, ibcp_ua, ibdcc_ua, ibcmp_ua,
-their end-of-ramp errors), the bias power, and the wall time.
+their end-of-ramp errors), the bias power, and the wall and ngspice CPU time (wall_s, cpu_s).
 """
 import sys
 import time
@@ -111,7 +111,7 @@ def main():
                 ok = 0
         spice.emit(f"bias_power_mw_t{c}", -op["isup"][-1] * vdd * 1e3)
     spice.emit("start_ok", ok)
-    spice.emit("wall_s", time.time() - t0)
+    spice.emit_times(t0)
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ Checks, each failure adding one to count_errors:
   - PLL mode: sel = 0 and selb = 1 at every sample, fbg still at every N-th edge.
 Prints count_errors, path_skew_ps (R1: |(ref -> refg) - (fb -> fbg)| at the gated edges in lock),
 sel_margin_min_ps (smallest sel margin over all windows), div_power_mw (divider supply power, largest
-over N, at the test top) and the wall time of the bench.
+over N, at the test top) and the wall and ngspice CPU time of the bench (wall_s, cpu_s).
 """
 import sys
 import time
@@ -312,7 +312,7 @@ def main():
     spice.emit("path_skew_ps", max(abs(s) for s in skews))
     spice.emit("sel_margin_min_ps", min(margins))
     spice.emit("div_power_mw", max(powers))
-    spice.emit("wall_time_s", time.time() - start)
+    spice.emit_times(start)
 
 
 if __name__ == "__main__":

@@ -2,29 +2,31 @@
 """Loop bench: the whole MDLL on transistors (spice/mdll.sp with every block), locked from preset codes.
 
 Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would drive it:
-  1. Preset band: a short binary search on the corner's free-running ring (vco_ring + bias alone, trim 32,
-     vctrl at vmid), four steps and the nearer of the last two bands, as the band search of the plan does.
+  1. Preset band: a binary search on the whole top free-running (pump parked, divider in reset, vctrl held),
+     four steps toward N·f_ref at vmid and the nearer of the last two bands, as the plan's band search does.
+     Two more free-running points on that band's curve place the vctrl preset E_START slow.
   2. The transistor loop: ref from an ideal PWL through a two-inverter driver; ck_out loaded with 30 fF.
-     Reset for three reference cycles (rstb = 0, vc_hold = 1, cp_en = 0): the ring follows ref, vctrl sits at
-     vmid. rstb and vc_hold release after a ref falling edge; the next ref rising edge starts the ring; cp_en
-     rises at the following ref falling edge. vctrl starts at vmid, away from its locked value: the first
-     reference cycles carry the phase error that the loop then removes (start_err_ps). A short probe run of
-     the same deck (two compared cycles) first measures the first cycle's error, and one secant step moves
-     the vctrl preset so that the first error is near E_START.
-  3. Figures from the waveforms (luarin.measure): locked (the architecture's criterion over the last 16
-     reference cycles), start_err_ps (largest |e_k| in the first four compared cycles), phase_err_ps (output-
-     referred: |mean period error of the cycle that ends on the injected edge| over the last 16 cycles),
-     spur_dbc (from the ck_out phase sequence over the last 16 reference cycles), power_mw (the mdll supply
-     over the last 16 cycles).
-  4. Mismatch (second review, case S4): the loop run has mc = 0, so the pump bench's fixed-seed runs of pfd
+     Reset for RESET_CYCLES reference cycles (rstb = 0, cp_en = 0): the ring follows ref. rstb releases
+     after a ref falling edge; the next ref rising edge starts the ring; cp_en rises at the following ref
+     falling edge. A probe run of the same deck (one compared cycle) measures the first error from the
+     preset, and one secant step moves the vctrl preset so that the first error is near E_START.
+  3. The main run: LOOP_CYCLES compared cycles. At compared edge STEP_EDGE the reference moves STEP_PS
+     later for good (a phase step), so that the settling holds two independent events and the fit below
+     can tell the lasting correction from the one-cycle one.
+  4. Figures (luarin.measure): locked (the architecture's criterion over the last 16 cycles), start_err_ps
+     (largest |e_k| in the first four compared cycles), g_c and g_p (least-squares fit of
+     d[k+1] = d[k] - g_c e[k] - g_p (e[k] - e[k-1]), d = e - the step's own share, over the compared
+     cycles from the second on: the first follows the ring's start, not an injection), phase_err_ps
+     (output-referred, over the last TAIL_CYCLES), spur_dbc (ck_out phase sequence, same cycles), power_mw
+     (mdll supply, same cycles), mux_dip_mv (finding R8), wall_s and cpu_s.
+  5. Mismatch (second review, case S4): the loop run has mc = 0, so the pump bench's fixed-seed runs of pfd
      and cp (benches/pump.py, seeds 1..10, mc = 1) are run here at the same corner: each seed's balance skew
-     (the refg-to-fbg skew at zero net charge a cycle) less the one at mc = 0 is the shift mismatch adds to
-     the loop's static offset. phase_err_ps and spur_dbc take the worst shift, magnitudes added (a bound):
-     phase_err_ps = |phase error at mc = 0| + max |shift|; spur_dbc from the sawtooth amplitudes added,
-     10^(spur/20) + f_out * max |shift|. The mc = 0 figures are printed as phase_err_mc0_ps and
-     spur_mc0_dbc. Mismatch in the ref conditioner and the divider's gates is not in this run.
-The run length is a fixed count of reference cycles (LOOP_CYCLES); a loop that has not settled within it
-prints locked = 0.
+     less the one at mc = 0 is the shift mismatch adds to the loop's static offset. phase_err_ps and
+     spur_dbc take the worst shift, magnitudes added (a bound): phase_err_ps = |phase error at mc = 0| +
+     max |shift|; spur_dbc from the sawtooth amplitudes added, 10^(spur/20) + f_out * max |shift|. The mc = 0
+     figures are printed as phase_err_mc0_ps and spur_mc0_dbc. Mismatch in the ref conditioner, the mux and
+     the divider's gates is not in this run (signoff/pending, case_S4_mismatch).
+The run length is a fixed count of reference cycles; a loop that has not settled within it prints locked = 0.
 """
 import os
 import sys
@@ -43,13 +45,19 @@ ROOT = Path(__file__).resolve().parents[1]
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
-RESET_CYCLES = 3          # ref cycles held in reset
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "48"))   # compared ref cycles after the start edge
-TSTEP = os.environ.get("LOOP_TSTEP", "1p")   # max step: over 200 steps a cycle at 4.5 GHz (2 ps stopped a deck at ff -40 C)
+RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "20"))   # compared ref cycles after the start edge
+TAIL_CYCLES = 8           # last cycles for phase error, spur and power
+LOCK_WINDOW = 16          # the architecture's lock criterion, last 16 cycles
+STEP_EDGE = 2             # compared edge at which ref moves STEP_PS later
+STEP_PS = 6.0             # well inside the lock criterion's 10 ps once settled
+TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: 110 steps a cycle at 4.5 GHz
 VCONT0 = "0.5*vdd"       # corrector control preset
-PROBE_CYCLES = 2           # compared cycles of the probe run that trims the vctrl preset
-E_START = 20e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
-#                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (docs/design-notes.md)
+PROBE_CYCLES = 1           # compared cycles of the probe run that trims the vctrl preset
+E_START = 15e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
+#                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (doc/design-notes.md)
+SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(xdut.fb) i(vdd) "
+        "v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)")
 
 
 def note(text):
@@ -107,7 +115,8 @@ vinj inj_en 0 0
 xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo vdd 0 mdll
 cload ck_out 0 30f
 .ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.rz)={vctrl:.5f} v(xdut.vcont)={{{VCONT0}}}
-.tran 2p {tstop:.4g} uic
+.save v(xdut.fb) v(xdut.vctrl)
+.tran {TSTEP} {tstop:.4g} uic
 .control
 run
 set wr_singlescale
@@ -118,16 +127,21 @@ wrdata ring.dat v(xdut.fb) v(xdut.vctrl)
 """
 
 
-def ring_point(n, band, vdd, vctrl, workdir, tag):
-    """(mean vctrl, frequency) of the free-running ring over 3-6 ns, after the bias has settled.
+FREERUN_FROM = 1.5e-9      # bias and ring started: the period is within 0.5 % of its 5 ns value (tt)
+FREERUN_STOP = 3.5e-9      # six or more cycles down to 3 GHz
 
-    In PLL mode the filter's R separates C2 from C1, so the start-up kick moves vctrl by a few mV: the
-    frequency is paired with the vctrl it was measured at, not with the preset.
+
+def ring_point(n, band, vdd, vctrl, workdir, tag):
+    """(mean vctrl, frequency) of the free-running ring over FREERUN_FROM..FREERUN_STOP.
+
+    In PLL mode the filter's R separates C2 from C1, so the start-up kick moves vctrl by some mV: the
+    frequency is paired with the vctrl it was measured at, not with the preset. The probe run of the loop
+    corrects what this pairing misses.
     """
-    spice.run(freerun_deck(n, band, vdd, vctrl, tstop=6e-9), workdir, tag, expect=["ring.dat"])
+    spice.run(freerun_deck(n, band, vdd, vctrl, tstop=FREERUN_STOP), workdir, tag, expect=["ring.dat"])
     w = spice.read_wrdata(workdir / "ring.dat", ["fb", "vctrl"])
     rises = measure.crossings(w["time"], w["fb"], vdd / 2, "rise")
-    rises = rises[rises > 3e-9]
+    rises = rises[rises > FREERUN_FROM]
     if len(rises) < 6:
         raise spice.SimulationError(f"band {band}: the ring did not oscillate ({len(rises)} edges)")
     sel = (w["time"] >= rises[0]) & (w["time"] <= rises[-1])
@@ -138,8 +152,8 @@ def preset(n, vdd, workdir):
     """Preset band and vctrl, as the logic's band search and a vctrl offset would leave them.
 
     Band: four binary steps toward N·f_ref with vctrl near vmid, then the nearer of the last two bands (the
-    plan's search). vctrl: from two points of the chosen band's curve, the value at which the ring runs
-    E_START slow, so the first compared cycle carries about E_START of phase error (fb late).
+    plan's search). vctrl: from two points of the chosen band's curve (vmid and 30 mV toward the aim), the
+    value at which the ring runs E_START slow; the loop's probe run then corrects it.
     """
     target = n * F_REF
     vmid = 0.45 * vdd
@@ -153,19 +167,12 @@ def preset(n, vdd, workdir):
         seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
     best = min(seen, key=lambda b: abs(seen[b][1] - target))
     f_start = target / (1 + E_START / T_REF)
-    # Two secant steps on the band's curve from vmid toward f_start (the curve bends: one slope measured at
-    # vmid misplaced the preset by up to 20 ps of start error at ss_105c). The first step is 30 mV toward it.
     v1, f1 = seen[best]
     v2, f2 = ring_point(n, best, vdd, v1 + (0.03 if f_start > f1 else -0.03), workdir, f"slope{best}")
-    for step in range(2):
-        kvco = (f2 - f1) / (v2 - v1)
-        if kvco <= 0:
-            raise spice.SimulationError(f"band {best}: frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
-        v_start = v2 + (f_start - f2) / kvco
-        if step == 1:
-            break
-        v1, f1 = v2, f2
-        v2, f2 = ring_point(n, best, vdd, v_start, workdir, f"secant{best}")
+    kvco = (f2 - f1) / (v2 - v1)
+    if kvco <= 0:
+        raise spice.SimulationError(f"band {best}: frequency does not rise with vctrl ({kvco:.3g} Hz/V)")
+    v_start = v2 + (f_start - f2) / kvco
     return best, {b: f for b, (v, f) in seen.items()}, kvco, v_start
 
 
@@ -178,7 +185,23 @@ def codes(n, band):
     return "\n".join(lines)
 
 
-def loop_deck(n, band, vdd, v_start, t_stop):
+def ref_pwl(t_stop, step_at=None, step=0.0, edge=20e-12):
+    """The reference's ideal PWL: a 250 MHz square with 20 ps edges, every edge from step_at on moved
+    step later (a phase step; None: none)."""
+    pts = [(0.0, 0)]
+    k = 0
+    while True:
+        t_r = T0 + k * T_REF
+        if t_r > t_stop:
+            break
+        d = step if step_at is not None and t_r >= step_at - T_REF / 4 else 0.0
+        for t, lo in ((t_r + d, 1), (t_r + T_REF / 2 + d, 0)):
+            pts += [(t - edge / 2, 1 - lo), (t + edge / 2, lo)]
+        k += 1
+    return " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in pts)
+
+
+def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0):
     # rstb and vc_hold release 1 ns after a ref falling edge: by then fb has answered that edge (it rises
     # about a ring stage chain after ref falls while the mux passes ref), so the release cannot race an fb
     # edge into the count. cp_en (which also releases the PFD's reset) follows one reference cycle later,
@@ -187,8 +210,8 @@ def loop_deck(n, band, vdd, v_start, t_stop):
     t_cp = t_rel + T_REF
     edge = 20e-12
     return f"""{deck_head(f"luarin-mdll loop bench: N = {n}, band {band}, trim 32")}
-* ref: 250 MHz ideal PWL square with 20 ps edges, then the two-inverter driver
-vref refi 0 pulse(0 {{vdd}} {T0 - edge / 2:.6g} {edge:.3g} {edge:.3g} {T_REF / 2 - edge:.6g} {T_REF:.6g})
+* ref: 250 MHz ideal PWL square with 20 ps edges (a phase step of {step * 1e12:.1f} ps from {(step_at or 0) * 1e9:.3f} ns), then the two-inverter driver
+vref refi 0 pwl({ref_pwl(t_stop, step_at, step, edge)})
 xrd refi ref vddb 0 bench_drv
 * preset codes from the logic (not built yet): N, band, trim
 {codes(n, band)}
@@ -203,6 +226,7 @@ cload ck_out 0 30f
 * start: the filter's capacitors at the preset vctrl (the logic's hold would leave vmid; the preset offset
 * stands for the start error), the corrector's control near its settled value
 .ic v(xdut.vctrl)={v_start:.5f} v(xdut.xlpf.rz)={v_start:.5f} v(xdut.vcont)={{{VCONT0}}}
+.save {SAVE}
 .tran {TSTEP} {t_stop:.6g} uic
 .control
 run
@@ -263,7 +287,7 @@ def main():
          ", ".join(f"b{b} {f / 1e9:.4f} GHz" for b, f in sorted(seen.items())) +
          f"; K_VCO {kvco / 1e9:.3f} GHz/V; vctrl preset {v_start * 1e3:.1f} mV")
     t_ring_start = T0 + RESET_CYCLES * T_REF
-    # Probe: the loop's first compared cycles from this preset. Releasing the hold and the pump moves vctrl
+    # Probe: the loop's first compared cycle from this preset. Releasing the hold and the pump moves vctrl
     # by about a millivolt, which at ff (K_VCO near 10 GHz/V) took half the preset error away; one secant
     # step on the probe's first error sets the start error near E_START at every corner.
     t_probe = t_ring_start + (PROBE_CYCLES + 0.5) * T_REF
@@ -274,19 +298,21 @@ def main():
     note(f"probe from vctrl {v_probe * 1e3:.2f} mV: first error {e1 * 1e12:.1f} ps; vctrl preset moved to "
          f"{v_start * 1e3:.2f} mV")
     t_stop = t_ring_start + LOOP_CYCLES * T_REF + 0.3e-9
-    spice.run(loop_deck(n, band, vdd, v_start, t_stop), work, "loop", expect=["loop.dat", "mux.dat"])
+    # compared edge k is the ref rising edge at t_ring_start + (k + 1) T_REF
+    t_step = t_ring_start + (STEP_EDGE + 1) * T_REF
+    spice.run(loop_deck(n, band, vdd, v_start, t_stop, t_step, STEP_PS * 1e-12), work, "loop",
+              expect=["loop.dat", "mux.dat"])
     w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])
     t = w["time"]
     half = vdd / 2
     refg = measure.crossings(t, w["refg"], half, "rise")
     fbg = measure.crossings(t, w["fbg"], half, "rise")
     out = measure.crossings(t, w["ck_out"], half, "rise")
-    # compared cycles: ref edges after the start edge (the start edge itself has no fbg partner)
     # Injection path: while in reset the mux passes ref, so each ref edge runs the injected edge's own path
     # to ck_out. Its delay (which may exceed one output period) and the polarity it arrives with at ck_out
     # name the injected output edge of every locked cycle.
-    t_probe = T0 + (RESET_CYCLES - 1) * T_REF
-    probe = refg[(refg > t_probe - T_REF / 4) & (refg < t_probe + T_REF / 4)]
+    t_last_reset = T0 + (RESET_CYCLES - 1) * T_REF
+    probe = refg[(refg > t_last_reset - T_REF / 4) & (refg < t_last_reset + T_REF / 4)]
     if len(probe) != 1:
         raise spice.SimulationError("no reference edge in the last reset cycle")
     out_fall = measure.crossings(t, w["ck_out"], half, "fall")
@@ -298,16 +324,21 @@ def main():
     inj_delay = min(nxt_r[0], nxt_f[0]) - probe[0]
     out_inj = out if inj_pol == "rise" else out_fall
     note(f"injection path ref -> ck_out: {inj_delay * 1e12:.1f} ps, arriving as a {inj_pol} edge")
+    # compared cycles: ref edges after the start edge (the start edge itself has no fbg partner)
     refg = refg[refg > t_ring_start + T_REF / 2]
-    if len(refg) < 20:
-        raise spice.SimulationError(f"only {len(refg)} compared reference edges")
+    if len(refg) != LOOP_CYCLES:
+        raise spice.SimulationError(f"{len(refg)} compared reference edges, {LOOP_CYCLES} expected")
     e_k = measure.edge_errors(refg, fbg)
     vc_at_ref = np.interp(refg, t, w["vctrl"])
     counts = measure.counts_per_ref(out, refg)
-    st = measure.lock_status(refg, e_k, vc_at_ref, counts, n, window=16)
+    st = measure.lock_status(refg, e_k, vc_at_ref, counts, n, window=LOCK_WINDOW)
     start_err = float(np.max(np.abs(e_k[:4])))
-    # the last 16 reference cycles
-    last = refg[-17:]
+    # the reference's own share of e_k: the interval that ends at STEP_EDGE is STEP_PS longer
+    phase_k = np.zeros(len(e_k))
+    phase_k[STEP_EDGE] = -STEP_PS * 1e-12
+    fit = measure.loop_gains(e_k[1:], phase_k[1:])
+    # the last TAIL_CYCLES reference cycles
+    last = refg[-(TAIL_CYCLES + 1):]
     out_last = out[(out >= last[0]) & (out < last[-1])]
     inj_last = out_inj[(out_inj >= last[0] - T_REF / 4) & (out_inj < last[-1] + inj_delay + T_REF / n)]
     pe = measure.phase_error(inj_last, last[:-1], n, delay=inj_delay)
@@ -318,17 +349,22 @@ def main():
     power = i_avg * vdd
     np.savetxt(work / "e_k.csv", np.column_stack([refg[:len(e_k)], e_k, vc_at_ref]),
                delimiter=",", header="t_s,e_k_s,vctrl_v", comments="")
-    note(f"e_k (ps): {' '.join(f'{x * 1e12:.1f}' for x in e_k)}")
-    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.1f}' for x in vc_at_ref)}")
+    note(f"e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_k)}")
+    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.2f}' for x in vc_at_ref)}")
     note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts)}")
     note(f"lock: {st}".replace("=", ": "))
+    note(f"fit over compared cycles 1..{len(e_k) - 1}, step of {STEP_PS} ps at edge {STEP_EDGE}: "
+         f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, residual {fit.residual_rms * 1e12:.3f} ps rms, "
+         f"{fit.equations} equations")
     shifts = pump_mismatch(vdd, "mismatch")
     worst = max(abs(x) for x in shifts)
     phase_err_mc = phase_err * 1e12 + worst
     spur_mc = 20 * np.log10(10 ** (spur / 20) + n * F_REF * worst * 1e-12)
-    note(f"wall time {time.time() - t_start:.0f} s for N {n}")
     spice.emit("locked", 1 if st.locked else 0)
     spice.emit("start_err_ps", start_err * 1e12)
+    spice.emit("g_c", fit.g_c)
+    spice.emit("g_p", fit.g_p)
+    spice.emit("fit_residual_ps", fit.residual_rms * 1e12)
     spice.emit("phase_err_ps", phase_err_mc)
     spice.emit("spur_dbc", spur_mc)
     spice.emit("phase_err_mc0_ps", phase_err * 1e12)
@@ -337,6 +373,7 @@ def main():
     spice.emit("power_mw", power * 1e3)
     spice.emit("preset_band", band)
     spice.emit("mux_dip_mv", mux_dip(work, vdd, last[0]) * 1e3)
+    spice.emit_times(t_start)
 
 
 if __name__ == "__main__":

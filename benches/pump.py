@@ -50,10 +50,12 @@ T_REF_PS = 4000.0
 T0_PS = 1000.0
 OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)   # fbg edge minus refg edge; first is warm-up
 VC_SHARES = (0.30, 0.45, 0.60)
-# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two start-up cycles, two
-# zero-skew cycles and +-20 ps for the slope
+# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two start-up cycles, one
+# zero-skew cycle and +-20 ps for the slope, at a 2 ns period (half the deck of 4 ns and two zero-skew cycles;
+# the shifts moved 0.03-0.12 ps at tt, seeds 1..3: design notes)
 MC_SEEDS = range(1, 11)
-MC_OFFSETS_PS = (0, 0, 0, 0, 20, -20)
+MC_OFFSETS_PS = (0, 0, 0, 20, -20)
+MC_T_REF_PS = 2000.0
 # Some seeds leave the operating point without a solution ("trouble with node ibcp", seed 3 at tt, with or
 # without a 1 TOhm shunt on every node): the mismatch runs, and the mc = 0 run they are compared with, start
 # from uic (every node at 0 V, the supplies on) and give two ref cycles to the start-up
@@ -144,22 +146,22 @@ def dc_deck(common, vdd):
                           t_switch_end=f"{STATE_PS + 100:.0f}", tstop=f"{2 * STATE_PS:.0f}", meas="\n".join(meas))
 
 
-def pwl(edges_ps, tstop_ps, vdd):
+def pwl(edges_ps, tstop_ps, vdd, t_ref_ps=T_REF_PS):
     """A clock starting low: rising at each edge time, falling half a period later."""
     pts = [(0.0, 0.0)]
     for t in edges_ps:
-        for tt, v in ((t, 0.0), (t + TEDGE_PS, vdd), (t + T_REF_PS / 2, vdd), (t + T_REF_PS / 2 + TEDGE_PS, 0.0)):
+        for tt, v in ((t, 0.0), (t + TEDGE_PS, vdd), (t + t_ref_ps / 2, vdd), (t + t_ref_ps / 2 + TEDGE_PS, 0.0)):
             pts.append((tt, v))
     pts.append((tstop_ps, 0.0))
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in pts)
 
 
-def tran_meas(vdd, offsets):
+def tran_meas(vdd, offsets, t_ref_ps=T_REF_PS):
     h = vdd / 2
     out = []
     for k in range(1, len(offsets)):
-        td = T0_PS + k * T_REF_PS - 500.0
-        te = td + T_REF_PS
+        td = T0_PS + k * t_ref_ps - 500.0
+        te = td + t_ref_ps
         for sig, tag in (("up", "u"), ("dn", "d")):
             out.append(f".meas tran {tag}r{k} when v({sig})={h:.6g} rise=1 td={td:.1f}p")
             out.append(f".meas tran {tag}f{k} when v({sig})={h:.6g} fall=1 td={td:.1f}p")
@@ -169,20 +171,20 @@ def tran_meas(vdd, offsets):
     return "\n".join(out)
 
 
-def tran_run(common, vdd, offsets, tag, seed=None, uic=False):
+def tran_run(common, vdd, offsets, tag, seed=None, uic=False, t_ref_ps=T_REF_PS):
     """One transient of pfd and cp, one reference cycle for each skew in offsets (the first only starts the
     flip-flops). mc = 1 with .option seed = seed when a seed is given (it goes before the header: ngspice keeps
     the first .option seed it reads), else mc = 0. uic: start from every node at 0 V instead of an operating
     point. Returns the log and one dict a measured cycle (warm-up cycles at zero skew included)."""
-    edges_r = [T0_PS + k * T_REF_PS for k in range(len(offsets))]
+    edges_r = [T0_PS + k * t_ref_ps for k in range(len(offsets))]
     edges_f = [t + o for t, o in zip(edges_r, offsets)]
-    tstop = T0_PS + len(offsets) * T_REF_PS
+    tstop = T0_PS + len(offsets) * t_ref_ps
     deck = TRAN_DECK.format(title=f", mismatch seed {seed}" if seed else "",
                             seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0,
                             uic=" 0 uic" if uic else "",
-                            common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd),
-                            fb_pwl=pwl(edges_f, tstop, vdd), tstop=f"{tstop:.0f}",
-                            tfrom=f"{T0_PS + T_REF_PS - 500:.0f}", meas=tran_meas(vdd, offsets))
+                            common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd, t_ref_ps),
+                            fb_pwl=pwl(edges_f, tstop, vdd, t_ref_ps), tstop=f"{tstop:.0f}",
+                            tfrom=f"{T0_PS + t_ref_ps - 500:.0f}", meas=tran_meas(vdd, offsets, t_ref_ps))
     log = spice.run(deck, spice.run_dir(tag), "pump_tran")
     rows = []
     for k in range(1, len(offsets)):
@@ -214,7 +216,7 @@ def mismatch_balances(common, vdd, prefix=""):
     workers = int(os.environ.get("LUARIN_WORKERS", "4"))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"{prefix}mc{sd or 0}", seed=sd,
-                                               uic=True)[1], [None] + list(MC_SEEDS)))
+                                               uic=True, t_ref_ps=MC_T_REF_PS)[1], [None] + list(MC_SEEDS)))
     bal = [balance_skew_ps(r) for r in runs]
     if len({round(b, 6) for b in bal[1:]}) < 2:
         raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")

@@ -330,3 +330,68 @@ def settle_index(e_k, tol):
     if bad[-1] == e.size - 1:
         return None
     return int(bad[-1] + 1)
+
+
+# ------------------------------------------------------------------------------------- loop dynamics
+
+@dataclass
+class LoopFit:
+    """Result of loop_gains(); e_inf and residual_rms in s."""
+    g_c: float
+    g_p: float
+    e_inf: float
+    residual_rms: float
+    equations: int
+
+
+LOOP_FIT_MIN_EQUATIONS = 6
+
+
+def loop_gains(e_k, phase_k=None, offset=False):
+    """Least-squares fit of the MDLL's correction per reference cycle to a series of PFD errors e_k (s).
+
+    e[k] is fbg minus refg at compared reference edge k. phase_k[k] is the part of e[k] that the reference
+    itself puts in (s; None: zero, plain settling): a reference moved later by phi from edge m on lengthens
+    the interval that ends at edge m, so phase_k[m] = -phi and the rest are zero. The ring's own error is
+    d[k] = e[k] - phase_k[k], and the fitted recursion is
+        d[k+1] = d[k] - g_c*(e[k] - e_inf) - g_p*(e[k] - e[k-1]);
+    for plain settling e[k+1] = (1 - g_c - g_p)*e[k] + g_p*e[k-1]. g_c is the share of an error that the
+    integrated charge removes for good; g_p a correction that acts once, in the cycle after the error, and is
+    taken back in the next (g_p > 0 makes the series alternate). e_inf, the static error, is fitted only with
+    offset=True (else 0). Equations run over k = 1 .. len(e_k) - 2; at least LOOP_FIT_MIN_EQUATIONS. A series
+    with a single decaying mode and no phase shift cannot tell g_c from g_p and is refused.
+    """
+    e = _array(e_k, "e_k", 3)
+    if phase_k is None:
+        p = np.zeros_like(e)
+    else:
+        p = _array(phase_k, "phase_k")
+        if p.size != e.size:
+            raise ValueError(f"phase_k has {p.size} values for {e.size} errors")
+    d = e - p
+    rows = e.size - 2
+    if rows < LOOP_FIT_MIN_EQUATIONS:
+        raise ValueError(f"e_k gives {rows} equations; the fit needs at least {LOOP_FIT_MIN_EQUATIONS}")
+    scale = float(np.max(np.abs(e)))
+    if not scale > 0:
+        raise ValueError("e_k is zero throughout: no settling to fit")
+    prev, now = e[:-2], e[1:-1]
+    cols = [-now / scale, -(now - prev) / scale]
+    if offset:
+        cols.append(np.ones(rows))
+    a = np.column_stack(cols)
+    b = (d[2:] - d[1:-1]) / scale
+    sv = np.linalg.svd(a / np.linalg.norm(a, axis=0), compute_uv=False)   # columns at unit length: collinearity alone
+    if sv[-1] < 1e-3 * sv[0]:
+        raise ValueError("e_k cannot separate g_c from g_p: one decaying mode and no phase shift, "
+                         "or a constant series")
+    x, *_ = np.linalg.lstsq(a, b, rcond=None)
+    g_c, g_p = float(x[0]), float(x[1])
+    e_inf = 0.0
+    if offset:
+        if g_c == 0:
+            raise ValueError("fitted g_c is zero: the series shows no correction")
+        e_inf = float(x[2]) * scale / g_c
+    resid = (a @ x - b) * scale
+    return LoopFit(g_c=g_c, g_p=g_p, e_inf=e_inf, residual_rms=float(np.sqrt(np.mean(resid ** 2))),
+                   equations=rows)

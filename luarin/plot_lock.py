@@ -1,4 +1,4 @@
-"""Generator of docs/plots/lock_tt.png: the lock transient of the loop bench at the typical corner.
+"""Generator of doc/plots/lock_tt.png: the lock transient of the loop bench at the typical corner.
 
     python3 -m luarin.plot_lock RUN_FOLDER [RUN_FOLDER ...] OUT.png
 

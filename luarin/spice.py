@@ -158,6 +158,15 @@ def emit(name, value, fmt="{:.6g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
+def emit_times(t_start):
+    """Print the bench's wall time since t_start and its ngspice CPU time (every child process so far), s."""
+    import resource
+    import time
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("wall_s", time.time() - t_start, "{:.1f}")
+    emit("cpu_s", ru.ru_utime + ru.ru_stime, "{:.1f}")
+
+
 def bench_main(main, name):
     """Run a command bench's main(); a failed simulation prints its reason and exits 1, as signoff needs."""
     import sys

@@ -41,7 +41,7 @@
 * an fb edge leaves S1 or S2, both legal states (the count's phase does not matter in PLL mode).
 .subckt divider fb ref n0 n1 n2 n3 n4 rstb inj_en sel selb fbg refg vdd vss
 
-* Input stages, identical for fb and ref: the ring sees 8 fins on fb and on refc
+* Input stages, identical for fb and ref: the ring sees 10 fins on fb and on refc (with the dummies below)
 Nfi_p fbn fb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ fb input inverter: fan-out 3 into the gate and the clock inverter
 Nfi_n fbn fb vss vss nmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ fb input inverter
 Nri_p refn ref vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ ref input inverter, copy of fb's
@@ -70,16 +70,29 @@ Nck_n clk fbn vss vss nmos_lvt nfin=6 delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)
 * Replica on the ref side: refn sees the same inverter as fbn
 Nrk_p rclk refn vdd vdd pmos_lvt nfin=6 delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)} $ copy of ck_p: equal load on refn
 Nrk_n rclk refn vss vss nmos_lvt nfin=6 delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)} $ copy of ck_n
-Ndk_n vss rclk vss vss nmos_lvt nfin=18 delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)} $ dummy: rclk carries the flops' clock-gate load (about 36 fins)
-Ndk_p vdd rclk vdd vdd pmos_lvt nfin=18 delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)} $ so refn sees the clock inverter as fbn does
+* dummy loads are inverters with a loaded output, never devices with drain, source and bulk tied: those left
+* internal nodes with no conductance and stopped loop decks on "timestep too small" (design notes)
+Ndk_n ydk rclk vss vss nmos_lvt nfin=18 delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)} $ dummy: rclk carries the flops' clock-gate load (about 36 fins)
+Ndk_p ydk rclk vdd vdd pmos_lvt nfin=18 delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)} $ so refn sees the clock inverter as fbn does
+Cydk ydk vss {cwire}
 Cclk clk vss {cwire}
 Crclk rclk vss {cwire}
 
-* Input loads kept equal: the en latch clocks on fb/fbn, M's AOI on refn; each has a dummy gate opposite
-Ndr_p vdd ref vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ dummy: ref sees en_p2's 2-fin gate as fb does
-Ndr_n vss refn vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ dummy: refn sees en_n1's 1-fin gate as fbn does
-Ndf_n vss fbn vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ dummy: fbn sees mb_n3's 1-fin gate as refn does
-Ndf_p vdd fbn vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ dummy: fbn sees mb_p3's 2-fin gate as refn does
+* Input loads kept equal: the en latch clocks on fb/fbn, M's AOI on refn; each has a dummy inverter opposite.
+* ref: p2 (as en_p2 on fb) and its partner n1; fb: a p1 n1 dummy; so ref p3 n1 against fb en_p2 + p1 n1.
+Ndr_p ydr ref vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ dummy: ref sees en_p2's 2-fin gate as fb does, plus fb's dummy p1
+Ndr_q ydr ref vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ its partner, matched by fb's dummy n1
+Cydr ydr vss {cwire}
+Nfd_p ydb fb vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ fb's dummy inverter: minimum size, balances ref's partner
+Nfd_n ydb fb vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ fb's dummy inverter
+Cydb ydb vss {cwire}
+* refn: n1 (as en_n1 on fbn) + p1; fbn: n1 + p2 (as mb_n3, mb_p3 on refn) + p1 (balances refn's partner)
+Ndr_n ydn refn vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ dummy: refn sees en_n1's 1-fin gate as fbn does
+Ndr_m ydn refn vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ its partner, matched by fbn's third pmos fin
+Cydn ydn vss {cwire}
+Ndf_n ydf fbn vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ dummy: fbn sees mb_n3's 1-fin gate as refn does
+Ndf_p ydf fbn vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ dummy: fbn sees mb_p3's 2-fin gate as refn does, plus refn's partner p1
+Cydf ydf vss {cwire}
 
 * rst = NOT rstb (sets M)
 Nrs_p rst rstb vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ rst: static, slow is fine
@@ -270,8 +283,12 @@ Cr9 r9 vss {cwire}
 Ch9 h9 vss {cwire}
 
 * n2 and n3 are not needed to tell 14..18 apart: a 1-fin gate on each keeps the code inputs alike
-Nu2 vss n2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ gate load only, as on n0, n1, n4
-Nu3 vss n3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ gate load only
+Nu2 ydu2 n2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ gate load only, as on n0, n1, n4
+Nu2p ydu2 vdd vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ off: gives xu2 a defined level when n2 = 0
+Cydu2 ydu2 vss {cwire}
+Nu3 ydu3 n3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ gate load only
+Nu3p ydu3 vdd vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ off: gives xu3 a defined level when n3 = 0
+Cydu3 ydu3 vss {cwire}
 
 * Taps: q7 = NOT o7, q8 = o8, q9 = NOT o9
 Nt7_p q7 o7 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ tap inverter, 1 fin

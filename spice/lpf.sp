@@ -13,13 +13,15 @@ R1 vctrl rz {125k*r_spread} $ R: PLL-mode zero; 7 MHz crossover at I_cp/48 (luar
 C1 rz vss {1.3p*c_spread} $ C1: with C2 sets C_tot = 1.34 pF for MDLL G_C = 0.2 at 52 uA, N = 16 (luarin.loopdesign)
 C2 vctrl vss {40f*c_spread} $ C2: ripple pole in PLL mode, C_tot/C2 = 34 keeps the phase margin above 70 deg
 * control inverters, minimum size
-Nijp injb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ inj_en inverter, minimum size
+Nijp injb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ inj_en inverter, minimum size: injb is static in each mode
 Nijn injb inj_en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nhdp holdb vc_hold vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ vc_hold inverter, minimum size
 Nhdn holdb vc_hold vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-* R bypass, closed while inj_en = 1: 4 fins each side keep it near 2 kOhm over 0.2-0.45 V, small against R
-Nbyn vctrl inj_en rz vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ R bypass, n side
-Nbyp vctrl injb rz vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ R bypass, p side
+* R bypass, closed while inj_en = 1: 16 fins each side, about 0.5 kOhm. The pump's charge reaches C1 through
+* it, and R_bypass x C_tot / T_ref sets a one-cycle kick of the ring beside the lasting correction. Loop g_p
+* at tt, N = 14: 0.61 at 4 fins, 0.49 at 16, 0.43 with no kick at all (design notes, runs L1-d0, -b16, -d1).
+Nbyn vctrl inj_en rz vss nmos_lvt nfin=16 delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)} $ R bypass, n side
+Nbyp vctrl injb rz vdd pmos_lvt nfin=16 delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)} $ R bypass, p side
 * T-switch for vc_hold: preset only, so minimum size (2 fins: 330 fF settles in tens of ns through the ladder)
 Ns1n vctrl vc_hold t vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ S1, n side
 Ns1p vctrl holdb t vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ S1, p side

@@ -1,0 +1,172 @@
+=============================================================================
+luarin-mdll design review table
+=============================================================================
+
+Every finding of the plan's design review (R1–R12), of the second review of the plan (S1–S5) and of the
+review of the first loop (L1–L7), with its failing case, severity, the fix or the reason for none, and the
+test or run that covers it. "Open" items stand in ``signoff/pending``. Runs are
+``signoff sim signoff/mdll.toml BENCH --corner CORNER`` unless another command is named; figures from CI
+come from the CI run named in the README. Severity: high (a row or the product fails), medium (a margin or
+a budget fails), low (a hand-off or a record).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 7 24 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The feedback path to the PFD had a gate that the ref path lacked
+     - fb reaches the mux one gate before ref: every injected cycle long by 5–20 ps (−28.9 dBc, 8 ps)
+     - high
+     - refg through a replica of fbg's gate, fed from refc, the ring's conditioned ref; the divider's dummy
+       loads keep ref, refn, fb and fbn at equal gate loads (dummy inverters since step 2)
+     - div bench path_skew_ps at every corner (budget 1 ps); loop bench phase_err_mc0_ps
+   * - R2
+     - The MDLL gain left out R, and one filter served two modes
+     - R adds a gain G_R of 0.6–0.85 in MDLL mode
+     - high
+     - R bypassed while inj_en = 1; PLL mode at I_cp/48 with R (lpf.sp, cp.sp); replaced by case S1
+     - luarin/loopdesign.py, tests/test_loopdesign.py; the loop bench's g_c, g_p (L1)
+   * - R3
+     - The start-up sequence did not fit the lock-time row
+     - 1024 reference cycles = 4.10 µs > 4 µs
+     - high
+     - open: fcnt and the logic are not built
+     - model row lock_time (pending)
+   * - R4
+     - Band search resolution coarser than a band's half-window
+     - 3.1 % a count against a 2–4 % half-window
+     - high
+     - open: fcnt and the logic are not built
+     - logic bench (pending)
+   * - R5
+     - A reference too slow for band 0 was never reported
+     - search ends on band 0 with search_fail = 0
+     - high
+     - open: the logic is not built (the rule is in signoff/pending)
+     - logic bench (pending)
+   * - R6
+     - Trim reach did not cover the temperature drift
+     - 6 % of drift against 4.65 % of trim
+     - high
+     - partly: trim rows met at every corner; the 0.17 % floor and the 4 % drift budget are not shown
+     - ring bench trim_step, trim_monotonic; model ramp rows (pending)
+   * - R7
+     - The static phase error budget did not add up
+     - 6.4 ps at ss_105c
+     - high
+     - leakage by operating points (pump bench, under 1 nA); T-switch for vc_hold; mismatch counted (S4, L4)
+     - pump bench; loop bench phase_err_ps at every corner
+   * - R8
+     - The select mux glitched as the window closed
+     - a runt or a late injected edge every cycle
+     - high
+     - overlapping sel and selb from the divider; no consensus term
+     - loop bench mux_dip_mv and counts per cycle at every corner
+   * - R9
+     - The DCC loop's sign hung on the buffer's stage count
+     - vcont runs to a rail with an even buffer
+     - high
+     - five buffer stages, odd inversion count stated in outbuf.sp
+     - dcc bench converges from 40 % and 60 %; tests/faults/dcc_det_swap.patch by hand (pending: fault_dcc_swap)
+   * - R10
+     - CI time did not fit
+     - loop and DCC benches over their time
+     - medium
+     - each bench timed; loop bench shortened (L1 notes, step 2); every bench prints wall_s and cpu_s
+     - ``.ci/run`` prints each bench's time and the whole run's (README)
+   * - R11
+     - Worst of 10 seeds is a weak stand-in
+     - σ = 1 % passes 10 seeds 63 % of the time
+     - medium
+     - the 50-seed run is a make target and recorded; its sigma is over the aim (pending: dcc_sigma)
+     - ``make dcc-50``; dcc bench duty_err_sigma_pct
+   * - R12
+     - Hand-offs into the divider and logic
+     - false counts, NDIV mid-count
+     - low
+     - divider side built (release at a ref edge, NDIV sampled once a count); logic side open
+     - div bench; logic bench (pending)
+   * - S1
+     - The resistor adds no lasting correction in MDLL mode
+     - MDLL bandwidth far below plan
+     - high
+     - R bypassed in MDLL mode. Step 1 closed this on the tt transient read as "0.8 a cycle, as G ≈ 0.2
+       predicts"; that reading was wrong (L1): the loop alternates, g_p ≈ 0.6. Reopened with L1
+     - loop bench g_c, g_p at every corner and N (rows loop_gc_*, loop_gp_*); model bw_mhz (pending)
+   * - S2
+     - Band search fails at legal frequencies only the end bands reach
+     - search_fail at N = 14 or 18
+     - high
+     - open: the rule is carried in signoff/pending for the logic and the model
+     - logic bench, model bench at N = 14 and 18 (pending)
+   * - S3
+     - A ten-cycle transistor run reads phase error before the static offset
+     - phase error and spur read during settling
+     - medium
+     - the loop bench settles on transistors first: lock criterion over the last 16 of 20 cycles, phase
+       error and spur over the last 8
+     - loop bench locked, phase_err_ps, spur_dbc
+   * - S4
+     - Static phase error and spur signed off without mismatch
+     - 5.3 ps sigma of offset from PFD and pump mismatch
+     - high
+     - PFD and pump resized; fixed-seed mismatch runs added to phase_err_ps and spur_dbc; the paths of L4
+       are not in them yet
+     - loop bench pump_mc_shift_ps; spur at ss_105c, N = 18 (pending)
+   * - S5
+     - The 9-bit count wraps, so a slow reference passes band search
+     - 50 MHz reference locks nowhere and reports nothing
+     - high
+     - open: fcnt (sticky overflow) and the logic are not built
+     - fcnt bench, logic bench (pending)
+   * - L1
+     - The transistor loop is not the G = 0.2 loop of the design
+     - tt e_k +20, −12, +10, −4 ...: g_c ≈ 0.1–0.25, g_p ≈ 0.6; period-two state from 34 ps
+     - high
+     - runs L1-d0, -d1, -d3, -b16 (design notes): C2 plays no part; the pump kick through the 2 kΩ bypass
+       gives about 0.18 of g_p, cut to about 0.06 with a 0.5 kΩ bypass (lpf.sp); the ring's memory of the
+       injected pulse gives about 0.43 and is open
+     - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N;
+       rows loop_gp_* pending
+   * - L2
+     - K_VCO of a band changes about 8× across the control window
+     - G_C 0.04–0.26 from VL to VH at tt
+     - high
+     - open at this commit: kvco_ratio in the ring bench and ``make loop-edges`` are not built yet
+     - ring bench kvco_ratio (pending)
+   * - L3
+     - The band plan spends range where none is needed
+     - overlap 14.3 % at ss_105c, 105 °C
+     - high
+     - open at this commit: the band plan is being re-planned
+     - ring bench overlap_min_pct at every corner and temperature end (pending: band_overlap)
+   * - L4
+     - Path mismatch after the conditioned reference is in no mismatch run
+     - about 2.5 ps worst of 10 seeds at ss
+     - high
+     - open: mux, divider input and refg/fbg gates not in the fixed-seed run
+     - loop bench phase_error, spur (pending: case_S4_mismatch)
+   * - L5
+     - Pump match is lost at the window's edges at the slow corner
+     - 6.55 % up/down mismatch at ss_105c near VL and VH
+     - medium
+     - open: headroom not restored yet
+     - pump bench at VL, vmid, VH (pending)
+   * - L6
+     - The duty detector's drivers are too weak, and its bench bias is ideal
+     - mean duty error 1.31 % at ss; edges near 100 ps
+     - high
+     - open at this commit
+     - dcc bench at every corner; ``make dcc-50`` (pending)
+   * - L7
+     - Two measurement paths accept bad input
+     - injected_edges keeps early reference edges; the dcc bench's own duty code accepts NaN
+     - medium
+     - open at this commit
+     - tests that feed each bad input (pending)

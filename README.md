@@ -57,8 +57,8 @@ compared reference cycles (350–400 s for each N and corner in the CI run above
 flow carry (jitter, lock time, temperature ramp, bandwidth, model agreement, logic bench, slack) are not
 built yet and stand in `signoff/pending`, as do the two unmet rows above.
 
-Plots (generated, each by the script named in it): `docs/plots/lock_tt.png`, vctrl and e_k of the loop bench
-at tt_025c, N = 14 and 18, from the CI run above; `docs/plots/tuning_tt.png`, the ring's bands and trim at
+Plots (generated, each by the script named in it): `doc/plots/lock_tt.png`, vctrl and e_k of the loop bench
+at tt_025c, N = 14 and 18, from the CI run above; `doc/plots/tuning_tt.png`, the ring's bands and trim at
 tt_025c and 25 °C, from `signoff sim signoff/mdll.toml ring --corner tt_025c --at temp=25`.
 
 Only `signoff`'s last line SIGNOFF PASS signs a design off. This step ends SIGNOFF OPEN: what is not met
@@ -66,7 +66,7 @@ or not built yet stands in `signoff/pending`, each row with its reason, and CI p
 
 ## Commands
 
-The main job, the typical loop at N = 14 and 18, drawing the lock transient (docs/plots/lock_tt.png):
+The main job, the typical loop at N = 14 and 18, drawing the lock transient (doc/plots/lock_tt.png):
 
     make loop-tt
 
@@ -94,5 +94,5 @@ wall time.
   generators (`plot_lock.py`, `plot_tuning.py`).
 - `tests/`: pytest on the measurements, the loop design and the ngspice log check; `tests/faults/`: planted bugs for `[[fault]]`.
 - `signoff/`: `mdll.toml`, the locked `mdll.limits.toml`, and `pending`.
-- `docs/`: `design-notes.md` (each design failure, cause and fix), `review.md` (the review findings and how
+- `doc/`: `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the review findings and how
   each stands), `plots/`.

@@ -189,3 +189,51 @@ Newest step last. Each names the run or test that showed it.
   first error, and one secant step corrects the preset; start errors then read 19–20 ps at ff and ss.
   The capture limit itself stays open: the logic's PLL-mode pre-lock must leave the phase error well inside it
   before inj_en, and its lock detector must see the alternation as out of lock (pending: capture_range).
+
+## Step 2: the loop's dynamics, CI time
+
+### CI time (issue section 9)
+- **CI did not finish within 120 minutes.** The loop bench ran a 205 ns main transient at a 1 ps step after
+  a 23 ns probe and six 6 ns free-running decks, with every node kept in memory; the ring bench ran 118
+  transients a temperature; the dcc bench ten long seeds at two frequencies. Fix, loop bench: a 2 ps step
+  (made possible by the divider fix below), `.save` of the written vectors only, two reset cycles instead of
+  three (e_k matched to 0.01 ps at tt), free-running presets of 3.5 ns, a probe of one compared cycle, and a
+  main run of 20 compared cycles with a reference phase step at the third (the lock criterion's 16 cycles, the
+  fit's two events). The pump's mismatch decks run at a 2 ns period with one zero-skew cycle: at tt, seeds
+  1..3, their shifts moved 0.03–0.12 ps against the 4 ns decks with two (0.52, 1.47, 1.50 ps against 0.41,
+  1.37, 1.48 ps; scratch runs of benches/pump.py's mismatch_balances, not a bench). Every bench prints its own
+  wall_s and cpu_s, and `.ci/run` prints them a bench a row (luarin/bench_times.py).
+- **Loop decks stopped on "timestep too small" at any step over 1 ps** (tt at 3 ps; ff_m40c, N = 14 at
+  2 ps, 17 ns into the run, and with gear or a 1 TΩ shunt on every node at 21 ns and 17 ns), each after
+  "singular matrix" warnings at the internal drain node of one of the divider's dummy loads (devices with
+  drain, source and bulk tied: ndr_p, ndr_n, ndk_p). With those six devices left out the same ff deck ran
+  through. Fix: every dummy load in the divider is an inverter with a wire-loaded output, sized so that ref,
+  refn, fb and fbn keep equal gate loads (ref p3 n1 against fb's en_p2 plus a p1 n1 dummy; refn n1 p1 against
+  fbn's n1 p3); the code inputs' gate loads likewise.
+- **The step size moves e_k by picoseconds.** At tt, N = 14, the first five e_k read 20.2, −16.0, 10.4,
+  −6.5, 5.3 ps at a 1 ps step (trap), 22.0, −16.1, 12.1, −6.2, 6.4 at 2 ps, and 21.5/24.9 ps first errors
+  with gear at 1/2 ps: the simulated ring's frequency carries a step-dependent error of about 0.05 %, which
+  the loop removes like any frequency error. The dynamics read alike (alternation of the same size). The
+  loop bench runs at 2 ps; the 1 ps figures are from scratch runs of its deck (five compared cycles).
+
+### Loop dynamics (finding L1)
+- **The loop is not the G = 0.2 loop of the design.** The step-1 note above read the tt settling as "a
+  factor of about 0.8 a cycle, as G ≈ 0.2 predicts"; that reading took the envelope of an alternating
+  series for a single decay. A least-squares fit of e[k+1] = (1 − g_c − g_p)·e[k] + g_p·e[k−1]
+  (luarin.measure.loop_gains, tests/test_loop_gains.py) gives g_c ≈ 0.15–0.25 and g_p ≈ 0.6 on the tt series
+  (run L1-d0 below): a one-cycle correction, taken back the next cycle, three times the lasting one. Runs
+  that separate its causes (tt, N = 14, band 6, trim 32, vctrl preset 319.86 mV, 2 ps step, 14 compared
+  cycles; scratch decks made from benches/loop.py's deck with one block changed; fits from e_1 on):
+  | run | change | e_k (ps) | g_c | g_p |
+  |---|---|---|---|---|
+  | L1-d0 | none | 22.0, −16.2, 12.1, −6.2, 6.4, −2.5, 3.3, −1.3, 1.7, −0.7 | 0.15 | 0.61 |
+  | L1-d1 | the ring's vctrl from an ideal copy of C1's node (no pump kick reaches it) | 22.1, −13.1, 8.6, −2.3, 3.3, −0.3, 1.3, 0.1, 0.5, 0.2 | 0.22 | 0.43 |
+  | L1-d3 | C2 folded into C1 (1.34 pF, C2 0.1 fF) | 22.0, −16.8, 12.3, −6.8, 6.8, −3.0, 3.6, −1.5, 2.0, −0.8 | 0.14 | 0.62 |
+  | L1-b16 | R-bypass gate at 16 fins a side (0.5 kΩ) | 21.9, −14.0, 9.4, −3.5, 3.9, −0.7, 1.6, −0.1, 0.6, 0.1 | 0.18 | 0.49 |
+  C2 does not matter (d3): the kick is the pump's charge through the bypass gate's resistance, whose
+  ∫Δv·dt = Q·R does not depend on C2. It accounts for about 0.18 of g_p (d0 against d1); a 4× wider bypass
+  (b16) removes two thirds of it, and lpf.sp now has it. The rest, about 0.43, is the ring itself: the
+  injected edge cuts or stretches the mux output's pulse, and the starved stages carry part of that into the
+  next edges (the step-1 note on the period-two state measured 28 ps of next-fall shift for a 45 ps pulse
+  difference). That part is being redesigned in the ring (injection-memory test on its own); until then the
+  g_p rows stand in signoff/pending with the bench's figures.
