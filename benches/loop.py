@@ -15,8 +15,9 @@ Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would 
      can tell the lasting correction from the one-cycle one.
   4. Figures (luarin.measure): locked (the architecture's criterion over the last 16 cycles), start_err_ps
      (largest |e_k| in the first four compared cycles), g_c and g_p (least-squares fit of
-     d[k+1] = d[k] - g_c e[k] - g_p (e[k] - e[k-1]), d = e - the step's own share, over the compared
-     cycles from the second on: the first follows the ring's start, not an injection), phase_err_ps
+     d[k+1] = d[k] - g_c (e[k] - e_inf) - g_p (e[k] - e[k-1]), d = e - the step's own share, e_inf the
+     static error, over the compared cycles from the second on: the first follows the ring's start, not an
+     injection), phase_err_ps
      (output-referred, over the last TAIL_CYCLES), spur_dbc (ck_out phase sequence, same cycles), power_mw
      (mdll supply, same cycles), mux_dip_mv (finding R8), wall_s and cpu_s.
   5. Mismatch (second review, case S4): the loop run has mc = 0, so the pump bench's fixed-seed runs of pfd
@@ -46,15 +47,16 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "20"))   # compared ref cycles after the start edge
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))   # compared ref cycles after the start edge: ss_105c, N = 18 settles slowest
 TAIL_CYCLES = 8           # last cycles for phase error, spur and power
 LOCK_WINDOW = 16          # the architecture's lock criterion, last 16 cycles
 STEP_EDGE = 2             # compared edge at which ref moves STEP_PS later
 STEP_PS = 6.0             # well inside the lock criterion's 10 ps once settled
 TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: 110 steps a cycle at 4.5 GHz
+TSTEP_RETRY = "1p"        # a deck that stops on "timestep too small" at TSTEP runs again at this step
 VCONT0 = "0.5*vdd"       # corrector control preset
 PROBE_CYCLES = 1           # compared cycles of the probe run that trims the vctrl preset
-E_START = 15e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
+E_START = 13e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
 #                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (doc/design-notes.md)
 SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(xdut.fb) i(vdd) "
         "v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)")
@@ -201,7 +203,7 @@ def ref_pwl(t_stop, step_at=None, step=0.0, edge=20e-12):
     return " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in pts)
 
 
-def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0):
+def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0, tstep=TSTEP):
     # rstb and vc_hold release 1 ns after a ref falling edge: by then fb has answered that edge (it rises
     # about a ring stage chain after ref falls while the mux passes ref), so the release cannot race an fb
     # edge into the count. cp_en (which also releases the PFD's reset) follows one reference cycle later,
@@ -227,7 +229,7 @@ cload ck_out 0 30f
 * stands for the start error), the corrector's control near its settled value
 .ic v(xdut.vctrl)={v_start:.5f} v(xdut.xlpf.rz)={v_start:.5f} v(xdut.vcont)={{{VCONT0}}}
 .save {SAVE}
-.tran {TSTEP} {t_stop:.6g} uic
+.tran {tstep} {t_stop:.6g} uic
 .control
 run
 set wr_singlescale
@@ -237,6 +239,33 @@ wrdata mux.dat v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)
 .endc
 .end
 """
+
+
+_STEP = [TSTEP]             # the step of the next loop deck: TSTEP_RETRY once a deck of this run needed it
+
+
+def run_loop(work, tag, *args, **kw):
+    """Run a loop deck at TSTEP; one that stops on "timestep too small" runs again at TSTEP_RETRY, and so do
+    the later decks of this bench run (the step changes the numerics, not the circuit or the check). At
+    ff_m40c, N = 18 the decks stopped at 2 ps as the PFD's up and dn rose together (reset), 13-65 ns into the
+    run, with gear, reltol 2e-3 or itl4 = 100 alike (design notes). Returns the step used."""
+    if _STEP[0] == TSTEP_RETRY:
+        spice.run(loop_deck(*args, tstep=TSTEP_RETRY, **kw), work, tag, expect=["loop.dat", "mux.dat"])
+        return TSTEP_RETRY
+    try:
+        spice.run(loop_deck(*args, **kw), work, tag, expect=["loop.dat", "mux.dat"])
+        return TSTEP
+    except spice.SimulationError as exc:
+        log = Path(work) / f"{tag}.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if "timestep too small" not in text.lower():
+            raise
+        line = next(ln for ln in text.splitlines() if "timestep too small" in ln.lower())
+        note(f"{Path(work) / tag}: stopped at a {TSTEP} step ({line.strip()}); run again at {TSTEP_RETRY}")
+        log.rename(log.with_suffix(f".{TSTEP}.log"))
+    _STEP[0] = TSTEP_RETRY
+    spice.run(loop_deck(*args, tstep=TSTEP_RETRY, **kw), work, tag, expect=["loop.dat", "mux.dat"])
+    return TSTEP_RETRY
 
 
 def mux_dip(work, vdd, t_from):
@@ -291,7 +320,7 @@ def main():
     # by about a millivolt, which at ff (K_VCO near 10 GHz/V) took half the preset error away; one secant
     # step on the probe's first error sets the start error near E_START at every corner.
     t_probe = t_ring_start + (PROBE_CYCLES + 0.5) * T_REF
-    spice.run(loop_deck(n, band, vdd, v_start, t_probe), work / "probe", "loop", expect=["loop.dat", "mux.dat"])
+    run_loop(work / "probe", "loop", n, band, vdd, v_start, t_probe)
     e1 = first_error(work / "probe", vdd, t_ring_start)
     v_probe = v_start
     v_start = v_probe + (e1 - E_START) / (T_REF * kvco / (n * F_REF))
@@ -300,8 +329,7 @@ def main():
     t_stop = t_ring_start + LOOP_CYCLES * T_REF + 0.3e-9
     # compared edge k is the ref rising edge at t_ring_start + (k + 1) T_REF
     t_step = t_ring_start + (STEP_EDGE + 1) * T_REF
-    spice.run(loop_deck(n, band, vdd, v_start, t_stop, t_step, STEP_PS * 1e-12), work, "loop",
-              expect=["loop.dat", "mux.dat"])
+    tstep = run_loop(work, "loop", n, band, vdd, v_start, t_stop, t_step, STEP_PS * 1e-12)
     w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])
     t = w["time"]
     half = vdd / 2
@@ -336,7 +364,7 @@ def main():
     # the reference's own share of e_k: the interval that ends at STEP_EDGE is STEP_PS longer
     phase_k = np.zeros(len(e_k))
     phase_k[STEP_EDGE] = -STEP_PS * 1e-12
-    fit = measure.loop_gains(e_k[1:], phase_k[1:])
+    fit = measure.loop_gains(e_k[1:], phase_k[1:], offset=True)
     # the last TAIL_CYCLES reference cycles
     last = refg[-(TAIL_CYCLES + 1):]
     out_last = out[(out >= last[0]) & (out < last[-1])]
@@ -354,8 +382,8 @@ def main():
     note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts)}")
     note(f"lock: {st}".replace("=", ": "))
     note(f"fit over compared cycles 1..{len(e_k) - 1}, step of {STEP_PS} ps at edge {STEP_EDGE}: "
-         f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, residual {fit.residual_rms * 1e12:.3f} ps rms, "
-         f"{fit.equations} equations")
+         f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error {fit.e_inf * 1e12:.3f} ps, residual "
+         f"{fit.residual_rms * 1e12:.3f} ps rms, {fit.equations} equations")
     shifts = pump_mismatch(vdd, "mismatch")
     worst = max(abs(x) for x in shifts)
     phase_err_mc = phase_err * 1e12 + worst
@@ -364,6 +392,7 @@ def main():
     spice.emit("start_err_ps", start_err * 1e12)
     spice.emit("g_c", fit.g_c)
     spice.emit("g_p", fit.g_p)
+    spice.emit("fit_static_ps", fit.e_inf * 1e12)
     spice.emit("fit_residual_ps", fit.residual_rms * 1e12)
     spice.emit("phase_err_ps", phase_err_mc)
     spice.emit("spur_dbc", spur_mc)
@@ -372,6 +401,7 @@ def main():
     spice.emit("pump_mc_shift_ps", worst)
     spice.emit("power_mw", power * 1e3)
     spice.emit("preset_band", band)
+    spice.emit("tstep_ps", float(tstep.rstrip("p")))
     spice.emit("mux_dip_mv", mux_dip(work, vdd, last[0]) * 1e3)
     spice.emit_times(t_start)
 

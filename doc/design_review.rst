@@ -109,7 +109,7 @@ a budget fails), low (a hand-off or a record).
      - A ten-cycle transistor run reads phase error before the static offset
      - phase error and spur read during settling
      - medium
-     - the loop bench settles on transistors first: lock criterion over the last 16 of 20 cycles, phase
+     - the loop bench settles on transistors first: lock criterion over the last 16 of 26 cycles, phase
        error and spur over the last 8
      - loop bench locked, phase_err_ps, spur_dbc
    * - S4

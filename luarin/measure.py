@@ -182,7 +182,9 @@ def injected_edges(out_rise, ref_edges, delay=None):
     output lags more than that passes its own delay (s) instead, and the median is not used. Reference
     edges at the record's tail are left out: those with no output rising edge after them, and those whose
     ref_k + d lies more than half an output period past the last output edge. The result is aligned with
-    ref_edges[:len(result)].
+    ref_edges[:len(result)]. A reference edge whose ref_k + d lies more than half an output period ahead of
+    the first output edge has no injected edge in the record, and two reference edges that name the same
+    output edge mean a wrong delay or a garbled record: both raise ValueError.
     """
     out = _edges(out_rise, "out_rise")
     ref = _edges(ref_edges, "ref_edges")
@@ -196,10 +198,16 @@ def injected_edges(out_rise, ref_edges, delay=None):
         d = _real(delay, "delay")
     # past the last output edge by more than half a period, ref_k + d has no edge of its own
     half = 0.5 * float(np.median(np.diff(out))) if out.size > 1 else 0.0
+    if np.any(ref + d < out[0] - half):
+        raise ValueError("a reference edge lies ahead of the first output edge: its injected edge is not "
+                         "in the record")
     ref = ref[ref + d <= out[-1] + half]
     if ref.size == 0:
         raise ValueError("no reference edge has its injected output edge inside the record")
-    return out[_nearest(out, ref + d)]
+    inj = out[_nearest(out, ref + d)]
+    if np.any(np.diff(inj) <= 0):
+        raise ValueError("two reference edges name the same output edge")
+    return inj
 
 
 def phase_error(out_rise, ref_edges, n, delay=None):

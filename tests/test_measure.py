@@ -144,6 +144,22 @@ def test_injected_edges_found_and_aligned():
     np.testing.assert_allclose(inj, ref[:-1] + 30e-12, rtol=0, atol=1e-18)
 
 
+def test_injected_edges_refuses_reference_edges_ahead_of_the_record():
+    ref, out = mdll_edges(16, 2e-12)
+    early = np.r_[ref[0] - 4e-9, ref]           # a reference edge 4 ns before the first output edge
+    with pytest.raises(ValueError, match="ahead"):
+        m.injected_edges(out, early)
+    with pytest.raises(ValueError, match="ahead"):
+        m.phase_error(out, early, 16)
+
+
+def test_injected_edges_refuses_two_references_on_one_output_edge():
+    ref, out = mdll_edges(16, 2e-12)
+    doubled = np.sort(np.r_[ref, ref[4] + 5e-12])   # a repeated reference edge names the same output edge
+    with pytest.raises(ValueError, match="same output edge"):
+        m.injected_edges(out, doubled)
+
+
 def test_injected_edges_with_a_late_edge_uses_median_delay():
     ref, out = mdll_edges(16, 0.0)
     out = out.copy()
@@ -161,10 +177,11 @@ def test_injected_edges_delay_past_half_a_period():
 
 
 def test_injected_edges_delay_over_a_period_needs_the_bench_delay():
-    # 300 ps from ref to the injected edge, output period 222 ps: the median finds a free edge instead
+    # 300 ps from ref to the injected edge, output period 222 ps: the median delay (78 ps) would name a free
+    # edge, and puts the first reference edge ahead of the record, so it is refused
     ref, out = mdll_edges(18, 3e-12, d=300e-12)
-    found = m.injected_edges(out, ref)
-    assert not np.allclose(found[:12], ref[:12] + 300e-12, rtol=0, atol=1e-15)
+    with pytest.raises(ValueError, match="ahead"):
+        m.injected_edges(out, ref)
     np.testing.assert_allclose(m.injected_edges(out, ref, delay=290e-12), ref[:-1] + 300e-12,
                                rtol=0, atol=1e-18)
     np.testing.assert_allclose(m.phase_error(out, ref, 18, delay=290e-12), 3e-12, rtol=0, atol=1e-17)

@@ -74,8 +74,10 @@ The tests (pytest on the measurements, then `signoff run` on every configuration
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses, runs `make test` and prints signoff/pending and its
-wall time.
+Each works as the first command in a fresh clone: the Makefile makes its Python environment (build/venv,
+from requirements.txt) before anything that needs it. CI runs `.ci/run`, which installs the system packages
+it uses, runs `make test`, and prints each bench's wall and CPU time (`python -m luarin.bench_times`),
+signoff/pending and its own wall time.
 
 ## Tools this project needs
 
@@ -90,8 +92,8 @@ wall time.
 - `spice/`: one block a file (vco_ring, bias, divider, pfd, cp, lpf, wincmp, dcc_cor, outbuf, dcc_det) and
   `mdll.sp`, the top that wires them (included by the loop bench, not a listed cell).
 - `benches/`: the command benches that signoff runs (ring, bias, div, dcc, loop, pump, wincmp).
-- `luarin/`: measurements (`measure.py`), ngspice plumbing (`spice.py`), loop design (`loopdesign.py`), plot
-  generators (`plot_lock.py`, `plot_tuning.py`).
+- `luarin/`: measurements (`measure.py`, with the loop's g_c and g_p fit), ngspice plumbing (`spice.py`), loop
+  design (`loopdesign.py`), bench times (`bench_times.py`), plot generators (`plot_lock.py`, `plot_tuning.py`).
 - `tests/`: pytest on the measurements, the loop design and the ngspice log check; `tests/faults/`: planted bugs for `[[fault]]`.
 - `signoff/`: `mdll.toml`, the locked `mdll.limits.toml`, and `pending`.
 - `doc/`: `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the review findings and how

@@ -196,10 +196,11 @@ Newest step last. Each names the run or test that showed it.
 - **CI did not finish within 120 minutes.** The loop bench ran a 205 ns main transient at a 1 ps step after
   a 23 ns probe and six 6 ns free-running decks, with every node kept in memory; the ring bench ran 118
   transients a temperature; the dcc bench ten long seeds at two frequencies. Fix, loop bench: a 2 ps step
-  (made possible by the divider fix below), `.save` of the written vectors only, two reset cycles instead of
+  (a deck that stops at 2 ps runs again at 1 ps, below), `.save` of the written vectors only, two reset cycles instead of
   three (e_k matched to 0.01 ps at tt), free-running presets of 3.5 ns, a probe of one compared cycle, and a
-  main run of 20 compared cycles with a reference phase step at the third (the lock criterion's 16 cycles, the
-  fit's two events). The pump's mismatch decks run at a 2 ns period with one zero-skew cycle: at tt, seeds
+  main run of 26 compared cycles with a reference phase step at the third (the lock criterion's 16 cycles, the
+  fit's two events; at 20 cycles ss_105c, N = 18 read its phase error 1.2 ps high, still settling at
+  g_c ≈ 0.12 over the last 8: 6.01 ps with mismatch against the row's 6). The pump's mismatch decks run at a 2 ns period with one zero-skew cycle: at tt, seeds
   1..3, their shifts moved 0.03–0.12 ps against the 4 ns decks with two (0.52, 1.47, 1.50 ps against 0.41,
   1.37, 1.48 ps; scratch runs of benches/pump.py's mismatch_balances, not a bench). Every bench prints its own
   wall_s and cpu_s, and `.ci/run` prints them a bench a row (luarin/bench_times.py).
@@ -209,7 +210,12 @@ Newest step last. Each names the run or test that showed it.
   drain, source and bulk tied: ndr_p, ndr_n, ndk_p). With those six devices left out the same ff deck ran
   through. Fix: every dummy load in the divider is an inverter with a wire-loaded output, sized so that ref,
   refn, fb and fbn keep equal gate loads (ref p3 n1 against fb's en_p2 plus a p1 n1 dummy; refn n1 p1 against
-  fbn's n1 p3); the code inputs' gate loads likewise.
+  fbn's n1 p3); the code inputs' gate loads likewise. The ff_m40c, N = 14 deck then ran through at 2 ps; the
+  N = 18 deck still stopped, now with no singular-matrix warning, 13–65 ns into the run (trap, gear,
+  reltol 2e-3 and itl4 = 100 alike), each time as the PFD's up and dn rose together for the reset: the
+  16-fin output inverters drive 4-fin gates and overshoot vdd by 43 mV at ff, −40 °C. Fix in the bench: a
+  loop deck that stops on "timestep too small" runs again at 1 ps, and so do the rest of that run; the bench
+  prints the step it used (tstep_ps). The PFD's drive is set by matching (case S4) and was not changed.
 - **The step size moves e_k by picoseconds.** At tt, N = 14, the first five e_k read 20.2, −16.0, 10.4,
   −6.5, 5.3 ps at a 1 ps step (trap), 22.0, −16.1, 12.1, −6.2, 6.4 at 2 ps, and 21.5/24.9 ps first errors
   with gear at 1/2 ps: the simulated ring's frequency carries a step-dependent error of about 0.05 %, which
