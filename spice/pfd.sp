@@ -158,4 +158,11 @@ Cw40 d1 vss {cwire}
 Cw41 clrb vss {cwire}
 Cw42 rb vss {cwire}
 Cw43 rs_s vss {cwire}
+* up, upb, dn, dnb run to the pump, a route between blocks: about 1 fF each (c_spread) beside the local
+* cwire. With cwire alone the 16-fin output inverters (sized for matching) drove 4-fin gates and overshot
+* vdd by 43 mV at ff_m40c; loop decks there stopped on "timestep too small" at the reset (design notes).
+Crt_up up vss {1f*c_spread}
+Crt_upb upb vss {1f*c_spread}
+Crt_dn dn vss {1f*c_spread}
+Crt_dnb dnb vss {1f*c_spread}
 .ends pfd

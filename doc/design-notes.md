@@ -215,7 +215,9 @@ Newest step last. Each names the run or test that showed it.
   reltol 2e-3 and itl4 = 100 alike), each time as the PFD's up and dn rose together for the reset: the
   16-fin output inverters drive 4-fin gates and overshoot vdd by 43 mV at ff, −40 °C. Fix in the bench: a
   loop deck that stops on "timestep too small" runs again at 1 ps, and so do the rest of that run; the bench
-  prints the step it used (tstep_ps). The PFD's drive is set by matching (case S4) and was not changed.
+  prints the step it used (tstep_ps). The PFD's drive is set by matching (case S4) and was not changed;
+  its four outputs now carry the route to the pump, 1 fF each, as a net between blocks does, and the same
+  ff, N = 18 deck then ran through 70 ns at 2 ps (scratch run of the bench's deck with pfd.sp so changed).
 - **The step size moves e_k by picoseconds.** At tt, N = 14, the first five e_k read 20.2, −16.0, 10.4,
   −6.5, 5.3 ps at a 1 ps step (trap), 22.0, −16.1, 12.1, −6.2, 6.4 at 2 ps, and 21.5/24.9 ps first errors
   with gear at 1/2 ps: the simulated ring's frequency carries a step-dependent error of about 0.05 %, which
