@@ -1,42 +1,45 @@
-"""dcc bench: duty-cycle corrector (dcc_cor), output buffer (outbuf) and detector (dcc_det) in closed loop.
-
-For each fixed mismatch seed (mc = 1, .option seed = 1..10) and each frequency (3.5 and 4.5 GHz) one transient
-steps the input duty 40 -> 60 -> 50 %. The clock comes from an ideal PWL through transistor inverters written
-here (a plain inverter, then a starved inverter whose edges are like the ring's starved stages); ck_out carries
-30 fF, the ADC's sampling switches. An ideal 10 uA source stands in for the bias block's ibdcc output (a pmos
-mirror in the product). vcont is preset (.ic) near its settled value for the first step: one open-loop run
-per frequency at this corner (mc = 0) sweeps vcont and finds where ck_out sits at 50 % for a 40 % input, and its
-slope gives the detector's time constant tau = C1 / (2 I dD/dvcont), from which the step lengths are sized
-(finding R10). Duty is measured at ck_out over whole cycles at the end of each step.
-
-Prints (emit): duty_err_pct (worst |D - 50 %| over seeds, frequencies and steps), duty_err_mean_pct and
-duty_err_sigma_pct (the signed error's mean and sigma over the seeds, the worst over frequency and step;
-finding R11), dcc_power_mw (supply power of the three blocks, worst run), settle_ns (worst
-time after the 40 -> 60 % step until ck_out's cycle duty stays within 0.25 % of its end value), and the
-worst 10-90 % edge at ck_out in the open-loop runs, edge_ps (row: 20 ps), and the
-corrector's open-loop range at 3.5 GHz (mc = 0): range_up_ps and range_down_ps, how far ck_out's high time moves
-each way from where a 50 % input leaves at 50 %, over vcont 0.25...0.45 V (the span where the pump's I1/I2
-holds within about 1 %).
-"""
+# ==============================================================================
+# dcc.py                Duty-cycle corrector, buffer and detector bench
+# ==============================================================================
 import os
+import re
+import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from luarin import spice  # noqa: E402
+from luarin import measure, spice  # noqa: E402
 
-SEEDS = range(1, 1 + int(os.environ.get("DCC_SEEDS", "10")))   # fixed seeds 1..10 (make dcc-50: 50)
+SEEDS = list(range(1, 1 + int(os.environ.get("DCC_SEEDS", "10"))))   # fixed seeds 1..10 (make dcc-50: 50)
 FREQS_GHZ = (3.5, 4.5)
 DUTY_STEPS = (0.40, 0.60, 0.50)
-C1_F = 6e-12          # dcc_det's C1 (x c_spread at the corner)
-I_PUMP_A = 92e-6      # dcc_det's pump current: 92/10 x ibdcc
-EDGE_S = 5e-12        # the ideal PWL's edges, ahead of the transistor driver
-TMAX_STEP = "2p"      # >= 110 steps a cycle at 4.5 GHz
-VC_SWEEP = [0.20 + 0.025 * k for k in range(13)]   # open-loop vcont points, 0.2 ... 0.5 V
-RANGE_SPAN = (0.25, 0.45)                          # where the pump's I1/I2 stays within about 1 %
+TRIM_CODE = 32
+EDGE_S = 5e-12                 # the ideal PWL's edges, ahead of the transistor driver
+TMAX_STEP = "2p"               # duty within 0.01 % of a 1 ps run (see the notes)
+LOAD_F = 30e-15                # ck_out: the ADC's sampling switches
+
+# open-loop sweep (mc = 0)
+CAL_VC = [0.20 + 0.025 * k for k in range(13)]
+CAL_DWELL = 6                  # cycles a point, duty over the last 4
+RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
+
+# preset-and-release runs (mc = 1): vcont preset through a switch, then free on C1; two points a step
+BRACKET_V = 0.008
+WARMUP = 2                     # extra cycles on the first point, after the operating point
+HOLD = 2                       # cycles with the switch closed
+FREE = 4                       # cycles free; drift and duty over the last FREE - 1
+
+# settling: a first-order loop takes tau x ln(20 % / 0.25 %) after the 40 -> 60 % step
+SETTLE_BAND = 0.0025
+SETTLE_STEP = 0.20
+
+# closed-loop transient (DCC_LOOP_CHECK=1, outside CI): the worst seed of each frequency, 40 -> 60 %
+CL_LEAD = 16                   # cycles at 40 % from the seed's rest point
+CL_TAUS = 6                    # 60 % step: 20 % x e^-6 = 0.05 %
 
 
 def corner_values():
@@ -52,9 +55,30 @@ def corner_values():
     return float(vals["vdd"]), float(vals.get("c_spread", "1"))
 
 
+def header_without_seed(workdir):
+    """The corner header less its .option seed, for decks that set the seed with setseed.
+
+    mc_source re-reads the deck and with it any .option seed, which would reseed every pass alike.
+    """
+    text = Path(spice.corner_header()).read_text()
+    out = []
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".option"):
+            line = re.sub(r"\bseed\s*=\s*\S+", "", line, flags=re.IGNORECASE)
+            if not line.split()[1:]:
+                continue
+        out.append(line)
+    path = Path(workdir) / "header_noseed.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# deck parts
+# ------------------------------------------------------------------------------
+
 def driver(src):
-    """Bench driver: a plain inverter, then a starved inverter (edges like the ring's); non-inverting."""
-    return f"""* driver: two transistor inverters on their own supply (not part of the DCC's power)
+    return f"""* bench driver: a plain inverter, then a starved one with edges like the ring's (own supply)
 vdrv vdrv 0 {{vdd}}
 vbn bn 0 {{0.6*vdd}}
 vbp bp 0 {{0.4*vdd}}
@@ -69,101 +93,116 @@ Cd2 ck_ring 0 {{cwire}}
 """
 
 
+def bias_block():
+    bits = " ".join(f"t{k}" for k in range(6))
+    codes = "".join(f"vt{k} t{k} 0 {{{(TRIM_CODE >> k) & 1}*vdd}}\n" for k in range(6))
+    return f"""* bias block at trim code {TRIM_CODE}, own supply; static code levels need no driver
+vddb vddb 0 {{vdd}}
+{codes}xbias {bits} ibias ibcp ibdcc ibcmp vddb 0 bias
+* its other outputs into diodes as the ring, pump and comparators take them
+Nlib ibias ibias 0 0 nmos_lvt nfin=4
+Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2
+Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=4
+"""
+
+
+def detector_load():
+    return """* the detector's input stage, on ck_out
+Nlkp ckl ck_out vdut vdut pmos_lvt nfin=4
+Nlkn ckl ck_out 0 0 nmos_lvt nfin=3
+Clk ckl 0 {cwire}
+"""
+
+
 def pwl_clock(period, segments):
-    """PWL points of a clock: segments = [(duty, t_start, t_end)], rising edges on multiples of period."""
+    """PWL points: segments = [(duty, t_start, t_end)], rising edges 1 ps after multiples of period."""
     pts = [(0.0, 0.0)]
     for duty, t0, t1 in segments:
-        n0 = int(round(t0 / period))
-        n1 = int(round(t1 / period))
-        for n in range(n0, n1):
+        for n in range(int(round(t0 / period)), int(round(t1 / period))):
             tr = n * period + 1e-12
             tf = tr + duty * period
             pts += [(tr, 0.0), (tr + EDGE_S, 1.0), (tf, 1.0), (tf + EDGE_S, 0.0)]
-    return pts
+    return "vsrc src 0 pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")\n"
 
 
-def pwl_text(name, pts):
-    body = " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts)
-    return f"{name} src 0 pwl({body})\n"
+def pwl_levels(name, node, levels):
+    """A PWL stair: levels = [(t_start, t_end, value)], 5 ps ramps at the starts."""
+    pts = []
+    for k, (t0, t1, v) in enumerate(levels):
+        pts += [(t0 + (5e-12 if k else 0.0), v), (t1, v)]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pts) + ")\n"
 
 
-def crossings(t, v, th):
-    """Times of the crossings of th, and whether each one rises."""
-    above = v > th
-    i = np.nonzero(above[1:] != above[:-1])[0]
-    tc = t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    return tc, above[i + 1]
+# ------------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------------
+
+def window(w, t0, t1):
+    i0 = max(int(np.searchsorted(w["time"], t0)) - 1, 0)
+    i1 = int(np.searchsorted(w["time"], t1)) + 1
+    return w["time"][i0:i1], w["ck_out"][i0:i1]
 
 
-def duty_cycles(t, v, th, t0, t1):
-    """Duty over the whole cycles between t0 and t1 (first rise to last rise); also the per-cycle list."""
-    tc, rising = crossings(t, v, th)
-    keep = (tc >= t0) & (tc <= t1)
-    tc, rising = tc[keep], rising[keep]
-    r = np.nonzero(rising)[0]
-    if len(r) < 3:
-        raise spice.SimulationError(f"fewer than two whole cycles between {t0:.3e} and {t1:.3e} s")
-    # (a clock that stopped is handled by the caller: see duty_or_level)
-    per_cycle, starts = [], []
-    for a, b in zip(r[:-1], r[1:]):
-        falls = [k for k in range(a + 1, b) if not rising[k]]
-        if len(falls) != 1:
-            raise spice.SimulationError(f"cycle at {tc[a]:.4e} s has {len(falls)} falling edges")
-        per_cycle.append((tc[falls[0]] - tc[a]) / (tc[b] - tc[a]))
-        starts.append(tc[a])
-    high = sum(tc[k + 1] - tc[k] for k in range(r[0], r[-1]) if rising[k])
-    return high / (tc[r[-1]] - tc[r[0]]), np.array(starts), np.array(per_cycle)
+def duty(w, th, t0, t1, what):
+    """Duty of ck_out over the whole cycles in [t0, t1]; a clock that stopped is a failed run."""
+    t1 = min(t1, w["time"][-1])          # the run's end, as written with 10 digits
+    try:
+        return measure.duty(*window(w, t0, t1), th, t0, t1)
+    except ValueError as exc:
+        raise spice.SimulationError(f"{what}: no duty at ck_out ({exc})") from None
+
+
+def cycle_duties(w, th, t0, t1, what):
+    """(start, duty) of each whole ck_out cycle in [t0, t1]."""
+    try:
+        rise = measure.crossings(*window(w, t0, t1), th, "rise")
+    except ValueError as exc:
+        raise spice.SimulationError(f"{what}: {exc}") from None
+    rise = rise[(rise >= t0) & (rise <= t1)]
+    if rise.size < 3:
+        raise spice.SimulationError(f"{what}: ck_out stopped ({rise.size} rising edges)")
+    return rise[:-1], np.array([duty(w, th, a, b, what) for a, b in zip(rise[:-1], rise[1:])])
 
 
 def edge_10_90(t, v, vdd):
-    """Worst 10-90 % rise and fall times of full-swing edges (runts that turn back are skipped)."""
+    """Worst 10-90 % rise and fall of the full-swing edges."""
     lo, hi = 0.1 * vdd, 0.9 * vdd
-    tl, rl = crossings(t, v, lo)
-    th, rh = crossings(t, v, hi)
-    ev = sorted([(x, "l", r) for x, r in zip(tl, rl)] + [(x, "h", r) for x, r in zip(th, rh)])
-    rise, fall = [], []
-    for a, b in zip(ev[:-1], ev[1:]):
-        if a[1] == "l" and b[1] == "h" and a[2] and b[2]:
-            rise.append(b[0] - a[0])
-        if a[1] == "h" and b[1] == "l" and not a[2] and not b[2]:
-            fall.append(b[0] - a[0])
+    ev = sorted([(x, "l", True) for x in measure.crossings(t, v, lo, "rise")] +
+                [(x, "h", True) for x in measure.crossings(t, v, hi, "rise")] +
+                [(x, "h", False) for x in measure.crossings(t, v, hi, "fall")] +
+                [(x, "l", False) for x in measure.crossings(t, v, lo, "fall")])
+    rise = [b[0] - a[0] for a, b in zip(ev[:-1], ev[1:]) if a[1:] == ("l", True) and b[1:] == ("h", True)]
+    fall = [b[0] - a[0] for a, b in zip(ev[:-1], ev[1:]) if a[1:] == ("h", False) and b[1:] == ("l", False)]
     if not rise or not fall:
         raise spice.SimulationError("no full-swing edges at ck_out")
     return max(rise), max(fall)
 
 
-def duty_or_level(t, v, th, t0, t1):
-    """Duty over whole cycles; a clock that stopped switching in the window (a loop run to a rail) has the
-    duty of its level there, the time share above th (0 or 1 when it never crosses)."""
-    tc, _ = crossings(t, v, th)
-    if np.count_nonzero((tc >= t0) & (tc <= t1)) >= 4:
-        return duty_cycles(t, v, th, t0, t1)[0]
-    m = (t >= t0) & (t <= t1)
-    if np.count_nonzero(m) < 2:
-        raise spice.SimulationError(f"no waveform between {t0:.3e} and {t1:.3e} s")
-    return float(np.trapezoid((v[m] > th).astype(float), t[m]) / (t[m][-1] - t[m][0]))
+def mean(w, name, t0, t1):
+    m = (w["time"] >= t0) & (w["time"] <= t1)
+    return float(np.trapezoid(w[name][m], w["time"][m]) / (w["time"][m][-1] - w["time"][m][0]))
 
+
+# ------------------------------------------------------------------------------
+# open loop, mc = 0: duty against vcont for a 40 % input; edges; range
+# ------------------------------------------------------------------------------
 
 def calibrate(f_ghz, vdd, header, netlist):
-    """Open loop at mc = 0: vcont swept; returns (vcont for 50 % at ck_out with a 40 % input, dD/dvcont)."""
     period = 1e-9 / f_ghz
-    dwell = 12 * period
-    t_end = dwell * len(VC_SWEEP)
-    pts = pwl_clock(period, [(0.40, 0.0, t_end)])
-    vc_pts = []
-    for k, vc in enumerate(VC_SWEEP):
-        vc_pts += [(k * dwell + (1e-12 if k else 0.0), vc), ((k + 1) * dwell, vc)]
-    vc_body = " ".join(f"{t:.6e} {v}" for t, v in vc_pts)
-    deck = f"""* dcc bench, open-loop calibration at {f_ghz} GHz: vcont stepped, input duty 40 %
+    dwell = CAL_DWELL * period
+    t_end = dwell * len(CAL_VC)
+    levels = [(k * dwell, (k + 1) * dwell, vc) for k, vc in enumerate(CAL_VC)]
+    deck = f"""* dcc bench, open loop at {f_ghz} GHz: vcont stepped, input duty 40 %
 .include {header}
 .include {netlist}
 vdut vdut 0 {{vdd}}
-{pwl_text('vsrc', pts)}{driver('src')}vvc vcont 0 pwl({vc_body})
+{pwl_clock(period, [(0.40, 0.0, t_end)])}{driver('src')}{pwl_levels('vvc', 'vcont', levels)}
 Xcor ck_ring vcont ck3 vdut 0 dcc_cor
 Xbuf ck3 ck_out vdut 0 outbuf
-Cl ck_out 0 30f
-.options method=trap
-.tran 0.5p {t_end:.6e} uic
+Cl ck_out 0 {LOAD_F}
+{detector_load()}.options method=trap
+.save v(ck_out)
+.tran 1p {t_end:.12e} 0 {TMAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -175,123 +214,215 @@ wrdata cal.txt v(ck_out)
     wd = spice.run_dir(f"cal_{f_ghz:g}")
     spice.run(deck, wd, "cal", expect=("cal.txt",))
     w = spice.read_wrdata(wd / "cal.txt", ["ck_out"])
+    (wd / "cal.txt").unlink()
     edges = edge_10_90(w["time"], w["ck_out"], vdd)
     duties = []
-    for k in range(len(VC_SWEEP)):
+    for k in range(len(CAL_VC)):
         t1 = (k + 1) * dwell
         try:
-            d, _, _ = duty_cycles(w["time"], w["ck_out"], vdd / 2, t1 - 6 * period, t1)
+            duties.append(duty(w, vdd / 2, t1 - 4 * period, t1, "cal"))
         except spice.SimulationError:
-            d = float("nan")       # the stage did not switch at this vcont (a rail end)
-        duties.append(d)
-    (wd / "cal.txt").unlink()
-    return np.array(VC_SWEEP), np.array(duties), edges
+            duties.append(float("nan"))      # the corrector stops switching near a rail end
+    return np.array(CAL_VC), np.array(duties), edges
 
 
-def closed_loop(seed, f_ghz, vc0, steps, vdd, header, netlist):
-    """One closed-loop transient; returns per step (duty at its end), power, settle time, and a Vt shift."""
+def rest_point_guess(vc, d, d_in):
+    """vcont where ck_out reads 50 % for input duty d_in, from the 40 % curve (duty ~ d_in + s(vcont))."""
+    ok = np.isfinite(d)
+    vv, dd = vc[ok], d[ok]
+    target = 0.5 - d_in + 0.40
+    if not dd.min() < target < dd.max():
+        raise spice.SimulationError(f"the open-loop curve does not reach {target * 100:.1f} %")
+    order = np.argsort(dd)
+    return float(np.interp(target, dd[order], vv[order]))
+
+
+# ------------------------------------------------------------------------------
+# preset and release, mc = 1: the loop rests where vcont stops drifting
+# ------------------------------------------------------------------------------
+
+def release_plan(period, guesses):
+    """Points [(input duty, preset, t_start, t_release, t_end)], two presets a step."""
+    plan, t = [], 0.0
+    for d_in, vg in zip(DUTY_STEPS, guesses):
+        for vc in (vg - BRACKET_V, vg + BRACKET_V):
+            t_rel = t + (HOLD + (0 if plan else WARMUP)) * period
+            plan.append((d_in, vc, t, t_rel, t_rel + FREE * period))
+            t = t_rel + FREE * period
+    return plan
+
+
+def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag):
+    """One ngspice process: each seed by setseed and mc_source, then the preset-and-release transient."""
     period = 1e-9 / f_ghz
-    t = 0.0
-    segs = []
-    for d, length in zip(DUTY_STEPS, steps):
-        n = max(1, int(round(length / period)))
-        segs.append((d, t, t + n * period))
-        t += n * period
-    t_end = t
-    pts = pwl_clock(period, segs)
-    deck = f"""* dcc bench, closed loop: seed {seed}, {f_ghz} GHz, input duty 40 -> 60 -> 50 %
-* the seed goes before the header: ngspice keeps the first .option seed it reads (the header sets seed=1)
+    plan = release_plan(period, guesses)
+    t_end = plan[-1][4]
+    wd = spice.run_dir(f"release_{tag}")
+    header = header_without_seed(wd)
+    switch = [(0.0, 1.0)]
+    for k, (_, _, t0, t_rel, t1) in enumerate(plan):
+        switch += ([(t0 + 2e-12, 1.0)] if k else []) + [(t_rel, 1.0), (t_rel + 1e-12, 0.0), (t1, 0.0)]
+    switch = "vsw swc 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in switch) + ")\n"
+    passes = []
+    for s in seeds:
+        passes += ["remcirc", f"setseed {s}", "mc_source", f"tran 1p {t_end:.12e} 0 {TMAX_STEP}",
+                   f"wrdata seed{s}.txt v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)", "destroy all"]
+    passes = "\n".join(passes)
+    deck = f"""* dcc bench, vcont preset and released twice a step: {f_ghz} GHz, seeds {seeds[0]}..{seeds[-1]}
+.include {header}
+.param mc=1
+.include {netlist}
+vdut vdut 0 {{vdd}}
+{bias_block()}{pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan])}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
+Xbuf ck3 ck_out vdut 0 outbuf
+Xdet ck_out ibdcc vcont vdut 0 dcc_det
+Cl ck_out 0 {LOAD_F}
+* preset: an ideal switch onto C1, open while vcont is measured
+{pwl_levels('vpre', 'vpre', [(t0, t1, v) for _, v, t0, _, t1 in plan])}{switch}Spre vpre vcont swc 0 preset
+.model preset sw vt=0.5 vh=0 ron=1 roff=1e13
+* dump node at its divider's vdd/2 in the operating point
+.ic v(xdet.dmp)={{vdd/2}}
+* gmin stepping fails on the bias block and costs 2 s a seed; source stepping solves it
+.options method=trap gminsteps=0
+.save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)
+.control
+set wr_singlescale
+set wr_vecnames
+{passes}
+.endc
+.end
+"""
+    spice.run(deck, wd, "release", expect=tuple(f"seed{s}.txt" for s in seeds))
+    out = {}
+    for s in seeds:
+        w = spice.read_wrdata(wd / f"seed{s}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
+        (wd / f"seed{s}.txt").unlink()
+        points = []
+        for d_in, vc, _, t_rel, t1 in plan:
+            n1 = int(round(t1 / period))
+            ts = np.arange(n1 - FREE + 1, n1 + 1) * period      # same phase each cycle: the ripple drops out
+            vs = np.interp(ts, w["time"], w["vcont"])
+            what = f"seed {s}, {f_ghz} GHz, {d_in * 100:.0f} % in, preset {vc:.4f} V"
+            points.append({"d_in": d_in, "v": float(vs.mean()),
+                           "drift": float((vs[-1] - vs[0]) / (ts[-1] - ts[0])),
+                           "duty": duty(w, vdd / 2, ts[0], ts[-1], what),
+                           "p": -mean(w, "idd", ts[0], ts[-1]) * vdd})
+        t_last = plan[-1][4]
+        out[s] = {"points": points, "vbp": mean(w, "vbp", t_last - (FREE - 1) * period, t_last),
+                  "dmp": mean(w, "dmp", t_last - (FREE - 1) * period, t_last)}
+    return out
+
+
+def rest_points(seed, f_ghz, run):
+    """Per step: vcont and duty where vcont stops drifting, the power there and the loop's time constant."""
+    res = {"seed": seed, "f": f_ghz, "vc": [], "duty": [], "p": [], "tau": [], "vbp": run["vbp"],
+           "dmp": run["dmp"]}
+    pts = run["points"]
+    for k, d_in in enumerate(DUTY_STEPS):
+        a, b = pts[2 * k], pts[2 * k + 1]
+        gain = (b["drift"] - a["drift"]) / (b["v"] - a["v"])
+        what = f"seed {seed}, {f_ghz} GHz, {d_in * 100:.0f} % in"
+        # negative feedback: vcont falls faster the higher it sits (finding R9)
+        if not gain < 0:
+            raise spice.SimulationError(f"{what}: vcont drifts away from its rest point ({gain:.3g} /s): "
+                                        "the loop is positive and runs to a rail")
+        x = -a["drift"] / (b["drift"] - a["drift"])
+        if not -1.0 <= x <= 2.0:
+            raise spice.SimulationError(f"{what}: the rest point lies {x:.2f} presets' spans from the first")
+        res["vc"].append(a["v"] + x * (b["v"] - a["v"]))
+        res["duty"].append(a["duty"] + x * (b["duty"] - a["duty"]))
+        res["p"].append(a["p"] + x * (b["p"] - a["p"]))
+        res["tau"].append(-1.0 / gain)
+    return res
+
+
+# ------------------------------------------------------------------------------
+# closed loop, mc = 1: 40 % from the rest point, then the 60 % step
+# ------------------------------------------------------------------------------
+
+def closed_loop(seed, f_ghz, vc40, tau, vdd, header, netlist):
+    period = 1e-9 / f_ghz
+    n60 = int(np.ceil(CL_TAUS * tau / period))
+    t1 = CL_LEAD * period
+    t_end = t1 + n60 * period
+    deck = f"""* dcc bench, closed loop: seed {seed}, {f_ghz} GHz, 40 % from its rest point, then 60 %
+* the seed goes before the header: ngspice keeps the first .option seed it reads
 .option seed={seed}
 .include {header}
 .param mc=1
 .include {netlist}
 vdut vdut 0 {{vdd}}
-* an ideal 10 uA source stands in for the bias block's ibdcc output (a pmos mirror sourcing into dcc_det)
-ibd vdut ibdcc dc 10u
-{pwl_text('vsrc', pts)}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
+{bias_block()}{pwl_clock(period, [(0.40, 0.0, t1), (0.60, t1, t_end)])}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
 Xbuf ck3 ck_out vdut 0 outbuf
 Xdet ck_out ibdcc vcont vdut 0 dcc_det
-Cl ck_out 0 30f
-* vcont preset near its settled value; the detector's dump node preset to its divider's vdd/2 (its 25 kOhm x 2 pF
-* would otherwise take ~100 ns from 0 V under uic, and the steered currents would share charge with C1 meanwhile)
-.ic v(vcont)={vc0:.4f} v(xdet.dmp)={{vdd/2}}
-.options method=trap
-.tran 1p {t_end:.6e} 0 {TMAX_STEP} uic
-.meas tran vbp_end find v(xdet.vbp) at={t_end:.6e}
-.meas tran dmp_avg avg v(xdet.dmp) from={t_end - 20 * period:.6e} to={t_end:.6e}
+Cl ck_out 0 {LOAD_F}
+.ic v(vcont)={vc40:.5f} v(xdet.dmp)={{vdd/2}}
+.options method=trap gminsteps=0
+.save v(ck_out) v(vcont)
+.tran 1p {t_end:.12e} 0 {TMAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(ck_out) v(vcont) i(vdut)
+wrdata loop.txt v(ck_out) v(vcont)
 .endc
 .end
 """
-    wd = spice.run_dir(f"s{seed}_f{f_ghz:g}")
-    log = spice.run(deck, wd, "loop", expect=("loop.txt",))
-    w = spice.read_wrdata(wd / "loop.txt", ["ck_out", "vcont", "idd"])
-    res = {"seed": seed, "f": f_ghz, "duty": []}
-    for d, t0, t1 in segs:
-        win = max(20 * period, 0.1 * (t1 - t0))
-        res["duty"].append(duty_or_level(w["time"], w["ck_out"], vdd / 2, t1 - win, t1))
-    # settle: after the 40 -> 60 % step, last cycle whose duty is off its end value by more than 0.25 %
-    _, t0, t1 = segs[1]
-    try:
-        _, starts, per = duty_cycles(w["time"], w["ck_out"], vdd / 2, t0, t1)
-        end_val = res["duty"][1]
-        off = np.nonzero(np.abs(per - end_val) > 0.0025)[0]
-        res["settle_ns"] = ((starts[off[-1]] + period - t0) if len(off) else 0.0) * 1e9
-    except spice.SimulationError:
-        res["settle_ns"] = (t1 - t0) * 1e9       # never settled: the clock stopped in the step
-    # power of the three blocks over the last step's whole cycles (ibdcc included, from vdut)
-    _, t0, t1 = segs[2]
-    m = (w["time"] >= t1 - win) & (w["time"] <= t1)
-    res["power_mw"] = -np.trapezoid(w["idd"][m], w["time"][m]) / (w["time"][m][-1] - w["time"][m][0]) * vdd * 1e3
-    res["vbp"] = spice.meas(log, "vbp_end")
-    res["dmp"] = spice.meas(log, "dmp_avg")
-    res["vc_end"] = [float(np.interp(s[2], w["time"], w["vcont"])) for s in segs]
+    wd = spice.run_dir(f"loop_s{seed}_f{f_ghz:g}")
+    spice.run(deck, wd, "loop", expect=("loop.txt",))
+    w = spice.read_wrdata(wd / "loop.txt", ["ck_out", "vcont"])
     (wd / "loop.txt").unlink()
-    return res
+    what = f"closed loop, seed {seed}, {f_ghz} GHz"
+    d40 = duty(w, vdd / 2, t1 - 8 * period, t1, what)
+    win = max(20 * period, 0.1 * (t_end - t1))
+    d60 = duty(w, vdd / 2, t_end - win, t_end, what)
+    starts, per = cycle_duties(w, vdd / 2, t1, t_end, what)
+    off = np.nonzero(np.abs(per - d60) > SETTLE_BAND)[0]
+    settle = (starts[off[-1]] + period - t1) if len(off) else 0.0
+    return {"d40": d40, "d60": d60, "settle_ns": settle * 1e9, "vc_end": float(w["vcont"][-1])}
+
+
+# ------------------------------------------------------------------------------
+# main
+# ------------------------------------------------------------------------------
+
+def cpu_s():
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
 
 
 def main():
+    t_start, cpu_start = time.time(), cpu_s()
     header, netlist = spice.corner_header(), spice.cells_netlist()
-    vdd, c_spread = corner_values()
-    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
+    vdd, _ = corner_values()
+    workers = max(1, int(os.environ.get("LUARIN_WORKERS", "2")))
+
+    # open loop
     with ThreadPoolExecutor(max_workers=workers) as ex:
         cal = dict(zip(FREQS_GHZ, ex.map(lambda f: calibrate(f, vdd, header, netlist), FREQS_GHZ)))
-    plan = {}
     spice.emit("edge_ps", max(max(cal[f][2]) for f in FREQS_GHZ) * 1e12)
+    guesses = {}
     for f in FREQS_GHZ:
         vc, d, _ = cal[f]
         print(f"open loop {f} GHz, 40 % in: " + " ".join(f"{v:.3f}V:{x * 100:.1f}%" for v, x in zip(vc, d)))
-        ok = np.isfinite(d)
-        # ck_out duty rises with vcont (5 inversions after Inv3); find 50 %
-        vv, dd = vc[ok], d[ok]
-        order = np.argsort(dd)
-        vc0 = float(np.interp(0.5, dd[order], vv[order]))
-        i = int(np.argmin(np.abs(vv - vc0)))
-        j0, j1 = max(i - 1, 0), min(i + 1, len(vv) - 1)
-        slope = (dd[j1] - dd[j0]) / (vv[j1] - vv[j0])
-        tau = C1_F * c_spread / (2 * I_PUMP_A * abs(slope))
-        # preset within about 1 %: 3 tau; 20 % step: 6 tau (20 % e^-6 = 0.05 %); 10 % step: 5 tau
-        steps = (max(3 * tau, 30e-9), max(6 * tau, 60e-9), max(5 * tau, 50e-9))
-        plan[f] = (vc0, steps)
-        print(f"{f} GHz: preset vcont {vc0:.3f} V, dD/dvcont {slope:.2f} /V, tau {tau * 1e9:.1f} ns, "
-              f"steps " + " ".join(f"{s * 1e9:.0f}" for s in steps) + " ns")
+        guesses[f] = [rest_point_guess(vc, d, d_in) for d_in in DUTY_STEPS]
+        print(f"{f} GHz: presets about " + " ".join(f"{v:.3f}" for v in guesses[f]) + " V")
         if f == 3.5:
-            # ck_out's duty is about D_in + s(vcont) (five inversions after Inv3): a 50 % input leaves at 50 %
-            # where the 40 % curve reads 40 %; the range is s over RANGE_SPAN about that point, in ps
-            # open-loop points where ck_out stopped switching read NaN: interpolate over the others
-            lo = float(np.interp(RANGE_SPAN[0], vv, dd))
-            hi = float(np.interp(RANGE_SPAN[1], vv, dd))
-            t = 1e3 / f
-            spice.emit("range_up_ps", (hi - 0.40) * t)
-            spice.emit("range_down_ps", (0.40 - lo) * t)
-    jobs = [(s, f) for s in SEEDS for f in FREQS_GHZ]
+            # a 50 % input leaves at 50 % where the 40 % curve reads 40 %: the range is taken about there
+            ok = np.isfinite(d)
+            lo = float(np.interp(RANGE_SPAN[0], vc[ok], d[ok]))
+            hi = float(np.interp(RANGE_SPAN[1], vc[ok], d[ok]))
+            spice.emit("range_up_ps", (hi - 0.40) * 1e3 / f)
+            spice.emit("range_down_ps", (0.40 - lo) * 1e3 / f)
+
+    # rest points; the seeds of one frequency share an ngspice process (or a few)
+    chunks = max(1, workers // len(FREQS_GHZ))
+    jobs = [(f, SEEDS[k::chunks], f"{f:g}_{k}") for f in FREQS_GHZ for k in range(chunks) if SEEDS[k::chunks]]
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        results = list(ex.map(lambda sf: closed_loop(sf[0], sf[1], plan[sf[1]][0], plan[sf[1]][1], vdd, header,
-                                                     netlist), jobs))
+        runs = list(ex.map(lambda j: release_runs(j[0], j[1], guesses[j[0]], vdd, netlist, j[2]), jobs))
+    results = sorted((rest_points(s, f, run[s]) for (f, seeds, _), run in zip(jobs, runs) for s in seeds),
+                     key=lambda r: (r["f"], r["seed"]))
+
     vbps = sorted({round(r["vbp"], 6) for r in results})
     print(f"mismatch check: dcc_det's pmos diode gate over seeds spans {vbps[0]:.4f} ... {vbps[-1]:.4f} V "
           f"({len(vbps)} distinct values)")
@@ -299,11 +430,12 @@ def main():
         raise spice.SimulationError("two seeds gave the same threshold: mismatch is not applied")
     for r in results:
         print(f"seed {r['seed']:2d} {r['f']} GHz: duty " + " ".join(f"{d * 100:.2f}%" for d in r["duty"]) +
-              f"  vcont " + " ".join(f"{v:.3f}" for v in r["vc_end"]) +
-              f"  settle {r['settle_ns']:.0f} ns  power {r['power_mw']:.3f} mW  dump node {r['dmp']:.3f} V")
-    err = np.array([[d - 0.5 for d in r["duty"]] for r in results]) * 100       # runs x steps, signed %
+              "  vcont " + " ".join(f"{v:.4f}" for v in r["vc"]) +
+              "  tau " + " ".join(f"{t * 1e9:.1f}" for t in r["tau"]) + " ns" +
+              f"  power {max(r['p']) * 1e3:.3f} mW  dump node {r['dmp']:.3f} V")
+
+    err = np.array([[d - 0.5 for d in r["duty"]] for r in results]) * 100
     spice.emit("duty_err_pct", float(np.max(np.abs(err))))
-    # mean and sigma over the seeds, for each frequency and step; the worst of each is printed
     means, sigmas = [], []
     for f in FREQS_GHZ:
         rows = np.array([[d - 0.5 for d in r["duty"]] for r in results if r["f"] == f]) * 100
@@ -311,8 +443,25 @@ def main():
         sigmas += list(rows.std(axis=0, ddof=1))
     spice.emit("duty_err_mean_pct", float(np.max(np.abs(means))))
     spice.emit("duty_err_sigma_pct", float(np.max(sigmas)))
-    spice.emit("dcc_power_mw", float(max(r["power_mw"] for r in results)))
-    spice.emit("settle_ns", float(max(r["settle_ns"] for r in results)))
+    spice.emit("dcc_power_mw", float(max(max(r["p"]) for r in results)) * 1e3)
+    spice.emit("settle_ns", max(r["tau"][1] for r in results) * np.log(SETTLE_STEP / SETTLE_BAND) * 1e9)
+
+    if os.environ.get("DCC_LOOP_CHECK") == "1":
+        worst = {f: max((r for r in results if r["f"] == f), key=lambda r: max(abs(d - 0.5) for d in r["duty"]))
+                 for f in FREQS_GHZ}
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            loops = dict(zip(FREQS_GHZ, ex.map(
+                lambda f: closed_loop(worst[f]["seed"], f, worst[f]["vc"][0], worst[f]["tau"][1], vdd, header,
+                                      netlist), FREQS_GHZ)))
+        for f in FREQS_GHZ:
+            r, c = worst[f], loops[f]
+            print(f"closed loop, seed {r['seed']} {f} GHz: 40 % in {c['d40'] * 100:.3f} % (rest point "
+                  f"{r['duty'][0] * 100:.3f} %), 60 % in {c['d60'] * 100:.3f} % ({r['duty'][1] * 100:.3f} %), "
+                  f"settle {c['settle_ns']:.1f} ns ({r['tau'][1] * np.log(SETTLE_STEP / SETTLE_BAND) * 1e9:.1f} ns "
+                  f"from tau), vcont {c['vc_end']:.4f} V ({r['vc'][1]:.4f} V)")
+
+    spice.emit("wall_s", time.time() - t_start, "{:.1f}")
+    spice.emit("cpu_s", cpu_s() - cpu_start, "{:.1f}")
 
 
 if __name__ == "__main__":

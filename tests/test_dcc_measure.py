@@ -1,0 +1,181 @@
+# ==============================================================================
+# test_dcc_measure.py   dcc bench measurements on known signals
+# ==============================================================================
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from luarin import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+_spec = importlib.util.spec_from_file_location("dcc_bench", ROOT / "benches" / "dcc.py")
+dcc = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(dcc)
+
+VDD = 0.7
+T = 250e-12
+TR = 20e-12
+
+
+def clock(duties, t0=50e-12, step=1e-12, tail=100e-12):
+    """Trapezoid clock, one period T for each duty; samples on a grid through every breakpoint."""
+    pts_t, pts_v = [0.0, t0], [0.0, 0.0]
+    for k, d in enumerate(duties):
+        r = t0 + k * T
+        f = r + d * T
+        pts_t += [r + TR, f, f + TR, r + T]
+        pts_v += [VDD, VDD, 0.0, 0.0]
+    t = np.round(np.arange(0.0, pts_t[-1] + tail, step) / step) * step
+    return {"time": t, "ck_out": np.interp(t, pts_t, pts_v)}
+
+
+# duty and its failures
+
+def test_duty_known_value():
+    w = clock([0.4] * 8)
+    assert dcc.duty(w, VDD / 2, 0.0, w["time"][-1], "x") == pytest.approx(0.4, abs=1e-9)
+
+
+def test_duty_tells_40_from_60():
+    lo = dcc.duty(clock([0.4] * 8), VDD / 2, 0.0, 2e-9, "x")
+    hi = dcc.duty(clock([0.6] * 8), VDD / 2, 0.0, 2e-9, "x")
+    assert lo == pytest.approx(0.4, abs=1e-9) and hi == pytest.approx(0.6, abs=1e-9)
+
+
+def test_stopped_clock_is_an_error():
+    t = np.linspace(0.0, 2e-9, 2001)
+    for level in (0.0, VDD):
+        with pytest.raises(spice.SimulationError):
+            dcc.duty({"time": t, "ck_out": np.full_like(t, level)}, VDD / 2, 0.0, 2e-9, "x")
+
+
+def test_clock_stopping_inside_the_window_is_an_error():
+    w = clock([0.5] * 2, tail=2e-9)
+    with pytest.raises(spice.SimulationError):
+        dcc.duty(w, VDD / 2, 0.6e-9, 2.0e-9, "x")
+
+
+def test_nan_sample_is_an_error():
+    w = clock([0.5] * 8)
+    w["ck_out"][500] = np.nan
+    with pytest.raises(spice.SimulationError):
+        dcc.duty(w, VDD / 2, 0.0, w["time"][-1], "x")
+
+
+def test_cycle_duties_follow_each_cycle():
+    duties = [0.40, 0.45, 0.50, 0.55, 0.60]
+    w = clock(duties)
+    starts, per = dcc.cycle_duties(w, VDD / 2, 0.0, w["time"][-1], "x")
+    np.testing.assert_allclose(per, duties[:-1], atol=1e-9)
+    np.testing.assert_allclose(np.diff(starts), T, atol=1e-15)
+
+
+# edges
+
+def test_edge_10_90_of_a_trapezoid():
+    w = clock([0.5] * 6)
+    rise, fall = dcc.edge_10_90(w["time"], w["ck_out"], VDD)
+    assert rise == pytest.approx(0.8 * TR, abs=1e-15)
+    assert fall == pytest.approx(0.8 * TR, abs=1e-15)
+
+
+def test_edge_10_90_picks_the_slower_edge():
+    t = np.round(np.arange(0.0, 1.2e-9, 1e-12) / 1e-12) * 1e-12
+    pts = [(0, 0), (100e-12, 0), (110e-12, VDD), (400e-12, VDD), (440e-12, 0), (600e-12, 0),
+           (640e-12, VDD), (900e-12, VDD), (910e-12, 0)]
+    v = np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+    rise, fall = dcc.edge_10_90(t, v, VDD)
+    assert rise == pytest.approx(32e-12, abs=1e-15)
+    assert fall == pytest.approx(32e-12, abs=1e-15)
+
+
+def test_no_full_swing_edge_is_an_error():
+    t = np.linspace(0.0, 1e-9, 1001)
+    v = 0.35 + 0.1 * np.sin(2 * np.pi * t / 250e-12)
+    with pytest.raises(spice.SimulationError):
+        dcc.edge_10_90(t, v, VDD)
+
+
+# rest points
+
+def points(v_rest, d_rest, tau, d_per_v=2.4, vs=(0.39, 0.40)):
+    """Two released points of a first-order loop resting at v_rest with duty d_rest."""
+    return [{"v": v, "drift": -(v - v_rest) / tau, "duty": d_rest + d_per_v * (v - v_rest), "p": 2e-4 + v * 1e-4}
+            for v in vs]
+
+
+def run_of(steps):
+    return {"points": [p for s in steps for p in s], "vbp": 0.33, "dmp": 0.35}
+
+
+def test_rest_point_inside_the_presets():
+    r = dcc.rest_points(1, 3.5, run_of([points(0.393, 0.497, 16e-9)] * 3))
+    assert r["vc"][0] == pytest.approx(0.393, abs=1e-9)
+    assert r["duty"][0] == pytest.approx(0.497, abs=1e-9)
+    assert r["tau"][0] == pytest.approx(16e-9, rel=1e-9)
+    assert r["p"][0] == pytest.approx(2e-4 + 0.393e-4, rel=1e-9)
+
+
+def test_rest_point_either_side_of_50():
+    lo = dcc.rest_points(1, 3.5, run_of([points(0.395, 0.492, 16e-9)] * 3))
+    hi = dcc.rest_points(1, 3.5, run_of([points(0.395, 0.508, 16e-9)] * 3))
+    assert lo["duty"][1] == pytest.approx(0.492, abs=1e-9)
+    assert hi["duty"][1] == pytest.approx(0.508, abs=1e-9)
+
+
+def test_rest_point_outside_the_presets_in_either_order():
+    a = points(0.405, 0.503, 20e-9)
+    r1 = dcc.rest_points(1, 4.5, run_of([a] * 3))
+    r2 = dcc.rest_points(1, 4.5, run_of([a[::-1]] * 3))
+    assert r1["duty"][2] == pytest.approx(0.503, abs=1e-9)
+    assert r2["duty"][2] == pytest.approx(0.503, abs=1e-9)
+
+
+def test_positive_loop_is_an_error():
+    bad = points(0.395, 0.5, -16e-9)
+    with pytest.raises(spice.SimulationError, match="positive"):
+        dcc.rest_points(1, 3.5, run_of([bad] * 3))
+
+
+def test_rest_point_far_from_the_presets_is_an_error():
+    far = points(0.45, 0.5, 16e-9)
+    with pytest.raises(spice.SimulationError):
+        dcc.rest_points(1, 3.5, run_of([far] * 3))
+
+
+# presets from the open-loop curve
+
+def test_rest_point_guess_reads_the_curve():
+    vc = np.array([0.30, 0.35, 0.40, 0.45])
+    d = np.array([0.28, 0.39, 0.51, 0.63])
+    assert dcc.rest_point_guess(vc, d, 0.40) == pytest.approx(0.35 + 0.05 * 11 / 12, abs=1e-9)
+    assert dcc.rest_point_guess(vc, d, 0.50) == pytest.approx(0.35 + 0.05 * 1 / 12, abs=1e-9)
+
+
+def test_rest_point_guess_off_the_curve_is_an_error():
+    vc = np.array([0.30, 0.35, 0.40])
+    d = np.array([0.45, np.nan, 0.55])
+    with pytest.raises(spice.SimulationError):
+        dcc.rest_point_guess(vc, d, 0.60)
+
+
+def test_release_plan_holds_then_frees():
+    plan = dcc.release_plan(T, [0.39, 0.31, 0.35])
+    assert len(plan) == 2 * len(dcc.DUTY_STEPS)
+    assert plan[0][3] == pytest.approx((dcc.HOLD + dcc.WARMUP) * T)
+    for (_, _, _, _, t1), (_, _, t0, t_rel, t_end) in zip(plan[:-1], plan[1:]):
+        assert t0 == pytest.approx(t1)
+        assert t_rel - t0 == pytest.approx(dcc.HOLD * T)
+        assert t_end - t_rel == pytest.approx(dcc.FREE * T)
+    assert [p[1] for p in plan[:2]] == pytest.approx([0.39 - dcc.BRACKET_V, 0.39 + dcc.BRACKET_V])
+
+
+def test_header_without_seed(tmp_path, monkeypatch):
+    head = tmp_path / "header.spice"
+    head.write_text("* tt\n.include models.pm\n.option seed=1 \n.option reltol=1e-3 seed=7\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(head))
+    text = dcc.header_without_seed(tmp_path).read_text()
+    assert "seed" not in text
+    assert ".option reltol=1e-3" in text and ".param vdd=0.7" in text and ".include models.pm" in text
