@@ -29,7 +29,7 @@ RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
 
 # preset-and-release runs (mc = 1): vcont preset through a switch, then free on C1; two points a step
 BRACKET_V = 0.008
-WARMUP = 2                     # extra cycles on the first point, after the operating point
+WARMUP = 4                     # extra cycles on the first point, after the operating point
 HOLD = 2                       # cycles with the switch closed
 FREE = 4                       # cycles free; drift and duty over the last FREE - 1
 
@@ -212,7 +212,7 @@ wrdata cal.txt v(ck_out)
 .end
 """
     wd = spice.run_dir(f"cal_{f_ghz:g}")
-    spice.run(deck, wd, "cal", expect=("cal.txt",))
+    spice.run(deck, wd, "dcc_cal", expect=("cal.txt",))
     w = spice.read_wrdata(wd / "cal.txt", ["ck_out"])
     (wd / "cal.txt").unlink()
     edges = edge_10_90(w["time"], w["ck_out"], vdd)
@@ -277,11 +277,12 @@ vdut vdut 0 {{vdd}}
 Xbuf ck3 ck_out vdut 0 outbuf
 Xdet ck_out ibdcc vcont vdut 0 dcc_det
 Cl ck_out 0 {LOAD_F}
-* preset: an ideal switch onto C1, open while vcont is measured
+* presets: ideal switches onto C1 and onto the dump node (to vdd/2), open while vcont is measured
+* The dump node (5 ns) would otherwise carry one point's offset into the next and move its duty by 0.1 %.
 {pwl_levels('vpre', 'vpre', [(t0, t1, v) for _, v, t0, _, t1 in plan])}{switch}Spre vpre vcont swc 0 preset
+vdmp vdmp 0 {{vdd/2}}
+Sdmp vdmp xdet.dmp swc 0 preset
 .model preset sw vt=0.5 vh=0 ron=1 roff=1e13
-* dump node at its divider's vdd/2 in the operating point
-.ic v(xdet.dmp)={{vdd/2}}
 * gmin stepping fails on the bias block and costs 2 s a seed; source stepping solves it
 .options method=trap gminsteps=0
 .save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)
@@ -292,7 +293,7 @@ set wr_vecnames
 .endc
 .end
 """
-    spice.run(deck, wd, "release", expect=tuple(f"seed{s}.txt" for s in seeds))
+    spice.run(deck, wd, "dcc_release", expect=tuple(f"seed{s}.txt" for s in seeds))
     out = {}
     for s in seeds:
         w = spice.read_wrdata(wd / f"seed{s}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
@@ -358,19 +359,19 @@ Xdet ck_out ibdcc vcont vdut 0 dcc_det
 Cl ck_out 0 {LOAD_F}
 .ic v(vcont)={vc40:.5f} v(xdet.dmp)={{vdd/2}}
 .options method=trap gminsteps=0
-.save v(ck_out) v(vcont)
+.save v(ck_out) v(vcont) v(xdet.dmp)
 .tran 1p {t_end:.12e} 0 {TMAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(ck_out) v(vcont)
+wrdata loop.txt v(ck_out) v(vcont) v(xdet.dmp)
 .endc
 .end
 """
     wd = spice.run_dir(f"loop_s{seed}_f{f_ghz:g}")
-    spice.run(deck, wd, "loop", expect=("loop.txt",))
-    w = spice.read_wrdata(wd / "loop.txt", ["ck_out", "vcont"])
+    spice.run(deck, wd, "dcc_closed", expect=("loop.txt",))
+    w = spice.read_wrdata(wd / "loop.txt", ["ck_out", "vcont", "dmp"])
     (wd / "loop.txt").unlink()
     what = f"closed loop, seed {seed}, {f_ghz} GHz"
     d40 = duty(w, vdd / 2, t1 - 8 * period, t1, what)
@@ -379,7 +380,8 @@ wrdata loop.txt v(ck_out) v(vcont)
     starts, per = cycle_duties(w, vdd / 2, t1, t_end, what)
     off = np.nonzero(np.abs(per - d60) > SETTLE_BAND)[0]
     settle = (starts[off[-1]] + period - t1) if len(off) else 0.0
-    return {"d40": d40, "d60": d60, "settle_ns": settle * 1e9, "vc_end": float(w["vcont"][-1])}
+    return {"d40": d40, "d60": d60, "settle_ns": settle * 1e9, "vc_end": float(w["vcont"][-1]),
+            "dmp": mean(w, "dmp", t_end - win, t_end)}
 
 
 # ------------------------------------------------------------------------------
@@ -409,9 +411,11 @@ def main():
         print(f"{f} GHz: presets about " + " ".join(f"{v:.3f}" for v in guesses[f]) + " V")
         if f == 3.5:
             # a 50 % input leaves at 50 % where the 40 % curve reads 40 %: the range is taken about there
-            ok = np.isfinite(d)
-            lo = float(np.interp(RANGE_SPAN[0], vc[ok], d[ok]))
-            hi = float(np.interp(RANGE_SPAN[1], vc[ok], d[ok]))
+            span = (vc > RANGE_SPAN[0] - 1e-6) & (vc < RANGE_SPAN[1] + 1e-6)
+            if not np.all(np.isfinite(d[span])):
+                raise spice.SimulationError(f"ck_out stops between vcont {RANGE_SPAN[0]} and {RANGE_SPAN[1]} V")
+            lo = float(np.interp(RANGE_SPAN[0], vc[span], d[span]))
+            hi = float(np.interp(RANGE_SPAN[1], vc[span], d[span]))
             spice.emit("range_up_ps", (hi - 0.40) * 1e3 / f)
             spice.emit("range_down_ps", (0.40 - lo) * 1e3 / f)
 
@@ -458,7 +462,7 @@ def main():
             print(f"closed loop, seed {r['seed']} {f} GHz: 40 % in {c['d40'] * 100:.3f} % (rest point "
                   f"{r['duty'][0] * 100:.3f} %), 60 % in {c['d60'] * 100:.3f} % ({r['duty'][1] * 100:.3f} %), "
                   f"settle {c['settle_ns']:.1f} ns ({r['tau'][1] * np.log(SETTLE_STEP / SETTLE_BAND) * 1e9:.1f} ns "
-                  f"from tau), vcont {c['vc_end']:.4f} V ({r['vc'][1]:.4f} V)")
+                  f"from tau), vcont {c['vc_end']:.4f} V ({r['vc'][1]:.4f} V), dump node {c['dmp']:.3f} V")
 
     spice.emit("wall_s", time.time() - t_start, "{:.1f}")
     spice.emit("cpu_s", cpu_s() - cpu_start, "{:.1f}")

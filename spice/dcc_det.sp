@@ -108,11 +108,11 @@ Nsw4  y2     ckb    dmp    vdd  pmos_lvt  nfin=40   delvtrand={mc*agauss(0,vt_si
 C1    vcont  vss    {6p*c_spread}  $ ripple 92 uA x 143 ps / 6 pF = 2.2 mV at 3.5 GHz
 
 * dump node
-* A 5 kOhm divider holds it within 5 mV of vdd/2 against the pumps' 1 % mismatch. At 25 kOhm it settled
-* 25 mV away over 50 ns and moved the duty by 0.25 %. A follower here latched: with the node high the
-* nmos steering switch starved I1.
-Rd1   vdd    dmp    {10k*r_spread}  $ 35 uA; with Cd a 10 ns time constant
-Rd2   dmp    vss    {10k*r_spread}
+* A 2.5 kOhm divider holds it within 3 mV of vdd/2 against the pumps' 1 % mismatch, about 0.03 % of duty.
+* At 25 kOhm it settled 25 mV away over 50 ns and moved the duty by 0.25 %. A follower here latched: with
+* the node high the nmos steering switch starved I1.
+Rd1   vdd    dmp    {5k*r_spread}   $ 70 uA; with Cd a 5 ns time constant
+Rd2   dmp    vss    {5k*r_spread}
 Cd    dmp    vss    {2p*c_spread}  $ the 92 uA half-cycles move it about 6 mV
 
 * wire loads
