@@ -1,74 +1,84 @@
 #!/usr/bin/env python3
-"""Ring bench: vco_ring and bias on transistors at the corner's header (its .temp is the condition).
-
-The ring free-runs: ref is tied low through a driver, sel = 0, selb = 1 (selb is low for the first 100 ps so
-that the mux holds a defined state and the ring starts from it instead of from its metastable point). ck_ring
-is loaded like the duty-cycle corrector's input, fb and refc like the divider's input stage; the bias's other
-outputs drive 2-fin nmos diodes as the pump, detector and comparator do. Band and trim codes and sel/selb
-come from ideal sources through two-inverter drivers; vctrl is an ideal source (the loop filter's node).
-
-Runs (alterparam loops in up to LUARIN_WORKERS ngspice processes, default 4, each in its own subfolder):
-  A  f(band, vctrl): bands 0..15 at VL = 0.30 vdd, vmid = 0.45 vdd, VH = 0.60 vdd, trim code 32
-  B  f(trim): codes 0..63 at the band whose vmid frequency is nearest 4 GHz, vctrl = vmid
-  C  K_VCO: the bands nearest 3.5, 4.0 and 4.5 GHz at vmid +- 10 mV
-Frequency: linearly interpolated rising crossings of fb at vdd/2 after SETTLE, averaged over every whole
-cycle to the end of the run (at least 20 cycles or the bench fails). Power: the ring's own supply over the
-same whole cycles.
-Prints fmin_ghz, fmax_ghz, overlap_min_pct, trim_step_max_pct, trim_step_min_pct, kvco_mhz_per_v_3p5,
-kvco_mhz_per_v_4p0, kvco_mhz_per_v_4p5, kvco_over_f_spread, ring_power_mw, bias_power_mw, vctrl_leak_na_vh / _vmid (operating point), wall_s; writes
-ring_bands.csv and ring_trim.csv in the run folder, and the tuning plot (luarin/plot_tuning.py) beside them.
-"""
-import os
+# ==============================================================================
+# ring.py               Ring bench: bands, trim steps and K_VCO
+# ==============================================================================
+import re
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from luarin import ringwalk as rw  # noqa: E402
 from luarin import spice  # noqa: E402
 
-SETTLE = 1.0e-9            # bias start-up and ring start before crossings count (settled to 1e-6 by then)
-T_FREQ = 15e-9             # band sweep run length (20 cycles down to 1.45 GHz: band 0 at ss is 1.6 GHz), max step 2 ps
-STEP_FREQ = "2p"
-T_TRIM = 7.0e-9            # trim runs at the band nearest 4 GHz (22 cycles), max step 1 ps
-T_KVCO = 9.0e-9            # K_VCO runs: the band nearest 3.5 GHz may sit near 3.2 GHz at a corner (25 cycles)
-STEP_TRIM = "1p"
-MIN_CYCLES = 20
-VL, VMID, VH = 0.30, 0.45, 0.60   # window, fractions of vdd
-DV = 0.010                 # vctrl step for K_VCO, V
+# control window, fractions of vdd
+VL, VMID, VH = 0.30, 0.45, 0.60
+WINDOW = (VL, VMID, VH)
+DV = 0.010                 # K_VCO: central difference of +-10 mV
+K_TARGETS = (3.5e9, 4.0e9, 4.5e9)
+TRIM_MID = 32
 
-BENCH = """* ring bench: vco_ring + bias, free-running
+# walk timing
+EDGE = 20e-12              # ramp of every code and control change
+T_RUN = 0.4e-9             # selb releases the ring at 100 ps; its first rising edge comes within 0.4 ns
+SETTLE_EDGE = 3 * EDGE     # an edge this soon after a change still ends an undisturbed cycle
+MARGIN = 1.15              # on a period predicted from the pilot (the prediction runs 0-15 % long)
+MARGIN_KNOWN = 1.1         # on a period measured in the band walk
+
+# Every time point falls on tmax in these runs, so the step sets the accuracy. At 2 ps the frequency
+# reads 5e-4 low in every segment alike, with 2e-5 rms from cycle to cycle; a trim step (0.1-0.25 %)
+# needs 1 ps (1e-6 rms).
+STEP_BANDS = "2p"
+STEP_TRIM = "1p"
+STEP_HOLD = "20p"
+
+# band and K_VCO segments: drop the edge that ends the change's cycle, measure the next whole cycle
+SKIP_BANDS, CYCLES_BANDS = 1, 1
+PILOT = ((0, VL, 1.5e-9), (0, VH, 1.3e-9), (15, VH, 0.6e-9), (15, VL, 0.8e-9))
+PILOT_TRIES = 3
+
+# The bias settles with a time constant near 0.2 ns after a trim change (tt, 105 C): a one-code step
+# is settled to 1e-6 of f after 0.5 ns, a jump of 30 codes after 1.2 ns. The ring's frequency creeps
+# up by 3e-5 over its first 3 ns, so the trim walk starts with an unmeasured 2 ns at code 32.
+SETTLE_STEP = 0.5e-9
+SETTLE_JUMP = 1.2e-9
+T_WARM = 2.0e-9
+CYCLES_TRIM = 2
+# f(I) needs only the relative slope: codes 0, 32 and 63 ride in the K_VCO walk at 2 ps, whose offset
+# is common to the three
+SETTLE_FIT = 1.0e-9
+
+# trim sweep: the operating point at code 32, then every code
+T_HOLD = 1.0e-9            # one unit; +0.25 ns for each doubling of the flipped bit's weight
+HOLD_BREAK, HOLD_BREAKS = 4e-12, 16
+T_HOLD_CHECK = 0.25e-9     # the current may move by 1 % of a step over the last 0.25 ns of a code
+HOLD_SETTLED = 0.01
+
+HEAD = """* ring bench: vco_ring + bias, {title}
 .include {header}
 .include {netlist}
-.param band=0 vcf={vmid} code=32 dvc=0
-* bench driver: ideal source -> two transistor inverters (real source impedance and edges)
+
+* bench driver: one transistor inverter behind the ideal source (source levels are complements)
 .subckt bench_drv a y vdd vss
-Ndp m a vdd vdd pmos_lvt nfin=2
-Ndn m a vss vss nmos_lvt nfin=2
-Nep y m vdd vdd pmos_lvt nfin=2
-Nen y m vss vss nmos_lvt nfin=2
+Np y a vdd vdd pmos_lvt nfin=2
+Nn y a vss vss nmos_lvt nfin=2
 .ends bench_drv
+
+* supplies: ring and bias each on their own source for their power
 vdd vdd 0 {{vdd}}
 vdr vddr 0 {{vdd}}
 vdb vddb 0 {{vdd}}
 vss vss 0 0
-* codes and selects
-vb0 b0i 0 {{vdd*(band-2*floor(band/2))}}
-vb1 b1i 0 {{vdd*(floor(band/2)-2*floor(band/4))}}
-vb2 b2i 0 {{vdd*(floor(band/4)-2*floor(band/8))}}
-vb3 b3i 0 {{vdd*floor(band/8)}}
-vt0 t0i 0 {{vdd*(code-2*floor(code/2))}}
-vt1 t1i 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vt2 t2i 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vt3 t3i 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
-vt4 t4i 0 {{vdd*(floor(code/16)-2*floor(code/32))}}
-vt5 t5i 0 {{vdd*floor(code/32)}}
-vref refi 0 0
-vsel seli 0 0
-vselb selbi 0 pwl(0 0 100p 0 120p {{vdd}})
+
+* codes, control and selects
+{sources}
+vref refi 0 {{vdd}}
+vsel seli 0 {{vdd}}
+vselb selbi 0 pwl(0 {{vdd}} 100p {{vdd}} 120p 0)
 xd0 b0i b0 vdd vss bench_drv
 xd1 b1i b1 vdd vss bench_drv
 xd2 b2i b2 vdd vss bench_drv
@@ -82,172 +92,363 @@ xe5 t5i t5 vdd vss bench_drv
 xdr refi ref vdd vss bench_drv
 xds seli sel vdd vss bench_drv
 xdb selbi selb vdd vss bench_drv
-vvc vctrl 0 {{vcf*vdd+dvc}}
+
 * the blocks
 xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb vss bias
 xring ref sel selb vctrl ibias b0 b1 b2 b3 fb refc ck_ring vddr vss vco_ring
-* loads: the pump, detector and comparator bias diodes (2 fins each)
+
+* loads: pump, detector and comparator bias diodes
 Nlcp ibcp ibcp vss vss nmos_lvt nfin=2
 Nldc ibdcc ibdcc vss vss nmos_lvt nfin=2
 Nlcm ibcmp ibcmp vss vss nmos_lvt nfin=2
-* fb and refc: the divider's input stage (a 2-fin inverter each), equal loads
+
+* loads: the divider's input stage on fb and refc
 Nlfp fbl fb vdd vdd pmos_lvt nfin=2
 Nlfn fbl fb vss vss nmos_lvt nfin=2
 Nlrp rcl refc vdd vdd pmos_lvt nfin=2
 Nlrn rcl refc vss vss nmos_lvt nfin=2
 Clf fbl vss {{cwire}}
 Clr rcl vss {{cwire}}
-* ck_ring: the corrector's first stage (3 fins each side)
+
+* load: the corrector's first stage on ck_ring
 Nlkp ckl ck_ring vdd vdd pmos_lvt nfin=3
 Nlkn ckl ck_ring vss vss nmos_lvt nfin=3
 Clk ckl vss {{cwire}}
+
 .options method=trap
+"""
+
+# Every change starts on the time grid of the maximum step, which the steps follow here. A change that
+# fell between grid points made ngspice shorten the step before it, and the step after it failed down
+# to 1e-24 s (ff -40 C, band 1 -> 2; ss -40 C, a vctrl step).
+# The operating point is solved with the ring held (selb low) at band 0, code 32 and vctrl at vmid,
+# where it converges at every corner (at ss -40 C it failed with vctrl 10 mV below VL); a walk moves to
+# its first segment's codes and control in the first 20 ps.
+WALK = HEAD + """
 .control
 set wr_singlescale
 set wr_vecnames
-{loop}
+save v(fb) i(vdr) i(vdb)
+tran 0.5p {tstop:.6g} 0 {tmax}
+wrdata {name}.txt v(fb) i(vdr) i(vdb)
+.endc
+.end
+"""
+
+# Trim sweep on the bias alone, its ibias into a copy of the ring's 4-fin starving diode (at DC the ring's
+# ibias node is that diode and gates). Codes follow the Gray sequence from 32, one bit a change. The
+# decode gates' outputs couple 20 mV above vdd as a bit rises, and at ff -40 C the transient stopped on
+# a too-small step whenever its step had grown past about 4 ps there (gear or trap, 5 to 30 ps maximum);
+# vbrk's breakpoints hold the step under 4 ps for 60 ps after each change. A .dc sweep of the code needs
+# gmin stepping at every point, an op at each code failed at 8 codes of 64 (ff -40 C), and with the
+# ring in the deck its band capacitors float while it is held.
+HOLD = """* ring bench: bias, trim sweep
+.include {header}
+.include {netlist}
+
+.subckt bench_drv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2
+Nn y a vss vss nmos_lvt nfin=2
+.ends bench_drv
+
+vdd vdd 0 {{vdd}}
+vdb vddb 0 {{vdd}}
+vss vss 0 0
+
+* trim code
+{sources}
+xe0 t0i t0 vdd vss bench_drv
+xe1 t1i t1 vdd vss bench_drv
+xe2 t2i t2 vdd vss bench_drv
+xe3 t3i t3 vdd vss bench_drv
+xe4 t4i t4 vdd vss bench_drv
+xe5 t5i t5 vdd vss bench_drv
+
+* breakpoints after each code change
+{breaks}
+rbrk brk 0 1meg
+
+* bias; the ring's starving diode on ibias, read by vib
+xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb vss bias
+vib ibias ibiasr 0
+Nnbd ibiasr ibiasr vss vss nmos_lvt nfin=4
+Nlcp ibcp ibcp vss vss nmos_lvt nfin=2
+Nldc ibdcc ibdcc vss vss nmos_lvt nfin=2
+Nlcm ibcmp ibcmp vss vss nmos_lvt nfin=2
+
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vib)
+tran 1p {tstop:.6g} 0 {tmax}
+wrdata hold.txt i(vib)
+.endc
+.end
+"""
+
+# Leakage into vctrl at vmid and VH, ring held at band 0 and code 32 (gates of the tuning starvers and
+# their replica).
+LEAK = HEAD + """
+.control
+set wr_singlescale
+set wr_vecnames
+dc vvc {vmid:.6g} {vh:.6g} {dvw:.6g}
+wrdata leak.txt i(vvc)
 .endc
 .end
 """
 
 
-def case_lines(cases, tstop, tmax):
+RUNS = []                  # (name, cpu s, time points) of every ngspice run
+
+
+def run(deck, name, expect):
+    d = spice.run_dir(name)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck, d, name, expect=expect)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    points = [int(x) for x in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)]
+    RUNS.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, sum(points)))
+    return d
+
+
+def bit_sources(band, code, vctrl, starts, vdd):
+    """PWL sources of a walk: band and trim bits (complemented for the inverting driver) and vctrl."""
+    src = []
+    for i in range(4):
+        src.append(f"vb{i} b{i}i 0 " + rw.pwl([vdd * (1 - ((b >> i) & 1)) for b in band], starts, EDGE))
+    for i in range(6):
+        src.append(f"vt{i} t{i}i 0 " + rw.pwl([vdd * (1 - ((c >> i) & 1)) for c in code], starts, EDGE))
+    src.append("vvc vctrl 0 " + rw.pwl([vdd * x for x in vctrl], starts, EDGE))
+    return "\n".join(src)
+
+
+def walk(name, segments, tmax, cycles, vdd):
+    """One transient through segments [(band, code, vctrl fraction, length, settle, skip)].
+
+    Edges count from settle after a segment's start; skip of them are dropped, then cycles whole cycles
+    are measured. Returns (f, ring power, bias power) for each segment.
+    """
+    grid = float(tmax.rstrip("p")) * 1e-12
+    starts = [0.0, EDGE + grid]
+    for k, s in enumerate(segments):
+        starts.append(starts[-1] + np.ceil((s[3] + (T_RUN if k == 0 else 0.0)) / grid) * grid)
+    band = [0] + [s[0] for s in segments]
+    code = [TRIM_MID] + [s[1] for s in segments]
+    vctrl = [VMID] + [s[2] for s in segments]
+    deck = WALK.format(title=f"walk {name}", header=spice.corner_header(), netlist=spice.cells_netlist(),
+                       sources=bit_sources(band, code, vctrl, starts[:-1], vdd), tstop=starts[-1],
+                       tmax=tmax, name=name)
+    d = run(deck, name, [f"{name}.txt"])
+    w = spice.read_wrdata(d / f"{name}.txt", ["fb", "idr", "idb"])
+    (d / f"{name}.txt").unlink()
+    edges = rw.rising_edges(w["time"], w["fb"], vdd / 2)
     out = []
-    for i, (band, vcf, code, dvc) in enumerate(cases):
-        out += [f"alterparam band={band}", f"alterparam vcf={vcf}", f"alterparam code={code}",
-                f"alterparam dvc={dvc}", "reset", f"tran 0.5p {tstop:.4g} 0 {tmax} uic",
-                f"wrdata case{i}.txt v(fb) i(vdr) i(vdb)"]
-    return "\n".join(out)
+    for k, s in enumerate(segments):
+        t0 = starts[k + 1] + s[4] + (T_RUN if k == 0 else 0.0)
+        try:
+            first, last, n = rw.segment_window(edges, t0, starts[k + 2], s[5], cycles)
+        except ValueError as exc:
+            raise spice.SimulationError(f"{name}, band {s[0]} code {s[1]} vctrl {s[2] * vdd:.3f} V: {exc}")
+        out.append((rw.frequency(first, last, n),
+                    -rw.mean_over(w["time"], w["idr"], first, last) * vdd,
+                    -rw.mean_over(w["time"], w["idb"], first, last) * vdd))
+    return out
 
 
-def measure(path, vdd):
-    w = spice.read_wrdata(path, ["fb", "idr", "idb"])
-    t, v = w["time"], w["fb"]
-    th = vdd / 2
-    k = np.where((v[:-1] < th) & (v[1:] >= th))[0]
-    tc = t[k] + (th - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
-    tc = tc[tc > SETTLE]
-    if len(tc) < MIN_CYCLES + 1:
-        raise spice.SimulationError(f"{path}: {max(len(tc) - 1, 0)} cycles after settling, need {MIN_CYCLES}")
-    f = (len(tc) - 1) / (tc[-1] - tc[0])
-    m = (t >= tc[0]) & (t <= tc[-1])
-    span = tc[-1] - tc[0]
-    p_ring = -np.trapezoid(w["idr"][m], t[m]) / span * vdd
-    p_bias = -np.trapezoid(w["idb"][m], t[m]) / span * vdd
-    return f, p_ring, p_bias
+def band_segment(band, code, x, period, margin):
+    """A band or K_VCO segment: the change's cycle, the dropped one and the measured ones."""
+    return (band, code, x, SETTLE_EDGE + (1 + SKIP_BANDS + CYCLES_BANDS) * period * margin, SETTLE_EDGE,
+            SKIP_BANDS)
 
 
-def run_cases(tag, cases, tstop, tmax, vdd, workers):
-    """Run cases [(band, vctrl fraction, trim code, dv)] split over workers; return [(f, p_ring, p_bias)]."""
-    n = max(1, min(workers, len(cases)))
-    chunks = [list(range(i, len(cases), n)) for i in range(n)]
-
-    def one(j):
-        idx = chunks[j]
-        sub = [cases[i] for i in idx]
-        d = spice.run_dir(f"{tag}{j}")
-        deck = BENCH.format(header=spice.corner_header(), netlist=spice.cells_netlist(), vmid=VMID,
-                            loop=case_lines(sub, tstop, tmax))
-        spice.run(deck, d, "ring", expect=[f"case{i}.txt" for i in range(len(sub))])
-        res = {}
-        for k, i in enumerate(idx):
-            p = d / f"case{k}.txt"
-            res[i] = measure(p, vdd)
-            p.unlink()
-        return res
-
-    out = {}
-    with ThreadPoolExecutor(max_workers=n) as ex:
-        for r in ex.map(one, range(n)):
-            out.update(r)
-    return [out[i] for i in range(len(cases))]
+def pilot(vdd):
+    """Periods of bands 0 and 15 at VL and VH, to size the band walk's segments."""
+    scale = 1.0
+    for _ in range(PILOT_TRIES):
+        try:
+            segs = [(b, TRIM_MID, x, t * scale, SETTLE_EDGE, 0) for b, x, t in PILOT]
+            r = walk("pilot", segs, STEP_BANDS, 1, vdd)
+            return {(b, x): 1 / f for (b, x, _), (f, _, _) in zip(PILOT, r)}
+        except spice.SimulationError as exc:
+            if "whole cycles" not in str(exc):
+                raise
+            scale *= 2
+    raise spice.SimulationError(f"pilot: too few cycles even at {scale / 2:g}x its segment lengths")
 
 
-def overlap_min_pct(flo, fhi):
-    """Least overlap of adjacent bands, as % of the narrower band's span: bands b and b+1 overlap by
-    fhi[b] - flo[b+1] (band b's top above band b+1's bottom)."""
-    flo, fhi = np.asarray(flo), np.asarray(fhi)
-    span = fhi - flo
-    ov = (fhi[:-1] - flo[1:]) / np.minimum(span[:-1], span[1:]) * 100
-    return float(ov.min()), ov
+def predicted_period(p, band, x):
+    """A band's period from bands 0 and 15: the longer of linear and geometric interpolation in the band
+    index, at VL for vmid (the longer period of the two)."""
+    x = VL if x == VMID else x
+    a, b = p[(0, x)], p[(15, x)]
+    u = band / 15
+    return max(a + (b - a) * u, a * (b / a) ** u)
+
+
+def hold_sweep(vdd):
+    """The ring's starving current at every trim code, each settled for 1 ns or more."""
+    gray = [n ^ (n >> 1) for n in range(64)]
+    levels = [(TRIM_MID, T_HOLD)]
+    for c in gray:
+        levels.append((c, T_HOLD * (1 + 0.25 * np.log2(c ^ levels[-1][0]))))
+    starts = [0.0]
+    for lv in levels:
+        starts.append(starts[-1] + lv[1])
+    src = [f"vt{i} t{i}i 0 " + rw.pwl([vdd * (1 - ((lv[0] >> i) & 1)) for lv in levels], starts[:-1], EDGE)
+           for i in range(6)]
+    marks = [t + k * HOLD_BREAK for t in starts[1:-1] for k in range(HOLD_BREAKS)]
+    breaks = "vbrk brk 0 pwl(0 0 " + " ".join(f"{t:.7g} {(k % 2) * 1e-3:g}" for k, t in enumerate(marks, 1)) + ")"
+    deck = HOLD.format(header=spice.corner_header(), netlist=spice.cells_netlist(), sources="\n".join(src),
+                       breaks=breaks, tstop=starts[-1], tmax=STEP_HOLD)
+    d = run(deck, "hold", ["hold.txt"])
+    w = spice.read_wrdata(d / "hold.txt", ["ib"])
+    ends = np.array(starts[2:]) - 1e-12
+    order = np.argsort(gray)
+    ibias = np.interp(ends, w["time"], w["ib"])[order]
+    drift = np.abs(ibias - np.interp(ends - T_HOLD_CHECK, w["time"], w["ib"])[order])
+    if not np.all(ibias > 0):
+        raise spice.SimulationError("hold: the ring's starving current is not positive at every code")
+    step = np.median(np.abs(np.diff(ibias)))
+    if drift.max() > HOLD_SETTLED * step:
+        raise spice.SimulationError(f"hold: code {int(np.argmax(drift))} still moves by "
+                                    f"{drift.max() / step * 100:.1f} % of a step at its segment's end")
+    return ibias, drift.max() / step
+
+
+def leakage(vdd):
+    """Current into vctrl at vmid and at VH, ring held."""
+    src = [f"vb{i} b{i}i 0 {vdd:.6g}" for i in range(4)]
+    src += [f"vt{i} t{i}i 0 {vdd * (1 - ((TRIM_MID >> i) & 1)):.6g}" for i in range(6)]
+    src.append(f"vvc vctrl 0 {VMID * vdd:.6g}")
+    deck = LEAK.format(title="leakage into vctrl", header=spice.corner_header(), netlist=spice.cells_netlist(),
+                       sources="\n".join(src), vmid=VMID * vdd, vh=VH * vdd, dvw=(VH - VMID) * vdd)
+    d = run(deck, "leak", ["leak.txt"])
+    leak = np.abs(spice.read_wrdata(d / "leak.txt", ["i"])["i"])
+    if leak.size != 2:
+        raise spice.SimulationError(f"leak: {leak.size} points, need vmid and VH")
+    return leak
+
+
+def trim_walk(bt, period, ibias, vdd):
+    """f at both codes of the checked steps: 31 -> 32 and the largest and the smallest step of the starving
+    current. Returns ({code: f}, checked steps)."""
+    di = np.diff(ibias) / ibias[:-1]
+    pairs = sorted({TRIM_MID - 1, int(np.argmax(di)), int(np.argmin(di))}, key=lambda k: abs(k - TRIM_MID))
+    path = [(TRIM_MID, T_WARM)]
+    for k in pairs:
+        path += [(c, SETTLE_STEP if abs(c - path[-1][0]) <= 2 else SETTLE_JUMP) for c in (k, k + 1)]
+    segs = [(bt, c, VMID, settle + (1 + CYCLES_TRIM) * period * 1.06 * MARGIN_KNOWN, settle, 0)
+            for c, settle in path]
+    r = walk("trim", segs, STEP_TRIM, CYCLES_TRIM, vdd)
+    return {c: x[0] for (c, _), x in list(zip(path, r))[1:]}, pairs
 
 
 def main():
     t_start = time.time()
     vdd = float(spice.env("SIGNOFF_VDD"))
-    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
     rd = spice.run_dir()
 
-    # A: f(band, vctrl) at trim 32
-    fr = (VL, VMID, VH)
-    cases = [(b, x, 32, 0.0) for b in range(16) for x in fr]
-    ra = run_cases("bands", cases, T_FREQ, STEP_FREQ, vdd, workers)
-    f = np.array([r[0] for r in ra]).reshape(16, 3)
-    pr = np.array([r[1] for r in ra]).reshape(16, 3)
-    pb = np.array([r[2] for r in ra]).reshape(16, 3)
+    # trim currents, and leakage into vctrl
+    ibias, hold_drift = hold_sweep(vdd)
+    leak = leakage(vdd)
 
-    # B: f(trim) at the band nearest 4 GHz at vmid
+    # bands: every band at VL, vmid and VH, serpentine in vctrl
+    p = pilot(vdd)
+    segs = []
+    for b in range(16):
+        for x in (WINDOW if b % 2 == 0 else WINDOW[::-1]):
+            segs.append(band_segment(b, TRIM_MID, x, predicted_period(p, b, x), MARGIN))
+    r = walk("bands", segs, STEP_BANDS, CYCLES_BANDS, vdd)
+    f, pr, pb = np.zeros((16, 3)), np.zeros((16, 3)), np.zeros((16, 3))
+    for s, (fr, prr, pbr) in zip(segs, r):
+        j = WINDOW.index(s[2])
+        f[s[0], j], pr[s[0], j], pb[s[0], j] = fr, prr, pbr
+
+    # K_VCO at VL, vmid and VH of the bands nearest 3.5, 4.0 and 4.5 GHz at vmid; then f at trim codes 0,
+    # 32 and 63 at the band nearest 4 GHz, for f(I)
+    kb = [int(np.argmin(np.abs(f[:, 1] - ft))) for ft in K_TARGETS]
     bt = int(np.argmin(np.abs(f[:, 1] - 4e9)))
-    rb = run_cases("trim", [(bt, VMID, c, 0.0) for c in range(64)], T_TRIM, STEP_TRIM, vdd, workers)
-    ft = np.array([r[0] for r in rb])
+    segs = [band_segment(b, TRIM_MID, WINDOW[j] + s * DV / vdd, 1.03 / f[b, j], MARGIN_KNOWN)
+            for b in kb for j in range(3) for s in (-1, 1)]
+    segs += [(bt, c, VMID, SETTLE_FIT + 2 * 1.06 / f[bt, 1] * MARGIN_KNOWN, SETTLE_FIT, 0) for c in (0, TRIM_MID, 63)]
+    r = walk("kvco", segs, STEP_BANDS, CYCLES_BANDS, vdd)
+    fk = np.array([x[0] for x in r[:18]]).reshape(3, 3, 2)
+    kv = rw.kvco(fk[:, :, 0], fk[:, :, 1], DV)
+    fit = {c: x[0] for c, x in zip((0, TRIM_MID, 63), r[18:])}
 
-    # C: K_VCO at the bands nearest 3.5, 4.0 and 4.5 GHz
-    kb = [int(np.argmin(np.abs(f[:, 1] - ft_))) for ft_ in (3.5e9, 4.0e9, 4.5e9)]
-    rc = run_cases("kvco", [(b, VMID, 32, s * DV) for b in kb for s in (-1, 1)], T_KVCO, STEP_TRIM, vdd, workers)
-    fk = np.array([r[0] for r in rc]).reshape(3, 2)
-    kv = (fk[:, 1] - fk[:, 0]) / (2 * DV)
-    kf = kv / fk.mean(axis=1)
+    # trim at the band nearest 4 GHz: every step from the starving currents through f(I); the checked steps
+    # measured directly at 1 ps
+    fd, pairs = trim_walk(bt, 1 / f[bt, 1], ibias, vdd)
+    ft = rw.trim_curve(ibias, fit)
+    converted = rw.steps_pct(ft)
+    direct = {k: (fd[k + 1] - fd[k]) / fd[k] * 100 for k in pairs}
+    steps = converted.copy()
+    for k in pairs:
+        steps[k] = direct[k]
 
-    # D: leakage into vctrl (gates of the tuning starvers and their replica), operating point, ring held by
-    # selb = 0 at t = 0, vctrl at VH and at vmid (R7: part of the 10 nA budget on vctrl, hot)
-    dl = spice.run_dir("leak")
-    deck = BENCH.format(header=spice.corner_header(), netlist=spice.cells_netlist(), vmid=VMID,
-                        loop=f"alterparam vcf={VH}\nreset\nop\nwrdata leak_vh.txt i(vvc)\n"
-                             f"alterparam vcf={VMID}\nreset\nop\nwrdata leak_vmid.txt i(vvc)")
-    spice.run(deck, dl, "leak", expect=["leak_vh.txt", "leak_vmid.txt"])
-    leak = [abs(spice.read_wrdata(dl / f, ["i"])["i"][-1]) for f in ("leak_vh.txt", "leak_vmid.txt")]
-
+    # files
     with open(rd / "ring_bands.csv", "w") as fh:
         fh.write("band,vctrl_v,f_ghz,ring_power_mw\n")
         for b in range(16):
-            for j, x in enumerate(fr):
+            for j, x in enumerate(WINDOW):
                 fh.write(f"{b},{x * vdd:.4f},{f[b, j] / 1e9:.6f},{pr[b, j] * 1e3:.5f}\n")
     with open(rd / "ring_trim.csv", "w") as fh:
-        fh.write(f"# band {bt}, vctrl {VMID * vdd:.4f} V\ntrim,f_ghz\n")
+        fh.write(f"# band {bt}, vctrl {VMID * vdd:.4f} V; f_ghz from ibias through f(I) at codes 0, 32 and 63 "
+                 f"(2 ps step), direct_f_ghz from the trim walk (1 ps)\ntrim,ibias_ua,f_ghz,direct_f_ghz\n")
         for c in range(64):
-            fh.write(f"{c},{ft[c] / 1e9:.7f}\n")
+            fh.write(f"{c},{ibias[c] * 1e6:.5f},{ft[c] / 1e9:.7f}," + (f"{fd[c] / 1e9:.7f}" if c in fd else "") + "\n")
+    with open(rd / "ring_kvco.csv", "w") as fh:
+        fh.write("band,vctrl_v,f_minus_ghz,f_plus_ghz,kvco_mhz_per_v,kvco_over_f_per_v\n")
+        for i, b in enumerate(kb):
+            for j, x in enumerate(WINDOW):
+                fh.write(f"{b},{x * vdd:.4f},{fk[i, j, 0] / 1e9:.6f},{fk[i, j, 1] / 1e9:.6f},"
+                         f"{kv[i, j] / 1e6:.2f},{kv[i, j] / fk[i, j].mean():.4f}\n")
 
-    ovmin, ov = overlap_min_pct(f[:, 0], f[:, 2])
-    steps = np.diff(ft) / ft[:-1] * 100
+    # log
+    ov = rw.overlap_pct(f[:, 0], f[:, 2])
     for b in range(16):
         print(f"# band {b:2d}: f(VL) {f[b, 0] / 1e9:.4f}  f(vmid) {f[b, 1] / 1e9:.4f}  f(VH) {f[b, 2] / 1e9:.4f} GHz"
               + (f"  overlap with {b + 1}: {ov[b]:.1f} %" if b < 15 else ""))
-    print(f"# trim band {bt}: f(0) {ft[0] / 1e9:.4f}  f(32) {ft[32] / 1e9:.4f}  f(63) {ft[63] / 1e9:.4f} GHz")
-    for (b, k, q) in zip(kb, kv, kf):
-        print(f"# K_VCO band {b}: {k / 1e6:.1f} MHz/V, K/f {q:.3f} /V")
+    print(f"# trim band {bt}: f(0) {fit[0] / 1e9:.5f}  f(32) {fit[TRIM_MID] / 1e9:.5f}  f(63) {fit[63] / 1e9:.5f} GHz; "
+          f"held current settled to {hold_drift * 100:.2f} % of a step")
+    for k in pairs:
+        print(f"# trim step {k} -> {k + 1}: direct {direct[k]:.5f} %, through f(I) {converted[k]:.5f} %")
+    for i, b in enumerate(kb):
+        print(f"# K_VCO band {b}: " + ", ".join(f"{kv[i, j] / 1e6:.0f} MHz/V at {WINDOW[j] * vdd:.3f} V"
+                                                 for j in range(3)))
+    for name, cpu, points in RUNS:
+        print(f"# run {name}: {points} time points, {cpu:.1f} s cpu")
+
+    # figures
     spice.emit("fmin_ghz", f[0, 0] / 1e9)
     spice.emit("fmax_ghz", f[15, 2] / 1e9)
-    spice.emit("overlap_min_pct", ovmin)
+    spice.emit("overlap_min_pct", float(ov.min()))
     spice.emit("trim_step_max_pct", float(steps.max()))
     spice.emit("trim_step_min_pct", float(steps.min()))
+    spice.emit("trim_conv_err_pct", max(abs(direct[k] - converted[k]) for k in pairs))
     spice.emit("trim_band", bt)
-    spice.emit("trim_reach_pct", float((ft[63] - ft[0]) / ft[32] * 100))
-    for name, k in zip(("3p5", "4p0", "4p5"), kv):
+    spice.emit("trim_reach_pct", float((fit[63] - fit[0]) / fit[TRIM_MID] * 100))
+    for name, k in zip(("3p5", "4p0", "4p5"), kv[:, 1]):
         spice.emit(f"kvco_mhz_per_v_{name}", k / 1e6)
+    kf = kv[:, 1] / fk[:, 1].mean(axis=1)
     spice.emit("kvco_over_f_per_v", float(kf.mean()))
-    spice.emit("kvco_over_f_spread", float(kf.max() / kf.min()))
+    spice.emit("kvco_over_f_spread", rw.spread(kf))
+    spice.emit("kvco_ratio", rw.spread(kv))
     spice.emit("ring_power_mw", float(pr.max() * 1e3))
-    spice.emit("vctrl_leak_na_vh", leak[0] * 1e9)
-    spice.emit("vctrl_leak_na_vmid", leak[1] * 1e9)
     spice.emit("bias_power_mw", float(pb.mean() * 1e3))
+    spice.emit("vctrl_leak_na_vmid", leak[0] * 1e9)
+    spice.emit("vctrl_leak_na_vh", leak[1] * 1e9)
     try:
         from luarin import plot_tuning
         plot_tuning.plot(rd / "ring_bands.csv", rd / "ring_trim.csv", rd / "tuning.png",
-                         title=f"ring tuning, {os.environ.get('SIGNOFF_CORNER', '?')} "
-                               f"{os.environ.get('SIGNOFF_TEMP', '')} C")
-    except ImportError as exc:   # the plot is documentation; the figures above stand without it
+                         title=f"ring tuning, {spice.env('SIGNOFF_CORNER')} {spice.env('SIGNOFF_TEMP')} C")
+    except ImportError as exc:
         print(f"# no plot: {exc}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.emit("wall_s", time.time() - t_start)
+    spice.emit("cpu_s", ru.ru_utime + ru.ru_stime)
 
 
 if __name__ == "__main__":
