@@ -9,10 +9,13 @@ rise e early (e = fb - refc, e > 0: ref early, a shortened low pulse). A ring th
 every injection has P independent of e; m = -dP/de is the share of each injected offset that the ring
 carries into the next reference cycle (the ring's part of the loop's g_p).
 
-  python benches/ring_inj.py [--corner tt_025c] [--n 14] [--band B] [--vc V] [--cells FILE] [--out DIR]
+  python benches/ring_inj.py [--corner tt_025c] [--n 14] [--band B] [--vc V] [--cells FILE] [--out DIR] [--jobs 2]
 
 Header and cells come from SIGNOFF_HEADER and SIGNOFF_NETLIST when set, else from the corner's row in
-signoff/mdll.limits.toml and spice/vco_ring.sp with spice/bias.sp.
+signoff/mdll.limits.toml and spice/vco_ring.sp with spice/bias.sp. Two free-running runs (a third or
+fourth if needed) set vctrl where the ring runs at N times the 250 MHz reference; four runs then inject
+one edge each, at e near -20, -10, +10 and +20 ps. Prints m (least squares over the four), m_early and
+m_late (the three points on either side), fit_rms_ps, vctrl_mv, wall_s and cpu_s (ngspice, all runs).
 """
 import argparse
 import os
@@ -112,6 +115,7 @@ def main():
     ap.add_argument("--band", type=int)
     ap.add_argument("--vc", type=float)
     ap.add_argument("--cells")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     ap.add_argument("--out", default=str(ROOT / "build" / "ring_inj"))
     a = ap.parse_args()
     t_start = time.time()
@@ -154,7 +158,7 @@ def main():
         t_free = float(np.mean(np.diff(fb[1:])))
         return r1, fb[0] + (n - 1) * t_free, t_free
 
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         cal = [(v, *r) for v, r in zip((vc0, vc0 + DV), ex.map(lambda iv: free(*iv), enumerate((vc0, vc0 + DV))))]
     for step in range(4):
         (va, r1, fb1a, ta), (vb, _, fb1b, tb) = cal[-2:]
@@ -180,7 +184,7 @@ def main():
                 "topen": f"{-(period / 2 - OPEN_AFTER_FALL):.5g}",
                 "w1": f"{fb1 - T0 - T_REF:.5g}", "w2": "1u"}
 
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         ws = list(ex.map(lambda ie: run(work(f"e{ie[0]}"), plan(ie[1])), enumerate(TARGETS)))
     pts = sorted(samples(w, vdd, [1])[0][0] for w in ws)
     e = np.array([x[0] for x in pts])

@@ -14,9 +14,9 @@
 * injections 1 and 2: ref edge offsets d1, d2; w0, w1, w2: where refc's start edge and fb's first two
 * injected rises are expected; all against the nominal edges t0 + k*tref
 .param d1=0 d2=0 w0=45p w1=45p w2=45p
-* select window against the expected fb rise, as the divider's timing at tt: opens 100 ps before it (about
-* 40 ps after fb's previous fall) and closes 46 ps after it; sel leads selb as the window opens and trails
-* it as the window closes (both high at each change)
+* select window against the expected fb rise, as the divider times it at tt: opens about 40 ps after fb's
+* previous fall (100 ps before the rise at 3.5 GHz) and closes 46 ps after the rise; sel leads selb as the
+* window opens and trails it as the window closes (both high at each change)
 .param topen=-100p tclose=46p tov=10p
 .param t1={t0+tref} t2={t0+2*tref} t3={t0+3*tref}
 .param tstop={t3+0.25n} tmax=2p
