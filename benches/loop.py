@@ -269,10 +269,11 @@ def run_loop(work, tag, *args, **kw):
 
 
 def mux_dip(work, vdd, t_from):
-    """Worst dip of the ring's mux output below vdd as each select window closes (finding R8).
+    """Worst excursion of the ring's mux output from its rail as each select window closes (finding R8).
 
-    At the close, refc and fb are both high and the mux hands over from refc to fb: a hazard would show as a
-    dip of mx. Taken from 20 ps before to 40 ps after each sel falling edge after t_from.
+    At the close, refc and fb are both high and the mux hands over from refc to fb, its output held at one
+    rail (low for the AOI22 mux): a hazard would show as an excursion toward the other. Taken from 20 ps
+    before to 40 ps after each sel falling edge after t_from, against the rail mx stands at 20 ps before it.
     """
     m = spice.read_wrdata(work / "mux.dat", ["sel", "selb", "mx"])
     closes = measure.crossings(m["time"], m["sel"], vdd / 2, "fall")
@@ -282,7 +283,9 @@ def mux_dip(work, vdd, t_from):
     worst = 0.0
     for tc in closes:
         sel = (m["time"] >= tc - 20e-12) & (m["time"] <= tc + 40e-12)
-        worst = max(worst, vdd - float(np.min(m["mx"][sel])))
+        high = np.interp(tc - 20e-12, m["time"], m["mx"]) > vdd / 2
+        dev = vdd - float(np.min(m["mx"][sel])) if high else float(np.max(m["mx"][sel]))
+        worst = max(worst, dev)
     return worst
 
 

@@ -64,7 +64,9 @@ def test_setseed_and_mc_source_reproduce_separate_runs(tmp_path, monkeypatch):
     together = {int(k): shifts(v) for k, v in zip(parts[1::2], parts[2::2])}
 
     n_dev = len(separate[SEEDS[0]])
-    assert n_dev > 200                                   # bias, corrector, buffer and detector devices
+    cells_dev = sum(len(re.findall(r"^N", (ROOT / "spice" / (c + ".sp")).read_text(), re.MULTILINE))
+                    for c in CELLS)
+    assert n_dev >= cells_dev                            # every device of the four cells is drawn
     assert separate[SEEDS[0]] != separate[SEEDS[1]]      # the seed matters
     for s in SEEDS:
         assert together[s] == separate[s]
