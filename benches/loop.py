@@ -130,7 +130,7 @@ wrdata ring.dat v(xdut.fb) v(xdut.vctrl)
 
 
 FREERUN_FROM = 1.5e-9      # bias and ring started: the period is within 0.5 % of its 5 ns value (tt)
-FREERUN_STOP = 3.5e-9      # six or more cycles down to 3 GHz
+FREERUN_STOP = 4.5e-9      # three or more whole cycles down to 1 GHz (band 4 at ss_105c runs near 2 GHz)
 
 
 def ring_point(n, band, vdd, vctrl, workdir, tag):
@@ -144,7 +144,7 @@ def ring_point(n, band, vdd, vctrl, workdir, tag):
     w = spice.read_wrdata(workdir / "ring.dat", ["fb", "vctrl"])
     rises = measure.crossings(w["time"], w["fb"], vdd / 2, "rise")
     rises = rises[rises > FREERUN_FROM]
-    if len(rises) < 6:
+    if len(rises) < 4:
         raise spice.SimulationError(f"band {band}: the ring did not oscillate ({len(rises)} edges)")
     sel = (w["time"] >= rises[0]) & (w["time"] <= rises[-1])
     return float(np.mean(w["vctrl"][sel])), (len(rises) - 1) / (rises[-1] - rises[0])

@@ -197,7 +197,7 @@ Newest step last. Each names the run or test that showed it.
   a 23 ns probe and six 6 ns free-running decks, with every node kept in memory; the ring bench ran 118
   transients a temperature; the dcc bench ten long seeds at two frequencies. Fix, loop bench: a 2 ps step
   (a deck that stops at 2 ps runs again at 1 ps, below), `.save` of the written vectors only, two reset cycles instead of
-  three (e_k matched to 0.01 ps at tt), free-running presets of 3.5 ns, a probe of one compared cycle, and a
+  three (e_k matched to 0.01 ps at tt), free-running presets of 4.5 ns, a probe of one compared cycle, and a
   main run of 26 compared cycles with a reference phase step at the third (the lock criterion's 16 cycles, the
   fit's two events; at 20 cycles ss_105c, N = 18 read its phase error 1.2 ps high, still settling at
   g_c ≈ 0.12 over the last 8: 6.01 ps with mismatch against the row's 6). The pump's mismatch decks run at a 2 ns period with one zero-skew cycle: at tt, seeds
@@ -243,5 +243,30 @@ Newest step last. Each names the run or test that showed it.
   (b16) removes two thirds of it, and lpf.sp now has it. The rest, about 0.43, is the ring itself: the
   injected edge cuts or stretches the mux output's pulse, and the starved stages carry part of that into the
   next edges (the step-1 note on the period-two state measured 28 ps of next-fall shift for a 45 ps pulse
-  difference). That part is being redesigned in the ring (injection-memory test on its own); until then the
-  g_p rows stand in signoff/pending with the bench's figures.
+  difference); the next note takes it apart.
+- **The ring remembered the injected cycle (finding L1).** A ring-only test (benches/ring_inj.py: the time
+  P from an injected refc edge to fb's N-th rise after it, against the injection's offset e, from four
+  single-injection runs) gave m = −dP/de = 0.44 at tt, 0.40 at ss_105c and 0.41 at ff_m40c (N = 14),
+  steepest for early reference edges (shortened low pulses). Runs at tt, N = 14, each one change:
+  | change | m |
+  |---|---|
+  | none | 0.44 |
+  | vpb and ibias on ideal sources | unchanged |
+  | band capacitors straight to ground, no switch | 0.15 |
+  | band capacitors switched at their bottom plate, old stages | 0.17 |
+  | a restoring inverter after each starved stage, AOI22 mux, top-plate switches | 0.08 |
+  | NAND mux and two restoring inverters, bottom-plate switches | 0.10 |
+  | restoring inverters, AOI22 mux, bottom-plate switches, 2-fin parts | 0.00 (band 15 at VH, ss_105c: 4.45 GHz) |
+  Cause: the pmos switch in series with each band capacitor's top plate passed the stage's low level only
+  down to its threshold, and the plate crept on below threshold for the rest of the low phase, so its level
+  at the next edge depended on how long the stage had been low (two thirds of m); the three starved stages,
+  each driven by the previous one's slow ramp, swung for nearly the whole half period (fb peaked at 0.66 V),
+  so every node was still moving when an early or late edge came. Fix (spice/vco_ring.sp): a plain 3-fin
+  inverter after each starved stage, the mux as one AOI22 gate (seven inversions), the conditioner as
+  copies of the last stage and its inverter, the band capacitors switched at the bottom plate (pmos to vdd,
+  cap in while b = 0); 3-fin inverters, AOI and switches keep band 15 at VH at 4.77 GHz at ss_105c (2-fin:
+  4.36). m is now 0.014, 0.009 and 0.006 at tt, ss_105c and ff_m40c (0.028 at tt, N = 18). In the loop (tt,
+  N = 14, band 8, scratch run of the bench's deck) e_k = 19.4, 15.5, 14.1, 12.3, 10.6, 8.9, 7.4, 6.0 ... ps:
+  no alternation. K_VCO/f is about 20 % lower (the restoring inverters and the AOI, 30 % of the half
+  period, do not tune), and the band map moved (band caps now count at full value): the band plan (L3) has
+  to be made on this ring.
