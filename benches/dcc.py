@@ -31,6 +31,7 @@ RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
 # Holds of 1 to 3 cycles and 2 to 5 free cycles gave rest points within 0.03 % of each other.
 BRACKET_V = 0.008
 WARMUP = 2                     # extra cycles on the first point, after the operating point
+WARMUP_NOMINAL = 48            # the same from the mc = 0 state, where a seed's operating point fails
 HOLD = 1                       # cycles with the switches closed
 FREE = 3                       # cycles free; drift and duty over the last FREE - 1
 
@@ -242,36 +243,27 @@ def rest_point_guess(vc, d, d_in):
 # preset and release, mc = 1: the loop rests where vcont stops drifting
 # ------------------------------------------------------------------------------
 
-def release_plan(period, guesses):
+def release_plan(period, guesses, warmup=WARMUP):
     """Points [(input duty, preset, t_start, t_release, t_end)], two presets a step."""
     plan, t = [], 0.0
     for d_in, vg in zip(DUTY_STEPS, guesses):
         for vc in (vg - BRACKET_V, vg + BRACKET_V):
-            t_rel = t + (HOLD + (0 if plan else WARMUP)) * period
+            t_rel = t + (HOLD + (0 if plan else warmup)) * period
             plan.append((d_in, vc, t, t_rel, t_rel + FREE * period))
             t = t_rel + FREE * period
     return plan
 
 
-def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag):
-    """One ngspice process: each seed by setseed and mc_source, then the preset-and-release transient."""
+def release_deck(f_ghz, guesses, netlist, head, control, extra="", warmup=WARMUP):
+    """The preset-and-release deck; head carries the header and mc, control the .control lines."""
     period = 1e-9 / f_ghz
-    plan = release_plan(period, guesses)
-    t_end = plan[-1][4]
-    wd = spice.run_dir(f"release_{tag}")
-    header = header_without_seed(wd)
+    plan = release_plan(period, guesses, warmup)
     switch = [(0.0, 1.0)]
     for k, (_, _, t0, t_rel, t1) in enumerate(plan):
         switch += ([(t0 + 2e-12, 1.0)] if k else []) + [(t_rel, 1.0), (t_rel + 1e-12, 0.0), (t1, 0.0)]
     switch = "vsw swc 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in switch) + ")\n"
-    passes = []
-    for s in seeds:
-        passes += ["remcirc", f"setseed {s}", "mc_source", f"tran 1p {t_end:.12e} 0 {TMAX_STEP}",
-                   f"wrdata seed{s}.txt v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)", "destroy all"]
-    passes = "\n".join(passes)
-    deck = f"""* dcc bench, vcont preset and released twice a step: {f_ghz} GHz, seeds {seeds[0]}..{seeds[-1]}
-.include {header}
-.param mc=1
+    deck = f"""* dcc bench, vcont preset and released twice a step: {f_ghz} GHz
+{head}
 .include {netlist}
 vdut vdut 0 {{vdd}}
 {bias_block()}{pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan])}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
@@ -284,19 +276,105 @@ Cl ck_out 0 {LOAD_F}
 vdmp vdmp 0 {{vdd/2}}
 Sdmp vdmp xdet.dmp swc 0 preset
 .model preset sw vt=0.5 vh=0 ron=1 roff=1e13
-* gmin stepping fails on the bias block and costs 2 s a seed; source stepping solves it
+{extra}* gmin stepping meets a singular matrix in the bias block and costs 2 s a seed; source stepping solves it
 .options method=trap gminsteps=0
-.save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)
 .control
 set wr_singlescale
 set wr_vecnames
-{passes}
+{control}
 .endc
 .end
 """
-    spice.run(deck, wd, "dcc_release", expect=tuple(f"seed{s}.txt" for s in seeds))
+    return deck, plan
+
+
+def nominal_state(f_ghz, guesses, netlist):
+    """.ic of every node from the corner's mc = 0 operating point; the mismatch runs start there (uic).
+
+    With mismatch the bias block's operating point can fail to converge (ss_105c, seed 7: gmin and source
+    stepping both fail, also from a .nodeset). From the mc = 0 state the slowest seed's detector bias settles
+    to 0.03 % of duty within 24 cycles.
+    """
+    wd = spice.run_dir(f"nominal_{f_ghz:g}")
+    deck, _ = release_deck(f_ghz, guesses, netlist, f".include {spice.corner_header()}",
+                           "tran 1p 2p 0 2p\nset filetype=ascii\nwrite op.raw")
+    spice.run(deck, wd, "dcc_op", expect=("op.raw",))
+    lines = (wd / "op.raw").read_text().splitlines()
+    names, values = [], []
+    k = lines.index("Variables:") + 1
+    while not lines[k].startswith("Values:"):
+        names.append(lines[k].split()[1])
+        k += 1
+    for ln in lines[k + 1:]:
+        if len(values) == len(names):
+            break
+        values.append(float(ln.split()[-1]))
+    ic = [f"{n}={v:.6f}" for n, v in zip(names, values) if n.startswith("v(")]
+    if not any(n.startswith("v(xbias.") for n in names):
+        raise spice.SimulationError(f"{wd / 'op.raw'}: no bias node in the operating point")
+    return ".ic " + " ".join(ic) + "\n"
+
+
+# failures that leave no operating point for one seed; any other failure ends the run
+OP_FAILED = re.compile(r"operating point|transient op|timestep too small|simulation\(s\) aborted|no such vector",
+                       re.IGNORECASE)
+
+
+def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag):
+    """Rest-point runs of the seeds; a seed whose rest point falls outside its presets runs again about it."""
+    out = release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag)
+    for s in seeds:
+        where = [bracket(out[s]["points"][2 * k], out[s]["points"][2 * k + 1]) for k in range(len(DUTY_STEPS))]
+        if any(not -0.5 <= x <= 1.5 for x, _ in where):
+            centred = [v for _, v in where]
+            print(f"{f_ghz} GHz, seed {s}: presets again about " + " ".join(f"{v:.4f}" for v in centred) + " V")
+            out[s] = release_seeds(f_ghz, [s], centred, vdd, netlist, f"{tag}_s{s}")[s]
+    return out
+
+
+def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag):
+    """A seed whose operating point fails runs again from the corner's mc = 0 state, with a longer warm-up."""
+    out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, "", WARMUP)
+    if failed:
+        print(f"{f_ghz} GHz: no operating point for seed " + " ".join(map(str, failed)) +
+              f"; run from the mc = 0 state with {WARMUP_NOMINAL} cycles of warm-up")
+        state = nominal_state(f_ghz, guesses, netlist)
+        more, still = release_pass(f_ghz, failed, guesses, vdd, netlist, tag + "_nominal", state, WARMUP_NOMINAL)
+        if still:
+            raise spice.SimulationError(f"{f_ghz} GHz, seed {still[0]}: the transient failed from the mc = 0 state")
+        out.update(more)
+    return out
+
+
+def bracket(a, b):
+    """Where vcont stops drifting, as a fraction of the way from preset a to preset b, and its vcont."""
+    x = -a["drift"] / (b["drift"] - a["drift"])
+    return x, a["v"] + x * (b["v"] - a["v"])
+
+
+def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
+    period = 1e-9 / f_ghz
+    wd = spice.run_dir(f"release_{tag}")
+    head = f".include {header_without_seed(wd)}\n.param mc=1"
+    t_end = release_plan(period, guesses, warmup)[-1][4]
+    uic = " uic" if state else ""
+    passes = []
+    for s in seeds:
+        passes += ["remcirc", f"setseed {s}", "mc_source", f"tran 1p {t_end:.12e} 0 {TMAX_STEP}{uic}",
+                   f"wrdata seed{s}.txt v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)", "destroy all"]
+    deck, plan = release_deck(f_ghz, guesses, netlist, head, "\n".join(passes),
+                              state + ".save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)\n", warmup)
+    try:
+        spice.run(deck, wd, "dcc_release")
+    except spice.SimulationError:
+        log = (wd / "dcc_release.log").read_text()
+        if not all(OP_FAILED.search(ln) for ln in spice.log_failures(log)):
+            raise
+    failed = [s for s in seeds if not (wd / f"seed{s}.txt").exists() or (wd / f"seed{s}.txt").stat().st_size == 0]
     out = {}
     for s in seeds:
+        if s in failed:
+            continue
         w = spice.read_wrdata(wd / f"seed{s}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
         (wd / f"seed{s}.txt").unlink()
         points = []
@@ -312,7 +390,7 @@ set wr_vecnames
         t_last = plan[-1][4]
         out[s] = {"points": points, "vbp": mean(w, "vbp", t_last - (FREE - 1) * period, t_last),
                   "dmp": mean(w, "dmp", t_last - (FREE - 1) * period, t_last)}
-    return out
+    return out, failed
 
 
 def rest_points(seed, f_ghz, run):
@@ -328,7 +406,7 @@ def rest_points(seed, f_ghz, run):
         if not gain < 0:
             raise spice.SimulationError(f"{what}: vcont drifts away from its rest point ({gain:.3g} /s): "
                                         "the loop is positive and runs to a rail")
-        x = -a["drift"] / (b["drift"] - a["drift"])
+        x, _ = bracket(a, b)
         if not -1.0 <= x <= 2.0:
             raise spice.SimulationError(f"{what}: the rest point lies {x:.2f} presets' spans from the first")
         res["vc"].append(a["v"] + x * (b["v"] - a["v"]))
@@ -412,11 +490,13 @@ def main():
         print(f"{f} GHz: presets about " + " ".join(f"{v:.3f}" for v in guesses[f]) + " V")
         if f == 3.5:
             # a 50 % input leaves at 50 % where the 40 % curve reads 40 %: the range is taken about there
-            span = (vc > RANGE_SPAN[0] - 1e-6) & (vc < RANGE_SPAN[1] + 1e-6)
-            if not np.all(np.isfinite(d[span])):
-                raise spice.SimulationError(f"ck_out stops between vcont {RANGE_SPAN[0]} and {RANGE_SPAN[1]} V")
-            lo = float(np.interp(RANGE_SPAN[0], vc[span], d[span]))
-            hi = float(np.interp(RANGE_SPAN[1], vc[span], d[span]))
+            # where ck_out stops near a rail end the range is read at the last point that switches (smaller)
+            ok = np.isfinite(d)
+            stopped = [v for v, x in zip(vc, d) if not np.isfinite(x) and RANGE_SPAN[0] - 1e-6 < v < RANGE_SPAN[1] + 1e-6]
+            if stopped:
+                print("range: ck_out stops at vcont " + " ".join(f"{v:.3f}" for v in stopped) + " V")
+            lo = float(np.interp(RANGE_SPAN[0], vc[ok], d[ok]))
+            hi = float(np.interp(RANGE_SPAN[1], vc[ok], d[ok]))
             spice.emit("range_up_ps", (hi - 0.40) * 1e3 / f)
             spice.emit("range_down_ps", (0.40 - lo) * 1e3 / f)
 
