@@ -25,6 +25,7 @@ TRIM_MID = 32
 # walk timing
 EDGE = 20e-12              # ramp of every code and control change
 T_RUN = 0.4e-9             # selb releases the ring at 100 ps; its first rising edge comes within 0.4 ns
+T_RUN_UIC = 2.5e-9         # from zero (uic) the bias starts up too, in about 2 ns
 SETTLE_EDGE = 3 * EDGE     # an edge this soon after a change still ends an undisturbed cycle
 MARGIN = 1.15              # on a period predicted from the pilot (the prediction runs 0-15 % long)
 MARGIN_KNOWN = 1.1         # on a period measured in the band walk
@@ -35,6 +36,9 @@ MARGIN_KNOWN = 1.1         # on a period measured in the band walk
 STEP_BANDS = "2p"
 STEP_TRIM = "1p"
 STEP_HOLD = "20p"
+RSHUNT = 1e12
+LEAK_RSHUNT = (1e12, 1e11, 1e10)
+OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.IGNORECASE)
 
 # band and K_VCO segments: drop the edge that ends the change's cycle, measure the next whole cycle
 SKIP_BANDS, CYCLES_BANDS = 1, 1
@@ -42,15 +46,17 @@ PILOT = ((0, VL, 1.5e-9), (0, VH, 1.3e-9), (15, VH, 0.6e-9), (15, VL, 0.8e-9))
 PILOT_TRIES = 3
 
 # The bias settles with a time constant near 0.2 ns after a trim change (tt, 105 C): a one-code step
-# is settled to 1e-6 of f after 0.5 ns, a jump of 30 codes after 1.2 ns. The ring's frequency creeps
-# up by 3e-5 over its first 3 ns, so the trim walk starts with an unmeasured 2 ns at code 32.
+# is settled to 1e-6 of f after 0.5 ns, a jump of 30 codes to 3e-6 after 1 ns. The ring's frequency
+# creeps by 3e-5 over its first 3 ns and drifts by a few 1e-6 a nanosecond after that (ss 105 C: 31 -> 32
+# read 0.0906 % up and 0.0937 % down), so the trim walk starts with an unmeasured 1.5 ns at code 32 and
+# runs each checked step as k, k + 1, k.
 SETTLE_STEP = 0.5e-9
-SETTLE_JUMP = 1.2e-9
-T_WARM = 2.0e-9
+SETTLE_JUMP = 1.0e-9
+T_WARM = 1.5e-9
 CYCLES_TRIM = 2
 # f(I) needs only the relative slope: codes 0, 32 and 63 ride in the K_VCO walk at 2 ps, whose offset
 # is common to the three
-SETTLE_FIT = 1.0e-9
+SETTLE_FIT = 0.8e-9
 
 # trim sweep: the operating point at code 32, then every code
 T_HOLD = 1.0e-9            # one unit; +0.25 ns for each doubling of the flipped bit's weight
@@ -115,21 +121,25 @@ Nlkp ckl ck_ring vdd vdd pmos_lvt nfin=3
 Nlkn ckl ck_ring vss vss nmos_lvt nfin=3
 Clk ckl vss {{cwire}}
 
-.options method=trap
+.options method=trap rshunt={rshunt:g}
 """
 
 # Every change starts on the time grid of the maximum step, which the steps follow here. A change that
 # fell between grid points made ngspice shorten the step before it, and the step after it failed down
 # to 1e-24 s (ff -40 C, band 1 -> 2; ss -40 C, a vctrl step).
-# The operating point is solved with the ring held (selb low) at band 0, code 32 and vctrl at vmid,
-# where it converges at every corner (at ss -40 C it failed with vctrl 10 mV below VL); a walk moves to
-# its first segment's codes and control in the first 20 ps.
+# The operating point is solved with the ring held (selb low) at band 0, code 32 and vctrl at vmid; a walk
+# moves to its first segment's codes and control in the first 20 ps. Held, the ring leaves the band
+# capacitors of its low nodes floating behind off switches, and the operating point is fragile: it
+# failed at ss -40 C until rshunt tied every net to ground through 1 Tohm (0.7 pA at most, 1e-7 of a
+# stage's current; subtracted from the leakage into vctrl), and at tt -40 C even so. A walk whose
+# operating point fails starts from zero (uic) instead; the leakage deck tries 100 and 10 Gohm too. At
+# 100 Gohm the ss -40 C walks took six times the Newton iterations.
 WALK = HEAD + """
 .control
 set wr_singlescale
 set wr_vecnames
 save v(fb) i(vdr) i(vdb)
-tran 0.5p {tstop:.6g} 0 {tmax}
+tran 0.5p {tstop:.6g} 0 {tmax}{uic}
 wrdata {name}.txt v(fb) i(vdr) i(vdb)
 .endc
 .end
@@ -201,16 +211,25 @@ wrdata leak.txt i(vvc)
 
 
 RUNS = []                  # (name, cpu s, time points) of every ngspice run
+NO_OP = []                 # walks whose operating point failed (the same held state in every walk)
 
 
 def run(deck, name, expect):
     d = spice.run_dir(name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck, d, name, expect=expect)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    points = [int(x) for x in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)]
-    RUNS.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, sum(points)))
+    try:
+        spice.run(deck, d, name, expect=expect)
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = (d / f"{name}.log").read_text() if (d / f"{name}.log").exists() else ""
+        points = sum(int(x) for x in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
+        RUNS.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, points))
     return d
+
+
+def op_failed(name):
+    log = spice.run_dir(name) / f"{name}.log"
+    return log.exists() and bool(OP_FAILED.search(log.read_text()))
 
 
 def bit_sources(band, code, vctrl, starts, vdd):
@@ -231,22 +250,31 @@ def walk(name, segments, tmax, cycles, vdd):
     are measured. Returns (f, ring power, bias power) for each segment.
     """
     grid = float(tmax.rstrip("p")) * 1e-12
-    starts = [0.0, EDGE + grid]
-    for k, s in enumerate(segments):
-        starts.append(starts[-1] + np.ceil((s[3] + (T_RUN if k == 0 else 0.0)) / grid) * grid)
-    band = [0] + [s[0] for s in segments]
-    code = [TRIM_MID] + [s[1] for s in segments]
-    vctrl = [VMID] + [s[2] for s in segments]
-    deck = WALK.format(title=f"walk {name}", header=spice.corner_header(), netlist=spice.cells_netlist(),
-                       sources=bit_sources(band, code, vctrl, starts[:-1], vdd), tstop=starts[-1],
-                       tmax=tmax, name=name)
-    d = run(deck, name, [f"{name}.txt"])
+    for start in ("uic",) if NO_OP else ("op", "uic"):
+        t_run = T_RUN if start == "op" else T_RUN_UIC
+        starts = [0.0, EDGE + grid]
+        for k, s in enumerate(segments):
+            starts.append(starts[-1] + np.ceil((s[3] + (t_run if k == 0 else 0.0)) / grid) * grid)
+        band = [0] + [s[0] for s in segments]
+        code = [TRIM_MID] + [s[1] for s in segments]
+        vctrl = [VMID] + [s[2] for s in segments]
+        deck = WALK.format(title=f"walk {name}", header=spice.corner_header(), netlist=spice.cells_netlist(),
+                           sources=bit_sources(band, code, vctrl, starts[:-1], vdd), tstop=starts[-1],
+                           tmax=tmax, name=name, rshunt=RSHUNT, uic="" if start == "op" else " uic")
+        try:
+            d = run(deck, name, [f"{name}.txt"])
+            break
+        except spice.SimulationError:
+            if start == "uic" or not op_failed(name):
+                raise
+            NO_OP.append(name)
+            print(f"# {name}: no operating point; this and the later walks start from zero (uic)")
     w = spice.read_wrdata(d / f"{name}.txt", ["fb", "idr", "idb"])
     (d / f"{name}.txt").unlink()
     edges = rw.rising_edges(w["time"], w["fb"], vdd / 2)
     out = []
     for k, s in enumerate(segments):
-        t0 = starts[k + 1] + s[4] + (T_RUN if k == 0 else 0.0)
+        t0 = starts[k + 1] + s[4] + (t_run if k == 0 else 0.0)
         try:
             first, last, n = rw.segment_window(edges, t0, starts[k + 2], s[5], cycles)
         except ValueError as exc:
@@ -322,27 +350,39 @@ def leakage(vdd):
     src = [f"vb{i} b{i}i 0 {vdd:.6g}" for i in range(4)]
     src += [f"vt{i} t{i}i 0 {vdd * (1 - ((TRIM_MID >> i) & 1)):.6g}" for i in range(6)]
     src.append(f"vvc vctrl 0 {VMID * vdd:.6g}")
-    deck = LEAK.format(title="leakage into vctrl", header=spice.corner_header(), netlist=spice.cells_netlist(),
-                       sources="\n".join(src), vmid=VMID * vdd, vh=VH * vdd, dvw=(VH - VMID) * vdd)
-    d = run(deck, "leak", ["leak.txt"])
-    leak = np.abs(spice.read_wrdata(d / "leak.txt", ["i"])["i"])
-    if leak.size != 2:
-        raise spice.SimulationError(f"leak: {leak.size} points, need vmid and VH")
-    return leak
+    for rshunt in LEAK_RSHUNT:
+        deck = LEAK.format(title="leakage into vctrl", header=spice.corner_header(),
+                           netlist=spice.cells_netlist(), sources="\n".join(src), vmid=VMID * vdd, vh=VH * vdd,
+                           dvw=(VH - VMID) * vdd, rshunt=rshunt)
+        try:
+            d = run(deck, "leak", ["leak.txt"])
+            break
+        except spice.SimulationError:
+            if rshunt == LEAK_RSHUNT[-1] or not op_failed("leak"):
+                raise
+    w = spice.read_wrdata(d / "leak.txt", ["i"])
+    if w["i"].size != 2:
+        raise spice.SimulationError(f"leak: {w['i'].size} points, need vmid and VH")
+    return np.abs(-w["i"] - w["time"] / rshunt)
 
 
 def trim_walk(bt, period, ibias, vdd):
-    """f at both codes of the checked steps: 31 -> 32 and the largest and the smallest step of the starving
-    current. Returns ({code: f}, checked steps)."""
+    """Checked trim steps run as transients: 31 -> 32 and the largest and the smallest step of the starving
+    current, each as k, k + 1, k so that the ring's slow drift cancels. Returns ({k: step %}, {code: f})."""
     di = np.diff(ibias) / ibias[:-1]
     pairs = sorted({TRIM_MID - 1, int(np.argmax(di)), int(np.argmin(di))}, key=lambda k: abs(k - TRIM_MID))
     path = [(TRIM_MID, T_WARM)]
     for k in pairs:
-        path += [(c, SETTLE_STEP if abs(c - path[-1][0]) <= 2 else SETTLE_JUMP) for c in (k, k + 1)]
+        path += [(c, SETTLE_STEP if abs(c - path[-1][0]) <= 2 else SETTLE_JUMP) for c in (k, k + 1, k)]
     segs = [(bt, c, VMID, settle + (1 + CYCLES_TRIM) * period * 1.06 * MARGIN_KNOWN, settle, 0)
             for c, settle in path]
-    r = walk("trim", segs, STEP_TRIM, CYCLES_TRIM, vdd)
-    return {c: x[0] for (c, _), x in list(zip(path, r))[1:]}, pairs
+    f = [x[0] for x in walk("trim", segs, STEP_TRIM, CYCLES_TRIM, vdd)]
+    steps, codes = {}, {}
+    for i, k in enumerate(pairs):
+        a, b, c = f[1 + 3 * i: 4 + 3 * i]
+        steps[k] = (b / ((a + c) / 2) - 1) * 100
+        codes[k], codes[k + 1] = (a + c) / 2, b
+    return steps, codes
 
 
 def main():
@@ -380,10 +420,10 @@ def main():
 
     # trim at the band nearest 4 GHz: every step from the starving currents through f(I); the checked steps
     # measured directly at 1 ps
-    fd, pairs = trim_walk(bt, 1 / f[bt, 1], ibias, vdd)
+    direct, fd = trim_walk(bt, 1 / f[bt, 1], ibias, vdd)
+    pairs = sorted(direct)
     ft = rw.trim_curve(ibias, fit)
     converted = rw.steps_pct(ft)
-    direct = {k: (fd[k + 1] - fd[k]) / fd[k] * 100 for k in pairs}
     steps = converted.copy()
     for k in pairs:
         steps[k] = direct[k]
