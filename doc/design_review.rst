@@ -130,10 +130,11 @@ a budget fails), low (a hand-off or a record).
      - tt e_k +20, −12, +10, −4 ...: g_c ≈ 0.1–0.25, g_p ≈ 0.6; period-two state from 34 ps
      - high
      - runs L1-d0, -d1, -d3, -b16 (design notes): C2 plays no part; the pump kick through the 2 kΩ bypass
-       gives about 0.18 of g_p, cut to about 0.06 with a 0.5 kΩ bypass (lpf.sp); the ring's memory of the
-       injected pulse gives about 0.43 and is open
-     - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N;
-       rows loop_gp_* pending
+       gave about 0.18 of g_p, cut to about 0.06 with a 0.5 kΩ bypass (lpf.sp); the ring's memory of the
+       injected pulse gave about 0.43 (m = 0.44 in benches/ring_inj.py) and is removed by restoring
+       inverters, an AOI22 mux and bottom-plate band switches (m = 0.006–0.014 at the three corners)
+     - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N,
+       rows loop_gc_*, loop_gp_*; benches/ring_inj.py for m
    * - L2
      - K_VCO of a band changes about 8× across the control window
      - G_C 0.04–0.26 from VL to VH at tt

@@ -1,0 +1,66 @@
+# ==============================================================================
+# results_table          README results table from one signoff run's values.csv
+# ==============================================================================
+"""python -m luarin.results_table [VALUES_CSV] [LIMITS_TOML ...]
+
+Prints a markdown table, a row of the specification or of the project a line: its limit, then the values at
+tt_025c, ss_105c and ff_m40c, the several values of a corner (N = 14 / 18, or -40 / 105 C) joined by " / ".
+A value outside its limit is printed in bold with "unmet". A row with no value at a corner prints "-".
+Defaults: build/signoff/mdll/spec/values.csv, signoff/mdll.limits.toml and signoff/mdll.toml.
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt_025c", "ss_105c", "ff_m40c")
+
+
+def limits(paths):
+    out = {}
+    for p in paths:
+        for row in tomllib.loads(Path(p).read_text()).get("spec", []):
+            out[row["name"]] = row
+    return out
+
+
+def fmt(v):
+    return f"{v:.3g}" if abs(v) < 100 else f"{v:.0f}"
+
+
+def main(argv):
+    values = Path(argv[1] if len(argv) > 1 else "build/signoff/mdll/spec/values.csv")
+    lim = limits(argv[2:] or ["signoff/mdll.limits.toml", "signoff/mdll.toml"])
+    if not values.exists():
+        print(f"results_table: {values} does not exist", file=sys.stderr)
+        return 1
+    rows = {}
+    with values.open() as fh:
+        for r in csv.DictReader(fh):
+            corner, _, cond = r["where"].partition(" ")
+            rows.setdefault(r["row"], {}).setdefault(corner, []).append((cond, float(r["value"]), r["unit"]))
+    print("| row (limit) | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for name, by_corner in rows.items():
+        spec = lim.get(name)
+        if spec is None:
+            print(f"results_table: {name} has no [[spec]] entry", file=sys.stderr)
+            return 1
+        lo, hi = spec.get("min"), spec.get("max")
+        unit = spec.get("unit", "")
+        bound = " ".join(x for x in ((f"≥ {lo}" if lo is not None else ""), (f"≤ {hi}" if hi is not None else "")) if x)
+        cells = []
+        for c in CORNERS:
+            vals = sorted(by_corner.get(c, []))
+            if not vals:
+                cells.append("–")
+                continue
+            bad = [(lo is not None and v < lo) or (hi is not None and v > hi) for _, v, _ in vals]
+            text = " / ".join(f"**{fmt(v)}**" if b else fmt(v) for (_, v, _), b in zip(vals, bad))
+            cells.append(text + (", unmet" if any(bad) else ""))
+        print(f"| {name} ({bound} {unit}".rstrip() + ") | " + " | ".join(cells) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
