@@ -31,7 +31,9 @@ RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
 # Holds of 1 to 3 cycles and 2 to 5 free cycles gave rest points within 0.03 % of each other.
 BRACKET_V = 0.008
 WARMUP = 2                     # extra cycles on the first point, after the operating point
-WARMUP_NOMINAL = 48            # the same from the mc = 0 state, where a seed's operating point fails
+WARMUP_NOMINAL = 24            # the same from the mc = 0 state, where a seed's operating point fails
+START_S = 20e-9                # start-up from 0 V to the mc = 0 state, where that has no operating point
+START_STEP = "5p"
 HOLD = 1                       # cycles with the switches closed
 FREE = 3                       # cycles free; drift and duty over the last FREE - 1
 
@@ -254,19 +256,23 @@ def release_plan(period, guesses, warmup=WARMUP):
     return plan
 
 
-def release_deck(f_ghz, guesses, netlist, head, control, extra="", warmup=WARMUP):
-    """The preset-and-release deck; head carries the header and mc, control the .control lines."""
+def release_deck(f_ghz, guesses, netlist, head, control, extra="", warmup=WARMUP, static=False):
+    """The preset-and-release deck; head carries the header and mc, control the .control lines.
+
+    static: clock held low and the presets held, for a start-up run to the operating point.
+    """
     period = 1e-9 / f_ghz
     plan = release_plan(period, guesses, warmup)
     switch = [(0.0, 1.0)]
     for k, (_, _, t0, t_rel, t1) in enumerate(plan):
         switch += ([(t0 + 2e-12, 1.0)] if k else []) + [(t_rel, 1.0), (t_rel + 1e-12, 0.0), (t1, 0.0)]
-    switch = "vsw swc 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in switch) + ")\n"
+    switch = "vsw swc 0 " + ("1" if static else "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in switch) + ")") + "\n"
+    clock = "vsrc src 0 0\n" if static else pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan])
     deck = f"""* dcc bench, vcont preset and released twice a step: {f_ghz} GHz
 {head}
 .include {netlist}
 vdut vdut 0 {{vdd}}
-{bias_block()}{pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan])}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
+{bias_block()}{clock}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
 Xbuf ck3 ck_out vdut 0 outbuf
 Xdet ck_out ibdcc vcont vdut 0 dcc_det
 Cl ck_out 0 {LOAD_F}
@@ -289,59 +295,71 @@ set wr_vecnames
 
 
 def nominal_state(f_ghz, guesses, netlist):
-    """.ic of every node from the corner's mc = 0 operating point; the mismatch runs start there (uic).
+    """.ic of every node at the corner's mc = 0 operating point; the seeds that need it start there (uic).
 
-    With mismatch the bias block's operating point can fail to converge (ss_105c, seed 7: gmin and source
-    stepping both fail, also from a .nodeset). From the mc = 0 state the slowest seed's detector bias settles
-    to 0.03 % of duty within 24 cycles.
+    With mismatch the operating point can fail to converge (ss_105c, seed 7: gmin and source stepping both
+    fail, also from a .nodeset), and at ff_m40c it fails for every seed and at mc = 0 too, though the bias block
+    alone and the blocks on an ideal ibdcc each converge. There the state comes from a start-up run from 0 V
+    with the clock held. From it the slowest tt seed's detector bias settles to 0.03 % of duty in 24 cycles.
     """
     wd = spice.run_dir(f"nominal_{f_ghz:g}")
-    deck, _ = release_deck(f_ghz, guesses, netlist, f".include {spice.corner_header()}",
-                           "tran 1p 2p 0 2p\nset filetype=ascii\nwrite op.raw")
-    spice.run(deck, wd, "dcc_op", expect=("op.raw",))
-    lines = (wd / "op.raw").read_text().splitlines()
-    names, values = [], []
+    head = f".include {spice.corner_header()}"
+    deck, _ = release_deck(f_ghz, guesses, netlist, head, "tran 1p 2p 0 2p\nset filetype=ascii\nwrite op.raw")
+    has_op = True
+    try:
+        spice.run(deck, wd, "dcc_op", expect=("op.raw",))
+    except spice.SimulationError:
+        has_op = False
+        deck, _ = release_deck(f_ghz, guesses, netlist, head, f"tran 1p {START_S:.4g} 0 {START_STEP} uic\n"
+                               "set filetype=ascii\nwrite op.raw", static=True)
+        spice.run(deck, wd, "dcc_start", expect=("op.raw",))
+    lines = [ln for ln in (wd / "op.raw").read_text().splitlines() if ln.strip()]
+    names = []
     k = lines.index("Variables:") + 1
     while not lines[k].startswith("Values:"):
         names.append(lines[k].split()[1])
         k += 1
-    for ln in lines[k + 1:]:
-        if len(values) == len(names):
-            break
-        values.append(float(ln.split()[-1]))
-    ic = [f"{n}={v:.6f}" for n, v in zip(names, values) if n.startswith("v(")]
+    values = [float(ln.split()[-1]) for ln in lines[-len(names):]]      # the last time point
     if not any(n.startswith("v(xbias.") for n in names):
         raise spice.SimulationError(f"{wd / 'op.raw'}: no bias node in the operating point")
-    return ".ic " + " ".join(ic) + "\n"
+    return ".ic " + " ".join(f"{n}={v:.6f}" for n, v in zip(names, values) if n.startswith("v(")) + "\n", has_op
 
 
-# failures that leave no operating point for one seed; any other failure ends the run
-OP_FAILED = re.compile(r"operating point|transient op|timestep too small|simulation\(s\) aborted|no such vector",
-                       re.IGNORECASE)
+# failures that leave a seed with no operating point and no output; any other failure ends the run
+# (ngspice closes such a log with "incomplete or empty netlist" when the last seed's run is the one that failed)
+OP_FAILED = re.compile(r"operating point|transient op|timestep too small|simulation\(s\) aborted|no such vector|"
+                       r"incomplete or empty netlist|singular matrix", re.IGNORECASE)
 
 
-def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag):
+def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag, nominal):
     """Rest-point runs of the seeds; a seed whose rest point falls outside its presets runs again about it."""
-    out = release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag)
+    state, has_op = nominal
+    out = release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, has_op)
     for s in seeds:
         where = [bracket(out[s]["points"][2 * k], out[s]["points"][2 * k + 1]) for k in range(len(DUTY_STEPS))]
         if any(not -0.5 <= x <= 1.5 for x, _ in where):
             centred = [v for _, v in where]
             print(f"{f_ghz} GHz, seed {s}: presets again about " + " ".join(f"{v:.4f}" for v in centred) + " V")
-            out[s] = release_seeds(f_ghz, [s], centred, vdd, netlist, f"{tag}_s{s}")[s]
+            out[s] = release_seeds(f_ghz, [s], centred, vdd, netlist, f"{tag}_s{s}", state,
+                                   has_op and not out[s]["nominal"])[s]
     return out
 
 
-def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag):
-    """A seed whose operating point fails runs again from the corner's mc = 0 state, with a longer warm-up."""
-    out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, "", WARMUP)
+def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, has_op):
+    """From each seed's operating point; a seed without one starts from the mc = 0 state, warmed up longer."""
+    if has_op:
+        out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, "", WARMUP)
+    else:
+        out, failed = {}, list(seeds)
     if failed:
-        print(f"{f_ghz} GHz: no operating point for seed " + " ".join(map(str, failed)) +
-              f"; run from the mc = 0 state with {WARMUP_NOMINAL} cycles of warm-up")
-        state = nominal_state(f_ghz, guesses, netlist)
+        if has_op:
+            print(f"{f_ghz} GHz: no operating point for seed " + " ".join(map(str, failed)) +
+                  f"; run from the mc = 0 state with {WARMUP_NOMINAL} cycles of warm-up")
         more, still = release_pass(f_ghz, failed, guesses, vdd, netlist, tag + "_nominal", state, WARMUP_NOMINAL)
         if still:
             raise spice.SimulationError(f"{f_ghz} GHz, seed {still[0]}: the transient failed from the mc = 0 state")
+        for s in more:
+            more[s]["nominal"] = True
         out.update(more)
     return out
 
@@ -367,10 +385,20 @@ def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
     try:
         spice.run(deck, wd, "dcc_release")
     except spice.SimulationError:
-        log = (wd / "dcc_release.log").read_text()
-        if not all(OP_FAILED.search(ln) for ln in spice.log_failures(log)):
-            raise
-    failed = [s for s in seeds if not (wd / f"seed{s}.txt").exists() or (wd / f"seed{s}.txt").stat().st_size == 0]
+        pass
+    # the log per seed: mc_source prints each seed's "Circuit:" line
+    log = (wd / "dcc_release.log").read_text()
+    parts = re.split(r"^Circuit:", log, flags=re.MULTILINE)
+    if len(parts) < len(seeds) + 1:
+        raise spice.SimulationError(f"{wd / 'dcc_release.log'}: {len(parts) - 1} circuits for {len(seeds)} seeds")
+    failed = []
+    for s, part in zip(seeds, parts[-len(seeds):]):
+        bad = spice.log_failures(part)
+        done = (wd / f"seed{s}.txt").exists() and (wd / f"seed{s}.txt").stat().st_size > 0
+        if bad and (done or not all(OP_FAILED.search(ln) for ln in bad)):
+            raise spice.SimulationError(f"{wd / 'dcc_release.log'}, seed {s}: {bad[0].strip()}")
+        if not done:
+            failed.append(s)
     out = {}
     for s in seeds:
         if s in failed:
@@ -389,7 +417,7 @@ def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
                            "p": -mean(w, "idd", ts[0], ts[-1]) * vdd})
         t_last = plan[-1][4]
         out[s] = {"points": points, "vbp": mean(w, "vbp", t_last - (FREE - 1) * period, t_last),
-                  "dmp": mean(w, "dmp", t_last - (FREE - 1) * period, t_last)}
+                  "dmp": mean(w, "dmp", t_last - (FREE - 1) * period, t_last), "nominal": False}
     return out, failed
 
 
@@ -501,10 +529,14 @@ def main():
             spice.emit("range_down_ps", (0.40 - lo) * 1e3 / f)
 
     # rest points; the seeds of one frequency share an ngspice process (or a few)
+    nominal = nominal_state(FREQS_GHZ[0], guesses[FREQS_GHZ[0]], netlist)
+    if not nominal[1]:
+        print(f"no operating point at mc = 0: every seed starts from a {START_S * 1e9:g} ns start-up state with "
+              f"{WARMUP_NOMINAL} cycles of warm-up")
     chunks = max(1, workers // len(FREQS_GHZ))
     jobs = [(f, SEEDS[k::chunks], f"{f:g}_{k}") for f in FREQS_GHZ for k in range(chunks) if SEEDS[k::chunks]]
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        runs = list(ex.map(lambda j: release_runs(j[0], j[1], guesses[j[0]], vdd, netlist, j[2]), jobs))
+        runs = list(ex.map(lambda j: release_runs(j[0], j[1], guesses[j[0]], vdd, netlist, j[2], nominal), jobs))
     results = sorted((rest_points(s, f, run[s]) for (f, seeds, _), run in zip(jobs, runs) for s in seeds),
                      key=lambda r: (r["f"], r["seed"]))
 
