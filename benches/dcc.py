@@ -386,25 +386,20 @@ def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
         spice.run(deck, wd, "dcc_release")
     except spice.SimulationError:
         pass
-    # the log per seed: mc_source prints each seed's "Circuit:" line
-    log = (wd / "dcc_release.log").read_text()
-    parts = re.split(r"^Circuit:", log, flags=re.MULTILINE)
-    if len(parts) < len(seeds) + 1:
-        raise spice.SimulationError(f"{wd / 'dcc_release.log'}: {len(parts) - 1} circuits for {len(seeds)} seeds")
-    failed = []
-    for s, part in zip(seeds, parts[-len(seeds):]):
-        bad = spice.log_failures(part)
-        done = (wd / f"seed{s}.txt").exists() and (wd / f"seed{s}.txt").stat().st_size > 0
-        if bad and (done or not all(OP_FAILED.search(ln) for ln in bad)):
-            raise spice.SimulationError(f"{wd / 'dcc_release.log'}, seed {s}: {bad[0].strip()}")
-        if not done:
-            failed.append(s)
+    # ngspice's errors go to stderr, after every seed's output: they are not told apart by seed. Failures that
+    # leave seeds without output, all of them of the operating-point kind, send those seeds to the fallback.
+    bad = spice.log_failures((wd / "dcc_release.log").read_text())
+    failed = [s for s in seeds if not (wd / f"seed{s}.txt").exists() or (wd / f"seed{s}.txt").stat().st_size == 0]
+    if bad and (not failed or not all(OP_FAILED.search(ln) for ln in bad)):
+        raise spice.SimulationError(f"{wd / 'dcc_release.log'}: {bad[0].strip()}")
     out = {}
     for s in seeds:
         if s in failed:
             continue
         w = spice.read_wrdata(wd / f"seed{s}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
         (wd / f"seed{s}.txt").unlink()
+        if w["time"][-1] < plan[-1][4] - 1e-12:
+            raise spice.SimulationError(f"{wd}, seed {s}: the transient stopped at {w['time'][-1]:.4e} s")
         points = []
         for d_in, vc, _, t_rel, t1 in plan:
             n1 = int(round(t1 / period))

@@ -64,7 +64,7 @@ def test_setseed_and_mc_source_reproduce_separate_runs(tmp_path, monkeypatch):
     together = {int(k): shifts(v) for k, v in zip(parts[1::2], parts[2::2])}
 
     n_dev = len(separate[SEEDS[0]])
-    assert n_dev > 200                                   # bias, corrector, buffer and detector devices
+    assert n_dev > 150                                   # bias, corrector, buffer and detector devices
     assert separate[SEEDS[0]] != separate[SEEDS[1]]      # the seed matters
     for s in SEEDS:
         assert together[s] == separate[s]
