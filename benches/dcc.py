@@ -19,7 +19,7 @@ FREQS_GHZ = (3.5, 4.5)
 DUTY_STEPS = (0.40, 0.60, 0.50)
 TRIM_CODE = 32
 EDGE_S = 5e-12                 # the ideal PWL's edges, ahead of the transistor driver
-TMAX_STEP = "2p"               # duty within 0.01 % of a 1 ps run (see the notes)
+TMAX_STEP = "2p"               # rest points within 0.01 % of a 1 ps run; 3 ps moved them 0.07 %
 LOAD_F = 30e-15                # ck_out: the ADC's sampling switches
 
 # open-loop sweep (mc = 0)
