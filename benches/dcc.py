@@ -19,7 +19,7 @@ FREQS_GHZ = (3.5, 4.5)
 DUTY_STEPS = (0.40, 0.60, 0.50)
 TRIM_CODE = 32
 EDGE_S = 5e-12                 # the ideal PWL's edges, ahead of the transistor driver
-TMAX_STEP = "2p"               # duty within 0.01 % of a 1 ps run (see the notes)
+TMAX_STEP = "2p"               # rest points within 0.01 % of a 1 ps run; 3 ps moved them 0.07 %
 LOAD_F = 30e-15                # ck_out: the ADC's sampling switches
 
 # open-loop sweep (mc = 0)
@@ -386,25 +386,20 @@ def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
         spice.run(deck, wd, "dcc_release")
     except spice.SimulationError:
         pass
-    # the log per seed: mc_source prints each seed's "Circuit:" line
-    log = (wd / "dcc_release.log").read_text()
-    parts = re.split(r"^Circuit:", log, flags=re.MULTILINE)
-    if len(parts) < len(seeds) + 1:
-        raise spice.SimulationError(f"{wd / 'dcc_release.log'}: {len(parts) - 1} circuits for {len(seeds)} seeds")
-    failed = []
-    for s, part in zip(seeds, parts[-len(seeds):]):
-        bad = spice.log_failures(part)
-        done = (wd / f"seed{s}.txt").exists() and (wd / f"seed{s}.txt").stat().st_size > 0
-        if bad and (done or not all(OP_FAILED.search(ln) for ln in bad)):
-            raise spice.SimulationError(f"{wd / 'dcc_release.log'}, seed {s}: {bad[0].strip()}")
-        if not done:
-            failed.append(s)
+    # ngspice's errors go to stderr, after every seed's output: they are not told apart by seed. Failures that
+    # leave seeds without output, all of them of the operating-point kind, send those seeds to the fallback.
+    bad = spice.log_failures((wd / "dcc_release.log").read_text())
+    failed = [s for s in seeds if not (wd / f"seed{s}.txt").exists() or (wd / f"seed{s}.txt").stat().st_size == 0]
+    if bad and (not failed or not all(OP_FAILED.search(ln) for ln in bad)):
+        raise spice.SimulationError(f"{wd / 'dcc_release.log'}: {bad[0].strip()}")
     out = {}
     for s in seeds:
         if s in failed:
             continue
         w = spice.read_wrdata(wd / f"seed{s}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
         (wd / f"seed{s}.txt").unlink()
+        if w["time"][-1] < plan[-1][4] - 1e-12:
+            raise spice.SimulationError(f"{wd}, seed {s}: the transient stopped at {w['time'][-1]:.4e} s")
         points = []
         for d_in, vc, _, t_rel, t1 in plan:
             n1 = int(round(t1 / period))
