@@ -129,24 +129,28 @@ a budget fails), low (a hand-off or a record).
      - The transistor loop is not the G = 0.2 loop of the design
      - tt e_k +20, −12, +10, −4 ...: g_c ≈ 0.1–0.25, g_p ≈ 0.6; period-two state from 34 ps
      - high
-     - runs L1-d0, -d1, -d3, -b16 (design notes): C2 plays no part; the pump kick through the 2 kΩ bypass
-       gave about 0.18 of g_p, cut to about 0.06 with a 0.5 kΩ bypass (lpf.sp); the ring's memory of the
-       injected pulse gave about 0.43 (m = 0.44 in benches/ring_inj.py) and is removed by restoring
-       inverters, an AOI22 mux and bottom-plate band switches (m = 0.006–0.014 at the three corners)
+     - open in part. Runs L1-d0, -d1, -d3, -b16 (design notes): C2 plays no part; the pump kick through the
+       2 kΩ bypass gave about 0.18 of g_p, cut with a 0.5 kΩ bypass (lpf.sp); the ring's memory of the
+       injected pulse gives the rest (m = 0.44 in benches/ring_inj.py). A ring with restoring inverters, an
+       AOI22 mux and bottom-plate band switches removed it (m ≤ 0.014, loop g_p 0.03–0.06) but made a −19 to
+       −22 dBc reference spur and was not kept
      - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N,
-       rows loop_gc_*, loop_gp_*; benches/ring_inj.py for m
+       rows loop_gc_*, loop_gp_* (pending); benches/ring_inj.py for m
    * - L2
      - K_VCO of a band changes about 8× across the control window
      - G_C 0.04–0.26 from VL to VH at tt
      - high
-     - open at this commit: kvco_ratio in the ring bench and ``make loop-edges`` are not built yet
-     - ring bench kvco_ratio (pending)
+     - open: the ring bench now prints kvco_ratio (15.9–61.4 at −40 °C: the 1-fin tuning starver is below
+       threshold at VL); the tuning stage is not redesigned and ``make loop-edges`` is not built
+     - ring bench kvco_ratio at every corner and temperature end (pending: kvco_window)
    * - L3
      - The band plan spends range where none is needed
      - overlap 14.3 % at ss_105c, 105 °C
      - high
-     - open at this commit: the band plan is being re-planned
-     - ring bench overlap_min_pct at every corner and temperature end (pending: band_overlap)
+     - band capacitors with their wire load in binary steps, fixed load 0.6 fF, switched total a quarter
+       lower: span about 2.8:1, overlap 43 % or more; steps even in Δf/f are not reachable with binary
+       switched capacitors (design notes)
+     - ring bench overlap_min_pct, fmin_ghz, fmax_ghz at every corner and temperature end
    * - L4
      - Path mismatch after the conditioned reference is in no mismatch run
      - about 2.5 ps worst of 10 seeds at ss

@@ -270,3 +270,50 @@ Newest step last. Each names the run or test that showed it.
   no alternation. K_VCO/f is about 20 % lower (the restoring inverters and the AOI, 30 % of the half
   period, do not tune), and the band map moved (band caps now count at full value): the band plan (L3) has
   to be made on this ring.
+- **The restoring-inverter ring made a −20 dBc reference spur, so it was not kept.** In a CI run of the
+  whole project with that ring (commit dcf5b5a, a clean clone, every corner; not the CI run of the README)
+  the loop bench read g_p 0.030 / 0.060 / 0.032 and g_c 0.17 / 0.45 / 0.48 (tt N = 14; ff_m40c N = 14, 18):
+  no alternation, as the ring-only test promised; but spur_dbc −20.0, −22.2 and −18.7 dBc against the
+  row's −35 (the old ring: −38 to −42 at those runs), with phase errors of 2.9–3.8 ps. The output edges
+  move by several ps in a pattern that repeats every reference cycle, though the injected cycle's own error
+  is small: a period that depends on the select window, as the step-1 consensus term did (1.4 ps gave
+  −32.6 dBc). Not analysed further at this step. Its band map also failed overlap at ss_105c, 105 °C
+  (7.5 %). The product keeps the starved-stage ring with the re-planned band capacitors (next note); the
+  restoring-inverter ring stays an attempt on the record (g_p rows pending), and benches/ring_inj.py stays
+  as the test of the ring's memory.
+
+### Ring bench and band plan (finding L3)
+- **Ring bench over CI time.** Each code was its own transient from zero (48 × 15 ns at 2 ps, 64 × 7 ns at
+  1 ps and 6 K_VCO runs, about 43 CPU-minutes a run). Fix: one transient a sweep walks through the codes,
+  each change on the time grid and settled before it is measured; trim steps come from the bias current
+  through the ring's measured f(I), and three steps a run (31 → 32, the largest and the smallest by current)
+  are run as transients k, k+1, k and used in the figures; row trim_conversion holds the two within 5e-5 of
+  f. Now 150–190 CPU-s a run. Against the old bench at tt, 105 °C (same ring): band frequencies within
+  8e-5, trim steps within 0.0014 % of f.
+- **Period noise from linear crossings.** At a fixed 1 ps step, linear interpolation gave 2e-5 of
+  cycle-to-cycle period noise. Fix: each crossing solved on a cubic through four samples (1e-6).
+- **Trim current sweep.** A `.dc` over the code needed gmin stepping and failed at code 47; an operating point
+  a code failed at 8 of 64 codes at ff −40 °C; at ff −40 °C the bias's decode outputs couple 20 mV over vdd
+  as a bit rises, and a transient failed whenever its step grew past about 4 ps. Fix: the bias alone into a
+  copy of the ring's diode, codes in Gray order, breakpoints every 4 ps for 60 ps after each change.
+- **Breakpoints between grid points** made ngspice shorten a step and collapse the next to 1e-24 s (ff −40 °C
+  band 1 → 2; ss −40 °C a vctrl step). Fix: every change starts on the grid of the maximum step.
+- **Held-ring operating point.** With the ring held, band capacitors behind off switches float and the
+  operating point failed at ss −40 °C. Fix: a 1 TΩ shunt on every net (subtracted from the vctrl leakage); a
+  walk whose operating point still fails (tt −40 °C) starts from zero.
+- **Frequency drift.** The ring creeps up by 3e-5 over its first 3 ns; at ss 105 °C step 31 → 32 read
+  0.0906 % going up and 0.0937 % going down. Fix: a 1.5 ns warm-up, checked steps run k, k+1, k.
+- **Band plan (L3).** The 0.15 fF wire load on each capacitor net made bit 3 worth only 6.1 units of bit 0,
+  so step 7 → 8 was a fifth of its neighbours; the span was 3.6:1 over the corners and the least overlap
+  14.3 % (ss_105c, 105 °C). Fix: each capacitor with its wire load steps 1:2:4:8 in 0.219 fF units, the
+  fixed load is 0.6 fF and the switched total about a quarter lower: overlap 43 % or more, band 0 at VL
+  8.6 % under 3.5 GHz (ff 105 °C), band 15 at VH 11.6 % over 4.5 GHz (ss −40 °C), span about 2.8:1 (ring
+  bench, branch runs at every corner and temperature; the README's CI run gives the figures).
+- **Even Δf/f steps are not reachable** with switched capacitors on a binary code: capacitors add, so the
+  period change from b to b+8 is the same for every b below 8, where even steps need it to grow with the
+  period. Steps now rise smoothly from about 4 % to 8 %. Remedies for a later step: a 4 → 15 decode with
+  tapered units, or starver slices switched with the capacitors.
+- **K_VCO across the window (L2).** At −40 °C, K_VCO at VL is 1/16 to 1/61 of K_VCO at vmid: the 1-fin tuning
+  transistor is below threshold at 0.3·vdd (kvco_ratio 15.9–61.4 at −40 °C, 3.4–5.5 at 105 °C). The loop
+  gain cannot hold its rows over VL..VH with this tuning stage; it needs a decision on the stage (pending:
+  kvco_window).
