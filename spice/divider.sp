@@ -41,7 +41,7 @@
 * an fb edge leaves S1 or S2, both legal states (the count's phase does not matter in PLL mode).
 .subckt divider fb ref n0 n1 n2 n3 n4 rstb inj_en sel selb fbg refg vdd vss
 
-* Input stages, identical for fb and ref: the ring sees 10 fins on fb and on refc (with the dummies below)
+* Input stages, identical for fb and ref: the ring sees 8 fins on fb and on refc
 Nfi_p fbn fb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ fb input inverter: fan-out 3 into the gate and the clock inverter
 Nfi_n fbn fb vss vss nmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ fb input inverter
 Nri_p refn ref vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ ref input inverter, copy of fb's
@@ -78,20 +78,18 @@ Cydk ydk vss {cwire}
 Cclk clk vss {cwire}
 Crclk rclk vss {cwire}
 
-* Input loads kept equal: the en latch clocks on fb/fbn, M's AOI on refn; each has a dummy inverter opposite.
-* ref: p2 (as en_p2 on fb) and its partner n1; fb: a p1 n1 dummy; so ref p3 n1 against fb en_p2 + p1 n1.
-Ndr_p ydr ref vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ dummy: ref sees en_p2's 2-fin gate as fb does, plus fb's dummy p1
-Ndr_q ydr ref vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ its partner, matched by fb's dummy n1
+* Input loads kept equal: the en latch clocks on fb/fbn, M's AOI on refn; each has a dummy gate opposite.
+* A dummy's drain is its own node, held at the other rail by an always-on 1-fin device, so the dummy has
+* drain-source voltage when it conducts (a small static current then, inside div_power_mw); fb and ref see
+* the same gates as before.
+Ndr_p ydr ref vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ dummy: ref sees en_p2's 2-fin gate as fb does
+Ndr_k ydr vdd vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ always on: holds ydr low while the dummy is off
 Cydr ydr vss {cwire}
-Nfd_p ydb fb vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ fb's dummy inverter: minimum size, balances ref's partner
-Nfd_n ydb fb vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ fb's dummy inverter
-Cydb ydb vss {cwire}
-* refn: n1 (as en_n1 on fbn) + p1; fbn: n1 + p2 (as mb_n3, mb_p3 on refn) + p1 (balances refn's partner)
 Ndr_n ydn refn vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ dummy: refn sees en_n1's 1-fin gate as fbn does
-Ndr_m ydn refn vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ its partner, matched by fbn's third pmos fin
+Ndr_m ydn vss vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ always on: holds ydn high while the dummy is off
 Cydn ydn vss {cwire}
 Ndf_n ydf fbn vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ dummy: fbn sees mb_n3's 1-fin gate as refn does
-Ndf_p ydf fbn vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ dummy: fbn sees mb_p3's 2-fin gate as refn does, plus refn's partner p1
+Ndf_p ydf fbn vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ dummy: fbn sees mb_p3's 2-fin gate as refn does (an inverter)
 Cydf ydf vss {cwire}
 
 * rst = NOT rstb (sets M)

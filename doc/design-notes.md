@@ -208,9 +208,12 @@ Newest step last. Each names the run or test that showed it.
   2 ps, 17 ns into the run, and with gear or a 1 TΩ shunt on every node at 21 ns and 17 ns), each after
   "singular matrix" warnings at the internal drain node of one of the divider's dummy loads (devices with
   drain, source and bulk tied: ndr_p, ndr_n, ndk_p). With those six devices left out the same ff deck ran
-  through. Fix: every dummy load in the divider is an inverter with a wire-loaded output, sized so that ref,
-  refn, fb and fbn keep equal gate loads (ref p3 n1 against fb's en_p2 plus a p1 n1 dummy; refn n1 p1 against
-  fbn's n1 p3); the code inputs' gate loads likewise. The ff_m40c, N = 14 deck then ran through at 2 ps; the
+  through. Fix: no dummy load in the divider has drain, source and bulk tied. The rclk and fbn dummies are
+  inverters with a wire-loaded output; the ref and refn dummies stay single devices (the gate loads do not
+  change) with their drain on a node of its own that an always-on 1-fin device holds at the other rail; the
+  code inputs' gate loads likewise. A first version balanced all four inputs with added inverters (ref p3 n1
+  against fb's en_p2 plus a p1 n1 dummy): the extra load on fb and fbn cut the div bench's select margin at
+  ss_105c, 6.5 GHz, N = 14 to 14.2 ps against its 15 ps check (count_errors 2, CI run of commit 5b2be37). The ff_m40c, N = 14 deck then ran through at 2 ps; the
   N = 18 deck still stopped, now with no singular-matrix warning, 13–65 ns into the run (trap, gear,
   reltol 2e-3 and itl4 = 100 alike), each time as the PFD's up and dn rose together for the reset: the
   16-fin output inverters drive 4-fin gates and overshoot vdd by 43 mV at ff, −40 °C. Fix in the bench: a
@@ -278,7 +281,10 @@ Newest step last. Each names the run or test that showed it.
   move by several ps in a pattern that repeats every reference cycle, though the injected cycle's own error
   is small: a period that depends on the select window, as the step-1 consensus term did (1.4 ps gave
   −32.6 dBc). Not analysed further at this step. Its band map also failed overlap at ss_105c, 105 °C
-  (7.5 %). The product keeps the starved-stage ring with the re-planned band capacitors (next note); the
+  (7.5 %): a band capacitor switched out still loads its stage through its floating bottom plate (about
+  0.16 fF fitted to the band tables), so a bit is worth C²/(C + p); caps of 0.31 / 0.56 / 1.06 / 2.10 fF
+  brought it to 20.8 % with 5 % range margins (ring bench on a branch), and that ring bench then stopped in
+  kvco_ratio at ss −40 °C, ss 105 °C and tt −40 °C, where K_VCO at VL read between −100 and +300 MHz/V. The product keeps the starved-stage ring with the re-planned band capacitors (next note); the
   restoring-inverter ring stays an attempt on the record (g_p rows pending), and benches/ring_inj.py stays
   as the test of the ring's memory.
 
