@@ -167,11 +167,15 @@ a budget fails), low (a hand-off or a record).
      - The duty detector's drivers are too weak, and its bench bias is ideal
      - mean duty error 1.31 % at ss; edges near 100 ps
      - high
-     - open at this commit
-     - dcc bench at every corner; ``make dcc-50`` (pending)
+     - the detector's clock drivers are tapered chains at fan-out 2–3 into the steering gates; the dcc bench
+       takes ibdcc from the bias block (bias in its cells); the buffer's last stage is 110 fins (edge_ps
+       under 20 ps, project row dcc_edge). The systematic error at ss is still over the plan's 0.5 %
+       (pending: dcc_sigma)
+     - dcc bench duty_err_pct, duty_err_mean_pct, edge_ps at every corner; ``make dcc-50`` not rerun yet
    * - L7
      - Two measurement paths accept bad input
      - injected_edges keeps early reference edges; the dcc bench's own duty code accepts NaN
      - medium
-     - open at this commit
-     - tests that feed each bad input (pending)
+     - injected_edges refuses a reference edge ahead of the record and two references on one output edge;
+       the dcc bench measures duty with luarin.measure.duty and a stopped clock is an error
+     - tests/test_measure.py (test_injected_edges_refuses_*), tests/test_dcc_measure.py

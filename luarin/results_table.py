@@ -5,7 +5,7 @@
 
 Prints a markdown table, a row of the specification or of the project a line: its limit, then the values at
 tt_025c, ss_105c and ff_m40c, the several values of a corner (N = 14 / 18, or -40 / 105 C) joined by " / ".
-A value outside its limit is printed in bold with "unmet". A row with no value at a corner prints "-".
+A value outside its limit is printed in bold with "unmet" ("missed" for a stretch row, which gates nothing). A row with no value at a corner prints "-".
 Defaults: build/signoff/mdll/spec/values.csv, signoff/mdll.limits.toml and signoff/mdll.toml.
 """
 import csv
@@ -57,8 +57,9 @@ def main(argv):
                 continue
             bad = [(lo is not None and v < lo) or (hi is not None and v > hi) for _, v, _ in vals]
             text = " / ".join(f"**{fmt(v)}**" if b else fmt(v) for (_, v, _), b in zip(vals, bad))
-            cells.append(text + (", unmet" if any(bad) else ""))
-        print(f"| {name} ({bound} {unit}".rstrip() + ") | " + " | ".join(cells) + " |")
+            cells.append(text + ((", missed" if spec.get("stretch") else ", unmet") if any(bad) else ""))
+        label = f"{name}, stretch" if spec.get("stretch") else name
+        print(f"| {label} ({bound} {unit}".rstrip() + ") | " + " | ".join(cells) + " |")
     return 0
 
 

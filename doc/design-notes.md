@@ -203,7 +203,10 @@ Newest step last. Each names the run or test that showed it.
   g_c ≈ 0.12 over the last 8: 6.01 ps with mismatch against the row's 6). The pump's mismatch decks run at a 2 ns period with one zero-skew cycle: at tt, seeds
   1..3, their shifts moved 0.03–0.12 ps against the 4 ns decks with two (0.52, 1.47, 1.50 ps against 0.41,
   1.37, 1.48 ps; scratch runs of benches/pump.py's mismatch_balances, not a bench). Every bench prints its own
-  wall_s and cpu_s, and `.ci/run` prints them a bench a row (luarin/bench_times.py).
+  wall_s and cpu_s, and `.ci/run` prints them a bench a row (luarin/bench_times.py). The CI run of commit
+  37aa1c5 took 2365 s on this host, over the 30-minute aim: 9994 CPU-s of benches, 6073 of them the loop's
+  six runs, which signoff starts last (it follows the locked rows' order), and 555 s for the div [[fault]]
+  rerun (pending: ci_time).
 - **Loop decks stopped on "timestep too small" at any step over 1 ps** (tt at 3 ps; ff_m40c, N = 14 at
   2 ps, 17 ns into the run, and with gear or a 1 TΩ shunt on every node at 21 ns and 17 ns), each after
   "singular matrix" warnings at the internal drain node of one of the divider's dummy loads (devices with
@@ -286,7 +289,9 @@ Newest step last. Each names the run or test that showed it.
   brought it to 20.8 % with 5 % range margins (ring bench on a branch), and that ring bench then stopped in
   kvco_ratio at ss −40 °C, ss 105 °C and tt −40 °C, where K_VCO at VL read between −100 and +300 MHz/V. The product keeps the starved-stage ring with the re-planned band capacitors (next note); the
   restoring-inverter ring stays an attempt on the record (g_p rows pending), and benches/ring_inj.py stays
-  as the test of the ring's memory.
+  as the test of the ring's memory: on the product ring with its re-planned band capacitors it reads
+  m = 0.43 (m_early 0.50, m_late 0.34; tt_025c, N = 14, band 6, `python benches/ring_inj.py --corner tt_025c
+  --band 6`).
 
 ### Ring bench and band plan (finding L3)
 - **Ring bench over CI time.** Each code was its own transient from zero (48 × 15 ns at 2 ps, 64 × 7 ns at
