@@ -64,8 +64,7 @@ HOLD_BREAK, HOLD_BREAKS = 4e-12, 16
 T_HOLD_CHECK = 0.25e-9     # the current may move by 1 % of a step over the last 0.25 ns of a code
 HOLD_SETTLED = 0.01
 
-HEAD = """* ring bench: vco_ring + bias, {title}
-.include {header}
+PREAMBLE = """.include {header}
 .include {netlist}
 
 * bench driver: one transistor inverter behind the ideal source (source levels are complements)
@@ -73,7 +72,18 @@ HEAD = """* ring bench: vco_ring + bias, {title}
 Np y a vdd vdd pmos_lvt nfin=2
 Nn y a vss vss nmos_lvt nfin=2
 .ends bench_drv
+"""
 
+# trim code bits through bench drivers
+TRIM_DRIVERS = """xe0 t0i t0 vdd vss bench_drv
+xe1 t1i t1 vdd vss bench_drv
+xe2 t2i t2 vdd vss bench_drv
+xe3 t3i t3 vdd vss bench_drv
+xe4 t4i t4 vdd vss bench_drv
+xe5 t5i t5 vdd vss bench_drv
+"""
+
+HEAD = "* ring bench: vco_ring + bias, {title}\n" + PREAMBLE + """
 * supplies: ring and bias each on their own source for their power
 vdd vdd 0 {{vdd}}
 vdr vddr 0 {{vdd}}
@@ -89,13 +99,7 @@ xd0 b0i b0 vdd vss bench_drv
 xd1 b1i b1 vdd vss bench_drv
 xd2 b2i b2 vdd vss bench_drv
 xd3 b3i b3 vdd vss bench_drv
-xe0 t0i t0 vdd vss bench_drv
-xe1 t1i t1 vdd vss bench_drv
-xe2 t2i t2 vdd vss bench_drv
-xe3 t3i t3 vdd vss bench_drv
-xe4 t4i t4 vdd vss bench_drv
-xe5 t5i t5 vdd vss bench_drv
-xdr refi ref vdd vss bench_drv
+""" + TRIM_DRIVERS + """xdr refi ref vdd vss bench_drv
 xds seli sel vdd vss bench_drv
 xdb selbi selb vdd vss bench_drv
 
@@ -152,28 +156,14 @@ wrdata {name}.txt v(fb) i(vdr) i(vdb)
 # vbrk's breakpoints hold the step under 4 ps for 60 ps after each change. A .dc sweep of the code needs
 # gmin stepping at every point, an op at each code failed at 8 codes of 64 (ff -40 C), and with the
 # ring in the deck its band capacitors float while it is held.
-HOLD = """* ring bench: bias, trim sweep
-.include {header}
-.include {netlist}
-
-.subckt bench_drv a y vdd vss
-Np y a vdd vdd pmos_lvt nfin=2
-Nn y a vss vss nmos_lvt nfin=2
-.ends bench_drv
-
+HOLD = "* ring bench: bias, trim sweep\n" + PREAMBLE + """
 vdd vdd 0 {{vdd}}
 vdb vddb 0 {{vdd}}
 vss vss 0 0
 
 * trim code
 {sources}
-xe0 t0i t0 vdd vss bench_drv
-xe1 t1i t1 vdd vss bench_drv
-xe2 t2i t2 vdd vss bench_drv
-xe3 t3i t3 vdd vss bench_drv
-xe4 t4i t4 vdd vss bench_drv
-xe5 t5i t5 vdd vss bench_drv
-
+""" + TRIM_DRIVERS + """
 * breakpoints after each code change
 {breaks}
 rbrk brk 0 1meg
