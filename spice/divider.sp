@@ -70,8 +70,8 @@ Nck_n clk fbn vss vss nmos_lvt nfin=6 delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)
 * Replica on the ref side: refn sees the same inverter as fbn
 Nrk_p rclk refn vdd vdd pmos_lvt nfin=6 delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)} $ copy of ck_p: equal load on refn
 Nrk_n rclk refn vss vss nmos_lvt nfin=6 delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)} $ copy of ck_n
-* dummy loads are inverters with a loaded output, never devices with drain, source and bulk tied: those left
-* internal nodes with no conductance and stopped loop decks on "timestep too small" (design notes)
+* no dummy load has drain, source and bulk tied: such devices left internal nodes with no conductance and
+* stopped loop decks on "timestep too small" (design notes); this one is an inverter with a loaded output
 Ndk_n ydk rclk vss vss nmos_lvt nfin=18 delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)} $ dummy: rclk carries the flops' clock-gate load (about 36 fins)
 Ndk_p ydk rclk vdd vdd pmos_lvt nfin=18 delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)} $ so refn sees the clock inverter as fbn does
 Cydk ydk vss {cwire}
@@ -282,10 +282,10 @@ Ch9 h9 vss {cwire}
 
 * n2 and n3 are not needed to tell 14..18 apart: a 1-fin gate on each keeps the code inputs alike
 Nu2 ydu2 n2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ gate load only, as on n0, n1, n4
-Nu2p ydu2 vdd vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ off: gives xu2 a defined level when n2 = 0
+Nu2p ydu2 vdd vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ off: gives ydu2 a defined level when n2 = 0
 Cydu2 ydu2 vss {cwire}
 Nu3 ydu3 n3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ gate load only
-Nu3p ydu3 vdd vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ off: gives xu3 a defined level when n3 = 0
+Nu3p ydu3 vdd vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ off: gives ydu3 a defined level when n3 = 0
 Cydu3 ydu3 vss {cwire}
 
 * Taps: q7 = NOT o7, q8 = o8, q9 = NOT o9

@@ -17,7 +17,8 @@ Nijp injb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1)
 Nijn injb inj_en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nhdp holdb vc_hold vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ vc_hold inverter, minimum size
 Nhdn holdb vc_hold vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-* R bypass, closed while inj_en = 1: 16 fins each side, about 0.5 kOhm. The pump's charge reaches C1 through
+* R bypass, closed while inj_en = 1: 16 fins each side, about 0.5 kOhm (a quarter of the 4-fin gate's 1.7-2.5 kOhm
+* measured at tt over 0.2-0.45 V). The pump's charge reaches C1 through
 * it, and R_bypass x C_tot / T_ref sets a one-cycle kick of the ring beside the lasting correction. Loop g_p
 * at tt, N = 14: 0.61 at 4 fins, 0.49 at 16, 0.43 with no kick at all (design notes, runs L1-d0, -b16, -d1).
 Nbyn vctrl inj_en rz vss nmos_lvt nfin=16 delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)} $ R bypass, n side
