@@ -192,6 +192,9 @@ Newest step last. Each names the run or test that showed it.
 
 ## Step 2: the loop's dynamics, CI time
 
+Every figure in this step is schematic (ngspice on the hand-written netlists); none comes from the model,
+which is not built. Each names its run: a bench run, a CI run by commit, or a scratch run of a bench's deck.
+
 ### CI time (issue section 9)
 - **CI did not finish within 120 minutes.** The loop bench ran a 205 ns main transient at a 1 ps step after
   a 23 ns probe and six 6 ns free-running decks, with every node kept in memory; the ring bench ran 118
