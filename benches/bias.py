@@ -80,7 +80,7 @@ set wr_vecnames
 def main():
     t0 = time.time()
     rd = spice.run_dir("bias")
-    loop = []
+    loop = ["save i(vmib) i(vmcp) i(vmdc) i(vmcm) i(vsup) v(vdd)"]
     codes = (0, 63)
     for c in codes:
         loop += [f"alterparam code={c}", "reset", "op",

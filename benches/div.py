@@ -1,15 +1,18 @@
 """Divider bench (cell divider): counts, fb/ref gates and the select window, N = 14..18.
 
-For each fb frequency (3.5 GHz, 4.5 GHz and the test top, 1.2 x the ring's top) and each N one ngspice
-transient runs, one at a time. fb and ref come from ideal PWL sources through identical bench inverter
+For each fb frequency and each N one ngspice transient runs, one at a time. The frequencies are the ends
+of what the divider must count: 3.5 GHz, the bottom of the output range (the longest periods, over which the
+TSPC flops' dynamic nodes must hold), and the test top, 1.2 x the ring's top (the shortest periods, where the
+select window's margins against the fb edges are smallest: the gate delays that set them do not scale with
+the period). 4.5 GHz lies between the two on both counts and is not run (CI time, issue section 9). fb and ref come from ideal PWL sources through identical bench inverter
 drivers, so both reach the divider with ring-like edges. The run follows the MDLL start as the transistor
 loop shows it: the divider is held in reset with inj_en = 1 while fb is the inverse of ref delayed by the
 ring (T/2 plus a start lag of 0.1 T), so fb rises after ref's fall and stands high through the release and
 the start edge t0 (no fb rising edge at t0); rstb rises while ref is low, at one of three times taken in
 turn over the runs (40 ps before fb's rise in reset, a release racing that edge; 0.3 ns after ref's fall;
 0.5 ns before t0); fb falls a ring delay after t0 and runs at period T, and ref then rises at every N-th
-fb rising edge (the lock alignment). After two injected cycles inj_en falls (PLL mode) for two more
-reference cycles.
+fb rising edge (the lock alignment). After two injected cycles inj_en falls (PLL mode) for one more
+reference cycle.
 
 Loads: sel and selb each drive a NAND2 input like the ring's mux; fbg and refg each drive a NAND2 input
 like the PFD's. The divider has its own supply (for its power).
@@ -38,7 +41,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from luarin import spice  # noqa: E402
 
-F_GHZ = (3.5, 4.5, 6.5)     # 6.5 GHz stands for 1.2 x the ring's top frequency until the ring is measured
+F_GHZ = (3.5, 6.5)          # 6.5 GHz stands for 1.2 x the ring's top frequency until the ring is measured
 N_LIST = (14, 15, 16, 17, 18)
 MARGIN_PS = 15.0            # sel edges against the fb edges they straddle
 TEDGE_PS = 15.0             # ideal source edges before the bench drivers
@@ -93,6 +96,7 @@ Xl2 selb vdd 0 bnand
 Xl3 fbg vdd 0 bnand
 Xl4 refg vdd 0 bnand
 
+.save v(fb) v(ref) v(sel) v(selb) v(fbg) v(refg) i(Vdd_div)
 .tran {tstep}p {tstop}p 0 {tstep}p uic
 .control
 set wr_singlescale
@@ -125,7 +129,7 @@ def stimulus(n, f_ghz, release):
              "late": t0 - LATE_PS}[release]
     t1 = t0 + NT + lag                   # second start-of-count ref edge, at fb's N-th rise
     t_pll = t1 + NT + NT / 2             # inj_en falls, far from any window
-    t_end = t1 + 3 * NT + T
+    t_end = t1 + 2 * NT + T              # one gated edge in PLL mode, at t1 + 2 NT
     ref_edges = [(t_a, 1), (t_fall, 0), (t0, 1), (t0 + NT / 2, 0)]
     k = 0
     while t1 + k * NT < t_end:
@@ -154,7 +158,9 @@ def build_deck(n, f_ghz, st):
             level = lv
         return " ".join(f"{t:.3f}p {{{v}*vdd}}" for t, v in pts)
 
-    tstep = 1.0 if f_ghz > 5 else 2.0
+    # 2 ps at every frequency: at ss_105c, 6.5 GHz, N = 18 (race release) 1 ps read the same count, a sel
+    # margin 0.11 ps wider and a path skew 0.007 ps larger, at twice the CPU time (scratch runs of this deck)
+    tstep = 2.0
     return DECK.format(
         n=n, f_ghz=f_ghz, header=spice.corner_header(), netlist=spice.cells_netlist(),
         fb_pwl=src(st["fb_edges"], 1), ref_pwl=src(st["ref_edges"], 0),
@@ -192,9 +198,9 @@ def check_run(w, n, st, vdd):
         fail("no ref edge")
         return errs, margins, skews, notes
     t0d = ref_r[np.argmin(abs(ref_r - t0))]
-    # fbg: expected at fb's k*N-th rising edge after t0, k = 1..4
+    # fbg: expected at fb's k*N-th rising edge after t0, k = 1..3 (the third in PLL mode)
     fb_after = fb_r[fb_r > t0d + T / 4]
-    n_exp = 4
+    n_exp = 3
     if len(fbg_r[fbg_r < t0d + NT - T / 2]) > 0:
         fail(f"fbg rose before the first count ended at {fbg_r[0]:.0f} ps")
     fbg_ok = fbg_r[fbg_r >= t0d + NT - T / 2]

@@ -193,6 +193,7 @@ LEAK = HEAD + """
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vvc)
 dc vvc {vmid:.6g} {vh:.6g} {dvw:.6g}
 wrdata leak.txt i(vvc)
 .endc
