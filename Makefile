@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test pytest signoff loop-tt dcc-50 pending venv
+.PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range pending venv
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -37,6 +37,20 @@ loop-tt: $(VENV)/.stamp
 # 50-seed duty run
 dcc-50: $(VENV)/.stamp
 	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner tt_025c
+
+# the loop locked near the control window's ends (finding L2): band search at 0.32 and 0.58 of vdd, N = 18
+EDGE_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach v,0.32 0.58,edges-$(c)-$(v)))
+loop-edges: $(EDGE_RUNS)
+edges-%: $(VENV)/.stamp
+	LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	    --corner $(firstword $(subst -, ,$*)) --at ndiv=18 --out build/signoff/edges-$*
+
+# capture range (findings L1, S1): the loop from larger start errors, tt_025c, N = 18 (make -j4 capture-range)
+CAPTURE_PS := 20 30 40 50
+capture-range: $(foreach e,$(CAPTURE_PS),capture-$(e))
+capture-%: $(VENV)/.stamp
+	LOOP_E_START_PS=$* $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c --at ndiv=18 \
+	    --out build/signoff/capture-$*
 
 pending:
 	@cat signoff/pending

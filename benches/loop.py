@@ -10,16 +10,20 @@ Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would 
      after a ref falling edge; the next ref rising edge starts the ring; cp_en rises at the following ref
      falling edge. A probe run of the same deck (one compared cycle) measures the first error from the
      preset, and one secant step moves the vctrl preset so that the first error is near E_START.
-  3. The main run: LOOP_CYCLES compared cycles. At compared edge STEP_EDGE the reference moves STEP_PS
-     later for good (a phase step), so that the settling holds two independent events and the fit below
-     can tell the lasting correction from the one-cycle one.
+  3. The main run: LOOP_CYCLES compared cycles, then TRIM_CYCLES more. At compared edge STEP_EDGE the
+     reference moves STEP_PS later for good (a phase step), so that the settling holds two independent
+     events and the fit below can tell the lasting correction from the one-cycle one. After the
+     LOOP_CYCLES, drift tracking's steps in lock: every trim bit changes at one ref edge, TRIM0 -> TRIM0 + 1
+     at compared edge TRIM_UP_EDGE and back four cycles later (issue section 6).
   4. Figures (luarin.measure): locked (the architecture's criterion over the last 16 cycles), start_err_ps
      (largest |e_k| in the first four compared cycles), g_c and g_p (least-squares fit of
      d[k+1] = d[k] - g_c (e[k] - e_inf) - g_p (e[k] - e[k-1]), d = e - the step's own share, e_inf the
      static error, over the compared cycles from the second on: the first follows the ring's start, not an
      injection), phase_err_ps
      (output-referred, over the last TAIL_CYCLES), spur_dbc (ck_out phase sequence, same cycles), power_mw
-     (mdll supply, same cycles), mux_dip_mv (finding R8), wall_s and cpu_s.
+     (mdll supply, same cycles), mux_dip_mv (finding R8), wall_s and cpu_s; all from the LOOP_CYCLES
+     before the trim steps. After them: trim_edge_errors (output rising edges per reference cycle other than
+     N, from the +1 step on) and trim_peak_ps (largest |e_k| after the +1 step).
   5. Mismatch (second review, case S4): the loop run has mc = 0, so the pump bench's fixed-seed runs of pfd
      and cp (benches/pump.py, seeds 1..10, mc = 1) are run here at the same corner: each seed's balance skew
      less the one at mc = 0 is the shift mismatch adds to the loop's static offset. phase_err_ps and
@@ -47,7 +51,13 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))   # compared ref cycles after the start edge: ss_105c, N = 18 settles slowest
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))   # compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest
+TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
+TRIM_DOWN_EDGE = TRIM_UP_EDGE + 4   # ... and -1 here (back to TRIM0)
+TRIM_CYCLES = 8               # compared cycles after the +1 step
+TRIM_DELAY = 60e-12           # the logic's clock-to-output after the ref edge
+V_AIM = float(os.environ.get("LOOP_V_AIM", "0.45"))   # band search at this share of vdd: vmid (make loop-edges: near VL, VH)
+TRIM0 = 31                    # preset trim: the step to 32 changes every trim bit at one edge (011111 -> 100000)
 TAIL_CYCLES = 8           # last cycles for phase error, spur and power
 LOCK_WINDOW = 16          # the architecture's lock criterion, last 16 cycles
 STEP_EDGE = 2             # compared edge at which ref moves STEP_PS later
@@ -56,8 +66,9 @@ TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: 110 steps a cycle at 4.
 TSTEP_RETRY = "1p"        # a deck that stops on "timestep too small" at TSTEP runs again at this step
 VCONT0 = "0.5*vdd"       # corrector control preset
 PROBE_CYCLES = 1           # compared cycles of the probe run that trims the vctrl preset
-E_START = 13e-12          # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps;
-#                           from 34 ps (tt, N = 18) the loop was caught in a period-two state (doc/design-notes.md)
+# preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps; from 34 ps (tt,
+# N = 18) the loop was caught in a period-two state (doc/design-notes.md); make capture-range sets larger ones
+E_START = float(os.environ.get("LOOP_E_START_PS", "13")) * 1e-12
 SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(xdut.fb) i(vdd) "
         "v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)")
 
@@ -106,7 +117,7 @@ def freerun_deck(n, band, vdd, vctrl, tstop=4.5e-9):
 
     Every block loads the ring as in the loop, so the frequency measured here is the loop's own ring's.
     """
-    return f"""{deck_head(f"free-running ring in the whole top: band {band}, trim 32, vctrl {vctrl:.4f} V")}
+    return f"""{deck_head(f"free-running ring in the whole top: band {band}, trim {TRIM0}, vctrl {vctrl:.4f} V")}
 vref refi 0 0
 xrd refi ref vddb 0 bench_drv
 {codes(n, band)}
@@ -130,7 +141,7 @@ wrdata ring.dat v(xdut.fb) v(xdut.vctrl)
 
 
 FREERUN_FROM = 1.5e-9      # bias and ring started: the period is within 0.5 % of its 5 ns value (tt)
-FREERUN_STOP = 4.5e-9      # three or more whole cycles down to 1 GHz (band 4 at ss_105c runs near 2 GHz)
+FREERUN_STOP = 3.5e-9      # four or more whole cycles down to 2 GHz (the bands the search visits run at 3 GHz and more)
 
 
 def ring_point(n, band, vdd, vctrl, workdir, tag):
@@ -158,7 +169,7 @@ def preset(n, vdd, workdir):
     value at which the ring runs E_START slow; the loop's probe run then corrects it.
     """
     target = n * F_REF
-    vmid = 0.45 * vdd
+    vmid = V_AIM * vdd
     band, step, seen = 8, 4, {}
     for _ in range(4):
         seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
@@ -178,12 +189,25 @@ def preset(n, vdd, workdir):
     return best, {b: f for b, (v, f) in seen.items()}, kvco, v_start
 
 
-def codes(n, band):
-    """The preset codes as the logic would hold them (the logic is not built yet): N, band, trim 32."""
-    nb, b, t = bits(n, 5), bits(band, 4), bits(32, 6)
+def codes(n, band, trim_pwl=None):
+    """The preset codes as the logic would hold them (the logic is not built yet): N, band, trim TRIM0.
+
+    trim_pwl: [(t, code), ...], the trim code from each time t on, as the logic's drift tracking steps it at
+    a reference edge (every bit through one source edge, 20 ps, at the same time); None: TRIM0 throughout.
+    """
+    nb, b = bits(n, 5), bits(band, 4)
     lines = [f"vn{i} n{i} 0 {{{nb[i]}*vdd}}" for i in range(5)]
     lines += [f"vb{i} b{i} 0 {{{b[i]}*vdd}}" for i in range(4)]
-    lines += [f"vt{i} t{i} 0 {{{t[i]}*vdd}}" for i in range(6)]
+    for i in range(6):
+        level = bits(TRIM0, 6)[i]
+        if not trim_pwl:
+            lines.append(f"vt{i} t{i} 0 {{{level}*vdd}}")
+            continue
+        pts = [(0.0, level)]
+        for t, code in trim_pwl:
+            new = bits(code, 6)[i]
+            pts += [(t, pts[-1][1]), (t + 20e-12, new)]
+        lines.append(f"vt{i} t{i} 0 pwl(" + " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in pts) + ")")
     return "\n".join(lines)
 
 
@@ -203,7 +227,7 @@ def ref_pwl(t_stop, step_at=None, step=0.0, edge=20e-12):
     return " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in pts)
 
 
-def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0, tstep=TSTEP):
+def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0, tstep=TSTEP, trim_pwl=None):
     # rstb and vc_hold release 1 ns after a ref falling edge: by then fb has answered that edge (it rises
     # about a ring stage chain after ref falls while the mux passes ref), so the release cannot race an fb
     # edge into the count. cp_en (which also releases the PFD's reset) follows one reference cycle later,
@@ -211,12 +235,12 @@ def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0, tstep=TSTEP
     t_rel = T0 + (RESET_CYCLES - 1) * T_REF + T_REF / 2 + 1.0e-9
     t_cp = t_rel + T_REF
     edge = 20e-12
-    return f"""{deck_head(f"luarin-mdll loop bench: N = {n}, band {band}, trim 32")}
+    return f"""{deck_head(f"luarin-mdll loop bench: N = {n}, band {band}, trim {TRIM0}")}
 * ref: 250 MHz ideal PWL square with 20 ps edges (a phase step of {step * 1e12:.1f} ps from {(step_at or 0) * 1e9:.3f} ns), then the two-inverter driver
 vref refi 0 pwl({ref_pwl(t_stop, step_at, step, edge)})
 xrd refi ref vddb 0 bench_drv
-* preset codes from the logic (not built yet): N, band, trim
-{codes(n, band)}
+* preset codes from the logic (not built yet): N, band, trim (stepped at ref edges in lock: drift tracking)
+{codes(n, band, trim_pwl)}
 * sequence controls (the logic's outputs), released at ref falling edges
 vrst rstb 0 pwl(0 0 {t_rel:.6g} 0 {t_rel + edge:.6g} {{vdd}})
 vhold vc_hold 0 0
@@ -329,10 +353,14 @@ def main():
     v_start = v_probe + (e1 - E_START) / (T_REF * kvco / (n * F_REF))
     note(f"probe from vctrl {v_probe * 1e3:.2f} mV: first error {e1 * 1e12:.1f} ps; vctrl preset moved to "
          f"{v_start * 1e3:.2f} mV")
-    t_stop = t_ring_start + LOOP_CYCLES * T_REF + 0.3e-9
-    # compared edge k is the ref rising edge at t_ring_start + (k + 1) T_REF
+    n_cmp = LOOP_CYCLES + TRIM_CYCLES
+    t_stop = t_ring_start + n_cmp * T_REF + 0.3e-9
+    # compared edge k is the ref rising edge at t_ring_start + (k + 1) T_REF (+ the step from STEP_EDGE on)
+    def t_edge(k):
+        return t_ring_start + (k + 1) * T_REF + (STEP_PS * 1e-12 if k >= STEP_EDGE else 0.0)
     t_step = t_ring_start + (STEP_EDGE + 1) * T_REF
-    tstep = run_loop(work, "loop", n, band, vdd, v_start, t_stop, t_step, STEP_PS * 1e-12)
+    trim_pwl = [(t_edge(TRIM_UP_EDGE) + TRIM_DELAY, TRIM0 + 1), (t_edge(TRIM_DOWN_EDGE) + TRIM_DELAY, TRIM0)]
+    tstep = run_loop(work, "loop", n, band, vdd, v_start, t_stop, t_step, STEP_PS * 1e-12, trim_pwl=trim_pwl)
     w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])
     t = w["time"]
     half = vdd / 2
@@ -356,12 +384,15 @@ def main():
     out_inj = out if inj_pol == "rise" else out_fall
     note(f"injection path ref -> ck_out: {inj_delay * 1e12:.1f} ps, arriving as a {inj_pol} edge")
     # compared cycles: ref edges after the start edge (the start edge itself has no fbg partner)
-    refg = refg[refg > t_ring_start + T_REF / 2]
-    if len(refg) != LOOP_CYCLES:
-        raise spice.SimulationError(f"{len(refg)} compared reference edges, {LOOP_CYCLES} expected")
-    e_k = measure.edge_errors(refg, fbg)
-    vc_at_ref = np.interp(refg, t, w["vctrl"])
-    counts = measure.counts_per_ref(out, refg)
+    refg_all = refg[refg > t_ring_start + T_REF / 2]
+    if len(refg_all) != n_cmp:
+        raise spice.SimulationError(f"{len(refg_all)} compared reference edges, {n_cmp} expected")
+    e_all = measure.edge_errors(refg_all, fbg)
+    vc_all = np.interp(refg_all, t, w["vctrl"])
+    counts_all = measure.counts_per_ref(out, refg_all)
+    # the lock figures: the LOOP_CYCLES compared cycles before the trim steps
+    refg, e_k, vc_at_ref = refg_all[:LOOP_CYCLES], e_all[:LOOP_CYCLES], vc_all[:LOOP_CYCLES]
+    counts = counts_all[:LOOP_CYCLES - 1]
     st = measure.lock_status(refg, e_k, vc_at_ref, counts, n, window=LOCK_WINDOW)
     start_err = float(np.max(np.abs(e_k[:4])))
     # the reference's own share of e_k: the interval that ends at STEP_EDGE is STEP_PS longer
@@ -378,11 +409,19 @@ def main():
     sel = (t >= last[0]) & (t <= last[-1])
     i_avg = -np.trapezoid(w["ivdd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     power = i_avg * vdd
-    np.savetxt(work / "e_k.csv", np.column_stack([refg[:len(e_k)], e_k, vc_at_ref]),
+    # drift tracking's trim steps in lock: output edges per reference cycle from the +1 step on (each must be
+    # N), and the largest |e_k| at the compared edges after it
+    trim_counts = counts_all[TRIM_UP_EDGE:]
+    trim_edge_errors = int(np.sum(np.abs(trim_counts - n)))
+    trim_peak = float(np.max(np.abs(e_all[TRIM_UP_EDGE + 1:])))
+    np.savetxt(work / "e_k.csv", np.column_stack([refg_all[:len(e_all)], e_all, vc_all]),
                delimiter=",", header="t_s,e_k_s,vctrl_v", comments="")
-    note(f"e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_k)}")
-    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.2f}' for x in vc_at_ref)}")
-    note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts)}")
+    note(f"e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_all)}")
+    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.2f}' for x in vc_all)}")
+    note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts_all)}")
+    note(f"trim {TRIM0} -> {TRIM0 + 1} at compared edge {TRIM_UP_EDGE}, back at {TRIM_DOWN_EDGE}: counts "
+         f"{' '.join(str(int(c)) for c in trim_counts)}; e_k after the step (ps) "
+         f"{' '.join(f'{x * 1e12:.2f}' for x in e_all[TRIM_UP_EDGE + 1:])}")
     note(f"lock: {st}".replace("=", ": "))
     note(f"fit over compared cycles 1..{len(e_k) - 1}, step of {STEP_PS} ps at edge {STEP_EDGE}: "
          f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error {fit.e_inf * 1e12:.3f} ps, residual "
@@ -403,6 +442,8 @@ def main():
     spice.emit("spur_mc0_dbc", spur)
     spice.emit("pump_mc_shift_ps", worst)
     spice.emit("power_mw", power * 1e3)
+    spice.emit("trim_edge_errors", trim_edge_errors)
+    spice.emit("trim_peak_ps", trim_peak * 1e12)
     spice.emit("preset_band", band)
     spice.emit("tstep_ps", float(tstep.rstrip("p")))
     spice.emit("mux_dip_mv", mux_dip(work, vdd, last[0]) * 1e3)
