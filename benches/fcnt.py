@@ -1,0 +1,178 @@
+# ==============================================================================
+# fcnt.py               Ring-cycle counter bench: runs and checks
+# ==============================================================================
+"""Runs benches/fcnt.sp once for each row of RUNS, one ngspice process at a time, and checks the counts.
+
+A run's expected count is the number of q4 rises that found the retimed enable en_r high, read from the
+run itself, added to the preset count. The read, 2.5 ns after cnt_en falls, must show every bit settled
+and the expected count, which must also be within 1 of f_fb / 4 times the cnt_en window. The count must
+still hold at the end of the window's tail. Each failure adds one to fcnt_errors.
+
+The last run starts near the top (preset 500) at the test top and counts past 511: ovf must be low at
+every passed edge before the wrap and high at every one after it, at the read and at the end of the
+tail; a rst pulse then clears the count and ovf. fcnt_overflow is 1 only when all of that holds.
+
+Prints fcnt_errors, fcnt_overflow, fcnt_power_uw (fcnt's supply, counting at 4 GHz), wall_s and cpu_s.
+"""
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from luarin import spice  # noqa: E402
+
+DECK = ROOT / "benches" / "fcnt.sp"
+F_TOP = 10.4e9          # 1.2 x the ring's top: band 15 at VH reaches 8.64 GHz (ff, 105 C)
+T_EN = 1e-9             # cnt_en rises on a reference edge and falls one or two 250 MHz cycles later
+T_READ = 2.5e-9         # read after cnt_en falls: the retimer drains within 1.5 fb / 4 periods
+T_HOLD = 0.5e-9         # the count must still hold this much later
+T_RST = 0.5e-9          # rst pulse of the overflow run
+RUNS = (
+    # name, f_fb, fb's first rise, window, preset, ovf preset, rst at the start, overflow run
+    ("f3p5", 3.5e9, 0.137e-9, 4e-9, 341, 1, True, False),
+    ("f4p0", 4.0e9, 0.211e-9, 4e-9, 125, 0, False, False),
+    ("f4p5", 4.5e9, 0.050e-9, 4e-9, 253, 0, False, False),
+    ("top", F_TOP, 0.083e-9, 8e-9, 500, 0, False, True),
+)
+NAMES = ["fb", "cnt_en", "rst", "q4", "en_r", "gclk"] + [f"c{k}" for k in range(9)] + ["ovf", "i_vdd"]
+
+
+def deck(params):
+    text = DECK.read_text()
+    for name, value in params.items():
+        text, n = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", rf"\g<1>{value}", text, count=1, flags=re.M)
+        if n != 1:
+            raise spice.SimulationError(f"benches/fcnt.sp has no .param {name}")
+    return text
+
+
+def crossings(t, x, level, rising=True):
+    b = x > level
+    i = np.nonzero((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
+    return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def sample(w, name, when):
+    return np.interp(when, w["time"], w[name])
+
+
+def read(w, when, vdd):
+    """Count and ovf at `when`; None where a bit is between 10 % and 90 % of vdd."""
+    v = [sample(w, f"c{k}", when) for k in range(9)] + [sample(w, "ovf", when)]
+    if any(0.1 * vdd < x < 0.9 * vdd for x in v):
+        return None
+    bits = [x > vdd / 2 for x in v]
+    return int(sum(b << k for k, b in enumerate(bits[:9]))), bool(bits[9])
+
+
+def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
+    t = w["time"]
+    errors, overflow_ok = [], None
+    t_fall = T_EN + t_w
+
+    if rst0:
+        if read(w, T_EN - 0.1e-9, vdd) != (0, False):
+            errors.append("rst at the start did not clear the count and ovf")
+        preset, ovf0 = 0, 0
+
+    # passed edges: q4 rises with en_r high, en_r settled at each
+    q4 = crossings(t, w["q4"], vdd / 2)
+    q4 = q4[q4 < t_fall + T_READ]
+    en = sample(w, "en_r", q4)
+    if np.any((en > 0.1 * vdd) & (en < 0.9 * vdd)):
+        errors.append("en_r changing at a q4 rise")
+    passed = q4[en > vdd / 2]
+    n = len(passed)
+
+    # gated clock: one full pulse per passed edge, none later
+    g_up = crossings(t, w["gclk"], vdd / 2)
+    g_dn = crossings(t, w["gclk"], vdd / 2, rising=False)
+    if len(g_up) != n:
+        errors.append(f"{len(g_up)} gclk rises for {n} passed edges")
+    for a in g_up:
+        b = g_dn[g_dn > a]
+        b = b[0] if len(b) else t[-1]
+        if w["gclk"][(t >= a) & (t <= b)].max(initial=0.0) < 0.9 * vdd:
+            errors.append(f"runt gclk pulse at {a * 1e9:.3f} ns")
+
+    # cnt_en window as it reaches fcnt
+    e_up = crossings(t, w["cnt_en"], vdd / 2)
+    e_dn = crossings(t, w["cnt_en"], vdd / 2, rising=False)
+    if len(e_up) != 1 or len(e_dn) != 1:
+        raise spice.SimulationError(f"{name}: cnt_en has {len(e_up)} rises and {len(e_dn)} falls")
+    window = e_dn[0] - e_up[0]
+    if abs(n - f / 4 * window) > 1:
+        errors.append(f"{n} passed edges against f/4 x window = {f / 4 * window:.2f}")
+
+    expect = ((preset + n) % 512, bool(ovf0) or preset + n >= 512)
+    got = read(w, t_fall + T_READ, vdd)
+    held = read(w, t_fall + T_READ + T_HOLD, vdd)
+    if got is None:
+        errors.append("unsettled bit at the read")
+    elif got != expect:
+        errors.append(f"read {got[0]} ovf {int(got[1])}, expected {expect[0]} ovf {int(expect[1])}")
+    if held != got:
+        errors.append(f"count did not hold after the read ({held})")
+
+    if top:
+        # passed edge k_wrap (1-based) takes the count to 512; ovf is sampled at each passed edge's rise,
+        # before that edge acts
+        k_wrap = 512 - preset
+        ovf_at = sample(w, "ovf", passed)
+        ovf_ok = (n > k_wrap and np.all(ovf_at[:k_wrap] < 0.1 * vdd) and np.all(ovf_at[k_wrap:] > 0.9 * vdd)
+                  and got is not None and got[1] and held is not None and held[1])
+        cleared = read(w, t[-1], vdd) == (0, False)
+        if not cleared:
+            errors.append("rst after the read did not clear the count and ovf")
+        overflow_ok = bool(ovf_ok and cleared)
+        print(f"# {name}: wrap at passed edge {k_wrap} of {n}, ovf after it at {n - k_wrap} passed edges, "
+              f"at the read and {T_HOLD * 1e9:.1f} ns later; cleared by rst: {cleared}; overflow checks "
+              f"{'held' if overflow_ok else 'failed'}")
+
+    print(f"# {name}: f_fb {f / 1e9:.2f} GHz, preset {preset}, window {window * 1e9:.3f} ns, "
+          f"passed edges {n} (f/4 x window {f / 4 * window:.2f}), read {got}, expected {expect}, "
+          f"errors {len(errors)}", flush=True)
+    for e in errors:
+        print(f"#   {name} error: {e}", flush=True)
+    return errors, overflow_ok
+
+
+def main():
+    t_start = time.time()
+    vdd = spice.header_vdd()
+    errors, overflow, power = 0, 0, None
+    for name, f, t_fb, t_w, preset, ovf0, rst0, top in RUNS:
+        t_rst = T_EN + t_w + T_READ + T_HOLD
+        t_stop = t_rst + (T_RST + 0.5e-9 if top else 0)
+        params = {"ffb": f"{f:.6g}", "tfb": f"{t_fb:.4g}", "ten": f"{T_EN:.4g}", "tw": f"{t_w:.4g}",
+                  "rs1": int(rst0), "trs2": f"{t_rst:.4g}", "tre2": f"{t_rst + T_RST:.4g}", "rs2": int(top),
+                  "preset": preset, "ovfset": ovf0, "tstop": f"{t_stop:.4g}",
+                  "tmax": f"{min(5e-12, 1 / f / 40):.3g}"}
+        d = spice.run_dir(name)
+        (d / "corner.spice").write_text(f".include {spice.corner_header()}\n")
+        (d / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
+        spice.run(deck(params), d, "fcnt", expect=("fcnt.txt",))
+        w = spice.read_wrdata(d / "fcnt.txt", NAMES)
+        errs, ok = check(name, f, t_w, preset, ovf0, rst0, top, w, vdd)
+        errors += len(errs)
+        if top:
+            overflow = int(bool(ok))
+        if abs(f - 4e9) < 1:
+            # whole fb / 4 periods while counting
+            t0, t1 = T_EN + 2e-9, T_EN + t_w
+            m = (w["time"] >= t0) & (w["time"] <= t1)
+            power = -np.trapezoid(w["i_vdd"][m], w["time"][m]) / (t1 - t0) * vdd
+    if power is None or power <= 0:
+        raise spice.SimulationError("no 4 GHz power figure")
+    spice.emit("fcnt_errors", errors, "{:d}")
+    spice.emit("fcnt_overflow", overflow, "{:d}")
+    spice.emit("fcnt_power_uw", power * 1e6, "{:.2f}")
+    spice.emit_times(t_start)
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "fcnt")
