@@ -1,19 +1,6 @@
 # ==============================================================================
 # fcnt.py               Ring-cycle counter bench: runs and checks
 # ==============================================================================
-"""Runs benches/fcnt.sp once for each row of RUNS, one ngspice process at a time, and checks the counts.
-
-A run's expected count is the number of q4 rises that found the retimed enable en_r high, read from the
-run itself, added to the preset count. The read, 2.5 ns after cnt_en falls, must show every bit settled
-and the expected count, which must also be within 1 of f_fb / 4 times the cnt_en window. The count must
-still hold at the end of the window's tail. Each failure adds one to fcnt_errors.
-
-The last run starts near the top (preset 500) at the test top and counts past 511: ovf must be low at
-every passed edge before the wrap and high at every one after it, at the read and at the end of the
-tail; a rst pulse then clears the count and ovf. fcnt_overflow is 1 only when all of that holds.
-
-Prints fcnt_errors, fcnt_overflow, fcnt_power_uw (fcnt's supply, counting at 4 GHz), wall_s and cpu_s.
-"""
 import re
 import sys
 import time
@@ -34,7 +21,7 @@ T_RST = 0.5e-9          # rst pulse of the overflow run
 RUNS = (
     # name, f_fb, fb's first rise, window, preset, ovf preset, rst at the start, overflow run
     ("f3p5", 3.5e9, 0.137e-9, 4e-9, 341, 1, True, False),
-    ("f4p0", 4.0e9, 0.211e-9, 4e-9, 125, 0, False, False),
+    ("f4p0", 4.0e9, 0.211e-9, 4e-9, 124, 0, False, False),
     ("f4p5", 4.5e9, 0.050e-9, 4e-9, 253, 0, False, False),
     ("top", F_TOP, 0.083e-9, 8e-9, 500, 0, False, True),
 )
@@ -70,6 +57,10 @@ def read(w, when, vdd):
 
 
 def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
+    """Errors of one run, and for the overflow run whether every ovf check held.
+
+    The expected count is the preset plus the q4 rises that found en_r high, read from the run itself.
+    """
     t = w["time"]
     errors, overflow_ok = [], None
     t_fall = T_EN + t_w
@@ -118,6 +109,8 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
     if held != got:
         errors.append(f"count did not hold after the read ({held})")
 
+    # overflow run: ovf low up to the wrap, high at every passed edge after it, at the read and after the
+    # hold; rst after the read clears the count and ovf
     if top:
         # passed edge k_wrap (1-based) takes the count to 512; ovf is sampled at each passed edge's rise,
         # before that edge acts

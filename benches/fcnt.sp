@@ -77,13 +77,19 @@ xl9 ovf vdd 0 bload
 .ic v(xdut.ra1)=0 v(xdut.rb1)={vdd} v(xdut.rc1)=0 v(xdut.rs1)={vdd} v(xdut.en_s)=0 v(xdut.ru1)={vdd}
 .ic v(xdut.ra2)=0 v(xdut.rb2)={vdd} v(xdut.rc2)=0 v(xdut.rs2)={vdd} v(xdut.en_r)=0 v(xdut.ru2)={vdd}
 .ic v(xdut.gclkb)={vdd} v(xdut.gclk)=0 v(xdut.rstb)={vdd} v(xdut.rsti)=0
+
 * count: bits of preset and ovfset. A bit's slave holds it; its master holds it too while the bit's
 * clock (the lower bit inverted) is high, and its next value (ovf: 1) while the clock is low.
-.param b0={floor(preset/1)-2*floor(preset/2)} b1={floor(preset/2)-2*floor(preset/4)} b2={floor(preset/4)-2*floor(preset/8)} b3={floor(preset/8)-2*floor(preset/16)} b4={floor(preset/16)-2*floor(preset/32)}
-.param b5={floor(preset/32)-2*floor(preset/64)} b6={floor(preset/64)-2*floor(preset/128)} b7={floor(preset/128)-2*floor(preset/256)} b8={floor(preset/256)-2*floor(preset/512)} b9={ovfset}
+.param b0={floor(preset/1)-2*floor(preset/2)} b1={floor(preset/2)-2*floor(preset/4)}
+.param b2={floor(preset/4)-2*floor(preset/8)} b3={floor(preset/8)-2*floor(preset/16)}
+.param b4={floor(preset/16)-2*floor(preset/32)} b5={floor(preset/32)-2*floor(preset/64)}
+.param b6={floor(preset/64)-2*floor(preset/128)} b7={floor(preset/128)-2*floor(preset/256)}
+.param b8={floor(preset/256)-2*floor(preset/512)} b9={ovfset}
 .param k0=0 k1={1-b0} k2={1-b1} k3={1-b2} k4={1-b3} k5={1-b4} k6={1-b5} k7={1-b6} k8={1-b7} k9={1-b8}
-.param m0={k0*b0+(1-k0)*(1-b0)} m1={k1*b1+(1-k1)*(1-b1)} m2={k2*b2+(1-k2)*(1-b2)} m3={k3*b3+(1-k3)*(1-b3)} m4={k4*b4+(1-k4)*(1-b4)}
-.param m5={k5*b5+(1-k5)*(1-b5)} m6={k6*b6+(1-k6)*(1-b6)} m7={k7*b7+(1-k7)*(1-b7)} m8={k8*b8+(1-k8)*(1-b8)} m9={k9*b9+1-k9}
+.param m0={k0*b0+(1-k0)*(1-b0)} m1={k1*b1+(1-k1)*(1-b1)} m2={k2*b2+(1-k2)*(1-b2)}
+.param m3={k3*b3+(1-k3)*(1-b3)} m4={k4*b4+(1-k4)*(1-b4)} m5={k5*b5+(1-k5)*(1-b5)}
+.param m6={k6*b6+(1-k6)*(1-b6)} m7={k7*b7+(1-k7)*(1-b7)} m8={k8*b8+(1-k8)*(1-b8)}
+.param m9={k9*b9+1-k9}
 .ic v(c0)={vdd*b0} v(xdut.sf0)={vdd*(1-b0)} v(xdut.sa0)={vdd*(1-b0)} v(xdut.ma0)={vdd*m0} v(xdut.mb0)={vdd*(1-m0)} v(xdut.mf0)={vdd*m0}
 .ic v(c1)={vdd*b1} v(xdut.sf1)={vdd*(1-b1)} v(xdut.sa1)={vdd*(1-b1)} v(xdut.ma1)={vdd*m1} v(xdut.mb1)={vdd*(1-m1)} v(xdut.mf1)={vdd*m1}
 .ic v(c2)={vdd*b2} v(xdut.sf2)={vdd*(1-b2)} v(xdut.sa2)={vdd*(1-b2)} v(xdut.ma2)={vdd*m2} v(xdut.mb2)={vdd*(1-m2)} v(xdut.mf2)={vdd*m2}
