@@ -10,6 +10,7 @@ Nin_n fbn fb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 Cfbn fbn vss {cwire}
 
 * fb / 2: TSPC, q2 toggles at every fbn rise
+* The prescaler is dynamic: it runs whenever the ring runs, which refreshes its nodes every cycle.
 Np1_1 a1 q2 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Np1_2 x1 fbn a1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Np1_3 x1 q2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -49,8 +50,8 @@ Cq4b q4b vss {cwire}
 * cnt_en retimer
 * Static master-slave flops: the first samples cnt_en at q4's rise and has half a q4 period to settle,
 * the second samples it at q4's fall, so en_r changes only while q4 is low and the gated clock has no
-* runt. TSPC flops here lost en_r to charge sharing while holding it (ss_105c): en_r must hold through
-* q4's high phase.
+* runt. A TSPC second flop let en_r sag below vdd / 2 in every q4 high phase at ss_105c (its output
+* floats while it holds), which is when the gate uses en_r.
 Nr1_tap ra1 q4 cnt_en vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nr1_tan ra1 q4b cnt_en vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nr1_ibp rb1 ra1 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -96,10 +97,10 @@ Crs2 rs2 vss {cwire}
 Cen_r en_r vss {cwire}
 Cru2 ru2 vss {cwire}
 
-* gated clock: gclk = q4 AND en_r
+* gated clock: gclk = q4 AND en_r, low while stopped
 Ng_p1 gclkb q4 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ng_p2 gclkb en_r vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Ng_n1 gclkb q4 gk vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ng_n1 gclkb q4 gk vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ 2 fins in series: gclkb falls as fast as it rises
 Ng_n2 gk en_r vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 Ngi_p gclk gclkb vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ngi_n gclk gclkb vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -118,8 +119,11 @@ Crsti rsti vss {cwire}
 * ------------------------------------------------------------------------------
 * count: static master-slave toggle stages
 * ------------------------------------------------------------------------------
-* Transmission-gate latches keep every bit static while the count is held. Each bit toggles when the
-* bit below falls (its clock is sf, the lower bit inverted, and its clock's complement is the lower bit).
+* Transmission-gate latches keep every bit static: a count is held for microseconds between windows,
+* with each bit's clock stopped at either level. Each bit toggles when the bit below falls (its
+* clock is the lower bit's sf, its clock's complement the lower bit itself). rst resets both latches,
+* since the slave copies the master while the clock is high.
+
 * bit 0, clocked by the gated fb / 4
 Nta0p ma0 gclk sf0 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ D = NOT q: master open while ck is low
 Nta0n ma0 gclkb sf0 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
