@@ -18,9 +18,10 @@ T_EN = 1e-9             # cnt_en rises on a reference edge and falls one or two 
 T_READ = 2.5e-9         # read after cnt_en falls: the retimer drains within 1.5 fb / 4 periods
 T_HOLD = 0.5e-9         # the count must still hold this much later
 T_RST = 0.5e-9          # rst pulse of the overflow run
+# The first run's rst clears 511 with ovf set: above bit 0 the reset ripples up the count, 9 stages.
 RUNS = (
     # name, f_fb, fb's first rise, window, preset, ovf preset, rst at the start, overflow run
-    ("f3p5", 3.5e9, 0.137e-9, 4e-9, 341, 1, True, False),
+    ("f3p5", 3.5e9, 0.137e-9, 4e-9, 511, 1, True, False),
     ("f4p0", 4.0e9, 0.211e-9, 4e-9, 124, 0, False, False),
     ("f4p5", 4.5e9, 0.050e-9, 4e-9, 253, 0, False, False),
     ("top", F_TOP, 0.083e-9, 8e-9, 500, 0, False, True),

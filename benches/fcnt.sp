@@ -76,7 +76,7 @@ xl9 ovf vdd 0 bload
 .ic v(xdut.a2)={vdd} v(xdut.x2)={vdd} v(xdut.y2)={vdd} v(xdut.h2)=0 v(xdut.q4)=0 v(xdut.q4b)={vdd}
 .ic v(xdut.ra1)=0 v(xdut.rb1)={vdd} v(xdut.rc1)=0 v(xdut.rs1)={vdd} v(xdut.en_s)=0 v(xdut.ru1)={vdd}
 .ic v(xdut.ra2)=0 v(xdut.rb2)={vdd} v(xdut.rc2)=0 v(xdut.rs2)={vdd} v(xdut.en_r)=0 v(xdut.ru2)={vdd}
-.ic v(xdut.gclkb)={vdd} v(xdut.gclk)=0 v(xdut.rstb)={vdd} v(xdut.rsti)=0
+.ic v(xdut.gclkb)={vdd} v(xdut.gclk)=0 v(xdut.rstb)={vdd}
 
 * count: bits of preset and ovfset. A bit's slave holds it; its master holds it too while the bit's
 * clock (the lower bit inverted) is high, and its next value (ovf: 1) while the clock is low.

@@ -108,21 +108,19 @@ Cgk gk vss {cwire}
 Cgclkb gclkb vss {cwire}
 Cgclk gclk vss {cwire}
 
-* reset buffers
-Nrb_p rstb rst vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ static, slow is fine
+* reset buffer
+Nrb_p rstb rst vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ static, slow is fine: 10 NAND inputs
 Nrb_n rstb rst vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nri_p rsti rstb vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nri_n rsti rstb vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Crstb rstb vss {cwire}
-Crsti rsti vss {cwire}
 
 * ------------------------------------------------------------------------------
 * count: static master-slave toggle stages
 * ------------------------------------------------------------------------------
 * Transmission-gate latches keep every bit static: a count is held for microseconds between windows,
 * with each bit's clock stopped at either level. Each bit toggles when the bit below falls (its
-* clock is the lower bit's sf, its clock's complement the lower bit itself). rst resets both latches,
-* since the slave copies the master while the clock is high.
+* clock is the lower bit's sf, its clock's complement the lower bit itself).
+* rst clears bit 0's two latches and every master. Above bit 0 the slave needs no reset of its own: with
+* the bit below cleared, a bit's clock is high and its slave copies the cleared master.
 
 * bit 0, clocked by the gated fb / 4
 Nta0p ma0 gclk sf0 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ D = NOT q: master open while ck is low
@@ -137,10 +135,10 @@ Ntb0p ma0 gclkb mf0 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),
 Ntb0n ma0 gclk mf0 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc0p sa0 gclkb mb0 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ slave open while ck is high
 Ntc0n sa0 gclk mb0 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb0p1 w0 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ NOR with rst: q = 0 in reset
+Nsb0p1 w0 rst vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ NOR with rst: gclk is low while stopped
 Nsb0p2 c0 sa0 w0 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsb0n1 c0 sa0 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb0n2 c0 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb0n2 c0 rst vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf0p sf0 c0 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ NOT q: next bit's clock
 Nsf0n sf0 c0 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd0p sa0 gclk sf0 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ slave holds while ck is low
@@ -167,10 +165,8 @@ Ntb1p ma1 c0 mf1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb1n ma1 sf0 mf1 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc1p sa1 c0 mb1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc1n sa1 sf0 mb1 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb1p1 w1 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb1p2 c1 sa1 w1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb1n1 c1 sa1 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb1n2 c1 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb1p c1 sa1 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb1n c1 sa1 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf1p sf1 c1 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf1n sf1 c1 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd1p sa1 sf0 sf1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -180,7 +176,6 @@ Cmb1 mb1 vss {cwire}
 Cu1 u1 vss {cwire}
 Cmf1 mf1 vss {cwire}
 Csa1 sa1 vss {cwire}
-Cw1 w1 vss {cwire}
 Cc1 c1 vss {cwire}
 Csf1 sf1 vss {cwire}
 
@@ -197,10 +192,8 @@ Ntb2p ma2 c1 mf2 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb2n ma2 sf1 mf2 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc2p sa2 c1 mb2 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc2n sa2 sf1 mb2 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb2p1 w2 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb2p2 c2 sa2 w2 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb2n1 c2 sa2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb2n2 c2 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb2p c2 sa2 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb2n c2 sa2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf2p sf2 c2 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf2n sf2 c2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd2p sa2 sf1 sf2 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -210,7 +203,6 @@ Cmb2 mb2 vss {cwire}
 Cu2 u2 vss {cwire}
 Cmf2 mf2 vss {cwire}
 Csa2 sa2 vss {cwire}
-Cw2 w2 vss {cwire}
 Cc2 c2 vss {cwire}
 Csf2 sf2 vss {cwire}
 
@@ -227,10 +219,8 @@ Ntb3p ma3 c2 mf3 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb3n ma3 sf2 mf3 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc3p sa3 c2 mb3 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc3n sa3 sf2 mb3 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb3p1 w3 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb3p2 c3 sa3 w3 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb3n1 c3 sa3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb3n2 c3 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb3p c3 sa3 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb3n c3 sa3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf3p sf3 c3 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf3n sf3 c3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd3p sa3 sf2 sf3 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -240,7 +230,6 @@ Cmb3 mb3 vss {cwire}
 Cu3 u3 vss {cwire}
 Cmf3 mf3 vss {cwire}
 Csa3 sa3 vss {cwire}
-Cw3 w3 vss {cwire}
 Cc3 c3 vss {cwire}
 Csf3 sf3 vss {cwire}
 
@@ -257,10 +246,8 @@ Ntb4p ma4 c3 mf4 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb4n ma4 sf3 mf4 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc4p sa4 c3 mb4 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc4n sa4 sf3 mb4 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb4p1 w4 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb4p2 c4 sa4 w4 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb4n1 c4 sa4 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb4n2 c4 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb4p c4 sa4 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb4n c4 sa4 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf4p sf4 c4 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf4n sf4 c4 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd4p sa4 sf3 sf4 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -270,7 +257,6 @@ Cmb4 mb4 vss {cwire}
 Cu4 u4 vss {cwire}
 Cmf4 mf4 vss {cwire}
 Csa4 sa4 vss {cwire}
-Cw4 w4 vss {cwire}
 Cc4 c4 vss {cwire}
 Csf4 sf4 vss {cwire}
 
@@ -287,10 +273,8 @@ Ntb5p ma5 c4 mf5 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb5n ma5 sf4 mf5 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc5p sa5 c4 mb5 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc5n sa5 sf4 mb5 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb5p1 w5 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb5p2 c5 sa5 w5 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb5n1 c5 sa5 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb5n2 c5 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb5p c5 sa5 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb5n c5 sa5 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf5p sf5 c5 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf5n sf5 c5 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd5p sa5 sf4 sf5 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -300,7 +284,6 @@ Cmb5 mb5 vss {cwire}
 Cu5 u5 vss {cwire}
 Cmf5 mf5 vss {cwire}
 Csa5 sa5 vss {cwire}
-Cw5 w5 vss {cwire}
 Cc5 c5 vss {cwire}
 Csf5 sf5 vss {cwire}
 
@@ -317,10 +300,8 @@ Ntb6p ma6 c5 mf6 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb6n ma6 sf5 mf6 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc6p sa6 c5 mb6 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc6n sa6 sf5 mb6 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb6p1 w6 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb6p2 c6 sa6 w6 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb6n1 c6 sa6 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb6n2 c6 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb6p c6 sa6 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb6n c6 sa6 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf6p sf6 c6 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf6n sf6 c6 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd6p sa6 sf5 sf6 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -330,7 +311,6 @@ Cmb6 mb6 vss {cwire}
 Cu6 u6 vss {cwire}
 Cmf6 mf6 vss {cwire}
 Csa6 sa6 vss {cwire}
-Cw6 w6 vss {cwire}
 Cc6 c6 vss {cwire}
 Csf6 sf6 vss {cwire}
 
@@ -347,10 +327,8 @@ Ntb7p ma7 c6 mf7 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb7n ma7 sf6 mf7 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc7p sa7 c6 mb7 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc7n sa7 sf6 mb7 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb7p1 w7 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb7p2 c7 sa7 w7 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb7n1 c7 sa7 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb7n2 c7 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb7p c7 sa7 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb7n c7 sa7 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf7p sf7 c7 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf7n sf7 c7 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd7p sa7 sf6 sf7 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -360,7 +338,6 @@ Cmb7 mb7 vss {cwire}
 Cu7 u7 vss {cwire}
 Cmf7 mf7 vss {cwire}
 Csa7 sa7 vss {cwire}
-Cw7 w7 vss {cwire}
 Cc7 c7 vss {cwire}
 Csf7 sf7 vss {cwire}
 
@@ -377,10 +354,8 @@ Ntb8p ma8 c7 mf8 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb8n ma8 sf7 mf8 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc8p sa8 c7 mb8 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc8n sa8 sf7 mb8 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb8p1 w8 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb8p2 c8 sa8 w8 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb8n1 c8 sa8 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb8n2 c8 rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb8p c8 sa8 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb8n c8 sa8 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf8p sf8 c8 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf8n sf8 c8 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd8p sa8 sf7 sf8 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -390,7 +365,6 @@ Cmb8 mb8 vss {cwire}
 Cu8 u8 vss {cwire}
 Cmf8 mf8 vss {cwire}
 Csa8 sa8 vss {cwire}
-Cw8 w8 vss {cwire}
 Cc8 c8 vss {cwire}
 Csf8 sf8 vss {cwire}
 
@@ -406,10 +380,8 @@ Ntb9p ma9 c8 mf9 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntb9n ma9 sf8 mf9 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc9p sa9 c8 mb9 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntc9n sa9 sf8 mb9 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb9p1 w9 rsti vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb9p2 ovf sa9 w9 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb9n1 ovf sa9 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nsb9n2 ovf rsti vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb9p ovf sa9 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nsb9n ovf sa9 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf9p sf9 ovf vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nsf9n sf9 ovf vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Ntd9p sa9 sf8 sf9 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -419,7 +391,6 @@ Cmb9 mb9 vss {cwire}
 Cu9 u9 vss {cwire}
 Cmf9 mf9 vss {cwire}
 Csa9 sa9 vss {cwire}
-Cw9 w9 vss {cwire}
 Covf ovf vss {cwire}
 Csf9 sf9 vss {cwire}
 
