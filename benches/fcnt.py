@@ -66,6 +66,7 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
     errors, overflow_ok = [], None
     t_fall = T_EN + t_w
 
+    start = f"{preset}, ovf {ovf0}" + (", cleared by rst" if rst0 else "")
     if rst0:
         if read(w, T_EN - 0.1e-9, vdd) != (0, False):
             errors.append("rst at the start did not clear the count and ovf")
@@ -127,7 +128,7 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
               f"at the read and {T_HOLD * 1e9:.1f} ns later; cleared by rst: {cleared}; overflow checks "
               f"{'held' if overflow_ok else 'failed'}")
 
-    print(f"# {name}: f_fb {f / 1e9:.2f} GHz, preset {preset}, window {window * 1e9:.3f} ns, "
+    print(f"# {name}: f_fb {f / 1e9:.2f} GHz, start {start}, window {window * 1e9:.3f} ns, "
           f"passed edges {n} (f/4 x window {f / 4 * window:.2f}), read {got}, expected {expect}, "
           f"errors {len(errors)}", flush=True)
     for e in errors:
