@@ -24,7 +24,7 @@ RUNS = (
     ("f3p5", 3.5e9, 0.137e-9, 4e-9, 511, 1, True, False),
     ("f4p0", 4.0e9, 0.211e-9, 4e-9, 124, 0, False, False),
     ("f4p5", 4.5e9, 0.050e-9, 4e-9, 253, 0, False, False),
-    ("top", F_TOP, 0.083e-9, 8e-9, 500, 0, False, True),
+    ("top", F_TOP, 0.083e-9, 8e-9, 501, 0, False, True),
 )
 NAMES = ["fb", "cnt_en", "rst", "q4", "en_r", "gclk"] + [f"c{k}" for k in range(9)] + ["ovf", "i_vdd"]
 
