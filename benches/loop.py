@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole MDLL on transistors (spice/mdll.sp with every block), locked from preset codes.
+"""Loop bench: the whole MDLL on transistors (spice/mdll.sp: mdll_core, every block but the stopped fcnt, whose
+input stage loads fb), locked from preset codes.
 
 Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would drive it:
   1. Preset band: a binary search on the whole top free-running (pump parked, divider in reset, vctrl held),
@@ -14,7 +15,7 @@ Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would 
      reference moves STEP_PS later for good (a phase step), so that the settling holds two independent
      events and the fit below can tell the lasting correction from the one-cycle one. After the
      LOOP_CYCLES, drift tracking's steps in lock: every trim bit changes at one ref edge, TRIM0 -> TRIM0 + 1
-     at compared edge TRIM_UP_EDGE and back four cycles later (issue section 6).
+     at compared edge TRIM_UP_EDGE and back three cycles later (issue section 6).
   4. Figures (luarin.measure): locked (the architecture's criterion over the last 16 cycles), start_err_ps
      (largest |e_k| in the first four compared cycles), g_c and g_p (least-squares fit of
      d[k+1] = d[k] - g_c (e[k] - e_inf) - g_p (e[k] - e[k-1]), d = e - the step's own share, e_inf the
@@ -53,8 +54,8 @@ T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
 LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))   # compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest
 TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
-TRIM_DOWN_EDGE = TRIM_UP_EDGE + 4   # ... and -1 here (back to TRIM0)
-TRIM_CYCLES = 8               # compared cycles after the +1 step
+TRIM_DOWN_EDGE = TRIM_UP_EDGE + 3   # ... and -1 here (back to TRIM0): the peak follows each step within two edges
+TRIM_CYCLES = 6               # compared cycles after the +1 step
 TRIM_DELAY = 60e-12           # the logic's clock-to-output after the ref edge
 V_AIM = float(os.environ.get("LOOP_V_AIM", "0.45"))   # band search at this share of vdd: vmid (make loop-edges: near VL, VH)
 TRIM0 = 31                    # preset trim: the step to 32 changes every trim bit at one edge (011111 -> 100000)
@@ -69,7 +70,7 @@ PROBE_CYCLES = 1           # compared cycles of the probe run that trims the vct
 # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps; from 34 ps (tt,
 # N = 18) the loop was caught in a period-two state (doc/design-notes.md); make capture-range sets larger ones
 E_START = float(os.environ.get("LOOP_E_START_PS", "13")) * 1e-12
-SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(xdut.fb) i(vdd) "
+SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd) "
         "v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)")
 
 
@@ -99,6 +100,12 @@ Cy y vss {cwire}
 """
 
 
+# fcnt is stopped (cnt_en low) through every run of this bench: fb sees its input stage, the same devices as in
+# spice/fcnt.sp, whose output carries its wire load; the counter behind it (243 devices, a third more CPU a
+# time point) reaches the loop only through the ideal supply.
+FCNT_STOPPED = "xfcin fb fbn_cnt vdd 0 fcnt_in"
+
+
 def deck_head(title):
     """The lines every deck of this bench starts with: corner, cells, the top, the driver, the supplies
     (the mdll's own, for power_mw, and the bench drivers' apart)."""
@@ -125,16 +132,17 @@ vrst rstb 0 0
 vhold vc_hold 0 0
 vcpen cp_en 0 0
 vinj inj_en 0 0
-xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo vdd 0 mdll
+xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo fb vdd 0 mdll_core
+{FCNT_STOPPED}
 cload ck_out 0 30f
 .ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.rz)={vctrl:.5f} v(xdut.vcont)={{{VCONT0}}}
-.save v(xdut.fb) v(xdut.vctrl)
+.save v(fb) v(xdut.vctrl)
 .tran {TSTEP} {tstop:.4g} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ring.dat v(xdut.fb) v(xdut.vctrl)
+wrdata ring.dat v(fb) v(xdut.vctrl)
 .endc
 .end
 """
@@ -246,7 +254,8 @@ vrst rstb 0 pwl(0 0 {t_rel:.6g} 0 {t_rel + edge:.6g} {{vdd}})
 vhold vc_hold 0 0
 vcpen cp_en 0 pwl(0 0 {t_cp:.6g} 0 {t_cp + edge:.6g} {{vdd}})
 vinj inj_en 0 {{vdd}}
-xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo vdd 0 mdll
+xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo fb vdd 0 mdll_core
+{FCNT_STOPPED}
 * the converter's sampling switches
 cload ck_out 0 30f
 * start: the filter's capacitors at the preset vctrl (the logic's hold would leave vmid; the preset offset
@@ -258,7 +267,7 @@ cload ck_out 0 30f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(xdut.fb) i(vdd)
+wrdata loop.dat v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd)
 wrdata mux.dat v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)
 .endc
 .end

@@ -2,12 +2,17 @@
 * fcnt.sp               Ring-cycle counter: fb / 4 into a 9-bit ripple count
 * ==============================================================================
 
-.subckt fcnt fb cnt_en rst c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss
-
-* fb input
+* fb input: all that the ring sees of fcnt (the loop bench carries it alone while fcnt is stopped)
+.subckt fcnt_in fb fbn vdd vss
 Nin_p fbn fb vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ the ring sees 4 fins
 Nin_n fbn fb vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 Cfbn fbn vss {cwire}
+.ends fcnt_in
+
+.subckt fcnt fb cnt_en rst c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss
+
+* fb input
+Xin fb fbn vdd vss fcnt_in
 
 * fb / 2: TSPC, q2 toggles at every fbn rise
 * The prescaler is dynamic: it runs whenever the ring runs, which refreshes its nodes every cycle.
