@@ -52,7 +52,9 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))   # compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest
+# compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest (slow root near 0.9 a cycle); with the
+# 3 ps step its last TAIL_CYCLES start about as settled as 26 cycles with a 6 ps step did (design notes)
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
 TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
 TRIM_DOWN_EDGE = TRIM_UP_EDGE + 3   # ... and -1 here (back to TRIM0): the peak follows each step within two edges
 TRIM_CYCLES = 6               # compared cycles after the +1 step
@@ -62,7 +64,7 @@ TRIM0 = 31                    # preset trim: the step to 32 changes every trim b
 TAIL_CYCLES = 8           # last cycles for phase error, spur and power
 LOCK_WINDOW = 16          # the architecture's lock criterion, last 16 cycles
 STEP_EDGE = 2             # compared edge at which ref moves STEP_PS later
-STEP_PS = 6.0             # well inside the lock criterion's 10 ps once settled
+STEP_PS = 3.0             # 30 to 150 times the fit's residual; a larger step excites the slow mode more
 TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: 110 steps a cycle at 4.5 GHz
 TSTEP_RETRY = "1p"        # a deck that stops on "timestep too small" at TSTEP runs again at this step
 VCONT0 = "0.5*vdd"       # corrector control preset

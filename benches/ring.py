@@ -112,13 +112,21 @@ Nlcp ibcp ibcp vss vss nmos_lvt nfin=2
 Nldc ibdcc ibdcc vss vss nmos_lvt nfin=2
 Nlcm ibcmp ibcmp vss vss nmos_lvt nfin=2
 
-* loads: the divider's input stage on fb and refc
-Nlfp fbl fb vdd vdd pmos_lvt nfin=2
-Nlfn fbl fb vss vss nmos_lvt nfin=2
-Nlrp rcl refc vdd vdd pmos_lvt nfin=2
-Nlrn rcl refc vss vss nmos_lvt nfin=2
+* loads: the divider's input stage on fb and refc (a 3-fin inverter and a 2-fin pmos gate each, as in
+* spice/divider.sp; the gate's drain held low by an always-on 1-fin device), and fcnt's input stage on fb
+Nlfp fbl fb vdd vdd pmos_lvt nfin=3
+Nlfn fbl fb vss vss nmos_lvt nfin=3
+Nlfg fbk fb vdd vdd pmos_lvt nfin=2
+Nlfh fbk vdd vss vss nmos_lvt nfin=1
+Nlrp rcl refc vdd vdd pmos_lvt nfin=3
+Nlrn rcl refc vss vss nmos_lvt nfin=3
+Nlrg rck refc vdd vdd pmos_lvt nfin=2
+Nlrh rck vdd vss vss nmos_lvt nfin=1
 Clf fbl vss {{cwire}}
 Clr rcl vss {{cwire}}
+Clfk fbk vss {{cwire}}
+Clrk rck vss {{cwire}}
+xfcl fb fbn_cnt vdd vss fcnt_in
 
 * load: the corrector's first stage on ck_ring
 Nlkp ckl ck_ring vdd vdd pmos_lvt nfin=3
