@@ -1,4 +1,4 @@
-"""Pump bench (cells pfd, cp, lpf): reset pulse, pump currents in both modes, up/down match, offset, leakage.
+"""Pump bench (cells pfd, cp, lpf; vco_ring, divider, bias for the paths): reset pulse, pump currents in both modes, up/down match, offset, leakage.
 
 Ngspice runs at the corner:
 
@@ -13,6 +13,11 @@ Ngspice runs at the corner:
    through bench inverter drivers, one reference cycle (4 ns) for each lead or lag of fbg against refg in
    OFFSETS_PS (the first cycle only starts the flip-flops). Per cycle: up and dn widths at vdd/2, the
    actual refg-to-fbg skew at the PFD's inputs, and the charge into the held vctrl over the cycle.
+3. Mismatch (second review, case S4; finding L4), fixed seeds 1..10 with mc = 1 against mc = 0: per seed the
+   pump's operating point, then a pfd + cp deck (MC_OFFSETS_PS, MC_T_REF_PS) for its balance skew; with
+   vco_ring, divider and bias in the netlist also benches/paths.sp (the ref and fb paths: ring conditioner
+   and mux, divider input inverters and refg/fbg gates, in the MDLL start) for the path skews
+   (mismatch_shifts; the loop bench calls it at its corner).
 
 Prints:
   reset_pulse_ps      mean of min(up width, dn width) over the measured cycles (the reset pulse)
@@ -21,6 +26,8 @@ Prints:
   icp_mdll_ua         (Iup + Idn)/2 at vctrl = 0.45 vdd, MDLL mode; icp_mdll_min_ua/max_ua over the window
   icp_pll_ua          the same in PLL mode; icp_pll_min_ua/max_ua; cp_k_ratio = icp_mdll_ua / icp_pll_ua
   cp_mismatch_pct     worst |Iup - Idn| / ((Iup + Idn)/2) over vctrl = 0.30, 0.45, 0.60 vdd, MDLL mode
+  cp_mismatch_vl_pct, cp_mismatch_vmid_pct, cp_mismatch_vh_pct
+                      the same at each point (finding L5)
   cp_mismatch_pll_pct the same in PLL mode
   cp_offset_ps        |net charge per cycle at zero skew| / icp_mdll_ua (signed: cp_offset_signed_ps,
                       positive = charge into vctrl, as if refg led)
@@ -35,30 +42,36 @@ Prints:
   cp_balance_mc_worst_ps, cp_balance_mc_shift_ps, cp_balance_mc_sigma_ps
                       3. (second review, case S4) the same over fixed seeds 1..10 with mc = 1 in pfd and cp:
                       worst |balance|, worst |shift from mc = 0| and the shift's sigma over the seeds
-  pump_wall_s         wall time of the bench
+  paths_mc_shift_ps, paths_mc_sigma_ps, mc_shift_ps, mc_sigma_ps
+                      only with the paths' cells: worst |shift| and sigma of the paths, and of pump + paths
+  wall_s, cpu_s       wall time of the bench and CPU time of its ngspice runs
 """
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from luarin import spice  # noqa: E402
+from luarin import measure, spice  # noqa: E402
 
 T_REF_PS = 4000.0
 T0_PS = 1000.0
 OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)   # fbg edge minus refg edge; first is warm-up
 VC_SHARES = (0.30, 0.45, 0.60)
-# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp; per seed two start-up cycles, one
-# zero-skew cycle and +-20 ps for the slope, at a 2 ns period (half the deck of 4 ns and two zero-skew cycles;
-# the shifts moved 0.03-0.12 ps at tt, seeds 1..3: design notes)
+# Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp. Some seeds leave the whole deck's
+# operating point without a solution ("trouble with node ibcp", seed 3 at tt), so each run starts from uic with
+# the pump's slow nodes (pb, dmp, and nb with the PLL-mode diode's 944 fins of gate) at the operating point of
+# the pump alone, same seed (pump_start). Per seed: a warm-up cycle, one zero-skew cycle at a 2 ns period
+# (the balance moves about 0.1 ps between a 1 and a 2 ns period), then +-20 ps for the slope in 1 ns cycles
+# (the zero-skew charge cancels in the slope). From uic alone the zero-skew cycles had not settled (seed 2 at
+# tt: 37 and 22 aC in the two cycles, 0.15 ps of balance); this start settles them within 0.01 ps of balance.
 MC_SEEDS = range(1, 11)
-MC_OFFSETS_PS = (0, 0, 0, 20, -20)
-MC_T_REF_PS = 2000.0
-# Some seeds leave the operating point without a solution ("trouble with node ibcp", seed 3 at tt, with or
-# without a 1 TOhm shunt on every node): the mismatch runs, and the mc = 0 run they are compared with, start
-# from uic (every node at 0 V, the supplies on) and give two ref cycles to the start-up
+MC_OFFSETS_PS = (0, 0, 20, -20)
+MC_T_REF_PS = (2000.0, 2000.0, 1000.0, 1000.0)
 
 TEDGE_PS = 15.0
 IBCP = 10e-6
@@ -123,7 +136,7 @@ Vinj inj_en 0 {{vdd}}
 Vvc vctrl 0 {{0.45*vdd}}
 Xpfd refg fbg vddd up upb dn dnb vddd 0 pfd
 Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
-.tran 1p {tstop}p{uic}
+{ic}.tran 1p {tstop}p{uic}
 {meas}
 .meas tran iddd avg i(Vddd) from={tfrom}p to={tstop}p
 .end
@@ -146,22 +159,32 @@ def dc_deck(common, vdd):
                           t_switch_end=f"{STATE_PS + 100:.0f}", tstop=f"{2 * STATE_PS:.0f}", meas="\n".join(meas))
 
 
-def pwl(edges_ps, tstop_ps, vdd, t_ref_ps=T_REF_PS):
-    """A clock starting low: rising at each edge time, falling half a period later."""
+def cycle_lengths(offsets, t_ref_ps):
+    """Each cycle's length (ps): t_ref_ps, or a sequence of one length a cycle."""
+    lengths = [float(t_ref_ps)] * len(offsets) if isinstance(t_ref_ps, (int, float)) else [float(x) for x in t_ref_ps]
+    if len(lengths) != len(offsets):
+        raise ValueError(f"{len(offsets)} cycles, {len(lengths)} lengths")
+    return lengths
+
+
+def pwl(edges_ps, tstop_ps, vdd, lengths_ps):
+    """A clock starting low: rising at each edge time, falling half its cycle later."""
     pts = [(0.0, 0.0)]
-    for t in edges_ps:
-        for tt, v in ((t, 0.0), (t + TEDGE_PS, vdd), (t + t_ref_ps / 2, vdd), (t + t_ref_ps / 2 + TEDGE_PS, 0.0)):
+    for t, n in zip(edges_ps, lengths_ps):
+        for tt, v in ((t, 0.0), (t + TEDGE_PS, vdd), (t + n / 2, vdd), (t + n / 2 + TEDGE_PS, 0.0)):
             pts.append((tt, v))
     pts.append((tstop_ps, 0.0))
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in pts)
 
 
-def tran_meas(vdd, offsets, t_ref_ps=T_REF_PS):
+def tran_meas(vdd, edges_ps, lengths_ps):
+    """Per measured cycle k (from 1): up and dn edges, refg and fbg edges, and the charge into vctrl from 500 ps
+    before its edge to 500 ps before the next."""
     h = vdd / 2
     out = []
-    for k in range(1, len(offsets)):
-        td = T0_PS + k * t_ref_ps - 500.0
-        te = td + t_ref_ps
+    for k in range(1, len(edges_ps)):
+        td = edges_ps[k] - 500.0
+        te = td + lengths_ps[k]
         for sig, tag in (("up", "u"), ("dn", "d")):
             out.append(f".meas tran {tag}r{k} when v({sig})={h:.6g} rise=1 td={td:.1f}p")
             out.append(f".meas tran {tag}f{k} when v({sig})={h:.6g} fall=1 td={td:.1f}p")
@@ -171,20 +194,26 @@ def tran_meas(vdd, offsets, t_ref_ps=T_REF_PS):
     return "\n".join(out)
 
 
-def tran_run(common, vdd, offsets, tag, seed=None, uic=False, t_ref_ps=T_REF_PS):
+def tran_run(common, vdd, offsets, tag, seed=None, uic=False, t_ref_ps=T_REF_PS, start=None):
     """One transient of pfd and cp, one reference cycle for each skew in offsets (the first only starts the
-    flip-flops). mc = 1 with .option seed = seed when a seed is given (it goes before the header: ngspice keeps
-    the first .option seed it reads), else mc = 0. uic: start from every node at 0 V instead of an operating
-    point. Returns the log and one dict a measured cycle (warm-up cycles at zero skew included)."""
-    edges_r = [T0_PS + k * t_ref_ps for k in range(len(offsets))]
+    flip-flops); t_ref_ps: the cycles' length, or one length a cycle. mc = 1 with .option seed = seed when a
+    seed is given (it goes before the header: ngspice keeps the first .option seed it reads), else mc = 0.
+    uic: start from every node at 0 V instead of an operating point; start (pb, dmp, nb in V, with uic): the
+    pump's slow nodes start at these values (pump_start). Returns the log and one dict a measured cycle
+    (warm-up cycles at zero skew included)."""
+    lengths = cycle_lengths(offsets, t_ref_ps)
+    edges_r = [T0_PS + sum(lengths[:k]) for k in range(len(offsets))]
     edges_f = [t + o for t, o in zip(edges_r, offsets)]
-    tstop = T0_PS + len(offsets) * t_ref_ps
+    tstop = T0_PS + sum(lengths)
     deck = TRAN_DECK.format(title=f", mismatch seed {seed}" if seed else "",
                             seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0,
                             uic=" 0 uic" if uic else "",
-                            common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd, t_ref_ps),
-                            fb_pwl=pwl(edges_f, tstop, vdd, t_ref_ps), tstop=f"{tstop:.0f}",
-                            tfrom=f"{T0_PS + t_ref_ps - 500:.0f}", meas=tran_meas(vdd, offsets, t_ref_ps))
+                            ic=(f"* the pump's slow nodes start at their operating point (same seed): pb, dmp, nb\n"
+                                f".ic v(xcp.pb)={start[0]:.5f} v(xcp.dmp)={start[1]:.5f} v(xcp.nb)={start[2]:.5f}\n")
+                            if uic and start else "",
+                            common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd, lengths),
+                            fb_pwl=pwl(edges_f, tstop, vdd, lengths), tstop=f"{tstop:.0f}",
+                            tfrom=f"{edges_r[1] - 500:.0f}", meas=tran_meas(vdd, edges_r, lengths))
     log = spice.run(deck, spice.run_dir(tag), "pump_tran")
     rows = []
     for k in range(1, len(offsets)):
@@ -210,17 +239,205 @@ def balance_skew_ps(rows):
     return skew0 - (sum(r["q"] for r in zeros) / len(zeros)) / slope
 
 
+PUMP_OP = """* pump, both sources in the dump, vctrl at vmid: pb, dmp and nb, the start values of a mismatch deck
+{seed}{common}.param mc={mc}
+Vdd vdd 0 {{vdd}}
+Ibcp vdd ibcp {ibcp}
+Vvc vc 0 {{0.45*vdd}}
+Xcp 0 vdd 0 vdd ibcp vdd vdd vc vdd 0 cp
+.control
+op
+print v(xcp.pb) v(xcp.dmp) v(xcp.nb)
+quit
+.endc
+.end
+"""
+
+def op_values(deck, workdir, name, what):
+    """Positive values printed by an operating-point deck, one for each name in what."""
+    log = spice.run(deck, workdir, name)
+    vals = []
+    for w in what:
+        m = re.search(rf"^\s*{re.escape(w)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not m or not float(m.group(1)) > 0:
+            raise spice.SimulationError(f"{workdir}: no {w} in the operating point")
+        vals.append(float(m.group(1)))
+    return vals
+
+
+def pump_start(common, tag, seed=None):
+    """pb, dmp and nb (V) of the pump held in the dump at vmid, mc = 1 with this seed (mc = 0 without)."""
+    deck = PUMP_OP.format(seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0, common=common,
+                          ibcp=IBCP)
+    return op_values(deck, spice.run_dir(tag), "pump_op", ("v(xcp.pb)", "v(xcp.dmp)", "v(xcp.nb)"))
+
+
+def pump_balance(common, vdd, tag, seed=None):
+    """Balance skew (ps) of pfd + cp, mc = 1 with this seed (mc = 0 without): the pump alone's operating point,
+    then the mismatch deck from it (folder tag, the operating point in tag + "_op")."""
+    start = pump_start(common, f"{tag}_op", seed)
+    return balance_skew_ps(tran_run(common, vdd, MC_OFFSETS_PS, tag, seed=seed, uic=True, t_ref_ps=MC_T_REF_PS,
+                                    start=start)[1])
+
+
 def mismatch_balances(common, vdd, prefix=""):
-    """Balance skews (ps) of pfd + cp at mc = 0 and over MC_SEEDS with mc = 1, each run from uic in its own
-    folder (prefix + mc0, mc1, ...); fails when mismatch visibly did not apply. Returns (mc = 0, [seeds])."""
+    """Balance skews (ps) of pfd + cp at mc = 0 and over MC_SEEDS with mc = 1, each in its own folder (prefix +
+    mc0, mc1, ...); fails when mismatch visibly did not apply. Returns (mc = 0, [seeds])."""
     workers = int(os.environ.get("LUARIN_WORKERS", "4"))
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        runs = list(ex.map(lambda sd: tran_run(common, vdd, MC_OFFSETS_PS, f"{prefix}mc{sd or 0}", seed=sd,
-                                               uic=True, t_ref_ps=MC_T_REF_PS)[1], [None] + list(MC_SEEDS)))
-    bal = [balance_skew_ps(r) for r in runs]
+        bal = list(ex.map(lambda sd: pump_balance(common, vdd, f"{prefix}mc{sd or 0}", sd), [None] + list(MC_SEEDS)))
     if len({round(b, 6) for b in bal[1:]}) < 2:
         raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
     return bal[0], bal[1:]
+
+
+# Mismatch of the paths (finding L4): benches/paths.sp, one deck a seed beside the pump's
+PATHS_DECK = Path(__file__).resolve().parent / "paths.sp"
+PATHS_CELLS = ("vco_ring", "divider", "bias")
+PATHS_N = 14
+BIAS_OP = """* bias block at trim 32, mc = 0: ibias into the ring's 4-fin starving diode, for benches/paths.sp
+{common}
+Vdd vdd 0 {{vdd}}
+Vt5 t5 0 {{vdd}}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Xb t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vdd 0 bias
+Vib ibias ibr 0
+Nd ibr ibr 0 0 nmos_lvt nfin=4 delvtrand=0
+Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2 delvtrand=0
+Nldc ibdcc ibdcc 0 0 nmos_lvt nfin=2 delvtrand=0
+Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=2 delvtrand=0
+.control
+op
+print i(vib)
+quit
+.endc
+.end
+"""
+
+
+def has_cells(netlist, cells):
+    text = Path(netlist).read_text().lower()
+    return all(re.search(rf"^\s*\.subckt\s+{c}\b", text, re.M) for c in cells)
+
+
+def paths_deck(params):
+    """benches/paths.sp with its .option seed and .param values replaced."""
+    text = PATHS_DECK.read_text()
+    for name, value in params.items():
+        pat = r"^\.option seed=\S+" if name == "seed" else rf"(^\.param\b.*?\b{name}=)(\S+)"
+        rep = f".option seed={value}" if name == "seed" else rf"\g<1>{value}"
+        text, n = re.subn(pat, rep, text, count=1, flags=re.M)
+        if n != 1:
+            raise spice.SimulationError(f"paths.sp has no .param {name}")
+    return text
+
+
+def path_delays(w, vdd, tstart, tref2, n=PATHS_N):
+    """Delays (s) of one paths.sp run: rm = refc -> mx at the start edge (an injected edge), fm = fb -> mx
+    over the ring's own rises 3..N-1, rd = refc -> refg at the second ref edge (M = 0, as in lock), rd0 the
+    same at the start edge, fd = fb -> fbg at fb's N-th rise after the start edge (counted here)."""
+    t = w["time"]
+    h = vdd / 2
+    rc, rg = measure.crossings(t, w["refc"], h, "rise"), measure.crossings(t, w["refg"], h, "rise")
+    fb, fg = measure.crossings(t, w["fb"], h, "rise"), measure.crossings(t, w["fbg"], h, "rise")
+    mx = measure.crossings(t, w["mx"], h, "rise")
+
+    def after(x, t0, span, what):
+        y = x[(x > t0) & (x < t0 + span)]
+        if len(y) != 1:
+            raise spice.SimulationError(f"paths: {len(y)} {what} rises within {span * 1e12:.0f} ps after "
+                                        f"{t0 * 1e12:.1f} ps")
+        return float(y[0]) - t0
+
+    r0 = rc[(rc > tstart) & (rc < tstart + 200e-12)]
+    r1 = rc[(rc > tref2) & (rc < tref2 + 200e-12)]
+    if len(r0) != 1 or len(r1) != 1:
+        raise spice.SimulationError(f"paths: refc rises {len(r0)} at the start edge, {len(r1)} at the second")
+    r0, r1 = float(r0[0]), float(r1[0])
+    if len(fg) < 1:
+        raise spice.SimulationError("paths: fbg never rose (the count did not reach N in the run)")
+    fbn = fb[(fb > r0) & (fb < fg[0])]
+    if len(fbn) != n:
+        raise spice.SimulationError(f"paths: fbg rose after {len(fbn)} fb rises from the start edge, not {n}")
+    fm = [after(mx, x, 80e-12, "mx") for x in fbn[2:n - 1]]
+    return dict(rm=after(mx, r0, 100e-12, "mx"), fm=float(np.mean(fm)), rd=after(rg, r1, 100e-12, "refg"),
+                rd0=after(rg, r0, 100e-12, "refg"), fd=float(fg[0] - fbn[-1]),
+                t_ring=float(np.mean(np.diff(fbn))))
+
+
+def paths_run(workdir, header, netlist, vdd, params):
+    """One run of benches/paths.sp in workdir (params: its .param values and seed). Returns path_delays."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "corner.spice").write_text(f".include {header}\n")
+    (workdir / "cells.spice").write_text(f".include {netlist}\n")
+    text = paths_deck(params)
+    try:
+        spice.run(text, workdir, "paths", expect=["paths.dat"])
+    except spice.SimulationError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        print(f"# {workdir.name}: {exc}; again at a 1 ps step", file=sys.stderr)
+        spice.run(paths_deck({**params, "tmax": "1p"}), workdir, "paths", expect=["paths.dat"])
+    w = spice.read_wrdata(workdir / "paths.dat", ["refc", "refg", "fb", "fbg", "mx"])
+    tp = {k: spice_time(v) for k, v in re.findall(r"\b(tstart|tref2)=(\S+)", text)}
+    return path_delays(w, vdd, tp["tstart"], tp["tref2"])
+
+
+def spice_time(text):
+    """A time as ngspice writes it (1.3n, 300p, 2e-9), in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = str(text).strip().lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+class Shifts:
+    """Fixed-seed mismatch shifts in ps, one list over MC_SEEDS each, seed less mc = 0.
+    pump: the pfd + cp balance skew (fbg edge minus refg edge at zero net charge); paths: ((refc -> refg) -
+    (fb -> fbg)) - ((refc -> mx) - (fb -> mx)); total = pump + paths: how much later fb's N-th rise stands
+    against the injected edge in lock (the injected cycle is that much shorter), the shift of the loop's
+    static offset. mc0 and seeds hold the runs' own figures (bal, paths, d)."""
+
+    def __init__(self, mc0, seeds):
+        self.mc0, self.seeds = mc0, seeds
+        self.pump = [s["bal"] - mc0["bal"] for s in seeds]
+        self.paths = [s["paths"] - mc0["paths"] for s in seeds]
+        self.total = [p + q for p, q in zip(self.pump, self.paths)]
+
+
+def mismatch_shifts(vdd, prefix=""):
+    """Pump and paths under fixed-seed mismatch at the bench's corner: for mc = 0 and each of MC_SEEDS (mc = 1
+    in every device of pfd, cp, vco_ring and divider) one pump deck (tran_run) and one benches/paths.sp
+    deck, in folders prefix + mc0, mc1, ... and prefix + paths_mc0, paths_mc1, ... Needs pfd, cp, vco_ring,
+    divider and bias in the bench's netlist (SIGNOFF_NETLIST). Returns a Shifts; fails when mismatch
+    visibly did not apply."""
+    header, netlist = spice.corner_header(), spice.cells_netlist()
+    if not has_cells(netlist, PATHS_CELLS):
+        raise spice.SimulationError(f"the paths' mismatch needs {', '.join(PATHS_CELLS)} in the netlist")
+    common = COMMON.format(header=header, netlist=netlist)
+    ibias, = op_values(BIAS_OP.format(common=common), spice.run_dir(f"{prefix}paths_op"), "bias_op", ("i(vib)",))
+    base = dict(ibias=f"{ibias * 1e6:.4f}u")
+
+    def one(job):
+        kind, sd = job
+        if kind == "pump":
+            return pump_balance(common, vdd, f"{prefix}mc{sd or 0}", sd)
+        d = paths_run(spice.run_dir(f"{prefix}paths_mc{sd or 0}"), header, netlist, vdd,
+                      dict(base, seed=sd or 1, mc=1 if sd else 0))
+        return dict(d=d, paths=((d["rd"] - d["fd"]) - (d["rm"] - d["fm"])) * 1e12)
+
+    jobs = [(k, sd) for sd in [None] + list(MC_SEEDS) for k in ("pump", "paths")]
+    workers = int(os.environ.get("LUARIN_WORKERS", "4"))
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        res = list(ex.map(one, jobs))
+    runs = [dict(bal=res[2 * i], **res[2 * i + 1]) for i in range(len(res) // 2)]
+    if len({round(r["bal"], 6) for r in runs[1:]}) < 2 or len({round(r["paths"], 6) for r in runs[1:]}) < 2:
+        raise spice.SimulationError("two seeds gave the same balance or path skew: mismatch is not applied")
+    return Shifts(runs[0], runs[1:])
 
 
 def main():
@@ -270,6 +487,9 @@ def main():
         spice.emit(f"icp_{mode}_max_ua", max(res[mode]["iup"] + res[mode]["idn"]) * 1e6)
     spice.emit("cp_k_ratio", icp / res["pll"]["mean"][1])
     spice.emit("cp_mismatch_pct", res["mdll"]["mis"])
+    for j, tag in enumerate(("vl", "vmid", "vh")):
+        u, d = res["mdll"]["iup"][j], res["mdll"]["idn"][j]
+        spice.emit(f"cp_mismatch_{tag}_pct", abs(u - d) / ((u + d) / 2) * 100)
     spice.emit("cp_mismatch_pll_pct", res["pll"]["mis"])
     spice.emit("cp_offset_ps", abs(q_net / icp) * 1e12)
     spice.emit("cp_offset_signed_ps", q_net / icp * 1e12)
@@ -278,18 +498,35 @@ def main():
     spice.emit("vctrl_leak_pll_na", max(abs(x) for x in res["pll"]["ilk"]) * 1e9)
     spice.emit("pump_power_uw", power * 1e6)
 
-    # 3. mismatch (case S4): the static offset the loop settles to, over fixed seeds with mc = 1 in pfd and cp
-    bal0, bal = mismatch_balances(common, vdd)
-    for sd, b in zip(MC_SEEDS, bal):
-        print(f"# seed {sd:2d}: balance skew {b:+.3f} ps (mc = 0: {bal0:+.3f} ps)")
+    # 3. mismatch (case S4, finding L4): the static offset the loop settles to, over fixed seeds with mc = 1
+    if has_cells(netlist, PATHS_CELLS):
+        sh = mismatch_shifts(vdd)
+        bal0, bal = sh.mc0["bal"], [r["bal"] for r in sh.seeds]
+    else:
+        print(f"# paths: {', '.join(PATHS_CELLS)} are not in this bench's netlist; the pump alone")
+        sh = None
+        bal0, bal = mismatch_balances(common, vdd)
+    for i, (sd, b) in enumerate(zip(MC_SEEDS, bal)):
+        line = f"# seed {sd:2d}: balance skew {b:+.3f} ps (mc = 0: {bal0:+.3f} ps)"
+        if sh:
+            line += f"; shifts pump {sh.pump[i]:+.3f}, paths {sh.paths[i]:+.3f}, total {sh.total[i]:+.3f} ps"
+        print(line)
     shift = [b - bal0 for b in bal]
-    mean = sum(shift) / len(shift)
-    sigma = (sum((x - mean) ** 2 for x in shift) / (len(shift) - 1)) ** 0.5
     spice.emit("cp_balance_ps", bal0)
     spice.emit("cp_balance_mc_worst_ps", max(abs(b) for b in bal))
     spice.emit("cp_balance_mc_shift_ps", max(abs(x) for x in shift))
-    spice.emit("cp_balance_mc_sigma_ps", sigma)
-    spice.emit("pump_wall_s", time.time() - t_start, "{:.1f}")
+    spice.emit("cp_balance_mc_sigma_ps", sample_sigma(shift))
+    if sh:
+        spice.emit("paths_mc_shift_ps", max(abs(x) for x in sh.paths))
+        spice.emit("paths_mc_sigma_ps", sample_sigma(sh.paths))
+        spice.emit("mc_shift_ps", max(abs(x) for x in sh.total))
+        spice.emit("mc_sigma_ps", sample_sigma(sh.total))
+    spice.emit_times(t_start)
+
+
+def sample_sigma(x):
+    mean = sum(x) / len(x)
+    return (sum((v - mean) ** 2 for v in x) / (len(x) - 1)) ** 0.5
 
 
 if __name__ == "__main__":
