@@ -1,4 +1,5 @@
-"""Pump bench (cells pfd, cp, lpf; vco_ring, divider, bias for the paths): reset pulse, pump currents in both modes, up/down match, offset, leakage.
+"""Pump bench (cells pfd, cp, lpf; vco_ring, divider, bias for the paths): reset pulse, pump currents in both
+modes, up/down match, offset, leakage, mismatch of the pump and of the ref and fb paths.
 
 Ngspice runs at the corner:
 
