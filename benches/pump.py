@@ -242,6 +242,8 @@ def balance_skew_ps(rows):
 
 PUMP_OP = """* pump, both sources in the dump, vctrl at vmid: pb, dmp and nb, the start values of a mismatch deck
 {seed}{common}.param mc={mc}
+* straight to gmin stepping: a first plain Newton step met a singular matrix at some sizings (ff_m40c, gvp)
+.options noopiter
 Vdd vdd 0 {{vdd}}
 Ibcp vdd ibcp {ibcp}
 Vvc vc 0 {{0.45*vdd}}
@@ -298,6 +300,7 @@ PATHS_CELLS = ("vco_ring", "divider", "bias")
 PATHS_N = 14
 BIAS_OP = """* bias block at trim 32, mc = 0: ibias into the ring's 4-fin starving diode, for benches/paths.sp
 {common}
+.options noopiter
 Vdd vdd 0 {{vdd}}
 Vt5 t5 0 {{vdd}}
 Vt0 t0 0 0

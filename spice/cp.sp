@@ -7,16 +7,17 @@
 * Matching (second review, case S4): at zero phase error up and dn overlap for the reset pulse, so an up/down
 * current error e adds e x (reset pulse) of static offset. With single 20-fin sources copied from 4-fin replica
 * devices (about 11 mV sigma between each pair at 2.5 uA a fin) the pump bench read 2.7 ps sigma (tt, seeds
-* 1..10). Mirror devices as stacks of four 20-fin devices (four times the kit's length: sigma(Vt) halves for
-* the same fins and gm/I falls) and a full-scale replica leg (50 uA more supply current) brought that part
-* to 0.13 ps sigma, but at ss_105c (0.665 V) the four-high stacks lost headroom: up/down mismatch 1.5 % at VL
-* and 6.6 % at VH, where the replica amplifier ran out of output range (pb at 0.16 V). Now stacks of two
-* with twice the fins (the same gate area, so the same sigma(Vt) between main and replica): 1.0 % at VL,
-* under 0.1 % from vmid to VH at ss; 0.3 % or less at tt and ff. The switches (10 fins) and steering gates (4 fins) are
+* 1..10). Now every mirror device is a stack of four (four times the kit's length: sigma(Vt) halves for the
+* same fins and gm/I falls), the replica leg is a full-scale copy of the main devices (50 uA more supply
+* current), and the same part reads 0.13 ps sigma. Headroom (finding L5): with 20-fin up sources the replica
+* amplifier's output pb sat at the bottom of its range at ss_105c, VH (0.16 V), and up/down mismatch read
+* 6.6 % there (1.5 % at VL). The up source and its replica now have 40 fins a device (same stack height):
+* pb 0.28 V, mismatch 0.28 / 0.15 / 0.65 % at VL / vmid / VH at ss, 0.12 % or less at tt and ff. Stacks of
+* two (twice the fins, same gate area) held the headroom too but doubled gm/I: pfd + cp balance shift 4.9 ps
+* worst at tt against 2.3 (design notes). The switches (10 fins) and steering gates (4 fins) are
 * twice their first size for the same reason: their mismatch moves the steering instants (0.55 and 0.30 ps
 * sigma at ss with 5 and 2 fins).
-* MDLL mode (inj_en = 1): I_cp = 38/8 x 10 uA, and about 5 % more (the sinks sit at a lower drain voltage than
-* their diode) = 50 uA: 49.1-53.2 uA over the corners by operating point. PLL mode (inj_en = 0): Ndx joins the pump's
+* MDLL mode (inj_en = 1): I_cp = 5 x ibcp = 50 uA (46.9-52.7 uA measured over the corners, pump bench). PLL mode (inj_en = 0): Ndx joins the pump's
 * reference diode Ndn and I_cp falls by K: 1 + nfin(Ndx)/nfin(Ndn) = 60 nominally; the pump's sources then run
 * far below threshold, where drain bias counts, and the pump bench measured K = 48.7-52.6 over the corners.
 * K is set by Ndx's fins alone.
@@ -29,11 +30,15 @@ Nd0 ibcp ibcp vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)
 Nb1 pbr ibcp vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 10 uA into the p diode Pb1
 NPb1 pbr pbr vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ p diode: pbr biases the amplifier p tails and the pump reference leg
 NPb2 nb pbr vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ 10 uA into the pump's reference diode Ndn
-Ndn_0 nb nb ndn_x0 vss nmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)} $ pump reference diode, stack of two 8-fin devices: the same current a fin as the sinks
-Ndn_1 ndn_x0 nb vss vss nmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
+Ndn_0 nb nb ndn_x0 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ pump reference diode, stack of four 4-fin devices: the same current a fin as the sinks
+Ndn_1 ndn_x0 nb ndn_x1 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ndn_2 ndn_x1 nb ndn_x2 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ndn_3 ndn_x2 nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndxs nbx inj_enb nb vss nmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)} $ PLL-mode switch: closes while inj_en = 0
-Ndx_0 nbx nb ndx_x0 vss nmos_lvt nfin=472 delvtrand={mc*agauss(0,vt_sigma/sqrt(472),1)} $ PLL-mode diode: with Ndn, divides I_cp by K (stacks of two: 1 + 472/8 = 60 nominal; the pump bench measures K as cp_k_ratio)
-Ndx_1 ndx_x0 nb vss vss nmos_lvt nfin=472 delvtrand={mc*agauss(0,vt_sigma/sqrt(472),1)}
+Ndx_0 nbx nb ndx_x0 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)} $ PLL-mode diode: with Ndn, divides I_cp by K (stacks of four: 1 + 236/4 = 60 nominal; the pump bench measures K as cp_k_ratio) 
+Ndx_1 ndx_x0 nb ndx_x1 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
+Ndx_2 ndx_x1 nb ndx_x2 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
+Ndx_3 ndx_x2 nb vss vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
 * steering logic
 NPiep enb en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ en inverter, minimum size
 Nien enb en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
@@ -56,20 +61,28 @@ NPgdnpb gdn en vdd vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1
 Ngdnna gdn dn gdn_s vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ngdnnb gdn_s en vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 * main sources: 50 uA each in MDLL mode
-Nsk_0 tn nb nsk_x0 vss nmos_lvt nfin=38 delvtrand={mc*agauss(0,vt_sigma/sqrt(38),1)} $ down sink, stack of two 38-fin devices = 4.75 x Ndn: 50 uA (the shorter stack copies about 5 % high)
-Nsk_1 nsk_x0 nb vss vss nmos_lvt nfin=38 delvtrand={mc*agauss(0,vt_sigma/sqrt(38),1)}
+Nsk_0 tn nb nsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ down sink, stack of four 20-fin devices = 5 x Ndn: 50 uA
+Nsk_1 nsk_x0 nb nsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nsk_2 nsk_x1 nb nsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nsk_3 nsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nswv vctrl gvn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl: 10 fins (matching); twice the 5 fins that kept the drop near 20 mV at 50 uA
 Nswd dmp gdn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp, equal to the vctrl switch
-NPsr_0 tp pb npsr_x0 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)} $ up source, stack of two 40-fin devices, gate from the replica loop
-NPsr_1 npsr_x0 pb vdd vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPsr_0 tp pb npsr_x0 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)} $ up source, stack of four 40-fin devices (twice the sink's fins: headroom at VH, see the header), gate from the replica loop
+NPsr_1 npsr_x0 pb npsr_x1 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPsr_2 npsr_x1 pb npsr_x2 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPsr_3 npsr_x2 pb vdd vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
 NPswv vctrl gvp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl
 NPswd dmp gdp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp
 * replica leg at full scale, switches always on
-Nrsk_0 trn nb nrsk_x0 vss nmos_lvt nfin=38 delvtrand={mc*agauss(0,vt_sigma/sqrt(38),1)} $ replica sink, equal to Nsk (by fin count, 20 mV x sqrt(2/76) = 3.2 mV sigma between the two stacks; not simulated alone)
-Nrsk_1 nrsk_x0 nb vss vss nmos_lvt nfin=38 delvtrand={mc*agauss(0,vt_sigma/sqrt(38),1)}
+Nrsk_0 trn nb nrsk_x0 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ replica sink, equal to Nsk (by fin count, 20 mV x sqrt(2/80) = 3.2 mV sigma between the two stacks; not simulated alone)
+Nrsk_1 nrsk_x0 nb nrsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nrsk_2 nrsk_x1 nb nrsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+Nrsk_3 nrsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nrsw x vdd trn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ replica of the closed n switch, equal to Nswv
 NPrsr_0 trp pb nprsr_x0 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)} $ replica source, equal to NPsr
-NPrsr_1 nprsr_x0 pb vdd vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPrsr_1 nprsr_x0 pb nprsr_x1 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPrsr_2 nprsr_x1 pb nprsr_x2 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPrsr_3 nprsr_x2 pb vdd vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
 NPrsw x vss trp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ replica of the closed p switch, equal to NPswv
 * arep: replica amplifier: pb rises while x > vctrl, so x follows vctrl
 NPareppt arep_tp pbr vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p-pair tail, 5 uA from pbr
@@ -125,9 +138,21 @@ Cw25 abuf_dp1 vss {cwire}
 Cw26 abuf_tn vss {cwire}
 Cw27 abuf_dn1 vss {cwire}
 Cws0 ndn_x0 vss {cwire}
-Cws1 ndx_x0 vss {cwire}
-Cws2 nsk_x0 vss {cwire}
-Cws3 npsr_x0 vss {cwire}
-Cws4 nrsk_x0 vss {cwire}
-Cws5 nprsr_x0 vss {cwire}
+Cws1 ndn_x1 vss {cwire}
+Cws2 ndn_x2 vss {cwire}
+Cws3 ndx_x0 vss {cwire}
+Cws4 ndx_x1 vss {cwire}
+Cws5 ndx_x2 vss {cwire}
+Cws6 nsk_x0 vss {cwire}
+Cws7 nsk_x1 vss {cwire}
+Cws8 nsk_x2 vss {cwire}
+Cws9 npsr_x0 vss {cwire}
+Cws10 npsr_x1 vss {cwire}
+Cws11 npsr_x2 vss {cwire}
+Cws12 nrsk_x0 vss {cwire}
+Cws13 nrsk_x1 vss {cwire}
+Cws14 nrsk_x2 vss {cwire}
+Cws15 nprsr_x0 vss {cwire}
+Cws16 nprsr_x1 vss {cwire}
+Cws17 nprsr_x2 vss {cwire}
 .ends cp
