@@ -70,6 +70,7 @@ VC_SHARES = (0.30, 0.45, 0.60)
 # (the balance moves about 0.1 ps between a 1 and a 2 ns period), then +-20 ps for the slope in 1 ns cycles
 # (the zero-skew charge cancels in the slope). From uic alone the zero-skew cycles had not settled (seed 2 at
 # tt: 37 and 22 aC in the two cycles, 0.15 ps of balance); this start settles them within 0.01 ps of balance.
+# (A first edge at 0.5 ns instead of 1 ns moved seed 8's balance by 0.09 ps at tt.) 7 ns a deck instead of 11.
 MC_SEEDS = range(1, 11)
 MC_OFFSETS_PS = (0, 0, 20, -20)
 MC_T_REF_PS = (2000.0, 2000.0, 1000.0, 1000.0)
