@@ -9,7 +9,12 @@
 * devices (about 11 mV sigma between each pair at 2.5 uA a fin) the pump bench read 2.7 ps sigma (tt, seeds
 * 1..10). Now every mirror device is a stack of four (four times the kit's length: sigma(Vt) halves for the
 * same fins and gm/I falls), the replica leg is a full-scale copy of the main devices (50 uA more supply
-* current), and the same part reads 0.13 ps sigma. The switches (10 fins) and steering gates (4 fins) are
+* current), and the same part reads 0.13 ps sigma. Headroom (finding L5): with 20-fin up sources the replica
+* amplifier's output pb sat at the bottom of its range at ss_105c, VH (0.16 V), and up/down mismatch read
+* 6.6 % there (1.5 % at VL). The up source and its replica now have 40 fins a device (same stack height):
+* pb 0.28 V, mismatch 0.28 / 0.15 / 0.65 % at VL / vmid / VH at ss, 0.12 % or less at tt and ff. Stacks of
+* two (twice the fins, same gate area) held the headroom too but doubled gm/I: pfd + cp balance shift 4.9 ps
+* worst at tt against 2.3 (design notes). The switches (10 fins) and steering gates (4 fins) are
 * twice their first size for the same reason: their mismatch moves the steering instants (0.55 and 0.30 ps
 * sigma at ss with 5 and 2 fins).
 * MDLL mode (inj_en = 1): I_cp = 5 x ibcp = 50 uA (46.9-52.7 uA measured over the corners, pump bench). PLL mode (inj_en = 0): Ndx joins the pump's
@@ -62,10 +67,10 @@ Nsk_2 nsk_x1 nb nsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt
 Nsk_3 nsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nswv vctrl gvn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl: 10 fins (matching); twice the 5 fins that kept the drop near 20 mV at 50 uA
 Nswd dmp gdn tn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp, equal to the vctrl switch
-NPsr_0 tp pb npsr_x0 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ up source, stack of four 20-fin devices, gate from the replica loop
-NPsr_1 npsr_x0 pb npsr_x1 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
-NPsr_2 npsr_x1 pb npsr_x2 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
-NPsr_3 npsr_x2 pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPsr_0 tp pb npsr_x0 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)} $ up source, stack of four 40-fin devices (twice the sink's fins: headroom at VH, see the header), gate from the replica loop
+NPsr_1 npsr_x0 pb npsr_x1 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPsr_2 npsr_x1 pb npsr_x2 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPsr_3 npsr_x2 pb vdd vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
 NPswv vctrl gvp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to vctrl
 NPswd dmp gdp tp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ switch to dmp
 * replica leg at full scale, switches always on
@@ -74,10 +79,10 @@ Nrsk_1 nrsk_x0 nb nrsk_x1 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/s
 Nrsk_2 nrsk_x1 nb nrsk_x2 vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nrsk_3 nrsk_x2 nb vss vss nmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nrsw x vdd trn vss nmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ replica of the closed n switch, equal to Nswv
-NPrsr_0 trp pb nprsr_x0 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)} $ replica source, equal to NPsr
-NPrsr_1 nprsr_x0 pb nprsr_x1 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
-NPrsr_2 nprsr_x1 pb nprsr_x2 vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
-NPrsr_3 nprsr_x2 pb vdd vdd pmos_lvt nfin=20 delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
+NPrsr_0 trp pb nprsr_x0 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)} $ replica source, equal to NPsr
+NPrsr_1 nprsr_x0 pb nprsr_x1 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPrsr_2 nprsr_x1 pb nprsr_x2 vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
+NPrsr_3 nprsr_x2 pb vdd vdd pmos_lvt nfin=40 delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}
 NPrsw x vss trp vdd pmos_lvt nfin=10 delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)} $ replica of the closed p switch, equal to NPswv
 * arep: replica amplifier: pb rises while x > vctrl, so x follows vctrl
 NPareppt arep_tp pbr vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)} $ p-pair tail, 5 uA from pbr
