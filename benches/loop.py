@@ -25,13 +25,14 @@ Run by signoff at ndiv = 14 and 18 (SIGNOFF_NDIV). Sequence, as the logic would 
      (mdll supply, same cycles), mux_dip_mv (finding R8), wall_s and cpu_s; all from the LOOP_CYCLES
      before the trim steps. After them: trim_edge_errors (output rising edges per reference cycle other than
      N, from the +1 step on) and trim_peak_ps (largest |e_k| after the +1 step).
-  5. Mismatch (second review, case S4): the loop run has mc = 0, so the pump bench's fixed-seed runs of pfd
-     and cp (benches/pump.py, seeds 1..10, mc = 1) are run here at the same corner: each seed's balance skew
-     less the one at mc = 0 is the shift mismatch adds to the loop's static offset. phase_err_ps and
-     spur_dbc take the worst shift, magnitudes added (a bound): phase_err_ps = |phase error at mc = 0| +
-     max |shift|; spur_dbc from the sawtooth amplitudes added, 10^(spur/20) + f_out * max |shift|. The mc = 0
-     figures are printed as phase_err_mc0_ps and spur_mc0_dbc. Mismatch in the ref conditioner, the mux and
-     the divider's gates is not in this run (signoff/pending, case_S4_mismatch).
+  5. Mismatch (second review, case S4; finding L4): the loop run has mc = 0, so the pump bench's fixed-seed
+     runs (benches/pump.py, seeds 1..10, mc = 1) are run here at the same corner: the pfd + cp balance skew
+     and the paths after the conditioned reference (benches/paths.sp: refc -> refg against fb -> fbg, and
+     the mux's refc and fb inputs), each seed less mc = 0, summed: the shift mismatch adds to the loop's
+     static offset. phase_err_ps and spur_dbc take the worst total, magnitudes added (a bound):
+     phase_err_ps = |phase error at mc = 0| + max |shift|; spur_dbc from the sawtooth amplitudes added,
+     10^(spur/20) + f_out * max |shift|. The mc = 0 figures are printed as phase_err_mc0_ps and spur_mc0_dbc,
+     the worst pump and paths shifts as pump_mc_shift_ps and paths_mc_shift_ps.
 The run length is a fixed count of reference cycles; a loop that has not settled within it prints locked = 0.
 """
 import os
@@ -53,8 +54,8 @@ T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
 # compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest (slow root near 0.9 a cycle); with the
-# 3 ps step its last TAIL_CYCLES start about as settled as 26 cycles with a 6 ps step did (design notes)
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
+# 4 ps step its last TAIL_CYCLES start about as settled as 26 cycles with a 6 ps step did (design notes)
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "23"))
 TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
 TRIM_DOWN_EDGE = TRIM_UP_EDGE + 3   # ... and -1 here (back to TRIM0): the peak follows each step within two edges
 TRIM_CYCLES = 6               # compared cycles after the +1 step
@@ -64,7 +65,9 @@ TRIM0 = 31                    # preset trim: the step to 32 changes every trim b
 TAIL_CYCLES = 8           # last cycles for phase error, spur and power
 LOCK_WINDOW = 16          # the architecture's lock criterion, last 16 cycles
 STEP_EDGE = 2             # compared edge at which ref moves STEP_PS later
-STEP_PS = 3.0             # 30 to 150 times the fit's residual; a larger step excites the slow mode more
+STEP_PS = 4.0             # 40 to 200 times the fit's residual; a larger step excites the slow mode more. A whole
+#                           number of TSTEP and TSTEP_RETRY: a 3 ps step put the moved ref edges between grid points
+#                           and the deck stopped on "timestep too small" there (ss_105c, N = 18)
 TSTEP = os.environ.get("LOOP_TSTEP", "2p")   # max step: 110 steps a cycle at 4.5 GHz
 TSTEP_RETRY = "1p"        # a deck that stops on "timestep too small" at TSTEP runs again at this step
 VCONT0 = "0.5*vdd"       # corrector control preset
@@ -335,13 +338,13 @@ def first_error(work, vdd, t_ring_start):
     return float(measure.edge_errors(refg, fbg)[0])
 
 
-def pump_mismatch(vdd, workdir):
-    """Shifts of the pfd + cp balance skew over the pump bench's fixed seeds (mc = 1) from mc = 0, in ps."""
-    common = pump.COMMON.format(header=spice.corner_header(), netlist=spice.cells_netlist())
-    bal0, bal = pump.mismatch_balances(common, vdd, prefix=f"{workdir}/")
-    note(f"pfd + cp balance skew (ps): mc = 0 {bal0:+.3f}; seeds " +
-         " ".join(f"{sd}: {b:+.3f}" for sd, b in zip(pump.MC_SEEDS, bal)))
-    return [b - bal0 for b in bal]
+def mismatch(vdd, workdir):
+    """pump.Shifts of the pfd + cp balance and the paths over the pump bench's fixed seeds (mc = 1), in ps."""
+    sh = pump.mismatch_shifts(vdd, prefix=f"{workdir}/")
+    note(f"mc = 0: pfd + cp balance {sh.mc0['bal']:+.3f} ps, paths {sh.mc0['paths']:+.3f} ps; shifts "
+         "pump/paths/total (ps): " + "; ".join(f"{sd}: {p:+.2f}/{q:+.2f}/{t:+.2f}" for sd, p, q, t in
+                                              zip(pump.MC_SEEDS, sh.pump, sh.paths, sh.total)))
+    return sh
 
 
 def main():
@@ -437,8 +440,8 @@ def main():
     note(f"fit over compared cycles 1..{len(e_k) - 1}, step of {STEP_PS} ps at edge {STEP_EDGE}: "
          f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error {fit.e_inf * 1e12:.3f} ps, residual "
          f"{fit.residual_rms * 1e12:.3f} ps rms, {fit.equations} equations")
-    shifts = pump_mismatch(vdd, "mismatch")
-    worst = max(abs(x) for x in shifts)
+    sh = mismatch(vdd, "mismatch")
+    worst = max(abs(x) for x in sh.total)
     phase_err_mc = phase_err * 1e12 + worst
     spur_mc = 20 * np.log10(10 ** (spur / 20) + n * F_REF * worst * 1e-12)
     spice.emit("locked", 1 if st.locked else 0)
@@ -451,7 +454,9 @@ def main():
     spice.emit("spur_dbc", spur_mc)
     spice.emit("phase_err_mc0_ps", phase_err * 1e12)
     spice.emit("spur_mc0_dbc", spur)
-    spice.emit("pump_mc_shift_ps", worst)
+    spice.emit("pump_mc_shift_ps", max(abs(x) for x in sh.pump))
+    spice.emit("paths_mc_shift_ps", max(abs(x) for x in sh.paths))
+    spice.emit("mc_shift_ps", worst)
     spice.emit("power_mw", power * 1e3)
     spice.emit("trim_edge_errors", trim_edge_errors)
     spice.emit("trim_peak_ps", trim_peak * 1e12)
