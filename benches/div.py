@@ -1,6 +1,6 @@
 """Divider bench (cell divider): counts, fb/ref gates and the select window, N = 14..18.
 
-For each fb frequency and each N one ngspice transient runs, one at a time. The frequencies are the ends
+For each fb frequency and each N one ngspice transient runs, WORKERS at a time. The frequencies are the ends
 of what the divider must count: 3.5 GHz, the bottom of the output range (the longest periods, over which the
 TSPC flops' dynamic nodes must hold), and the test top, 1.2 x the ring's top (the shortest periods, where the
 select window's margins against the fb edges are smallest: the gate delays that set them do not scale with
@@ -34,6 +34,7 @@ over N, at the test top) and the wall and ngspice CPU time of the bench (wall_s,
 """
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -291,27 +292,38 @@ def vdd_of_header():
     return float(m.group(1))
 
 
+# Transients side by side: signoff's fault rerun of this bench runs it alone at three corners, and the
+# machine's other cores would stand idle. Each ngspice process runs one thread in its own folder.
+WORKERS = 3
+
+
+def one_run(job):
+    i, j, f, n = job
+    release = RELEASES[(i + j) % len(RELEASES)]
+    st = stimulus(n, f, release)
+    d = spice.run_dir(f"n{n}_f{f}")
+    spice.run(build_deck(n, f, st), d, "div", expect=["wave.txt"])
+    return release, st, spice.read_wrdata(d / "wave.txt", ["fb", "ref", "sel", "selb", "fbg", "refg", "idiv"])
+
+
 def main():
     start = time.time()
     vdd = vdd_of_header()
     errors, margins, skews, powers = 0, [], [], []
-    for i, f in enumerate(F_GHZ):
-        for j, n in enumerate(N_LIST):
-            release = RELEASES[(i + j) % len(RELEASES)]
-            st = stimulus(n, f, release)
-            d = spice.run_dir(f"n{n}_f{f}")
-            spice.run(build_deck(n, f, st), d, "div", expect=["wave.txt"])
-            w = spice.read_wrdata(d / "wave.txt", ["fb", "ref", "sel", "selb", "fbg", "refg", "idiv"])
-            e, mg, sk, notes = check_run(w, n, st, vdd)
-            errors += e
-            margins += mg
-            skews += sk
-            if f == F_GHZ[-1]:
-                powers.append(power_mw(w, st, vdd))
-            mgs = f"{min(mg):.1f}" if mg else "n/a"
-            sks = f"{max(abs(s) for s in sk):.3f}" if sk else "n/a"
-            print(f"# N = {n}, f = {f} GHz, release {release}: errors {e}, sel margin min {mgs} ps, skew {sks} ps"
-                  + ("".join(f"\n#   {x}" for x in notes)), flush=True)
+    jobs = [(i, j, f, n) for i, f in enumerate(F_GHZ) for j, n in enumerate(N_LIST)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        runs = list(ex.map(one_run, jobs))
+    for (i, j, f, n), (release, st, w) in zip(jobs, runs):
+        e, mg, sk, notes = check_run(w, n, st, vdd)
+        errors += e
+        margins += mg
+        skews += sk
+        if f == F_GHZ[-1]:
+            powers.append(power_mw(w, st, vdd))
+        mgs = f"{min(mg):.1f}" if mg else "n/a"
+        sks = f"{max(abs(s) for s in sk):.3f}" if sk else "n/a"
+        print(f"# N = {n}, f = {f} GHz, release {release}: errors {e}, sel margin min {mgs} ps, skew {sks} ps"
+              + ("".join(f"\n#   {x}" for x in notes)), flush=True)
     if not skews or not margins:
         raise spice.SimulationError("no gated edge or window was measured")
     spice.emit("count_errors", errors)

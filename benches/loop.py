@@ -38,6 +38,7 @@ The run length is a fixed count of reference cycles; a loop that has not settled
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -53,9 +54,9 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
-# compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest (slow root near 0.9 a cycle); with the
-# 4 ps step its last TAIL_CYCLES start about as settled as 26 cycles with a 6 ps step did (design notes)
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "23"))
+# compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest (slow root near 0.9 a cycle): at 23
+# cycles it read vctrl still moving 2.1 mV over the lock window (locked = 0; design notes)
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))
 TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
 TRIM_DOWN_EDGE = TRIM_UP_EDGE + 3   # ... and -1 here (back to TRIM0): the peak follows each step within two edges
 TRIM_CYCLES = 6               # compared cycles after the +1 step
@@ -352,6 +353,9 @@ def main():
     vdd = corner_vdd()
     work = spice.run_dir()
     t_start = time.time()
+    # the mismatch decks do not depend on the loop run: they run beside it, one ngspice process more
+    side = ThreadPoolExecutor(max_workers=1)
+    mc_runs = side.submit(mismatch, vdd, "mismatch")
     band, seen, kvco, v_start = preset(n, vdd, work / "preset")
     note(f"preset band {band} for N {n}: " +
          ", ".join(f"b{b} {f / 1e9:.4f} GHz" for b, f in sorted(seen.items())) +
@@ -440,7 +444,8 @@ def main():
     note(f"fit over compared cycles 1..{len(e_k) - 1}, step of {STEP_PS} ps at edge {STEP_EDGE}: "
          f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error {fit.e_inf * 1e12:.3f} ps, residual "
          f"{fit.residual_rms * 1e12:.3f} ps rms, {fit.equations} equations")
-    sh = mismatch(vdd, "mismatch")
+    sh = mc_runs.result()
+    side.shutdown()
     worst = max(abs(x) for x in sh.total)
     phase_err_mc = phase_err * 1e12 + worst
     spur_mc = 20 * np.log10(10 ** (spur / 20) + n * F_REF * worst * 1e-12)
