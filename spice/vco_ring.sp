@@ -13,6 +13,20 @@ Nprd vpb vpb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
 Cwib ibias vss {cwire}
 Cwvpb vpb vss {cwire}
 
+* band bits inverted, for the nmos halves of the band switches
+Nbi0p bn0 b0 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi0n bn0 b0 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi1p bn1 b1 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi1n bn1 b1 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi2p bn2 b2 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi2n bn2 b2 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi3p bn3 b3 vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nbi3n bn3 b3 vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Cwbn0 bn0 vss {cwire}
+Cwbn1 bn1 vss {cwire}
+Cwbn2 bn2 vss {cwire}
+Cwbn3 bn3 vss {cwire}
+
 * ref conditioner: an inverter, then a copy of a starved stage, so refc has fb's slew and load
 Ncip refi ref vdd vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 Ncin refi ref vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
@@ -26,23 +40,15 @@ Cwc_cp cp vss {cwire}
 Cwc_cn cn vss {cwire}
 Cwc_refc refc vss {cwire}
 
-* band capacitors on refc (in while the bit is low)
-* Each capacitor plus its net's wire load (cwire) steps 1:2:4:8 in units of 0.219 fF, so the bits stay
-* binary: with plain 1:2:4:8 capacitors the wire load made bit 3 worth 6.1 units of bit 0 and the 7 -> 8
-* step a fifth of its neighbours. Switch fins go with their capacitor.
-Npcb0 cc0 b0 refc vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Ccb0 cc0 vss {0.069e-15*c_spread}
-Cwc_cc0 cc0 vss {cwire}
-Npcb1 cc1 b1 refc vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Ccb1 cc1 vss {0.287e-15*c_spread}
-Cwc_cc1 cc1 vss {cwire}
-Npcb2 cc2 b2 refc vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Ccb2 cc2 vss {0.725e-15*c_spread}
-Cwc_cc2 cc2 vss {cwire}
-Npcb3 cc3 b3 refc vdd pmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
-Ccb3 cc3 vss {1.6e-15*c_spread} $ all four: band 0 at VL 9 % below 3.5 GHz at ff 105 C
+* band capacitors on refc: fb's set (in while the bit is low)
+* Every band switch is a transmission gate. A pmos alone passed a stage's low level only down to its
+* threshold, and the plate crept on below it through the low phase, so the plate's level at the next edge
+* depended on how long the stage had been low: the ring remembered an injected edge (finding L1).
+Npcb3 cc3 b3 refc vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nncb3 cc3 bn3 refc vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ccb3 cc3 vss {0.586e-15*c_spread}
 Cwc_cc3 cc3 vss {cwire}
-Ccf refc vss {0.6e-15*c_spread} $ fixed load: band 15 at VH 12 % above 4.5 GHz at ss -40 C
+Ccf refc vss {0.1e-15*c_spread} $ fixed load, as on each stage
 
 * mux: n1 = not(refc.sel), n2 = not(fb.selb), mx = not(n1.n2)
 * No consensus term refc.fb: sel and selb overlap at each change, which keeps the mux hazard-free. A
@@ -81,6 +87,14 @@ Nm5n1 n3r refc m5x0 vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),
 Cwm5_m5x0 m5x0 vss {cwire}
 Cwm5_n3r n3r vss {cwire}
 
+* five starved stages, mx -> s1 -> s2 -> s3 -> s4 -> fb
+* Five, not three: in three stages each ramp filled most of the half period, s2 and fb turned as soon as
+* they reached the rail, and an injected edge that cut a pulse short carried about a fifth of its offset into
+* the next cycles. Five shorter ramps settle well before the next edge.
+* Band capacitors, each with its net's wire load, add up over the ring to 1:2:4:8 units of 0.46 fF: bit 0 on
+* s2, bit 1 on s3 and s4, bit 2 on s1 to s4 at one unit a node; bit 3 on s1 to s4 and fb at 1.6 units.
+* A one-unit net is 0.31 fF + cwire. Switch fins go with their capacitor.
+
 * starved stage a: mx -> s1
 Npas ap vpb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
 Npa s1 mx ap vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
@@ -90,19 +104,15 @@ Nnav an vctrl vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)
 Cwa_ap ap vss {cwire}
 Cwa_an an vss {cwire}
 Cwa_s1 s1 vss {cwire}
-Npab0 ac0 b0 s1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Cab0 ac0 vss {0.069e-15*c_spread}
-Cwa_ac0 ac0 vss {cwire}
-Npab1 ac1 b1 s1 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Cab1 ac1 vss {0.287e-15*c_spread}
-Cwa_ac1 ac1 vss {cwire}
-Npab2 ac2 b2 s1 vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Cab2 ac2 vss {0.725e-15*c_spread}
+Npab2 ac2 b2 s1 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nnab2 ac2 bn2 s1 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cab2 ac2 vss {0.310e-15*c_spread}
 Cwa_ac2 ac2 vss {cwire}
-Npab3 ac3 b3 s1 vdd pmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
-Cab3 ac3 vss {1.6e-15*c_spread}
+Npab3 ac3 b3 s1 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nnab3 ac3 bn3 s1 vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Cab3 ac3 vss {0.586e-15*c_spread} $ 1.6 units with cwire
 Cwa_ac3 ac3 vss {cwire}
-Caf s1 vss {0.6e-15*c_spread}
+Caf s1 vss {0.1e-15*c_spread} $ fixed load: band 15 at VH 13 % above 4.5 GHz at ss -40 C
 
 * starved stage b: s1 -> s2
 Npbs bp vpb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
@@ -114,51 +124,95 @@ Cwb_bp bp vss {cwire}
 Cwb_bn bn vss {cwire}
 Cwb_s2 s2 vss {cwire}
 Npbb0 bc0 b0 s2 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Cbb0 bc0 vss {0.069e-15*c_spread}
+Nnbb0 bc0 bn0 s2 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cbb0 bc0 vss {0.310e-15*c_spread} $ one unit with cwire
 Cwb_bc0 bc0 vss {cwire}
-Npbb1 bc1 b1 s2 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Cbb1 bc1 vss {0.287e-15*c_spread}
-Cwb_bc1 bc1 vss {cwire}
-Npbb2 bc2 b2 s2 vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Cbb2 bc2 vss {0.725e-15*c_spread}
+Npbb2 bc2 b2 s2 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nnbb2 bc2 bn2 s2 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cbb2 bc2 vss {0.310e-15*c_spread}
 Cwb_bc2 bc2 vss {cwire}
-Npbb3 bc3 b3 s2 vdd pmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
-Cbb3 bc3 vss {1.6e-15*c_spread}
+Npbb3 bc3 b3 s2 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nnbb3 bc3 bn3 s2 vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Cbb3 bc3 vss {0.586e-15*c_spread}
 Cwb_bc3 bc3 vss {cwire}
-Cbf s2 vss {0.6e-15*c_spread}
+Cbf s2 vss {0.1e-15*c_spread}
 
-* starved stage d: s2 -> fb
+* starved stage e: s2 -> s3
+Npes ep vpb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
+Npe s3 s2 ep vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nne s3 s2 en vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nnes en ibias vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nnev en vctrl vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cwe_ep ep vss {cwire}
+Cwe_en en vss {cwire}
+Cwe_s3 s3 vss {cwire}
+Npeb1 ec1 b1 s3 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nneb1 ec1 bn1 s3 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Ceb1 ec1 vss {0.310e-15*c_spread}
+Cwe_ec1 ec1 vss {cwire}
+Npeb2 ec2 b2 s3 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nneb2 ec2 bn2 s3 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Ceb2 ec2 vss {0.310e-15*c_spread}
+Cwe_ec2 ec2 vss {cwire}
+Npeb3 ec3 b3 s3 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nneb3 ec3 bn3 s3 vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Ceb3 ec3 vss {0.586e-15*c_spread}
+Cwe_ec3 ec3 vss {cwire}
+Cef s3 vss {0.1e-15*c_spread}
+
+* starved stage g: s3 -> s4
+Npgs gp vpb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
+Npg s4 s3 gp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nng s4 s3 gn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nngs gn ibias vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nngv gn vctrl vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cwg_gp gp vss {cwire}
+Cwg_gn gn vss {cwire}
+Cwg_s4 s4 vss {cwire}
+Npgb1 gc1 b1 s4 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nngb1 gc1 bn1 s4 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cgb1 gc1 vss {0.310e-15*c_spread}
+Cwg_gc1 gc1 vss {cwire}
+Npgb2 gc2 b2 s4 vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nngb2 gc2 bn2 s4 vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cgb2 gc2 vss {0.310e-15*c_spread}
+Cwg_gc2 gc2 vss {cwire}
+Npgb3 gc3 b3 s4 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nngb3 gc3 bn3 s4 vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Cgb3 gc3 vss {0.586e-15*c_spread}
+Cwg_gc3 gc3 vss {cwire}
+Cgf s4 vss {0.1e-15*c_spread}
+
+* starved stage d: s4 -> fb
 Npds dp vpb vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
-Npd fb s2 dp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nnd fb s2 dn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Npd fb s4 dp vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nnd fb s4 dn vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Nnds dn ibias vss vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 Nndv dn vctrl vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Cwd_dp dp vss {cwire}
 Cwd_dn dn vss {cwire}
 Cwd_fb fb vss {cwire}
-Npdb0 dc0 b0 fb vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Cdb0 dc0 vss {0.069e-15*c_spread}
-Cwd_dc0 dc0 vss {cwire}
-Npdb1 dc1 b1 fb vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Cdb1 dc1 vss {0.287e-15*c_spread}
-Cwd_dc1 dc1 vss {cwire}
-Npdb2 dc2 b2 fb vdd pmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Cdb2 dc2 vss {0.725e-15*c_spread}
-Cwd_dc2 dc2 vss {cwire}
-Npdb3 dc3 b3 fb vdd pmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
-Cdb3 dc3 vss {1.6e-15*c_spread}
+Npdb3 dc3 b3 fb vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nndb3 dc3 bn3 fb vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Cdb3 dc3 vss {0.586e-15*c_spread}
 Cwd_dc3 dc3 vss {cwire}
-Cdf fb vss {0.6e-15*c_spread}
+Cdf fb vss {0.1e-15*c_spread} $ fb and refc: bit 3 only, the mux and divider load the rest
 
-* ck_ring tap from s1; s2 carries an equal dummy so the stage loads stay balanced
+* ck_ring tap from s1; s2, s3 and s4 carry equal dummies so the stage loads stay balanced
 Nk1p k1 s1 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nk1n k1 s1 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Cwk1_k1 k1 vss {cwire}
 Nk2p ck_ring k1 vdd vdd pmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)} $ drives the corrector's input
 Nk2n ck_ring k1 vss vss nmos_lvt nfin=3 delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
 Cwk2_ck_ring ck_ring vss {cwire}
-Nkdp kd s2 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nkdn kd s2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Cwkd_kd kd vss {cwire}
+Nkd0p kd0 s2 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nkd0n kd0 s2 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cwkd0_kd0 kd0 vss {cwire}
+Nkd1p kd1 s3 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nkd1n kd1 s3 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cwkd1_kd1 kd1 vss {cwire}
+Nkd2p kd2 s4 vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nkd2n kd2 s4 vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Cwkd2_kd2 kd2 vss {cwire}
 
 .ends vco_ring
