@@ -39,7 +39,7 @@ OPEN_AFTER_FALL = 40e-12    # the divider opens the window this long after fb's 
 DV = 0.010                 # second control voltage of the calibration, V
 TARGETS = [-20e-12, -10e-12, 10e-12, 20e-12]   # e at the injection, one run each
 # band and a first vctrl near 3.5 GHz for each corner (present band plan)
-PRESET = {"tt_025c": (8, 0.280), "ss_105c": (12, 0.240), "ff_m40c": (4, 0.335)}
+PRESET = {"tt_025c": (7, 0.323), "ss_105c": (11, 0.261), "ff_m40c": (3, 0.373)}
 
 
 def header_text(corner):
