@@ -110,7 +110,7 @@ Cab2 ac2 vss {0.310e-15*c_spread}
 Cwa_ac2 ac2 vss {cwire}
 Npab3 ac3 b3 s1 vdd pmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 Nnab3 ac3 bn3 s1 vss nmos_lvt nfin=2 delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Cab3 ac3 vss {0.586e-15*c_spread} $ 1.6 units with cwire
+Cab3 ac3 vss {0.586e-15*c_spread} $ 1.6 units with cwire; all bits: band 0 at VL 8 % below 3.5 GHz at ff 105 C
 Cwa_ac3 ac3 vss {cwire}
 Caf s1 vss {0.1e-15*c_spread} $ fixed load: band 15 at VH 13 % above 4.5 GHz at ss -40 C
 
