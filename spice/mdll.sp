@@ -23,7 +23,8 @@ xfcnt fb cnt_en cnt_rst c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss fcnt
 + ck_out hi lo fb vdd vss
 * Bias: beta multiplier with start-up; trimmed starving current for the ring, fixed currents elsewhere.
 xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vdd vss bias
-* Ring: ref conditioner, hazard-free NAND select mux, three starved inverters, band capacitors.
+* Ring: ref conditioner, hazard-free NAND select mux, five starved inverters, band capacitors behind
+* transmission gates.
 * refc (the conditioned ref) goes to the divider's ref input so that the conditioner's delay stands in both
 * the injection path and the reference's path to the PFD (review finding R1).
 xring ref sel selb vctrl ibias b0 b1 b2 b3 fb refc ck_ring vdd vss vco_ring
