@@ -34,9 +34,10 @@ loop-tt: $(VENV)/.stamp
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
 	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 doc/plots/lock_tt.png
 
-# 50-seed duty run
+# 50-seed duty run, one corner a call: make dcc-50 CORNER=ss_105c
+CORNER ?= tt_025c
 dcc-50: $(VENV)/.stamp
-	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner tt_025c
+	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner $(CORNER) --out build/signoff/dcc50_$(CORNER)
 
 pending:
 	@cat signoff/pending
