@@ -276,11 +276,11 @@ vdut vdut 0 {{vdd}}
 Xbuf ck3 ck_out vdut 0 outbuf
 Xdet ck_out ibdcc vcont vdut 0 dcc_det
 Cl ck_out 0 {LOAD_F}
-* presets: ideal switches onto C1 and onto the dump node (to vdd/2), open while vcont is measured
-* The dump node (5 ns) would otherwise carry one point's offset into the next and move its duty by 0.1 %.
+* presets: ideal switches onto C1 and onto the dump node, open while vcont is measured
+* The dump node's follower slews 2 pF at about 15 mV/ns: left alone it would carry one point's vcont into
+* the next.
 {pwl_levels('vpre', 'vpre', [(t0, t1, v) for _, v, t0, _, t1 in plan])}{switch}Spre vpre vcont swc 0 preset
-vdmp vdmp 0 {{vdd/2}}
-Sdmp vdmp xdet.dmp swc 0 preset
+Sdmp vpre xdet.dmp swc 0 preset
 .model preset sw vt=0.5 vh=0 ron=1 roff=1e13
 {extra}* gmin stepping meets a singular matrix in the bias block and costs 2 s a seed; source stepping solves it
 .options method=trap gminsteps=0
@@ -325,6 +325,11 @@ def nominal_state(f_ghz, guesses, netlist):
     return ".ic " + " ".join(f"{n}={v:.6f}" for n, v in zip(names, values) if n.startswith("v(")) + "\n", has_op
 
 
+# ngspice's fourth way to an operating point (after source stepping, a transient from uic): the singular-matrix
+# warning met while stepping does not void a seed whose operating point that transient then found
+OP_BY_TRANSIENT = re.compile(r"^Warning: singular matrix:[^\n]*\n(?:\s*\n)*(?=Warning: source stepping failed\n"
+                             r"\s*Note: Transient op started\n\s*Note: Transient op finished successfully)", re.MULTILINE)
+
 # failures that leave a seed with no operating point and no output; any other failure ends the run
 # (ngspice closes such a log with "incomplete or empty netlist" when the last seed's run is the one that failed)
 OP_FAILED = re.compile(r"operating point|transient op|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -348,7 +353,9 @@ def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag, nominal):
 def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, has_op):
     """From each seed's operating point; a seed without one starts from the mc = 0 state, warmed up longer."""
     if has_op:
-        out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, "", WARMUP)
+        # the mc = 0 operating point as each seed's first guess: the bias block's start-up loop converges from it
+        nodeset = state.replace(".ic", ".nodeset", 1)
+        out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, "", WARMUP, nodeset)
     else:
         out, failed = {}, list(seeds)
     if failed:
@@ -370,7 +377,7 @@ def bracket(a, b):
     return x, a["v"] + x * (b["v"] - a["v"])
 
 
-def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
+def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup, nodeset=""):
     period = 1e-9 / f_ghz
     wd = spice.run_dir(f"release_{tag}")
     head = f".include {header_without_seed(wd)}\n.param mc=1"
@@ -381,14 +388,14 @@ def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup):
         passes += ["remcirc", f"setseed {s}", "mc_source", f"tran 1p {t_end:.12e} 0 {TMAX_STEP}{uic}",
                    f"wrdata seed{s}.txt v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)", "destroy all"]
     deck, plan = release_deck(f_ghz, guesses, netlist, head, "\n".join(passes),
-                              state + ".save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)\n", warmup)
+                              state + nodeset + ".save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)\n", warmup)
     try:
         spice.run(deck, wd, "dcc_release")
     except spice.SimulationError:
         pass
     # ngspice's errors go to stderr, after every seed's output: they are not told apart by seed. Failures that
     # leave seeds without output, all of them of the operating-point kind, send those seeds to the fallback.
-    bad = spice.log_failures((wd / "dcc_release.log").read_text())
+    bad = spice.log_failures(OP_BY_TRANSIENT.sub("", (wd / "dcc_release.log").read_text()))
     failed = [s for s in seeds if not (wd / f"seed{s}.txt").exists() or (wd / f"seed{s}.txt").stat().st_size == 0]
     if bad and (not failed or not all(OP_FAILED.search(ln) for ln in bad)):
         raise spice.SimulationError(f"{wd / 'dcc_release.log'}: {bad[0].strip()}")
@@ -459,7 +466,7 @@ vdut vdut 0 {{vdd}}
 Xbuf ck3 ck_out vdut 0 outbuf
 Xdet ck_out ibdcc vcont vdut 0 dcc_det
 Cl ck_out 0 {LOAD_F}
-.ic v(vcont)={vc40:.5f} v(xdet.dmp)={{vdd/2}}
+.ic v(vcont)={vc40:.5f} v(xdet.dmp)={vc40:.5f}
 .options method=trap gminsteps=0
 .save v(ck_out) v(vcont) v(xdet.dmp)
 .tran 1p {t_end:.12e} 0 {TMAX_STEP}

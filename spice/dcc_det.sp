@@ -81,16 +81,19 @@ Ni211 i2_10  vbp    i2_11  vdd  pmos_lvt  nfin=184  delvtrand={mc*agauss(0,vt_si
 Ni212 i2_11  vbp    vdd    vdd  pmos_lvt  nfin=184  delvtrand={mc*agauss(0,vt_sigma/sqrt(184),1)}
 
 * clock phases
-* A shared input stage, then ckb through two inverters and ckt through a transmission gate and one
-* inverter, so both phases cross together. Each final stage drives 80 fins of steering gate. Every stage
-* is 4:3 pmos to nmos, whose switching point sits within 7 mV of vdd/2 at tt, ss and ff: a threshold
-* off by dV moves the detected duty by 2*dV/(slew*T), 0.025 % a mV on ck_out's edges at 3.5 GHz.
+* Two shared inverters, then ckt through two inverters and ckb through a transmission gate and one inverter,
+* so both phases cross together. An inverter delays one edge by its pull-up and the other by its pull-down;
+* an even chain cancels that, and the one odd path pairs the gate's slow pass with the inverter's fast edge.
+* Every stage is 4:3 pmos to nmos, whose switching point sits within 7 mV of vdd/2 at tt, ss and ff: a
+* threshold off by dV moves the detected duty by 2*dV/(slew*T), 0.025 % a mV on ck_out's edges at 3.5 GHz.
 Nap   ckn    ck     vdd    vdd  pmos_lvt  nfin=4    delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 7 fins on ck_out beside its 30 fF
 Nan   ckn    ck     vss    vss  nmos_lvt  nfin=3    delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
-Nbp   ckbp   ckn    vdd    vdd  pmos_lvt  nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ fan-out 3
-Nbn   ckbp   ckn    vss    vss  nmos_lvt  nfin=6    delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
-Ntgn  ckn    vdd    cktp   vss  nmos_lvt  nfin=4    delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ always on, in place of an inverter; sized for its delay
-Ntgp  ckn    vss    cktp   vdd  pmos_lvt  nfin=5    delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}
+Nzp   ckp    ckn    vdd    vdd  pmos_lvt  nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ second shared stage: one shared inverter put -0.38 % at ss_105c
+Nzn   ckp    ckn    vss    vss  nmos_lvt  nfin=6    delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
+Nbp   cktp   ckp    vdd    vdd  pmos_lvt  nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ fan-out 3
+Nbn   cktp   ckp    vss    vss  nmos_lvt  nfin=6    delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
+Ntgn  ckp    vdd    ckbp   vss  nmos_lvt  nfin=2    delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ always on, in place of an inverter; sized so that ckb neither leads nor lags ckt
+Ntgp  ckp    vss    ckbp   vdd  pmos_lvt  nfin=3    delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 4 + 5 fins: ckb led, the switch pairs opened off-centre, -0.6 % a 100 mV of vcont
 Ncbp  ckb    ckbp   vdd    vdd  pmos_lvt  nfin=24   delvtrand={mc*agauss(0,vt_sigma/sqrt(24),1)}  $ 42 fins drive 80: fan-out 2
 Ncbn  ckb    ckbp   vss    vss  nmos_lvt  nfin=18   delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)}
 Nctp  ckt    cktp   vdd    vdd  pmos_lvt  nfin=24   delvtrand={mc*agauss(0,vt_sigma/sqrt(24),1)}  $ equal to ckb's
@@ -108,12 +111,17 @@ Nsw4  y2     ckb    dmp    vdd  pmos_lvt  nfin=40   delvtrand={mc*agauss(0,vt_si
 C1    vcont  vss    {6p*c_spread}  $ ripple 92 uA x 143 ps / 6 pF = 2.2 mV at 3.5 GHz
 
 * dump node
-* A 2.5 kOhm divider holds it within 3 mV of vdd/2 against the pumps' 1 % mismatch, about 0.03 % of duty.
-* At 25 kOhm it settled 25 mV away over 50 ns and moved the duty by 0.25 %. A follower here latched: with
-* the node high the nmos steering switch starved I1.
-Rd1   vdd    dmp    {5k*r_spread}   $ 70 uA; with Cd a 5 ns time constant
-Rd2   dmp    vss    {5k*r_spread}
-Cd    dmp    vss    {2p*c_spread}  $ the 92 uA half-cycles move it about 6 mV
+* A follower holds it at vcont. The pump's switch sides x1 and y2 swing between the two nodes each cycle and
+* carry C*(vdmp - vcont) into vcont: with a divider at vdd/2 that moved the duty by 1.2 to 1.8 % a 100 mV
+* of vcont (0.30 to 0.42 V at rest), 1.1 % mean at ss_105c. A source follower here latched: with the node
+* high the nmos steering switch starved I1.
+Nft1  ft_1   ibdcc  vss    vss  nmos_lvt  nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ tail 26 uA (ss_105c) to 46 uA (tt) from ibdcc's gate
+Nft2  ft     ibdcc  ft_1   vss  nmos_lvt  nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
+Nfi1  fm     vcont  ft     vss  nmos_lvt  nfin=48   delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}  $ the pumps' 1 % imbalance leaves 3 to 9 mV; offset sigma 6 mV with the pmos pair
+Nfi2  dmp    dmp    ft     vss  nmos_lvt  nfin=48   delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}
+Nfp1  fm     fm     vdd    vdd  pmos_lvt  nfin=24   delvtrand={mc*agauss(0,vt_sigma/sqrt(24),1)}
+Nfp2  dmp    fm     vdd    vdd  pmos_lvt  nfin=24   delvtrand={mc*agauss(0,vt_sigma/sqrt(24),1)}
+Cd    dmp    vss    {2p*c_spread}  $ the 92 uA half-cycles move it about 6 mV; the follower's dominant pole
 
 * wire loads
 Cw1   ibdcc  vss    {cwire}
@@ -125,6 +133,10 @@ Cw6   ckb    vss    {cwire}
 Cw64  ckn    vss    {cwire}
 Cw65  ckbp   vss    {cwire}
 Cw66  cktp   vss    {cwire}
+Cw67  ckp    vss    {cwire}
+Cw68  ft_1   vss    {cwire}
+Cw69  ft     vss    {cwire}
+Cw70  fm     vss    {cwire}
 Cw7   vcont  vss    {cwire}
 Cw8   dmp    vss    {cwire}
 Cw9   dd_1   vss    {cwire}

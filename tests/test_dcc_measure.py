@@ -179,3 +179,23 @@ def test_header_without_seed(tmp_path, monkeypatch):
     text = dcc.header_without_seed(tmp_path).read_text()
     assert "seed" not in text
     assert ".option reltol=1e-3" in text and ".param vdd=0.7" in text and ".include models.pm" in text
+
+
+STEPPING = "Note: Starting source stepping\nWarning: singular matrix:  check node n.xbias.npum_1#di\n\n" \
+           "Warning: source stepping failed\nNote: Transient op started\n"
+
+
+def test_operating_point_by_transient_stands():
+    log = STEPPING + "Note: Transient op finished successfully\n"
+    assert spice.log_failures(dcc.OP_BY_TRANSIENT.sub("", log)) == []
+
+
+def test_failed_transient_op_still_voids_the_run():
+    log = STEPPING + "Error: Transient op failed, timestep too small\n"
+    bad = spice.log_failures(dcc.OP_BY_TRANSIENT.sub("", log))
+    assert any("singular matrix" in ln for ln in bad) and any("Transient op failed" in ln for ln in bad)
+
+
+def test_singular_matrix_in_the_transient_voids_the_run():
+    log = "Note: Transient op finished successfully\nWarning: singular matrix:  check node x\n"
+    assert spice.log_failures(dcc.OP_BY_TRANSIENT.sub("", log))
