@@ -34,9 +34,10 @@ loop-tt: $(VENV)/.stamp
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
 	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 doc/plots/lock_tt.png
 
-# 50-seed duty run
+# 50-seed duty run, one corner a call: make dcc-50 CORNER=ss_105c
+CORNER ?= tt_025c
 dcc-50: $(VENV)/.stamp
-	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner tt_025c
+	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner $(CORNER) --out build/signoff/dcc50_$(CORNER)
 
 # the loop locked near the control window's ends (finding L2): band search at 0.32 and 0.58 of vdd, N = 18
 EDGE_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach v,0.32 0.58,edges-$(c)-$(v)))
