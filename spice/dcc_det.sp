@@ -101,7 +101,7 @@ Nctn  ckt    cktp   vss    vss  nmos_lvt  nfin=18   delvtrand={mc*agauss(0,vt_si
 
 * steering switches
 * Both pump currents flow all the time, into vcont or into the dump node, so the mirror drains move only
-* by vcont - vdd/2 when ck switches.
+* by the follower's offset vcont - dmp (3-9 mV) when ck switches.
 Nsw1  x1     ckt    vcont  vss  nmos_lvt  nfin=40   delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}  $ I1 into vcont while ck is high; 40 fins keep the drop small at Vgs = vdd - vcont
 Nsw2  x1     ckb    dmp    vss  nmos_lvt  nfin=40   delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}  $ I1 into the dump node while ck is low
 Nsw3  y2     ckt    vcont  vdd  pmos_lvt  nfin=40   delvtrand={mc*agauss(0,vt_sigma/sqrt(40),1)}  $ I2 into vcont while ck is low
