@@ -97,7 +97,8 @@ a budget fails), low (a hand-off or a record).
      - MDLL bandwidth far below plan
      - high
      - R bypassed in MDLL mode. Step 1 closed this on the tt transient read as "0.8 a cycle, as G ≈ 0.2
-       predicts"; that reading was wrong (L1): the loop alternates, g_p ≈ 0.6. Reopened with L1
+       predicts"; that reading was wrong (L1): the loop alternated, g_p ≈ 0.6. Reopened with L1; the
+       five-stage ring took g_p under 0.07; g_c spans 0.11–0.59 over the corners
      - loop bench g_c, g_p at every corner and N (rows loop_gc_*, loop_gp_*); model bw_mhz (pending)
    * - S2
      - Band search fails at legal frequencies only the end bands reach
@@ -116,32 +117,36 @@ a budget fails), low (a hand-off or a record).
      - Static phase error and spur signed off without mismatch
      - 5.3 ps sigma of offset from PFD and pump mismatch
      - high
-     - PFD and pump resized; fixed-seed mismatch runs added to phase_err_ps and spur_dbc; the paths of L4
-       are not in them yet
-     - loop bench pump_mc_shift_ps; spur at ss_105c, N = 18 (pending)
+     - PFD and pump resized; fixed-seed mismatch runs of pump and paths (L4) added to phase_err_ps and
+       spur_dbc
+     - loop bench pump_mc_shift_ps, paths_mc_shift_ps; phase_error, spur (pending)
    * - S5
      - The 9-bit count wraps, so a slow reference passes band search
      - 50 MHz reference locks nowhere and reports nothing
      - high
-     - open: fcnt (sticky overflow) and the logic are not built
-     - fcnt bench, logic bench (pending)
+     - fcnt built with a sticky overflow bit, cleared with the count; the logic is not built
+     - fcnt bench fcnt_overflow at every corner; logic bench (pending)
    * - L1
      - The transistor loop is not the G = 0.2 loop of the design
      - tt e_k +20, −12, +10, −4 ...: g_c ≈ 0.1–0.25, g_p ≈ 0.6; period-two state from 34 ps
      - high
-     - open in part. Runs L1-d0, -d1, -d3, -b16 (design notes): C2 plays no part; the pump kick through the
-       2 kΩ bypass gave about 0.18 of g_p, cut with a 0.5 kΩ bypass (lpf.sp); the ring's memory of the
-       injected pulse gives the rest (m = 0.44 in benches/ring_inj.py). A ring with restoring inverters, an
-       AOI22 mux and bottom-plate band switches removed it (m ≤ 0.014, loop g_p 0.03–0.06) but made a −19 to
-       −22 dBc reference spur and was not kept
+     - g_p fixed; g_c open at ff. Runs L1-d0, -d1, -d3, -b16 (design notes): C2 plays no part; the pump
+       kick through the 2 kΩ bypass gave about 0.18 of g_p, cut with a 0.5 kΩ bypass (lpf.sp); the ring's
+       memory of the injected pulse gave the rest (m = 0.44, benches/ring_inj.py). A ring with restoring
+       inverters and an AOI22 mux (m ≤ 0.014) made a −19 to −22 dBc spur and was not kept; the product ring
+       has five starved stages and transmission-gate band switches (m 0.018–0.056): g_p 0.023–0.066 at
+       every corner and N. g_c at ff_m40c 0.58 / 0.59, over its row (K_VCO, L2). Capture from 40 ps
+       settled on the three-stage ring; not repeated on the five-stage ring
      - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N,
-       rows loop_gc_*, loop_gp_* (pending); benches/ring_inj.py for m
+       rows loop_gc_* (loop_gc_max pending), loop_gp_* (met); benches/ring_inj.py for m; ``make
+       capture-range``
    * - L2
      - K_VCO of a band changes about 8× across the control window
      - G_C 0.04–0.26 from VL to VH at tt
      - high
-     - open: the ring bench now prints kvco_ratio (15.9–61.4 at −40 °C: the 1-fin tuning starver is below
-       threshold at VL); the tuning stage is not redesigned and ``make loop-edges`` is not built
+     - open: the ring bench prints kvco_ratio (15.2–57.8 at −40 °C on the five-stage ring: the 1-fin tuning
+       starver is below threshold at VL); the tuning stage is not redesigned; ``make loop-edges`` is built
+       and was not run
      - ring bench kvco_ratio at every corner and temperature end (pending: kvco_window)
    * - L3
      - The band plan spends range where none is needed
@@ -155,23 +160,29 @@ a budget fails), low (a hand-off or a record).
      - Path mismatch after the conditioned reference is in no mismatch run
      - about 2.5 ps worst of 10 seeds at ss
      - high
-     - open: mux, divider input and refg/fbg gates not in the fixed-seed run
-     - loop bench phase_error, spur (pending: case_S4_mismatch)
+     - the mux's inputs, the divider's input stages and refg/fbg (with the conditioner and the ring's
+       stages) are in the fixed-seed run (benches/paths.sp, pump.mismatch_shifts), added to the pump's shift
+       seed by seed: 9.3–13.5 ps worst on the three-stage ring, 3.2–4.3 ps on the five-stage ring; upsizing
+       the gates did not pay (slow starved edges). phase_error missed at ss_105c and ff_m40c, spur at every
+       corner with it
+     - loop bench paths_mc_shift_ps, mc_shift_ps, phase_error, spur (pending); tests/test_pump_paths.py
    * - L5
      - Pump match is lost at the window's edges at the slow corner
      - 6.55 % up/down mismatch at ss_105c near VL and VH
      - medium
-     - open: headroom not restored yet
-     - pump bench at VL, vmid, VH (pending)
+     - up source and replica at 40 fins a device, still four high: match 0.28 / 0.15 / 0.65 % at VL / vmid /
+       VH at ss_105c, 0.12 % or less at tt and ff; the mc = 0 balance moved −0.5 to −0.8 ps
+     - pump bench cp_mismatch_vl_pct, cp_mismatch_vmid_pct, cp_mismatch_vh_pct at every corner
    * - L6
      - The duty detector's drivers are too weak, and its bench bias is ideal
      - mean duty error 1.31 % at ss; edges near 100 ps
      - high
      - the detector's clock drivers are tapered chains at fan-out 2–3 into the steering gates; the dcc bench
        takes ibdcc from the bias block (bias in its cells); the buffer's last stage is 110 fins (edge_ps
-       under 20 ps, project row dcc_edge). The systematic error at ss is still over the plan's 0.5 %
-       (pending: dcc_sigma)
-     - dcc bench duty_err_pct, duty_err_mean_pct, edge_ps at every corner; ``make dcc-50`` not rerun yet
+       under 20 ps, project row dcc_edge). A follower holds the dump node at vcont and two shared clock
+       inverters feed the phases: 50-seed mean 0.18 / 0.33 %, sigma 0.38 / 0.41 % at tt / ss_105c; ff's 10
+       seeds read sigma 0.44 % (pending: dcc_sigma)
+     - dcc bench duty_err_pct, duty_err_mean_pct, edge_ps at every corner; ``make dcc-50 CORNER=...``
    * - L7
      - Two measurement paths accept bad input
      - injected_edges keeps early reference edges; the dcc bench's own duty code accepts NaN

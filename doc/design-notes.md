@@ -290,7 +290,7 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   (7.5 %): a band capacitor switched out still loads its stage through its floating bottom plate (about
   0.16 fF fitted to the band tables), so a bit is worth C²/(C + p); caps of 0.31 / 0.56 / 1.06 / 2.10 fF
   brought it to 20.8 % with 5 % range margins (ring bench on a branch), and that ring bench then stopped in
-  kvco_ratio at ss −40 °C, ss 105 °C and tt −40 °C, where K_VCO at VL read between −100 and +300 MHz/V. The product keeps the starved-stage ring with the re-planned band capacitors (next note); the
+  kvco_ratio at ss −40 °C, ss 105 °C and tt −40 °C, where K_VCO at VL read between −100 and +300 MHz/V. The product kept the starved-stage ring with the re-planned band capacitors (next note; replaced by the five-stage ring of the third attempt, below); the
   restoring-inverter ring stays an attempt on the record (g_p rows pending), and benches/ring_inj.py stays
   as the test of the ring's memory: on the product ring with its re-planned band capacitors it reads
   m = 0.43 (m_early 0.50, m_late 0.34; tt_025c, N = 14, band 6, `python benches/ring_inj.py --corner tt_025c
@@ -331,3 +331,131 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   transistor is below threshold at 0.3·vdd (kvco_ratio 15.9–61.4 at −40 °C, 3.4–5.5 at 105 °C). The loop
   gain cannot hold its rows over VL..VH with this tuning stage; it needs a decision on the stage (pending:
   kvco_window).
+
+### Ring memory, third attempt: five starved stages (finding L1)
+- **The starved-stage ring still remembered the injected cycle (m = 0.43).** Two carriers, found with
+  benches/ring_inj.py (tt, N = 14): the pmos-only band switch let each capacitor's top plate creep below the
+  switch's threshold through the low phase; and with three starved stages each ramp filled most of the half
+  period, so s2 and fb turned as soon as they reached the rail and a pulse cut short by an injected edge
+  moved the next fb fall by about a fifth of the offset (s1's fall 1.6 ps, s2's rise 1.7 ps more, fb's fall
+  3.7 ps more for a 40 ps shift). Tries, m at tt, N = 14: transmission-gate band switches with the old
+  capacitors 0.17 (vctrl at 624 mV, outside the window); the same with capacitors re-fitted for three stages
+  0.19; stage switches at 8 fins 0.22; starvers at twice the fins, same current, 0.16; five starved stages
+  0.019 (0.006 with the doubled starvers). Fix (spice/vco_ring.sp): five starved stages behind the NAND
+  mux, every band switch a transmission gate with local bit inverters, the band capacitors adding up over
+  the ring to 1:2:4:8 units of 0.46 fF with their wire load (bit 0 on s2, bit 1 on s3 and s4, bit 2 on s1–s4,
+  bit 3 on s1–s4 and fb; 0.1 fF fixed a node). A capacitor behind a transmission gate counts fully at every
+  band, so the top step has to stay under about 9 % of f for 25 % overlap at ss 105 °C. m = 0.024 (tt),
+  0.056 (tt, N = 18), 0.030 (ss_105c), 0.018 (ff_m40c) (ring_inj runs on the helper branch wt-ring3).
+  Loop on that branch (before the path mismatch and the loads below): g_p 0.055–0.083 and g_c 0.10–0.40 at
+  every corner and N; spur −34.7 dBc at ff_m40c, N = 18 (−38.5 before; at mc = 0 −41.8, against about −56 back-calculated for the three-stage ring).
+- **The five-stage ring's spur.** At fb every reference cycle repeats the same pattern (ff_m40c, N = 18,
+  shortened decks on wt-ring3): the injected cycle 1.08 ps long, periods drifting smoothly to −0.08 ps while
+  ref is high, a −0.23 ps blip at ref's falling edge, recovery while ref is low. Ruled out: vctrl ripple
+  (under 0.07 mV), the off capacitors' plates (static), the floating mux node. The blip is the ref
+  conditioner kicking the shared vpb and ibias lines (−0.31 / −0.18 mV; 50 fF on both removed most of it);
+  the drift fits the divider's state-dependent load on fb (matched buffers to the divider's inputs removed
+  it in a run that had not settled: not confirmed). Not yet tried in the product: buffered divider inputs
+  with equal delay, a bias copy of its own for the conditioner.
+- **Kept.** The three-stage ring met the spur row at ff_m40c, N = 18 with the pump's mismatch only; with the
+  paths in the mismatch run (next note) its worst shift is 8–11 ps and the phase error and spur rows fail at
+  every corner, where the five-stage ring's paths shift 3.2–4.3 ps worst (sharper edges into the first
+  gates). The five-stage ring is the product. In the CI run of commit 86eda25 (with the loads and mismatch
+  run below): g_p 0.023–0.066 at every corner and N (rows loop_gp_* met), g_c 0.27 / 0.22 (tt), 0.13 / 0.11
+  (ss_105c), 0.58 / 0.59 (ff_m40c, over its 0.45: K_VCO 9.2 GHz/V at band 10), every loop locked, spur at
+  mc = 0 −45.8 to −55.4 dBc.
+
+### Path mismatch and pump headroom (findings L4, L5)
+- **The paths after the conditioned reference were in no mismatch run (L4).** benches/paths.sp (ring and
+  divider, mc = 1 in every device, N = 14, band 8, vctrl at vmid, ibias from the bias block) runs the start
+  of MDLL mode: the start edge is an injected edge (refc → mx with sel = 1), a second ref edge with M cleared
+  gives refc → refg, the ring's own edges fb → mx, fb's 14th rise fb → fbg. The paths' shift is
+  ((refc → refg) − (fb → fbg)) − ((refc → mx) − (fb → mx)), seed less mc = 0; pump.mismatch_shifts adds it to
+  the pump's balance shift seed by seed, and the loop bench adds the worst total to phase_err_ps and
+  spur_dbc. refc → refg at the start edge carries M's switching (0.7–3.8 ps a seed), hence the second edge.
+  On the three-stage ring the paths read 10.9 / 13.5 / 9.3 ps worst (tt / ss_105c / ff_m40c; scratch runs of
+  mismatch_shifts on wt-paths), by group σ at tt: mux 3.3 ps, divider inputs and gates 2.1, ring stages 1.0,
+  conditioner 0.5; the shift goes as ΔVt over the slope of the starved fb and refc edges, and four times the
+  fins on the mux and divider inputs gave only 4.0 → 3.4 ps σ while slowing the ring from 262 to 298 ps.
+  With the five-stage ring the paths' worst shift is 4.3 ps at ss_105c (loop bench, CI run below).
+- **Pump match at the window's edges (L5).** With 20-fin up sources the replica amplifier's output pb sat at
+  the bottom of its range (0.16 V) at VH, ss_105c: match 6.55 % there, 1.5 % at VL. Fix (spice/cp.sp): up
+  source and replica at 40 fins a device, still four high: pb at 0.28 V, match 0.28 / 0.15 / 0.65 % at VL /
+  vmid / VH at ss_105c, 0.12 % or less at tt and ff (pump bench on wt-paths); currents and K unchanged. Cost:
+  the zero-skew charge rose from about 21 to 50 aC, the mc = 0 balance moved −0.5 ps at tt and −0.8 ps at ss.
+  Tried, not kept: two-high stacks with twice the fins, worst balance shift 4.9 ps at tt.
+- **The pump's mismatch decks had not settled.** From 0 V, nb carries the PLL-mode diode's 944 fins of gate
+  on 10 µA, about 3 ns: seed 2 at tt read 37 and 22 aC in its two zero-skew cycles (0.15 ps of balance). Fix:
+  pb, dmp and nb start at the pump's own operating point for the same seed; a warm-up and one zero-skew cycle
+  at 2 ns, the ±20 ps cycles at 1 ns; 7 ns instead of 11, within 0.003 ps of a settled 2 ns reference at tt
+  and ss. A 2 ps step moved the balance 0.75 ps (mc = 0, tt), so the pump decks stay at 1 ps; the paths deck
+  runs at 2 ps (within 0.13 ps of 1 ps).
+
+### Trim steps in lock (issue section 6)
+- The loop bench presets trim 31 and, after its lock figures' cycles, steps it to 32 at a reference edge
+  (every bit changes at one edge, 60 ps after it, 20 ps edges) and back three cycles later; rows trim_edges
+  (output edges per reference cycle other than N from the step on) and trim_peak (largest |e_k| after it,
+  at most 20 ps). First run (tt, three-stage ring, bench run before fcnt): e_k −6.14, −2.12, −2.65, −1.92 ps
+  after +1, 2.76, 0.90, 1.18 after −1 (N = 18), no missing or extra edge; the plan's bound is 10 ps.
+
+### fcnt (issue section 7)
+- **No operating point.** ngspice found no DC solution (gmin and source stepping, transient op): the TSPC
+  prescaler's dynamic nodes. Fix: the bench deck starts from a full, consistent .ic state with uic; the same
+  lines load a starting count, which is how short windows reach the carries and the wrap.
+- **Retimer.** With a TSPC second stage the retimed enable sagged below vdd/2 in every fb/4-high phase at
+  ss_105c, when the clock gate uses it (a TSPC output floats while it holds). Fix: both retimer flops static
+  master-slave (+14 devices).
+- **Bench step.** At a 7 or 10 ps maximum step ngspice stopped on "timestep too small" at the fb driver's
+  first inverter (cause not found). Fix: maximum step min(5 ps, T_fb/40).
+- **Reset.** A direct reset in every slave latch took 263 devices; the higher slaves need none (once the bit
+  below is cleared its clock is high and the slave copies the cleared master): 243 devices, and rst must stay
+  high 0.5 ns (clearing 511 ripples through nine stages in 210 ps at ss); the logic holds it a reference cycle.
+- **fcnt in the loop deck.** fcnt's 243 devices cost the loop deck a third more CPU a time point whether or
+  not they switch (12 ns of the loop deck: 68.7 CPU-s; with fcnt on fb 93.6 s; with fcnt's input tied low
+  90.3 s: the device count, not the activity). fcnt is stopped through a lock run, so the loop bench carries
+  only its input stage (fcnt_in, the same devices as in spice/fcnt.sp) on fb. That stage's 4 fins, with the
+  divider's whole input stage (8 fins, where the ring bench had modelled 4), slow the ring by about 2 % at a
+  band: the ring bench now loads fb and refc as the top does.
+
+### CI time, second pass (issue section 9)
+- **div bench.** 15 transients of about 40 s a corner, and the whole bench again in signoff's fault rerun.
+  Now: the two ends of what the divider must count, 3.5 GHz and the test top (4.5 GHz lies between on both
+  counts: the dynamic nodes hold longest at 3.5 GHz, the select margins are smallest at the top), one gated
+  edge in PLL mode instead of two, 2 ps at every frequency (ss_105c, 6.5 GHz, N = 18, race release: 1 ps read
+  the same count, a sel margin 0.11 ps wider and a path skew 0.007 ps larger at twice the CPU; scratch runs of
+  the deck), three transients side by side (signoff's fault rerun otherwise leaves five cores idle).
+- **Loop bench.** A larger step: at 3 ps the CPU fell only 18 % (the step control already works below 2 ps at
+  edges), the fit residual doubled and the static error moved 0.1 ps (tt N = 14; ss N = 18 read g_c 0.140,
+  phase error 5.23 ps, spur −32.8 dBc against 0.130, 5.18, −32.9 at 2 ps; scratch signoff sim runs with
+  LOOP_TSTEP=3p): not kept. A 3 ps phase step put the moved ref edges between grid points and the ss_105c,
+  N = 18 deck stopped on "timestep too small" at that edge (it reran at 1 ps): the step is 4 ps, a whole number
+  of both steps. 23 compared cycles left vctrl moving 2.1 mV over the lock window at ss_105c, N = 18 (locked =
+  0; fcnt's load had moved the preset to band 15, g_c 0.096): 26 kept. The mismatch decks run beside the loop
+  run (one ngspice process more), free-running presets are 3.5 ns.
+- **Trim steps in CI.** CI run of commit 86eda25: no missing or extra edge at any corner or N; trim_peak
+  6.16 / 6.54 (tt), 4.88 / 4.36 (ss_105c), 7.57 / 6.72 ps (ff_m40c).
+- **The whole run.** CI run of commit 86eda25: 2022 s on this host (2365 s at commit 37aa1c5), 12707 CPU-s of
+  benches, 8639 of them the loop's six runs (1369–1477 s each, with fcnt's input stage, the five-stage ring,
+  the paths' mismatch decks and the trim steps added); still over the 30-minute aim (pending: ci_time).
+
+### Duty-cycle corrector, second pass (finding L6)
+- **Systematic duty error followed vcont: mean 1.16 % at ss_105c over 50 seeds, worst 2.11 %** (make dcc-50
+  on the helper branch wt-dcc50 before its fix). Cause, from detector-only runs with vcont held (scratch
+  decks): the pump's switch-side nodes x1 and y2 swing between vcont and the dump node each cycle and carry
+  C·(vdmp − vcont) into C1, 1.2–1.8 % of duty per 100 mV of vcont − vdd/2; the single shared clock
+  inverter's pull-up/pull-down difference, −0.38 % at ss_105c. Fix (spice/dcc_det.sp): a 5-transistor
+  follower holds the dump node at vcont in place of the 2 × 5 kΩ divider (its tail on ibdcc's gate, 26–46 µA
+  against the divider's 70 µA; input pair 48 fins, mirror 24: at 24 + 8 fins its 1/gm left 5–13 mV, now
+  3–9 mV); two shared clock inverters, ckt through two more and ckb through the gate and one inverter.
+- **With the ckb gate at 4 + 5 fins the error moved −0.6 % per 100 mV of vcont**: ckb led ckt, so each switch
+  pair changed over off-centre by an amount that depends on vcont. Fix: 2 + 3 fins; tt and ff became flat
+  over vcont 0.29–0.41 V. make dcc-50: mean / sigma / worst 0.175 / 0.384 / 1.55 % at tt_025c, 0.331 / 0.411 /
+  1.15 % at ss_105c (0.541 / 0.421 / 1.64 and 1.157 / 0.475 / 2.11 before; runs on wt-dcc50 at commit
+  09170a7). Ten seeds at ff_m40c read sigma 0.44 % (0.34 before; adding devices reshuffles every later
+  device's draw, so the seeds are not paired with the old design). Left: I1/I2 moves −0.9 % per 100 mV of
+  vcont at ss_105c (the pmos diode's gate at 0.28 V against vcont's 0.30–0.37 V).
+- **dcc bench voided at ss_105c by "singular matrix".** One seed's operating point came from ngspice's
+  transient op after source stepping failed. Fix (benches/dcc.py): that pattern stands when ngspice reports
+  the transient op finished (tests/test_dcc_measure.py: a failed transient op and a singular matrix in the
+  transient still fail the run); each seed starts from the mc = 0 state as .nodeset (tt: seeds without an
+  operating point 3 → 1), the dump node preset with vcont.
