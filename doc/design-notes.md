@@ -360,7 +360,7 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
 - **Kept.** The three-stage ring met the spur row at ff_m40c, N = 18 with the pump's mismatch only; with the
   paths in the mismatch run (next note) its worst shift is 8–11 ps and the phase error and spur rows fail at
   every corner, where the five-stage ring's paths shift 3.2–4.3 ps worst (sharper edges into the first
-  gates). The five-stage ring is the product. In the CI run of commit 86eda25 (with the loads and mismatch
+  gates). The five-stage ring is the product. In the CI run of commit 97691e3 (with the loads and mismatch
   run below): g_p 0.023–0.066 at every corner and N (rows loop_gp_* met), g_c 0.27 / 0.22 (tt), 0.13 / 0.11
   (ss_105c), 0.58 / 0.59 (ff_m40c, over its 0.45: K_VCO 9.2 GHz/V at band 10), every loop locked, spur at
   mc = 0 −45.8 to −55.4 dBc.
@@ -432,11 +432,12 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   of both steps. 23 compared cycles left vctrl moving 2.1 mV over the lock window at ss_105c, N = 18 (locked =
   0; fcnt's load had moved the preset to band 15, g_c 0.096): 26 kept. The mismatch decks run beside the loop
   run (one ngspice process more), free-running presets are 3.5 ns.
-- **Trim steps in CI.** CI run of commit 86eda25: no missing or extra edge at any corner or N; trim_peak
+- **Trim steps in CI.** CI run of commit 97691e3: no missing or extra edge at any corner or N; trim_peak
   6.16 / 6.54 (tt), 4.88 / 4.36 (ss_105c), 7.57 / 6.72 ps (ff_m40c).
-- **The whole run.** CI run of commit 86eda25: 2022 s on this host (2365 s at commit 37aa1c5), 12707 CPU-s of
-  benches, 8639 of them the loop's six runs (1369–1477 s each, with fcnt's input stage, the five-stage ring,
-  the paths' mismatch decks and the trim steps added); still over the 30-minute aim (pending: ci_time).
+- **The whole run.** CI run of commit 97691e3: 1871 s on this host (2365 s at commit 37aa1c5; 2022 s at
+  commit 86eda25, the same benches, with a scratch loop run beside it at its start), 11293 CPU-s of benches, 7948 of them
+  the loop's six runs (1268–1384 s each, with fcnt's input stage, the five-stage ring, the paths' mismatch
+  decks and the trim steps added); still over the 30-minute aim (pending: ci_time).
 
 ### Duty-cycle corrector, second pass (finding L6)
 - **Systematic duty error followed vcont: mean 1.16 % at ss_105c over 50 seeds, worst 2.11 %** (make dcc-50
