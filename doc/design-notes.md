@@ -460,3 +460,20 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   the transient op finished (tests/test_dcc_measure.py: a failed transient op and a singular matrix in the
   transient still fail the run); each seed starts from the mc = 0 state as .nodeset (tt: seeds without an
   operating point 3 → 1), the dump node preset with vcont.
+
+### Capture range and the window's ends (findings L1, S1, L2)
+- **Capture from 40 ps (make capture-40, tt_025c, N = 18, commit 041d0fa, five-stage ring).** e_k 39.8, 27.8,
+  22.7, 22.9, 18.6, 15.3, 12.4, 10.0 ... −0.99 ps: no alternation, locked; g_c 0.176, g_p 0.046 over the
+  large-signal settling (residual 0.11 ps). On the three-stage ring the same run settled through an
+  alternating start (40.2, −2.2, 22.7, 12.9, 16.0 ...), and from 60 ps its probe cycle produced no gated fb
+  edge (not analysed, not repeated). The largest start error that settles on the five-stage ring is not
+  bracketed: 40 ps is the largest run.
+- **make loop-edges (commit 041d0fa, N = 18, band search at 0.32 and 0.58 of vdd).** Near VH both corners lock:
+  ss_105c band 14 at 386 mV, g_c 0.128, g_p 0.070; ff_m40c band 6 at 465 mV, g_c 0.313, g_p 0.025. Near VL
+  neither does within the run: at ss_105c band 15 is the top band and reaches only 4.32 GHz at VL, so the
+  loop climbs from 290 to 302 mV from 31.9 ps of start error (g_c 0.085 over it, locked = 0); at ff_m40c,
+  band 13 from 195 mV, e_k stays near −13 ps and vctrl runs down 0.5 mV a cycle to 177 mV (g_c 0.018): below
+  about 0.27·vdd the cold tuning starver no longer tunes, which is the kvco_ratio of 15–58 at −40 °C seen as
+  a loop that cannot lock there. The logic's window comparator would flag lo and step the band; the tuning
+  stage is the open item (pending: kvco_window).
+
