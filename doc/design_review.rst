@@ -135,8 +135,8 @@ a budget fails), low (a hand-off or a record).
        memory of the injected pulse gave the rest (m = 0.44, benches/ring_inj.py). A ring with restoring
        inverters and an AOI22 mux (m ≤ 0.014) made a −19 to −22 dBc spur and was not kept; the product ring
        has five starved stages and transmission-gate band switches (m 0.018–0.056): g_p 0.023–0.066 at
-       every corner and N. g_c at ff_m40c 0.58 / 0.59, over its row (K_VCO, L2). Capture from 40 ps
-       settled on the three-stage ring; not repeated on the five-stage ring
+       every corner and N. g_c at ff_m40c 0.58 / 0.59, over its row (K_VCO, L2). From 40 ps of start
+       error the five-stage ring settles without alternating (make capture-40); larger not run
      - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N,
        rows loop_gc_* (loop_gc_max pending), loop_gp_* (met); benches/ring_inj.py for m; ``make
        capture-range``
@@ -145,8 +145,8 @@ a budget fails), low (a hand-off or a record).
      - G_C 0.04–0.26 from VL to VH at tt
      - high
      - open: the ring bench prints kvco_ratio (15.2–57.8 at −40 °C on the five-stage ring: the 1-fin tuning
-       starver is below threshold at VL); the tuning stage is not redesigned; ``make loop-edges`` is built
-       and was not run
+       starver is below threshold at VL); ``make loop-edges``: locks near VH at ss_105c and ff_m40c, not
+       near VL (ff_m40c g_c 0.018); the tuning stage is not redesigned
      - ring bench kvco_ratio at every corner and temperature end (pending: kvco_window)
    * - L3
      - The band plan spends range where none is needed
