@@ -1,7 +1,6 @@
 # ==============================================================================
 # fcnt.py               Ring-cycle counter bench: runs and checks
 # ==============================================================================
-import re
 import sys
 import time
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from luarin import spice  # noqa: E402
+from luarin import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "fcnt.sp"
 F_TOP = 10.4e9          # 1.2 x the ring's top: band 15 at VH reaches 8.64 GHz (ff, 105 C)
@@ -27,21 +26,6 @@ RUNS = (
     ("top", F_TOP, 0.083e-9, 8e-9, 501, 0, False, True),
 )
 NAMES = ["fb", "cnt_en", "rst", "q4", "en_r", "gclk"] + [f"c{k}" for k in range(9)] + ["ovf", "i_vdd"]
-
-
-def deck(params):
-    text = DECK.read_text()
-    for name, value in params.items():
-        text, n = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", rf"\g<1>{value}", text, count=1, flags=re.M)
-        if n != 1:
-            raise spice.SimulationError(f"benches/fcnt.sp has no .param {name}")
-    return text
-
-
-def crossings(t, x, level, rising=True):
-    b = x > level
-    i = np.nonzero((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
-    return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
 
 
 def sample(w, name, when):
@@ -73,7 +57,7 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
         preset, ovf0 = 0, 0
 
     # passed edges: q4 rises with en_r high, en_r settled at each
-    q4 = crossings(t, w["q4"], vdd / 2)
+    q4 = measure.crossings(t, w["q4"], vdd / 2, "rise")
     q4 = q4[q4 < t_fall + T_READ]
     en = sample(w, "en_r", q4)
     if np.any((en > 0.1 * vdd) & (en < 0.9 * vdd)):
@@ -82,8 +66,8 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
     n = len(passed)
 
     # gated clock: one full pulse per passed edge, none later
-    g_up = crossings(t, w["gclk"], vdd / 2)
-    g_dn = crossings(t, w["gclk"], vdd / 2, rising=False)
+    g_up = measure.crossings(t, w["gclk"], vdd / 2, "rise")
+    g_dn = measure.crossings(t, w["gclk"], vdd / 2, "fall")
     if len(g_up) != n:
         errors.append(f"{len(g_up)} gclk rises for {n} passed edges")
     for a in g_up:
@@ -93,8 +77,8 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
             errors.append(f"runt gclk pulse at {a * 1e9:.3f} ns")
 
     # cnt_en window as it reaches fcnt
-    e_up = crossings(t, w["cnt_en"], vdd / 2)
-    e_dn = crossings(t, w["cnt_en"], vdd / 2, rising=False)
+    e_up = measure.crossings(t, w["cnt_en"], vdd / 2, "rise")
+    e_dn = measure.crossings(t, w["cnt_en"], vdd / 2, "fall")
     if len(e_up) != 1 or len(e_dn) != 1:
         raise spice.SimulationError(f"{name}: cnt_en has {len(e_up)} rises and {len(e_dn)} falls")
     window = e_dn[0] - e_up[0]
@@ -150,7 +134,7 @@ def main():
         d = spice.run_dir(name)
         (d / "corner.spice").write_text(f".include {spice.corner_header()}\n")
         (d / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
-        spice.run(deck(params), d, "fcnt", expect=("fcnt.txt",))
+        spice.run(spice.deck_params(DECK, params), d, "fcnt", expect=("fcnt.txt",))
         w = spice.read_wrdata(d / "fcnt.txt", NAMES)
         errs, ok = check(name, f, t_w, preset, ovf0, rst0, top, w, vdd)
         errors += len(errs)

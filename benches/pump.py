@@ -329,18 +329,6 @@ def has_cells(netlist, cells):
     return all(re.search(rf"^\s*\.subckt\s+{c}\b", text, re.M) for c in cells)
 
 
-def paths_deck(params):
-    """benches/paths.sp with its .option seed and .param values replaced."""
-    text = PATHS_DECK.read_text()
-    for name, value in params.items():
-        pat = r"^\.option seed=\S+" if name == "seed" else rf"(^\.param\b.*?\b{name}=)(\S+)"
-        rep = f".option seed={value}" if name == "seed" else rf"\g<1>{value}"
-        text, n = re.subn(pat, rep, text, count=1, flags=re.M)
-        if n != 1:
-            raise spice.SimulationError(f"paths.sp has no .param {name}")
-    return text
-
-
 def path_delays(w, vdd, tstart, tref2, n=PATHS_N):
     """Delays (s) of one paths.sp run: rm = refc -> mx at the start edge (an injected edge), fm = fb -> mx
     over the ring's own rises 3..N-1, rd = refc -> refg at the second ref edge (M = 0, as in lock), rd0 the
@@ -380,14 +368,14 @@ def paths_run(workdir, header, netlist, vdd, params):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "corner.spice").write_text(f".include {header}\n")
     (workdir / "cells.spice").write_text(f".include {netlist}\n")
-    text = paths_deck(params)
+    text = spice.deck_params(PATHS_DECK, params)
     try:
         spice.run(text, workdir, "paths", expect=["paths.dat"])
     except spice.SimulationError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
         print(f"# {workdir.name}: {exc}; again at a 1 ps step", file=sys.stderr)
-        spice.run(paths_deck({**params, "tmax": "1p"}), workdir, "paths", expect=["paths.dat"])
+        spice.run(spice.deck_params(PATHS_DECK, {**params, "tmax": "1p"}), workdir, "paths", expect=["paths.dat"])
     w = spice.read_wrdata(workdir / "paths.dat", ["refc", "refg", "fb", "fbg", "mx"])
     tp = {k: spice_time(v) for k, v in re.findall(r"\b(tstart|tref2)=(\S+)", text)}
     return path_delays(w, vdd, tp["tstart"], tp["tref2"])

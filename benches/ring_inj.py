@@ -54,24 +54,15 @@ def header_text(corner):
     return "\n".join(lines) + "\n"
 
 
-def deck_with(params):
-    text = DECK.read_text()
-    for name, value in params.items():
-        text, n = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", rf"\g<1>{value}", text, count=1, flags=re.M)
-        if n != 1:
-            raise spice.SimulationError(f"ring_inj.sp has no .param {name}")
-    return text
-
-
 def run(work, params):
     """One deck run; a run stopped by 'timestep too small' at the 2 ps step is run again at 1 ps."""
     try:
-        spice.run(deck_with(params), work, "ring_inj", expect=["inj.txt"])
+        spice.run(spice.deck_params(DECK, params), work, "ring_inj", expect=["inj.txt"])
     except spice.SimulationError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
         print(f"# {work.name}: {exc}; again at a 1 ps step", file=sys.stderr)
-        spice.run(deck_with({**params, "tmax": "1p"}), work, "ring_inj", expect=["inj.txt"])
+        spice.run(spice.deck_params(DECK, {**params, "tmax": "1p"}), work, "ring_inj", expect=["inj.txt"])
     w = spice.read_wrdata(work / "inj.txt", ["fb", "refc", "mx", "sel", "selb", "s1", "s2"])
     return w
 

@@ -124,6 +124,22 @@ def run(deck_text, workdir, name, timeout_s=None, expect=()):
     return text
 
 
+def deck_params(path, params):
+    """The deck at path with each .param name's value (and "seed": its .option seed) replaced; a name the deck
+    does not set raises SimulationError."""
+    import re
+    text = Path(path).read_text()
+    for name, value in params.items():
+        if name == "seed":
+            pat, rep = r"^\.option seed=\S+", f".option seed={value}"
+        else:
+            pat, rep = rf"(^\.param\b.*?\b{name}=)(\S+)", rf"\g<1>{value}"
+        text, n = re.subn(pat, rep, text, count=1, flags=re.M)
+        if n != 1:
+            raise SimulationError(f"{Path(path).name} has no {'.option seed' if name == 'seed' else '.param ' + name}")
+    return text
+
+
 def meas(log_text, name):
     """The value of a .meas result NAME in an ngspice log; a failed or missing measure raises."""
     m = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE | re.IGNORECASE)

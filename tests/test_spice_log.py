@@ -1,5 +1,7 @@
-"""Which ngspice log lines void a run (luarin.spice.log_failures). Log excerpts typed in here, in the form
-ngspice 45 prints them."""
+"""Which ngspice log lines void a run (luarin.spice.log_failures), and deck parameters set by name. Log excerpts
+typed in here, in the form ngspice 45 prints them."""
+import pytest
+
 from luarin import spice
 
 OP_HEAD = "Note: No compatibility mode selected!\n"
@@ -45,3 +47,17 @@ def test_singular_matrix_in_a_transient_is_a_failure_even_if_a_later_stepping_co
            "No. of Data Rows : 1000\n"
            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert len(spice.log_failures(log)) == 1
+
+
+def test_deck_params_replaces_each_named_value(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* t\n.option seed=1\n.param a=1 b=2\n.param c=3\n.end\n")
+    text = spice.deck_params(deck, {"b": "5", "c": "7", "seed": 4})
+    assert ".param a=1 b=5" in text and ".param c=7" in text and ".option seed=4" in text
+
+
+def test_deck_params_refuses_a_name_the_deck_lacks(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* t\n.param a=1\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.deck_params(deck, {"z": "2"})
