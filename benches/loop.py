@@ -178,20 +178,20 @@ def ring_point(n, band, vdd, vctrl, workdir, tag):
 def preset(n, vdd, workdir):
     """Preset band and vctrl, as the logic's band search and a vctrl offset would leave them.
 
-    Band: four binary steps toward N·f_ref with vctrl near vmid, then the nearer of the last two bands (the
-    plan's search). vctrl: from two points of the chosen band's curve (vmid and 30 mV toward the aim), the
+    Band: four binary steps toward N·f_ref with vctrl at V_AIM (vmid unless make loop-edges sets it), then the nearer of the last two bands (the
+    plan's search). vctrl: from two points of the chosen band's curve (V_AIM and 30 mV toward the aim), the
     value at which the ring runs E_START slow; the loop's probe run then corrects it.
     """
     target = n * F_REF
-    vmid = V_AIM * vdd
+    v_aim = V_AIM * vdd
     band, step, seen = 8, 4, {}
     for _ in range(4):
-        seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
+        seen[band] = ring_point(n, band, vdd, v_aim, workdir, f"band{band}")
         band = band - step if seen[band][1] > target else band + step
         band = min(max(band, 0), 15)
         step = max(step // 2, 1)
     if band not in seen:
-        seen[band] = ring_point(n, band, vdd, vmid, workdir, f"band{band}")
+        seen[band] = ring_point(n, band, vdd, v_aim, workdir, f"band{band}")
     best = min(seen, key=lambda b: abs(seen[b][1] - target))
     f_start = target / (1 + E_START / T_REF)
     v1, f1 = seen[best]

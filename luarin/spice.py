@@ -127,7 +127,6 @@ def run(deck_text, workdir, name, timeout_s=None, expect=()):
 def deck_params(path, params):
     """The deck at path with each .param name's value (and "seed": its .option seed) replaced; a name the deck
     does not set raises SimulationError."""
-    import re
     text = Path(path).read_text()
     for name, value in params.items():
         if name == "seed":
