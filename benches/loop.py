@@ -178,9 +178,10 @@ def ring_point(n, band, vdd, vctrl, workdir, tag):
 def preset(n, vdd, workdir):
     """Preset band and vctrl, as the logic's band search and a vctrl offset would leave them.
 
-    Band: four binary steps toward N·f_ref with vctrl at V_AIM (vmid unless make loop-edges sets it), then the nearer of the last two bands (the
-    plan's search). vctrl: from two points of the chosen band's curve (V_AIM and 30 mV toward the aim), the
-    value at which the ring runs E_START slow; the loop's probe run then corrects it.
+    Band: four binary steps toward N·f_ref with vctrl at V_AIM (vmid unless make loop-edges sets it), then
+    the nearer of the last two bands (the plan's search). vctrl: from two points of the chosen band's curve
+    (V_AIM and 30 mV toward the aim), the value at which the ring runs E_START slow; the loop's probe run
+    then corrects it.
     """
     target = n * F_REF
     v_aim = V_AIM * vdd
