@@ -15,11 +15,13 @@ DECK = ROOT / "benches" / "fcnt.sp"
 F_TOP = 10.4e9          # 1.2 x the ring's top: band 15 at VH reaches 8.64 GHz (ff, 105 C)
 T_EN = 1e-9             # cnt_en rises on a reference edge and falls one or two 250 MHz cycles later
 T_READ = 2.5e-9         # read after cnt_en falls: the retimer drains within 1.5 fb / 4 periods
+READ_PERIODS = 1.6      # below 2.4 GHz the read waits this many fb / 4 periods instead
 T_HOLD = 0.5e-9         # the count must still hold this much later
 T_RST = 0.5e-9          # rst pulse of the overflow run
 # The first run's rst clears 511 with ovf set: above bit 0 the reset ripples up the count, 9 stages.
 RUNS = (
     # name, f_fb, fb's first rise, window, preset, ovf preset, rst at the start, overflow run
+    ("f1p6", 1.6e9, 0.173e-9, 8e-9, 37, 0, False, False),     # under band 0 at VL (1.71 GHz, ss -40 C)
     ("f3p5", 3.5e9, 0.137e-9, 4e-9, 511, 1, True, False),
     ("f4p0", 4.0e9, 0.211e-9, 4e-9, 124, 0, False, False),
     ("f4p5", 4.5e9, 0.050e-9, 4e-9, 253, 0, False, False),
@@ -41,6 +43,10 @@ def read(w, when, vdd):
     return int(sum(b << k for k, b in enumerate(bits[:9]))), bool(bits[9])
 
 
+def t_read(f):
+    return max(T_READ, READ_PERIODS * 4 / f)
+
+
 def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
     """Errors of one run, and for the overflow run whether every ovf check held.
 
@@ -58,7 +64,7 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
 
     # passed edges: q4 rises with en_r high, en_r settled at each
     q4 = measure.crossings(t, w["q4"], vdd / 2, "rise")
-    q4 = q4[q4 < t_fall + T_READ]
+    q4 = q4[q4 < t_fall + t_read(f)]
     en = sample(w, "en_r", q4)
     if np.any((en > 0.1 * vdd) & (en < 0.9 * vdd)):
         errors.append("en_r changing at a q4 rise")
@@ -86,8 +92,8 @@ def check(name, f, t_w, preset, ovf0, rst0, top, w, vdd):
         errors.append(f"{n} passed edges against f/4 x window = {f / 4 * window:.2f}")
 
     expect = ((preset + n) % 512, bool(ovf0) or preset + n >= 512)
-    got = read(w, t_fall + T_READ, vdd)
-    held = read(w, t_fall + T_READ + T_HOLD, vdd)
+    got = read(w, t_fall + t_read(f), vdd)
+    held = read(w, t_fall + t_read(f) + T_HOLD, vdd)
     if got is None:
         errors.append("unsettled bit at the read")
     elif got != expect:
@@ -125,7 +131,7 @@ def main():
     vdd = spice.header_vdd()
     errors, overflow, power = 0, 0, None
     for name, f, t_fb, t_w, preset, ovf0, rst0, top in RUNS:
-        t_rst = T_EN + t_w + T_READ + T_HOLD
+        t_rst = T_EN + t_w + t_read(f) + T_HOLD
         t_stop = t_rst + (T_RST + 0.5e-9 if top else 0)
         params = {"ffb": f"{f:.6g}", "tfb": f"{t_fb:.4g}", "ten": f"{T_EN:.4g}", "tw": f"{t_w:.4g}",
                   "rs1": int(rst0), "trs2": f"{t_rst:.4g}", "tre2": f"{t_rst + T_RST:.4g}", "rs2": int(top),
