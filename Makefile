@@ -47,7 +47,7 @@ edges-%: $(VENV)/.stamp
 	    --corner $(firstword $(subst -, ,$*)) --at ndiv=18 --out build/signoff/edges-$*
 
 # capture range (findings L1, S1): the loop from larger start errors, tt_025c, N = 18 (make -j4 capture-range)
-CAPTURE_PS := 20 30 40 50
+CAPTURE_PS := 20 30 40 50 60 70
 capture-range: $(foreach e,$(CAPTURE_PS),capture-$(e))
 capture-%: $(VENV)/.stamp
 	LOOP_E_START_PS=$* $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c --at ndiv=18 \

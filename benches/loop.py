@@ -417,6 +417,8 @@ def main():
     # the reference's own share of e_k: the interval that ends at STEP_EDGE is STEP_PS longer
     phase_k = np.zeros(len(e_k))
     phase_k[STEP_EDGE] = -STEP_PS * 1e-12
+    if st.count_errors:
+        note(f"output edges per reference cycle: {' '.join(str(int(c)) for c in counts_all)} (N = {n})")
     fit = measure.loop_gains(e_k[1:], phase_k[1:], offset=True)
     # the last TAIL_CYCLES reference cycles
     last = refg[-(TAIL_CYCLES + 1):]

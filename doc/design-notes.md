@@ -466,8 +466,17 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   22.7, 22.9, 18.6, 15.3, 12.4, 10.0 ... −0.99 ps: no alternation, locked; g_c 0.176, g_p 0.046 over the
   large-signal settling (residual 0.11 ps). On the three-stage ring the same run settled through an
   alternating start (40.2, −2.2, 22.7, 12.9, 16.0 ...), and from 60 ps its probe cycle produced no gated fb
-  edge (not analysed, not repeated). The largest start error that settles on the five-stage ring is not
-  bracketed: 40 ps is the largest run.
+  edge (not analysed, not repeated).
+- **Capture bracketed (make capture-50, capture-60, capture-70 at commit 37f6242, tt_025c, N = 18).** From
+  49.6 ps: e_k 49.6, 24.9, 31.3, 28.6, 23.8, 20.2 ... −0.93 ps; from 58.4 ps: 58.4, 39.1, 33.4, 33.5, 27.6,
+  24.0 ... −0.87 ps (the dip at the second edge is the bench's 4 ps reference step at edge 2). Both settle
+  without alternating, though neither meets the lock criterion within the 26 compared cycles (worst e_k over
+  the window 6.8 and 8.6 ps; g_c 0.155, g_p 0.135 over the large-signal series from 58.4 ps). Set for 70 ps
+  (its probe read 58.9 ps before the preset moved), the first compared cycles held 17, 9 and 19 output edges
+  and vctrl ran to the rail (698 mV): the injected edge fell outside the divider's select window and a count
+  slipped, so the loop was not captured. The largest start error that settles lies between 58.4 and about
+  70 ps; the logic's hand-over from PLL mode is to stay well inside 58 ps (the plan's 40 ps). The loop bench
+  now prints the output edges per reference cycle when a count slips (capture-70 stopped in the fit).
 - **make loop-edges (commit 041d0fa, N = 18, band search at 0.32 and 0.58 of vdd).** Near VH both corners lock:
   ss_105c band 14 at 386 mV, g_c 0.128, g_p 0.070; ff_m40c band 6 at 465 mV, g_c 0.313, g_p 0.025. Near VL
   neither does within the run: at ss_105c band 15 is the top band and reaches only 4.32 GHz at VL, so the
