@@ -417,6 +417,14 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   divider's whole input stage (8 fins, where the ring bench had modelled 4), slow the ring by about 2 % at a
   band: the ring bench now loads fb and refc as the top does.
 
+- **Counts under band 0, and a fault.** The band search runs fb down to band 0 at VL: 1.71 GHz at ss
+  −40 °C (ring bench, CI run of commit 97691e3). The fcnt bench adds a 1.6 GHz run over an 8 ns window; below
+  2.4 GHz the read waits 1.6 fb/4 periods instead of 2.5 ns (the retimer drains within 1.5). It reads 3
+  passed edges and the exact count at tt_025c, ss_105c and ff_m40c (signoff sim runs before commit
+  b972205). fcnt's [[fault]] (tests/faults/fcnt_retimer_phase.patch: the second retimer flop on the first
+  one's q4 phase, so en_r changes while q4 is high) reads fcnt_errors 7 and fcnt_overflow 0 at tt: an
+  extra gated-clock pulse in every window (signoff sim on a patched copy).
+
 ### CI time, second pass (issue section 9)
 - **div bench.** 15 transients of about 40 s a corner, and the whole bench again in signoff's fault rerun.
   Now: the two ends of what the divider must count, 3.5 GHz and the test top (4.5 GHz lies between on both
@@ -455,6 +463,10 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   09170a7). Ten seeds at ff_m40c read sigma 0.44 % (0.34 before; adding devices reshuffles every later
   device's draw, so the seeds are not paired with the old design). Left: I1/I2 moves −0.9 % per 100 mV of
   vcont at ss_105c (the pmos diode's gate at 0.28 V against vcont's 0.30–0.37 V).
+- **50 seeds at ff_m40c (make dcc-50 CORNER=ff_m40c, commit 37f6242).** Mean / sigma / worst 0.367 / 0.542 /
+  2.96 %: sigma over the plan's 0.43 %, and seed 24 settles at 47.04 % with 60 % input at 4.5 GHz (47.18 %
+  at 3.5 GHz; tau 42–85 ns against 10–40 ns for most seeds), over the duty row's 2 %; seed 25 reads about
+  −1.2 %. The CI's seeds 1..10 pass the rows; with seed 24 they would not (pending: dcc_sigma).
 - **dcc bench voided at ss_105c by "singular matrix".** One seed's operating point came from ngspice's
   transient op after source stepping failed. Fix (benches/dcc.py): that pattern stands when ngspice reports
   the transient op finished (tests/test_dcc_measure.py: a failed transient op and a singular matrix in the
