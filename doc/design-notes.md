@@ -498,3 +498,17 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   a loop that cannot lock there. The logic's window comparator would flag lo and step the band; the tuning
   stage is the open item (pending: kvco_window).
 
+
+### K_VCO over the window and the corners (findings L1, L2)
+- **g_c follows K_VCO/f, which followed the tuning starvers' threshold.** g_c = N·I_cp·K_T/C_tot with
+  K_T = K_VCO/f²; in the CI run of commit 97691e3, g_c/(N·K_T) is within a factor 2 over the corners
+  (C_tot and I_cp), while K_VCO/f at vmid reads 1.84 /V at ff −40 °C and 0.75 /V at ss 105 °C (ring bench),
+  so g_c spans 0.11 (ss_105c) to 0.59 (ff_m40c), wider than the row's 0.1–0.45 allows. Each starved stage
+  had a 1-fin lvt nmos on vctrl beside its 2-fin bias starver: cold, that device is below threshold at VL
+  and steep near vmid (kvco_ratio 15–58 at −40 °C).
+- **Attempt 1: slvt tuning starvers (scratch branch wt-slvt at commit 37f6242, the seven vctrl devices as
+  nmos_slvt).** Ring bench: kvco_ratio 15.2 → 2.67 (ff −40 °C), 3.38 → 1.75 (ff 105 °C), 57.8 → 5.03 (ss
+  −40 °C), 5.51 → 1.99 (ss 105 °C); K_VCO/f at vmid 1.97 / 0.92 /V (ff −40 / 105 °C) and 1.59 / 0.88 (ss):
+  the window evens out, the corners do not (ss_105c against ff_m40c 2.2×, 2.45× before). Loop at ff_m40c,
+  N = 18 (band 8, K_VCO 8.5 GHz/V): g_c 0.567, g_p 0.061, phase error 5.68 ps, spur −31.2 dBc. Not kept:
+  g_c stays over 0.45.
