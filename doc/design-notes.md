@@ -467,6 +467,17 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   2.96 %: sigma over the plan's 0.43 %, and seed 24 settles at 47.04 % with 60 % input at 4.5 GHz (47.18 %
   at 3.5 GHz; tau 42–85 ns against 10–40 ns for most seeds), over the duty row's 2 %; seed 25 reads about
   −1.2 %. The CI's seeds 1..10 pass the rows; with seed 24 they would not (pending: dcc_sigma).
+- **Seed 24's cause (helper branch wt-dcc3, not on main).** The bias block's mismatch spreads the
+  detector's pump current over 50–170 µA at ff_m40c; seed 24 has 53 µA, the lowest of the 50. The steering
+  switches move a fixed charge at each edge that depends on vcont (the nmos switches pull the duty down,
+  the pmos push it up), and against 53 µA the 40 + 40-fin switches put −1.6 to +0.3 % on a static
+  I2/(I1 + I2) of 49.2 % (detector runs with vcont held; with the bias block's mismatch off, 173 µA, the
+  curve is flat). Tried: 10 + 20 fins (seed 24 1.22 %; I2 lost headroom at ss_105c, −10 % over vcont
+  0.28–0.44 V); 20 + 40 fins (seed 24 1.30 %, ten seeds at ff 0.230 / 0.438 %, but ss_105c's mean rose from
+  0.26 to 0.63 %, over the plan's 0.5 %: the old nmos charge had hidden ss's I1/I2 headroom slope). Not
+  kept; the next step needs I1/I2 headroom at ss (a replica holding the pmos diode's drain at vcont) before
+  the switch size can be set. The bench presets the dump node, so it does not see the follower's offset at
+  low current (−13.9 mV on seed 24, about −0.5 % of duty).
 - **dcc bench voided at ss_105c by "singular matrix".** One seed's operating point came from ngspice's
   transient op after source stepping failed. Fix (benches/dcc.py): that pattern stands when ngspice reports
   the transient op finished (tests/test_dcc_measure.py: a failed transient op and a singular matrix in the
@@ -512,3 +523,24 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   the window evens out, the corners do not (ss_105c against ff_m40c 2.2×, 2.45× before). Loop at ff_m40c,
   N = 18 (band 8, K_VCO 8.5 GHz/V): g_c 0.567, g_p 0.061, phase error 5.68 ps, spur −31.2 dBc. Not kept:
   g_c stays over 0.45.
+- **Attempts 2 and 3: current-summing tuning (helper branch wt-tune, commits f5084f0 and d462cee; not on
+  main).** The vctrl starvers go; vctrl drives a degenerated pmos_slvt pair (96 fins a side, R_s 2.2 kΩ,
+  6-fin tails) against vrf = 0.45·vdd from a local ladder, and the pair's vrf-side drain feeds a 32-fin
+  summing diode that also takes half of ibias and a fixed share from a 2-fin pmos with its gate at vss;
+  every starver carries a share of the sum. Attempt 2 (the pair and ibias copy alone, R_s 4 kΩ, wider
+  starvers and switches): K/f 1.39 / 0.79 /V (ff −40 / 105 °C), 1.41 / 0.83 (ss), kvco_ratio 1.37–1.58,
+  but range_low missed at ff 105 °C (4.43 GHz) and, with band units doubled, trim_conversion 0.0052 % at ff
+  −40 °C; loop at ff_m40c, N = 14 (R_s 4.6 kΩ): g_c 0.224, g_p 0.004. The sum rose 40–45 % from −40 to
+  105 °C, so K/f fell 1.6× hot. Attempt 3 adds the fixed share, which falls hot: ring bench at every corner
+  and both ends, every ring row met, K/f 1.07–1.46 /V (1.36× over the six ends, the budget 1.3×),
+  kvco_ratio 1.48–2.88, drift at fixed codes 1–8 % end to end (6–21 % before); loop at ff_m40c: g_c 0.319 /
+  0.268, g_p −0.067 / 0.027, phase error 4.09 / 3.61 ps, spur −38.7 / −36.2 dBc (N = 14 / 18), all loop rows
+  met; ring memory m under 0.02 at every corner. Not kept at this step: (a) at ss_105c (both N) and tt_025c,
+  N = 18 the loop bench stopped in its probe cycle ("fb_edges is empty"): the tuning reference vrf, a
+  25 kΩ / 20 fF ladder, took about 1.5 ns from zero, so the free-running preset decks (measured 1.5–3.5 ns
+  after a start from zero) read the ring 3–4 % fast, the first compared edge came about 190 ps late, the
+  divider's select window opened after ref rose and the ring stopped; a 22k / 18k ladder with no capacitor
+  (commit f6aa08c on that branch, 0.15 ns) is not yet run; (b) the trim step fell to 0.036–0.047 % and the
+  trim reach to 2.3–2.6 % end to end (the architecture's 0.17–0.25 % step and 4 % drift budget), because
+  trim now acts on half of ibias inside a larger sum; (c) ring power 0.16–0.42 mW (0.04–0.09 before). The
+  next step takes attempt 3 with the ladder fix and a trim share re-planned against the sum.
