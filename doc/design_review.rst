@@ -135,8 +135,9 @@ a budget fails), low (a hand-off or a record).
        memory of the injected pulse gave the rest (m = 0.44, benches/ring_inj.py). A ring with restoring
        inverters and an AOI22 mux (m ≤ 0.014) made a −19 to −22 dBc spur and was not kept; the product ring
        has five starved stages and transmission-gate band switches (m 0.018–0.056): g_p 0.023–0.066 at
-       every corner and N. g_c at ff_m40c 0.58 / 0.59, over its row (K_VCO, L2). From 40 ps of start
-       error the five-stage ring settles without alternating (make capture-40); larger not run
+       every corner and N. g_c at ff_m40c 0.58 / 0.59, over its row (K_VCO, L2; three tuning-stage
+       attempts recorded, none on main). The loop settles without alternating from 58.4 ps of start error;
+       set for 70 ps a count slips (make capture-50, -60, -70)
      - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N,
        rows loop_gc_* (loop_gc_max pending), loop_gp_* (met); benches/ring_inj.py for m; ``make
        capture-range``
@@ -146,7 +147,10 @@ a budget fails), low (a hand-off or a record).
      - high
      - open: the ring bench prints kvco_ratio (15.2–57.8 at −40 °C on the five-stage ring: the 1-fin tuning
        starver is below threshold at VL); ``make loop-edges``: locks near VH at ss_105c and ff_m40c, not
-       near VL (ff_m40c g_c 0.018); the tuning stage is not redesigned
+       near VL (ff_m40c g_c 0.018). Attempts (design notes): slvt starvers (kvco_ratio 2.7–5.0 cold, corners
+       unchanged); current-summing tuning from a degenerated pmos pair with a fixed share (kvco_ratio
+       1.48–2.88, K_VCO/f 1.07–1.46 /V, ff loop rows met) not kept: the loop stopped in its probe at ss_105c
+       on a slow tuning reference, and the trim step fell to 0.04 %
      - ring bench kvco_ratio at every corner and temperature end (pending: kvco_window)
    * - L3
      - The band plan spends range where none is needed
@@ -180,8 +184,9 @@ a budget fails), low (a hand-off or a record).
      - the detector's clock drivers are tapered chains at fan-out 2–3 into the steering gates; the dcc bench
        takes ibdcc from the bias block (bias in its cells); the buffer's last stage is 110 fins (edge_ps
        under 20 ps, project row dcc_edge). A follower holds the dump node at vcont and two shared clock
-       inverters feed the phases: 50-seed mean 0.18 / 0.33 %, sigma 0.38 / 0.41 % at tt / ss_105c; ff's 10
-       seeds read sigma 0.44 % (pending: dcc_sigma)
+       inverters feed the phases: 50-seed mean 0.18 / 0.33 %, sigma 0.38 / 0.41 % at tt / ss_105c; at
+       ff_m40c 0.37 / 0.54 %, and seed 24 reads 2.96 % (the steering switches' edge charge against its low
+       pump current; switch sizes that mend it raise ss's mean: pending dcc_sigma)
      - dcc bench duty_err_pct, duty_err_mean_pct, edge_ps at every corner; ``make dcc-50 CORNER=...``
    * - L7
      - Two measurement paths accept bad input

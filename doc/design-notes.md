@@ -445,7 +445,9 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
 - **The whole run.** CI run of commit 97691e3: 1871 s on this host (2365 s at commit 37aa1c5; 2022 s at
   commit 86eda25, the same benches, with a scratch loop run beside it at its start), 11293 CPU-s of benches, 7948 of them
   the loop's six runs (1268–1384 s each, with fcnt's input stage, the five-stage ring, the paths' mismatch
-  decks and the trim steps added); still over the 30-minute aim (pending: ci_time).
+  decks and the trim steps added); still over the 30-minute aim (pending: ci_time). CI run of commit 75d69ee
+  (the same benches, fcnt's 1.6 GHz run and its [[fault]] added): 1748 s, 10953 CPU-s of benches, the two
+  fault reruns 115 s; inside the aim by under a minute, with equal figures in every row.
 
 ### Duty-cycle corrector, second pass (finding L6)
 - **Systematic duty error followed vcont: mean 1.16 % at ss_105c over 50 seeds, worst 2.11 %** (make dcc-50
