@@ -539,7 +539,7 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   0.268, g_p −0.067 / 0.027, phase error 4.09 / 3.61 ps, spur −38.7 / −36.2 dBc (N = 14 / 18), all loop rows
   met; ring memory m under 0.02 at every corner. Not kept at this step: (a) at ss_105c (both N) and tt_025c,
   N = 18 the loop bench stopped in its probe cycle ("fb_edges is empty"): the tuning reference vrf, a
-  25 kΩ / 20 fF ladder, took about 1.5 ns from zero, so the free-running preset decks (measured 1.5–3.5 ns
+  25 kΩ / 20 fF ladder, took about 1 ns from zero (a 10 ns scratch run of the ss_105c preset deck: 170, 231, 281, 294 mV at 0.5, 1, 2, 3 ns), so the free-running preset decks (measured 1.5–3.5 ns
   after a start from zero) read the ring 3–4 % fast, the first compared edge came about 190 ps late, the
   divider's select window opened after ref rose and the ring stopped; a 22k / 18k ladder with no capacitor
   (commit f6aa08c on that branch, 0.15 ns) is not yet run; (b) the trim step fell to 0.036–0.047 % and the
