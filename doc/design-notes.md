@@ -447,7 +447,7 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   the loop's six runs (1268–1384 s each, with fcnt's input stage, the five-stage ring, the paths' mismatch
   decks and the trim steps added); still over the 30-minute aim (pending: ci_time). CI run of commit 75d69ee
   (the same benches, fcnt's 1.6 GHz run and its [[fault]] added): 1748 s, 10953 CPU-s of benches, the two
-  fault reruns 115 s; inside the aim by under a minute, with equal figures in every row.
+  fault reruns 115 s; inside the aim by under a minute, with equal figures in every row. CI run of commit e481aa5 (text changes only): 1659 s, 10128 CPU-s, the same figures.
 
 ### Duty-cycle corrector, second pass (finding L6)
 - **Systematic duty error followed vcont: mean 1.16 % at ss_105c over 50 seeds, worst 2.11 %** (make dcc-50
