@@ -23,6 +23,9 @@ from luarin import spice  # noqa: E402
 
 T_RAMP = 200e-9
 T_END = 400e-9
+# At 0.2 ns the ramp at tt stopped on "timestep too small" at vdd near 0.4 V, as the ring-current mix
+# came up (code 0); 0.05 ns runs through at every corner.
+T_MAX = "0.05n"
 OUTS = ["ibias", "ibcp", "ibdcc", "ibcmp"]
 
 DECK = """* bias bench: supply ramp from 0 V
@@ -66,8 +69,9 @@ Nldc ldc ldc vss vss nmos_lvt nfin=2
 Nlcm lcm lcm vss vss nmos_lvt nfin=2
 * rshunt: at ff -40 C the operating point at code 63 found no solution by gmin or source stepping, and
 * ngspice's fallback transient op returned every node at 0 V, the supply too; 1 TOhm on every node (0.7 pA
-* at most, against microamp outputs) lets the operating point converge
-.options method=trap rshunt=1e12
+* at most, against microamp outputs) let it converge. With the ring-current mix it failed again there, and
+* converges with 1000 Newton iterations in place of the default 100 (itl1).
+.options method=trap rshunt=1e12 itl1=1000
 .control
 set wr_singlescale
 set wr_vecnames
@@ -85,7 +89,7 @@ def main():
     for c in codes:
         loop += [f"alterparam code={c}", "reset", "op",
                  f"wrdata op{c}.txt i(vmib) i(vmcp) i(vmdc) i(vmcm) i(vsup) v(vdd)",
-                 "reset", f"tran 0.1n {T_END:.4g} 0 0.2n uic",
+                 "reset", f"tran 0.1n {T_END:.4g} 0 {T_MAX} uic",
                  f"wrdata ramp{c}.txt i(vmib) i(vmcp) i(vmdc) i(vmcm) v(vdd)"]
     deck = DECK.format(header=spice.corner_header(), netlist=spice.cells_netlist(), tr=f"{T_RAMP:.4g}",
                        te=f"{T_END:.4g}", loop="\n".join(loop))

@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from luarin import measure, spice  # noqa: E402
+from luarin import loopdesign, measure, spice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump  # noqa: E402  (the pump bench's mismatch runs)
@@ -76,6 +76,12 @@ PROBE_CYCLES = 1           # compared cycles of the probe run that trims the vct
 # preset phase error of the first compared cycle (fb late): the loop_start row asks >= 10 ps; from 34 ps (tt,
 # N = 18) the loop was caught in a period-two state (doc/design-notes.md); make capture-range sets larger ones
 E_START = float(os.environ.get("LOOP_E_START_PS", "13")) * 1e-12
+# make pll-settle: PLL mode (inj_en = 0) from a free-running offset for LOOP_PLL_CYCLES, then the hand-over to
+# MDLL mode at a reference edge and LOOP_MDLL_CYCLES more
+PLL_CYCLES = int(os.environ.get("LOOP_PLL_CYCLES", "0"))
+PLL_OFFSET = float(os.environ.get("LOOP_F_OFFSET", "0.02"))
+MDLL_AFTER = int(os.environ.get("LOOP_MDLL_CYCLES", "12"))
+PLL_E_HANDOVER = 40e-12   # the plan's hand-over: |e_k| inside 40 ps
 SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd) "
         "v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)")
 
@@ -242,7 +248,7 @@ def ref_pwl(t_stop, step_at=None, step=0.0, edge=20e-12):
     return " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in pts)
 
 
-def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0, tstep=TSTEP, trim_pwl=None):
+def loop_deck(n, band, vdd, v_start, t_stop, step_at=None, step=0.0, tstep=TSTEP, trim_pwl=None, t_inj=None):
     # rstb and vc_hold release 1 ns after a ref falling edge: by then fb has answered that edge (it rises
     # about a ring stage chain after ref falls while the mux passes ref), so the release cannot race an fb
     # edge into the count. cp_en (which also releases the PFD's reset) follows one reference cycle later,
@@ -260,7 +266,7 @@ xrd refi ref vddb 0 bench_drv
 vrst rstb 0 pwl(0 0 {t_rel:.6g} 0 {t_rel + edge:.6g} {{vdd}})
 vhold vc_hold 0 0
 vcpen cp_en 0 pwl(0 0 {t_cp:.6g} 0 {t_cp + edge:.6g} {{vdd}})
-vinj inj_en 0 {{vdd}}
+{inj_source(t_inj, edge)}
 xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo fb vdd 0 mdll_core
 {FCNT_STOPPED}
 * the converter's sampling switches
@@ -279,6 +285,13 @@ wrdata mux.dat v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)
 .endc
 .end
 """
+
+
+def inj_source(t_inj, edge):
+    """inj_en: MDLL mode throughout (t_inj None), or PLL mode until the hand-over at t_inj."""
+    if t_inj is None:
+        return "vinj inj_en 0 {vdd}"
+    return f"vinj inj_en 0 pwl(0 0 {t_inj:.6g} 0 {t_inj + edge:.6g} {{vdd}})"
 
 
 _STEP = [TSTEP]             # the step of the next loop deck: TSTEP_RETRY once a deck of this run needed it
@@ -349,8 +362,67 @@ def mismatch(vdd, workdir):
     return sh
 
 
+def bw_fit_mhz(fit):
+    """The -3 dB point of the fitted recursion (luarin.loopdesign.fit_bw_hz), MHz. A fit that peaks above
+    -3 dB up to f_ref/2 reads f_ref/2; an unstable fit has no bandwidth and fails the run."""
+    bw = loopdesign.fit_bw_hz(fit.g_c, fit.g_p, F_REF)
+    if bw is not None:
+        return bw / 1e6
+    roots = np.roots([1.0, -(1.0 - fit.g_c - fit.g_p), -fit.g_p])
+    if np.max(np.abs(roots)) >= 1.0:
+        raise spice.SimulationError(f"the fitted loop (g_c {fit.g_c:.3f}, g_p {fit.g_p:.3f}) is unstable")
+    note(f"the fitted response stays above -3 dB up to f_ref/2: bw_fit_mhz printed as {F_REF / 2e6:g}")
+    return F_REF / 2e6
+
+
+def main_pll(n, vdd, work, t_start):
+    """make pll-settle: PLL mode from a free-running offset of PLL_OFFSET, then the hand-over."""
+    target = n * F_REF
+    band, seen, kvco, _ = preset(n, vdd, work / "preset")
+    f_start = target * (1 + PLL_OFFSET)
+    v1, f1 = ring_point(n, band, vdd, V_AIM * vdd, work / "preset", f"pll{band}")
+    v_start = v1 + (f_start - f1) / kvco
+    v2, f2 = ring_point(n, band, vdd, v_start, work / "preset", f"pll{band}b")
+    v_start = v2 + (f_start - f2) / kvco
+    note(f"PLL mode: band {band}, vctrl preset {v_start * 1e3:.1f} mV for {PLL_OFFSET * 100:+.1f} % "
+         f"(free-running {f2 / 1e9:.4f} GHz at {v2 * 1e3:.1f} mV; K_VCO {kvco / 1e9:.3f} GHz/V)")
+    t_ring_start = T0 + RESET_CYCLES * T_REF
+    t_inj = t_ring_start + (PLL_CYCLES + 1) * T_REF + TRIM_DELAY
+    n_cmp = PLL_CYCLES + MDLL_AFTER
+    t_stop = t_ring_start + n_cmp * T_REF + 0.3e-9
+    tstep = run_loop(work, "loop", n, band, vdd, v_start, t_stop, t_inj=t_inj)
+    w = spice.read_wrdata(work / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])
+    t = w["time"]
+    refg = measure.crossings(t, w["refg"], vdd / 2, "rise")
+    fbg = measure.crossings(t, w["fbg"], vdd / 2, "rise")
+    out = measure.crossings(t, w["ck_out"], vdd / 2, "rise")
+    refg = refg[refg > t_ring_start + T_REF / 2]
+    e = measure.edge_errors(refg, fbg)
+    vc = np.interp(refg, t, w["vctrl"])
+    counts = measure.counts_per_ref(out, refg)
+    np.savetxt(work / "e_k.csv", np.column_stack([refg, e, vc]), delimiter=",", header="t_s,e_k_s,vctrl_v",
+               comments="")
+    e_pll = e[:PLL_CYCLES]
+    settled = measure.settle_index(e_pll, PLL_E_HANDOVER)
+    note(f"e_k in PLL mode (ps): {' '.join(f'{x * 1e12:.1f}' for x in e_pll)}")
+    note(f"e_k after the hand-over (ps): {' '.join(f'{x * 1e12:.2f}' for x in e[PLL_CYCLES:])}")
+    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.1f}' for x in vc)}")
+    note(f"output edges per reference cycle: {' '.join(str(int(c)) for c in counts)} (N = {n})")
+    after = counts[PLL_CYCLES:]
+    spice.emit("pll_settle_cycles", settled if settled is not None else PLL_CYCLES)
+    spice.emit("pll_e_handover_ps", abs(float(e_pll[-1])) * 1e12)
+    spice.emit("pll_peak_ps", float(np.max(np.abs(e_pll))) * 1e12)
+    spice.emit("handover_count_errors", int(np.sum(np.abs(after - n))))
+    spice.emit("handover_e_last_ps", abs(float(e[-1])) * 1e12)
+    spice.emit("preset_band", band)
+    spice.emit("tstep_ps", float(tstep.rstrip("p")))
+    spice.emit_times(t_start)
+
+
 def main():
     n = int(float(spice.env("SIGNOFF_NDIV")))
+    if PLL_CYCLES:
+        return main_pll(n, corner_vdd(), spice.run_dir(), time.time())
     vdd = corner_vdd()
     work = spice.run_dir()
     t_start = time.time()
@@ -456,6 +528,7 @@ def main():
     spice.emit("start_err_ps", start_err * 1e12)
     spice.emit("g_c", fit.g_c)
     spice.emit("g_p", fit.g_p)
+    spice.emit("bw_fit_mhz", bw_fit_mhz(fit))
     spice.emit("fit_static_ps", fit.e_inf * 1e12)
     spice.emit("fit_residual_ps", fit.residual_rms * 1e12)
     spice.emit("phase_err_ps", phase_err_mc)

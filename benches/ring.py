@@ -21,6 +21,7 @@ WINDOW = (VL, VMID, VH)
 DV = 0.010                 # K_VCO: central difference of +-10 mV
 K_TARGETS = (3.5e9, 4.0e9, 4.5e9)
 TRIM_MID = 32
+TEMPS = (-40.0, 105.0)     # the drift runs the bands in use at the other end too
 
 # walk timing
 EDGE = 20e-12              # ramp of every code and control change
@@ -157,8 +158,8 @@ wrdata {name}.txt v(fb) i(vdr) i(vdb)
 .end
 """
 
-# Trim sweep on the bias alone, its ibias into a copy of the ring's 4-fin starving diode (at DC the ring's
-# ibias node is that diode and gates). Codes follow the Gray sequence from 32, one bit a change. The
+# Trim sweep on the bias alone, its ibias into a copy of the ring's ibias diode, a 4-stack of 16 fins (at DC
+# the ring's ibias node is that diode and gates). Codes follow the Gray sequence from 32, one bit a change. The
 # decode gates' outputs couple 20 mV above vdd as a bit rises, and at ff -40 C the transient stopped on
 # a too-small step whenever its step had grown past about 4 ps there (gear or trap, 5 to 30 ps maximum);
 # vbrk's breakpoints hold the step under 4 ps for 60 ps after each change. A .dc sweep of the code needs
@@ -179,7 +180,10 @@ rbrk brk 0 1meg
 * bias; the ring's starving diode on ibias, read by vib
 xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb vss bias
 vib ibias ibiasr 0
-Nnbd ibiasr ibiasr vss vss nmos_lvt nfin=4
+Nnbd0 ibiasr ibiasr nbd0 vss nmos_lvt nfin=16
+Nnbd1 nbd0 ibiasr nbd1 vss nmos_lvt nfin=16
+Nnbd2 nbd1 ibiasr nbd2 vss nmos_lvt nfin=16
+Nnbd3 nbd2 ibiasr vss vss nmos_lvt nfin=16
 Nlcp ibcp ibcp vss vss nmos_lvt nfin=2
 Nldc ibdcc ibdcc vss vss nmos_lvt nfin=2
 Nlcm ibcmp ibcmp vss vss nmos_lvt nfin=2
@@ -242,11 +246,12 @@ def bit_sources(band, code, vctrl, starts, vdd):
     return "\n".join(src)
 
 
-def walk(name, segments, tmax, cycles, vdd):
+def walk(name, segments, tmax, cycles, vdd, header=None):
     """One transient through segments [(band, code, vctrl fraction, length, settle, skip)].
 
     Edges count from settle after a segment's start; skip of them are dropped, then cycles whole cycles
-    are measured. Returns (f, ring power, bias power) for each segment.
+    are measured. Returns (f, ring power, bias power) for each segment. header: the corner header to run
+    with (the corner's own by default).
     """
     grid = float(tmax.rstrip("p")) * 1e-12
     for start in ("uic",) if NO_OP else ("op", "uic"):
@@ -257,7 +262,7 @@ def walk(name, segments, tmax, cycles, vdd):
         band = [0] + [s[0] for s in segments]
         code = [TRIM_MID] + [s[1] for s in segments]
         vctrl = [VMID] + [s[2] for s in segments]
-        deck = WALK.format(title=f"walk {name}", header=spice.corner_header(), netlist=spice.cells_netlist(),
+        deck = WALK.format(title=f"walk {name}", header=header or spice.corner_header(), netlist=spice.cells_netlist(),
                            sources=bit_sources(band, code, vctrl, starts[:-1], vdd), tstop=starts[-1],
                            tmax=tmax, name=name, rshunt=RSHUNT, uic="" if start == "op" else " uic")
         try:
@@ -312,6 +317,21 @@ def predicted_period(p, band, x):
     a, b = p[(0, x)], p[(15, x)]
     u = band / 15
     return max(a + (b - a) * u, a * (b / a) ** u)
+
+
+def other_temperature_header(rd):
+    """A copy of the corner header at the other end of the temperature range (-40 <-> 105 C)."""
+    text = Path(spice.corner_header()).read_text()
+    temp = float(spice.env("SIGNOFF_TEMP"))
+    other = TEMPS[1] if temp == TEMPS[0] else TEMPS[0]
+    if temp not in TEMPS:
+        raise spice.SimulationError(f"the ring bench runs at {TEMPS[0]} or {TEMPS[1]} C, not {temp:g}")
+    new, count = re.subn(r"^\.temp\s+\S+", f".temp {other:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError(f"{spice.corner_header()}: no single .temp line")
+    path = rd / f"header_{other:g}C.spice"
+    path.write_text(new)
+    return path, temp, other
 
 
 def hold_sweep(vdd):
@@ -417,6 +437,15 @@ def main():
     kv = rw.kvco(fk[:, :, 0], fk[:, :, 1], DV)
     fit = {c: x[0] for c, x in zip((0, TRIM_MID, 63), r[18:])}
 
+    # drift at fixed codes: the bands in use at VL, vmid and VH, trim 32, at the other temperature end
+    header2, temp, other = other_temperature_header(rd)
+    segs = [band_segment(b, TRIM_MID, x, 1.15 / f[b, j], MARGIN) for b in kb for j, x in enumerate(WINDOW)]
+    r = walk("drift", segs, STEP_BANDS, CYCLES_BANDS, vdd, header=header2)
+    f_other = np.array([x[0] for x in r]).reshape(3, 3)
+    f_here = f[kb, :]
+    f_cold, f_hot = (f_here, f_other) if temp < other else (f_other, f_here)
+    drift = (f_hot / f_cold - 1) * 100
+
     # trim at the band nearest 4 GHz: every step from the starving currents through f(I); the checked steps
     # measured directly at 1 ps
     direct, fd = trim_walk(bt, 1 / f[bt, 1], ibias, vdd)
@@ -457,6 +486,9 @@ def main():
     for i, b in enumerate(kb):
         print(f"# K_VCO band {b}: " + ", ".join(f"{kv[i, j] / 1e6:.0f} MHz/V at {WINDOW[j] * vdd:.3f} V"
                                                  for j in range(3)))
+    for i, b in enumerate(kb):
+        print(f"# drift band {b}, -40 -> 105 C at trim {TRIM_MID}: " +
+              ", ".join(f"{drift[i, j]:+.2f} % at {WINDOW[j]:.2f} vdd" for j in range(3)))
     for name, cpu, points in RUNS:
         print(f"# run {name}: {points} time points, {cpu:.1f} s cpu")
 
@@ -468,7 +500,12 @@ def main():
     spice.emit("trim_step_min_pct", float(steps.min()))
     spice.emit("trim_conv_err_pct", max(abs(direct[k] - converted[k]) for k in pairs))
     spice.emit("trim_band", bt)
-    spice.emit("trim_reach_pct", float((fit[63] - fit[0]) / fit[TRIM_MID] * 100))
+    reach_down = (1 - fit[0] / fit[TRIM_MID]) * 100
+    reach_up = (fit[63] / fit[TRIM_MID] - 1) * 100
+    spice.emit("trim_reach_pct", min(reach_down, reach_up))
+    spice.emit("trim_reach_down_pct", reach_down)
+    spice.emit("trim_reach_up_pct", reach_up)
+    spice.emit("drift_pct", float(np.max(np.abs(drift))))
     for name, k in zip(("3p5", "4p0", "4p5"), kv[:, 1]):
         spice.emit(f"kvco_mhz_per_v_{name}", k / 1e6)
     kf = kv[:, 1] / fk[:, 1].mean(axis=1)

@@ -124,6 +124,47 @@ def mdll_bw_hz(g_c, g_r=0.0, f_ref=F_REF):
     return 0.5 * (lo + hi)
 
 
+def _signed(x, name):
+    if x is None or isinstance(x, bool) or not isinstance(x, (Real, np.floating, np.integer)):
+        raise ValueError(f"{name} must be a real number (got {x!r})")
+    x = float(x)
+    if not math.isfinite(x):
+        raise ValueError(f"{name} must be finite (got {x})")
+    return x
+
+
+def fit_bw_hz(g_c, g_p, f_ref=F_REF):
+    """-3 dB frequency (Hz) of the recursion fitted to a transistor loop, e[k+1] = (1 - g_c - g_p)*e[k] +
+    g_p*e[k-1], with g_p of either sign (a one-cycle kick that is taken back, or one that adds).
+
+    H is mdll_response's with G_R = g_p. Returns None for an unstable fit, or when |H| stays above -3 dB up to
+    f_ref/2 (a peaked loop).
+    """
+    g_c = _pos(g_c, "g_c")
+    g_p = _signed(g_p, "g_p")
+    f_ref = _pos(f_ref, "f_ref")
+    if np.max(np.abs(np.roots([1.0, -(1.0 - g_c - g_p), -g_p]))) >= 1.0:
+        return None
+
+    def mag2(f):
+        zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / f_ref)
+        h = zi * (g_c + g_p - g_p * zi) / (1.0 - (1.0 - g_c - g_p) * zi - g_p * zi ** 2)
+        return np.abs(h) ** 2 - 0.5
+
+    f = np.linspace(0.0, f_ref / 2, 4001)
+    below = np.flatnonzero(mag2(f) <= 0)
+    if below.size == 0:
+        return None
+    lo, hi = f[below[0] - 1], f[below[0]]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if mag2(mid) > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
 # ---------------------------------------------------------------------------------------------- PLL
 
 def pll_loop_gain(f, icp, kvco_hz_per_v, n, r, c1, c2):
@@ -163,6 +204,70 @@ def pll_phase_margin_deg(icp, kvco_hz_per_v, n, r, c1, c2):
     w = 2 * math.pi * fc
     c_tot = c1 + c2
     return math.degrees(math.atan(w * r * c1) - math.atan(w * r * c1 * c2 / c_tot))
+
+
+# ---------------------------------------------------------------------------------------- PLL settling
+
+@dataclass
+class Settling:
+    """PLL mode from a frequency offset: timing error at the PFD each reference cycle and what it reached."""
+    e: np.ndarray                # e_k, s (fb edge minus ref edge: positive while the ring is slow)
+    v: np.ndarray                # vctrl less its start value, V, at each reference edge
+    cycles: int | None           # first k from which |e| stays within e_max (None: never, or a slip)
+    peak: float                  # largest |e|, s
+    slipped: bool                # |e| reached a reference period: the tristate PFD slips a cycle
+
+
+def pll_settle(icp, kvco_hz_per_v, n, r, c1, c2, offset, e_max=40e-12, cycles=96, f_ref=F_REF):
+    """PLL mode (inj_en = 0) from a fractional frequency offset of the free-running ring (positive: fast).
+
+    Each reference cycle the pump puts Q = I_cp*e_k on vctrl (the node of C2), which is a short pulse against
+    the filter's time constants. Between charges C2 and C1 share it through R with
+    tau = R*C1*C2/C_tot, so vctrl moves as v_c + (C1/C_tot)*d*exp(-t/tau) (v_c the shared level, d the
+    difference across R), and the ring's timing error follows its frequency:
+
+        e_k+1 = e_k - T_ref*offset - (K_VCO/f_out) * integral of vctrl over the cycle.
+
+    Runs 4*cycles cycles; cycles (the result) counts from the start to the last cycle outside e_max.
+    """
+    icp = _pos(icp, "icp")
+    kvco = _pos(kvco_hz_per_v, "kvco_hz_per_v")
+    n = _pos(n, "n")
+    r = _pos(r, "r")
+    c1 = _pos(c1, "c1")
+    c2 = _pos(c2, "c2")
+    offset = _signed(offset, "offset")
+    e_max = _pos(e_max, "e_max")
+    f_ref = _pos(f_ref, "f_ref")
+    t = 1.0 / f_ref
+    f_out = n * f_ref
+    ct = c1 + c2
+    tau = r * c1 * c2 / ct
+    decay = math.exp(-t / tau)
+    steps = 4 * int(_pos(cycles, "cycles"))
+    e = np.zeros(steps + 1)
+    v = np.zeros(steps + 1)
+    v1 = v2 = 0.0
+    slipped = False
+    for k in range(steps):
+        v2 += icp * e[k] / c2
+        vc = (c1 * v1 + c2 * v2) / ct
+        d = v2 - v1
+        integral = vc * t + (c1 / ct) * d * tau * (1.0 - decay)
+        v2 = vc + (c1 / ct) * d * decay
+        v1 = vc - (c2 / ct) * d * decay
+        e[k + 1] = e[k] - t * offset - kvco / f_out * integral
+        v[k + 1] = v2
+        if abs(e[k + 1]) >= t:
+            slipped = True
+            e, v = e[:k + 2], v[:k + 2]
+            break
+    outside = np.flatnonzero(np.abs(e) > e_max)
+    settled = None
+    if not slipped:
+        last = int(outside[-1]) + 1 if outside.size else 0
+        settled = last if last < steps - cycles else None
+    return Settling(e=e, v=v, cycles=settled, peak=float(np.max(np.abs(e))), slipped=slipped)
 
 
 # ------------------------------------------------------------------------------------------- design
