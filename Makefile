@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range pending venv
+.PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -29,8 +29,10 @@ signoff: $(VENV)/.stamp
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 # main job
+# A missed row is printed and does not stop the plot; a run that printed no figures fails it (luarin.plot_lock).
 loop-tt: $(VENV)/.stamp
-	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c
+	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c || \
+	    echo "== loop-tt: signoff sim reported a row missed or not measured (above); the plot needs both runs' figures"
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
 	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 doc/plots/lock_tt.png
 
@@ -52,6 +54,19 @@ capture-range: $(foreach e,$(CAPTURE_PS),capture-$(e))
 capture-%: $(VENV)/.stamp
 	LOOP_E_START_PS=$* $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c --at ndiv=18 \
 	    --out build/signoff/capture-$*
+
+# capture range at the process corners (finding T1): make -j4 capture-corners, or one as
+# make cap-ss_105c-18-50 (corner, N, start error in ps); no mismatch decks, so no phase error or spur rows
+CAP_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach n,14 18,$(foreach e,40 50 60 70,cap-$(c)-$(n)-$(e))))
+capture-corners: $(CAP_RUNS)
+cap-%: $(VENV)/.stamp
+	LOOP_MISMATCH=0 LOOP_E_START_PS=$(word 3,$(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	    --corner $(word 1,$(subst -, ,$*)) --at ndiv=$(word 2,$(subst -, ,$*)) --out build/signoff/cap-$*
+
+# PLL mode on transistors from a 2 % offset, 96 cycles, then the hand-over and 12 MDLL cycles (finding T1)
+pll-settle: $(VENV)/.stamp
+	LOOP_PLL_CYCLES=96 LOOP_F_OFFSET=0.02 $(SIGNOFF) sim signoff/mdll.toml loop --corner ss_105c \
+	    --at ndiv=18 --out build/signoff/pll-settle
 
 pending:
 	@cat signoff/pending

@@ -54,9 +54,10 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
-# compared ref cycles of the lock figures: ss_105c, N = 18 settles slowest (slow root near 0.9 a cycle): at 23
-# cycles it read vctrl still moving 2.1 mV over the lock window (locked = 0; design notes)
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "26"))
+# compared ref cycles of the lock figures: with the five-stage ring's tuning starvers ss_105c, N = 18 settled
+# slowest (slow root near 0.9 a cycle) and needed 26; on the current-summing ring g_c is 0.17-0.36 at every
+# corner and N (slow root 0.83 or faster), and 22 cycles leave the lock window six cycles to start
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
 TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
 TRIM_DOWN_EDGE = TRIM_UP_EDGE + 3   # ... and -1 here (back to TRIM0): the peak follows each step within two edges
 TRIM_CYCLES = 6               # compared cycles after the +1 step
@@ -82,6 +83,8 @@ PLL_CYCLES = int(os.environ.get("LOOP_PLL_CYCLES", "0"))
 PLL_OFFSET = float(os.environ.get("LOOP_F_OFFSET", "0.02"))
 MDLL_AFTER = int(os.environ.get("LOOP_MDLL_CYCLES", "12"))
 PLL_E_HANDOVER = 40e-12   # the plan's hand-over: |e_k| inside 40 ps
+# capture runs outside CI (make cap-*) leave out the mismatch decks, which only move phase_err_ps and spur_dbc
+MISMATCH = os.environ.get("LOOP_MISMATCH", "1") != "0"
 SAVE = ("v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd) "
         "v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)")
 
@@ -322,24 +325,31 @@ def run_loop(work, tag, *args, **kw):
 
 
 def mux_dip(work, vdd, t_from):
-    """Worst excursion of the ring's mux output from its rail as each select window closes (finding R8).
+    """Worst excursion of the ring's mux output from its rail as each select window closes (finding R8), and
+    the least time from the injected edge at the mux output to the close (V, s).
 
     At the close, refc and fb are both high and the mux hands over from refc to fb, its output held at one
-    rail (low for the AOI22 mux): a hazard would show as an excursion toward the other. Taken from 20 ps
-    before to 40 ps after each sel falling edge after t_from, against the rail mx stands at 20 ps before it.
+    rail: a hazard would show as an excursion toward the other. Taken from 5 ps before to 40 ps after each
+    sel falling edge after t_from, against the rail mx stands at when sel crosses. The injected edge passes
+    mx 25-35 ps before the close on the current-summing ring; a window that opened 20 ps before the close
+    read that edge itself as a 0.7 V excursion.
     """
     m = spice.read_wrdata(work / "mux.dat", ["sel", "selb", "mx"])
     closes = measure.crossings(m["time"], m["sel"], vdd / 2, "fall")
     closes = closes[closes > t_from]
     if len(closes) == 0:
         raise spice.SimulationError("no select window closed in the measured cycles")
-    worst = 0.0
+    edges = np.sort(np.concatenate([measure.crossings(m["time"], m["mx"], vdd / 2, e) for e in ("rise", "fall")]))
+    worst, margin = 0.0, np.inf
     for tc in closes:
-        sel = (m["time"] >= tc - 20e-12) & (m["time"] <= tc + 40e-12)
-        high = np.interp(tc - 20e-12, m["time"], m["mx"]) > vdd / 2
+        sel = (m["time"] >= tc - 5e-12) & (m["time"] <= tc + 40e-12)
+        high = np.interp(tc, m["time"], m["mx"]) > vdd / 2
         dev = vdd - float(np.min(m["mx"][sel])) if high else float(np.max(m["mx"][sel]))
         worst = max(worst, dev)
-    return worst
+        before = edges[edges < tc]
+        if before.size:
+            margin = min(margin, tc - before[-1])
+    return worst, margin
 
 
 def first_error(work, vdd, t_ring_start):
@@ -373,6 +383,17 @@ def bw_fit_mhz(fit):
         raise spice.SimulationError(f"the fitted loop (g_c {fit.g_c:.3f}, g_p {fit.g_p:.3f}) is unstable")
     note(f"the fitted response stays above -3 dB up to f_ref/2: bw_fit_mhz printed as {F_REF / 2e6:g}")
     return F_REF / 2e6
+
+
+def emit_cpu_split(work):
+    """ngspice CPU of this run by part: presets, probe, the main deck, the mismatch decks (s)."""
+    parts = {"preset": 0.0, "probe": 0.0, "mismatch": 0.0, "main": 0.0}
+    for path, cpu, _ in spice.RUNS:
+        rel = Path(path).relative_to(work).parts
+        key = rel[0] if len(rel) > 1 and rel[0] in parts else "main"
+        parts[key] += cpu
+    for key, cpu in parts.items():
+        spice.emit(f"cpu_{key}_s", cpu, "{:.1f}")
 
 
 def main_pll(n, vdd, work, t_start):
@@ -428,7 +449,7 @@ def main():
     t_start = time.time()
     # the mismatch decks do not depend on the loop run: they run beside it, one ngspice process more
     side = ThreadPoolExecutor(max_workers=1)
-    mc_runs = side.submit(mismatch, vdd, "mismatch")
+    mc_runs = side.submit(mismatch, vdd, "mismatch") if MISMATCH else None
     band, seen, kvco, v_start = preset(n, vdd, work / "preset")
     note(f"preset band {band} for N {n}: " +
          ", ".join(f"b{b} {f / 1e9:.4f} GHz" for b, f in sorted(seen.items())) +
@@ -519,11 +540,6 @@ def main():
     note(f"fit over compared cycles 1..{len(e_k) - 1}, step of {STEP_PS} ps at edge {STEP_EDGE}: "
          f"g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error {fit.e_inf * 1e12:.3f} ps, residual "
          f"{fit.residual_rms * 1e12:.3f} ps rms, {fit.equations} equations")
-    sh = mc_runs.result()
-    side.shutdown()
-    worst = max(abs(x) for x in sh.total)
-    phase_err_mc = phase_err * 1e12 + worst
-    spur_mc = 20 * np.log10(10 ** (spur / 20) + n * F_REF * worst * 1e-12)
     spice.emit("locked", 1 if st.locked else 0)
     spice.emit("start_err_ps", start_err * 1e12)
     spice.emit("g_c", fit.g_c)
@@ -531,19 +547,28 @@ def main():
     spice.emit("bw_fit_mhz", bw_fit_mhz(fit))
     spice.emit("fit_static_ps", fit.e_inf * 1e12)
     spice.emit("fit_residual_ps", fit.residual_rms * 1e12)
-    spice.emit("phase_err_ps", phase_err_mc)
-    spice.emit("spur_dbc", spur_mc)
     spice.emit("phase_err_mc0_ps", phase_err * 1e12)
     spice.emit("spur_mc0_dbc", spur)
-    spice.emit("pump_mc_shift_ps", max(abs(x) for x in sh.pump))
-    spice.emit("paths_mc_shift_ps", max(abs(x) for x in sh.paths))
-    spice.emit("mc_shift_ps", worst)
+    if mc_runs is not None:
+        sh = mc_runs.result()
+        worst = max(abs(x) for x in sh.total)
+        spice.emit("phase_err_ps", phase_err * 1e12 + worst)
+        spice.emit("spur_dbc", 20 * np.log10(10 ** (spur / 20) + n * F_REF * worst * 1e-12))
+        spice.emit("pump_mc_shift_ps", max(abs(x) for x in sh.pump))
+        spice.emit("paths_mc_shift_ps", max(abs(x) for x in sh.paths))
+        spice.emit("mc_shift_ps", worst)
+    else:
+        note("LOOP_MISMATCH=0: no mismatch decks, so no phase_err_ps or spur_dbc (capture runs outside CI)")
+    side.shutdown()
     spice.emit("power_mw", power * 1e3)
     spice.emit("trim_edge_errors", trim_edge_errors)
     spice.emit("trim_peak_ps", trim_peak * 1e12)
     spice.emit("preset_band", band)
     spice.emit("tstep_ps", float(tstep.rstrip("p")))
-    spice.emit("mux_dip_mv", mux_dip(work, vdd, last[0]) * 1e3)
+    dip, close_margin = mux_dip(work, vdd, last[0])
+    spice.emit("mux_dip_mv", dip * 1e3)
+    spice.emit("mux_close_margin_ps", close_margin * 1e12)
+    emit_cpu_split(work)
     spice.emit_times(t_start)
 
 

@@ -299,7 +299,7 @@ def mismatch_balances(common, vdd, prefix=""):
 PATHS_DECK = Path(__file__).resolve().parent / "paths.sp"
 PATHS_CELLS = ("vco_ring", "divider", "bias")
 PATHS_N = 14
-BIAS_OP = """* bias block at trim 32, mc = 0: ibias into the ring's 4-fin starving diode, for benches/paths.sp
+BIAS_OP = """* bias block at trim 32, mc = 0: ibias into a copy of the ring's ibias diode (4-stack, 16 fins), for benches/paths.sp
 {common}
 .options noopiter
 Vdd vdd 0 {{vdd}}
@@ -311,7 +311,10 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Xb t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vdd 0 bias
 Vib ibias ibr 0
-Nd ibr ibr 0 0 nmos_lvt nfin=4 delvtrand=0
+Nd0 ibr ibr d0 0 nmos_lvt nfin=16 delvtrand=0
+Nd1 d0 ibr d1 0 nmos_lvt nfin=16 delvtrand=0
+Nd2 d1 ibr d2 0 nmos_lvt nfin=16 delvtrand=0
+Nd3 d2 ibr 0 0 nmos_lvt nfin=16 delvtrand=0
 Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2 delvtrand=0
 Nldc ibdcc ibdcc 0 0 nmos_lvt nfin=2 delvtrand=0
 Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=2 delvtrand=0

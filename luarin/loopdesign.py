@@ -30,11 +30,13 @@ PM = atan(sqrt(b)) - atan(1/sqrt(b)), i.e. sqrt(b) = tan(PM) + sec(PM); there
 |L| = I_pll*K_VCO*sqrt(b)/(N*C_tot*omega_c**2) = 1 fixes the PLL-mode pump current I_pll = k_pll*I_cp.
 
 Run `python3 -m luarin.loopdesign --kvco HZ_PER_V --fout HZ --n N` for the design and both modes' figures at
-N = 14 and 18.
+N = 14 and 18, and `python3 -m luarin.loopdesign --settle CORNERS.csv` for PLL mode's settling at measured
+corner values (doc/pll_corners.csv).
 """
 import argparse
 import math
 import sys
+from pathlib import Path
 from dataclasses import dataclass
 from numbers import Real
 
@@ -353,7 +355,60 @@ def figures(d, n, kvco_hz_per_v=None, r_bypassed=True):
             "crossover_mhz": fc / 1e6, "pm_deg": pll_phase_margin_deg(d.icp_pll, kvco, n, d.r, d.c1, d.c2)}
 
 
+SETTLE_COLUMNS = ("corner", "n", "kvco_ghz_per_v", "icp_pll_ua", "r_kohm", "c1_ff", "c2_ff", "residual_pct")
+
+
+def settle_table(path, e_max=40e-12, cycles=96):
+    """PLL-mode settling for each row of a CSV of measured corner values (SETTLE_COLUMNS; lines starting with #
+    are notes). Returns one dict a row: the inputs, the crossover and margin, and, from the residual taken
+    both ways (ring fast and slow), the worse settling count and peak. A missing column or value raises."""
+    rows = []
+    lines = [ln for ln in Path(path).read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: no rows")
+    head = [h.strip() for h in lines[0].split(",")]
+    if tuple(head) != SETTLE_COLUMNS:
+        raise ValueError(f"{path}: columns {head}, expected {list(SETTLE_COLUMNS)}")
+    for ln in lines[1:]:
+        cells = [c.strip() for c in ln.split(",")]
+        if len(cells) != len(head) or not all(cells):
+            raise ValueError(f"{path}: garbled row {ln!r}")
+        rec = dict(zip(head, cells))
+        try:
+            n = int(rec["n"])
+            kvco, icp = float(rec["kvco_ghz_per_v"]) * 1e9, float(rec["icp_pll_ua"]) * 1e-6
+            r, c1, c2 = float(rec["r_kohm"]) * 1e3, float(rec["c1_ff"]) * 1e-15, float(rec["c2_ff"]) * 1e-15
+            res = float(rec["residual_pct"]) / 100
+        except ValueError as exc:
+            raise ValueError(f"{path}: {ln!r}: {exc}") from None
+        fast = pll_settle(icp, kvco, n, r, c1, c2, res, e_max, cycles)
+        slow = pll_settle(icp, kvco, n, r, c1, c2, -res, e_max, cycles)
+        worst = None if fast.cycles is None or slow.cycles is None else max(fast.cycles, slow.cycles)
+        rows.append(dict(rec, crossover_mhz=pll_crossover_hz(icp, kvco, n, r, c1, c2) / 1e6,
+                         pm_deg=pll_phase_margin_deg(icp, kvco, n, r, c1, c2), cycles=worst,
+                         peak_ps=max(fast.peak, slow.peak) * 1e12, slipped=fast.slipped or slow.slipped))
+    return rows
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--settle"]:
+        if len(argv) != 2:
+            print("usage: python3 -m luarin.loopdesign --settle CORNERS.csv", file=sys.stderr)
+            return 2
+        try:
+            rows = settle_table(argv[1])
+        except (OSError, ValueError) as exc:
+            print(f"loopdesign: {exc}", file=sys.stderr)
+            return 2
+        print("PLL mode from the band search's worst residual, both signs; hand-over at |e| <= 40 ps within 96 cycles")
+        print("| corner | N | K_VCO GHz/V | I_cp uA | crossover MHz | PM deg | peak ps | cycles to 40 ps |")
+        print("|---|---|---|---|---|---|---|---|")
+        for r in rows:
+            cyc = "never" if r["cycles"] is None else str(r["cycles"])
+            print(f"| {r['corner']} | {r['n']} | {r['kvco_ghz_per_v']} | {r['icp_pll_ua']} | {r['crossover_mhz']:.1f} | "
+                  f"{r['pm_deg']:.1f} | {r['peak_ps']:.0f} | {cyc} |")
+        return 0 if all(r["cycles"] is not None and r["cycles"] <= 96 for r in rows) else 1
     ap = argparse.ArgumentParser(prog="python3 -m luarin.loopdesign", description=__doc__.split("\n")[0])
     ap.add_argument("--kvco", type=float, required=True, help="K_VCO at the design point, Hz/V")
     ap.add_argument("--fout", type=float, required=True, help="output frequency at the design point, Hz")

@@ -2,14 +2,17 @@
 
     python3 -m luarin.plot_lock RUN_FOLDER [RUN_FOLDER ...] OUT.png
 
-Each RUN_FOLDER is one loop-bench run (it holds loop.dat, the ngspice waveforms, and e_k.csv); the plot
-shows vctrl against time and the phase error e_k at each reference edge, one trace per run. The PNG is
-generated: its title says so and names the runs.
+Each RUN_FOLDER is one loop-bench run (it holds loop.dat, the ngspice waveforms, e_k.csv and signoff's
+command.log); the plot shows vctrl against time and the phase error e_k at each reference edge, one trace per
+run. The PNG is generated: its title says so and names the runs. A run whose bench printed no figures (a
+crash, a failed simulation) fails the plot, and with it `make loop-tt`; a missed row does not.
 """
 import sys
 from pathlib import Path
 
 import numpy as np
+
+FIGURES = ("locked", "phase_err_ps", "spur_dbc", "g_c")
 
 
 def main(argv):
@@ -22,6 +25,11 @@ def main(argv):
     from luarin.spice import read_wrdata
 
     runs, out = [Path(a) for a in argv[:-1]], Path(argv[-1])
+    for run in runs:
+        log = run / "command.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if not all(f"\n{name} = " in "\n" + text for name in FIGURES):
+            raise SystemExit(f"{run}: the loop bench printed no figures (see {log})")
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for run in runs:
         w = read_wrdata(run / "loop.dat", ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"])

@@ -8,9 +8,15 @@ SimulationError when the run did not complete, so that the bench exits non-zero.
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
+
+
+# (deck path without suffix, ngspice CPU s, wall s) of every run() in this process, for a bench's time split
+RUNS = []
 
 
 class SimulationError(RuntimeError):
@@ -106,13 +112,20 @@ def run(deck_text, workdir, name, timeout_s=None, expect=()):
         if p.exists():
             p.unlink()
     log = workdir / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{deck}: ngspice timed out after {timeout_s} s") from exc
-    text = proc.stdout + proc.stderr
-    log.write_text(text)
+    start = time.time()
+    with log.open("w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, proc.kill) if timeout_s else None
+        if timer:
+            timer.start()
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        if timer:
+            timer.cancel()
+    RUNS.append((str(workdir / name), usage.ru_utime + usage.ru_stime, time.time() - start))
+    text = log.read_text(errors="replace")
+    if timeout_s and time.time() - start >= timeout_s:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout_s} s")
     if proc.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {proc.returncode}; see {log}")
     bad = log_failures(text)

@@ -18,9 +18,10 @@
 * twice their first size for the same reason: their mismatch moves the steering instants (0.55 and 0.30 ps
 * sigma at ss with 5 and 2 fins).
 * MDLL mode (inj_en = 1): I_cp = 5 x ibcp = 50 uA (46.9-52.7 uA measured over the corners, pump bench). PLL mode (inj_en = 0): Ndx joins the pump's
-* reference diode Ndn and I_cp falls by K: 1 + nfin(Ndx)/nfin(Ndn) = 60 nominally; the pump's sources then run
-* far below threshold, where drain bias counts, and the pump bench measured K = 48.7-52.6 over the corners.
-* K is set by Ndx's fins alone.
+* reference diode Ndn and I_cp falls by K = 1 + nfin(Ndx)/nfin(Ndn) = 6.5 (finding T1: with K = 60 the PLL mode
+* crossed at about 2 MHz and needed 115-178 cycles from a 1 % residual; here it crosses at 10-17 MHz with
+* 53-59 deg of margin and settles from the worst band residual within 32 cycles, luarin.loopdesign.pll_settle).
+* K is set by Ndx's fins alone; the pump bench measures it as cp_k_ratio.
 * en = 0 parks both sources in the dump. Steering gates from complementary inputs, one gate each:
 *   gvp = nand(up,en) (p switch to vctrl)   gdp = nor(upb,enb) (p switch to dmp)
 *   gvn = nor(dnb,enb) (n switch to vctrl)  gdn = nand(dn,en) (n switch to dmp)
@@ -35,10 +36,10 @@ Ndn_1 ndn_x0 nb ndn_x1 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(
 Ndn_2 ndn_x1 nb ndn_x2 vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndn_3 ndn_x2 nb vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndxs nbx inj_enb nb vss nmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)} $ PLL-mode switch: closes while inj_en = 0
-Ndx_0 nbx nb ndx_x0 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)} $ PLL-mode diode: with Ndn, divides I_cp by K (stacks of four: 1 + 236/4 = 60 nominal; the pump bench measures K as cp_k_ratio) 
-Ndx_1 ndx_x0 nb ndx_x1 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
-Ndx_2 ndx_x1 nb ndx_x2 vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
-Ndx_3 ndx_x2 nb vss vss nmos_lvt nfin=236 delvtrand={mc*agauss(0,vt_sigma/sqrt(236),1)}
+Ndx_0 nbx nb ndx_x0 vss nmos_lvt nfin=22 delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)} $ PLL-mode diode: with Ndn, divides I_cp by K = 1 + 22/4 (6.5; measured lower)
+Ndx_1 ndx_x0 nb ndx_x1 vss nmos_lvt nfin=22 delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}
+Ndx_2 ndx_x1 nb ndx_x2 vss nmos_lvt nfin=22 delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}
+Ndx_3 ndx_x2 nb vss vss nmos_lvt nfin=22 delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}
 * steering logic
 NPiep enb en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ en inverter, minimum size
 Nien enb en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}

@@ -6,12 +6,11 @@
 * midpoint t, S2 from t to vmid, and S3 holding t at vmid while S1 and S2 are off. Off, S1's devices sit
 * at gate-source -0.3 V or less, far below threshold: their leakage into vctrl is in the pA range.
 * Since the midpoint is tied to vmid, the node S2 leads to, S2 and S3 both join t to vmid; S1 alone isolates.
-* Values from the loop design (python3 -m luarin.loopdesign --kvco 5.16e9 --fout 4e9 --n 16 --icp 52e-6
-* --kpll 0.021 --pm 50), each one line:
+* Values from the loop design (luarin.loopdesign at K_VCO/f 0.69-0.73 /V, the ring bench at vmid, every corner):
 .subckt lpf vctrl vc_hold inj_en vmid vdd vss
-R1 vctrl rz {125k*r_spread} $ R: PLL-mode zero; 7 MHz crossover at I_cp/48 (luarin.loopdesign, K_VCO 5.2 GHz/V at 4 GHz, ring bench tt)
-C1 rz vss {1.3p*c_spread} $ C1: with C2 sets C_tot = 1.34 pF for MDLL G_C = 0.2 at 52 uA, N = 16 (luarin.loopdesign)
-C2 vctrl vss {40f*c_spread} $ C2: ripple pole in PLL mode, C_tot/C2 = 34 keeps the phase margin above 70 deg
+R1 vctrl rz {50k*r_spread} $ PLL mode: zero for 53-59 deg of margin at a 10-17 MHz crossover, I_cp/6
+C1 rz vss {0.777p*c_spread} $ C_tot = 0.84 pF: g_c 0.33-0.36 at tt with 0.6 pF (loop bench), about 0.26 here
+C2 vctrl vss {63f*c_spread} $ C_tot/C2 = 13.3, the margin's peak near the crossover
 * control inverters, minimum size
 Nijp injb inj_en vdd vdd pmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)} $ inj_en inverter, minimum size: injb is static in each mode
 Nijn injb inj_en vss vss nmos_lvt nfin=1 delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}

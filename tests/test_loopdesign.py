@@ -193,3 +193,89 @@ BAD = {
 def test_bad_input_raises_value_error(call):
     with pytest.raises(ValueError):
         call()
+
+
+# ------------------------------------------------------------------------------------------- fitted bandwidth
+
+def test_fit_bw_equals_first_order_at_zero_kick():
+    assert ld.fit_bw_hz(0.25, 0.0) == pytest.approx(ld.mdll_bw_hz(0.25), rel=1e-9, abs=0)
+    assert ld.fit_bw_hz(0.2, 0.1) == pytest.approx(ld.mdll_bw_hz(0.2, 0.1), rel=1e-9, abs=0)
+
+
+def test_fit_bw_negative_kick_known_case():
+    """g_c 0.2, g_p -0.1: H = z^-1*(0.1 + 0.1*z^-1)/(1 - 0.9*z^-1 + 0.1*z^-2). |H|**2 = 1/2 solved on a fine
+    grid apart from the function; a negative g_p widens the band (more correction in the first cycle)."""
+    g_c, g_p = 0.2, -0.1
+    w = np.linspace(1e-6, np.pi, 2_000_001)
+    z = np.exp(-1j * w)
+    h = z * (0.1 + 0.1 * z) / (1 - 0.9 * z + 0.1 * z ** 2)
+    exact = w[np.argmax(np.abs(h) ** 2 <= 0.5)] / (2 * np.pi) * 250e6
+    bw = ld.fit_bw_hz(g_c, g_p)
+    assert bw == pytest.approx(exact, abs=200.0)
+    assert bw > ld.mdll_bw_hz(0.2) > ld.fit_bw_hz(0.2, 0.1)
+
+
+def test_fit_bw_unstable_and_garbled():
+    # z = -1 is a root when g_c + 2*g_p = 2
+    assert ld.fit_bw_hz(0.2, 0.95) is None
+    # a large negative g_p: roots of z**2 - 1.3*z + 1.1 lie outside the unit circle
+    assert ld.fit_bw_hz(0.2, -1.1) is None
+    for bad in ((None, 0.0), (0.2, float("nan")), (0.2, "0.1"), (-0.1, 0.0)):
+        with pytest.raises(ValueError):
+            ld.fit_bw_hz(*bad)
+
+
+# ----------------------------------------------------------------------------------------- PLL settling
+
+def test_pll_settle_matches_the_second_order_loop():
+    """C2 a thousandth of C1: the second-order type-II loop, whose timing error after a fractional frequency
+    offset eps is e(t) = -(eps/w_d)*exp(-zeta*w_n*t)*sin(w_d*t), with w_n**2 = I*K/(N*C) and
+    2*zeta*w_n = I*K*R/N (K in Hz/V). w_n*T_ref = 0.04 keeps the charge-per-cycle model near it."""
+    n, c1, eps = 16, 1e-12, 0.01
+    t = 4e-9
+    wn = 0.04 / t
+    zeta = 0.5
+    ik = wn ** 2 * n * c1
+    icp, kvco = 5e-6, ik / 5e-6
+    r = 2 * zeta * wn * n / ik
+    s = ld.pll_settle(icp, kvco, n, r, c1, c1 / 1000, eps, e_max=40e-12, cycles=400)
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    k = np.arange(s.e.size)
+    ref = -(eps / wd) * np.exp(-zeta * wn * k * t) * np.sin(wd * k * t)
+    assert not s.slipped
+    assert s.peak == pytest.approx(np.max(np.abs(ref)), rel=0.05)
+    assert int(np.argmax(np.abs(s.e))) == pytest.approx(int(np.argmax(np.abs(ref))), abs=2)
+    # fb early (negative) while the ring is fast, and the frequency is pulled in: vctrl ends at -eps*f/K
+    assert s.e[5] < 0
+    assert s.v[-1] == pytest.approx(-eps * n * 250e6 / kvco, rel=1e-3)
+    # settles: the envelope eps/w_d*exp(-zeta*w_n*t) crosses 40 ps near k = ln(...)/(zeta*w_n*T)
+    bound = np.log(eps / wd / 40e-12) / (zeta * wn * t)
+    assert s.cycles is not None and s.cycles <= bound + 2
+
+
+def test_pll_settle_slips_and_does_not_settle():
+    # a weak pump against a large offset: |e| passes a reference period, the tristate PFD slips
+    s = ld.pll_settle(0.05e-6, 3e9, 16, 70e3, 0.555e-12, 45e-15, 0.05)
+    assert s.slipped and s.cycles is None
+    # no resistor is refused: a type-II loop with no zero rings for ever
+    with pytest.raises(ValueError):
+        ld.pll_settle(5e-6, 3e9, 16, 0.0, 0.555e-12, 45e-15, 0.02)
+    for bad in ((None, 3e9, 16, 7e4, 1e-12, 1e-13, 0.02), (5e-6, 3e9, 16, 7e4, 1e-12, 1e-13, float("inf"))):
+        with pytest.raises(ValueError):
+            ld.pll_settle(*bad)
+
+
+def test_settle_table_reads_rows_and_refuses_garbled(tmp_path):
+    head = "corner,n,kvco_ghz_per_v,icp_pll_ua,r_kohm,c1_ff,c2_ff,residual_pct\n"
+    good = tmp_path / "good.csv"
+    good.write_text("# a note\n" + head + "tt,16,3.0,8.0,50,777,63,2.0\n")
+    rows = ld.settle_table(good)
+    direct = ld.pll_settle(8e-6, 3e9, 16, 50e3, 777e-15, 63e-15, 0.02)
+    assert len(rows) == 1 and rows[0]["cycles"] == direct.cycles
+    assert rows[0]["crossover_mhz"] == pytest.approx(ld.pll_crossover_hz(8e-6, 3e9, 16, 50e3, 777e-15, 63e-15) / 1e6)
+    for name, text in (("cols", "corner,n\ntt,16\n"), ("short", head + "tt,16,3.0,8.0,50,777,63\n"),
+                       ("text", head + "tt,16,x,8.0,50,777,63,2\n"), ("empty", "# only a note\n")):
+        bad = tmp_path / f"{name}.csv"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            ld.settle_table(bad)
