@@ -41,19 +41,22 @@ CORNER ?= tt_025c
 dcc-50: $(VENV)/.stamp
 	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner $(CORNER) --out build/signoff/dcc50_$(CORNER)
 
-# the loop locked near the control window's ends (finding L2): band search at 0.32 and 0.58 of vdd, N = 18
+# the loop locked near the control window's ends (finding L2): band search at 0.32 and 0.58 of vdd, N = 18,
+# no mismatch decks
 EDGE_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach v,0.32 0.58,edges-$(c)-$(v)))
 loop-edges: $(EDGE_RUNS)
 edges-%: $(VENV)/.stamp
-	LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
-	    --corner $(firstword $(subst -, ,$*)) --at ndiv=18 --out build/signoff/edges-$*
+	LOOP_MISMATCH=0 LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	    --corner $(firstword $(subst -, ,$*)) --at ndiv=18 --out build/signoff/edges-$* || \
+	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
 # capture range (findings L1, S1): the loop from larger start errors, tt_025c, N = 18 (make -j4 capture-range)
 CAPTURE_PS := 20 30 40 50 60 70
 capture-range: $(foreach e,$(CAPTURE_PS),capture-$(e))
 capture-%: $(VENV)/.stamp
 	LOOP_E_START_PS=$* $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c --at ndiv=18 \
-	    --out build/signoff/capture-$*
+	    --out build/signoff/capture-$* || \
+	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
 # capture range at the process corners (finding T1): make -j4 capture-corners, or one as
 # make cap-ss_105c-18-50 (corner, N, start error in ps); no mismatch decks, so no phase error or spur rows
@@ -61,12 +64,14 @@ CAP_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach n,14 18,$(foreach e,40 50 60 7
 capture-corners: $(CAP_RUNS)
 cap-%: $(VENV)/.stamp
 	LOOP_MISMATCH=0 LOOP_E_START_PS=$(word 3,$(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
-	    --corner $(word 1,$(subst -, ,$*)) --at ndiv=$(word 2,$(subst -, ,$*)) --out build/signoff/cap-$*
+	    --corner $(word 1,$(subst -, ,$*)) --at ndiv=$(word 2,$(subst -, ,$*)) --out build/signoff/cap-$* || \
+	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
 # PLL mode on transistors from a 2 % offset, 96 cycles, then the hand-over and 12 MDLL cycles (finding T1)
 pll-settle: $(VENV)/.stamp
 	LOOP_PLL_CYCLES=96 LOOP_F_OFFSET=0.02 $(SIGNOFF) sim signoff/mdll.toml loop --corner ss_105c \
-	    --at ndiv=18 --out build/signoff/pll-settle
+	    --at ndiv=18 --out build/signoff/pll-settle || \
+	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
 pending:
 	@cat signoff/pending

@@ -56,8 +56,9 @@ T0 = 1e-9                 # first ref rising edge
 RESET_CYCLES = 2          # ref cycles held in reset (e_k matched a 3-cycle reset to 0.01 ps at tt)
 # compared ref cycles of the lock figures: with the five-stage ring's tuning starvers ss_105c, N = 18 settled
 # slowest (slow root near 0.9 a cycle) and needed 26; on the current-summing ring g_c is 0.17-0.36 at every
-# corner and N (slow root 0.83 or faster), and 22 cycles leave the lock window six cycles to start
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
+# corner and N (slow root 0.83 or faster); at 22 cycles vctrl still moved 1.8 mV over the lock window at
+# ff_m40c, N = 18 (the criterion allows 2 mV), so 24
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "24"))
 TRIM_UP_EDGE = LOOP_CYCLES    # then drift tracking's steps in lock: trim +1 at this compared edge ...
 TRIM_DOWN_EDGE = TRIM_UP_EDGE + 3   # ... and -1 here (back to TRIM0): the peak follows each step within two edges
 TRIM_CYCLES = 6               # compared cycles after the +1 step
@@ -430,10 +431,12 @@ def main_pll(n, vdd, work, t_start):
     note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.1f}' for x in vc)}")
     note(f"output edges per reference cycle: {' '.join(str(int(c)) for c in counts)} (N = {n})")
     after = counts[PLL_CYCLES:]
+    # the phase of the output edges against ref is not known ahead here, so the count is checked as a total
+    # over the MDLL cycles: a boundary edge moves between two periods and leaves the total exact
     spice.emit("pll_settle_cycles", settled if settled is not None else PLL_CYCLES)
     spice.emit("pll_e_handover_ps", abs(float(e_pll[-1])) * 1e12)
     spice.emit("pll_peak_ps", float(np.max(np.abs(e_pll))) * 1e12)
-    spice.emit("handover_count_errors", int(np.sum(np.abs(after - n))))
+    spice.emit("handover_count_errors", abs(int(np.sum(after)) - n * len(after)))
     spice.emit("handover_e_last_ps", abs(float(e[-1])) * 1e12)
     spice.emit("preset_band", band)
     spice.emit("tstep_ps", float(tstep.rstrip("p")))
@@ -501,7 +504,10 @@ def main():
         raise spice.SimulationError(f"{len(refg_all)} compared reference edges, {n_cmp} expected")
     e_all = measure.edge_errors(refg_all, fbg)
     vc_all = np.interp(refg_all, t, w["vctrl"])
-    counts_all = measure.counts_per_ref(out, refg_all)
+    # count boundaries half an output period from the rising edges (measure.counts_per_ref)
+    t_out = T_REF / n
+    count_offset = (inj_delay + (t_out / 2 if inj_pol == "rise" else 0.0)) % t_out
+    counts_all = measure.counts_per_ref(out, refg_all, offset=count_offset)
     # the lock figures: the LOOP_CYCLES compared cycles before the trim steps
     refg, e_k, vc_at_ref = refg_all[:LOOP_CYCLES], e_all[:LOOP_CYCLES], vc_all[:LOOP_CYCLES]
     counts = counts_all[:LOOP_CYCLES - 1]

@@ -165,11 +165,19 @@ def edge_errors(ref_edges, fb_edges):
     return fb[_nearest(fb, ref)] - ref
 
 
-def counts_per_ref(out_rise, ref_edges):
-    """Number of output rising edges in each reference period [ref_k, ref_k+1); len(ref_edges) - 1 values."""
+def counts_per_ref(out_rise, ref_edges, offset=0.0):
+    """Number of output rising edges in each reference period [ref_k, ref_k+1) + offset; len(ref_edges) - 1
+    values.
+
+    offset moves every boundary by the same time. An output edge that sits at the reference edge moves across
+    it as the phase settles, and one period then counts N + 1 with no period counting N - 1; a boundary half
+    an output period from the rising edges (offset from the injection path's delay) keeps every edge inside
+    its period.
+    """
     out = _edges(out_rise, "out_rise")
     ref = _edges(ref_edges, "ref_edges", 2)
-    idx = np.searchsorted(out, ref, side="left")
+    offset = _real(offset, "offset")
+    idx = np.searchsorted(out, ref + offset, side="left")
     return np.diff(idx)
 
 

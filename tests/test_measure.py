@@ -115,6 +115,20 @@ def test_edge_errors_picks_nearest_in_both_orders():
     np.testing.assert_allclose(m.edge_errors(REF, b), +1e-12, rtol=0, atol=1e-21)
 
 
+def test_counts_per_ref_boundary_offset():
+    """Output edges every 1.0 from 0.05, drifting to -0.03 against reference edges every 4.0: with the
+    boundary at the reference edge one period reads 5 and none 3; with the boundary half an output period
+    away every period reads 4."""
+    ref = np.arange(0.0, 40.0, 4.0)
+    out = np.sort(np.concatenate([r + 0.05 - 0.01 * k + np.arange(4.0) for k, r in enumerate(ref)]))
+    at_ref = m.counts_per_ref(out, ref)
+    assert 5 in at_ref and 3 not in at_ref
+    np.testing.assert_array_equal(m.counts_per_ref(out, ref, offset=0.5), np.full(9, 4))
+    np.testing.assert_array_equal(m.counts_per_ref(out, ref, offset=-0.5), np.full(9, 4))
+    with pytest.raises(ValueError):
+        m.counts_per_ref(out, ref, offset=float("nan"))
+
+
 def test_counts_per_ref_half_open_periods():
     ref = np.array([0.0, 10.0, 20.0, 30.0])
     out = np.array([0.0, 1, 2, 9.999, 10.0, 15, 25, 29.9, 30.0, 31])

@@ -546,3 +546,67 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   trim reach to 2.3–2.6 % end to end (the architecture's 0.17–0.25 % step and 4 % drift budget), because
   trim now acts on half of ibias inside a larger sum; (c) ring power 0.16–0.42 mW (0.04–0.09 before). The
   next step takes attempt 3 with the ladder fix and a trim share re-planned against the sum.
+
+## Step 3: the tuning stage and PLL mode (findings T1–T5)
+
+Every figure in this step is schematic (ngspice on the hand-written netlists). Scratch decks ran the ring and
+the bias block alone under build/ (not committed); bench runs are `signoff sim` runs named by the commit
+whose tree they ran on.
+
+### The tuning stage (findings T2, T3, L2)
+- **The third attempt's branch was not recoverable**, so the stage was designed again from its notes.
+  Ring-only scratch sweeps (band, vctrl, ibias, both temperature ends, every corner) found three causes of
+  drift at fixed codes and of the spread of K_VCO/f:
+  1. The pair's tail, a single pmos copying a diode, followed its own drain: the pair's source node moves
+     about 80 mV with temperature (vrf + Vsg), and the tail gave 15 % more current hot with ibias held
+     ideal. Fix: the ibias diode, its copy and the tail reference are stacks of four.
+  2. The pair's transconductance came half from 2/gm, which grows with temperature, so vctrl near VL gained
+     current hot and near VH lost it (drift +6 % at VL, −6 % at VH at fixed ibias). Fix: one tail a side with
+     Rdeg (20 kΩ) between the sources, which also saves the 60 mV of tail headroom that a resistor in each
+     leg took at ss −40 °C; the window now spans only 0.4–0.6 of the tail. The starvers take all of their
+     current from the pair's output diode, so trim (through ibias) scales the whole starving current.
+  3. The ring itself slows 1–8 % hot at fixed current, more where it is less starved (ss, VH). Switches at
+     6 fins and pmos starvers at 8 (4 and 3 before) made it more current-limited: sensitivity d ln f/d ln I
+     0.53–0.79 at vmid for the bands in use (0.24–0.6 at band 15 before).
+  With those, a ring current that rises about 2.7 % from −40 to 105 °C at every corner holds the drift
+  inside the budget: one fin of the core's I0 (+40–56 %) and a 2-stack pmos held on (−6 %) into a mix
+  diode, whose copy feeds the base of ibias (bias.sp). The mix's temperature coefficient came out within
+  0.4 % over the three corners in every proportion tried (DC scratch runs), and a trim-unit line with 40 %
+  of its current from I0 makes the units rise 17 % against the base, which brought the reach up from code 32
+  at ss 105 °C from 4.68 % to 5.46 %. Ring bench at every corner, both ends (runs on the tree of commit
+  955d3b8): drift_pct 2.4–3.5 %, kvco_ratio 1.43–1.53 (15–58 cold and 3.4–5.5 hot on the five-stage
+  ring), K_VCO/f at vmid 0.55–0.92 /V, trim steps 0.154–0.238 %, trim reach 5.46–6.68 % each way, fmin
+  3.43 GHz (ff, 105 °C), fmax 4.68 GHz (ss, 105 °C), overlap ≥ 52 %, vctrl leakage under 6 pA, ring
+  power 0.18–0.38 mW, bias 0.10–0.22 mW. The pair is pmos_slvt: its sources sit at vrf + Vsg, and an lvt
+  pair left its tails under 0.1 V at ss −40 °C.
+- **The tuning reference.** vrf comes from a 3.3 k / 2.7 k ladder with no capacitor (1.5 kΩ source,
+  5 nV/√Hz, settled within picoseconds of the supply); the ladder of the third attempt took about 1 ns and
+  stopped the loop bench in its probe. The loop bench's free-running presets now read the same band
+  frequencies as its locked runs (the probe's first errors 1.9–2.4 ps off the aim at tt, ss and ff).
+- **Bias bench on the new bias block.** The supply-ramp transient stopped on "timestep too small" at vdd near
+  0.4 V at tt (code 0), and the operating point at ff −40 °C, code 63 came back with the supply at 0 V. Fixes
+  in benches/bias.py: a 0.05 ns maximum step (0.2 ns before) and itl1 = 1000.
+
+### Loop gain, bandwidth and PLL mode (findings T1, T2)
+- **g_c read 1.48 times the hand estimate.** With C_tot = 0.6 pF (from g_c = I_cp·(K_VCO/f)/(f_ref·C_tot) at
+  0.73 /V) the tt loop fitted g_c 0.360 / 0.334 (N = 14 / 18; signoff sim before commit 9eb7c96), against
+  0.24 expected; the PFD's gain is 1.10 (pump bench cp_gain_ratio) and the rest was not taken apart. Fix:
+  C_tot = 0.84 pF (C1 0.777 pF, C2 63 fF). ss_105c g_c 0.204 / 0.174 and ff_m40c 0.245 / 0.228 with it,
+  bw_fit_mhz 7.4–11.8, g_p −0.037 to 0.034 (same runs); the five-stage ring's 0.11–0.59 spanned 5.3:1.
+- **PLL mode.** With I_cp/60 the PLL mode crossed near 2 MHz (finding T1). Sized with
+  luarin.loopdesign (design() and pll_settle()) for the worst band residual, half the largest band step of
+  any corner (8.8 %, ss −40 °C, bands 7 → 8) plus one count, 5.2 % in all: R 50 kΩ, K = I_cp(MDLL)/I_cp(PLL)
+  6.5 nominal (Ndx 22 fins; 5.95 measured at tt, pump bench). `python3 -m luarin.loopdesign --settle
+  doc/pll_corners.csv`: crossover 10.7–13.2 MHz, phase margin 54–59 °, peak 539–591 ps, inside 40 ps after
+  19–32 cycles of the plan's 96 at every corner and N, both signs of the residual. With the loop's gain 1.48
+  times the estimate (as MDLL mode read) the same design settles in 16–32 cycles at 15–19 MHz.
+- **The mux output's dip read 696 mV at tt.** On the current-summing ring the injected edge passes the mux
+  output 13–27 ps before the select window closes, and the measure started 20 ps before the close, so it
+  read the edge itself. The measure now starts 5 ps before the close, and the loop bench prints the time
+  from that edge to the close (mux_close_margin_ps): 18.7 ps at tt, 25.7–27.4 at ss_105c, 13.1–13.6 ps at
+  ff_m40c; the dip 38–53 mV.
+- **Spur at ff_m40c, N = 18: −34.9 dBc** (row −35; mc = 0 −44.1 dBc plus the worst shift of 2.62 ps),
+  every other corner and N −37.8 to −42.2 dBc, phase error 1.8–3.1 ps (signoff sim runs before commit
+  9eb7c96). The mc = 0 part: the ref conditioner's starvers share vpb and the starvers' line and kick
+  both at each ref edge (the five-stage ring's note above found 50 fF on vpb and ibias removed most of that
+  blip); vpb and vtn now carry 50 fF each.
