@@ -518,6 +518,11 @@ def main():
     phase_k[STEP_EDGE] = -STEP_PS * 1e-12
     if st.count_errors:
         note(f"output edges per reference cycle: {' '.join(str(int(c)) for c in counts_all)} (N = {n})")
+    np.savetxt(work / "e_k.csv", np.column_stack([refg_all[:len(e_all)], e_all, vc_all]),
+               delimiter=",", header="t_s,e_k_s,vctrl_v", comments="")
+    note(f"e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_all)}")
+    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.2f}' for x in vc_all)}")
+    note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts_all)}")
     fit = measure.loop_gains(e_k[1:], phase_k[1:], offset=True)
     # the last TAIL_CYCLES reference cycles
     last = refg[-(TAIL_CYCLES + 1):]
@@ -534,11 +539,6 @@ def main():
     trim_counts = counts_all[TRIM_UP_EDGE:]
     trim_edge_errors = int(np.sum(np.abs(trim_counts - n)))
     trim_peak = float(np.max(np.abs(e_all[TRIM_UP_EDGE + 1:])))
-    np.savetxt(work / "e_k.csv", np.column_stack([refg_all[:len(e_all)], e_all, vc_all]),
-               delimiter=",", header="t_s,e_k_s,vctrl_v", comments="")
-    note(f"e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_all)}")
-    note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.2f}' for x in vc_all)}")
-    note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts_all)}")
     note(f"trim {TRIM0} -> {TRIM0 + 1} at compared edge {TRIM_UP_EDGE}, back at {TRIM_DOWN_EDGE}: counts "
          f"{' '.join(str(int(c)) for c in trim_counts)}; e_k after the step (ps) "
          f"{' '.join(f'{x * 1e12:.2f}' for x in e_all[TRIM_UP_EDGE + 1:])}")

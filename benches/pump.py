@@ -378,7 +378,17 @@ def paths_run(workdir, header, netlist, vdd, params):
         if "timestep too small" not in str(exc).lower():
             raise
         print(f"# {workdir.name}: {exc}; again at a 1 ps step", file=sys.stderr)
-        spice.run(spice.deck_params(PATHS_DECK, {**params, "tmax": "1p"}), workdir, "paths", expect=["paths.dat"])
+        retry = spice.deck_params(PATHS_DECK, {**params, "tmax": "1p"})
+        try:
+            spice.run(retry, workdir, "paths", expect=["paths.dat"])
+        except spice.SimulationError as exc2:
+            # ff_m40c seed 3 stopped 46 ps after the start edge at 2 ps and at 1 ps alike, and ran through with
+            # gear or with the start edge 0.1 ns earlier or later: a numerical stop, not the circuit
+            if "timestep too small" not in str(exc2).lower():
+                raise
+            print(f"# {workdir.name}: {exc2}; again with gear integration", file=sys.stderr)
+            spice.run(retry.replace(".options method=trap", ".options method=gear"), workdir, "paths",
+                      expect=["paths.dat"])
     w = spice.read_wrdata(workdir / "paths.dat", ["refc", "refg", "fb", "fbg", "mx"])
     tp = {k: spice_time(v) for k, v in re.findall(r"\b(tstart|tref2)=(\S+)", text)}
     return path_delays(w, vdd, tp["tstart"], tp["tref2"])

@@ -2,9 +2,10 @@
 luarin-mdll design review table
 =============================================================================
 
-Every finding of the plan's design review (R1–R12), of the second review of the plan (S1–S5) and of the
-review of the first loop (L1–L7), with its failing case, severity, the fix or the reason for none, and the
-test or run that covers it. "Open" items stand in ``signoff/pending``. Runs are
+Every finding of the plan's design review (R1–R12), of the second review of the plan (S1–S5), of the
+review of the first loop (L1–L7) and of the review of the repaired loop (T1–T5), with its failing case,
+severity, the fix or the reason for none, and the test or run that covers it. "Open" items stand in
+``signoff/pending``. Runs are
 ``signoff sim signoff/mdll.toml BENCH --corner CORNER`` unless another command is named; figures from CI
 come from the CI run named in the README. Severity: high (a row or the product fails), medium (a margin or
 a budget fails), low (a hand-off or a record).
@@ -73,7 +74,8 @@ a budget fails), low (a hand-off or a record).
      - vcont runs to a rail with an even buffer
      - high
      - five buffer stages, odd inversion count stated in outbuf.sp
-     - dcc bench converges from 40 % and 60 %; tests/faults/dcc_det_swap.patch by hand (pending: fault_dcc_swap)
+     - dcc bench converges from 40 % and 60 %; tests/faults/dcc_det_swap.patch by hand (pending:
+       fault_dcc_swap)
    * - R10
      - CI time did not fit
      - loop and DCC benches over their time
@@ -110,7 +112,7 @@ a budget fails), low (a hand-off or a record).
      - A ten-cycle transistor run reads phase error before the static offset
      - phase error and spur read during settling
      - medium
-     - the loop bench settles on transistors first: lock criterion over the last 16 of 26 cycles, phase
+     - the loop bench settles on transistors first: lock criterion over the last 16 of 24 cycles, phase
        error and spur over the last 8
      - loop bench locked, phase_err_ps, spur_dbc
    * - S4
@@ -135,23 +137,23 @@ a budget fails), low (a hand-off or a record).
        memory of the injected pulse gave the rest (m = 0.44, benches/ring_inj.py). A ring with restoring
        inverters and an AOI22 mux (m ≤ 0.014) made a −19 to −22 dBc spur and was not kept; the product ring
        has five starved stages and transmission-gate band switches (m 0.018–0.056): g_p 0.023–0.066 at
-       every corner and N. g_c at ff_m40c 0.58 / 0.59, over its row (K_VCO, L2; three tuning-stage
-       attempts recorded, none on main). The loop settles without alternating from 58.4 ps of start error;
+       every corner and N. g_c at ff_m40c was 0.58 / 0.59 on the five-stage ring's tuning starvers; with the
+       current-summing stage (L2, T2) g_c reads 0.17–0.36 at every corner and N. The loop settles without
+       alternating from 58.4 ps of start error;
        set for 70 ps a count slips (make capture-50, -60, -70)
      - loop bench g_c, g_p (luarin.measure.loop_gains, tests/test_loop_gains.py) at every corner and N,
-       rows loop_gc_* (loop_gc_max pending), loop_gp_* (met); benches/ring_inj.py for m; ``make
+       rows loop_gc_*, loop_gp_*; benches/ring_inj.py for m; ``make
        capture-range``
    * - L2
      - K_VCO of a band changes about 8× across the control window
      - G_C 0.04–0.26 from VL to VH at tt
      - high
-     - open: the ring bench prints kvco_ratio (15.2–57.8 at −40 °C on the five-stage ring: the 1-fin tuning
-       starver is below threshold at VL); ``make loop-edges``: locks near VH at ss_105c and ff_m40c, not
-       near VL (ff_m40c g_c 0.018). Attempts (design notes): slvt starvers (kvco_ratio 2.7–5.0 cold, corners
-       unchanged); current-summing tuning from a degenerated pmos pair with a fixed share (kvco_ratio
-       1.48–2.88, K_VCO/f 1.07–1.46 /V, ff loop rows met) not kept: the loop stopped in its probe at ss_105c
-       on a slow tuning reference, and the trim step fell to 0.04 %
-     - ring bench kvco_ratio at every corner and temperature end (pending: kvco_window)
+     - a current-summing tuning stage (vctrl through a pmos_slvt pair with 20 kΩ between its sources
+       against vrf = 0.45 vdd; every starver copies the pair's output): kvco_ratio 1.43–1.53 at every corner
+       and both ends (15.2–57.8 cold on the five-stage ring's tuning starvers). Attempts recorded: slvt
+       starvers; the pair with a fixed share in the ring (third attempt, not kept); this stage, with the
+       fixed share moved into the bias block's ring current
+     - ring bench kvco_ratio at every corner and temperature end (row kvco_window); ``make loop-edges``
    * - L3
      - The band plan spends range where none is needed
      - overlap 14.3 % at ss_105c, 105 °C
@@ -195,3 +197,45 @@ a budget fails), low (a hand-off or a record).
      - injected_edges refuses a reference edge ahead of the record and two references on one output edge;
        the dcc bench measures duty with luarin.measure.duty and a stopped clock is an error
      - tests/test_measure.py (test_injected_edges_refuses_*), tests/test_dcc_measure.py
+   * - T1
+     - PLL mode got 64 cycles and could hand over outside the capture range
+     - ss_105c, N = 18: 127 ps left after 64 cycles from a 1 % residual (253 ps from 2 %)
+     - high
+     - PLL mode sized for the worst band residual (5.2 %): R 50 kΩ, I_cp/6.5, C_tot 0.84 pF; crossover
+       10.7–13.2 MHz, margin 54–59 °, inside 40 ps after 19–32 of the plan's 96 cycles at every corner and N
+       (luarin.loopdesign.pll_settle on measured K_VCO and I_cp); the logic's rule carried in
+       signoff/pending. Capture from about 50 ps settles at ss_105c and ff_m40c, N = 14 and 18
+     - ``python3 -m luarin.loopdesign --settle doc/pll_corners.csv`` (tests/test_loopdesign.py);
+       ``make pll-settle``; ``make capture-corners`` (design notes); model row lock_time (pending)
+   * - T2
+     - The MDLL bandwidth failed 25 MHz at ff_m40c
+     - g_c 0.58 / 0.59 at ff_m40c: 36 MHz
+     - high
+     - current-summing tuning stage (spice/vco_ring.sp): K_VCO/f 0.55–0.92 /V over the corners and ends
+       (0.75–1.84 before); C_tot 0.84 pF. g_c 0.17–0.26 and bw_fit_mhz 7.4–11.8 at ss_105c and ff_m40c
+     - loop bench g_c, bw_fit_mhz (rows loop_gc_*, loop_bw_fit_*) at every corner and N; model bw_mhz
+       (pending)
+   * - T3
+     - The trim step and the drift at fixed codes broke the ramp budget
+     - band 0 at VL drifted +9 to +25 %; trim reached 3.3–4.2 % down
+     - high
+     - the ring current is a mix of I0 and a pmos held on that rises 2.7 % over temperature, and every
+       starver copies the tuning stage's output; trim scales the whole starving current, its units rising
+       17 % against the base hot: drift 2.4–3.5 %, trim steps 0.154–0.238 %, reach 5.46–6.68 % each way
+     - ring bench drift_pct, trim_reach_pct, trim_step_*_pct at every corner and both ends (rows
+       ring_drift, trim_reach, trim_step, trim_monotonic); model rows ramp_edges, ramp_phase (pending)
+   * - T4
+     - CI had no room for the next step's rows
+     - longest loop run 1163 s, whole run 1659 s against 30 minutes
+     - medium
+     - the loop bench's compared cycles cut to 24 (g_c is 0.17 or more everywhere) and its CPU printed by
+       part (presets, probe, main deck, mismatch decks); the specification's two-run form needs the model
+       (next step)
+     - ``.ci/run`` bench times; loop bench cpu_*_s (README, design notes)
+   * - T5
+     - The duty row held on the CI's ten seeds only
+     - make dcc-50 at ff_m40c: sigma 0.542 %, seed 24 at 2.96 %
+     - high
+     - see dcc_sigma in signoff/pending and the design notes (third pass of the duty detector)
+     - ``make dcc-50 CORNER=ff_m40c``, ``tt_025c``, ``ss_105c``; dcc bench duty row
+

@@ -610,3 +610,27 @@ whose tree they ran on.
   9eb7c96). The mc = 0 part: the ref conditioner's starvers share vpb and the starvers' line and kick
   both at each ref edge (the five-stage ring's note above found 50 fF on vpb and ibias removed most of that
   blip); vpb and vtn now carry 50 fF each.
+- **An output edge at the reference edge counted twice.** Capture from 50 ps at ff_m40c, N = 18 read one
+  period with 19 output edges and none with 17 (count_errors 1): ck_out's rising edge sits within 15 ps
+  of each ref edge (the injection path arrives at ck_out as a falling edge 129 ps after ref at tt), and as
+  the phase settled it moved from 2 ps after one ref edge to 1.3 ps before the next, so the period
+  [ref_k, ref_k+1) held both. Fix (luarin.measure.counts_per_ref, tests/test_measure.py): the count
+  boundaries sit half an output period from the rising edges, from the injection path's delay and
+  polarity; the same run and the tt runs then read N in every period.
+- **Capture from about 50 ps (make cap-ss_105c-14-50, -18-50, cap-ff_m40c-14-50, -18-50 on the tree of
+  commit 9eb7c96, no mismatch decks).** e_k from 54.1 / 47.4 ps (ss, N = 14 / 18) and 50.1 / 50.5 ps
+  (ff): 54.1, 38.7, 32.9, 31.9, 26.4 ... 0.08, −0.24 (ss, 14); 50.5, 32.7, 28.9, 27.6, 22.2 ... 0.02, −0.10
+  (ff, 18): every run settled without alternating and without a slipped count, though none reached the
+  lock criterion in 22 cycles (worst |e_k| over the window 11–20 ps); g_c 0.13–0.23 over the large-signal
+  series.
+- **Capture from about 70 ps (make cap-*-70, same tree).** N = 14 captures at both corners: from 74.2 ps at
+  ss_105c (74.2, 49.0, 46.9, 43.6, 37.1 ... −0.9 ps) and 70.1 ps at ff_m40c (70.1, 40.2, 40.5, 35.0 ... −1.2
+  ps), no slipped count. N = 18 does not: at ff_m40c (probe 61.9 ps) the first injected edge was lost and
+  the loop settled onto ref's falling edge (e_k −1901 ps throughout, the step-1 failure of a late fb); at
+  ss_105c the preset's two free-running points missed (probe −12.3 ps against an aim of 70) and the secant
+  step moved vctrl 30 mV, so the run started about 2 ns out and never locked. The capture range is
+  therefore at least 50 ps at ss_105c and ff_m40c, N = 14 and 18, and under about 62 ps at ff_m40c, N = 18;
+  the hand-over at 40 ps keeps 10 ps of that.
+- **The loop bench crashed in its fit on the ff run** ("e_k cannot separate g_c from g_p": a constant
+  series, the half-period lock) before it had printed e_k. It now writes e_k.csv and prints e_k, vctrl and
+  the counts before the fit.
