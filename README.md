@@ -14,7 +14,7 @@ in `benches/` run them in ngspice; `luarin/` holds the measurements, the loop de
                                    └──────► pfd ◄───────────────────┘                            │
                                              │ up/dn                                             │
                                              ▼                                                   │
-                              cp (I_cp; I_cp/K, K ≈ 50, in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
+                              cp (I_cp; I_cp/6 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
  bias (β-multiplier, trim[5:0]) ──► ibias (ring), ibcp, ibdcc, ibcmp
  ck_ring ──► dcc_cor (Inv1 starved, Inv2, Inv3 starved) ──► outbuf (5 stages) ──► ck_out (30 fF)
                     ▲ vcont ◄──────────── dcc_det (pump on C1) ◄────────────────────────┘
@@ -109,7 +109,11 @@ The tests (pytest on the measurements, then `signoff run` on every configuration
 
 Longer runs, outside CI, each recorded in doc/design-notes.md when run: `make dcc-50 CORNER=ff_m40c` (the
 dcc bench over 50 mismatch seeds), `make loop-edges` (the loop locked near VL and near VH at ss_105c and
-ff_m40c, N = 18) and `make -j4 capture-range` (the loop from 20 to 70 ps of start error, tt_025c, N = 18).
+ff_m40c, N = 18), `make -j4 capture-range` (the loop from 20 to 70 ps of start error, tt_025c, N = 18),
+`make -j4 capture-corners` (from 40 to 70 ps at ss_105c and ff_m40c, N = 14 and 18; one run as
+`make cap-ss_105c-18-50`) and `make pll-settle` (PLL mode from a 2 % offset at ss_105c, N = 18, to the
+hand-over). These targets print missed rows and do not stop on them. The PLL mode's design figures at each
+corner come from `python3 -m luarin.loopdesign --settle doc/pll_corners.csv`.
 
 Each of the two README commands works as the first command in a fresh clone: the Makefile makes its Python environment (build/venv,
 from requirements.txt) before anything that needs it. CI runs `.ci/run`, which installs the system packages

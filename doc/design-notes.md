@@ -634,3 +634,20 @@ whose tree they ran on.
 - **The loop bench crashed in its fit on the ff run** ("e_k cannot separate g_c from g_p": a constant
   series, the half-period lock) before it had printed e_k. It now writes e_k.csv and prints e_k, vctrl and
   the counts before the fit.
+- **make pll-settle (ss_105c, N = 18, on the tree of commit 9eb7c96).** Band 15, vctrl preset for the ring
+  2.0 % fast; PLL mode for 96 cycles, then inj_en at a ref edge. e_k (ps) by cycle: −273.8, −386.1, −457.8,
+  −495.9, −507.7 (the peak, cycle 5), −500.7, −480.4, −451.3, −418.0, −382.6 (10), −346.8, −312.4, −279.9,
+  −249.6, −221.7, −196.6, −173.8, −153.3, −135.1, −118.8 (20), −104.3, −91.5, −80.1, −70.0, −61.3, −53.4,
+  −46.5, −40.5, −35.1 (cycle 29, the first inside 40 ps for good), −30.2, −26.1, −22.3, −19.0, −16.2, −13.7,
+  −11.5, −9.6, −8.1, −6.7, −5.5 (40), then −4.6 to +1.8 ps through cycle 96; at the hand-over 1.7 ps, and
+  in MDLL mode 1.82, 1.00, −2.71, −2.36, −2.18 ... −1.51 ps over the next 12 cycles, every period N edges
+  after it. luarin.loopdesign.pll_settle had given 32 cycles and a 591 ps peak for this corner from the
+  larger 5.2 % residual; the run took 28 and peaked at 508 ps from 2 %. The hand-over at 96 cycles leaves
+  the error two orders under the capture range.
+- **make loop-edges on the current-summing ring (tree of commit 9eb7c96 with the edge-count fix, no
+  mismatch decks, N = 18).** Band search at 0.32 vdd: ff_m40c band 8 at 211 mV, K_VCO 3.50 GHz/V, g_c
+  0.250, g_p −0.032, locked; ss_105c reached band 15 (4.10 GHz at 0.32 vdd), so vctrl sits at 335 mV
+  (start error 4.1 ps), g_c 0.176, locked. At 0.58 vdd: ff_m40c band 4 at 465 mV, K_VCO 2.32 GHz/V, g_c
+  0.186, locked; ss_105c band 14 at 442 mV, g_c 0.139, g_p 0.040, not locked within 24 cycles (vctrl
+  still moving 2.3 mV over the window, e_k 0.03 to −0.20 ps). The five-stage ring's tuning starvers did
+  not lock near VL at all (ff_m40c g_c 0.018).
