@@ -7,9 +7,11 @@
 .subckt dcc_det ck ibdcc vcont vdd vss
 
 * ibdcc diode stack
-* Every mirror is a stack of 18 equal devices in series. At 12 x 92 fins the nmos pair ran near weak inversion
-* at ff_m40c, where more fins hardly cut the current mismatch; 18 long with 1.5 times the fins keeps the
-* old W/L and Vgs = 0.42 V at tt and cuts the pair's Vt mismatch by 1.5.
+* The nmos mirrors are stacks of 18 equal devices in series, the pmos ones stacks of 12. At 12 x 92 fins the
+* nmos pair ran near weak inversion at ff_m40c, where more fins hardly cut the current mismatch; 18 long with
+* 1.5 times the fins keeps the old W/L and Vgs = 0.41 V at tt and cuts the pair's Vt mismatch by 1.5. The
+* gates' area is held where a seed that starts from the mc = 0 state settles in the bench's 24 warm-up cycles:
+* 18 x 552-fin pmos stacks put 4.5 times the old gate area on vbp, and seed 2 read 1.38 % at tt for 0.51 %.
 Ndd1  ibdcc  ibdcc  dd_1   vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}  $ 10 uA from the bias block; 15 fins
 Ndd2  dd_1   ibdcc  dd_2   vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
 Ndd3  dd_2   ibdcc  dd_3   vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
@@ -30,8 +32,9 @@ Ndd17 dd_16  ibdcc  dd_17  vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_si
 Ndd18 dd_17  ibdcc  vss    vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
 
 * I1, nmos stack
-* The stacks' areas hold the nmos pair to 0.57 mV and the pmos pair to 0.28 mV of Vt mismatch; duty sigma
-* 0.23-0.31 % over 30 seeds for the whole detector with vcont held (ff_m40c, tt_025c, ss_105c).
+* The stacks' areas hold the nmos pair to 0.57 mV and the pmos pair to 0.43 mV of Vt mismatch; with vcont held,
+* the whole detector's duty sigma over 30 seeds reads 0.29 / 0.37 / 0.33 % at ss / tt / ff with 80-140 uA,
+* 0.45 % at ff_m40c with 55 uA, where both pairs sit in weak inversion.
 Ni11  x1     ibdcc  i1_1   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}  $ 92 uA: 138 fins against the diode's 15
 Ni12  i1_1   ibdcc  i1_2   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
 Ni13  i1_2   ibdcc  i1_3   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
@@ -72,54 +75,42 @@ Nn217 n2_16  ibdcc  n2_17  vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_si
 Nn218 n2_17  ibdcc  vss    vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
 
 * pmos diode stack
+Npd1  vbp    vbp    pd_1   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}  $ 368 fins: W/L twice the old 12 x 184, Vsg 0.31 V at ss_105c
+Npd2  pd_1   vbp    pd_2   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd3  pd_2   vbp    pd_3   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd4  pd_3   vbp    pd_4   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd5  pd_4   vbp    pd_5   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd6  pd_5   vbp    pd_6   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd7  pd_6   vbp    pd_7   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd8  pd_7   vbp    pd_8   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd9  pd_8   vbp    pd_9   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd10 pd_9   vbp    pd_10  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd11 pd_10  vbp    pd_11  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Npd12 pd_11  vbp    vdd    vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
 * Its gate sits at 0.35-0.37 V at every corner, inside vcont's 0.30-0.37 V at ss_105c: I2's drain and the
 * diode's drain see nearly the same Vsd. With 12 x 184 fins the gate sat at 0.28 V and I1/I2 moved -0.9 %
 * per 100 mV of vcont at ss_105c.
-Npd1  vbp    vbp    pd_1   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}  $ 552 fins: W/L twice the old 12 x 184, Vsg 0.31 V at ss_105c
-Npd2  pd_1   vbp    pd_2   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd3  pd_2   vbp    pd_3   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd4  pd_3   vbp    pd_4   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd5  pd_4   vbp    pd_5   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd6  pd_5   vbp    pd_6   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd7  pd_6   vbp    pd_7   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd8  pd_7   vbp    pd_8   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd9  pd_8   vbp    pd_9   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd10 pd_9   vbp    pd_10  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd11 pd_10  vbp    pd_11  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd12 pd_11  vbp    pd_12  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd13 pd_12  vbp    pd_13  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd14 pd_13  vbp    pd_14  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd15 pd_14  vbp    pd_15  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd16 pd_15  vbp    pd_16  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd17 pd_16  vbp    pd_17  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Npd18 pd_17  vbp    vdd    vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
 
 * I2, pmos stack
-Ni21  y2     vbp    i2_1   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}  $ 1:1 with the diode
-Ni22  i2_1   vbp    i2_2   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni23  i2_2   vbp    i2_3   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni24  i2_3   vbp    i2_4   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni25  i2_4   vbp    i2_5   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni26  i2_5   vbp    i2_6   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni27  i2_6   vbp    i2_7   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni28  i2_7   vbp    i2_8   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni29  i2_8   vbp    i2_9   vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni210 i2_9   vbp    i2_10  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni211 i2_10  vbp    i2_11  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni212 i2_11  vbp    i2_12  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni213 i2_12  vbp    i2_13  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni214 i2_13  vbp    i2_14  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni215 i2_14  vbp    i2_15  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni216 i2_15  vbp    i2_16  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni217 i2_16  vbp    i2_17  vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
-Ni218 i2_17  vbp    vdd    vdd  pmos_lvt  nfin=552  delvtrand={mc*agauss(0,vt_sigma/sqrt(552),1)}
+Ni21  y2     vbp    i2_1   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}  $ 1:1 with the diode
+Ni22  i2_1   vbp    i2_2   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni23  i2_2   vbp    i2_3   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni24  i2_3   vbp    i2_4   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni25  i2_4   vbp    i2_5   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni26  i2_5   vbp    i2_6   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni27  i2_6   vbp    i2_7   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni28  i2_7   vbp    i2_8   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni29  i2_8   vbp    i2_9   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni210 i2_9   vbp    i2_10  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni211 i2_10  vbp    i2_11  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni212 i2_11  vbp    vdd    vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
 
 * clock phases
 * Two shared inverters, then ckt through a transmission gate and two inverters and ckb through three, the last
 * two alike in both paths, so ckt and ckb leave with the same edges and cross together. ckb through a gate
 * and one inverter and ckt through two had slower ckb edges 3-5 ps late: the switch pairs opened off-centre,
-* which pulled the duty by -1.1 % at 53 uA and vcont 0.26 V (ff_m40c). The first and third stages set the
-* skew: within 0.5 ps at 10, 50 and 90 % of the swing at tt, ss and ff. The input stage's threshold moves
+* which pulled the duty by -1.1 % at 53 uA and vcont 0.26 V (ff_m40c). The gate and ckb's first inverter set
+* the skew: within 0.5 ps at 10, 50 and 90 % of the swing at tt, ss and ff. The input stage's threshold moves
 * the detected duty by 0.03 % a mV on ck_out's edges at 4.5 GHz: 8 + 6 fins hold its threshold sigma to 5.4 mV.
 Nap   ckn    ck     vdd    vdd  pmos_lvt  nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ 8 + 6 fins on ck_out beside its 30 fF; switching point -2 / +6 / -8 mV from vdd/2 at tt / ss / ff
 Nan   ckn    ck     vss    vss  nmos_lvt  nfin=6    delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
@@ -240,30 +231,18 @@ Cw74  pd_8   vss    {cwire}
 Cw75  pd_9   vss    {cwire}
 Cw76  pd_10  vss    {cwire}
 Cw77  pd_11  vss    {cwire}
-Cw78  pd_12  vss    {cwire}
-Cw79  pd_13  vss    {cwire}
-Cw80  pd_14  vss    {cwire}
-Cw81  pd_15  vss    {cwire}
-Cw82  pd_16  vss    {cwire}
-Cw83  pd_17  vss    {cwire}
-Cw84  i2_1   vss    {cwire}
-Cw85  i2_2   vss    {cwire}
-Cw86  i2_3   vss    {cwire}
-Cw87  i2_4   vss    {cwire}
-Cw88  i2_5   vss    {cwire}
-Cw89  i2_6   vss    {cwire}
-Cw90  i2_7   vss    {cwire}
-Cw91  i2_8   vss    {cwire}
-Cw92  i2_9   vss    {cwire}
-Cw93  i2_10  vss    {cwire}
-Cw94  i2_11  vss    {cwire}
-Cw95  i2_12  vss    {cwire}
-Cw96  i2_13  vss    {cwire}
-Cw97  i2_14  vss    {cwire}
-Cw98  i2_15  vss    {cwire}
-Cw99  i2_16  vss    {cwire}
-Cw100 i2_17  vss    {cwire}
-Cw101 ta     vss    {cwire}
-Cw102 ba     vss    {cwire}
+Cw78  i2_1   vss    {cwire}
+Cw79  i2_2   vss    {cwire}
+Cw80  i2_3   vss    {cwire}
+Cw81  i2_4   vss    {cwire}
+Cw82  i2_5   vss    {cwire}
+Cw83  i2_6   vss    {cwire}
+Cw84  i2_7   vss    {cwire}
+Cw85  i2_8   vss    {cwire}
+Cw86  i2_9   vss    {cwire}
+Cw87  i2_10  vss    {cwire}
+Cw88  i2_11  vss    {cwire}
+Cw89  ta     vss    {cwire}
+Cw90  ba     vss    {cwire}
 
 .ends dcc_det
