@@ -32,7 +32,7 @@ Ndd17 dd_16  ibdcc  dd_17  vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_si
 Ndd18 dd_17  ibdcc  vss    vss  nmos_lvt  nfin=15   delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
 
 * I1, nmos stack
-* The stacks' areas hold the nmos pair to 0.57 mV and the pmos pair to 0.43 mV of Vt mismatch; with vcont held,
+* The stacks' areas hold the nmos pair to 0.57 mV and the pmos pair to 0.49 mV of Vt mismatch; with vcont held,
 * the whole detector's duty sigma over 30 seeds reads 0.29 / 0.37 / 0.33 % at ss / tt / ff with 80-140 uA,
 * 0.45 % at ff_m40c with 55 uA, where both pairs sit in weak inversion.
 Ni11  x1     ibdcc  i1_1   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}  $ 92 uA: 138 fins against the diode's 15
@@ -75,35 +75,37 @@ Nn217 n2_16  ibdcc  n2_17  vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_si
 Nn218 n2_17  ibdcc  vss    vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
 
 * pmos diode stack
-Npd1  vbp    vbp    pd_1   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}  $ 368 fins: W/L twice the old 12 x 184, Vsg 0.31 V at ss_105c
-Npd2  pd_1   vbp    pd_2   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd3  pd_2   vbp    pd_3   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd4  pd_3   vbp    pd_4   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd5  pd_4   vbp    pd_5   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd6  pd_5   vbp    pd_6   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd7  pd_6   vbp    pd_7   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd8  pd_7   vbp    pd_8   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd9  pd_8   vbp    pd_9   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd10 pd_9   vbp    pd_10  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd11 pd_10  vbp    pd_11  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Npd12 pd_11  vbp    vdd    vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-* Its gate sits at 0.35-0.37 V at every corner, inside vcont's 0.30-0.37 V at ss_105c: I2's drain and the
-* diode's drain see nearly the same Vsd. With 12 x 184 fins the gate sat at 0.28 V and I1/I2 moved -0.9 %
-* per 100 mV of vcont at ss_105c.
+* Its gate sits at 0.33 / 0.35 / 0.33 V at ss / tt / ff, in the middle of vcont's rest points at ss_105c
+* (0.29-0.37 V): I2's drain and the diode's drain see nearly the same Vsd there; I1/I2 reads 0.992 / 1.000 /
+* 1.006 / 1.013 at vcont 0.29 / 0.32 / 0.35 / 0.38 V with 80 uA at ss_105c. With 12 x 184 fins the gate sat
+* at 0.28 V and I2 fell 2.8 % over that span; with 12 x 368 fins it sat at 0.35 V, above most rest points,
+* and ss_105c's mean duty error read 0.67 %.
+Npd1  vbp    vbp    pd_1   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}  $ 276 fins: W/L 1.5 times the old 12 x 184, Vsg 0.34 V at ss_105c
+Npd2  pd_1   vbp    pd_2   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd3  pd_2   vbp    pd_3   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd4  pd_3   vbp    pd_4   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd5  pd_4   vbp    pd_5   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd6  pd_5   vbp    pd_6   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd7  pd_6   vbp    pd_7   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd8  pd_7   vbp    pd_8   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd9  pd_8   vbp    pd_9   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd10 pd_9   vbp    pd_10  vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd11 pd_10  vbp    pd_11  vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Npd12 pd_11  vbp    vdd    vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
 
 * I2, pmos stack
-Ni21  y2     vbp    i2_1   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}  $ 1:1 with the diode
-Ni22  i2_1   vbp    i2_2   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni23  i2_2   vbp    i2_3   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni24  i2_3   vbp    i2_4   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni25  i2_4   vbp    i2_5   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni26  i2_5   vbp    i2_6   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni27  i2_6   vbp    i2_7   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni28  i2_7   vbp    i2_8   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni29  i2_8   vbp    i2_9   vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni210 i2_9   vbp    i2_10  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni211 i2_10  vbp    i2_11  vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
-Ni212 i2_11  vbp    vdd    vdd  pmos_lvt  nfin=368  delvtrand={mc*agauss(0,vt_sigma/sqrt(368),1)}
+Ni21  y2     vbp    i2_1   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}  $ 1:1 with the diode
+Ni22  i2_1   vbp    i2_2   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni23  i2_2   vbp    i2_3   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni24  i2_3   vbp    i2_4   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni25  i2_4   vbp    i2_5   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni26  i2_5   vbp    i2_6   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni27  i2_6   vbp    i2_7   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni28  i2_7   vbp    i2_8   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni29  i2_8   vbp    i2_9   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni210 i2_9   vbp    i2_10  vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni211 i2_10  vbp    i2_11  vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
+Ni212 i2_11  vbp    vdd    vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
 
 * clock phases
 * Two shared inverters, then ckt through a transmission gate and two inverters and ckb through three, the last
