@@ -527,8 +527,12 @@ dump node held; 30 fixed seeds for mismatch.
   0.985 at 0.29 V with 96 µA), and the input stage switches 6 mV above vdd/2 at ss. Fix: attempt 3.
 - **Attempt 3 (commit 440fbc3): pmos 12 × 276**, the diode's gate at 0.33 V at ss: I1/I2 0.992–1.013 over
   0.29–0.38 V with 80 µA; detector alone −0.11 % at ss, −0.06 % at tt and ff against attempt 2.
-  make dcc-50 CORNER=ss_105c at 440fbc3: 0.563 / 0.259 / 1.16 %, the mean still over 0.5 %. Not run at
-  440fbc3: make dcc-50 at tt_025c and ff_m40c. Three attempts made; the targets are not all met (pending).
+  make dcc-50 CORNER=ss_105c at 440fbc3: 0.563 / 0.259 / 1.16 %, the mean still over 0.5 % (60 % input at 4.5 GHz,
+  seed 7 worst). make dcc-50 CORNER=tt_025c on the same design (run at commit dceb012, notes only after
+  440fbc3): 0.209 / 0.311 / 1.03 % (seed 7); dcc bench at tt_025c, seeds 1..10: duty_err_pct 1.03 %, mean 0.29,
+  sigma 0.39 %. Not run on 440fbc3: make dcc-50 CORNER=ff_m40c. Three attempts made; ss_105c's mean is not met.
+  Next: I1's own headroom at ss's lowest rest points (x1 = vcont less the nmos switch's drop; I1 rises 1.7 %
+  over 0.29–0.38 V), the rest of ss's offset.
 - Left: benches/dcc.py models the detector's input as 4 + 3 fins in its open-loop deck (edge_ps, range,
   presets); the input is now 8 + 6 fins, 7 fins more on ck_out beside its 30 fF. The detector has 116 devices
   for 82; the dcc bench at tt took 175 s wall (200 s at 66056c7). The input stage's pmos/nmos ratio moves the
