@@ -112,8 +112,8 @@ Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=4
 
 def detector_load():
     return """* the detector's input stage, on ck_out
-Nlkp ckl ck_out vdut vdut pmos_lvt nfin=4
-Nlkn ckl ck_out 0 0 nmos_lvt nfin=3
+Nlkp ckl ck_out vdut vdut pmos_lvt nfin=8
+Nlkn ckl ck_out 0 0 nmos_lvt nfin=6
 Clk ckl 0 {cwire}
 """
 

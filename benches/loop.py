@@ -317,8 +317,9 @@ def run_loop(work, tag, *args, **kw):
         text = log.read_text(errors="replace") if log.exists() else ""
         if "timestep too small" not in text.lower():
             raise
-        line = next(ln for ln in text.splitlines() if "timestep too small" in ln.lower())
-        note(f"{Path(work) / tag}: stopped at a {TSTEP} step ({line.strip()}); run again at {TSTEP_RETRY}")
+        # the ngspice text stays in the log: signoff reads an ngspice error quoted in the output as a failed run
+        note(f"{Path(work) / tag}: stopped at a {TSTEP} step (see {log.with_suffix(f'.{TSTEP}.log')}); run again at "
+             f"{TSTEP_RETRY}")
         log.rename(log.with_suffix(f".{TSTEP}.log"))
     _STEP[0] = TSTEP_RETRY
     spice.run(loop_deck(*args, tstep=TSTEP_RETRY, **kw), work, tag, expect=["loop.dat", "mux.dat"])

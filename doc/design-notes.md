@@ -486,58 +486,6 @@ which is not built. Each names its run: a bench run, a CI run by commit, or a sc
   transient still fail the run); each seed starts from the mc = 0 state as .nodeset (tt: seeds without an
   operating point 3 → 1), the dump node preset with vcont.
 
-### Duty detector, third pass (finding T5)
-Scratch decks (build/, not committed): the detector alone at 4.5 GHz, ibdcc ideal, vcont held by a source, the
-rest duty from the mean vcont current at 48 and 52 % input; the static I1/I2 with ck held high and low and the
-dump node held; 30 fixed seeds for mismatch.
-- **Seed 24's −1.6 % came from the clock phases, not the switches' size.** On the design of commit 66056c7 at
-  ff_m40c with 53 µA and vcont 0.26 V the rest duty reads −0.77 %: the static I1/I2 gives +0.30 % and the edges
-  −1.07 %, which goes as 1/I (−0.63 % at 92 µA, −0.34 % at 166 µA). With ideal complementary ckt/ckb the edge
-  part is +0.11 %; 3 ps of ckb lag makes it −0.25 %. ckb (a gate and one inverter) lagged ckt (two inverters)
-  by 3.0 / 3.8 / 5.0 ps at ff / tt / ss with slower edges (10–90 % 5.3 against 3.5 ps at ff), so each switch
-  pair overlapped on one edge and left a gap on the other, and the channel charge reaching vcont differed at
-  the two edges by an amount that follows the switches' overdrive, hence vcont. Fix (spice/dcc_det.sp): ckt
-  through the gate and two inverters, ckb through three, the last two alike (16 + 12, 48 + 36 fins); gate
-  8 + 12 fins against an 18 + 12-fin inverter: skew within 0.5 ps at 10, 50 and 90 % of the swing at every
-  corner, edge part −0.09 % at the old worst point. Switches stay 40 + 40 fins.
-- **I1/I2 against vcont at ss_105c (the pmos diode's headroom).** Commit 66056c7, 96 µA: I1/I2 1.009 / 1.024
-  / 1.038 / 1.057 at vcont 0.29 / 0.32 / 0.35 / 0.38 V (diode gate 0.28 V; I2 falls 2.8 %). Tried first: a
-  replica branch (copies of I1, I2 and an on switch of each kind) whose drain an nmos pair held at vcont by
-  steering part of the diode's current. The pair's tail starved below vcont ≈ 0.3 V, the replica node sat
-  27–120 mV under vcont at ss and ff with 92–175 µA (I1/I2 still 1.01–1.07), and the loop has to move vbp,
-  whose gate area puts its pole near 0.8–1 GHz, so it cannot settle in the bench's one-cycle hold after each
-  preset. Not kept. Fix: a lower pmos Vsg (W/L up), which puts the diode's gate among vcont's rest points.
-- **Mismatch.** With the new clock and the old stacks the detector alone reads sigma 0.39 % at tt and 0.39–
-  0.45 % at ff_m40c: stacks 0.35, input inverter 0.15–0.22, the rest of the clock 0.11–0.16. At ff_m40c the
-  mirrors sit near weak inversion, where more fins hardly help (12 × 736-fin nmos: no change); longer stacks
-  do. Fix: nmos stacks 18 × 138 fins (diode 18 × 15, the old W/L), clock stages twice as wide, input 8 + 6 fins.
-- **Attempt 1 (commit 364c36b): pmos stacks 18 × 552.** Detector alone sigma 0.23–0.31 %, but
-  `signoff sim signoff/mdll.toml dcc --corner tt_025c` at 364c36b read duty_err_pct 1.38 % (seed 2, 51.38 %),
-  mean 0.27, sigma 0.48 %. Cause: seed 2 has no operating point and starts from the mc = 0 state with 24
-  warm-up cycles; vbp carried 4.5 times the old gate area (a 92 → 46 µA step: I2 still 9 % off after 6 ns,
-  against 0.7 % before). A scratch copy of the bench with 120 warm-up cycles reads seed 2 at 0.51 %; at
-  ff_m40c every seed starts that way. Fix: pmos 12 × 368 (twice the old area on vbp): seed 2 0.59 % with 24
-  cycles; 18 × 368 (three times) still 1.14 %.
-- **Attempt 2 (commit 1163bf7): pmos 12 × 368.** dcc bench at tt_025c, seeds 1..10: duty_err_pct 1.08 %
-  (seed 7), mean 0.33, sigma 0.38 % (1.10 / 0.09 / 0.46 on commit 66056c7, same session). make dcc-50
-  (mean / sigma / worst): ff_m40c 0.292 / 0.402 / 1.26 % (seed 7, 60 % input at 4.5 GHz; seed 24 now 49.13 %);
-  tt_025c 0.273 / 0.308 / 1.08 % (seed 7); ss_105c 0.672 / 0.247 / 1.23 % (seed 7): the mean is over the
-  plan's 0.5 %, largest at 60 % input (vcont near 0.30 V, mean +0.67 % at 4.5 GHz, +0.55 % at 3.5 GHz). Cause:
-  the diode's gate at 0.35 V sat above most of ss's rest points (0.29–0.37 V), so I2 ran strong there (I1/I2
-  0.985 at 0.29 V with 96 µA), and the input stage switches 6 mV above vdd/2 at ss. Fix: attempt 3.
-- **Attempt 3 (commit 440fbc3): pmos 12 × 276**, the diode's gate at 0.33 V at ss: I1/I2 0.992–1.013 over
-  0.29–0.38 V with 80 µA; detector alone −0.11 % at ss, −0.06 % at tt and ff against attempt 2.
-  make dcc-50 CORNER=ss_105c at 440fbc3: 0.563 / 0.259 / 1.16 %, the mean still over 0.5 % (60 % input at 4.5 GHz,
-  seed 7 worst). make dcc-50 CORNER=tt_025c on the same design (run at commit dceb012, notes only after
-  440fbc3): 0.209 / 0.311 / 1.03 % (seed 7); dcc bench at tt_025c, seeds 1..10: duty_err_pct 1.03 %, mean 0.29,
-  sigma 0.39 %. Not run on 440fbc3: make dcc-50 CORNER=ff_m40c. Three attempts made; ss_105c's mean is not met.
-  Next: I1's own headroom at ss's lowest rest points (x1 = vcont less the nmos switch's drop; I1 rises 1.7 %
-  over 0.29–0.38 V), the rest of ss's offset.
-- Left: benches/dcc.py models the detector's input as 4 + 3 fins in its open-loop deck (edge_ps, range,
-  presets); the input is now 8 + 6 fins, 7 fins more on ck_out beside its 30 fF. The detector has 116 devices
-  for 82; the dcc bench at tt took 175 s wall (200 s at 66056c7). The input stage's pmos/nmos ratio moves the
-  duty strongly (8 + 7 fins: −0.3 % at ss, −0.5 % at ff): it is not used to centre the mean.
-
 ### Capture range and the window's ends (findings L1, S1, L2)
 - **Capture from 40 ps (make capture-40, tt_025c, N = 18, commit 041d0fa, five-stage ring).** e_k 39.8, 27.8,
   22.7, 22.9, 18.6, 15.3, 12.4, 10.0 ... −0.99 ps: no alternation, locked; g_c 0.176, g_p 0.046 over the
@@ -703,3 +651,60 @@ whose tree they ran on.
   0.186, locked; ss_105c band 14 at 442 mV, g_c 0.139, g_p 0.040, not locked within 24 cycles (vctrl
   still moving 2.3 mV over the window, e_k 0.03 to −0.20 ps). The five-stage ring's tuning starvers did
   not lock near VL at all (ff_m40c g_c 0.018).
+
+### Duty detector, third pass (finding T5)
+Scratch decks (build/, not committed): the detector alone at 4.5 GHz, ibdcc ideal, vcont held by a source, the
+rest duty from the mean vcont current at 48 and 52 % input; the static I1/I2 with ck held high and low and the
+dump node held; 30 fixed seeds for mismatch.
+- **Seed 24's −1.6 % came from the clock phases, not the switches' size.** On the design of commit 66056c7 at
+  ff_m40c with 53 µA and vcont 0.26 V the rest duty reads −0.77 %: the static I1/I2 gives +0.30 % and the edges
+  −1.07 %, which goes as 1/I (−0.63 % at 92 µA, −0.34 % at 166 µA). With ideal complementary ckt/ckb the edge
+  part is +0.11 %; 3 ps of ckb lag makes it −0.25 %. ckb (a gate and one inverter) lagged ckt (two inverters)
+  by 3.0 / 3.8 / 5.0 ps at ff / tt / ss with slower edges (10–90 % 5.3 against 3.5 ps at ff), so each switch
+  pair overlapped on one edge and left a gap on the other, and the channel charge reaching vcont differed at
+  the two edges by an amount that follows the switches' overdrive, hence vcont. Fix (spice/dcc_det.sp): ckt
+  through the gate and two inverters, ckb through three, the last two alike (16 + 12, 48 + 36 fins); gate
+  8 + 12 fins against an 18 + 12-fin inverter: skew within 0.5 ps at 10, 50 and 90 % of the swing at every
+  corner, edge part −0.09 % at the old worst point. Switches stay 40 + 40 fins.
+- **I1/I2 against vcont at ss_105c (the pmos diode's headroom).** Commit 66056c7, 96 µA: I1/I2 1.009 / 1.024
+  / 1.038 / 1.057 at vcont 0.29 / 0.32 / 0.35 / 0.38 V (diode gate 0.28 V; I2 falls 2.8 %). Tried first: a
+  replica branch (copies of I1, I2 and an on switch of each kind) whose drain an nmos pair held at vcont by
+  steering part of the diode's current. The pair's tail starved below vcont ≈ 0.3 V, the replica node sat
+  27–120 mV under vcont at ss and ff with 92–175 µA (I1/I2 still 1.01–1.07), and the loop has to move vbp,
+  whose gate area puts its pole near 0.8–1 GHz, so it cannot settle in the bench's one-cycle hold after each
+  preset. Not kept. Fix: a lower pmos Vsg (W/L up), which puts the diode's gate among vcont's rest points.
+- **Mismatch.** With the new clock and the old stacks the detector alone reads sigma 0.39 % at tt and 0.39–
+  0.45 % at ff_m40c: stacks 0.35, input inverter 0.15–0.22, the rest of the clock 0.11–0.16. At ff_m40c the
+  mirrors sit near weak inversion, where more fins hardly help (12 × 736-fin nmos: no change); longer stacks
+  do. Fix: nmos stacks 18 × 138 fins (diode 18 × 15, the old W/L), clock stages twice as wide, input 8 + 6 fins.
+- **Attempt 1 (commit 364c36b): pmos stacks 18 × 552.** Detector alone sigma 0.23–0.31 %, but
+  `signoff sim signoff/mdll.toml dcc --corner tt_025c` at 364c36b read duty_err_pct 1.38 % (seed 2, 51.38 %),
+  mean 0.27, sigma 0.48 %. Cause: seed 2 has no operating point and starts from the mc = 0 state with 24
+  warm-up cycles; vbp carried 4.5 times the old gate area (a 92 → 46 µA step: I2 still 9 % off after 6 ns,
+  against 0.7 % before). A scratch copy of the bench with 120 warm-up cycles reads seed 2 at 0.51 %; at
+  ff_m40c every seed starts that way. Fix: pmos 12 × 368 (twice the old area on vbp): seed 2 0.59 % with 24
+  cycles; 18 × 368 (three times) still 1.14 %.
+- **Attempt 2 (commit 1163bf7): pmos 12 × 368.** dcc bench at tt_025c, seeds 1..10: duty_err_pct 1.08 %
+  (seed 7), mean 0.33, sigma 0.38 % (1.10 / 0.09 / 0.46 on commit 66056c7, same session). make dcc-50
+  (mean / sigma / worst): ff_m40c 0.292 / 0.402 / 1.26 % (seed 7, 60 % input at 4.5 GHz; seed 24 now 49.13 %);
+  tt_025c 0.273 / 0.308 / 1.08 % (seed 7); ss_105c 0.672 / 0.247 / 1.23 % (seed 7): the mean is over the
+  plan's 0.5 %, largest at 60 % input (vcont near 0.30 V, mean +0.67 % at 4.5 GHz, +0.55 % at 3.5 GHz). Cause:
+  the diode's gate at 0.35 V sat above most of ss's rest points (0.29–0.37 V), so I2 ran strong there (I1/I2
+  0.985 at 0.29 V with 96 µA), and the input stage switches 6 mV above vdd/2 at ss. Fix: attempt 3.
+- **Attempt 3 (commit 440fbc3): pmos 12 × 276**, the diode's gate at 0.33 V at ss: I1/I2 0.992–1.013 over
+  0.29–0.38 V with 80 µA; detector alone −0.11 % at ss, −0.06 % at tt and ff against attempt 2.
+  make dcc-50 CORNER=ss_105c at 440fbc3: 0.563 / 0.259 / 1.16 %, the mean still over 0.5 % (60 % input at 4.5 GHz,
+  seed 7 worst). make dcc-50 CORNER=tt_025c on the same design (run at commit dceb012, notes only after
+  440fbc3): 0.209 / 0.311 / 1.03 % (seed 7); dcc bench at tt_025c, seeds 1..10: duty_err_pct 1.03 %, mean 0.29,
+  sigma 0.39 %. Not run on 440fbc3: make dcc-50 CORNER=ff_m40c. Three attempts made; ss_105c's mean is not met.
+  Next: I1's own headroom at ss's lowest rest points (x1 = vcont less the nmos switch's drop; I1 rises 1.7 %
+  over 0.29–0.38 V), the rest of ss's offset.
+- Left: benches/dcc.py models the detector's input as 4 + 3 fins in its open-loop deck (edge_ps, range,
+  presets); the input is now 8 + 6 fins, 7 fins more on ck_out beside its 30 fF. The detector has 116 devices
+  for 82; the dcc bench at tt took 175 s wall (200 s at 66056c7). The input stage's pmos/nmos ratio moves the
+  duty strongly (8 + 7 fins: −0.3 % at ss, −0.5 % at ff): it is not used to centre the mean.
+- **ff_m40c on the merged design (make dcc-50 CORNER=ff_m40c after the merge of wt-dcc5, with the dcc
+  bench's model of the detector's input stage at its new 8 + 6 fins).** Mean / sigma / worst 0.180 / 0.457 /
+  1.57 % (seed 21 at 4.5 GHz, 60 % input; seed 24 1.08 %): sigma over the plan's 0.43 % with the pmos
+  mirrors at 276 fins, where 368 fins read 0.402 %; ss_105c's mean needs the smaller pmos. Both stand in
+  signoff/pending (dcc_sigma); the duty row's 2 % holds on every seed of the three 50-seed runs.
