@@ -15,11 +15,9 @@
 * ring at band 8 and vmid, N = 14; ibias: the bias block's output at trim 32 (the bench sets it a corner)
 .param band=8 vc={0.45*vdd} ibias=71u
 * reset released at trst; start edge at tstart; a second ref edge at tref2, mid count
-* The bias lines charge from zero (uic) first: with 50 fF on vpb and vtn, a start edge at 0.3 ns found the
-* conditioner not yet running at ff -40 C.
-.param trst=1.15n tstart=1.3n tref2=2.3n tedge=15p
+.param trst=0.15n tstart=0.3n tref2=1.3n tedge=15p
 * tstop only bounds a run that fails: the run stops once fbg has risen
-.param tstop=9n tmax=2p
+.param tstop=8n tmax=2p
 
 * ------------------------------------------------------------------------------
 * bench drivers

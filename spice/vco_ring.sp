@@ -11,10 +11,6 @@
 Nnrv vpb vtn vss vss nmos_lvt nfin=4 delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)} $ replica of a starver
 Nprd vpb vpb vdd vdd pmos_lvt nfin=8 delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Cwvpb vpb vss {cwire}
-* The ref conditioner's starvers share vpb and vtn with the ring and kick both at every ref edge, a pattern
-* that repeats once a reference cycle (a spur). 50 fF holds each against the kick; the lines settle in 0.2 ns.
-Cvpb vpb vdd {50f*c_spread}
-Cvtn vtn vss {50f*c_spread}
 
 * tuning stage: ibias diode and tail reference
 * Stacks of four: a single device's output conductance let the tail follow the pair's source node, which

@@ -609,7 +609,26 @@ whose tree they ran on.
   every other corner and N −37.8 to −42.2 dBc, phase error 1.8–3.1 ps (signoff sim runs before commit
   9eb7c96). The mc = 0 part: the ref conditioner's starvers share vpb and the starvers' line and kick
   both at each ref edge (the five-stage ring's note above found 50 fF on vpb and ibias removed most of that
-  blip); vpb and vtn now carry 50 fF each.
+  blip). With 50 fF on vpb and vtn (commit 9eb7c96) the same case read −35.49 dBc (mc = 0 −47.3), but the
+  lines then took about a nanosecond to settle from a cold start: the ring ran 1.5 % slow over 1.5–3.5 ns
+  of a start from zero at ss 105 °C (ring-only scratch run; settled within 0.35 % of the uncapacitated
+  ring after 3.5 ns), so the loop bench's free-running presets misread the ring (probe −63 ps against an
+  aim of 13, start error 7.6 ps at ss_105c, N = 18), the paths deck's start edge met an unsettled ring
+  (paths shift 10.4 ps at ss_105c) and the ring bench's K_VCO walk, which measures the cycle after a vctrl
+  step, read K_VCO −270 MHz/V (CI run of commit fd9b7bb, SIGNOFF FAIL). Not kept. With the compared cycles
+  at 24 + 4 the same case reads −35.01 dBc (mc = 0 −44.5 dBc, worst shift 2.62 ps; signoff sim on the tree
+  after the revert): met by 0.01 dB, the least margin of any row. Next for margin: a bias copy of its own for
+  the conditioner, or the pump's mismatch at ff (its worst shift 3.78 ps).
+- **CI run of commit fd9b7bb (clean clone, empty HOME): 2488 s, SIGNOFF FAIL** on the three faults above.
+  Where the loop bench's CPU went, run by run (ngspice CPU s, presets / probe / main deck / mismatch decks;
+  main deck 24 compared cycles and 6 after the trim step): tt 140 / 90 / 1009 / 309 (N = 14) and 143 / 95 /
+  1066 / 308 (N = 18); ss_105c 131 / 93 / 1012 / 339 and 135 / 96 / 1071 / 338; ff_m40c 177 / 95 / 1098 /
+  321 and 158 / 100 / 1116 / 321: 1548–1695 s a run, 9761 s for the six, of 13563 s of benches; the six
+  runs' mismatch decks are the same two sets at each corner (the pump's seeds do not depend on N, and the
+  paths deck runs at N = 14), 1900 s of the six. The loop's six runs took 1479–1684 s of wall time each,
+  the dcc bench 1593 CPU-s (979 before the detector's third pass), the div bench 922. Cuts for the next run:
+  the 50 fF reverted (the paths decks start at 0.3 ns again), 4 compared cycles after the trim step (trim
+  back at the second edge), about 100 CPU-s a loop run.
 - **An output edge at the reference edge counted twice.** Capture from 50 ps at ff_m40c, N = 18 read one
   period with 19 output edges and none with 17 (count_errors 1): ck_out's rising edge sits within 15 ps
   of each ref edge (the injection path arrives at ck_out as a falling edge 129 ps after ref at tt), and as
