@@ -212,7 +212,8 @@ a budget fails), low (a hand-off or a record).
      - g_c 0.58 / 0.59 at ff_m40c: 36 MHz
      - high
      - current-summing tuning stage (spice/vco_ring.sp): K_VCO/f 0.55–0.92 /V over the corners and ends
-       (0.75–1.84 before); C_tot 0.84 pF. g_c 0.17–0.26 and bw_fit_mhz 7.4–11.8 at ss_105c and ff_m40c
+       (0.75–1.84 before); C_tot 0.84 pF. g_c 0.17–0.26 and bw_fit_mhz 7.4–11.7 at every corner and N (CI run
+       of commit 1eca6f5)
      - loop bench g_c, bw_fit_mhz (rows loop_gc_*, loop_bw_fit_*) at every corner and N; model bw_mhz
        (pending)
    * - T3
@@ -228,14 +229,19 @@ a budget fails), low (a hand-off or a record).
      - CI had no room for the next step's rows
      - longest loop run 1163 s, whole run 1659 s against 30 minutes
      - medium
-     - the loop bench's compared cycles cut to 24 (g_c is 0.17 or more everywhere) and its CPU printed by
-       part (presets, probe, main deck, mismatch decks); the specification's two-run form needs the model
-       (next step)
+     - not fixed at this step: the loop bench's compared cycles cut to 24 (g_c is 0.17 or more everywhere),
+       4 after the trim step, and its CPU printed by part (presets, probe, main deck, mismatch decks). The
+       CI run of commit 1eca6f5 took 3421 s (longest loop run 2531 s, the machine shared with a helper's
+       Icarus runs); the specification's two-run form needs the model (next step); ci_time in
+       signoff/pending
      - ``.ci/run`` bench times; loop bench cpu_*_s (README, design notes)
    * - T5
      - The duty row held on the CI's ten seeds only
      - make dcc-50 at ff_m40c: sigma 0.542 %, seed 24 at 2.96 %
      - high
-     - see dcc_sigma in signoff/pending and the design notes (third pass of the duty detector)
+     - open in part: the detector's clock phases matched and its mirrors resized (third pass); seed 24
+       at 49.13 %; make dcc-50 mean / sigma / worst 0.209 / 0.311 / 1.03 % (tt_025c), 0.563 / 0.259 /
+       1.16 % (ss_105c, mean over the plan's 0.5 %), 0.180 / 0.457 / 1.57 % (ff_m40c, sigma over 0.43 %);
+       the duty row 0.55 / 0.79 / 0.91 % in the CI run of commit 1eca6f5; dcc_sigma in signoff/pending
      - ``make dcc-50 CORNER=ff_m40c``, ``tt_025c``, ``ss_105c``; dcc bench duty row
 

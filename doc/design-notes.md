@@ -629,6 +629,20 @@ whose tree they ran on.
   the dcc bench 1593 CPU-s (979 before the detector's third pass), the div bench 922. Cuts for the next run:
   the 50 fF reverted (the paths decks start at 0.3 ns again), 4 compared cycles after the trim step (trim
   back at the second edge), about 100 CPU-s a loop run.
+- **CI run of commit 1eca6f5 (clean clone, empty HOME): 3421 s, SIGNOFF OPEN**, every built row met (the
+  spur at ff_m40c, N = 18 −35.01 dBc, by 0.01 dB), faults 2 of 2 in 204 s. For part of the run a helper's
+  Icarus runs (two processes at most) shared the machine, so signoff's eight runs met ten processes on
+  eight cores. Loop runs, CPU s (presets / probe / main deck / mismatch decks; 24 compared cycles and 4
+  after the trim step): tt 167 / 126 / 1237 / 360 (N = 14) and 177 / 130 / 1354 / 359 (N = 18); ss_105c
+  166 / 129 / 1217 / 399 and 171 / 130 / 1345 / 398; ff_m40c 229 / 135 / 1438 / 335 and 190 / 135 / 1462 /
+  339: 1890–2136 CPU-s and 1910–2531 s of wall a run, 12127 CPU-s for the six of 18859 for all benches. The
+  main deck is two thirds of a run; the mismatch decks, the same at N = 14 and 18, a sixth. Against the
+  run of fd9b7bb every bench's CPU rose by a fifth or more on the same or shorter decks (the main deck 1009 → 1237
+  at tt, N = 14), so the machine's sharing shows in CPU as well as wall time. The bias bench's 82 CPU-s
+  (14 at e481aa5) are its 0.05 ns step; the div bench's 1716 CPU-s (922 at fd9b7bb) came with no change
+  to the divider or its bench. What the next step can cut: the loop's settling and steps on the model fitted at the corner and
+  ten cycles on transistors started in lock (the specification's two-run form) leave the probe, one preset
+  and about a third of the main deck, with the mismatch decks (ci_time in signoff/pending).
 - **An output edge at the reference edge counted twice.** Capture from 50 ps at ff_m40c, N = 18 read one
   period with 19 output edges and none with 17 (count_errors 1): ck_out's rising edge sits within 15 ps
   of each ref edge (the injection path arrives at ck_out as a falling edge 129 ps after ref at tt), and as
