@@ -1,0 +1,589 @@
+// ==============================================================================
+// logic_tb.sv           mdll_ctrl closed around the behavioural MDLL
+// ==============================================================================
+`timescale 1ps / 1fs
+
+module logic_tb;
+  import mdll_params::*;
+
+  localparam real US = 1e6;             // ps
+  localparam real LOCK_LIMIT_US = 4.0;
+  localparam real WIRE_PS = 50.0;       // logic flop to analog block
+
+  // ------------------------------------------------------------------------------
+  // reference
+  // ------------------------------------------------------------------------------
+  real  t_ref_ps = 4000.0;
+  real  ref_shift_ps = 0.0;
+  logic ref_clk = 1'b0;
+
+  initial begin
+    #(t_ref_ps / 2.0);
+    forever begin
+      ref_clk = 1'b1;
+      #(t_ref_ps / 2.0);
+      ref_clk = 1'b0;
+      #(t_ref_ps / 2.0 + ref_shift_ps);
+      ref_shift_ps = 0.0;
+    end
+  end
+
+  // ------------------------------------------------------------------------------
+  // logic and model
+  // ------------------------------------------------------------------------------
+  logic       rst_n = 1'b0;
+  logic [2:0] addr = '0;
+  logic [7:0] wdata = '0;
+  logic       we = 1'b0;
+  logic [7:0] rdata;
+  logic [3:0] band;
+  logic [5:0] trim;
+  logic [4:0] ndiv;
+  logic       cnt_en;
+  logic       cnt_rst;
+  logic       rstb_div;
+  logic       inj_en;
+  logic       vc_hold;
+  logic       cp_en;
+  logic       locked;
+  logic       search_fail;
+  logic       trim_sat;
+  logic [8:0] c;
+  logic       ovf;
+  logic       cmp_hi;
+  logic       cmp_lo;
+  logic       pe_early;
+  logic       pe_late;
+  logic       fb;
+  real        vctrl;
+  real        e_k;
+  real        temp = 25.0;
+  int         edge_errors;
+  int         start_errors;
+
+  // codes and controls reach the analog blocks a clock-to-output and a wire after the edge
+  logic [3:0] band_a;
+  logic [5:0] trim_a;
+  logic [4:0] ndiv_a;
+  logic       cnt_en_a;
+  logic       cnt_rst_a;
+  logic       rstb_div_a;
+  logic       inj_en_a;
+  logic       vc_hold_a;
+  logic       cp_en_a;
+
+  assign #(WIRE_PS) band_a = band;
+  assign #(WIRE_PS) trim_a = trim;
+  assign #(WIRE_PS) ndiv_a = ndiv;
+  assign #(WIRE_PS) cnt_en_a = cnt_en;
+  assign #(WIRE_PS) cnt_rst_a = cnt_rst;
+  assign #(WIRE_PS) rstb_div_a = rstb_div;
+  assign #(WIRE_PS) inj_en_a = inj_en;
+  assign #(WIRE_PS) vc_hold_a = vc_hold;
+  assign #(WIRE_PS) cp_en_a = cp_en;
+
+  mdll_ctrl u_ctrl (
+    .clk_ref(ref_clk), .rst_n(rst_n), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
+    .pe_early(pe_early), .pe_late(pe_late), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+    .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div),
+    .inj_en(inj_en), .vc_hold(vc_hold), .cp_en(cp_en), .locked(locked), .search_fail(search_fail),
+    .trim_sat(trim_sat)
+  );
+
+  mdll_model u_model (
+    .ref_clk(ref_clk), .band(band_a), .trim(trim_a), .ndiv(ndiv_a), .cnt_en(cnt_en_a),
+    .cnt_rst(cnt_rst_a), .rstb_div(rstb_div_a), .inj_en(inj_en_a), .vc_hold(vc_hold_a),
+    .cp_en(cp_en_a), .temp(temp), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
+    .pe_early(pe_early), .pe_late(pe_late), .fb(fb), .vctrl(vctrl), .e_k(e_k),
+    .edge_errors(edge_errors), .start_errors(start_errors)
+  );
+
+  // ------------------------------------------------------------------------------
+  // checks
+  // ------------------------------------------------------------------------------
+  string case_name;
+  int    checks = 0;
+  int    failures = 0;
+  string notes = "";
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("CHECK FAIL %s: %s (at %0.3f us)", case_name, what, $realtime / US);
+    end
+  endtask
+
+  task automatic note(input string s);
+    notes = {notes, " ", s};
+  endtask
+
+  function automatic real now_us();
+    return $realtime / US;
+  endfunction
+
+  // ------------------------------------------------------------------------------
+  // observers
+  // ------------------------------------------------------------------------------
+  real t_release = 0.0;
+  real t_lock[$];
+  real t_unlock[$];
+  int  window_counts[$];
+  int  search_counts[$];
+  bit  search_ovf[$];
+  int  pll_bands[$];
+  int  trim_codes[$];
+  real trim_times[$];
+  int  early_late_swaps = 0;
+  bit  early_last = 1'b0;
+  bit  late_last = 1'b0;
+
+  // +trace: e_k and vctrl at every comparison
+  bit trace = 1'b0;
+  initial trace = $test$plusargs("trace");
+  always @(u_model.compared)
+    if (trace) $display("TRACE %0.4f us e_k %0.2f ps vctrl %0.4f inj %0d", $realtime / US, e_k * 1e12,
+                        vctrl, inj_en_a);
+
+  bit was_locked = 1'b0;
+  always @(locked) begin
+    if (locked === 1'b1) t_lock.push_back($realtime);
+    else if (was_locked) t_unlock.push_back($realtime);
+    was_locked = locked === 1'b1;
+  end
+
+  // counts as the logic reads them
+  always @(posedge ref_clk) begin
+    if (u_ctrl.count_done === 1'b1) begin
+      if (u_ctrl.mdll_mode) begin
+        window_counts.push_back(u_ctrl.count);
+      end else begin
+        search_counts.push_back(u_ctrl.count);
+        search_ovf.push_back(u_ctrl.count[9]);
+      end
+    end
+  end
+
+  // PLL mode starts when vctrl is released
+  always @(negedge vc_hold)
+    if (rst_n === 1'b1) pll_bands.push_back(band);
+
+  // trim steps
+  always @(trim) begin
+    if (rst_n === 1'b1) begin
+      trim_codes.push_back(trim);
+      trim_times.push_back($realtime);
+    end
+  end
+
+  // period-two state: early and late flags in turn
+  always @(posedge ref_clk) begin
+    if ((pe_early && late_last) || (pe_late && early_last)) early_late_swaps++;
+    early_last = pe_early;
+    late_last = pe_late;
+  end
+
+  // ------------------------------------------------------------------------------
+  // stimulus helpers
+  // ------------------------------------------------------------------------------
+  task automatic set_ref_hz(input real f);
+    t_ref_ps = 1e12 / f;
+  endtask
+
+  task automatic reset_logic();
+    rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    t_release = $realtime;
+  endtask
+
+  task automatic reg_write(input logic [2:0] a, input logic [7:0] d);
+    @(negedge ref_clk);
+    addr = a;
+    wdata = d;
+    we = 1'b1;
+    @(negedge ref_clk);
+    we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [2:0] a, output logic [7:0] d);
+    @(negedge ref_clk);
+    addr = a;
+    #1;
+    d = rdata;
+  endtask
+
+  // the divide ratio takes effect at a restart: enable off, NDIV, enable on
+  task automatic start_at(input int n);
+    logic [31:0] wdata_n;
+    reset_logic();
+    if (n != 16) begin
+      // the reset synchroniser holds the registers for two more edges
+      repeat (2) @(posedge ref_clk);
+      reg_write(3'd0, 8'h02);
+      wdata_n = n;
+      reg_write(3'd1, wdata_n[7:0]);
+      reg_write(3'd0, 8'h03);
+    end
+  endtask
+
+  task automatic wait_locked(input real limit_us, output real t_us);
+    real t_end;
+    t_end = $realtime + limit_us * US;
+    t_us = -1.0;
+    while ($realtime < t_end) begin
+      @(posedge ref_clk);
+      if (locked === 1'b1) begin
+        t_us = $realtime / US;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_fail(input real limit_us, output real t_us);
+    real t_end;
+    t_end = $realtime + limit_us * US;
+    t_us = -1.0;
+    while ($realtime < t_end) begin
+      @(posedge ref_clk);
+      if (search_fail === 1'b1) begin
+        t_us = $realtime / US;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_us(input real t);
+    #(t * US);
+  endtask
+
+  // a locking case: lock within the limit of the start, and held for hold_us
+  task automatic expect_lock(input real t_start, input real hold_us, input string what);
+    real t_us;
+    int n_unlock;
+    int n_errors;
+    wait_locked(LOCK_LIMIT_US + 1.0, t_us);
+    check(t_us > 0.0, {what, ": no lock"});
+    if (t_us > 0.0) begin
+      check(t_us - t_start / US <= LOCK_LIMIT_US,
+            $sformatf("%s: lock after %0.3f us", what, t_us - t_start / US));
+      note($sformatf("lock_us=%0.3f band=%0d", t_us - t_start / US, band));
+    end
+    n_unlock = t_unlock.size();
+    n_errors = edge_errors;
+    wait_us(hold_us);
+    check(locked === 1'b1 && t_unlock.size() == n_unlock, {what, ": lock not held"});
+    check(edge_errors == n_errors, $sformatf("%s: %0d missing or extra edges in lock", what,
+                                             edge_errors - n_errors));
+  endtask
+
+  function automatic real vh_freq(input int b);
+    return ring_freq(4'(b), 6'd32, vh(), temp);
+  endfunction
+
+  // ------------------------------------------------------------------------------
+  // cases
+  // ------------------------------------------------------------------------------
+  task automatic case_lock(input int n);
+    logic [7:0] d;
+    set_ref_hz(250e6);
+    start_at(n);
+    expect_lock(t_release, 1.0, $sformatf("N = %0d", n));
+    check(int'(ndiv) == n, $sformatf("ndiv %0d", ndiv));
+    check(u_ctrl.retries == 0, "a band retry");
+    check(search_fail === 1'b0, "search_fail");
+    check(e_k < 10e-12 && e_k > -10e-12, $sformatf("e_k %0.2f ps in lock", e_k * 1e12));
+    reg_read(3'd4, d);
+    check(d[0] == 1'b1 && d[1] == 1'b0, $sformatf("STATUS %02h", d));
+  endtask
+
+  // Each end case ends in search_fail only after PLL mode at the end band flagged outward.
+  task automatic case_fail(input int n, input real f_ref, input int end_band, input bit wraps);
+    real t_us;
+    logic [7:0] d;
+    set_ref_hz(f_ref);
+    start_at(n);
+    wait_fail(12.0, t_us);
+    check(t_us > 0.0, "no search_fail");
+    note($sformatf("fail_us=%0.3f band=%0d", t_us - t_release / US, band));
+    check(int'(band) == end_band, $sformatf("band %0d at the fail", band));
+    check(t_lock.size() == 0, "locked at some point");
+    check(pll_bands.size() >= 1 && pll_bands[pll_bands.size() - 1] == end_band,
+          "no PLL mode at the end band before the fail");
+    // the flags as the logic saw them at its decision (vc_hold has since taken vctrl back to vmid)
+    if (end_band == 0) check(u_ctrl.lo_s === 1'b1, "cmp_lo not up at the fail");
+    else check(u_ctrl.hi_s === 1'b1, "cmp_hi not up at the fail");
+    check(u_ctrl.retries == 0, $sformatf("%0d retries", u_ctrl.retries));
+    if (wraps) begin
+      check(search_ovf.size() > 0 && search_ovf[0], "the first count did not wrap");
+      note($sformatf("first_count=%0d", search_counts.size() > 0 ? search_counts[0] : -1));
+    end
+    wait_us(1.0);
+    check(search_fail === 1'b1 && locked === 1'b0, "search_fail not held");
+    reg_read(3'd4, d);
+    check(d[1] == 1'b1 && d[0] == 1'b0, $sformatf("STATUS %02h", d));
+  endtask
+
+  task automatic case_band_edge();
+    real f;
+    f = $sqrt(f_band[7] * f_band[8]);
+    set_ref_hz(f / 16.0);
+    start_at(16);
+    expect_lock(t_release, 1.0, "band edge");
+    check(band == 4'd7 || band == 4'd8, $sformatf("band %0d", band));
+    check(u_ctrl.retries == 0, "a band retry");
+    note($sformatf("last_counts=%0d,%0d", search_counts[3], search_counts[4]));
+  endtask
+
+  // vctrl must leave vmid by about 4 % of f, inside the window
+  task automatic case_end_band(input int n, input int end_band);
+    real f;
+    f = f_band[end_band] * (end_band == 0 ? 0.96 : 1.04);
+    set_ref_hz(f / n);
+    start_at(n);
+    expect_lock(t_release, 1.0, "end band");
+    check(int'(band) == end_band, $sformatf("band %0d", band));
+    check(u_ctrl.retries == 0, "a band retry");
+    check(search_counts.size() == 5, $sformatf("%0d search counts", search_counts.size()));
+    if (search_counts.size() == 5)
+      check(search_counts[4] > 8 * n + 1 || search_counts[4] < 8 * n - 1,
+            $sformatf("count %0d at the end band: within 1 of %0d", search_counts[4], 8 * n));
+    note($sformatf("vctrl=%0.3f", vctrl));
+  endtask
+
+  // At each start of PLL mode the reference moves just past the band's reach at VH.
+  task automatic case_retry(input int steps);
+    real t_us;
+    int seen;
+    set_ref_hz(250e6);
+    start_at(16);
+    seen = 0;
+    fork
+      begin
+        while (seen < steps) begin
+          while (pll_bands.size() <= seen) @(posedge ref_clk);
+          set_ref_hz(vh_freq(pll_bands[seen]) * 1.02 / 16.0);
+          seen++;
+        end
+      end
+      begin
+        wait_us(8.0);
+      end
+    join_any
+    disable fork;
+    if (steps == 1) begin
+      expect_lock(t_release, 1.0, "retry");
+      check(u_ctrl.retries == 1, $sformatf("%0d retries", u_ctrl.retries));
+      check(pll_bands.size() == 2 && int'(band) == pll_bands[0] + 1, $sformatf("band %0d", band));
+    end else begin
+      wait_fail(6.0, t_us);
+      check(t_us > 0.0, "no search_fail when the retries ran out");
+      check(u_ctrl.retries == 2, $sformatf("%0d retries", u_ctrl.retries));
+      check(pll_bands.size() == 3, $sformatf("%0d PLL modes", pll_bands.size()));
+      check(t_lock.size() == 0, "locked at some point");
+      note($sformatf("fail_us=%0.3f", t_us - t_release / US));
+    end
+    note($sformatf("pll_bands=%0d", pll_bands.size()));
+  endtask
+
+  task automatic case_lol_relock();
+    real t_us;
+    real t_step;
+    logic [7:0] d;
+    int band_first;
+    set_ref_hz(250e6);
+    start_at(16);
+    expect_lock(t_release, 0.5, "first lock");
+    band_first = band;
+    set_ref_hz(340e6);
+    t_step = $realtime;
+    while (locked === 1'b1 && $realtime < t_step + 2.0 * US) @(posedge ref_clk);
+    #1;
+    check(locked === 1'b0, "lock not lost");
+    note($sformatf("lol_after_us=%0.3f", ($realtime - t_step) / US));
+    expect_lock($realtime, 1.0, "relock");
+    check(int'(band) != band_first, $sformatf("relocked at band %0d", band));
+    reg_read(3'd5, d);
+    check(d == 8'd1, $sformatf("LOLCNT %0d", d));
+    reg_read(3'd4, d);
+    check(d[3] == 1'b1, $sformatf("STATUS %02h", d));
+  endtask
+
+  // G_C + 2 g_p at 2.015: e_k alternates and each reference period keeps exactly N edges. At 2 the
+  // alternation decays (the pump's charge of a late fb lands in the cycle it corrects, a loss that grows
+  // with |e_k|); the margin holds it near 30 ps.
+  task automatic case_period_two();
+    real t_step;
+    int n_windows;
+    int bad_counts;
+    int swaps;
+    logic [7:0] d;
+    set_ref_hz(250e6);
+    start_at(16);
+    expect_lock(t_release, 0.5, "first lock");
+    reg_write(3'd0, 8'h01);
+    g_p = (2.015 - u_model.g_c()) / 2.0;
+    note($sformatf("g_c=%0.3f g_p=%0.3f", u_model.g_c(), g_p));
+    @(posedge ref_clk);
+    ref_shift_ps = 40.0;
+    t_step = $realtime;
+    n_windows = window_counts.size();
+    swaps = early_late_swaps;
+    wait_us(2.5);
+    check(t_unlock.size() == 1 && t_unlock[0] > t_step, "lock not lost");
+    if (t_unlock.size() >= 1) note($sformatf("lol_after_us=%0.3f", (t_unlock[0] - t_step) / US));
+    check(locked === 1'b0, "locked again in the period-two state");
+    check(edge_errors == 0, $sformatf("%0d edge errors", edge_errors));
+    bad_counts = 0;
+    for (int i = n_windows; i < window_counts.size(); i++)
+      if (window_counts[i] > 129 || window_counts[i] < 127) bad_counts++;
+    check(window_counts.size() - n_windows >= 15, "too few count windows");
+    check(bad_counts == 0, $sformatf("%0d windows off 128 +- 1", bad_counts));
+    check(early_late_swaps - swaps > 500, $sformatf("%0d early/late swaps", early_late_swaps - swaps));
+    reg_read(3'd5, d);
+    check(d == 8'd1, $sformatf("LOLCNT %0d", d));
+  endtask
+
+  task automatic case_ndiv_write();
+    logic [7:0] d;
+    real t_restart;
+    int n_unlock;
+    set_ref_hz(250e6);
+    start_at(16);
+    expect_lock(t_release, 0.2, "N = 16");
+    n_unlock = t_unlock.size();
+    reg_write(3'd1, 8'd18);
+    reg_read(3'd1, d);
+    check(d == 8'd18, $sformatf("NDIV reads %0d", d));
+    wait_us(1.0);
+    check(ndiv == 5'd16, $sformatf("ndiv %0d before a restart", ndiv));
+    check(locked === 1'b1 && t_unlock.size() == n_unlock, "lock not held after the write");
+    reg_write(3'd1, 8'd20);
+    reg_read(3'd1, d);
+    check(d == 8'd18, $sformatf("NDIV reads %0d after writing 20", d));
+    reg_read(3'd4, d);
+    check(d[4] == 1'b1, $sformatf("STATUS %02h after writing 20", d));
+    reg_write(3'd4, 8'h10);
+    reg_read(3'd4, d);
+    check(d[4] == 1'b0, "ndiv_refused not cleared");
+    reg_write(3'd1, 8'd13);
+    reg_read(3'd1, d);
+    check(d == 8'd18, $sformatf("NDIV reads %0d after writing 13", d));
+    reg_read(3'd4, d);
+    check(d[4] == 1'b1, $sformatf("STATUS %02h after writing 13", d));
+    check(locked === 1'b1 && t_unlock.size() == n_unlock, "lock not held after the refused writes");
+
+    reg_write(3'd0, 8'h02);
+    reg_write(3'd0, 8'h03);
+    t_restart = $realtime;
+    expect_lock(t_restart, 0.5, "N = 18 after the restart");
+    check(ndiv == 5'd18, $sformatf("ndiv %0d after the restart", ndiv));
+  endtask
+
+  // A temperature coefficient about 40 times the ring's own runs the drift to trim_sat in 70 us.
+  task automatic case_drift();
+    real t_start;
+    int steps_ok;
+    int n_lock;
+    tc = -1.5e-3;
+    temp = -40.0;
+    set_ref_hz(250e6);
+    start_at(16);
+    expect_lock(t_release, 0.1, "lock at -40 C");
+    n_lock = t_lock.size();
+    t_start = $realtime;
+    fork
+      begin
+        while (temp < 105.0) begin
+          #(1e-3 * US);
+          temp = -40.0 + 145.0 * ($realtime - t_start) / (70.0 * US);
+        end
+        temp = 105.0;
+      end
+      begin
+        wait (trim_sat === 1'b1);
+      end
+    join_any
+    disable fork;
+    wait_us(0.2);
+    check(trim == 6'd63, $sformatf("trim %0d", trim));
+    check(trim_sat === 1'b1, "no trim_sat");
+    check(cmp_hi === 1'b1, "cmp_hi down with trim_sat");
+    check(locked === 1'b1 && t_unlock.size() == 0 && t_lock.size() == n_lock, "lock lost in the ramp");
+    check(edge_errors == 0, $sformatf("%0d edge errors", edge_errors));
+    steps_ok = 1;
+    for (int i = 0; i < trim_codes.size(); i++) begin
+      int prev;
+      prev = (i == 0) ? 32 : trim_codes[i - 1];
+      if (trim_times[i] < t_lock[0]) continue;
+      if (trim_codes[i] != prev + 1) steps_ok = 0;
+      if (i > 0 && trim_times[i - 1] >= t_lock[0]
+          && trim_times[i] - trim_times[i - 1] < 272.0 * t_ref_ps - 1.0) steps_ok = 0;
+    end
+    check(steps_ok == 1, "trim steps not +1 at least 272 cycles apart");
+    note($sformatf("trim_steps=%0d temp=%0.1f vctrl=%0.3f", trim_codes.size(), temp, vctrl));
+  endtask
+
+  task automatic case_reset_mid_search();
+    set_ref_hz(250e6);
+    start_at(16);
+    wait_us(1.0);
+    check(u_ctrl.u_seq.state == u_ctrl.u_seq.SEARCH, "not in the band search");
+    rst_n = 1'b0;
+    #1;
+    check(cnt_en === 1'b0 && inj_en === 1'b0 && vc_hold === 1'b1 && cp_en === 1'b0
+          && rstb_div === 1'b0 && locked === 1'b0 && search_fail === 1'b0 && cnt_rst === 1'b1
+          && band === 4'd8 && trim === 6'd32 && ndiv === 5'd16 && trim_sat === 1'b0,
+          "outputs not at their reset values in reset");
+    repeat (3) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    t_release = $realtime;
+    expect_lock(t_release, 1.0, "after the reset");
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // run one case
+  // ------------------------------------------------------------------------------
+  initial begin
+    real limit_us;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
+    if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 150.0;
+    wait (loaded);
+    fork
+      begin
+        if (case_name == "lock_n14") case_lock(14);
+        else if (case_name == "lock_n16") case_lock(16);
+        else if (case_name == "lock_n18") case_lock(18);
+        else if (case_name == "ref_slow") case_fail(14, 150e6, 0, 1'b0);
+        else if (case_name == "ref_fast") case_fail(18, 420e6, 15, 1'b0);
+        else if (case_name == "ref_50mhz") case_fail(16, 50e6, 0, 1'b1);
+        else if (case_name == "band_edge") case_band_edge();
+        else if (case_name == "end_band_n14") case_end_band(14, 0);
+        else if (case_name == "end_band_n18") case_end_band(18, 15);
+        else if (case_name == "band_retry") case_retry(1);
+        else if (case_name == "retry_exhausted") case_retry(3);
+        else if (case_name == "lol_relock") case_lol_relock();
+        else if (case_name == "period_two") case_period_two();
+        else if (case_name == "ndiv_write") case_ndiv_write();
+        else if (case_name == "drift_trim_sat") case_drift();
+        else if (case_name == "reset_mid_search") case_reset_mid_search();
+        else begin
+          $display("CASE %s FAIL unknown case", case_name);
+          $finish;
+        end
+      end
+      begin
+        wait_us(limit_us);
+        check(1'b0, $sformatf("time limit of %0.1f us", limit_us));
+      end
+    join_any
+    disable fork;
+    check(start_errors == 0, $sformatf("%0d divider releases with ref high", start_errors));
+    $display("CASE %s %s checks=%0d failures=%0d%s edge_errors=%0d", case_name,
+             failures == 0 ? "PASS" : "FAIL", checks, failures, notes, edge_errors);
+    $finish;
+  end
+
+endmodule
