@@ -8,7 +8,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv
+.PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
+        logic logic-reset logic-case logic-synth logic-lint
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -72,6 +73,40 @@ pll-settle: $(VENV)/.stamp
 	LOOP_PLL_CYCLES=96 LOOP_F_OFFSET=0.02 $(SIGNOFF) sim signoff/mdll.toml loop --corner ss_105c \
 	    --at ndiv=18 --out build/signoff/pll-settle || \
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
+
+# logic: the self-checking bench around the model (every case, then the reset test's figure), the reset
+# test alone, one case (make logic-case LOGIC_CASE=period_two TRACE=1), yosys's read of the RTL, lint
+LOGIC_DIR   := build/logic
+LOGIC_RTL   := $(sort $(wildcard rtl/*.sv))
+LOGIC_MODEL := model/mdll_params.sv $(filter-out model/mdll_params.sv,$(sort $(wildcard model/*.sv)))
+LOGIC_CASE  ?= lock_n16
+IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
+
+logic: $(VENV)/.stamp
+	$(PY) benches/logic.py
+
+logic-reset:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/reset_tb.vvp $(LOGIC_RTL) tb/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset_tb.vvp | tee $(LOGIC_DIR)/reset.log
+	grep -q '^RESET outputs=[0-9]* unknown=0$$' $(LOGIC_DIR)/reset.log
+
+logic-case:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/logic_tb.vvp $(LOGIC_MODEL) $(LOGIC_RTL) tb/logic_tb.sv
+	cd $(LOGIC_DIR) && vvp -n logic_tb.vvp +case=$(LOGIC_CASE) \
+	    +params=$(abspath tests/cases/model_params_tt.txt) $(if $(TRACE),+trace)
+
+logic-synth:
+	mkdir -p $(LOGIC_DIR)
+	yosys -q -l $(LOGIC_DIR)/yosys.log -p "read_slang $(LOGIC_RTL); synth -top mdll_ctrl; stat"
+
+# The model is behavioural: its events are driven from several processes and it uses blocking
+# assignments in edge-triggered blocks on purpose.
+logic-lint:
+	verilator --lint-only -Wall --top-module mdll_ctrl $(LOGIC_RTL)
+	verilator --lint-only --timing -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET -Wno-MULTIDRIVEN -Wno-UNUSEDLOOP \
+	    --top-module mdll_model $(LOGIC_MODEL)
 
 pending:
 	@cat signoff/pending
