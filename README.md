@@ -120,6 +120,23 @@ from requirements.txt) before anything that needs it. CI runs `.ci/run`, which i
 it uses, runs `make test`, and prints each bench's wall and CPU time (`python -m luarin.bench_times`),
 signoff/pending and its own wall time.
 
+## Registers
+
+The logic (`rtl/mdll_ctrl.sv`) is written through addr[2:0], wdata[7:0] and we at a ref rising edge and read
+on rdata[7:0] at any time. Writes take effect two ref edges after rst_n rises, when the reset synchroniser
+releases the registers. The register map is given in the table below.
+
+| addr | register | bits | access | reset | function |
+|------|----------|------|--------|-------|----------|
+| 0 | CTRL   | 0 enable, 1 auto_relock, 2 band_ovr, 3 trim_ovr | rw | 0x03 | enable 0 parks the loop (vctrl held at vmid, divider held, pump off), and 0 → 1 restarts the sequence. auto_relock restarts it after a loss of lock. band_ovr starts PLL mode at BAND's written value with no band search. trim_ovr drives trim from TRIM's written value and stops drift tracking. |
+| 1 | NDIV   | 4:0 | rw | 16 | Divide ratio, applied at the next restart. A value outside 14–18 is refused, so the register keeps its value and ndiv_refused is set. |
+| 2 | BAND   | 3:0 | rw | 8  | Reads the band in use. The written value serves band_ovr. |
+| 3 | TRIM   | 5:0 | rw | 32 | Reads the trim in use. The written value serves trim_ovr. |
+| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries | r, w1c (lol, ndiv_refused) | 0 | lol and ndiv_refused hold until a 1 is written to them. The other bits follow the logic. |
+| 5 | LOLCNT | 7:0 | r, cleared by a write | 0 | Losses of lock, saturating at 255. |
+| 6 | DUTY   | 7:0 | reserved | 0 | Kept for the later duty monitor. Reads 0. |
+| 7 | –      | 7:0 | – | 0 | Reads 0. |
+
 ## Tools this project needs
 
 - `signoff` (on PATH): the project's sign-off. It runs the benches at the corners of the locked rows in

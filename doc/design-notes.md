@@ -727,3 +727,31 @@ dump node held; 30 fixed seeds for mismatch.
   1.57 % (seed 21 at 4.5 GHz, 60 % input; seed 24 1.08 %): sigma over the plan's 0.43 % with the pmos
   mirrors at 276 fins, where 368 fins read 0.402 %; ss_105c's mean needs the smaller pmos. Both stand in
   signoff/pending (dcc_sigma); the duty row's 2 % holds on every seed of the three 50-seed runs.
+
+### Logic and its bench around the first model (rtl/, model/, tb/, benches/logic.py)
+- **The period-two case relocked within a microsecond.** With G_C + 2·g_p set to 2 the alternation of e_k
+  shrank by about 13 % a cycle (40 → 10 ps in 25 cycles, `make logic-case LOGIC_CASE=period_two TRACE=1`).
+  Cause: the model's ring took each half period from vctrl as the filter had left it at the previous edge,
+  so a correction reached the ring one or two half periods late and G_C and g_p both read about 6 % low.
+  Fix: the ring rescales what is left of a half period at every change of vctrl or a code
+  (model/ring.sv, run_half).
+- **The period-two state still decayed at G_C + 2·g_p = 2**, from 63 ps to under 10 ps in 1.3 µs after a
+  60 ps phase step, faster at larger |e_k|. Cause: when fb is late the pump runs after the injected edge, so
+  part of that charge lands in the cycle it corrects, a loss that grows with |e_k| (a real loop has it too).
+  Fix: the case sets G_C + 2·g_p = 2.015, and e_k then holds at ±31 ps with exactly 16 edges a period.
+- **A missing reset passed the reset test.** With cp_en's reset removed from rtl/seq.sv the test still read
+  0 unknown outputs. Cause: the first ref edge found the synchronised reset still unknown, the sequencer's
+  case statement sent the unknown state to IDLE, and every output decoded a known value (Icarus's X
+  optimism). Fix: tb/reset_tb.sv drops rst_n before the first clock edge. The same copy then reads
+  unknown=1 (cp_en).
+- **Register writes right after reset were lost in the bench** (lock_n14 and lock_n18 locked at N = 16).
+  Cause: the reset synchroniser holds the registers for two ref edges after rst_n rises. Fix: the bench waits
+  two edges, and the README's register section states it.
+- **The search_fail cases read cmp_lo low at the fail.** At search_fail the logic holds vctrl at vmid, so the
+  comparator had dropped by the time the bench looked. Fix: the cases check the synchronised flag that the
+  sequencer decided on.
+- **Icarus 13 quirks met in the model and the bench.** A case statement on a string compared wrongly (vvp
+  "%cmp/u operand width mismatch"), sized casts inside automatic tasks gave wrong values, $isunknown of a
+  concatenation read 1 for known operands (the ring never started), and a wait on a queue's size in an
+  automatic task raised "recv_object not implemented". Fix: an if-else chain on the case name, no casts in
+  automatic tasks, one $isunknown per signal, and polling on ref edges.
