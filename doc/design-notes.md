@@ -730,9 +730,9 @@ dump node held; 30 fixed seeds for mismatch.
 
 ### Logic and its bench around the first model (rtl/, model/, tb/, benches/logic.py)
 - **The period-two case relocked within a microsecond.** With G_C + 2·g_p set to 2 the alternation of e_k
-  shrank by about 13 % a cycle (40 → 10 ps in 25 cycles, `make logic-case LOGIC_CASE=period_two TRACE=1`).
+  shrank by about 13 % a cycle (40 → 10 ps in 21 cycles, `make logic-case LOGIC_CASE=period_two TRACE=1`).
   Cause: the model's ring took each half period from vctrl as the filter had left it at the previous edge,
-  so a correction reached the ring one or two half periods late and G_C and g_p both read about 6 % low.
+  so a correction reached the ring one or two of its 2N half periods late.
   Fix: the ring rescales what is left of a half period at every change of vctrl or a code
   (model/ring.sv, run_half).
 - **The period-two state still decayed at G_C + 2·g_p = 2**, from 63 ps to under 10 ps in 1.3 µs after a
