@@ -306,7 +306,7 @@ module logic_tb;
     start_at(n);
     wait_fail(12.0, t_us);
     check(t_us > 0.0, "no search_fail");
-    note($sformatf("fail_us=%0.3f band=%0d", t_us - t_release / US, band));
+    if (t_us > 0.0) note($sformatf("fail_us=%0.3f band=%0d", t_us - t_release / US, band));
     check(int'(band) == end_band, $sformatf("band %0d at the fail", band));
     check(t_lock.size() == 0, "locked at some point");
     check(pll_bands.size() >= 1 && pll_bands[pll_bands.size() - 1] == end_band,
@@ -382,7 +382,7 @@ module logic_tb;
       check(u_ctrl.retries == 2, $sformatf("%0d retries", u_ctrl.retries));
       check(pll_bands.size() == 3, $sformatf("%0d PLL modes", pll_bands.size()));
       check(t_lock.size() == 0, "locked at some point");
-      note($sformatf("fail_us=%0.3f", t_us - t_release / US));
+      if (t_us > 0.0) note($sformatf("fail_us=%0.3f", t_us - t_release / US));
     end
     note($sformatf("pll_bands=%0d", pll_bands.size()));
   endtask
