@@ -135,12 +135,31 @@ from requirements.txt) before anything that needs it. CI runs `.ci/run`, which i
 it uses, runs `make test`, and prints each bench's wall and CPU time (`python -m luarin.bench_times`),
 signoff/pending and its own wall time.
 
+## Registers
+
+The logic (`rtl/mdll_ctrl.sv`) is written through addr[2:0], wdata[7:0] and we at a ref rising edge and read
+on rdata[7:0] at any time. Writes take effect two ref edges after rst_n rises, when the reset synchroniser
+releases the registers. The register map is given in the table below.
+
+| addr | register | bits | access | reset | function |
+|------|----------|------|--------|-------|----------|
+| 0 | CTRL   | 0 enable, 1 auto_relock, 2 band_ovr, 3 trim_ovr | rw | 0x03 | enable 0 parks the loop (vctrl held at vmid, divider held, pump off), and 0 → 1 restarts the sequence. auto_relock restarts it after a loss of lock. band_ovr starts PLL mode at BAND's written value with no band search. trim_ovr drives trim from TRIM's written value and stops drift tracking. |
+| 1 | NDIV   | 4:0 | rw | 16 | Divide ratio, applied at the next restart. A value outside 14–18 is refused, so the register keeps its value and ndiv_refused is set. |
+| 2 | BAND   | 3:0 | rw | 8  | Reads the band in use. The written value serves band_ovr. |
+| 3 | TRIM   | 5:0 | rw | 32 | Reads the trim in use. The written value serves trim_ovr. |
+| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries | r, w1c (lol, ndiv_refused) | 0 | lol and ndiv_refused hold until a 1 is written to them. The other bits follow the logic. |
+| 5 | LOLCNT | 7:0 | r, cleared by a write | 0 | Losses of lock, saturating at 255. |
+| 6 | DUTY   | 7:0 | reserved | 0 | Kept for the later duty monitor. Reads 0. |
+| 7 | –      | 7:0 | – | 0 | Reads 0. |
+
 ## Tools this project needs
 
 - `signoff` (on PATH): the project's sign-off. It runs the benches at the corners of the locked rows in
   `signoff/mdll.limits.toml` (an equal copy of the specification's lock, included by `signoff/mdll.toml`)
   and judges each figure. Its last line is the verdict; only SIGNOFF PASS is signed off.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models).
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the logic bench and its reset test; yosys with read_slang
+  and Verilator 5 for `make logic-synth` and `make logic-lint`.
 - Python 3 with numpy, matplotlib and pytest (`requirements.txt`).
 
 ## Layout of the repository
@@ -154,6 +173,9 @@ signoff/pending and its own wall time.
 - `luarin/`: measurements (`measure.py`, with the loop's g_c and g_p fit), ngspice plumbing (`spice.py`), loop
   design (`loopdesign.py`), the ring bench's walks (`ringwalk.py`), bench times (`bench_times.py`), the
   README's results table (`results_table.py`), plot generators (`plot_lock.py`, `plot_tuning.py`).
+- `rtl/`: the logic, mdll_ctrl and its parts (seq, band_search, lock_det, drift, regs, sync2), synthesisable
+  SystemVerilog clocked by ref; `model/`: the real-number model of the MDLL (ring with injection, divider,
+  PFD, pump and filter, window comparator, fcnt); `tb/`: the logic bench's cases and the reset test.
 - `tests/`: pytest on the measurements, the loop design and the ngspice log check; `tests/faults/`: planted bugs for `[[fault]]`.
 - `signoff/`: `mdll.toml`, the locked `mdll.limits.toml`, and `pending`.
 - `doc/`: `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the review findings and how
