@@ -1,11 +1,13 @@
 # ==============================================================================
 # results_table          README results table from one signoff run's values.csv
 # ==============================================================================
-"""python -m luarin.results_table [VALUES_CSV] [LIMITS_TOML ...]
+"""python -m luarin.results_table [--margins] [VALUES_CSV] [LIMITS_TOML ...]
 
 Prints a markdown table, a row of the specification or of the project a line: its limit, then the values at
 tt_025c, ss_105c and ff_m40c, the several values of a corner (N = 14 / 18, or -40 / 105 C) joined by " / ".
 A value outside its limit is printed in bold with "unmet" ("missed" for a stretch row, which gates nothing). A row with no value at a corner prints "-".
+With --margins, one line a row for the datasheet: its limit, the worst value of every corner and condition,
+the margin to the limit (positive when met) and where the worst value stands.
 Defaults: build/signoff/mdll/spec/values.csv, signoff/mdll.limits.toml and signoff/mdll.toml.
 """
 import csv
@@ -28,7 +30,42 @@ def fmt(v):
     return f"{v:.3g}" if abs(v) < 100 else f"{v:.0f}"
 
 
+def worst(spec, vals):
+    """(margin, value, where) of the value nearest its limit, or the farthest past it."""
+    lo, hi = spec.get("min"), spec.get("max")
+    best = None
+    for where, v in vals:
+        margins = [m for m in ((v - lo) if lo is not None else None, (hi - v) if hi is not None else None)
+                   if m is not None]
+        m = min(margins)
+        if best is None or m < best[0]:
+            best = (m, v, where)
+    return best
+
+
+def margins_table(rows, lim):
+    print("| row | limit | worst figure | margin | at | source |")
+    print("|---|---|---|---|---|---|")
+    for name, by_corner in rows.items():
+        spec = lim[name]
+        vals = [(f"{c} {cond}".strip(), v) for c, items in by_corner.items() for cond, v, _ in items]
+        m, v, where = worst(spec, vals)
+        unit = spec.get("unit", "")
+        lo, hi = spec.get("min"), spec.get("max")
+        bound = " ".join(x for x in ((f"≥ {lo}" if lo is not None else ""), (f"≤ {hi}" if hi is not None else "")) if x)
+        about = spec.get("about", "")
+        source = about[about.rfind("(") + 1:-1] if about.endswith(")") else ""
+        verdict = "" if m >= 0 else (", missed" if spec.get("stretch") else ", unmet")
+        label = f"{name}, stretch" if spec.get("stretch") else name
+        print(f"| {label} | {bound} {unit}".rstrip() + f" | {fmt(v)} | {fmt(m)}{verdict} | {where} | {source} |")
+    return 0
+
+
 def main(argv):
+    argv = list(argv)
+    margins = "--margins" in argv
+    if margins:
+        argv.remove("--margins")
     values = Path(argv[1] if len(argv) > 1 else "build/signoff/mdll/spec/values.csv")
     lim = limits(argv[2:] or ["signoff/mdll.limits.toml", "signoff/mdll.toml"])
     if not values.exists():
@@ -39,6 +76,12 @@ def main(argv):
         for r in csv.DictReader(fh):
             corner, _, cond = r["where"].partition(" ")
             rows.setdefault(r["row"], {}).setdefault(corner, []).append((cond, float(r["value"]), r["unit"]))
+    missing = [name for name in rows if name not in lim]
+    if missing:
+        print(f"results_table: {', '.join(missing)} has no [[spec]] entry", file=sys.stderr)
+        return 1
+    if margins:
+        return margins_table(rows, lim)
     print("| row (limit) | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
     for name, by_corner in rows.items():

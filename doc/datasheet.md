@@ -1,0 +1,239 @@
+# luarin-mdll datasheet
+
+3.5–4.5 GHz multiplying DLL with duty-cycle corrector, ASAP7, 0.7 V
+
+## 1. Description
+
+luarin-mdll multiplies a 250 MHz reference by N = 14 to 18 and delivers a 3.5–4.5 GHz clock whose duty cycle
+is held at 50 %. It is the sampling clock of a time-interleaved ADC whose track and hold take both edges, so
+its duty error is a sampling skew. The design is transistor level on the ASAP7 predictive FinFET kit at
+0.7 V ±5 % and −40 to 105 °C, pre-layout, with ideal resistors and capacitors (±15 % over corners) and
+0.15 fF on every local net.
+
+A five-stage current-starved ring runs at N times the reference. In MDLL mode every reference edge replaces
+the ring's N-th edge, so the ring's phase error is cleared once a reference cycle and its noise accumulates
+over N cycles only. A tristate PFD compares the reference with the N-th ring edge through matched gates and
+a current-steering pump corrects the ring's control voltage. A current-summing tuning stage feeds every
+starver (vctrl through a degenerated pair against a local reference, plus a fixed share), and a 6-bit trim
+scales the whole starving current for drift tracking. The ring's output passes a starved-inverter duty
+corrector and a five-stage buffer into 30 fF, and a pump on 6 pF watches the buffered clock and steers the
+corrector until high and low times are equal.
+
+The block diagram is shown below.
+
+```
+ ref ─► vco_ring: ref conditioner ─► NAND mux (sel, selb) ─► 5 starved inverters ─┬─ fb ──► divider ÷N
+            │ refc                                ▲ band[3:0], vctrl, ibias          │ ck_ring     │ sel, selb
+            └──────────────► divider: refg (replica gate)        fbg (N-th edge) ◄──┘             │
+                                   │                                │                            │
+                                   └──────► pfd ◄───────────────────┘                            │
+                                             │ up/dn                                             │
+                                             ▼                                                   │
+                              cp (I_cp; I_cp/6.5 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
+ bias (β-multiplier, trim[5:0]) ──► ibias (ring), ibcp, ibdcc, ibcmp
+ ck_ring ──► dcc_cor (Inv1 starved, Inv2, Inv3 starved) ──► outbuf (5 stages) ──► ck_out (30 fF)
+                    ▲ vcont ◄──────────── dcc_det (pump on C1) ◄────────────────────────┘
+ fb ──► fcnt (÷4, cnt_en retimed, 9-bit ripple count, sticky ovf) ──► c[8:0], ovf (to the band search)
+ mdll_ctrl (rtl/, clocked by ref) ◄── c[8:0], ovf, hi, lo ──► band, trim, ndiv, rstb, inj_en, cp_en, vc_hold, cnt_en
+```
+
+## 2. Ports
+
+The analog macro's ports (`spice/mdll.sp`, subcircuit mdll) are listed in Table 1. Codes and controls come
+from the logic at the reference rate.
+
+| port | direction | description |
+|---|---|---|
+| ref | input | 250 MHz reference from its pad driver |
+| n4…n0 | input | divide ratio N, 14 to 18 |
+| b3…b0 | input | ring band, f rises with the code |
+| t5…t0 | input | trim of the ring's starving current, f rises with the code |
+| rstb | input | divider reset, released after a ref falling edge |
+| inj_en | input | 1 for MDLL mode, 0 for PLL mode (the ring free-runs, I_cp divided by 6.5, R in the filter) |
+| cp_en | input | 1 runs the PFD and pump, 0 parks the pump's sources in the dump branch |
+| vc_hold | input | 1 holds vctrl at vmid through the filter's T-switch |
+| cnt_en, cnt_rst | input | fcnt counts fb / 4 while cnt_en is high, cnt_rst clears the count and ovf |
+| ck_out | output | corrected clock, 30 fF load |
+| hi, lo | output | window comparator flags, vctrl above VH (0.60·vdd) or below VL (0.30·vdd) |
+| c8…c0, ovf | output | fcnt's count, read while cnt_en is low, and its sticky overflow |
+| vdd, vss | supply | 0.7 V ±5 % |
+
+The logic (`rtl/mdll_ctrl.sv`) takes the counts, the flags synchronised by two flops, and pe_early and
+pe_late, two phase-window flags that say whether fb's N-th edge came more than 10 ps early or late. The
+window flops are not built at transistor level yet.
+
+## 3. Registers
+
+The register map is given in Table 2. Writes take effect at a ref rising edge, two edges after rst_n rises.
+
+| addr | register | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 auto_relock, 2 band_ovr, 3 trim_ovr | rw | 0x03 | enable 0 parks the loop and 0 → 1 restarts it; auto_relock restarts after a loss of lock; the overrides take BAND and TRIM as written |
+| 1 | NDIV | 4:0 | rw | 16 | divide ratio, applied at the next restart; a value outside 14–18 is refused and flagged |
+| 2 | BAND | 3:0 | rw | 8 | band in use |
+| 3 | TRIM | 5:0 | rw | 32 | trim in use |
+| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries | r, w1c | 0 | lol and ndiv_refused hold until cleared |
+| 5 | LOLCNT | 7:0 | r, cleared by a write | 0 | losses of lock, saturating at 255 |
+| 6 | DUTY | 7:0 | reserved | 0 | kept for the duty monitor |
+
+## 4. Operation
+
+After reset the logic waits 64 reference cycles for the bias, then searches the band with vctrl held at vmid.
+Each of four binary steps and a fifth count at the chosen band settles for 16 cycles and counts fb / 4 for
+32 cycles, so the target is 8·N counts, and the nearer of the last two bands wins. An overflow is read as a
+count that is high. The loop then runs 96 cycles in PLL mode with the divider released, which brings the
+worst band residual (5.2 % of f) inside 40 ps of phase error at every corner (Table 6). If the comparator
+flags, the band moves by one and PLL mode runs again, at most twice. Injection starts at a reference edge,
+and lock is declared after two count windows within ±1 of 8·N with no flag and no phase-window flag over
+the last 16 cycles. The sequence takes about 2 µs at tt (logic bench).
+
+In lock, drift tracking steps trim by one code at a reference edge after a comparator flag has held for 16
+cycles, then waits 256 cycles. Every trim bit changes at one edge and one code moves f by at most 0.25 %.
+trim_sat is set at code 0 or 63 with the flag still up. search_fail is set when the end band, tried in PLL
+mode, still leaves the comparator flagging outward, or when the retries run out. Loss of lock (counts
+outside ±1, or a phase-window flag held, including the alternating flags of a period-two state) clears
+locked and counts in LOLCNT.
+
+## 5. Electrical characteristics
+
+Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
+the corners (tt_025c at 0.7 V, ss_105c at 0.665 V, ff_m40c at 0.735 V) and their conditions, the margin to
+the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
+from the CI run of commit 1eca6f5 (`.ci/run` on a clean clone with an empty HOME). The rows listed in
+Table 4 were not run in that CI run.
+
+| row | limit | worst figure | margin | at | source |
+|---|---|---|---|---|---|
+| loop_lock_tt | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
+| loop_lock | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
+| loop_start | ≥ 10 ps | 13.1 | 3.13 | ss_105c ndiv=18 | schematic |
+| phase_error | ≤ 6 ps | 3.01 | 2.99 | ff_m40c ndiv=18 | schematic |
+| spur | ≤ -35 dBc | -35 | 0.0101 | ff_m40c ndiv=18 | schematic |
+| power | ≤ 20 mW | 0.921 | 19.1 | tt_025c ndiv=18 | schematic |
+| range_low | ≤ 3.5 GHz | 3.43 | 0.0651 | ff_m40c temp=105 | schematic |
+| range_high | ≥ 4.5 GHz | 4.68 | 0.18 | ss_105c temp=105 | schematic |
+| band_overlap | ≥ 20 % | 52.4 | 32.4 | tt_025c temp=105 | schematic |
+| trim_step | ≤ 0.25 % | 0.238 | 0.012 | tt_025c temp=105 | schematic |
+| trim_monotonic | ≥ 0 % | 0.155 | 0.155 | ss_105c temp=105 | schematic |
+| duty | ≤ 2 % | 0.907 | 1.09 | ff_m40c | schematic |
+| duty_stretch, stretch | ≤ 1 % | 0.907 | 0.093 | ff_m40c | schematic |
+| div_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
+| bias_start | ≥ 1 | 1 | 0 | tt_025c | schematic |
+| loop_gc_min | ≥ 0.1 | 0.174 | 0.0738 | ss_105c ndiv=18 | schematic |
+| loop_gc_max | ≤ 0.45 | 0.26 | 0.19 | tt_025c ndiv=14 | schematic |
+| loop_gp_max | ≤ 0.1 | 0.036 | 0.064 | tt_025c ndiv=14 | schematic |
+| loop_gp_min | ≥ -0.1 | -0.0342 | 0.0658 | ff_m40c ndiv=14 | schematic |
+| loop_bw_fit_max | ≤ 25 MHz | 11.7 | 13.3 | ff_m40c ndiv=14 | schematic |
+| loop_bw_fit_min | ≥ 5 MHz | 7.38 | 2.38 | ss_105c ndiv=18 | schematic |
+| trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
+| trim_peak | ≤ 20 ps | 10.3 | 9.68 | ss_105c ndiv=14 | schematic |
+| ring_drift | ≤ 4 % | 3.48 | 0.524 | tt_025c temp=-40 | schematic |
+| trim_reach | ≥ 5 % | 5.46 | 0.46 | ss_105c temp=105 | schematic |
+| kvco_window | ≤ 3 | 1.53 | 1.47 | tt_025c temp=-40 | schematic |
+| trim_conversion | ≤ 0.005 % | 0.00152 | 0.00348 | ff_m40c temp=-40 | schematic |
+| dcc_edge | ≤ 20 ps | 12.7 | 7.25 | ss_105c | schematic |
+| fcnt_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
+| fcnt_overflow | ≥ 1 | 1 | 0 | tt_025c | schematic |
+
+The rows without a figure in that run are listed in Table 4, each with the reason given in `signoff/pending`.
+
+| row | limit | status |
+|---|---|---|
+| jitter | ≤ 4 ps rms, 10 kHz–125 MHz | model bench not run in that CI run |
+| lock_time | ≤ 4 µs | model bench not run in that CI run |
+| ramp_edges, ramp_phase | 0 edges, ≤ 20 ps | model bench not run in that CI run |
+| loop_bw | ≤ 25 MHz | model bench not run in that CI run |
+| model_phase_step, model_freq_step | ≤ 20 % | the loop bench's comparison with the model is not built |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | logic bench not in that CI run |
+| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | the flow is not in that CI run |
+
+The spur at ff_m40c, N = 18 meets its limit by 0.01 dB. It holds the worst total shift of the fixed-seed
+mismatch decks (2.62 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
+
+## 6. Loop design
+
+The loop's figures at each corner are listed in Table 5, from the same CI run. g_c and g_p are fitted by
+least squares to the transistor loop's settling after a 4 ps reference step, and bw_fit is the −3 dB point
+of the discrete response with them.
+
+| corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) |
+|---|---|---|---|---|---|---|
+| tt_025c | 14 | 0.260 | 0.036 | 11.6 | 2.23 | −42.5 |
+| tt_025c | 18 | 0.243 | 0.030 | 10.8 | 1.98 | −39.1 |
+| ss_105c | 14 | 0.203 | 0.032 | 8.79 | 2.21 | −41.9 |
+| ss_105c | 18 | 0.174 | 0.031 | 7.38 | 2.81 | −39.6 |
+| ff_m40c | 14 | 0.244 | −0.034 | 11.7 | 2.70 | −37.7 |
+| ff_m40c | 18 | 0.229 | 0.035 | 10.0 | 3.01 | −35.0 |
+
+PLL mode is sized for the band search's worst residual with the measured K_VCO and I_cp at each corner, as
+listed in Table 6 (`python3 -m luarin.loopdesign --settle doc/pll_corners.csv`). The filter is R = 50 kΩ in
+series with C1 = 0.777 pF, and C2 = 63 fF, and the pump's PLL-mode current is I_cp / 6.5.
+
+| corner | N | K_VCO (GHz/V) | I_cp (µA) | crossover (MHz) | phase margin (°) | cycles to 40 ps |
+|---|---|---|---|---|---|---|
+| tt_025c | 14 | 2.571 | 8.43 | 11.8 | 58.7 | 24 |
+| tt_025c | 18 | 3.181 | 8.43 | 11.4 | 58.4 | 24 |
+| ss_105c | 14 | 2.702 | 8.28 | 13.2 | 59.1 | 32 |
+| ss_105c | 18 | 3.036 | 8.28 | 11.8 | 59.3 | 32 |
+| ff_m40c | 14 | 2.534 | 8.85 | 11.1 | 54.6 | 19 |
+| ff_m40c | 18 | 3.114 | 8.85 | 10.7 | 54.1 | 19 |
+
+On transistors at ss_105c, N = 18, PLL mode from a 2 % offset came inside 40 ps after 29 cycles and handed
+over at 1.7 ps (`make pll-settle`, tree of commit 9eb7c96).
+
+## 7. Power
+
+The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 1eca6f5.
+The loop bench's figure is the whole macro locked, and the blocks' figures are taken under each bench's own
+drive, so they do not add up exactly.
+
+| block | power (mW) | bench and condition |
+|---|---|---|
+| whole macro, locked | 0.871 / 0.921 | loop, N = 14 / 18 |
+| ring with tuning stage | 0.258 / 0.271 | ring, −40 / 105 °C |
+| duty corrector, buffer and detector | 0.434 | dcc, 30 fF load |
+| bias | 0.138 / 0.155 | bias, trim 0 / 63 |
+| divider | 0.054 | div |
+| fcnt | 0.005 | fcnt |
+
+## 8. Plots
+
+The ring's bands and trim at tt_025c and 105 °C are drawn in `doc/plots/tuning_tt.png`, and the lock
+transient at tt_025c, N = 14 and 18, in `doc/plots/lock_tt.png`, both from the CI run of commit 1eca6f5.
+The phase noise by source and the logic's layout are not drawn yet.
+
+## 9. Wire loads
+
+The report on how every margin moves with the wire loads doubled is not made yet (`signoff/pending`,
+wire_loads_doubled).
+
+## 10. Comparison with the 28 nm original
+
+The duty corrector follows the starved-inverter corrector and pump detector of Razavi, "Fifty Applications
+of the CMOS Inverter, Part 5" (IEEE Solid-State Circuits Magazine, Summer 2025), carried from 28 nm at
+0.95 V to 0.7 V low-threshold FinFETs. The two are compared in Table 8. The 28 nm figures are that column's,
+at slow-slow, 75 °C and 0.95 V.
+
+| item | 28 nm original | luarin-mdll |
+|---|---|---|
+| supply | 0.95 V | 0.7 V ±5 % |
+| corrector | Inv1 and Inv3 starved, Inv2 plain | the same |
+| keep-alive | M5 and M6, one device each | two one-fin devices in series across each starving device |
+| starving devices | – | pmos 6 fins, nmos 4 fins; signal devices 4 fins; Inv2 2 fins |
+| range load | – | 2 fF on Inv1's and Inv3's outputs |
+| output buffer | – | five stages, taper 3.3 from one fin to 110 fins, 30 fF |
+| detector pump | I1 = I2 = 50 µA | I1 and I2 from mirror stacks (18-high nmos, 12-high pmos), steered by matched clock phases, dump node held at vcont by a follower |
+| C1 | 0.5 pF | 6 pF |
+| frequency | 10 GHz | 3.5–4.5 GHz |
+| accuracy | 40 % input leaves at about 51 % | 40–60 % input leaves within 0.91 % of 50 %, worst of 10 mismatch seeds at every corner |
+| settling | – | 131–169 ns |
+| power | 1.2 mW | 0.33–0.56 mW (corrector, buffer and detector) |
+
+Headroom sets most of the changes. At 0.7 V both starving gates sit near threshold when vcont is at
+mid-rail, so the starving pmos is wider than the nmos and the keep-alive pairs carry the baseline current
+that lets ss at 105 °C switch at 4.5 GHz. The pump's mirrors are long stacks, because single devices at
+this supply ran in weak inversion at ff_m40c, where their threshold mismatch sets the duty error directly
+(the pump rests where ΔT = T0·I2/(I1 + I2)). C1 is twelve times larger to hold the ripple near 2 mV with the
+larger pump current at 3.5 GHz. The buffer has five stages, not an even count, so the path from Inv3 to the
+detector inverts five times and the loop stays negative with the detector as drawn. The detector watches the
+buffered clock, so the buffer's own duty error is inside the loop.
