@@ -97,8 +97,8 @@ locked and counts in LOLCNT.
 ## 5. Electrical characteristics
 
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
-the corners (tt_025c at 0.7 V, ss_105c at 0.665 V, ff_m40c at 0.735 V) and their conditions, the margin to
-the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
+the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
+−15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
 from the CI run of commit 1eca6f5 (`.ci/run` on a clean clone with an empty HOME). The rows listed in
 Table 4 were not run in that CI run.
 
