@@ -127,8 +127,13 @@ dcc bench over 50 mismatch seeds), `make loop-edges` (the loop locked near VL an
 ff_m40c, N = 18), `make -j4 capture-range` (the loop from 20 to 70 ps of start error, tt_025c, N = 18),
 `make -j4 capture-corners` (from 40 to 70 ps at ss_105c and ff_m40c, N = 14 and 18; one run as
 `make cap-ss_105c-18-50`) and `make pll-settle` (PLL mode from a 2 % offset at ss_105c, N = 18, to the
-hand-over). These targets print missed rows and do not stop on them. The PLL mode's design figures at each
-corner come from `python3 -m luarin.loopdesign --settle doc/pll_corners.csv`.
+hand-over). `make wireload` runs every bench at every corner at 0.15 and 0.30 fF of wire load and writes
+doc/wire_loads.md, and `make crossings JOBS=2` runs each block's bench at the crossings of the ranges and
+writes doc/crossings.md. These targets print missed rows and do not stop on them. The PLL mode's design
+figures at each corner come from `python3 -m luarin.loopdesign --settle doc/pll_corners.csv`.
+
+The logic bench alone is `make logic`; `make logic-reset`, `make logic-case LOGIC_CASE=period_two`,
+`make logic-synth` (yosys) and `make logic-lint` (Verilator) serve while working on rtl/.
 
 Each of the two README commands works as the first command in a fresh clone: the Makefile makes its Python environment (build/venv,
 from requirements.txt) before anything that needs it. CI runs `.ci/run`, which installs the system packages
