@@ -643,6 +643,10 @@ whose tree they ran on.
   to the divider or its bench. What the next step can cut: the loop's settling and steps on the model fitted at the corner and
   ten cycles on transistors started in lock (the specification's two-run form) leave the probe, one preset
   and about a third of the main deck, with the mismatch decks (ci_time in signoff/pending).
+- **make loop-tt as the first command of a fresh clone (commit b802138, empty HOME).** It made build/venv,
+  ran both loops at tt_025c, printed every row's verdict (the two model-agreement rows not measured, as the
+  model comparison is not built), drew doc/plots/lock_tt.png and ended with status 0 after 26 minutes; every
+  figure equal to the CI run of commit 1eca6f5.
 - **An output edge at the reference edge counted twice.** Capture from 50 ps at ff_m40c, N = 18 read one
   period with 19 output edges and none with 17 (count_errors 1): ck_out's rising edge sits within 15 ps
   of each ref edge (the injection path arrives at ck_out as a falling edge 129 ps after ref at tt), and as
