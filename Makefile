@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
-        logic logic-reset logic-case logic-synth logic-lint
+        logic logic-reset logic-case logic-synth logic-lint flow flow-plot
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -107,6 +107,15 @@ logic-lint:
 	verilator --lint-only -Wall --top-module mdll_ctrl $(LOGIC_RTL)
 	verilator --lint-only --timing -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET -Wno-MULTIDRIVEN -Wno-UNUSEDLOOP \
 	    --top-module mdll_model $(LOGIC_MODEL)
+
+# the logic's flow: ORFS asap7 on rtl/ in build/flow, slack at the slow and fast corners and the router's
+# violations (the flow bench's figures), then the routed layout drawn small with klayout's Python
+PYTHON_EXE ?= python3
+flow: $(VENV)/.stamp
+	$(PY) benches/flow.py
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/logic_layout.png
 
 pending:
 	@cat signoff/pending
