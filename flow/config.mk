@@ -16,7 +16,7 @@ export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-# 20 ps beyond zero, so that the 5 % derate of the check still leaves hold met
+# 20 ps beyond zero, on top of the SDC's derate
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 

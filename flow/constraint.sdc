@@ -25,3 +25,7 @@ set_output_delay -clock clk_ref -clock_fall -max [expr {$period / 2 + 500}] [get
 set_output_delay -clock clk_ref -clock_fall -min -300 [get_ports rstb_div]
 
 set_load 2.0 [all_outputs]
+
+# the sign-off derate, so that the flow repairs against it too
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
