@@ -19,9 +19,12 @@ mkdir -p "$WORK"
 
 ORFS=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$FLOW_DIR/config.mk" FLOW_DIR="$FLOW_DIR"
       WORK_HOME="$WORK")
-# the run, for the plot's title and the notes
-printf '%s on %s, %s\n' "flow/flow.sh" "$(git -C "$FLOW_DIR" describe --always --dirty 2>/dev/null || echo 'no git')" \
-  "$(date -u +'%Y-%m-%d %H:%M UTC')" > "$WORK/run.txt"
+# the run, for the plot's title and the notes: the commit, and whether flow/ or rtl/ differ from it
+src=$(git -C "$FLOW_DIR" rev-parse --short HEAD 2>/dev/null || echo "a tree outside git")
+if [ "$src" != "a tree outside git" ] && ! git -C "$FLOW_DIR/.." diff --quiet HEAD -- flow rtl; then
+  src="$src with local changes in flow/ or rtl/"
+fi
+printf 'flow/flow.sh on %s, %s\n' "$src" "$(date -u +'%Y-%m-%d %H:%M UTC')" > "$WORK/run.txt"
 "${ORFS[@]}" finish
 
 # slow and fast Liberty as the flow's CORNERS listed them
