@@ -769,3 +769,61 @@ dump node held; 30 fixed seeds for mismatch.
   concatenation read 1 for known operands (the ring never started), and a wait on a queue's size in an
   automatic task raised "recv_object not implemented". Fix: an if-else chain on the case name, no casts in
   automatic tasks, one $isunknown per signal, and polling on ref edges.
+
+### The logic's flow (flow/, benches/flow.py)
+flow/flow.sh runs the stock OpenROAD-flow-scripts flow for asap7 on rtl/ (mdll_ctrl, yosys's read_slang,
+synthesis at the slow corner, CORNERS slow and fast for the repairs, hold and setup margins of 20 ps, the
+5 % derate in the SDC), then OpenSTA in openroad on the routed ODB, its SDC and its SPEF with the asap7 slow
+and fast Liberty of the flow's lists and the 5 % derate (late ×1.05, early ×0.95), one corner at a time
+(flow/sta_corners.tcl). The figures below come from `signoff sim signoff/mdll.toml flow --corner tt_025c
+--out build/signoff/flow_tt` on commit b200bf8 (run.txt: 2026-12-24 01:17 UTC; the bench's wall_s 249 s and
+cpu_s 364 s, two threads, on this host shared with three other helpers; detailed routing 112 s of it). The
+worst slack of each check over every path group (clk_ref, and the reset's recovery and removal checks) is
+given in the table below, in ns.
+
+| check | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 25 C) |
+|---|---|---|
+| setup, every path | 0.626 | 1.074 |
+| hold, every path | 0.064 | 0.019 |
+| rstb_div, late bound (0.5 ns before ref's rise) | 0.626 | 1.074 |
+| rstb_div, early bound (0.3 ns after ref's fall) | 0.404 | 0.030 |
+
+The routed block has 1307 cells besides fill and tap (162 flops, 106 repair buffers, 163 ties, 20 clock
+buffers), 164 µm² of cell area at 46 % utilisation of the core (CORE_UTILIZATION 40 at the floorplan), and no
+violation left by the detailed router (doc/plots/logic_layout.png, drawn by flow/plot_layout.py from that
+run). Setup's worst path is the divider's start window's late bound at the slow corner; hold's is lol into
+the status register's lol flop at the fast corner (19 ps), beside the window's early bound (30 ps), for which the
+flow's hold repair put 21 BUFx2 after the rstb_div flop, 0.26 ns from its output to the port. The window is
+an SDC constraint on the port (two output delays from ref's falling edge, flow/constraint.sdc), which the
+stock flow repairs and times like any other; rtl/seq.sv's comment stands as its reason.
+
+The layout [[fault]] (tests/faults/flow_period_ns.patch: the period written as 4.0, ns, in the SDC that
+asap7 counts in ps) was applied with patch -p1 to a copy of commit b200bf8 (git archive) and the same
+signoff sim run there (2026-12-24 01:22 UTC): setup_slack_ns −0.8409 (slow) and hold_slack_ns −0.2049 (fast),
+so flow_setup and flow_hold missed and the bench exited 1; route_violations 0, 1708 cells at 60 %, 390 s of
+wall time, which signoff's [[fault]] check adds to a run.
+
+- **The window's late bound sat after ref's rise.** The first run gave the rstb_div path 1.686 ns of setup
+  slack at the slow corner, the block's worst. Cause: the output delay was written as period/2 − 500 ps
+  against the fall at 6.0 ns, a required time of 4.5 ns, 0.5 ns after the next rising edge. Fix: period/2 +
+  500 ps (required 3.5 ns); the slack read 0.687 ns (commit 2399377), 0.626 ns in the run above.
+- **Hold at the fast corner held by 5 ps.** The run of commit 2399377 (signoff sim, 2026-12-24 00:57 UTC)
+  met every row, with 0.0054 ns of hold slack on the window's early bound at the fast corner. Cause: the
+  flow repaired hold to its 20 ps margin without the derate, and the check's 0.95 on the early path (the
+  launching clock and 0.25 ns of buffers) took about 15 ps of it. Fix: the derate in the SDC, so that the
+  flow repairs against it; the worst hold slack read 0.019 ns (13 more repair buffers).
+- **The corner report stopped on its first check** ("no setup path at the slow corner"). Cause:
+  find_timing_paths gives one path for each path group, clk_ref and asynchronous, and the script expected
+  one. Fix: the worst slack over every group, so the reset's recovery and removal checks count as well.
+- **The script found no Liberty lists** and stopped ("no slow or fast Liberty"). Cause: ORFS's print-VAR
+  writes `VAR: value`, not `VAR = value`. Fix: the pattern; the script still stops on an empty list.
+- **A looser floorplan did not shorten the flow.** CORE_UTILIZATION 30 with PLACE_DENSITY 0.45 (ORFS's
+  make route with those two set on the command line, the first run's inputs, a heavier load on the host)
+  left 236 violations after the router's first pass against 170 at 40 and 0.60, and took 107 s to route
+  against 132 s, but 284 s to the routed design against 263 s. Kept 40 and 0.60. Detailed routing is about
+  40 % of the flow's time, and each stage loads both corners' Liberty (6 to 8 s).
+- **STA-1111 at the fast corner (stock lists, left as they are).** The fast SIMPLE file
+  (asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz, whose library is named ..._250407) gives XOR2, XNOR2 and HA
+  cells a third, non-unate arc beside the positive and negative unate arcs of the slow file, and OpenSTA
+  warns in every stage (28 lines) that it has no match in the slow cells, the corner it links first. The
+  two unate arcs that both files have time those cells at both corners; the non-unate arc is left out.
