@@ -774,8 +774,8 @@ dump node held; 30 fixed seeds for mismatch.
 flow/flow.sh runs the stock OpenROAD-flow-scripts flow for asap7 on rtl/ (mdll_ctrl, yosys's read_slang,
 synthesis at the slow corner, CORNERS slow and fast for the repairs, hold and setup margins of 20 ps, the
 5 % derate in the SDC), then OpenSTA in openroad on the routed ODB, its SDC and its SPEF with the asap7 slow
-and fast Liberty of the flow's lists and the 5 % derate (late ×1.05, early ×0.95), one corner at a time
-(flow/sta_corners.tcl). The figures below come from `signoff sim signoff/mdll.toml flow --corner tt_025c
+and fast Liberty of the flow's lists and the 5 % derate (late ×1.05, early ×0.95), both corners in one
+session, each reported on its own (flow/sta_corners.tcl; the block has no generated clock). The figures below come from `signoff sim signoff/mdll.toml flow --corner tt_025c
 --out build/signoff/flow_tt` on commit b200bf8 (run.txt: 2026-12-24 01:17 UTC; the bench's wall_s 249 s and
 cpu_s 364 s, two threads, on this host shared with three other helpers; detailed routing 112 s of it). The
 worst slack of each check over every path group (clk_ref, and the reset's recovery and removal checks) is
