@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
-	wireload crossings logic logic-reset logic-case logic-synth logic-lint
+	wireload crossings logic logic-reset logic-case logic-synth logic-lint flow flow-plot
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -135,6 +135,15 @@ crossings: $(VENV)/.stamp
 	    --out build/signoff/crossings/ff_passives_p15
 	$(PY) -m luarin.crossings build/signoff/crossings \
 	    "signoff sim of $(CROSS_BENCHES) at commit $$(git rev-parse --short HEAD)" > doc/crossings.md
+
+# the logic's flow: ORFS asap7 on rtl/ in build/flow, slack at the slow and fast corners and the router's
+# violations (the flow bench's figures), then the routed layout drawn small with klayout's Python
+PYTHON_EXE ?= python3
+flow: $(VENV)/.stamp
+	$(PY) benches/flow.py
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/logic_layout.png
 
 pending:
 	@cat signoff/pending

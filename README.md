@@ -165,6 +165,8 @@ releases the registers. The register map is given in the table below.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models).
 - Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the logic bench and its reset test; yosys with read_slang
   and Verilator 5 for `make logic-synth` and `make logic-lint`.
+- OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (asap7 platform) for the logic's flow (`flow/flow.sh`,
+  bench flow), and klayout's Python module under `$PYTHON_EXE` for `make flow-plot`.
 - Python 3 with numpy, matplotlib and pytest (`requirements.txt`).
 
 ## Layout of the repository
@@ -181,6 +183,8 @@ releases the registers. The register map is given in the table below.
 - `rtl/`: the logic, mdll_ctrl and its parts (seq, band_search, lock_det, drift, regs, sync2), synthesisable
   SystemVerilog clocked by ref; `model/`: the real-number model of the MDLL (ring with injection, divider,
   PFD, pump and filter, window comparator, fcnt); `tb/`: the logic bench's cases and the reset test.
+- `flow/`: the logic's OpenROAD flow (`flow.sh`, `config.mk`, `constraint.sdc`, `sta_corners.tcl`) and the
+  layout plot (`plot_layout.py`).
 - `tests/`: pytest on the measurements, the loop design and the ngspice log check; `tests/faults/`: planted bugs for `[[fault]]`.
 - `signoff/`: `mdll.toml`, the locked `mdll.limits.toml`, and `pending`.
 - `doc/`: `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the review findings and how
