@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
-        logic logic-reset logic-case logic-synth logic-lint
+        logic logic-reset logic-case logic-synth logic-lint phase-noise
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -107,6 +107,12 @@ logic-lint:
 	verilator --lint-only -Wall --top-module mdll_ctrl $(LOGIC_RTL)
 	verilator --lint-only --timing -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET -Wno-MULTIDRIVEN -Wno-UNUSEDLOOP \
 	    --top-module mdll_model $(LOGIC_MODEL)
+
+# random-jitter estimate at one corner outside signoff, N = 14 and 18, with L(f) by source:
+# make phase-noise CORNER=ss_105c PLOT=build/noise/ss_105c.png (the committed plot is tt_025c's)
+PLOT ?= doc/plots/phase_noise.png
+phase-noise: $(VENV)/.stamp
+	$(PY) -m luarin.noise --corner $(CORNER) --out build/noise/$(CORNER) --plot $(PLOT)
 
 pending:
 	@cat signoff/pending
