@@ -37,7 +37,7 @@ T_ON = 30e-12              # both pump sources on vctrl once a reference cycle: 
 # ring runs
 TMAX = 2e-12
 T_KICK0 = 1.0e-9           # first kick; the ring is released at 120 ps
-T_CAL = 1.3e-9
+T_CAL = 1.7e-9
 CAL_FROM = 0.5e-9
 DV_CAL = 0.02
 KICK_Q = 0.1e-15           # about 7 % of the kicked node's charge swing
@@ -59,8 +59,8 @@ PRESET = {"tt_025c": {14: (6, 0.46), 18: (11, 0.46)},
 VL, VH = 0.30, 0.60
 
 # MDLL time series
-REF_CYCLES = 1 << 16
-SEGMENTS = 2               # Welch: segments of REF_CYCLES / SEGMENTS reference cycles, half overlapped
+REF_CYCLES = 1 << 17
+SEGMENTS = 4               # Welch: segments of REF_CYCLES / SEGMENTS reference cycles, half overlapped
 SEED = 20261224
 
 
@@ -92,21 +92,26 @@ def periodic_interp(phase, xp, fp):
     return np.interp(np.mod(phase, 1.0), xp[o], np.asarray(fp, dtype=float)[o], period=1.0)
 
 
-def white_phase_psd(g, s_white, stages=1):
+def _mean(phase, y):
+    return float(np.mean(y)) if phase is None else cycle_mean(phase, y)
+
+
+def white_phase_psd(g, s_white, stages=1, phase=None):
     """One-sided PSD of phase drift, rad^2/Hz, from white current noise.
 
-    g: ISF per coulomb at evenly spread phases; s_white: the one-sided current noise PSD (A^2/Hz) at the
-    same phases (cyclostationary: the noise follows the bias point). Uncorrelated stages add.
+    g: ISF per coulomb at evenly spread phases (or at phase, averaged over the cycle); s_white: the one-sided
+    current noise PSD (A^2/Hz) at the same phases (cyclostationary: the noise follows the bias point).
+    Uncorrelated stages add.
     """
     g = np.asarray(g, dtype=float)
-    return stages * float(np.mean(g ** 2 * np.asarray(s_white, dtype=float)))
+    return stages * _mean(phase, g ** 2 * np.asarray(s_white, dtype=float))
 
 
-def flicker_phase_coef(g, k_groups, stages=1):
+def flicker_phase_coef(g, k_groups, stages=1, phase=None):
     """C in the one-sided PSD C/f of phase drift, rad^2, from flicker noise K/f (A^2) of independent device
     groups, each modulated by the bias point: each upconverts through its own mean of g * sqrt(K)."""
     g = np.asarray(g, dtype=float)
-    return stages * float(sum(np.mean(g * np.sqrt(np.asarray(k, dtype=float))) ** 2 for k in k_groups))
+    return stages * float(sum(_mean(phase, g * np.sqrt(np.asarray(k, dtype=float))) ** 2 for k in k_groups))
 
 
 def leeson_l(p_drift, f):
@@ -505,8 +510,9 @@ def ring_figures(rows, pts, tune, f0, kvco):
     kp = np.array([split(p[2], PULL_UP, 10e6, 1e6)[1] for p in pts])
     kn = np.array([split(p[2], PULL_DOWN, 10e6, 1e6)[1] for p in pts])
     # point phases count from the reference run's s2 rising edge, as the kicks' do
-    pw = white_phase_psd(g, periodic_interp(phase, p_pts, sw), STAGES)
-    cf = flicker_phase_coef(g, [periodic_interp(phase, p_pts, kp), periodic_interp(phase, p_pts, kn)], STAGES)
+    pw = white_phase_psd(g, periodic_interp(phase, p_pts, sw), STAGES, phase)
+    cf = flicker_phase_coef(g, [periodic_interp(phase, p_pts, kp), periodic_interp(phase, p_pts, kn)], STAGES,
+                            phase)
 
     check = {}
     for node in ("s2", "s4", "mx"):
@@ -572,6 +578,15 @@ def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
         l_by[name] = smooth(f, l, f_plot)
         parts[name] = integrate_rj(f, 10 * np.log10(l), f_out) * 1e12
 
+    # the ring's parts split into the stages' own noise and the tuning stage's and bias's (log only)
+    split_rj = {}
+    for name, p in {"stages white": lambda f: np.full_like(f, ring["p_white"]),
+                    "tuning and bias white": lambda f: k2 * loglog(f, ft, tw),
+                    "stages flicker": lambda f: ring["c_flicker"] / f,
+                    "tuning and bias flicker": lambda f: k2 * loglog(f, ft, tk)}.items():
+        f, l = mdll_phase_noise(lambda ff, p=p: scale * p(ff), n, g_c)
+        split_rj[name] = integrate_rj(f, 10 * np.log10(l), f_out) * 1e12
+
     dcc = dcc_buffer(r, n, f_out)
     l_by["dcc_buffer"] = dcc["l"](f_plot)
     parts["dcc_buffer"] = integrate_rj(f_plot, 10 * np.log10(l_by["dcc_buffer"]), f_out) * 1e12
@@ -591,6 +606,7 @@ def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
     log(f"# tuning stage and bias referred to vctrl: white {math.sqrt(tw1) * 1e9:.1f} nV/rtHz at 1 MHz and "
         f"{math.sqrt(tw9) * 1e9:.1f} at 1 GHz, flicker {math.sqrt(tk1) * 1e9:.1f} nV/rtHz at 1 MHz; free-running "
         f"L(1 MHz) {10 * np.log10(leeson_l(k2 * (tw1 + tk1), 1e6)):.1f} dBc/Hz")
+    log("# ring parts: " + ", ".join(f"{k} {v:.3f} ps" for k, v in split_rj.items()))
     log(f"# pump on vctrl (both sources): white {math.sqrt(cp_white) * 1e12:.2f} pA/rtHz, flicker "
         f"{math.sqrt(cp_flick_k / 1e6) * 1e12:.2f} pA/rtHz at 1 MHz, duty {duty:.4f}; filter "
         f"{math.sqrt(np.interp(1e6, lpf_f, lpf_sv)) * 1e9:.2f} nV/rtHz at 1 MHz")

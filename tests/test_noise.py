@@ -172,3 +172,13 @@ def test_read_noise_garbled_and_missing(tmp_path):
         noise.read_noise(none)
     with pytest.raises((spice.SimulationError, OSError)):
         noise.read_noise(tmp_path / "missing.txt")
+
+
+def test_uneven_phases_average_over_the_cycle():
+    # kicks bunched in the first half of the cycle must not weigh that half double
+    phase = np.concatenate([np.linspace(0.0, 0.5, 30, endpoint=False), np.linspace(0.5, 1.0, 10, endpoint=False)])
+    g = np.where(phase < 0.5, 2.0, 1.0) / Q
+    s = np.full(phase.size, 1e-22)
+    even = noise.white_phase_psd(g, s, phase=phase)
+    assert even == pytest.approx(1e-22 * 2.5 / Q ** 2, rel=0.1)
+    assert noise.white_phase_psd(g, s) > 1.1 * even
