@@ -38,6 +38,7 @@ T_ON = 30e-12              # both pump sources on vctrl once a reference cycle: 
 TMAX = 2e-12
 T_KICK0 = 1.0e-9           # first kick; the ring is released at 120 ps
 T_CAL = 1.7e-9
+T_UIC = 2.5e-9             # from zero the bias starts up in about 2 ns
 CAL_FROM = 0.5e-9
 DV_CAL = 0.02
 KICK_Q = 0.1e-15           # about 7 % of the kicked node's charge swing
@@ -50,6 +51,9 @@ SPACING = 2                # cycles from one kick to the next
 PULL_UP = ("npbs", "npb")
 PULL_DOWN = ("nnb", "nnbv")
 REPLICA = ("n.xring.nnrv", "n.xring.nprd")
+# The held ring's operating point is fragile cold (the ring bench's experience); each tie to ground carries
+# 4kT/rshunt of noise, under 1e-31 A^2/Hz at 10 Gohm, far below the devices'.
+TUNE_RSHUNT = (1e12, 1e11, 1e10)
 
 # band and vctrl (fraction of vdd) to start from, near N x 250 MHz: the ring bench's tables at tt, five
 # bands a GHz up from the 3.5 GHz presets of the injection bench elsewhere
@@ -233,6 +237,7 @@ class Runner:
     def __init__(self, workdir, header, netlist):
         self.root = Path(workdir)
         self.header, self.netlist = _text(header), _text(netlist)
+        self.t0 = 0.0
         m = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", self.header, re.M)
         if not m:
             raise spice.SimulationError("the corner header has no .param vdd")
@@ -270,13 +275,28 @@ def kick_file(path, kicks, tstop):
 NAMES = ["s1", "s2", "s4", "mx", "fb", "vtn", "vpb"]
 
 
-def ring_run(r, name, band, vc, tstop, kicks=None):
+def ring_run(r, name, band, vc, duration, kicks=None):
+    """One free-running transient, duration after the ring's start (r.t0); kick times are absolute.
+
+    A run whose operating point fails (the held ring at -40 C) is run again from zero (uic), where the bias
+    starts up first, and so are the later runs of r.
+    """
     d = r.dir(name)
-    for node in ("s2", "s4", "mx"):
-        kick_file(d / f"kick_{node}.txt", (kicks or {}).get(node, []), tstop)
-    params = {"band": band, "vc": f"{vc:.5f}", "kick": 1 if kicks else 0, "tstop": f"{tstop:.6g}",
-              "tmax": f"{TMAX:.3g}"}
-    spice.run(spice.deck_params(BENCHES / "noise_ring.sp", params), d, "noise_ring", expect=["ring.txt"])
+    while True:
+        tstop = r.t0 + duration
+        for node in ("s2", "s4", "mx"):
+            kick_file(d / f"kick_{node}.txt", (kicks or {}).get(node, []), tstop)
+        params = {"band": band, "vc": f"{vc:.5f}", "kick": 1 if kicks else 0, "tstop": f"{tstop:.6g}",
+                  "tmax": f"{TMAX:.3g}", "uic": 1 if r.t0 else 0}
+        try:
+            spice.run(spice.deck_params(BENCHES / "noise_ring.sp", params), d, "noise_ring", expect=["ring.txt"])
+            break
+        except spice.SimulationError:
+            log = (d / "noise_ring.log").read_text(errors="replace")
+            if r.t0 or kicks or "operating point could not be simulated" not in log:
+                raise
+            r.t0 = T_UIC
+            print(f"# {name}: no operating point; this and the later ring runs start from zero (uic)")
     w = spice.read_wrdata(d / "ring.txt", NAMES)
     (d / "ring.txt").unlink()
     return w
@@ -303,8 +323,9 @@ def calibrate(r, corner, n):
     target = n * F_REF
     for _ in range(4):
         v0 = x * r.vdd
-        f0 = frequency(ring_run(r, f"n{n}_cal_b{band}_a", band, v0, T_CAL), r.vdd, CAL_FROM)
-        f1 = frequency(ring_run(r, f"n{n}_cal_b{band}_b", band, v0 + DV_CAL, T_CAL), r.vdd, CAL_FROM)
+        w0 = ring_run(r, f"n{n}_cal_b{band}_a", band, v0, T_CAL)
+        f0 = frequency(w0, r.vdd, r.t0 + CAL_FROM)
+        f1 = frequency(ring_run(r, f"n{n}_cal_b{band}_b", band, v0 + DV_CAL, T_CAL), r.vdd, r.t0 + CAL_FROM)
         kvco = (f1 - f0) / DV_CAL
         if kvco <= 0:
             raise spice.SimulationError(f"band {band}: f does not rise with vctrl")
@@ -344,7 +365,7 @@ def shifts(wk, wr, vdd, node, t_kicks):
     return np.array(after) - np.array(before)
 
 
-def plan_kicks(wr, vdd, period):
+def plan_kicks(wr, vdd, period, t_start=0.0):
     """Kick times: the ISF on s2 at PHASES phases, twice the charge at four of them, then s4 and mx at four
     phases each (phase from each node's own rising edge in the reference run)."""
     rises = {node: edges(wr, node, vdd) for node in ("s2", "s4", "mx")}
@@ -352,7 +373,7 @@ def plan_kicks(wr, vdd, period):
     plan += [("s2", p, 2 * KICK_Q) for p in CHECK_PHASES]
     plan += [("s4", p, KICK_Q) for p in CHECK_PHASES]
     plan += [("mx", p, KICK_Q) for p in CHECK_PHASES]
-    out, t = [], T_KICK0
+    out, t = [], T_KICK0 + t_start
     for node, p, q in plan:
         e = rises[node]
         base = e[np.searchsorted(e, t)]
@@ -364,16 +385,17 @@ def plan_kicks(wr, vdd, period):
 def ring_isf(r, n, band, vc):
     """Free-running reference run and kicked run; returns the ISF table and the reference waveforms."""
     period0 = 1 / (n * F_REF)
-    tstop_guess = T_KICK0 + (PHASES + 3 * len(CHECK_PHASES) + 2) * SPACING * period0 * 1.03
-    wr = ring_run(r, f"n{n}_ref", band, vc, tstop_guess)
-    f0 = frequency(wr, r.vdd, T_KICK0 / 2)
-    plan, t_end = plan_kicks(wr, r.vdd, 1 / f0)
+    duration = T_KICK0 + (PHASES + 3 * len(CHECK_PHASES) + 2) * SPACING * period0 * 1.03
+    wr = ring_run(r, f"n{n}_ref", band, vc, duration)
+    tstop_guess = r.t0 + duration
+    f0 = frequency(wr, r.vdd, r.t0 + T_KICK0 / 2)
+    plan, t_end = plan_kicks(wr, r.vdd, 1 / f0, r.t0)
     if t_end > tstop_guess:
         raise spice.SimulationError(f"the kicks need {t_end * 1e9:.2f} ns, the run has {tstop_guess * 1e9:.2f}")
     kicks = {}
     for node, p, q, t in plan:
         kicks.setdefault(node, []).append((t, q))
-    wk = ring_run(r, f"n{n}_kick", band, vc, tstop_guess, kicks)
+    wk = ring_run(r, f"n{n}_kick", band, vc, duration, kicks)
     t_kicks = [round(t / TMAX) * TMAX for _, _, _, t in plan]
     dt = shifts(wk, wr, r.vdd, "s2", t_kicks)
     rows = []
@@ -407,7 +429,14 @@ def tune_noise(r, n, band, vc):
     vctrl at 1 MHz refers it; the gain at 1 MHz, not at each frequency, so that the nodes' own roll-off stays
     in. The vpb replica (Nnrv, Nprd) moves the pmos half alone: half its noise on vpb, over vpb's gain.
     """
-    d = r.run("noise_tune.sp", f"n{n}_tune", {"band": band, "vc": f"{vc:.5f}"}, ["tune_vtn.txt", "tune_vpb.txt"])
+    for rshunt in TUNE_RSHUNT:
+        try:
+            d = r.run("noise_tune.sp", f"n{n}_tune", {"band": band, "vc": f"{vc:.5f}", "rshunt": f"{rshunt:g}"},
+                      ["tune_vtn.txt", "tune_vpb.txt"])
+            break
+        except spice.SimulationError:
+            if rshunt == TUNE_RSHUNT[-1]:
+                raise
     out = []
     for name in ("tune_vtn.txt", "tune_vpb.txt"):
         tab = read_noise(d / name)
