@@ -814,6 +814,9 @@ def main(argv=None):
     else:
         header, netlist = header_text(a.corner), cells_text()
         work = Path(a.out or ROOT / "build" / "noise" / a.corner)
+    commit = os.popen(f"git -C {ROOT} rev-parse --short HEAD 2>/dev/null").read().strip() or "unknown"
+    if os.popen(f"git -C {ROOT} status --porcelain -- luarin benches spice 2>/dev/null").read().strip():
+        commit += " with uncommitted edits"
     results = []
     for n in ns:
         res = estimate(work, header, netlist, n, corner=a.corner)
@@ -825,7 +828,6 @@ def main(argv=None):
     print(f"# {NOTE}")
     spice.emit("rj_ps", worst(results)["rj_ps"], "{:.4f}")
     if a.plot:
-        commit = os.popen(f"git -C {ROOT} rev-parse --short HEAD 2>/dev/null").read().strip() or "unknown"
         plot(results, a.plot, f"MDLL phase noise by source, estimate (.noise and ISF, reference noiseless): "
                               f"python3 -m luarin.noise --corner {a.corner}, tree of commit {commit}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
