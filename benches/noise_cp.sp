@@ -6,7 +6,7 @@
 .include corner.spice
 .include cells.spice
 
-.param vc=0.315 code=32
+.param vc=0.315 code=32 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -50,7 +50,7 @@ Rfs vf vfs 1e12
 * ------------------------------------------------------------------------------
 * run: every device's part, flicker (1overf) apart from the rest
 * ------------------------------------------------------------------------------
-.options rshunt=1e12
+.options rshunt={rshunt}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -51,8 +51,8 @@ SPACING = 2                # cycles from one kick to the next
 PULL_UP = ("npbs", "npb")
 PULL_DOWN = ("nnb", "nnbv")
 REPLICA = ("n.xring.nnrv", "n.xring.nprd")
-# The held ring's operating point is fragile cold (the ring bench's experience); each tie to ground carries
-# 4kT/rshunt of noise, under 1e-31 A^2/Hz at 10 Gohm, far below the devices'.
+# The held ring's and the pump's operating points are fragile cold (the pump deck's read NaN at ff -40 C with
+# 1 Tohm to ground); each tie to ground carries 4kT/rshunt of noise at most, under 1e-30 A^2/Hz at 10 Gohm.
 TUNE_RSHUNT = (1e12, 1e11, 1e10)
 
 # band and vctrl (fraction of vdd) to start from, near N x 250 MHz: the ring bench's tables at tt, five
@@ -516,7 +516,13 @@ def split(tab, names, f_white, f_flicker):
 def pump_noise(r, vc):
     """Pump (both sources on) and filter noise: (f, pump current PSD white and flicker parts, A^2/Hz; filter's
     voltage PSD at vctrl, V^2/Hz)."""
-    d = r.run("noise_cp.sp", "pump", {"vc": f"{vc:.5f}"}, ["cp.txt", "lpf.txt"])
+    for rshunt in TUNE_RSHUNT:
+        try:
+            d = r.run("noise_cp.sp", "pump", {"vc": f"{vc:.5f}", "rshunt": f"{rshunt:g}"}, ["cp.txt", "lpf.txt"])
+            break
+        except spice.SimulationError:
+            if rshunt == TUNE_RSHUNT[-1]:
+                raise
     cp, lpf = read_noise(d / "cp.txt"), read_noise(d / "lpf.txt")
     f = cp["f"]
     fl = sum(v[1] ** 2 for k, v in cp["dev"].items() if ".xcp." in k)
