@@ -52,7 +52,7 @@ PULL_UP = ("npbs", "npb")
 PULL_DOWN = ("nnb", "nnbv")
 REPLICA = ("n.xring.nnrv", "n.xring.nprd")
 # The held ring's and the pump's operating points are fragile cold (the pump deck's read NaN at ff -40 C with
-# 1 Tohm to ground); each tie to ground carries 4kT/rshunt of noise at most, under 1e-30 A^2/Hz at 10 Gohm.
+# 1 Tohm to ground); each tie to ground carries 4kT/rshunt of noise at most, 1.6e-30 A^2/Hz at 10 Gohm.
 TUNE_RSHUNT = (1e12, 1e11, 1e10)
 
 # band and vctrl (fraction of vdd) to start from, near N x 250 MHz: the ring bench's tables at tt, five
