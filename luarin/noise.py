@@ -806,12 +806,15 @@ def plot(results, path, title):
 
 
 def main(argv=None):
+    global KICK_Q
     ap = argparse.ArgumentParser(prog="python3 -m luarin.noise")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025c"))
     ap.add_argument("--n", type=int, action="append", help="N (14 and 18 by default)")
     ap.add_argument("--out", help="work folder (build/noise/CORNER by default; SIGNOFF_DIR under signoff)")
     ap.add_argument("--plot", help="PNG of L(f) by source")
+    ap.add_argument("--kick-fc", type=float, default=KICK_Q * 1e15, help="ISF kick charge, fC (linearity runs)")
     a = ap.parse_args(argv)
+    KICK_Q = a.kick_fc * 1e-15
     t_start = time.time()
     ns = a.n or [14, 18]
     if os.environ.get("SIGNOFF_HEADER"):
