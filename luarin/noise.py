@@ -46,6 +46,7 @@ PHASES = 20
 CHECK_PHASES = (0.125, 0.375, 0.625, 0.875)
 STAGES = 5                 # starved stages a, b, e, g, d: one ISF and one noise pattern, shifted
 NOISE_POINTS = 10
+OUTLIER = 10               # a device's noise at one point over ten times its largest at the others: a model artefact
 SPACING = 2                # cycles from one kick to the next
 # stage b (s1 -> s2) of spice/vco_ring.sp: in benches/noise_stage.sp, and in the ring of benches/noise_tune.sp
 PULL_UP = ("npbs", "npb")
@@ -535,15 +536,32 @@ def pump_noise(r, vc):
 
 # ---------------------------------------------------------------------------------------------- estimate
 
+def cap_outliers(x, factor=OUTLIER):
+    """Each column of x (points x quantities) capped at the largest of its other points, where it exceeds
+    that by factor: a device off at one point cannot be noisier than where it conducts most. Returns
+    (capped x, number of values capped)."""
+    x = np.array(x, dtype=float)
+    count = 0
+    for j in range(x.shape[1]):
+        for i in range(x.shape[0]):
+            rest = np.delete(x[:, j], i).max()
+            if x[i, j] > factor * rest:
+                x[i, j] = rest
+                count += 1
+    return x, count
+
+
 def ring_figures(rows, pts, tune, f0, kvco):
     """Ring drift PSDs from the ISF rows, the frozen-stage noise points and the tuning noise."""
     isf_rows = [x for x in rows if x[0] == "s2" and x[2] == KICK_Q]
     phase = np.array([x[1] for x in isf_rows])
     g = isf(np.array([x[3] for x in isf_rows]), KICK_Q, f0)
     p_pts = np.array([p[0] for p in pts])
-    sw = np.array([split(p[2], PULL_UP + PULL_DOWN, 10e6, 1e6)[0] for p in pts])
-    kp = np.array([split(p[2], PULL_UP, 10e6, 1e6)[1] for p in pts])
-    kn = np.array([split(p[2], PULL_DOWN, 10e6, 1e6)[1] for p in pts])
+    dev = {d: cap_outliers(np.array([split(p[2], (d,), 10e6, 1e6) for p in pts])) for d in PULL_UP + PULL_DOWN}
+    capped = sum(c for _, c in dev.values())
+    sw = sum(dev[d][0][:, 0] for d in PULL_UP + PULL_DOWN)
+    kp = sum(dev[d][0][:, 1] for d in PULL_UP)
+    kn = sum(dev[d][0][:, 1] for d in PULL_DOWN)
     # point phases count from the reference run's s2 rising edge, as the kicks' do
     pw = white_phase_psd(g, periodic_interp(phase, p_pts, sw), STAGES, phase)
     cf = flicker_phase_coef(g, [periodic_interp(phase, p_pts, kp), periodic_interp(phase, p_pts, kn)], STAGES,
@@ -556,7 +574,7 @@ def ring_figures(rows, pts, tune, f0, kvco):
                 ref = float(periodic_interp(x[1], phase, g))
                 check.setdefault(node if x[2] == KICK_Q else "s2_double", []).append(
                     (x[1], float(isf(x[3], x[2], f0)), ref))
-    return {"phase": phase, "g": g, "p_white": pw, "c_flicker": cf, "tune": tune, "check": check,
+    return {"phase": phase, "g": g, "p_white": pw, "c_flicker": cf, "tune": tune, "check": check, "capped": capped,
             "sw_pts": sw, "kp_pts": kp, "kn_pts": kn, "p_pts": p_pts}
 
 
@@ -641,6 +659,9 @@ def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
     log(f"# tuning stage and bias referred to vctrl: white {math.sqrt(tw1) * 1e9:.1f} nV/rtHz at 1 MHz and "
         f"{math.sqrt(tw9) * 1e9:.1f} at 1 GHz, flicker {math.sqrt(tk1) * 1e9:.1f} nV/rtHz at 1 MHz; free-running "
         f"L(1 MHz) {10 * np.log10(leeson_l(k2 * (tw1 + tk1), 1e6)):.1f} dBc/Hz")
+    if ring["capped"]:
+        log(f"# stage noise: {ring['capped']} device values over {OUTLIER} times their largest at the other points, "
+            "capped there")
     log("# ring parts: " + ", ".join(f"{k} {v:.3f} ps" for k, v in split_rj.items()))
     log(f"# pump on vctrl (both sources): white {math.sqrt(cp_white) * 1e12:.2f} pA/rtHz, flicker "
         f"{math.sqrt(cp_flick_k / 1e6) * 1e12:.2f} pA/rtHz at 1 MHz, duty {duty:.4f}; filter "

@@ -182,3 +182,13 @@ def test_uneven_phases_average_over_the_cycle():
     even = noise.white_phase_psd(g, s, phase=phase)
     assert even == pytest.approx(1e-22 * 2.5 / Q ** 2, rel=0.1)
     assert noise.white_phase_psd(g, s) > 1.1 * even
+
+
+def test_cap_outliers():
+    x = np.array([[1e-24, 1e-18], [2e-24, 3e-18], [5e-21, 2e-18], [1e-27, 1e-20]])
+    y, count = noise.cap_outliers(x)
+    assert count == 1
+    assert y[2, 0] == pytest.approx(2e-24) and y[1, 1] == pytest.approx(3e-18) and y[3, 0] == pytest.approx(1e-27)
+    # either order of the points
+    y2, count2 = noise.cap_outliers(x[::-1])
+    assert count2 == 1 and y2[1, 0] == pytest.approx(2e-24)
