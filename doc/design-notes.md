@@ -769,3 +769,80 @@ dump node held; 30 fixed seeds for mismatch.
   concatenation read 1 for known operands (the ring never started), and a wait on a queue's size in an
   automatic task raised "recv_object not implemented". Fix: an if-else chain on the case name, no casts in
   automatic tasks, one $isunknown per signal, and polling on ref edges.
+
+### Random jitter estimate
+ngspice has no periodic noise analysis, so `luarin/noise.py` estimates the random jitter from simulated
+sensitivities and device noise, and says so. The ring (band and vctrl set by two short free-running runs to
+N × 250 MHz, which also give K_VCO) runs free in one transient with 28 charge kicks of 0.1 fC
+(`benches/noise_ring.sp`): 20 on s2 at evenly spread phases, then 0.2 fC kicks at four of those phases for
+linearity, four on s4 for the stages' symmetry and four on the mux output. Each kick's lasting shift, read
+against an unkicked run of the same deck, gives the ISF as ω0·Δt/Δq. Stage b's four devices, frozen at ten
+points of one cycle with s1, s2, vtn and vpb held at the transient's values (`benches/noise_stage.sp`), give
+the white and flicker current noise of the pull-up and pull-down halves. The five starved stages are taken as
+stage b's ISF and noise shifted. The tuning stage and bias are a separate .noise on vtn and vpb with the ring
+held (`benches/noise_tune.sp`), referred to vctrl and applied through K_VCO. The pump with both sources on
+(for an assumed 30 ps reset pulse a reference cycle) and the filter in MDLL mode come from
+`benches/noise_cp.sp`. The corrector and buffer into 30 fF get their own kicks and a frozen .noise at twelve
+instants around each edge (`benches/noise_dcc.sp`, `benches/noise_chain.sp`, vcont held at 0.5·vdd). The
+ring's noise, as per-cycle timing increments, drives the MDLL time series: every reference edge replaces
+the N-th edge and the loop moves the period by G_C·e_k/N (G_C from `luarin.loopdesign` with the corner's
+spreads and the measured K_VCO). The output spectrum, integrated over 10 kHz–125 MHz, gives rj_ps by source.
+The reference is taken noiseless. The kit's model cards carry no noise parameters, so flicker noise comes
+from the BSIM-CMG defaults.
+
+The table below gives the figures at N = 14 / 18 (rms ps over 10 kHz–125 MHz; CPU s of ngspice for both N).
+tt_025c is `make phase-noise` on commit c8a34ce, which drew `doc/plots/phase_noise.png`, ss_105c is
+`python3 -m luarin.noise --corner ss_105c` on commit 74c6adc, and ff_m40c is the same command, one N a
+process, on commit ae0e474. The commits between change none of their figures (the outlier cap of commit
+ae0e474 caps no value in the stage runs of tt_025c and ss_105c).
+
+| corner | ring_white | ring_flicker | vctrl | dcc_buffer | rj_ps | σ1 of the stages alone | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt_025c | 3.64 / 3.47 | 0.42 / 0.40 | 0.067 / 0.066 | 0.089 / 0.078 | 3.67 / 3.50 | 0.70 / 0.56 | 292 |
+| ss_105c | 3.95 / 3.15 | 0.41 / 0.34 | 0.078 / 0.065 | 0.143 / 0.137 | 3.98 / 3.18 | 0.90 / 0.62 | 264 |
+| ff_m40c | 3.26 / 3.06 | 0.38 / 0.36 | 0.065 / 0.064 | 0.055 / 0.048 | 3.28 / 3.08 | 0.53 / 0.45 | 483 |
+
+At ff_m40c the held ring has no operating point, so every ring run starts from zero and runs 2.5 ns longer,
+and the calibration walked two bands down at N = 14. Its 483 CPU s are over the aim of about 300 a corner.
+
+The worst, 3.98 ps at ss_105c, N = 14, is inside the specification's 4 ps by 0.02 ps and far over the
+plan's 1.3 ps. Stage b's ISF reads Γ_rms/q_max = 1.9–4.1·10^14 rad/C. A run with 0.05 fC kicks
+(`--kick-fc 0.05`, tt_025c, N = 18) read it within 0.9 % and σ1 within 1.5 % of the 0.1 fC run. The 0.2 fC
+kicks inside each run read 0.75–0.93 of the 0.1 fC ISF at its two largest phases, partly because the earlier
+kicks moved them along the steep ISF. s4 reads from 0.4 to 1.4 times s2's at its four phases (the two
+nodes carry different band switches). The estimate leaves out the mux's two gates, whose ISF on mx reads 0.07–0.5 of
+s2's at s2's two largest phases. It is an estimate, not a measurement, and every step from
+frozen bias points to the MDLL series is an approximation of the cyclostationary problem.
+
+- **The tuning stage and bias set the jitter, far over the plan's budget.** Referred to vctrl, their noise
+  is 190–200 nV/√Hz white, still 165–180 nV/√Hz at 1 GHz (vtn and vpb carry no filter since the capacitors
+  were reverted at commit 1eca6f5), and K_VCO is 2.6–3.2 GHz/V. The largest sources are the bias's ring
+  current mix and trim line (Nnmm, Nnmd, Nptd), the ring's vtn diode, and the β-multiplier's resistor.
+  Its white part alone is 2.8–3.5 ps of the 3.1–4.0 ps totals, against a ring budget of 1.0 ps, and σ1 of
+  the starved stages alone (0.45–0.90 ps) is over the plan's 0.32 ps as well. Not fixed
+  here. A filter on vtn and vpb with its corner well below f_ref (its settling after a trim step must stay
+  inside the trim row), less fractional noise in the bias, or a smaller K_VCO are the ways to try.
+- **The frozen ring's operating point failed at mid-transition points.** A .noise of the whole ring and
+  bias with s1 and s2 held needed gmin stepping at every point (3.5 s each) and failed outright at s1
+  0.497 V, s2 0.563 V (tt_025c, N = 18). Fix: stage b's four devices are copied into their own deck with
+  their gates held at the transient's vtn and vpb (0.2 s a point), and the tuning stage and bias get one
+  .noise with the ring held, as the ring bench solves its operating point.
+- **The tuning noise referred through the stage's current depended on the point.** Referred through the
+  held stage's current at s1 = s2 = 0.35 V it read 252 nV/√Hz, because the gain from vctrl into that current
+  (1.8 µA/V) was not the starvers'. Fix: the noise on vtn over vtn's gain from vctrl (everything before vtn
+  moves both halves as vctrl does), plus half the replica's noise on vpb over vpb's gain, both gains at 1 MHz.
+- **The sensing resistors were the largest noise sources.** A 1 MΩ load on each current-sensing node added
+  its own 130 nV/√Hz to an output in amps per volt. Fix: the sensing nodes carry only their controlled
+  sources.
+- **Calibration and kick plan ran short.** At 3.5 GHz the 1.3 ns calibration run held two edges after its
+  0.5 ns start (now 1.7 ns), and each kick took three cycles instead of two, so the plan outran its run.
+- **No operating point cold.** At ff_m40c the ring held at band 2 had no operating point (as in the ring
+  bench's walks), and the pump deck's read NaN with 1 TΩ to ground. Fix: the ring runs start from zero
+  (uic) and 2.5 ns later, and the pump and tuning decks retry at 100 and 10 GΩ.
+- **One frozen point read an off device at 3.6 nA/√Hz.** At ff_m40c, N = 18, nnb with its gate at 1 mV and
+  s2 at 0.731 V read a thousand times its noise while conducting, and σ1 of the stages came out 21.8 ps.
+  Cause: the model's noise in deep cut-off. Fix: a device's noise at one point is capped at its largest at
+  the other points where it exceeds that tenfold (the log counts the capped values).
+- **The plan's accumulation formula counts the replaced edge.** σ1·√((N+1)/2) averages the walk over
+  edges 1 to N, but the N-th edge is the reference's. The model's reset alone gives σ1·√((N−1)/2), and the
+  loop's feedback of each measured error adds to it (tests/test_noise.py, both closed forms).
