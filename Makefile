@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
-	wireload crossings logic logic-reset logic-case logic-synth logic-lint flow flow-plot
+	wireload crossings logic logic-reset logic-case logic-synth logic-lint flow flow-plot phase-noise
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -144,6 +144,12 @@ flow: $(VENV)/.stamp
 
 flow-plot:
 	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/logic_layout.png
+
+# random-jitter estimate at one corner outside signoff, N = 14 and 18, with L(f) by source:
+# make phase-noise CORNER=ss_105c PLOT=build/noise/ss_105c.png (the committed plot is tt_025c's)
+PLOT ?= doc/plots/phase_noise.png
+phase-noise: $(VENV)/.stamp
+	$(PY) -m luarin.noise --corner $(CORNER) --out build/noise/$(CORNER) --plot $(PLOT)
 
 pending:
 	@cat signoff/pending
