@@ -37,3 +37,13 @@ def test_crossings_report_judges_rows(tmp_path):
     lines = report(tmp_path, "run X", {"duty": {"max": 2, "unit": "%"}})
     assert any(l.startswith("| duty |") and l.endswith("-0.5, unmet |") for l in lines)
     assert any("Not run." in l for l in lines)
+
+
+def test_crossings_report_lists_a_failed_run(tmp_path):
+    from luarin.crossings import report
+    run = tmp_path / "ss_m40c" / "spec" / "dcc" / "ss_105c_temp_-40.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("edge_ps = 3\ndcc bench failed: no duty at ck_out; see x.log\n")
+    (tmp_path / "ss_m40c" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    lines = report(tmp_path, "run X", {})
+    assert "| dcc | ss_105c_temp_-40.0 | dcc bench failed: no duty at ck_out |" in lines

@@ -908,3 +908,18 @@ frozen bias points to the MDLL series is an approximation of the cyclostationary
 - **The plan's accumulation formula counts the replaced edge.** σ1·√((N+1)/2) averages the walk over
   edges 1 to N, but the N-th edge is the reference's. The model's reset alone gives σ1·√((N−1)/2), and the
   loop's feedback of each measured error adds to it (tests/test_noise.py, both closed forms).
+
+### Crossings (make crossings, commit f6b557b)
+Each block's bench ran once at the four crossings (doc/crossings.md, by luarin.crossings; JOBS=2 in a clone of
+commit f6b557b, 00:51–01:48 UTC, the host shared with three helpers). Found, not yet mended:
+- **The ring's drift at fixed codes leaves the budget at two crossings.** ff devices at 105 °C and 0.665 V:
+  +8.10 % at band 3, VL (+5.59 % at vmid, +3.57 % at VH), against 3.42 % at ff_m40c's own 0.735 V. ss devices
+  with R and C −15 %: −5.75 % at band 15, VH, against 2.45 % with +15 %. The tuning stage's temperature
+  balance is set by its resistors and its headroom, so it moves with the supply and the resistor spread. At
+  the first crossing the drift is over the trim's reach from code 32 (5.54 %).
+- **At ss and −40 °C the corrector does not pass 4.5 GHz.** The dcc bench's first seed at 4.5 GHz with a 60 %
+  input left no edge at ck_out. The bias bench's operating point at code 63, the pump's transient operating
+  point and the window comparator's nominal run failed there as well (ngspice's operating point, with
+  gmin and source stepping failing).
+- **The window comparator's bench stops at a mismatch seed** (measure out of interval at seed 5 or 1) at the
+  other three crossings; it has no row in CI.
