@@ -917,8 +917,8 @@ commit f6b557b, 00:51–01:48 UTC, the host shared with three helpers). Found, n
   with R and C −15 %: −5.75 % at band 15, VH, against 2.45 % with +15 %. The tuning stage's temperature
   balance is set by its resistors and its headroom, so it moves with the supply and the resistor spread. At
   the first crossing the drift is over the trim's reach from code 32 (5.54 %).
-- **At ss and −40 °C the corrector does not pass 4.5 GHz.** The dcc bench's first seed at 4.5 GHz with a 60 %
-  input left no edge at ck_out. The bias bench's operating point at code 63, the pump's transient operating
+- **At ss and −40 °C the dcc bench stopped.** Its first seed at 4.5 GHz with a 60 % input left no rising
+  edge at ck_out over the measured period (cause not yet found: the corrector, or the bench's vcont preset). The bias bench's operating point at code 63, the pump's transient operating
   point and the window comparator's nominal run failed there as well (ngspice's operating point, with
   gmin and source stepping failing).
 - **The window comparator's bench stops at a mismatch seed** (measure out of interval at seed 5 or 1) at the
