@@ -923,3 +923,14 @@ commit f6b557b, 00:51–01:48 UTC, the host shared with three helpers). Found, n
   gmin and source stepping failing).
 - **The window comparator's bench stops at a mismatch seed** (measure out of interval at seed 5 or 1) at the
   other three crossings; it has no row in CI.
+
+### Wire loads doubled, first part (commit 94d4c84)
+doc/wire_loads.md (luarin.wire_loads) compares the CI run of commit 1eca6f5 with `signoff sim -j 4` of the ring,
+dcc, div, bias and fcnt benches at 0.30 fF on every local net (01:50–02:08 UTC); the loop bench was not run at
+0.30 fF. Found, not yet mended:
+- **The top band falls short at ss_105c.** range_high reads 4.16 GHz at 105 °C and 4.29 GHz at −40 °C (4.68 and
+  4.80 at 0.15 fF): the ring loses 11 % at the top, and trim_reach at 105 °C falls to 4.82 %.
+- **The divider loses edges at its top test frequency at ss_105c.** At N = 14 and 6.5 GHz the release left no fbg
+  edge (errors 5), div_count 23 in all; every run at 3.5 GHz counted right.
+- K_VCO falls 4–16 % (most at ss, 4.5 GHz), the band overlap stays at 49.8 % or more and the trim step within
+  0.137–0.226 %; the duty row moves by less than 0.2 %.
