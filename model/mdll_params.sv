@@ -30,6 +30,22 @@ package mdll_params;
   // phase window flops
   real pe_window;             // s
 
+  // ring surface fitted at up to three temperatures: f at VL, vmid and VH for every band at trim 32,
+  // and f at trim 0 and 63 over f at trim 32
+  int  n_temps;
+  real s_temp[3];
+  real s_f[3][16][3];
+  real s_trim_lo[3];
+  real s_trim_hi[3];
+
+  // duty-cycle corrector: open-loop duty against vcont at 40 % input, detector currents, C1
+  int  dcc_n;
+  real dcc_v[32];
+  real dcc_d[32];
+  real dcc_i1;                // A, discharges C1 while ck_out is high
+  real dcc_i2;                // A, charges C1 while ck_out is low
+  real dcc_c1;
+
   string keys_read[$];
   bit    loaded;
 
@@ -45,12 +61,52 @@ package mdll_params;
     return vh_frac * vdd;
   endfunction
 
-  // f = f_band * (1 + kv (vctrl - vmid)) * (1 + s_trim (trim - 32)) * (1 + tc (temp - 25))
-  // The one place where the ring's frequency is defined: a fitted surface replaces this body.
+  function automatic real lagrange3(input int n, input real x0, input real x1, input real x2,
+                                    input real y0, input real y1, input real y2, input real x);
+    if (n == 1) return y0;
+    if (n == 2) return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+    return y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+         + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+         + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
+  endfunction
+
+  // quadratic through VL, vmid and VH inside the window; beyond it a line with the end's slope
+  function automatic real window_f(input int i, input int b, input real v);
+    real v0;
+    real v1;
+    real v2;
+    real e;
+    real h;
+    real slope;
+    v0 = vl_frac * vdd;
+    v1 = vmid_frac * vdd;
+    v2 = vh_frac * vdd;
+    if (v >= v0 && v <= v2) return lagrange3(3, v0, v1, v2, s_f[i][b][0], s_f[i][b][1], s_f[i][b][2], v);
+    e = (v < v0) ? v0 : v2;
+    h = 1e-4;
+    slope = (lagrange3(3, v0, v1, v2, s_f[i][b][0], s_f[i][b][1], s_f[i][b][2], e + h)
+             - lagrange3(3, v0, v1, v2, s_f[i][b][0], s_f[i][b][1], s_f[i][b][2], e - h)) / (2.0 * h);
+    return lagrange3(3, v0, v1, v2, s_f[i][b][0], s_f[i][b][1], s_f[i][b][2], e) + slope * (v - e);
+  endfunction
+
+  function automatic real trim_factor(input int i, input int code);
+    return lagrange3(3, 0.0, 32.0, 63.0, s_trim_lo[i], 1.0, s_trim_hi[i], real'(code));
+  endfunction
+
+  // The one place where the ring's frequency is defined. With a fitted surface: window_f and trim_factor
+  // at each fitted temperature, then the polynomial through them in temperature. Without one:
+  // f = f_band * (1 + kv (vctrl - vmid)) * (1 + s_trim (trim - 32)) * (1 + tc (temp - 25)).
   function automatic real ring_freq(input logic [3:0] band, input logic [5:0] trim, input real vctrl,
                                     input real temp);
     int code;
+    int b;
+    real f[3];
     code = {26'd0, trim};
+    b = {28'd0, band};
+    if (n_temps > 0) begin
+      for (int i = 0; i < 3; i++) f[i] = (i < n_temps) ? window_f(i, b, vctrl) * trim_factor(i, code) : 0.0;
+      return lagrange3(n_temps, s_temp[0], s_temp[1], s_temp[2], f[0], f[1], f[2], temp);
+    end
     return f_band[band] * (1.0 + kv * (vctrl - vmid())) * (1.0 + s_trim * (code - 32))
            * (1.0 + tc * (temp - 25.0));
   endfunction
@@ -58,13 +114,44 @@ package mdll_params;
   // -dT/dvctrl of one ring period, s/V
   function automatic real ring_kt(input logic [3:0] band, input logic [5:0] trim, input real vctrl,
                                   input real temp);
-    int code;
-    real f;
-    real dfdv;
-    code = {26'd0, trim};
-    f = ring_freq(band, trim, vctrl, temp);
-    dfdv = f_band[band] * kv * (1.0 + s_trim * (code - 32)) * (1.0 + tc * (temp - 25.0));
-    return dfdv / (f * f);
+    real dv;
+    dv = 1e-3;
+    return (1.0 / ring_freq(band, trim, vctrl - dv, temp) - 1.0 / ring_freq(band, trim, vctrl + dv, temp))
+           / (2.0 * dv);
+  endfunction
+
+  // corrector's output duty at 40 % input against vcont, linear between the fitted points, held at the ends
+  function automatic real dcc_duty40(input real v);
+    if (v <= dcc_v[0]) return dcc_d[0];
+    for (int k = 1; k < dcc_n; k++)
+      if (v <= dcc_v[k]) return dcc_d[k - 1] + (dcc_d[k] - dcc_d[k - 1]) * (v - dcc_v[k - 1]) / (dcc_v[k] - dcc_v[k - 1]);
+    return dcc_d[dcc_n - 1];
+  endfunction
+
+  // f<temperature index>_<vl|vm|vh>_<band> as 48 i + 3 band + (0, 1, 2 for vl, vm, vh); -1 for any other
+  // key. Parsed by hand, since $sscanf's %d reads through underscores.
+  function automatic int surface_index(input string key);
+    byte ch;
+    int i;
+    int b;
+    int j;
+    string tag;
+    if (key.len() < 7 || key.len() > 8 || key[0] != "f" || key[2] != "_" || key[5] != "_") return -1;
+    ch = key[1];
+    if (ch < "0" || ch > "2") return -1;
+    i = ch - "0";
+    tag = key.substr(3, 4);
+    if (tag == "vl") j = 0;
+    else if (tag == "vm") j = 1;
+    else if (tag == "vh") j = 2;
+    else return -1;
+    b = 0;
+    for (int k = 6; k < key.len(); k++) begin
+      ch = key[k];
+      if (ch < "0" || ch > "9") return -1;
+      b = 10 * b + (ch - "0");
+    end
+    return (b < 16) ? 48 * i + 3 * b + j : -1;
   endfunction
 
   function automatic bit was_read(input string key);
@@ -82,10 +169,13 @@ package mdll_params;
     string key;
     real value;
     string required[$];
+    int i;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "mdll_params: cannot open %s", path);
     keys_read.delete();
+    n_temps = 0;
+    dcc_n = 0;
     while (!$feof(fd)) begin
       n = $fgets(line, fd);
       if (n <= 0) continue;
@@ -93,6 +183,17 @@ package mdll_params;
       if (n < 1 || key.len() == 0 || key.substr(0, 0) == "#") continue;
       if (n != 2) $fatal(1, "mdll_params: %s: no value for %s", path, key);
       if ($sscanf(key, "f_band_%d", idx) == 1 && idx >= 0 && idx < 16) f_band[idx] = value;
+      else if (key == "temps" && value >= 1 && value <= 3) n_temps = int'(value);
+      else if ($sscanf(key, "temp_%d", i) == 1 && i >= 0 && i < 3) s_temp[i] = value;
+      else if ($sscanf(key, "trim_lo_%d", i) == 1 && i >= 0 && i < 3) s_trim_lo[i] = value;
+      else if ($sscanf(key, "trim_hi_%d", i) == 1 && i >= 0 && i < 3) s_trim_hi[i] = value;
+      else if (surface_index(key) >= 0) s_f[surface_index(key) / 48][(surface_index(key) % 48) / 3][surface_index(key) % 3] = value;
+      else if (key == "dcc_points" && value >= 2 && value <= 32) dcc_n = int'(value);
+      else if ($sscanf(key, "dcc_v_%d", i) == 1 && i >= 0 && i < 32) dcc_v[i] = value;
+      else if ($sscanf(key, "dcc_d_%d", i) == 1 && i >= 0 && i < 32) dcc_d[i] = value;
+      else if (key == "dcc_i1") dcc_i1 = value;
+      else if (key == "dcc_i2") dcc_i2 = value;
+      else if (key == "dcc_c1") dcc_c1 = value;
       else if (key == "kv") kv = value;
       else if (key == "s_trim") s_trim = value;
       else if (key == "tc") tc = value;
@@ -114,10 +215,34 @@ package mdll_params;
     end
     $fclose(fd);
 
-    for (int b = 0; b < 16; b++) required.push_back($sformatf("f_band_%0d", b));
-    required.push_back("kv");
-    required.push_back("s_trim");
-    required.push_back("tc");
+    // a fitted surface replaces the linear ring
+    if (n_temps > 0) begin
+      for (int t = 0; t < n_temps; t++) begin
+        required.push_back($sformatf("temp_%0d", t));
+        required.push_back($sformatf("trim_lo_%0d", t));
+        required.push_back($sformatf("trim_hi_%0d", t));
+        for (int bb = 0; bb < 16; bb++) begin
+          required.push_back($sformatf("f%0d_vl_%0d", t, bb));
+          required.push_back($sformatf("f%0d_vm_%0d", t, bb));
+          required.push_back($sformatf("f%0d_vh_%0d", t, bb));
+        end
+      end
+    end else begin
+      for (int bb = 0; bb < 16; bb++) required.push_back($sformatf("f_band_%0d", bb));
+      required.push_back("kv");
+      required.push_back("s_trim");
+      required.push_back("tc");
+    end
+    // the DCC is optional as a whole
+    if (dcc_n > 0) begin
+      for (int k = 0; k < dcc_n; k++) begin
+        required.push_back($sformatf("dcc_v_%0d", k));
+        required.push_back($sformatf("dcc_d_%0d", k));
+      end
+      required.push_back("dcc_i1");
+      required.push_back("dcc_i2");
+      required.push_back("dcc_c1");
+    end
     required.push_back("vdd");
     required.push_back("vmid_frac");
     required.push_back("vl_frac");
