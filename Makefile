@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
-        logic logic-reset logic-case logic-synth logic-lint
+        logic logic-reset logic-case logic-synth logic-lint model
 
 # python environment
 # Every target that runs Python depends on the stamp, so each README command works in a fresh clone.
@@ -37,8 +37,13 @@ loop-tt: $(VENV)/.stamp
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
 	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 doc/plots/lock_tt.png
 
-# 50-seed duty run, one corner a call: make dcc-50 CORNER=ss_105c
 CORNER ?= tt_025c
+
+# the model bench at one corner: block fits, then the logic around the model (make model CORNER=ss_105c)
+model: $(VENV)/.stamp
+	$(SIGNOFF) sim signoff/mdll.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# 50-seed duty run, one corner a call: make dcc-50 CORNER=ss_105c
 dcc-50: $(VENV)/.stamp
 	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner $(CORNER) --out build/signoff/dcc50_$(CORNER)
 
