@@ -290,7 +290,10 @@ def loop_figures(fit, vdd):
         for mode, h in (("mdll", h_mdll), ("pll", h_pll)):
             bw = mf.bw_hz(h)
             if bw is None:
-                raise spice.SimulationError(f"N = {n}, {mode} mode: |H| stays above -3 dB up to f_ref/2")
+                # the loop passes every frequency the reference can carry: its bandwidth is f_ref/2 or more
+                print(f"# loop N = {n} {mode}: |H| stays above -3 dB up to f_ref/2; bw taken as f_ref/2, a "
+                      "lower bound", flush=True)
+                bw = F_REF / 2
             pk = mf.peaking_db(h)
             rows.append((n, mode, band, v, k, g_c, bw, pk))
             print(f"# loop N = {n} {mode}: band {band}, vctrl {v:.4f} V, K_VCO {k / 1e6:.0f} MHz/V, "
