@@ -769,3 +769,56 @@ dump node held; 30 fixed seeds for mismatch.
   concatenation read 1 for known operands (the ring never started), and a wait on a queue's size in an
   automatic task raised "recv_object not implemented". Fix: an if-else chain on the case name, no casts in
   automatic tasks, one $isunknown per signal, and polling on ref edges.
+
+### The model bench
+The model bench (benches/model.py) fits every block afresh at the corner from its own ngspice runs through
+the corner's header and netlist, writes the parameter file model_params.txt into its run folder, and runs
+rtl/mdll_ctrl around the model in Icarus. The fits of the runs `signoff sim signoff/mdll.toml model --corner
+CORNER --out build/signoff/model_CORNER`, with the bench and model as of commit 4960887 (ff_m40c on that
+commit, tt_025c on dd402d4 and ss_105c on 643b30a, which change only signoff/ and tests/faults/), are listed
+in Table 1. The ring's bands are at trim 32 and the corner's own temperature; the trim ratios
+are f(0)/f(32) and f(63)/f(32) on the band nearest 4 GHz.
+
+| corner  | band 0 at VL / band 15 at VH (GHz) | trim 0 / 63   | I_cp MDLL / PLL (uA) | R, C1, C2             | VL / VH (V)     | DCC duty slope, I1 / I2, C1       |
+|---------|------------------------------------|---------------|----------------------|-----------------------|-----------------|-----------------------------------|
+| tt_025c | 2.547 / 5.871                      | 0.934 / 1.058 | 50.21 / 8.43         | 50.0 k, 777 f, 63.2 f | 0.2099 / 0.4199 | 2.37 /V, 87.47 / 87.19 uA, 6.0 pF |
+| ss_105c | 1.906 / 4.680                      | 0.936 / 1.053 | 47.05 / 8.26         | 57.5 k, 894 f, 72.6 f | 0.1962 / 0.3991 | 3.39 /V, 79.26 / 78.71 uA, 6.9 pF |
+| ff_m40c | 3.321 / 7.095                      | 0.937 / 1.057 | 52.72 / 8.80         | 42.5 k, 660 f, 53.7 f | 0.2205 / 0.4408 | 1.68 /V, 85.79 / 85.71 uA, 5.1 pF |
+
+The model's figures from the same runs are listed in Table 2. Lock is the worst of N = 14 and 18 with the DCC
+from 40 and 60 % input (the DCC settled within 0.16 us in every case); the bandwidths are at the lock point
+of each N at the corner's temperature, from luarin.modelfit's discrete responses.
+
+| corner  | lock_us | ramp edges / phase (ps) / trim steps | MDLL bw (MHz) | PLL bw (MHz) | PLL peaking (dB) | CPU-s (fit) | wall (s) |
+|---------|---------|--------------------------------------|---------------|--------------|------------------|-------------|----------|
+| tt_025c | 2.002   | 0 / 0.001 / 0                        | 7.44–7.77     | 18.72–19.46  | 2.10–2.14        | 656 (512)   | 341      |
+| ss_105c | 2.002   | 0 / 0.001 / 0                        | 5.34–6.51     | 18.56–22.39  | 1.62–1.79        | 492 (384)   | 265      |
+| ff_m40c | 2.002   | 0 / 0.001 / 0                        | 9.25–9.87     | 17.41–18.33  | 2.76–2.85        | 621 (457)   | 341      |
+
+- **The PLL mode peaks 1.6 to 2.9 dB, over the project's 1 dB (model_peaking).** Cause: PLL mode is a type-II
+  loop with 58-59 deg of phase margin at tt (luarin.loopdesign: continuous-time 2.05 dB at N = 14, against
+  2.10 dB from the discrete response). Not fixed: more margin needs a larger C1/C2 or R against the
+  PLL-mode current, which moves the MDLL mode's filter too. The row stands in signoff/pending.
+- **The ramp needs a faster model than the edge-by-edge one.** The logic bench's drift case ran 61 us of
+  model time in 37 s in Icarus 13 and 66 us in 54 s in Verilator 5.046 (--timing), so the 2.9 ms ramp would
+  take about 30 minutes. Fix: model/mdll_cycle.sv steps the same surface, pump, filter, comparator and
+  counter once a reference cycle, and tb/ramp_tb.sv runs the whole ramp in 59-73 s. Both models lock at
+  2.002 us at tt (tb/model_tb.sv against tb/ramp_tb.sv, N = 14 and 18).
+- **The surface's keys were misread.** A key f_0_12_vl loaded into band 12 of temperature 0 as key f_12.
+  Cause: Icarus's $sscanf %d reads through underscores, as a Verilog number does. Fix: keys f<i>_<vl|vm|vh>_<band>,
+  parsed by hand in mdll_params::surface_index. Icarus 13 also refused output arguments of a function and a
+  method called on a substr() result.
+- **The first fit took 748 CPU-s at tt.** The pump bench's held-state deck with all three vctrl points took
+  148 of them. Fix: the same deck pieces with the vmid instances alone (29-37 CPU-s). The three ring walks
+  still take 380-400 CPU-s at tt, so the whole bench takes about 660 CPU-s there.
+- **The detector's currents had no operating point at ff_m40c** ("trouble with node xbias.p1_x0", gmin and
+  source stepping both), as in the dcc bench. A ck edge 40 ns into a transient from zero stopped on
+  "timestep too small" in the bias block as well. Fix: one transient from zero a ck level, 40 ns, each
+  current taken over its last 5 ns and required to agree within 0.5 % with the 5 ns before.
+- **The fault's run ended with no figures.** With the pump's PLL-mode switch on inj_en the PLL mode's |H|
+  stayed above -3 dB up to f_ref/2, and the bench stopped. Fix: such a response prints bw_mhz = f_ref/2 as a
+  lower bound. On a patched copy of commit dd402d4 at tt_025c (tests/faults/cp_pll_switch.patch) the run read bw_mhz 125,
+  bw_min_mhz 1.15 and peaking_db 5.6.
+- **Not exercised by the ramp: trim steps.** At every corner the ring's drift at the lock points keeps vctrl
+  inside the comparator window from -40 to 105 C, so drift tracking made no step and ramp_phase_ps holds
+  none. The model's g_p is 0, since the ring's one-cycle memory is fitted only from the transistor loop.
