@@ -380,6 +380,15 @@ def main():
     spice.emit("ramp_phase_ps", max(r["phase_ps"] for r in ramps))
     spice.emit("ramp_trim_steps", min(int(r["trim_steps"]) for r in ramps), "{:d}")
     spice.emit("model_failures", failures, "{:d}")
+
+    # random jitter from the noise estimate, where the project has it (luarin/noise.py)
+    if (ROOT / "luarin" / "noise.py").exists():
+        from luarin import noise
+        rj = [noise.estimate(spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n)["rj_ps"]
+              for n in NDIVS]
+        spice.emit("rj_ps", max(rj))
+    else:
+        print("# rj_ps: luarin/noise.py is not in the project; no jitter estimate", flush=True)
     spice.emit("fit_cpu_s", cpu_fit, "{:.1f}")
     spice.emit("wall_s", time.time() - t_start, "{:.1f}")
     spice.emit("cpu_s", cpu_s() - cpu_start, "{:.1f}")
