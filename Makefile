@@ -108,10 +108,14 @@ logic-synth:
 
 # The model is behavioural: its events are driven from several processes and it uses blocking
 # assignments in edge-triggered blocks on purpose.
+# The parameter package serves three tops (mdll_model, mdll_cycle, dcc), each of which reads only part of it,
+# so unused package signals are not reported.
 logic-lint:
 	verilator --lint-only -Wall --top-module mdll_ctrl $(LOGIC_RTL)
-	verilator --lint-only --timing -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET -Wno-MULTIDRIVEN -Wno-UNUSEDLOOP \
-	    --top-module mdll_model $(LOGIC_MODEL)
+	for top in mdll_model mdll_cycle dcc; do \
+	    verilator --lint-only --timing -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET -Wno-MULTIDRIVEN -Wno-UNUSEDLOOP \
+	        -Wno-UNUSEDSIGNAL --top-module $$top $(LOGIC_MODEL) || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

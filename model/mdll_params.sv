@@ -139,7 +139,7 @@ package mdll_params;
     if (key.len() < 7 || key.len() > 8 || key[0] != "f" || key[2] != "_" || key[5] != "_") return -1;
     ch = key[1];
     if (ch < "0" || ch > "2") return -1;
-    i = ch - "0";
+    i = int'(ch) - 48;
     tag = key.substr(3, 4);
     if (tag == "vl") j = 0;
     else if (tag == "vm") j = 1;
@@ -149,7 +149,7 @@ package mdll_params;
     for (int k = 6; k < key.len(); k++) begin
       ch = key[k];
       if (ch < "0" || ch > "9") return -1;
-      b = 10 * b + (ch - "0");
+      b = 10 * b + int'(ch) - 48;
     end
     return (b < 16) ? 48 * i + 3 * b + j : -1;
   endfunction
@@ -256,8 +256,8 @@ package mdll_params;
     required.push_back("i_leak");
     required.push_back("g_p");
     required.push_back("pe_window");
-    foreach (required[i])
-      if (!was_read(required[i])) $fatal(1, "mdll_params: %s: %s missing", path, required[i]);
+    foreach (required[r])
+      if (!was_read(required[r])) $fatal(1, "mdll_params: %s: %s missing", path, required[r]);
     loaded = 1'b1;
   endfunction
 
