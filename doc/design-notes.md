@@ -776,7 +776,7 @@ the corner's header and netlist, writes the parameter file model_params.txt into
 rtl/mdll_ctrl around the model in Icarus. The fits of the runs `signoff sim signoff/mdll.toml model --corner
 CORNER --out build/signoff/model_CORNER`, with the bench and model as of commit 4960887 (ff_m40c on that
 commit, tt_025c on dd402d4 and ss_105c on 643b30a, which change only signoff/ and tests/faults/), are listed
-in Table 1. The ring's bands are at trim 32 and the corner's own temperature; the trim ratios
+in Table 1. A run at tt_025c on commit d56cdb5 (the noise hook and lint fixes) printed the same figures. The ring's bands are at trim 32 and the corner's own temperature; the trim ratios
 are f(0)/f(32) and f(63)/f(32) on the band nearest 4 GHz.
 
 | corner  | band 0 at VL / band 15 at VH (GHz) | trim 0 / 63   | I_cp MDLL / PLL (uA) | R, C1, C2             | VL / VH (V)     | DCC duty slope, I1 / I2, C1       |
