@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from luarin import modelfit as mf  # noqa: E402
 from luarin import spice  # noqa: E402
+from luarin import noise  # noqa: E402
 import dcc as dccbench  # noqa: E402
 import pump as pumpbench  # noqa: E402
 import ring as ringbench  # noqa: E402
@@ -381,14 +382,10 @@ def main():
     spice.emit("ramp_trim_steps", min(int(r["trim_steps"]) for r in ramps), "{:d}")
     spice.emit("model_failures", failures, "{:d}")
 
-    # random jitter from the noise estimate, where the project has it (luarin/noise.py)
-    if (ROOT / "luarin" / "noise.py").exists():
-        from luarin import noise
-        rj = [noise.estimate(spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n)["rj_ps"]
-              for n in NDIVS]
-        spice.emit("rj_ps", max(rj))
-    else:
-        print("# rj_ps: luarin/noise.py is not in the project; no jitter estimate", flush=True)
+    # random jitter, an estimate from .noise and the ring's ISF (luarin.noise)
+    rj = [noise.estimate(spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n)["rj_ps"]
+          for n in NDIVS]
+    spice.emit("rj_ps", max(rj))
     spice.emit("fit_cpu_s", cpu_fit, "{:.1f}")
     spice.emit("wall_s", time.time() - t_start, "{:.1f}")
     spice.emit("cpu_s", cpu_s() - cpu_start, "{:.1f}")
