@@ -232,8 +232,8 @@ a budget fails), low (a hand-off or a record).
      - not fixed at this step: the loop bench's compared cycles cut to 24 (g_c is 0.17 or more everywhere),
        4 after the trim step, and its CPU printed by part (presets, probe, main deck, mismatch decks). The
        CI run of commit 1eca6f5 took 3421 s (longest loop run 2531 s, the machine shared with a helper's
-       Icarus runs); the specification's two-run form needs the model (next step); ci_time in
-       signoff/pending
+       Icarus runs), and that of commit 5a26c78, with the model, logic and flow benches and five faults,
+       4780 s; the loop's two-run form on the fitted model is the next cut; ci_time in signoff/pending
      - ``.ci/run`` bench times; loop bench cpu_*_s (README, design notes)
    * - T5
      - The duty row held on the CI's ten seeds only

@@ -99,8 +99,8 @@ locked and counts in LOLCNT.
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
 the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
 −15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
-from the CI run of commit 1eca6f5 (`.ci/run` on a clean clone with an empty HOME). The rows listed in
-Table 4 were not run in that CI run.
+from the CI run of commit 5a26c78 (`.ci/run` on a clean clone with an empty HOME). The source
+is the schematic, the model fitted at the corner, the RTL or the flow, as each row names.
 
 | row | limit | worst figure | margin | at | source |
 |---|---|---|---|---|---|
@@ -119,6 +119,18 @@ Table 4 were not run in that CI run.
 | duty_stretch, stretch | ≤ 1 % | 0.907 | 0.093 | ff_m40c | schematic |
 | div_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | bias_start | ≥ 1 | 1 | 0 | tt_025c | schematic |
+| jitter | ≤ 4 ps | 3.98 | 0.0228 | ss_105c | model |
+| jitter_stretch, stretch | ≤ 3 ps | 3.98 | -0.977, missed | ss_105c | model |
+| lock_time | ≤ 4 us | 2 | 2 | tt_025c | model |
+| ramp_edges | ≤ 0 | 0 | 0 | tt_025c | model |
+| ramp_phase | ≤ 20 ps | 0.001 | 20 | tt_025c | model |
+| loop_bw | ≤ 25 MHz | 22.4 | 2.61 | ss_105c | model |
+| logic_bench | ≤ 0 | 0 | 0 | tt_025c | RTL |
+| logic_cases | ≥ 8 | 16 | 8 | tt_025c | RTL |
+| logic_reset | ≤ 0 | 0 | 0 | tt_025c | RTL |
+| flow_setup | ≥ 0 ns | 0.626 | 0.626 | tt_025c | OpenROAD |
+| flow_hold | ≥ 0 ns | 0.0193 | 0.0193 | tt_025c | OpenROAD |
+| flow_route | ≤ 0 | 0 | 0 | tt_025c | OpenROAD |
 | loop_gc_min | ≥ 0.1 | 0.174 | 0.0738 | ss_105c ndiv=18 | schematic |
 | loop_gc_max | ≤ 0.45 | 0.26 | 0.19 | tt_025c ndiv=14 | schematic |
 | loop_gp_max | ≤ 0.1 | 0.036 | 0.064 | tt_025c ndiv=14 | schematic |
@@ -127,6 +139,8 @@ Table 4 were not run in that CI run.
 | loop_bw_fit_min | ≥ 5 MHz | 7.38 | 2.38 | ss_105c ndiv=18 | schematic |
 | trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
 | trim_peak | ≤ 20 ps | 10.3 | 9.68 | ss_105c ndiv=14 | schematic |
+| model_peaking | ≤ 1 dB | 2.85 | -1.85, unmet | ff_m40c | model |
+| model_bw_min | ≥ 5 MHz | 5.34 | 0.339 | ss_105c | model |
 | ring_drift | ≤ 4 % | 3.48 | 0.524 | tt_025c temp=-40 | schematic |
 | trim_reach | ≥ 5 % | 5.46 | 0.46 | ss_105c temp=105 | schematic |
 | kvco_window | ≤ 3 | 1.53 | 1.47 | tt_025c temp=-40 | schematic |
@@ -139,13 +153,7 @@ The rows without a figure in that run are listed in Table 4, each with the reaso
 
 | row | limit | status |
 |---|---|---|
-| jitter | ≤ 4 ps rms, 10 kHz–125 MHz | model bench not run in that CI run |
-| lock_time | ≤ 4 µs | model bench not run in that CI run |
-| ramp_edges, ramp_phase | 0 edges, ≤ 20 ps | model bench not run in that CI run |
-| loop_bw | ≤ 25 MHz | model bench not run in that CI run |
 | model_phase_step, model_freq_step | ≤ 20 % | the loop bench's comparison with the model is not built |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | logic bench not in that CI run |
-| flow_setup, flow_hold, flow_route | ≥ 0 ns, ≥ 0 ns, 0 | the flow is not in that CI run |
 
 The spur at ff_m40c, N = 18 meets its limit by 0.01 dB. It holds the worst total shift of the fixed-seed
 mismatch decks (2.62 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
@@ -183,7 +191,7 @@ over at 1.7 ps (`make pll-settle`, tree of commit 9eb7c96).
 
 ## 7. Power
 
-The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 1eca6f5.
+The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 5a26c78.
 The loop bench's figure is the whole macro locked, and the blocks' figures are taken under each bench's own
 drive, so they do not add up exactly.
 
@@ -199,13 +207,20 @@ drive, so they do not add up exactly.
 ## 8. Plots
 
 The ring's bands and trim at tt_025c and 105 °C are drawn in `doc/plots/tuning_tt.png`, and the lock
-transient at tt_025c, N = 14 and 18, in `doc/plots/lock_tt.png`, both from the CI run of commit 1eca6f5.
-The phase noise by source and the logic's layout are not drawn yet.
+transient at tt_025c, N = 14 and 18, in `doc/plots/lock_tt.png`, both from the CI run named in Section 5.
+The phase noise by source at tt_025c (`doc/plots/phase_noise.png`, `make phase-noise`) is an estimate from
+.noise at the ring's bias points and its impulse sensitivity function, with the reference taken noiseless.
+The tuning stage's and bias's noise on the starving lines sets most of it. The routed logic is drawn in
+`doc/plots/logic_layout.png` (`make flow-plot`).
 
-## 9. Wire loads
+## 9. Wire loads and crossings
 
-The report on how every margin moves with the wire loads doubled is not made yet (`signoff/pending`,
-wire_loads_doubled).
+With every local net at 0.30 fF in place of 0.15 fF (`doc/wire_loads.md`, block benches only, the loop not
+yet run), K_VCO falls by 4–16 %, the band overlap stays at 49.8 % or more and the trim step within
+0.137–0.226 %. At ss_105c the top band reaches only 4.16 GHz, the trim reaches 4.82 % and the divider loses
+edges at its top test frequency, so those rows are not met at doubled loads. At the crossings of the ranges
+(`doc/crossings.md`) the ring's drift at fixed codes reaches 8.1 % at ff, 105 °C and 0.665 V and 5.75 % at ss
+with R and C −15 %, over its 4 % budget. Both are open in `signoff/pending`.
 
 ## 10. Comparison with the 28 nm original
 

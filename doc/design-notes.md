@@ -987,3 +987,13 @@ of each N at the corner's temperature, from luarin.modelfit's discrete responses
 - **Not exercised by the ramp: trim steps.** At every corner the ring's drift at the lock points keeps vctrl
   inside the comparator window from -40 to 105 C, so drift tracking made no step and ramp_phase_ps holds
   none. The model's g_p is 0, since the ring's one-cycle memory is fitted only from the transistor loop.
+
+### CI run of commit 5a26c78 (clean clone, empty HOME): 4780 s, SIGNOFF OPEN
+Every row met but those in signoff/pending (the model's agreement rows, not built, and model_peaking); faults
+5 of 5 (div, fcnt, logic, flow, and the pump's PLL-switch fault at every corner). Every row that the run of
+commit 1eca6f5 measured reads the same. The new rows: jitter 3.67 / 3.98 / 3.28 ps (tt / ss_105c / ff_m40c,
+the estimate, met by 0.02 ps at ss_105c), lock_time 2.002 µs, ramp_edges 0, ramp_phase 0.001 ps (no trim step
+in the ramp), loop_bw 19.5 / 22.4 / 18.3 MHz, model_bw_min 7.44 / 5.34 / 9.25 MHz, model_peaking 2.14 / 1.79 /
+2.85 dB (PLL mode), logic 0 failures in 16 cases with no unknown output after reset, flow setup 0.626 ns, hold
+0.019 ns, no route violation. Time: the spec check 2713 s, the fault reruns 2047 s; the model bench's
+fault reran the whole bench at each corner, noise estimate included.
