@@ -11,8 +11,8 @@ import re
 import sys
 from pathlib import Path
 
-from luarin.results_table import limits
-from luarin.wire_loads import FIGURE, fmt, margin
+from luarin.results_table import bound_text, fmt, limits, margin
+from luarin.wire_loads import FIGURE
 
 CROSSINGS = {
     "ss_m40c": "ss devices at −40 °C, 0.665 V, R and C +15 %",
@@ -69,10 +69,8 @@ def report(root, run_name, lim, figure_benches=("pump", "wincmp")):
         for row, where, v in rows:
             spec = lim[row]
             m = margin(spec, v)
-            bound = " ".join(x for x in ((f"≥ {spec['min']}" if "min" in spec else ""),
-                                         (f"≤ {spec['max']}" if "max" in spec else "")) if x)
             flag = "" if m >= 0 or spec.get("stretch") else ", unmet"
-            lines.append(f"| {row} | {bound} {spec.get('unit', '')}".rstrip() + f" | {where} | {fmt(v)} | {fmt(m)}{flag} |")
+            lines.append(f"| {row} | {bound_text(spec)} | {where} | {fmt(v)} | {fmt(m)}{flag} |")
         failed = failed_runs(folder)
         if failed:
             lines += ["", "These runs stopped without their figures, so their rows are not measured here:", "",

@@ -30,17 +30,23 @@ def fmt(v):
     return f"{v:.3g}" if abs(v) < 100 else f"{v:.0f}"
 
 
+def margin(spec, v):
+    """Distance of v inside its row's limits (negative past them)."""
+    lo, hi = spec.get("min"), spec.get("max")
+    return min(m for m in ((v - lo) if lo is not None else None, (hi - v) if hi is not None else None)
+               if m is not None)
+
+
+def bound_text(spec):
+    """'≥ 5 MHz', '≤ 6 ps' or both, as a table prints a row's limit."""
+    lo, hi = spec.get("min"), spec.get("max")
+    text = " ".join(x for x in ((f"≥ {lo}" if lo is not None else ""), (f"≤ {hi}" if hi is not None else "")) if x)
+    return f"{text} {spec.get('unit', '')}".rstrip()
+
+
 def worst(spec, vals):
     """(margin, value, where) of the value nearest its limit, or the farthest past it."""
-    lo, hi = spec.get("min"), spec.get("max")
-    best = None
-    for where, v in vals:
-        margins = [m for m in ((v - lo) if lo is not None else None, (hi - v) if hi is not None else None)
-                   if m is not None]
-        m = min(margins)
-        if best is None or m < best[0]:
-            best = (m, v, where)
-    return best
+    return min(((margin(spec, v), v, where) for where, v in vals), key=lambda t: t[0])
 
 
 def margins_table(rows, lim):
@@ -50,14 +56,11 @@ def margins_table(rows, lim):
         spec = lim[name]
         vals = [(f"{c} {cond}".strip(), v) for c, items in by_corner.items() for cond, v, _ in items]
         m, v, where = worst(spec, vals)
-        unit = spec.get("unit", "")
-        lo, hi = spec.get("min"), spec.get("max")
-        bound = " ".join(x for x in ((f"≥ {lo}" if lo is not None else ""), (f"≤ {hi}" if hi is not None else "")) if x)
         about = spec.get("about", "")
         source = about[about.rfind("(") + 1:-1] if about.endswith(")") else ""
         verdict = "" if m >= 0 else (", missed" if spec.get("stretch") else ", unmet")
         label = f"{name}, stretch" if spec.get("stretch") else name
-        print(f"| {label} | {bound} {unit}".rstrip() + f" | {fmt(v)} | {fmt(m)}{verdict} | {where} | {source} |")
+        print(f"| {label} | {bound_text(spec)} | {fmt(v)} | {fmt(m)}{verdict} | {where} | {source} |")
     return 0
 
 
@@ -85,24 +88,18 @@ def main(argv):
     print("| row (limit) | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
     for name, by_corner in rows.items():
-        spec = lim.get(name)
-        if spec is None:
-            print(f"results_table: {name} has no [[spec]] entry", file=sys.stderr)
-            return 1
-        lo, hi = spec.get("min"), spec.get("max")
-        unit = spec.get("unit", "")
-        bound = " ".join(x for x in ((f"≥ {lo}" if lo is not None else ""), (f"≤ {hi}" if hi is not None else "")) if x)
+        spec = lim[name]
         cells = []
         for c in CORNERS:
             vals = sorted(by_corner.get(c, []))
             if not vals:
                 cells.append("–")
                 continue
-            bad = [(lo is not None and v < lo) or (hi is not None and v > hi) for _, v, _ in vals]
+            bad = [margin(spec, v) < 0 for _, v, _ in vals]
             text = " / ".join(f"**{fmt(v)}**" if b else fmt(v) for (_, v, _), b in zip(vals, bad))
             cells.append(text + ((", missed" if spec.get("stretch") else ", unmet") if any(bad) else ""))
         label = f"{name}, stretch" if spec.get("stretch") else name
-        print(f"| {label} ({bound} {unit}".rstrip() + ") | " + " | ".join(cells) + " |")
+        print(f"| {label} ({bound_text(spec)}) | " + " | ".join(cells) + " |")
     return 0
 
 

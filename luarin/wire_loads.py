@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from luarin.results_table import limits
+from luarin.results_table import bound_text, fmt, limits, margin
 
 DESIGN_FIGURES = {
     "ring": ("kvco_mhz_per_v_3p5", "kvco_mhz_per_v_4p0", "kvco_mhz_per_v_4p5", "overlap_min_pct",
@@ -53,16 +53,6 @@ def read_figures(folder, bench):
     return out
 
 
-def margin(spec, v):
-    ms = [m for m in ((v - spec["min"]) if "min" in spec else None, (spec["max"] - v) if "max" in spec else None)
-          if m is not None]
-    return min(ms)
-
-
-def fmt(v):
-    return f"{v:.3g}" if abs(v) < 100 else f"{v:.0f}"
-
-
 def report(base, doubled, base_name, doubled_name, lim):
     lines = [
         "# Wire loads doubled",
@@ -89,11 +79,9 @@ def report(base, doubled, base_name, doubled_name, lim):
             continue
         a, b = base[key], doubled[key]
         ma, mb = margin(spec, a), margin(spec, b)
-        bound = " ".join(x for x in ((f"≥ {spec['min']}" if "min" in spec else ""),
-                                     (f"≤ {spec['max']}" if "max" in spec else "")) if x)
         flag = "" if mb >= 0 or spec.get("stretch") else ", unmet"
-        lines.append(f"| {name} | {bound} {spec.get('unit', '')}".rstrip()
-                     + f" | {where} | {fmt(a)} | {fmt(b)} | {fmt(ma)} | {fmt(mb)}{flag} | {fmt(b - a)} |")
+        lines.append(f"| {name} | {bound_text(spec)} | {where} | {fmt(a)} | {fmt(b)} | {fmt(ma)} | {fmt(mb)}{flag}"
+                     f" | {fmt(b - a)} |")
     if missing:
         lines += ["", "Measured at 0.15 fF only: " + ", ".join(missing) + "."]
     return lines

@@ -1,7 +1,8 @@
 # ==============================================================================
 # test_wire_loads.py     Wire-load report from two runs
 # ==============================================================================
-from luarin.wire_loads import margin, report, strip_cwire, strip_cwire_folder
+from luarin.results_table import margin
+from luarin.wire_loads import report, strip_cwire, strip_cwire_folder
 
 
 def test_strip_cwire():
