@@ -48,11 +48,11 @@ dcc-50: $(VENV)/.stamp
 	DCC_SEEDS=50 $(SIGNOFF) sim signoff/mdll.toml dcc --corner $(CORNER) --out build/signoff/dcc50_$(CORNER)
 
 # the loop locked near the control window's ends (finding L2): band search at 0.32 and 0.58 of vdd, N = 18,
-# no mismatch decks
+# no mismatch decks and no model run
 EDGE_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach v,0.32 0.58,edges-$(c)-$(v)))
 loop-edges: $(EDGE_RUNS)
 edges-%: $(VENV)/.stamp
-	LOOP_MISMATCH=0 LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	LOOP_MISMATCH=0 LOOP_MODEL=0 LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
 	    --corner $(firstword $(subst -, ,$*)) --at ndiv=18 --out build/signoff/edges-$* || \
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
@@ -65,11 +65,12 @@ capture-%: $(VENV)/.stamp
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
 # capture range at the process corners (finding T1): make -j4 capture-corners, or one as
-# make cap-ss_105c-18-50 (corner, N, start error in ps); no mismatch decks, so no phase error or spur rows
+# make cap-ss_105c-18-50 (corner, N, start error in ps); no mismatch decks or model run, so no phase error,
+# spur or agreement rows
 CAP_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach n,14 18,$(foreach e,40 50 60 70,cap-$(c)-$(n)-$(e))))
 capture-corners: $(CAP_RUNS)
 cap-%: $(VENV)/.stamp
-	LOOP_MISMATCH=0 LOOP_E_START_PS=$(word 3,$(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	LOOP_MISMATCH=0 LOOP_MODEL=0 LOOP_E_START_PS=$(word 3,$(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
 	    --corner $(word 1,$(subst -, ,$*)) --at ndiv=$(word 2,$(subst -, ,$*)) --out build/signoff/cap-$* || \
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 

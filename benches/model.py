@@ -319,6 +319,11 @@ def main():
     rd = spice.run_dir()
     corner = spice.env("SIGNOFF_CORNER")
 
+    # the noise estimates need no fit: they run beside the fits, two processes more
+    side = ThreadPoolExecutor(max_workers=len(NDIVS))
+    rj_runs = [side.submit(noise.estimate, spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n)
+               for n in NDIVS]
+
     # fits
     fit = fit_blocks(vdd, rd)
     params_path = rd / "model_params.txt"
@@ -338,9 +343,10 @@ def main():
     print(f"# dcc: 50 % at vcont {d['v50']:.4f} V, {d['slope'] * 100:.1f} %/V, I1 {d['i1'] * 1e6:.2f} uA, "
           f"I2 {d['i2'] * 1e6:.2f} uA (rest {mf.dcc_rest_duty(d['i1'], d['i2']) * 100:.3f} %), C1 "
           f"{d['c1'] * 1e12:.2f} pF", flush=True)
-    cpu_fit = cpu_s() - cpu_start
+    fit_runs = [r for r in spice.RUNS if "/noise_n" not in r[0]]
+    cpu_fit = sum(cpu for _, cpu, _ in fit_runs)
     print(f"# fit: {cpu_fit:.1f} CPU-s of ngspice, {time.time() - t_start:.1f} s", flush=True)
-    for name, cpu, wall in spice.RUNS:
+    for name, cpu, wall in fit_runs:
         print(f"# run {Path(name).name}: {cpu:.1f} CPU-s, {wall:.1f} s", flush=True)
 
     # loop response
@@ -383,9 +389,8 @@ def main():
     spice.emit("model_failures", failures, "{:d}")
 
     # random jitter, an estimate from .noise and the ring's ISF (luarin.noise)
-    rj = [noise.estimate(spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n)["rj_ps"]
-          for n in NDIVS]
-    spice.emit("rj_ps", max(rj))
+    spice.emit("rj_ps", max(r.result()["rj_ps"] for r in rj_runs))
+    side.shutdown()
     spice.emit("fit_cpu_s", cpu_fit, "{:.1f}")
     spice.emit("wall_s", time.time() - t_start, "{:.1f}")
     spice.emit("cpu_s", cpu_s() - cpu_start, "{:.1f}")

@@ -411,3 +411,26 @@ def loop_gains(e_k, phase_k=None, offset=False):
     resid = (a @ x - b) * scale
     return LoopFit(g_c=g_c, g_p=g_p, e_inf=e_inf, residual_rms=float(np.sqrt(np.mean(resid ** 2))),
                    equations=rows)
+
+
+def step_agreement(e_ref, e_cmp, step, length):
+    """Largest difference of two e_k series over a step's settling, as a share of the first one's peak, %.
+
+    Each series is taken less its own value at the edge before the step (index step - 1), so that two static
+    errors do not count; both run over edges step .. step + length - 1, the peak being the largest |change|
+    of e_ref there.
+    """
+    a = _array(e_ref, "e_ref")
+    b = _array(e_cmp, "e_cmp")
+    step = _count(step, "step")
+    length = _count(length, "length")
+    if a.size != b.size:
+        raise ValueError(f"e_ref has {a.size} values, e_cmp {b.size}")
+    if step + length > a.size:
+        raise ValueError(f"edges {step} .. {step + length - 1} run past the {a.size} values")
+    da = a[step:step + length] - a[step - 1]
+    db = b[step:step + length] - b[step - 1]
+    peak = float(np.max(np.abs(da)))
+    if not peak > 0:
+        raise ValueError("e_ref does not move over the step: no response to compare")
+    return 100.0 * float(np.max(np.abs(da - db))) / peak

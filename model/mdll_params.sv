@@ -7,6 +7,7 @@ package mdll_params;
 
   // ring
   real f_band[16];            // Hz at vmid, trim 32, 25 C
+  bit  f_band_set[16];        // bands given in the file
   real kv;                    // (df/f) / dvctrl, 1/V
   real s_trim;                // (df/f) per trim code
   real tc;                    // (df/f) per C
@@ -107,6 +108,7 @@ package mdll_params;
       for (int i = 0; i < 3; i++) f[i] = (i < n_temps) ? window_f(i, b, vctrl) * trim_factor(i, code) : 0.0;
       return lagrange3(n_temps, s_temp[0], s_temp[1], s_temp[2], f[0], f[1], f[2], temp);
     end
+    if (!f_band_set[b]) $fatal(1, "mdll_params: band %0d has no f_band in the parameter file", b);
     return f_band[band] * (1.0 + kv * (vctrl - vmid())) * (1.0 + s_trim * (code - 32))
            * (1.0 + tc * (temp - 25.0));
   endfunction
@@ -170,10 +172,12 @@ package mdll_params;
     real value;
     string required[$];
     int i;
+    int bands;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "mdll_params: cannot open %s", path);
     keys_read.delete();
+    foreach (f_band_set[b]) f_band_set[b] = 1'b0;
     n_temps = 0;
     dcc_n = 0;
     while (!$feof(fd)) begin
@@ -182,7 +186,10 @@ package mdll_params;
       n = $sscanf(line, "%s %f", key, value);
       if (n < 1 || key.len() == 0 || key.substr(0, 0) == "#") continue;
       if (n != 2) $fatal(1, "mdll_params: %s: no value for %s", path, key);
-      if ($sscanf(key, "f_band_%d", idx) == 1 && idx >= 0 && idx < 16) f_band[idx] = value;
+      if ($sscanf(key, "f_band_%d", idx) == 1 && idx >= 0 && idx < 16) begin
+        f_band[idx] = value;
+        f_band_set[idx] = 1'b1;
+      end
       else if (key == "temps" && value >= 1 && value <= 3) n_temps = int'(value);
       else if ($sscanf(key, "temp_%d", i) == 1 && i >= 0 && i < 3) s_temp[i] = value;
       else if ($sscanf(key, "trim_lo_%d", i) == 1 && i >= 0 && i < 3) s_trim_lo[i] = value;
@@ -228,7 +235,10 @@ package mdll_params;
         end
       end
     end else begin
-      for (int bb = 0; bb < 16; bb++) required.push_back($sformatf("f_band_%0d", bb));
+      // a linear ring needs the bands it will run on: at least one, and a call on another is fatal
+      bands = 0;
+      foreach (f_band_set[bb]) bands += f_band_set[bb];
+      if (bands == 0) required.push_back("f_band_0");
       required.push_back("kv");
       required.push_back("s_trim");
       required.push_back("tc");
