@@ -8,111 +8,19 @@ module logic_tb;
 
   localparam real US = 1e6;             // ps
   localparam real LOCK_LIMIT_US = 4.0;
-  localparam real WIRE_PS = 50.0;       // logic flop to analog block
 
   // ------------------------------------------------------------------------------
-  // reference
+  // reference, logic and model
   // ------------------------------------------------------------------------------
-  real  t_ref_ps = 4000.0;
-  real  ref_shift_ps = 0.0;
-  logic ref_clk = 1'b0;
+  real temp = 25.0;
 
-  initial begin
-    #(t_ref_ps / 2.0);
-    forever begin
-      ref_clk = 1'b1;
-      #(t_ref_ps / 2.0);
-      ref_clk = 1'b0;
-      #(t_ref_ps / 2.0 + ref_shift_ps);
-      ref_shift_ps = 0.0;
-    end
-  end
-
-  // ------------------------------------------------------------------------------
-  // logic and model
-  // ------------------------------------------------------------------------------
-  logic       rst_n = 1'b0;
-  logic [2:0] addr = '0;
-  logic [7:0] wdata = '0;
-  logic       we = 1'b0;
-  logic [7:0] rdata;
-  logic [3:0] band;
-  logic [5:0] trim;
-  logic [4:0] ndiv;
-  logic       cnt_en;
-  logic       cnt_rst;
-  logic       rstb_div;
-  logic       inj_en;
-  logic       vc_hold;
-  logic       cp_en;
-  logic       locked;
-  logic       search_fail;
-  logic       trim_sat;
-  logic [8:0] c;
-  logic       ovf;
-  logic       cmp_hi;
-  logic       cmp_lo;
-  logic       pe_early;
-  logic       pe_late;
-  logic       fb;
-  real        vctrl;
-  real        e_k;
-  real        temp = 25.0;
-  int         edge_errors;
-  int         start_errors;
-
-  // codes and controls reach the analog blocks a clock-to-output and a wire after the edge
-  logic [3:0] band_a;
-  logic [5:0] trim_a;
-  logic [4:0] ndiv_a;
-  logic       cnt_en_a;
-  logic       cnt_rst_a;
-  logic       rstb_div_a;
-  logic       inj_en_a;
-  logic       vc_hold_a;
-  logic       cp_en_a;
-
-  assign #(WIRE_PS) band_a = band;
-  assign #(WIRE_PS) trim_a = trim;
-  assign #(WIRE_PS) ndiv_a = ndiv;
-  assign #(WIRE_PS) cnt_en_a = cnt_en;
-  assign #(WIRE_PS) cnt_rst_a = cnt_rst;
-  assign #(WIRE_PS) rstb_div_a = rstb_div;
-  assign #(WIRE_PS) inj_en_a = inj_en;
-  assign #(WIRE_PS) vc_hold_a = vc_hold;
-  assign #(WIRE_PS) cp_en_a = cp_en;
-
-  mdll_ctrl u_ctrl (
-    .clk_ref(ref_clk), .rst_n(rst_n), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-    .pe_early(pe_early), .pe_late(pe_late), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div),
-    .inj_en(inj_en), .vc_hold(vc_hold), .cp_en(cp_en), .locked(locked), .search_fail(search_fail),
-    .trim_sat(trim_sat)
-  );
-
-  mdll_model u_model (
-    .ref_clk(ref_clk), .band(band_a), .trim(trim_a), .ndiv(ndiv_a), .cnt_en(cnt_en_a),
-    .cnt_rst(cnt_rst_a), .rstb_div(rstb_div_a), .inj_en(inj_en_a), .vc_hold(vc_hold_a),
-    .cp_en(cp_en_a), .temp(temp), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-    .pe_early(pe_early), .pe_late(pe_late), .fb(fb), .vctrl(vctrl), .e_k(e_k),
-    .edge_errors(edge_errors), .start_errors(start_errors)
-  );
+  `include "mdll_harness.svh"
+  `include "mdll_model_wiring.svh"
 
   // ------------------------------------------------------------------------------
   // checks
   // ------------------------------------------------------------------------------
-  string case_name;
-  int    checks = 0;
-  int    failures = 0;
   string notes = "";
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("CHECK FAIL %s: %s (at %0.3f us)", case_name, what, $realtime / US);
-    end
-  endtask
 
   task automatic note(input string s);
     notes = {notes, " ", s};
@@ -198,15 +106,6 @@ module logic_tb;
     t_release = $realtime;
   endtask
 
-  task automatic reg_write(input logic [2:0] a, input logic [7:0] d);
-    @(negedge ref_clk);
-    addr = a;
-    wdata = d;
-    we = 1'b1;
-    @(negedge ref_clk);
-    we = 1'b0;
-  endtask
-
   task automatic reg_read(input logic [2:0] a, output logic [7:0] d);
     @(negedge ref_clk);
     addr = a;
@@ -214,18 +113,9 @@ module logic_tb;
     d = rdata;
   endtask
 
-  // the divide ratio takes effect at a restart: enable off, NDIV, enable on
   task automatic start_at(input int n);
-    logic [31:0] wdata_n;
     reset_logic();
-    if (n != 16) begin
-      // the reset synchroniser holds the registers for two more edges
-      repeat (2) @(posedge ref_clk);
-      reg_write(3'd0, 8'h02);
-      wdata_n = n;
-      reg_write(3'd1, wdata_n[7:0]);
-      reg_write(3'd0, 8'h03);
-    end
+    set_ndiv(n);
   endtask
 
   task automatic wait_locked(input real limit_us, output real t_us);

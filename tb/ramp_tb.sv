@@ -7,61 +7,16 @@ module ramp_tb;
   import mdll_params::*;
 
   localparam real US = 1e6;             // ps
-  localparam real T_REF_PS = 4000.0;
   localparam real LOCK_LIMIT_US = 4.0;
   localparam real T_COLD = -40.0;
   localparam real T_HOT = 105.0;
   localparam real PHASE_LIMIT_PS = 20.0;
 
-  logic ref_clk = 1'b0;
-
-  initial begin
-    #(T_REF_PS / 2.0);
-    forever begin
-      ref_clk = 1'b1;
-      #(T_REF_PS / 2.0);
-      ref_clk = 1'b0;
-      #(T_REF_PS / 2.0);
-    end
-  end
-
-  logic       rst_n = 1'b0;
-  logic [2:0] addr = '0;
-  logic [7:0] wdata = '0;
-  logic       we = 1'b0;
-  logic [7:0] rdata;
-  logic [3:0] band;
-  logic [5:0] trim;
-  logic [4:0] ndiv;
-  logic       cnt_en;
-  logic       cnt_rst;
-  logic       rstb_div;
-  logic       inj_en;
-  logic       vc_hold;
-  logic       cp_en;
-  logic       locked;
-  logic       search_fail;
-  logic       trim_sat;
-  logic [8:0] c;
-  logic       ovf;
-  logic       cmp_hi;
-  logic       cmp_lo;
-  logic       pe_early;
-  logic       pe_late;
-  real        vctrl;
-  real        e_k;
   logic       compared;
   real        temp = T_COLD;
-  int         edge_errors;
   int         ring_edges;
 
-  mdll_ctrl u_ctrl (
-    .clk_ref(ref_clk), .rst_n(rst_n), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-    .pe_early(pe_early), .pe_late(pe_late), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div),
-    .inj_en(inj_en), .vc_hold(vc_hold), .cp_en(cp_en), .locked(locked), .search_fail(search_fail),
-    .trim_sat(trim_sat)
-  );
+  `include "mdll_harness.svh"
 
   mdll_cycle u_model (
     .ref_clk(ref_clk), .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst),
@@ -69,26 +24,6 @@ module ramp_tb;
     .cmp_hi(cmp_hi), .cmp_lo(cmp_lo), .pe_early(pe_early), .pe_late(pe_late), .vctrl(vctrl), .e_k(e_k),
     .compared(compared), .edge_errors(edge_errors), .ring_edges(ring_edges)
   );
-
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("CHECK FAIL ramp: %s (at %0.3f us)", what, $realtime / US);
-    end
-  endtask
-
-  task automatic reg_write(input logic [2:0] a, input logic [7:0] d);
-    @(negedge ref_clk);
-    addr = a;
-    wdata = d;
-    we = 1'b1;
-    @(negedge ref_clk);
-    we = 1'b0;
-  endtask
 
   // through the ramp: |e_k| at every comparison, trim steps, lock
   bit  ramping = 1'b0;
@@ -118,7 +53,7 @@ module ramp_tb;
     real t_locked;
     real t_start;
     int n_errors;
-    logic [31:0] n_word;
+    case_name = "ramp";
     if (!$value$plusargs("ndiv=%d", n)) $fatal(1, "ramp_tb: no +ndiv=N");
     if (!$value$plusargs("rate=%f", rate)) $fatal(1, "ramp_tb: no +rate=C_PER_MS");
     wait (loaded);
@@ -127,13 +62,7 @@ module ramp_tb;
     @(negedge ref_clk);
     rst_n = 1'b1;
     t_release = $realtime;
-    if (n != 16) begin
-      repeat (2) @(posedge ref_clk);
-      reg_write(3'd0, 8'h02);
-      n_word = n;
-      reg_write(3'd1, n_word[7:0]);
-      reg_write(3'd0, 8'h03);
-    end
+    set_ndiv(n);
 
     // lock at the cold end, then the ramp to the hot end
     t_locked = -1.0;
