@@ -17,14 +17,14 @@ Nn1s  b1   vcont  vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sq
 * Inv1 keep-alive (M5, M6)
 * Always-on pairs across the starving devices keep the stage switching with vcont at a rail, and carry the
 * baseline current that lets ss at 105 C switch at 4.5 GHz. A single fin halved the range at ff.
-Np5a  t1   vss    k1   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Np5b  k1   vss    vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nn6a  b1   vdd    j1   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nn6b  j1   vdd    vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Np5a  t1   vss  k1   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Np5b  k1   vss  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nn6a  b1   vdd  j1   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nn6b  j1   vdd  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 
 * Inv2, plain
-Np2   n2   n1     vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ squares up n1's slow starved edges
-Nn2   n2   n1     vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Np2  n2   n1   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ squares up n1's slow starved edges
+Nn2  n2   n1   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
 
 * Inv3, starved, as Inv1
 Np3s  t3   vcont  vdd  vdd  pmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
@@ -33,15 +33,15 @@ Nn3   out  n2     b3   vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sq
 Nn3s  b3   vcont  vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 
 * Inv3 keep-alive
-Np7a  t3   vss    k3   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Np7b  k3   vss    vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nn8a  b3   vdd    j3   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nn8b  j3   vdd    vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Np7a  t3   vss  k3   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Np7b  k3   vss  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nn8a  b3   vdd  j3   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nn8b  j3   vdd  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 
 * range loads
 * One edge moves by about C*vdd/2*(1/I_weak - 1/I_strong). 3 fF stopped ss at 4.5 GHz.
-Cl1   n1   vss  {2f*c_spread}
-Cl3   out  vss  {2f*c_spread}
+Cl1  n1   vss  {2f*c_spread}
+Cl3  out  vss  {2f*c_spread}
 
 * wire loads
 Cw1   n1   vss  {cwire}

@@ -5,7 +5,7 @@
 .subckt outbuf in out vdd vss
 
 * taper 3.3 from one fin
-* Five stages keep the loop negative: Inv3 to the detector's input is five inversions (finding R9).
+* Five stages keep the loop negative: Inv3 to the detector's input is five inversions.
 Np1  o1   in   vdd  vdd  pmos_lvt  nfin=1    delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}    $ one fin: the lightest load on Inv3, whose edges set the range
 Nn1  o1   in   vss  vss  nmos_lvt  nfin=1    delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Np2  o2   o1   vdd  vdd  pmos_lvt  nfin=3    delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}
