@@ -23,8 +23,8 @@ module drift (
   logic [8:0] wait_cycles;
   logic [5:0] trim_run;
 
-  // output flop: every bit of a step changes at one ref edge
-  // The override drives the trim from its register and stops tracking.
+  // output flop
+  // Every trim bit of a step changes at one ref edge. The override drives the trim from its register.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) trim <= 6'd32;
     else trim <= trim_ovr ? trim_reg : trim_run;
@@ -32,21 +32,21 @@ module drift (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim_run <= 6'd32;
-      trim_sat <= 1'b0;
-      hi_cycles <= '0;
-      lo_cycles <= '0;
+      trim_run    <= 6'd32;
+      trim_sat    <= 1'b0;
+      hi_cycles   <= '0;
+      lo_cycles   <= '0;
       wait_cycles <= '0;
     end else if (restart) begin
-      trim_run <= 6'd32;
-      trim_sat <= 1'b0;
-      hi_cycles <= '0;
-      lo_cycles <= '0;
+      trim_run    <= 6'd32;
+      trim_sat    <= 1'b0;
+      hi_cycles   <= '0;
+      lo_cycles   <= '0;
       wait_cycles <= '0;
     end else if (!active || trim_ovr) begin
-      trim_sat <= 1'b0;
-      hi_cycles <= '0;
-      lo_cycles <= '0;
+      trim_sat    <= 1'b0;
+      hi_cycles   <= '0;
+      lo_cycles   <= '0;
       wait_cycles <= '0;
     end else if (wait_cycles != '0) begin
       wait_cycles <= wait_cycles - 9'd1;
@@ -59,16 +59,16 @@ module drift (
       // vctrl high asks for more f, and trim raises f
       if (hi_cycles == HOLD[4:0] - 5'd1 && cmp_hi) begin
         if (trim_run != 6'd63) begin
-          trim_run <= trim_run + 6'd1;
-          hi_cycles <= '0;
+          trim_run    <= trim_run + 6'd1;
+          hi_cycles   <= '0;
           wait_cycles <= WAIT[8:0];
         end else begin
           trim_sat <= 1'b1;
         end
       end else if (lo_cycles == HOLD[4:0] - 5'd1 && cmp_lo) begin
         if (trim_run != 6'd0) begin
-          trim_run <= trim_run - 6'd1;
-          lo_cycles <= '0;
+          trim_run    <= trim_run - 6'd1;
+          lo_cycles   <= '0;
           wait_cycles <= WAIT[8:0];
         end else begin
           trim_sat <= 1'b1;

@@ -34,7 +34,7 @@ module lock_det (
   logic       lost;
 
   assign count_ok = count + 10'd1 >= {1'b0, target} && count <= {1'b0, target} + 10'd1;
-  assign pe_any = pe_early | pe_late;
+  assign pe_any   = pe_early | pe_late;
 
   // The period-two state: e_k changes sign every cycle, the counts stay exact.
   assign alternating = (pe_early && late_last) || (pe_late && early_last);
@@ -43,33 +43,33 @@ module lock_det (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      locked <= 1'b0;
-      lol <= 1'b0;
+      locked       <= 1'b0;
+      lol          <= 1'b0;
       good_windows <= '0;
-      flag_seen <= 1'b0;
+      flag_seen    <= 1'b0;
       quiet_cycles <= '0;
-      pe_cycles <= '0;
-      alt_cycles <= '0;
-      early_last <= 1'b0;
-      late_last <= 1'b0;
+      pe_cycles    <= '0;
+      alt_cycles   <= '0;
+      early_last   <= 1'b0;
+      late_last    <= 1'b0;
     end else if (!active) begin
-      locked <= 1'b0;
-      lol <= 1'b0;
+      locked       <= 1'b0;
+      lol          <= 1'b0;
       good_windows <= '0;
-      flag_seen <= 1'b0;
+      flag_seen    <= 1'b0;
       quiet_cycles <= '0;
-      pe_cycles <= '0;
-      alt_cycles <= '0;
-      early_last <= 1'b0;
-      late_last <= 1'b0;
+      pe_cycles    <= '0;
+      alt_cycles   <= '0;
+      early_last   <= 1'b0;
+      late_last    <= 1'b0;
     end else begin
       early_last <= pe_early;
-      late_last <= pe_late;
+      late_last  <= pe_late;
 
       // phase flags
       quiet_cycles <= pe_any ? '0 : (quiet_cycles == QUIET[4:0]) ? quiet_cycles : quiet_cycles + 5'd1;
-      pe_cycles <= !pe_any ? '0 : (pe_cycles == HELD[4:0]) ? pe_cycles : pe_cycles + 5'd1;
-      alt_cycles <= !alternating ? '0 : (alt_cycles == ALTERNATE[2:0]) ? alt_cycles : alt_cycles + 3'd1;
+      pe_cycles    <= !pe_any ? '0 : (pe_cycles == HELD[4:0]) ? pe_cycles : pe_cycles + 5'd1;
+      alt_cycles   <= !alternating ? '0 : (alt_cycles == ALTERNATE[2:0]) ? alt_cycles : alt_cycles + 3'd1;
 
       // count windows: within +-1 of 8 N with no comparator flag
       if (count_done) begin
@@ -85,8 +85,8 @@ module lock_det (
       lol <= 1'b0;
       if (locked) begin
         if (lost) begin
-          locked <= 1'b0;
-          lol <= 1'b1;
+          locked       <= 1'b0;
+          lol          <= 1'b1;
           good_windows <= '0;
         end
       end else if (good_windows == 2'd2 && quiet_cycles == QUIET[4:0] && !lost) begin

@@ -56,10 +56,10 @@ module mdll_ctrl (
   // reset: asserted at once, released on a ref edge
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      rst_meta <= 1'b0;
+      rst_meta   <= 1'b0;
       rst_sync_n <= 1'b0;
     end else begin
-      rst_meta <= 1'b1;
+      rst_meta   <= 1'b1;
       rst_sync_n <= rst_meta;
     end
   end

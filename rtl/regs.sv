@@ -42,24 +42,24 @@ module regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable <= 1'b1;
-      auto_relock <= 1'b1;
-      band_ovr <= 1'b0;
-      trim_ovr <= 1'b0;
-      ndiv_reg <= 5'd16;
-      band_reg <= 4'd8;
-      trim_reg <= 6'd32;
-      lol_seen <= 1'b0;
+      enable       <= 1'b1;
+      auto_relock  <= 1'b1;
+      band_ovr     <= 1'b0;
+      trim_ovr     <= 1'b0;
+      ndiv_reg     <= 5'd16;
+      band_reg     <= 4'd8;
+      trim_reg     <= 6'd32;
+      lol_seen     <= 1'b0;
       ndiv_refused <= 1'b0;
-      lolcnt <= '0;
+      lolcnt       <= '0;
     end else begin
       if (we) begin
         case (addr)
           A_CTRL: begin
-            enable <= wdata[0];
+            enable      <= wdata[0];
             auto_relock <= wdata[1];
-            band_ovr <= wdata[2];
-            trim_ovr <= wdata[3];
+            band_ovr    <= wdata[2];
+            trim_ovr    <= wdata[3];
           end
           // a ratio outside 14..18 leaves the register as it was
           A_NDIV:

@@ -54,7 +54,7 @@ module seq (
   logic [7:0] cycle_next;
   logic       div_run;
 
-  assign target = {1'b0, ndiv, 3'b000};
+  assign target    = {1'b0, ndiv, 3'b000};
   assign mdll_mode = state == MDLL;
 
   // next state
@@ -123,20 +123,21 @@ module seq (
     end
   end
 
-  assign restart = state_next == SETTLE && state != SETTLE;
+  assign restart      = state_next == SETTLE && state != SETTLE;
   assign search_start = state_next == SEARCH && state != SEARCH;
 
-  // count read after two cycles with cnt_en low, so that fcnt's retimer has drained; a wrap (ovf)
-  // reads as a count above every target
+  // count read
+  // The count is read two cycles after cnt_en falls, so that fcnt's retimer has drained. A wrap (ovf)
+  // reads above every target.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= '0;
+      count      <= '0;
       count_done <= 1'b0;
     end else begin
       count_done <= 1'b0;
       if ((state == SEARCH && cycle == 8'(STEP_SETTLE + STEP_COUNT + READ_AT))
           || (state == MDLL && cycle == 8'(STEP_COUNT + READ_AT))) begin
-        count <= {ovf, c};
+        count      <= {ovf, c};
         count_done <= 1'b1;
       end
     end
@@ -145,52 +146,52 @@ module seq (
   // band, divide ratio, retries
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      band <= 4'd8;
-      ndiv <= 5'd16;
+      band    <= 4'd8;
+      ndiv    <= 5'd16;
       retries <= '0;
     end else begin
       if (restart) begin
-        ndiv <= ndiv_reg;
+        ndiv    <= ndiv_reg;
         retries <= '0;
-        band <= band_ovr ? band_reg : 4'd8;
+        band    <= band_ovr ? band_reg : 4'd8;
       end else if (state == SEARCH) begin
         band <= search_band;
       end else if (state == PLL && state_next == RETRY) begin
-        band <= cmp_hi ? band + 4'd1 : band - 4'd1;
+        band    <= cmp_hi ? band + 4'd1 : band - 4'd1;
         retries <= retries + 2'd1;
       end
     end
   end
 
-  // Outputs are flops decoded from the next state, so each changes at a ref rising edge with the state.
-  // cp_en and the vctrl release wait one cycle into PLL mode: the divider restarts on that edge, which
-  // the PFD must not see.
+  // output flops, decoded from the next state
+  // cp_en and the vctrl release wait one cycle into PLL mode, because the divider restarts on that edge
+  // and the PFD must not see it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cnt_en <= 1'b0;
-      cnt_rst <= 1'b1;
-      inj_en <= 1'b0;
-      vc_hold <= 1'b1;
-      cp_en <= 1'b0;
+      cnt_en      <= 1'b0;
+      cnt_rst     <= 1'b1;
+      inj_en      <= 1'b0;
+      vc_hold     <= 1'b1;
+      cp_en       <= 1'b0;
       search_fail <= 1'b0;
-      div_run <= 1'b0;
+      div_run     <= 1'b0;
     end else begin
       cnt_en <= (state_next == SEARCH && cycle_next >= 8'(STEP_SETTLE)
                  && cycle_next < 8'(STEP_SETTLE + STEP_COUNT))
                 || (state_next == MDLL && cycle_next < 8'(STEP_COUNT));
       cnt_rst <= !((state_next == SEARCH && cycle_next >= 8'(STEP_SETTLE))
                    || (state_next == MDLL && cycle_next != 8'(WINDOW_CYCLES - 1)));
-      inj_en <= state_next == MDLL;
-      cp_en <= (state_next == PLL && cycle_next != '0) || state_next == MDLL;
-      vc_hold <= !((state_next == PLL && cycle_next != '0) || state_next == MDLL);
+      inj_en      <= state_next == MDLL;
+      cp_en       <= (state_next == PLL && cycle_next != '0) || state_next == MDLL;
+      vc_hold     <= !((state_next == PLL && cycle_next != '0) || state_next == MDLL);
       search_fail <= state_next == FAIL;
-      div_run <= state_next == PLL || state_next == MDLL;
+      div_run     <= state_next == PLL || state_next == MDLL;
     end
   end
 
-  // Divider release on ref's falling edge: the divider's count restarts at the next rising edge.
-  // Timing for the flow: rstb_div must reach the divider at least 0.3 ns after ref's falling edge and
-  // 0.5 ns before the next rising edge (clock to output plus wire, 0.3 to 1.5 ns at 250 MHz).
+  // divider release on ref's falling edge
+  // rstb_div must reach the divider at least 0.3 ns after ref's falling edge and 0.5 ns before the next
+  // rising edge (clock to output plus wire, 0.3 to 1.5 ns at 250 MHz). The flow's SDC holds both bounds.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) rstb_div <= 1'b0;
     else rstb_div <= div_run;

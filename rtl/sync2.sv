@@ -14,10 +14,10 @@ module sync2 (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       meta <= 1'b0;
-      q <= 1'b0;
+      q    <= 1'b0;
     end else begin
       meta <= d;
-      q <= meta;
+      q    <= meta;
     end
   end
 

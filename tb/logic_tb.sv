@@ -88,7 +88,7 @@ module logic_tb;
   always @(posedge ref_clk) begin
     if ((pe_early && late_last) || (pe_late && early_last)) early_late_swaps++;
     early_last = pe_early;
-    late_last = pe_late;
+    late_last  = pe_late;
   end
 
   // ------------------------------------------------------------------------------
@@ -102,7 +102,7 @@ module logic_tb;
     rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
-    rst_n = 1'b1;
+    rst_n     = 1'b1;
     t_release = $realtime;
   endtask
 
@@ -121,7 +121,7 @@ module logic_tb;
   task automatic wait_locked(input real limit_us, output real t_us);
     real t_end;
     t_end = $realtime + limit_us * US;
-    t_us = -1.0;
+    t_us  = -1.0;
     while ($realtime < t_end) begin
       @(posedge ref_clk);
       if (locked === 1'b1) begin
@@ -134,7 +134,7 @@ module logic_tb;
   task automatic wait_fail(input real limit_us, output real t_us);
     real t_end;
     t_end = $realtime + limit_us * US;
-    t_us = -1.0;
+    t_us  = -1.0;
     while ($realtime < t_end) begin
       @(posedge ref_clk);
       if (search_fail === 1'b1) begin
@@ -317,9 +317,9 @@ module logic_tb;
     note($sformatf("g_c=%0.3f g_p=%0.3f", u_model.g_c(), g_p));
     @(posedge ref_clk);
     ref_shift_ps = 40.0;
-    t_step = $realtime;
-    n_windows = window_counts.size();
-    swaps = early_late_swaps;
+    t_step       = $realtime;
+    n_windows    = window_counts.size();
+    swaps        = early_late_swaps;
     wait_us(2.5);
     check(t_unlock.size() == 1 && t_unlock[0] > t_step, "lock not lost");
     if (t_unlock.size() >= 1) note($sformatf("lol_after_us=%0.3f", (t_unlock[0] - t_step) / US));
@@ -376,12 +376,12 @@ module logic_tb;
     real t_start;
     int steps_ok;
     int n_lock;
-    tc = -1.5e-3;
+    tc   = -1.5e-3;
     temp = -40.0;
     set_ref_hz(250e6);
     start_at(16);
     expect_lock(t_release, 0.1, "lock at -40 C");
-    n_lock = t_lock.size();
+    n_lock  = t_lock.size();
     t_start = $realtime;
     fork
       begin
@@ -428,7 +428,7 @@ module logic_tb;
           "outputs not at their reset values in reset");
     repeat (3) @(posedge ref_clk);
     @(negedge ref_clk);
-    rst_n = 1'b1;
+    rst_n     = 1'b1;
     t_release = $realtime;
     expect_lock(t_release, 1.0, "after the reset");
   endtask

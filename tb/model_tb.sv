@@ -60,8 +60,8 @@ module model_tb;
     // reset; NDIV is written with the enable off and takes effect when it is set again
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
-    rst_n = 1'b1;
-    dcc_run = 1'b1;
+    rst_n     = 1'b1;
+    dcc_run   = 1'b1;
     t_release = $realtime;
     set_ndiv(n);
 

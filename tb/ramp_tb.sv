@@ -60,7 +60,7 @@ module ramp_tb;
 
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
-    rst_n = 1'b1;
+    rst_n     = 1'b1;
     t_release = $realtime;
     set_ndiv(n);
 
@@ -78,8 +78,8 @@ module ramp_tb;
     end
     repeat (16) @(posedge ref_clk);
     n_errors = edge_errors;
-    ramping = 1'b1;
-    t_start = $realtime;
+    ramping  = 1'b1;
+    t_start  = $realtime;
     while (temp < T_HOT) begin
       @(posedge ref_clk);
       temp = T_COLD + rate * ($realtime - t_start) / 1e9;
