@@ -6,7 +6,7 @@
 module logic_tb;
   import mdll_params::*;
 
-  localparam real US = 1e6;             // ps
+  localparam real US            = 1e6;  // ps
   localparam real LOCK_LIMIT_US = 4.0;
 
   // ------------------------------------------------------------------------------
@@ -43,8 +43,8 @@ module logic_tb;
   int  trim_codes[$];
   real trim_times[$];
   int  early_late_swaps = 0;
-  bit  early_last = 1'b0;
-  bit  late_last = 1'b0;
+  bit  early_last       = 1'b0;
+  bit  late_last        = 1'b0;
 
   // +trace: e_k and vctrl at every comparison
   bit trace = 1'b0;

@@ -1,5 +1,5 @@
 // ==============================================================================
-// mdll_harness.svh      Reference, mdll_ctrl and its pins
+// mdll_harness.svh      Reference, mdll_ctrl, checks and register writes
 // ==============================================================================
 
 // reference
@@ -23,21 +23,6 @@ logic       rst_n = 1'b0;
 logic [2:0] addr  = '0;
 logic [7:0] wdata = '0;
 logic       we    = 1'b0;
-logic [7:0] rdata;
-
-// codes and controls
-logic [3:0] band;
-logic [5:0] trim;
-logic [4:0] ndiv;
-logic       cnt_en;
-logic       cnt_rst;
-logic       rstb_div;
-logic       inj_en;
-logic       vc_hold;
-logic       cp_en;
-logic       locked;
-logic       search_fail;
-logic       trim_sat;
 
 // model outputs
 logic [8:0] c;
@@ -50,13 +35,7 @@ real        vctrl;
 real        e_k;
 int         edge_errors;
 
-mdll_ctrl u_ctrl (
-  .clk_ref(ref_clk), .rst_n(rst_n), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-  .pe_early(pe_early), .pe_late(pe_late), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-  .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div),
-  .inj_en(inj_en), .vc_hold(vc_hold), .cp_en(cp_en), .locked(locked), .search_fail(search_fail),
-  .trim_sat(trim_sat)
-);
+`include "mdll_ctrl_pins.svh"
 
 // checks
 string case_name;

@@ -6,10 +6,10 @@
 module model_tb;
   import mdll_params::*;
 
-  localparam real US = 1e6;             // ps
+  localparam real US            = 1e6;  // ps
   localparam real LOCK_LIMIT_US = 4.0;
-  localparam real HOLD_US = 1.0;
-  localparam real RUN_LIMIT_US = 8.0;
+  localparam real HOLD_US       = 1.0;
+  localparam real RUN_LIMIT_US  = 8.0;
 
   // ------------------------------------------------------------------------------
   // reference, logic, model and DCC
@@ -32,7 +32,7 @@ module model_tb;
   // ------------------------------------------------------------------------------
   // checks
   // ------------------------------------------------------------------------------
-  int  unlocks = 0;
+  int  unlocks    = 0;
   bit  was_locked = 1'b0;
   always @(locked) begin
     if (was_locked && locked !== 1'b1) unlocks++;

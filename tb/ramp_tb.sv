@@ -6,10 +6,10 @@
 module ramp_tb;
   import mdll_params::*;
 
-  localparam real US = 1e6;             // ps
-  localparam real LOCK_LIMIT_US = 4.0;
-  localparam real T_COLD = -40.0;
-  localparam real T_HOT = 105.0;
+  localparam real US             = 1e6;    // ps
+  localparam real LOCK_LIMIT_US  = 4.0;
+  localparam real T_COLD         = -40.0;
+  localparam real T_HOT          = 105.0;
   localparam real PHASE_LIMIT_PS = 20.0;
 
   logic       compared;
@@ -26,10 +26,10 @@ module ramp_tb;
   );
 
   // through the ramp: |e_k| at every comparison, trim steps, lock
-  bit  ramping = 1'b0;
+  bit  ramping    = 1'b0;
   real phase_peak = 0.0;
   int  trim_steps = 0;
-  int  unlocks = 0;
+  int  unlocks    = 0;
   int  over_limit = 0;
 
   always @(compared) begin

@@ -5,40 +5,21 @@
 
 module reset_tb;
 
-  logic       clk_ref = 1'b0;
-  logic       rst_n = 1'b1;
-  logic [8:0] c = 'x;
-  logic       ovf = 1'bx;
-  logic       cmp_hi = 1'bx;
-  logic       cmp_lo = 1'bx;
+  logic       ref_clk  = 1'b0;
+  logic       rst_n    = 1'b1;
+  logic [8:0] c        = 'x;
+  logic       ovf      = 1'bx;
+  logic       cmp_hi   = 1'bx;
+  logic       cmp_lo   = 1'bx;
   logic       pe_early = 1'bx;
-  logic       pe_late = 1'bx;
-  logic [2:0] addr = '0;
-  logic [7:0] wdata = '0;
-  logic       we = 1'b0;
-  logic [7:0] rdata;
-  logic [3:0] band;
-  logic [5:0] trim;
-  logic [4:0] ndiv;
-  logic       cnt_en;
-  logic       cnt_rst;
-  logic       rstb_div;
-  logic       inj_en;
-  logic       vc_hold;
-  logic       cp_en;
-  logic       locked;
-  logic       search_fail;
-  logic       trim_sat;
+  logic       pe_late  = 1'bx;
+  logic [2:0] addr     = '0;
+  logic [7:0] wdata    = '0;
+  logic       we       = 1'b0;
 
-  always #2000 clk_ref = ~clk_ref;
+  always #2000 ref_clk = ~ref_clk;
 
-  mdll_ctrl u_ctrl (
-    .clk_ref(clk_ref), .rst_n(rst_n), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-    .pe_early(pe_early), .pe_late(pe_late), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div),
-    .inj_en(inj_en), .vc_hold(vc_hold), .cp_en(cp_en), .locked(locked), .search_fail(search_fail),
-    .trim_sat(trim_sat)
-  );
+  `include "mdll_ctrl_pins.svh"
 
   string unknown[$];
 
@@ -73,10 +54,10 @@ module reset_tb;
     string names;
     #100;
     rst_n = 1'b0;
-    repeat (3) @(posedge clk_ref);
+    repeat (3) @(posedge ref_clk);
     #100;
     look_all();
-    @(negedge clk_ref);
+    @(negedge ref_clk);
     c        = '0;
     ovf      = 1'b0;
     cmp_hi   = 1'b0;
@@ -85,12 +66,12 @@ module reset_tb;
     pe_late  = 1'b0;
     rst_n    = 1'b1;
     repeat (8) begin
-      @(posedge clk_ref);
+      @(posedge ref_clk);
       #100;
       look_all();
     end
     for (int a = 0; a < 8; a++) begin
-      @(negedge clk_ref);
+      @(negedge ref_clk);
       addr = 3'(a);
       #1;
       look("rdata", rdata);
