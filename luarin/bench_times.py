@@ -1,11 +1,9 @@
 # ==============================================================================
-# bench_times            wall and CPU time of every bench run of a signoff run
+# bench_times.py        Wall and CPU time of every bench
 # ==============================================================================
 """python -m luarin.bench_times [RUN_FOLDER]   (default build/signoff/mdll)
 
-Reads wall_s and cpu_s from each bench run's command.log under RUN_FOLDER/spec/BENCH/RUN and prints, a
-bench a row, its runs, the longest run's wall time and the CPU time of all its runs. A run whose log has no
-such figures (the bench failed, or does not print them) is named and the command exits 1.
+A bench run whose command.log holds no wall_s and cpu_s is named, and the command exits 1.
 """
 import re
 import sys

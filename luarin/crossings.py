@@ -1,10 +1,7 @@
 # ==============================================================================
-# crossings.py           Block benches at the crossings of the ranges
+# crossings.py          Block benches at the crossings of the ranges
 # ==============================================================================
-"""python -m luarin.crossings ROOT RUN_NAME > doc/crossings.md
-
-ROOT holds one signoff output folder a crossing (make crossings), each with spec/values.csv and its run
-folders. Rows are judged against their limits; benches with no row list the figures they printed.
+"""python -m luarin.crossings ROOT RUN_NAME > doc/crossings.md   (ROOT: one signoff folder a crossing)
 """
 import csv
 import re

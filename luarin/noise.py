@@ -1,12 +1,11 @@
 # ==============================================================================
 # noise.py              Random-jitter estimate from .noise and the ring's ISF
 # ==============================================================================
-"""ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter here
-is an estimate: the ring's impulse sensitivity function (ISF) from charge kicks in one transient, device noise
-from .noise at the cycle's bias points, combined after Hajimiri and Lee and run through the MDLL's reset and
-loop. The reference is taken noiseless.
+"""python3 -m luarin.noise --corner tt_025c --plot doc/plots/phase_noise.png
 
-    python3 -m luarin.noise --corner tt_025c --plot doc/plots/phase_noise.png
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter
+here is an estimate: the ring's ISF from charge kicks, device noise from .noise at the cycle's bias
+points (after Hajimiri and Lee), through the MDLL's reset and loop. The reference is taken noiseless.
 """
 import argparse
 import math

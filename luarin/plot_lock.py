@@ -1,11 +1,9 @@
-"""Generator of doc/plots/lock_tt.png: the lock transient of the loop bench at the typical corner.
+# ==============================================================================
+# plot_lock.py          Lock transient plot of the loop bench
+# ==============================================================================
+"""python3 -m luarin.plot_lock RUN_FOLDER [RUN_FOLDER ...] OUT.png
 
-    python3 -m luarin.plot_lock RUN_FOLDER [RUN_FOLDER ...] OUT.png
-
-Each RUN_FOLDER is one loop-bench run (it holds loop.dat, the ngspice waveforms, e_k.csv and signoff's
-command.log); the plot shows vctrl against time and the phase error e_k at each reference edge, one trace per
-run. The PNG is generated: its title says so and names the runs. A run whose bench printed no figures (a
-crash, a failed simulation) fails the plot, and with it `make loop-tt`; a missed row does not.
+A run whose bench printed no figures fails the plot, and with it `make loop-tt`. A missed row does not.
 """
 import sys
 from pathlib import Path

@@ -1,14 +1,11 @@
 # ==============================================================================
-# results_table          README results table from one signoff run's values.csv
+# results_table.py      Results table from one signoff run's values.csv
 # ==============================================================================
 """python -m luarin.results_table [--margins] [VALUES_CSV] [LIMITS_TOML ...]
 
-Prints a markdown table, a row of the specification or of the project a line: its limit, then the values at
-tt_025c, ss_105c and ff_m40c, the several values of a corner (N = 14 / 18, or -40 / 105 C) joined by " / ".
-A value outside its limit is printed in bold with "unmet" ("missed" for a stretch row, which gates nothing). A row with no value at a corner prints "-".
-With --margins, one line a row for the datasheet: its limit, the worst value of every corner and condition,
-the margin to the limit (positive when met) and where the worst value stands.
-Defaults: build/signoff/mdll/spec/values.csv, signoff/mdll.limits.toml and signoff/mdll.toml.
+Defaults: build/signoff/mdll/spec/values.csv, signoff/mdll.limits.toml and signoff/mdll.toml. A value
+outside its limit is printed in bold with "unmet" ("missed" for a stretch row). --margins prints the
+datasheet's form: the worst value of every corner, its margin to the limit and where it stands.
 """
 import csv
 import sys

@@ -1,10 +1,7 @@
 # ==============================================================================
-# wire_loads.py          Margins at 0.15 fF and 0.30 fF of wire load
+# wire_loads.py         Margins at 0.15 fF and 0.30 fF of wire load
 # ==============================================================================
 """python -m luarin.wire_loads BASE_DIR DOUBLED_DIR BASE_NAME DOUBLED_NAME > doc/wire_loads.md
-
-BASE_DIR and DOUBLED_DIR are signoff output folders (signoff sim --out), each holding spec/values.csv and the
-benches' run folders. Every row is compared at each corner and condition the two runs share.
 """
 import csv
 import re

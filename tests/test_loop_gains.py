@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop_gains        luarin.measure.loop_gains on recursions with known gains
+# test_loop_gains.py    Loop gains from recursions with known gains
 # ==============================================================================
 import numpy as np
 import pytest

@@ -1,4 +1,6 @@
-"""Tests of luarin.loopdesign: known cases of both modes, the design's own figures, and bad input."""
+# ==============================================================================
+# test_loopdesign.py    Loop design on known cases and bad input
+# ==============================================================================
 import math
 import subprocess
 import sys

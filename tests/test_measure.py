@@ -1,4 +1,6 @@
-"""Tests of luarin.measure on synthetic waveforms and edge lists with known answers."""
+# ==============================================================================
+# test_measure.py       Measurements on waveforms with known answers
+# ==============================================================================
 import math
 
 import numpy as np

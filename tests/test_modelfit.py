@@ -1,5 +1,6 @@
-"""Tests of luarin.modelfit: netlist values, the ring surface, both modes' responses, the DCC figures and the
-testbench's result lines, each against a known answer."""
+# ==============================================================================
+# test_modelfit.py      Model fits and result lines on known answers
+# ==============================================================================
 import math
 
 import numpy as np

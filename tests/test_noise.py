@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_noise.py         random-jitter estimate on known cases
+# test_noise.py         Random-jitter estimate on known cases
 # ==============================================================================
 import math
 
@@ -109,7 +109,7 @@ def test_reset_by_injection_without_loop_correction():
     # G = 0: each injection restarts the walk; edge j carries j cycles of it, the injected edge none
     n, s = 18, 1e-13
     assert _edge_variance(n, 0.0, s) == pytest.approx(s ** 2 * (n - 1) / 2, rel=0.03)
-    # the plan's sigma_1 * sqrt((N + 1) / 2) counts the replaced N-th edge with its N cycles as well
+    # sigma_1 * sqrt((N + 1) / 2) counts the replaced N-th edge with its N cycles as well
     assert s ** 2 * (n - 1) / 2 < s ** 2 * (n + 1) / 2
 
 

@@ -1,5 +1,6 @@
-"""The paths' delays from a paths.sp run (benches/pump.py path_delays), on synthetic edges whose answers are
-set here."""
+# ==============================================================================
+# test_pump_paths.py    Path delays on synthetic edges
+# ==============================================================================
 import sys
 from pathlib import Path
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_results_table.py  Worst figure and margin for the datasheet
+# test_results_table.py Worst figure and margin for the datasheet
 # ==============================================================================
 from luarin.results_table import worst
 

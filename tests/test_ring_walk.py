@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_ring_walk.py     Tests of the ring bench's walk measurements
+# test_ring_walk.py     Ring bench walk measurements
 # ==============================================================================
 import numpy as np
 import pytest

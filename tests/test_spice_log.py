@@ -1,9 +1,11 @@
-"""Which ngspice log lines void a run (luarin.spice.log_failures), and deck parameters set by name. Log excerpts
-typed in here, in the form ngspice 45 prints them."""
+# ==============================================================================
+# test_spice_log.py     ngspice log lines that void a run
+# ==============================================================================
 import pytest
 
 from luarin import spice
 
+# log excerpts in the form ngspice 45 prints them
 OP_HEAD = "Note: No compatibility mode selected!\n"
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_wire_loads.py     Wire-load report from two runs
+# test_wire_loads.py    Wire-load report from two runs
 # ==============================================================================
 from luarin.results_table import margin
 from luarin.wire_loads import report, strip_cwire, strip_cwire_folder
