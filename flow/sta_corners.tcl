@@ -1,5 +1,5 @@
 # ==============================================================================
-# sta_corners.tcl       routed mdll_ctrl at the slow and fast corners, 5 % derate
+# sta_corners.tcl       Routed mdll_ctrl at slow and fast corners, 5 % derate
 # ==============================================================================
 # openroad -exit; RESULTS, REPORT, SLOW_LIBS, FAST_LIBS from flow/flow.sh
 
