@@ -7,11 +7,9 @@
 .subckt dcc_det ck ibdcc vcont vdd vss
 
 * ibdcc diode stack
-* The nmos mirrors are stacks of 18 equal devices in series, the pmos ones stacks of 12. At 12 x 92 fins the
-* nmos pair ran near weak inversion at ff_m40c, where more fins hardly cut the current mismatch; 18 long with
-* 1.5 times the fins keeps the old W/L and Vgs = 0.41 V at tt and cuts the pair's Vt mismatch by 1.5. The
-* gates' area is held where a seed that starts from the mc = 0 state settles in the bench's 24 warm-up cycles:
-* 18 x 552-fin pmos stacks put 4.5 times the old gate area on vbp, and seed 2 read 1.38 % at tt for 0.51 %.
+* The nmos mirrors are stacks of 18 devices and the pmos ones stacks of 12. Stacks of 12 nmos ran near weak
+* inversion at ff_m40c, where more fins hardly cut the mismatch. The gate area is held small enough that a
+* seed starting from the mc = 0 state settles in the bench's 24 warm-up cycles.
 Ndd1   ibdcc  ibdcc  dd_1   vss  nmos_lvt  nfin=15  delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}  $ 10 uA from the bias block; 15 fins
 Ndd2   dd_1   ibdcc  dd_2   vss  nmos_lvt  nfin=15  delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
 Ndd3   dd_2   ibdcc  dd_3   vss  nmos_lvt  nfin=15  delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
@@ -32,9 +30,8 @@ Ndd17  dd_16  ibdcc  dd_17  vss  nmos_lvt  nfin=15  delvtrand={mc*agauss(0,vt_si
 Ndd18  dd_17  ibdcc  vss    vss  nmos_lvt  nfin=15  delvtrand={mc*agauss(0,vt_sigma/sqrt(15),1)}
 
 * I1, nmos stack
-* The stacks' areas hold the nmos pair to 0.57 mV and the pmos pair to 0.49 mV of Vt mismatch; with vcont held,
-* the whole detector's duty sigma over 30 seeds reads 0.29 / 0.37 / 0.33 % at ss / tt / ff with 80-140 uA,
-* 0.45 % at ff_m40c with 55 uA, where both pairs sit in weak inversion.
+* The stack areas hold the nmos pair to 0.57 mV and the pmos pair to 0.49 mV of Vt mismatch, for a duty sigma
+* of 0.29-0.37 % at 80-140 uA and 0.45 % at ff_m40c with 55 uA (30 seeds, vcont held).
 Ni11   x1     ibdcc  i1_1   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}  $ 92 uA: 138 fins against the diode's 15
 Ni12   i1_1   ibdcc  i1_2   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
 Ni13   i1_2   ibdcc  i1_3   vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
@@ -75,11 +72,8 @@ Nn217  n2_16  ibdcc  n2_17  vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_s
 Nn218  n2_17  ibdcc  vss    vss  nmos_lvt  nfin=138  delvtrand={mc*agauss(0,vt_sigma/sqrt(138),1)}
 
 * pmos diode stack
-* Its gate sits at 0.33 / 0.35 / 0.33 V at ss / tt / ff, in the middle of vcont's rest points at ss_105c
-* (0.29-0.37 V): I2's drain and the diode's drain see nearly the same Vsd there; I1/I2 reads 0.992 / 1.000 /
-* 1.006 / 1.013 at vcont 0.29 / 0.32 / 0.35 / 0.38 V with 80 uA at ss_105c. With 12 x 184 fins the gate sat
-* at 0.28 V and I2 fell 2.8 % over that span; with 12 x 368 fins it sat at 0.35 V, above most rest points,
-* and ss_105c's mean duty error read 0.67 %.
+* Its gate sits at 0.33-0.35 V, in the middle of vcont's rest points at ss_105c (0.29-0.37 V), so I2 and the
+* diode see nearly the same Vsd there. I1/I2 then moves 2 % from vcont 0.29 to 0.38 V.
 Npd1   vbp    vbp  pd_1   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}  $ 276 fins: W/L 1.5 times the old 12 x 184, Vsg 0.34 V at ss_105c
 Npd2   pd_1   vbp  pd_2   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
 Npd3   pd_2   vbp  pd_3   vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
@@ -108,12 +102,10 @@ Ni211  i2_10  vbp  i2_11  vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sig
 Ni212  i2_11  vbp  vdd    vdd  pmos_lvt  nfin=276  delvtrand={mc*agauss(0,vt_sigma/sqrt(276),1)}
 
 * clock phases
-* Two shared inverters, then ckt through a transmission gate and two inverters and ckb through three, the last
-* two alike in both paths, so ckt and ckb leave with the same edges and cross together. ckb through a gate
-* and one inverter and ckt through two had slower ckb edges 3-5 ps late: the switch pairs opened off-centre,
-* which pulled the duty by -1.1 % at 53 uA and vcont 0.26 V (ff_m40c). The gate and ckb's first inverter set
-* the skew: within 0.5 ps at 10, 50 and 90 % of the swing at tt, ss and ff. The input stage's threshold moves
-* the detected duty by 0.03 % a mV on ck_out's edges at 4.5 GHz: 8 + 6 fins hold its threshold sigma to 5.4 mV.
+* ckt passes a transmission gate and two inverters and ckb three, the last two alike, so both phases leave
+* with the same edges (skew within 0.5 ps). With ckb 3-5 ps late the switch pairs opened off-centre and
+* pulled the duty by -1.1 % at ff_m40c. The input stage's 8 + 6 fins hold its threshold sigma to 5.4 mV,
+* which moves the detected duty 0.03 % a mV at 4.5 GHz.
 Nap   ckn   ck    vdd  vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}   $ 8 + 6 fins on ck_out beside its 30 fF; switching point -2 / +6 / -8 mV from vdd/2 at tt / ss / ff
 Nan   ckn   ck    vss  vss  nmos_lvt  nfin=6   delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
 Nzp   ckp   ckn   vdd  vdd  pmos_lvt  nfin=16  delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}  $ second shared stage: one shared inverter put -0.38 % at ss_105c
@@ -143,10 +135,9 @@ Nsw4  y2   ckb  dmp    vdd  pmos_lvt  nfin=40  delvtrand={mc*agauss(0,vt_sigma/s
 C1   vcont  vss  {6p*c_spread}  $ ripple 92 uA x 143 ps / 6 pF = 2.2 mV at 3.5 GHz
 
 * dump node
-* A follower holds it at vcont. The pump's switch sides x1 and y2 swing between the two nodes each cycle and
-* carry C*(vdmp - vcont) into vcont: with a divider at vdd/2 that moved the duty by 1.2 to 1.8 % a 100 mV
-* of vcont (0.30 to 0.42 V at rest), 1.1 % mean at ss_105c. A source follower here latched: with the node
-* high the nmos steering switch starved I1.
+* A follower holds it at vcont, because the switch sides x1 and y2 swing between the two nodes each cycle
+* and carry C*(vdmp - vcont) into vcont. A divider at vdd/2 there moved the duty up to 1.8 % a 100 mV of
+* vcont, and a source follower latched with the node high and starved I1.
 Nft1  ft_1  ibdcc  vss   vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}   $ tail 26 uA (ss_105c) to 46 uA (tt) from ibdcc's gate
 Nft2  ft    ibdcc  ft_1  vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nfi1  fm    vcont  ft    vss  nmos_lvt  nfin=48  delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}  $ the pumps' 1 % imbalance leaves 3 to 9 mV; offset sigma 6 mV with the pmos pair

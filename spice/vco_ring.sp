@@ -143,12 +143,10 @@ Cwm5_m5x0  m5x0  vss  {cwire}
 Cwm5_n3r   n3r   vss  {cwire}
 
 * five starved stages, mx -> s1 -> s2 -> s3 -> s4 -> fb
-* Five, not three: in three stages each ramp filled most of the half period, s2 and fb turned as soon as
-* they reached the rail, and an injected edge that cut a pulse short carried about a fifth of its offset into
-* the next cycles. Five shorter ramps settle well before the next edge.
-* Band capacitors, each with its net's wire load, add up over the ring to 1:2:4:8 units of 0.51 fF: bit 0 on
-* s2, bit 1 on s3 and s4, bit 2 on s1 to s4 at one unit a node; bit 3 on s1 to s4 and fb at 1.6 units.
-* A one-unit net is 0.357 fF + cwire. Switch fins go with their capacitor.
+* Five, not three: three long ramps carried about a fifth of an injected edge's offset into the next cycles.
+* Band capacitors with their nets' wire loads add up over the ring to 1:2:4:8 units of 0.51 fF: bit 0 on s2,
+* bit 1 on s3 and s4, bit 2 on s1 to s4 at one unit a node, bit 3 on s1 to s4 and fb at 1.6 units. A
+* one-unit net is 0.357 fF + cwire. Switch fins go with their capacitor.
 
 * starved stage a: mx -> s1
 Npas  ap   vpb  vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
