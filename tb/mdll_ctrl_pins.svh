@@ -1,6 +1,7 @@
 // ==============================================================================
 // mdll_ctrl_pins.svh    mdll_ctrl's outputs and instance
 // ==============================================================================
+// The including module declares ref_clk and mdll_ctrl's inputs before the include.
 
 logic [7:0] rdata;
 logic [3:0] band;

@@ -1,6 +1,7 @@
 // ==============================================================================
 // mdll_harness.svh      Reference, mdll_ctrl, checks and register writes
 // ==============================================================================
+// The including module defines US (ps in a microsecond) before the include.
 
 // reference
 real  t_ref_ps     = 4000.0;

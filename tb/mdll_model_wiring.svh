@@ -1,6 +1,7 @@
 // ==============================================================================
 // mdll_model_wiring.svh mdll_model behind the wires from the logic
 // ==============================================================================
+// The including module declares temp before the include.
 
 localparam real WIRE_PS = 50.0;
 

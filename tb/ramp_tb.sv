@@ -53,6 +53,7 @@ module ramp_tb;
     real t_locked;
     real t_start;
     int n_errors;
+
     case_name = "ramp";
     if (!$value$plusargs("ndiv=%d", n)) $fatal(1, "ramp_tb: no +ndiv=N");
     if (!$value$plusargs("rate=%f", rate)) $fatal(1, "ramp_tb: no +rate=C_PER_MS");
