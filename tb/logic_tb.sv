@@ -6,113 +6,21 @@
 module logic_tb;
   import mdll_params::*;
 
-  localparam real US = 1e6;             // ps
+  localparam real US            = 1e6;  // ps
   localparam real LOCK_LIMIT_US = 4.0;
-  localparam real WIRE_PS = 50.0;       // logic flop to analog block
 
   // ------------------------------------------------------------------------------
-  // reference
+  // reference, logic and model
   // ------------------------------------------------------------------------------
-  real  t_ref_ps = 4000.0;
-  real  ref_shift_ps = 0.0;
-  logic ref_clk = 1'b0;
+  real temp = 25.0;
 
-  initial begin
-    #(t_ref_ps / 2.0);
-    forever begin
-      ref_clk = 1'b1;
-      #(t_ref_ps / 2.0);
-      ref_clk = 1'b0;
-      #(t_ref_ps / 2.0 + ref_shift_ps);
-      ref_shift_ps = 0.0;
-    end
-  end
+  `include "mdll_harness.svh"
+  `include "mdll_model_wiring.svh"
 
   // ------------------------------------------------------------------------------
-  // logic and model
+  // notes
   // ------------------------------------------------------------------------------
-  logic       rst_n = 1'b0;
-  logic [2:0] addr = '0;
-  logic [7:0] wdata = '0;
-  logic       we = 1'b0;
-  logic [7:0] rdata;
-  logic [3:0] band;
-  logic [5:0] trim;
-  logic [4:0] ndiv;
-  logic       cnt_en;
-  logic       cnt_rst;
-  logic       rstb_div;
-  logic       inj_en;
-  logic       vc_hold;
-  logic       cp_en;
-  logic       locked;
-  logic       search_fail;
-  logic       trim_sat;
-  logic [8:0] c;
-  logic       ovf;
-  logic       cmp_hi;
-  logic       cmp_lo;
-  logic       pe_early;
-  logic       pe_late;
-  logic       fb;
-  real        vctrl;
-  real        e_k;
-  real        temp = 25.0;
-  int         edge_errors;
-  int         start_errors;
-
-  // codes and controls reach the analog blocks a clock-to-output and a wire after the edge
-  logic [3:0] band_a;
-  logic [5:0] trim_a;
-  logic [4:0] ndiv_a;
-  logic       cnt_en_a;
-  logic       cnt_rst_a;
-  logic       rstb_div_a;
-  logic       inj_en_a;
-  logic       vc_hold_a;
-  logic       cp_en_a;
-
-  assign #(WIRE_PS) band_a = band;
-  assign #(WIRE_PS) trim_a = trim;
-  assign #(WIRE_PS) ndiv_a = ndiv;
-  assign #(WIRE_PS) cnt_en_a = cnt_en;
-  assign #(WIRE_PS) cnt_rst_a = cnt_rst;
-  assign #(WIRE_PS) rstb_div_a = rstb_div;
-  assign #(WIRE_PS) inj_en_a = inj_en;
-  assign #(WIRE_PS) vc_hold_a = vc_hold;
-  assign #(WIRE_PS) cp_en_a = cp_en;
-
-  mdll_ctrl u_ctrl (
-    .clk_ref(ref_clk), .rst_n(rst_n), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-    .pe_early(pe_early), .pe_late(pe_late), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .band(band), .trim(trim), .ndiv(ndiv), .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div),
-    .inj_en(inj_en), .vc_hold(vc_hold), .cp_en(cp_en), .locked(locked), .search_fail(search_fail),
-    .trim_sat(trim_sat)
-  );
-
-  mdll_model u_model (
-    .ref_clk(ref_clk), .band(band_a), .trim(trim_a), .ndiv(ndiv_a), .cnt_en(cnt_en_a),
-    .cnt_rst(cnt_rst_a), .rstb_div(rstb_div_a), .inj_en(inj_en_a), .vc_hold(vc_hold_a),
-    .cp_en(cp_en_a), .temp(temp), .c(c), .ovf(ovf), .cmp_hi(cmp_hi), .cmp_lo(cmp_lo),
-    .pe_early(pe_early), .pe_late(pe_late), .fb(fb), .vctrl(vctrl), .e_k(e_k),
-    .edge_errors(edge_errors), .start_errors(start_errors)
-  );
-
-  // ------------------------------------------------------------------------------
-  // checks
-  // ------------------------------------------------------------------------------
-  string case_name;
-  int    checks = 0;
-  int    failures = 0;
   string notes = "";
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("CHECK FAIL %s: %s (at %0.3f us)", case_name, what, $realtime / US);
-    end
-  endtask
 
   task automatic note(input string s);
     notes = {notes, " ", s};
@@ -135,8 +43,8 @@ module logic_tb;
   int  trim_codes[$];
   real trim_times[$];
   int  early_late_swaps = 0;
-  bit  early_last = 1'b0;
-  bit  late_last = 1'b0;
+  bit  early_last       = 1'b0;
+  bit  late_last        = 1'b0;
 
   // +trace: e_k and vctrl at every comparison
   bit trace = 1'b0;
@@ -180,7 +88,7 @@ module logic_tb;
   always @(posedge ref_clk) begin
     if ((pe_early && late_last) || (pe_late && early_last)) early_late_swaps++;
     early_last = pe_early;
-    late_last = pe_late;
+    late_last  = pe_late;
   end
 
   // ------------------------------------------------------------------------------
@@ -194,17 +102,8 @@ module logic_tb;
     rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
-    rst_n = 1'b1;
+    rst_n     = 1'b1;
     t_release = $realtime;
-  endtask
-
-  task automatic reg_write(input logic [2:0] a, input logic [7:0] d);
-    @(negedge ref_clk);
-    addr = a;
-    wdata = d;
-    we = 1'b1;
-    @(negedge ref_clk);
-    we = 1'b0;
   endtask
 
   task automatic reg_read(input logic [2:0] a, output logic [7:0] d);
@@ -214,24 +113,15 @@ module logic_tb;
     d = rdata;
   endtask
 
-  // the divide ratio takes effect at a restart: enable off, NDIV, enable on
   task automatic start_at(input int n);
-    logic [31:0] wdata_n;
     reset_logic();
-    if (n != 16) begin
-      // the reset synchroniser holds the registers for two more edges
-      repeat (2) @(posedge ref_clk);
-      reg_write(3'd0, 8'h02);
-      wdata_n = n;
-      reg_write(3'd1, wdata_n[7:0]);
-      reg_write(3'd0, 8'h03);
-    end
+    set_ndiv(n);
   endtask
 
   task automatic wait_locked(input real limit_us, output real t_us);
     real t_end;
     t_end = $realtime + limit_us * US;
-    t_us = -1.0;
+    t_us  = -1.0;
     while ($realtime < t_end) begin
       @(posedge ref_clk);
       if (locked === 1'b1) begin
@@ -244,7 +134,7 @@ module logic_tb;
   task automatic wait_fail(input real limit_us, output real t_us);
     real t_end;
     t_end = $realtime + limit_us * US;
-    t_us = -1.0;
+    t_us  = -1.0;
     while ($realtime < t_end) begin
       @(posedge ref_clk);
       if (search_fail === 1'b1) begin
@@ -427,9 +317,9 @@ module logic_tb;
     note($sformatf("g_c=%0.3f g_p=%0.3f", u_model.g_c(), g_p));
     @(posedge ref_clk);
     ref_shift_ps = 40.0;
-    t_step = $realtime;
-    n_windows = window_counts.size();
-    swaps = early_late_swaps;
+    t_step       = $realtime;
+    n_windows    = window_counts.size();
+    swaps        = early_late_swaps;
     wait_us(2.5);
     check(t_unlock.size() == 1 && t_unlock[0] > t_step, "lock not lost");
     if (t_unlock.size() >= 1) note($sformatf("lol_after_us=%0.3f", (t_unlock[0] - t_step) / US));
@@ -486,12 +376,12 @@ module logic_tb;
     real t_start;
     int steps_ok;
     int n_lock;
-    tc = -1.5e-3;
+    tc   = -1.5e-3;
     temp = -40.0;
     set_ref_hz(250e6);
     start_at(16);
     expect_lock(t_release, 0.1, "lock at -40 C");
-    n_lock = t_lock.size();
+    n_lock  = t_lock.size();
     t_start = $realtime;
     fork
       begin
@@ -538,7 +428,7 @@ module logic_tb;
           "outputs not at their reset values in reset");
     repeat (3) @(posedge ref_clk);
     @(negedge ref_clk);
-    rst_n = 1'b1;
+    rst_n     = 1'b1;
     t_release = $realtime;
     expect_lock(t_release, 1.0, "after the reset");
   endtask
