@@ -86,7 +86,7 @@ LOGIC_DIR   := build/logic
 LOGIC_RTL   := $(sort $(wildcard rtl/*.sv))
 LOGIC_MODEL := model/mdll_params.sv $(filter-out model/mdll_params.sv,$(sort $(wildcard model/*.sv)))
 LOGIC_CASE  ?= lock_n16
-IVERILOG    := iverilog -g2012 -Wall -Wno-timescale
+IVERILOG    := iverilog -g2012 -Wall -Wno-timescale -I tb
 
 logic: $(VENV)/.stamp
 	$(PY) benches/logic.py

@@ -30,7 +30,8 @@ CASE_TIMEOUT_S = 300
 
 
 def compile_tb(out, top_files):
-    cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(out)] + [str(p) for p in top_files]
+    cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "tb"), "-o", str(out)]
+    cmd += [str(p) for p in top_files]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise spice.SimulationError(f"iverilog failed on {out.name}: {(proc.stderr or proc.stdout).strip()}")

@@ -96,8 +96,10 @@ def prepare(work):
     """The run folder's include files: corner header, leaf cells, the top and the bench's top."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "corner.spice").write_text(f".include {spice.corner_header()}\n")
-    (work / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
+    for name, target in (("corner.spice", spice.corner_header()), ("cells.spice", spice.cells_netlist())):
+        # signoff's own netlist can sit at this very path in the run folder: an include of itself would recurse
+        if (work / name).resolve() != Path(target).resolve():
+            (work / name).write_text(f".include {target}\n")
     (work / "top.spice").write_text("".join(f".include {p}\n" for p in TOP))
     return work
 

@@ -213,7 +213,8 @@ def write_params(path, fit, vdd, corner):
 # ------------------------------------------------------------------------------
 
 def compile_tb(out, top):
-    cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(out)] + [str(p) for p in MODEL + RTL + [top]]
+    cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "tb"), "-o", str(out)]
+    cmd += [str(p) for p in MODEL + RTL + [top]]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise spice.SimulationError(f"iverilog failed on {out.name}: {(proc.stderr or proc.stdout).strip()}")
