@@ -65,163 +65,26 @@ HOLD_BREAK, HOLD_BREAKS = 4e-12, 16
 T_HOLD_CHECK = 0.25e-9     # the current may move by 1 % of a step over the last 0.25 ns of a code
 HOLD_SETTLED = 0.01
 
-PREAMBLE = """.include {header}
-.include {netlist}
-
-* bench driver: one transistor inverter behind the ideal source (source levels are complements)
-.subckt bench_drv a y vdd vss
-Np y a vdd vdd pmos_lvt nfin=2
-Nn y a vss vss nmos_lvt nfin=2
-.ends bench_drv
-"""
-
-# trim code bits through bench drivers
-TRIM_DRIVERS = """xe0 t0i t0 vdd vss bench_drv
-xe1 t1i t1 vdd vss bench_drv
-xe2 t2i t2 vdd vss bench_drv
-xe3 t3i t3 vdd vss bench_drv
-xe4 t4i t4 vdd vss bench_drv
-xe5 t5i t5 vdd vss bench_drv
-"""
-
-HEAD = "* ring bench: vco_ring + bias, {title}\n" + PREAMBLE + """
-* supplies: ring and bias each on their own source for their power
-vdd vdd 0 {{vdd}}
-vdr vddr 0 {{vdd}}
-vdb vddb 0 {{vdd}}
-vss vss 0 0
-
-* codes, control and selects
-{sources}
-vref refi 0 {{vdd}}
-vsel seli 0 {{vdd}}
-vselb selbi 0 pwl(0 {{vdd}} 100p {{vdd}} 120p 0)
-xd0 b0i b0 vdd vss bench_drv
-xd1 b1i b1 vdd vss bench_drv
-xd2 b2i b2 vdd vss bench_drv
-xd3 b3i b3 vdd vss bench_drv
-""" + TRIM_DRIVERS + """xdr refi ref vdd vss bench_drv
-xds seli sel vdd vss bench_drv
-xdb selbi selb vdd vss bench_drv
-
-* the blocks
-xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb vss bias
-xring ref sel selb vctrl ibias b0 b1 b2 b3 fb refc ck_ring vddr vss vco_ring
-
-* loads: pump, detector and comparator bias diodes
-Nlcp ibcp ibcp vss vss nmos_lvt nfin=2
-Nldc ibdcc ibdcc vss vss nmos_lvt nfin=2
-Nlcm ibcmp ibcmp vss vss nmos_lvt nfin=2
-
-* loads: the divider's input stage on fb and refc (a 3-fin inverter and a 2-fin pmos gate each, as in
-* spice/divider.sp; the gate's drain held low by an always-on 1-fin device), and fcnt's input stage on fb
-Nlfp fbl fb vdd vdd pmos_lvt nfin=3
-Nlfn fbl fb vss vss nmos_lvt nfin=3
-Nlfg fbk fb vdd vdd pmos_lvt nfin=2
-Nlfh fbk vdd vss vss nmos_lvt nfin=1
-Nlrp rcl refc vdd vdd pmos_lvt nfin=3
-Nlrn rcl refc vss vss nmos_lvt nfin=3
-Nlrg rck refc vdd vdd pmos_lvt nfin=2
-Nlrh rck vdd vss vss nmos_lvt nfin=1
-Clf fbl vss {{cwire}}
-Clr rcl vss {{cwire}}
-Clfk fbk vss {{cwire}}
-Clrk rck vss {{cwire}}
-xfcl fb fbn_cnt vdd vss fcnt_in
-
-* load: the corrector's first stage on ck_ring
-Nlkp ckl ck_ring vdd vdd pmos_lvt nfin=3
-Nlkn ckl ck_ring vss vss nmos_lvt nfin=3
-Clk ckl vss {{cwire}}
-
-.options method=trap rshunt={rshunt:g}
-"""
-
-# Every change starts on the time grid of the maximum step, which the steps follow here. A change that
-# fell between grid points made ngspice shorten the step before it, and the step after it failed down
-# to 1e-24 s (ff -40 C, band 1 -> 2; ss -40 C, a vctrl step).
-# The operating point is solved with the ring held (selb low) at band 0, code 32 and vctrl at vmid; a walk
-# moves to its first segment's codes and control in the first 20 ps. Held, the ring leaves the band
-# capacitors of its low nodes floating behind off switches, and the operating point is fragile: it
-# failed at ss -40 C until rshunt tied every net to ground through 1 Tohm (0.7 pA at most, 1e-7 of a
-# stage's current; subtracted from the leakage into vctrl), and at tt -40 C even so. A walk whose
-# operating point fails starts from zero (uic) instead; the leakage deck tries 100 and 10 Gohm too. At
-# 100 Gohm the ss -40 C walks took six times the Newton iterations.
-WALK = HEAD + """
-.control
-set wr_singlescale
-set wr_vecnames
-save v(fb) i(vdr) i(vdb)
-tran 0.5p {tstop:.6g} 0 {tmax}{uic}
-wrdata {name}.txt v(fb) i(vdr) i(vdb)
-.endc
-.end
-"""
-
-# Trim sweep on the bias alone, its ibias into a copy of the ring's ibias diode, a 4-stack of 16 fins (at DC
-# the ring's ibias node is that diode and gates). Codes follow the Gray sequence from 32, one bit a change. The
-# decode gates' outputs couple 20 mV above vdd as a bit rises, and at ff -40 C the transient stopped on
-# a too-small step whenever its step had grown past about 4 ps there (gear or trap, 5 to 30 ps maximum);
-# vbrk's breakpoints hold the step under 4 ps for 60 ps after each change. A .dc sweep of the code needs
-# gmin stepping at every point, an op at each code failed at 8 codes of 64 (ff -40 C), and with the
-# ring in the deck its band capacitors float while it is held.
-HOLD = "* ring bench: bias, trim sweep\n" + PREAMBLE + """
-vdd vdd 0 {{vdd}}
-vdb vddb 0 {{vdd}}
-vss vss 0 0
-
-* trim code
-{sources}
-""" + TRIM_DRIVERS + """
-* breakpoints after each code change
-{breaks}
-rbrk brk 0 1meg
-
-* bias; the ring's starving diode on ibias, read by vib
-xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb vss bias
-vib ibias ibiasr 0
-Nnbd0 ibiasr ibiasr nbd0 vss nmos_lvt nfin=16
-Nnbd1 nbd0 ibiasr nbd1 vss nmos_lvt nfin=16
-Nnbd2 nbd1 ibiasr nbd2 vss nmos_lvt nfin=16
-Nnbd3 nbd2 ibiasr vss vss nmos_lvt nfin=16
-Nlcp ibcp ibcp vss vss nmos_lvt nfin=2
-Nldc ibdcc ibdcc vss vss nmos_lvt nfin=2
-Nlcm ibcmp ibcmp vss vss nmos_lvt nfin=2
-
-.options method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vib)
-tran 1p {tstop:.6g} 0 {tmax}
-wrdata hold.txt i(vib)
-.endc
-.end
-"""
-
-# Leakage into vctrl at vmid and VH, ring held at band 0 and code 32 (gates of the tuning starvers and
-# their replica).
-LEAK = HEAD + """
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vvc)
-dc vvc {vmid:.6g} {vh:.6g} {dvw:.6g}
-wrdata leak.txt i(vvc)
-.endc
-.end
-"""
+WALK_DECK = ROOT / "benches" / "ring.sp"
+HOLD_DECK = ROOT / "benches" / "ring_hold.sp"
+LEAK_DECK = ROOT / "benches" / "ring_leak.sp"
 
 
 RUNS = []                  # (name, cpu s, time points) of every ngspice run
 NO_OP = []                 # walks whose operating point failed (the same held state in every walk)
 
 
-def run(deck, name, expect):
+def run(deck, params, name, expect, header=None, stim=None):
+    """Run deck with params in the run folder NAME, its corner header (the corner's own by default) and
+    cells written as one .include line each, and its generated sources (stim: file name, text) beside it."""
     d = spice.run_dir(name)
+    (d / "corner.spice").write_text(f".include {header or spice.corner_header()}\n")
+    (d / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
+    if stim:
+        (d / stim[0]).write_text(stim[1] + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        spice.run(deck, d, name, expect=expect)
+        spice.run(spice.deck_params(deck, params), d, name, expect=expect)
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = (d / f"{name}.log").read_text() if (d / f"{name}.log").exists() else ""
@@ -253,6 +116,12 @@ def walk(name, segments, tmax, cycles, vdd, header=None):
     are measured. Returns (f, ring power, bias power) for each segment. header: the corner header to run
     with (the corner's own by default).
     """
+    # Every change starts on the time grid of tmax, which the steps follow. A change that fell between grid
+    # points made ngspice shorten the step before it, and the step after it failed down to 1e-24 s (ff -40 C,
+    # band 1 -> 2; ss -40 C, a vctrl step).
+    # The operating point is solved with the ring held at band 0, code 32 and vctrl at vmid; the walk moves
+    # to its first segment in the first 20 ps. It failed at tt -40 C even with rshunt: a walk whose
+    # operating point fails starts from zero (uic), and so do the later ones.
     grid = float(tmax.rstrip("p")) * 1e-12
     for start in ("uic",) if NO_OP else ("op", "uic"):
         t_run = T_RUN if start == "op" else T_RUN_UIC
@@ -262,19 +131,18 @@ def walk(name, segments, tmax, cycles, vdd, header=None):
         band = [0] + [s[0] for s in segments]
         code = [TRIM_MID] + [s[1] for s in segments]
         vctrl = [VMID] + [s[2] for s in segments]
-        deck = WALK.format(title=f"walk {name}", header=header or spice.corner_header(), netlist=spice.cells_netlist(),
-                           sources=bit_sources(band, code, vctrl, starts[:-1], vdd), tstop=starts[-1],
-                           tmax=tmax, name=name, rshunt=RSHUNT, uic="" if start == "op" else " uic")
+        params = {"tstop": f"{starts[-1]:.6g}", "tmax": tmax, "uic": int(start == "uic"), "rshunt": f"{RSHUNT:g}"}
+        stim = ("ring_stim.inc", bit_sources(band, code, vctrl, starts[:-1], vdd))
         try:
-            d = run(deck, name, [f"{name}.txt"])
+            d = run(WALK_DECK, params, name, ["ring.txt"], header=header, stim=stim)
             break
         except spice.SimulationError:
             if start == "uic" or not op_failed(name):
                 raise
             NO_OP.append(name)
             print(f"# {name}: no operating point; this and the later walks start from zero (uic)")
-    w = spice.read_wrdata(d / f"{name}.txt", ["fb", "idr", "idb"])
-    (d / f"{name}.txt").unlink()
+    w = spice.read_wrdata(d / "ring.txt", ["fb", "idr", "idb"])
+    (d / "ring.txt").unlink()
     edges = rw.rising_edges(w["time"], w["fb"], vdd / 2)
     out = []
     for k, s in enumerate(segments):
@@ -347,9 +215,8 @@ def hold_sweep(vdd):
            for i in range(6)]
     marks = [t + k * HOLD_BREAK for t in starts[1:-1] for k in range(HOLD_BREAKS)]
     breaks = "vbrk brk 0 pwl(0 0 " + " ".join(f"{t:.7g} {(k % 2) * 1e-3:g}" for k, t in enumerate(marks, 1)) + ")"
-    deck = HOLD.format(header=spice.corner_header(), netlist=spice.cells_netlist(), sources="\n".join(src),
-                       breaks=breaks, tstop=starts[-1], tmax=STEP_HOLD)
-    d = run(deck, "hold", ["hold.txt"])
+    params = {"tstop": f"{starts[-1]:.6g}", "tmax": STEP_HOLD}
+    d = run(HOLD_DECK, params, "hold", ["hold.txt"], stim=("ring_hold_stim.inc", "\n".join(src + [breaks])))
     w = spice.read_wrdata(d / "hold.txt", ["ib"])
     ends = np.array(starts[2:]) - 1e-12
     order = np.argsort(gray)
@@ -366,15 +233,11 @@ def hold_sweep(vdd):
 
 def leakage(vdd):
     """Current into vctrl at vmid and at VH, ring held."""
-    src = [f"vb{i} b{i}i 0 {vdd:.6g}" for i in range(4)]
-    src += [f"vt{i} t{i}i 0 {vdd * (1 - ((TRIM_MID >> i) & 1)):.6g}" for i in range(6)]
-    src.append(f"vvc vctrl 0 {VMID * vdd:.6g}")
     for rshunt in LEAK_RSHUNT:
-        deck = LEAK.format(title="leakage into vctrl", header=spice.corner_header(),
-                           netlist=spice.cells_netlist(), sources="\n".join(src), vmid=VMID * vdd, vh=VH * vdd,
-                           dvw=(VH - VMID) * vdd, rshunt=rshunt)
+        params = {"vmid": f"{VMID * vdd:.6g}", "vh": f"{VH * vdd:.6g}", "dvw": f"{(VH - VMID) * vdd:.6g}",
+                  "band": 0, "code": TRIM_MID, "rshunt": f"{rshunt:g}"}
         try:
-            d = run(deck, "leak", ["leak.txt"])
+            d = run(LEAK_DECK, params, "leak", ["leak.txt"])
             break
         except spice.SimulationError:
             if rshunt == LEAK_RSHUNT[-1] or not op_failed("leak"):
