@@ -1,37 +1,7 @@
-"""Divider bench (cell divider): counts, fb/ref gates and the select window, N = 14..18.
-
-For each fb frequency and each N one ngspice transient runs, WORKERS at a time. The frequencies are the ends
-of what the divider must count: 3.5 GHz, the bottom of the output range (the longest periods, over which the
-TSPC flops' dynamic nodes must hold), and the test top, 1.2 x the ring's top (the shortest periods, where the
-select window's margins against the fb edges are smallest: the gate delays that set them do not scale with
-the period). 4.5 GHz lies between the two on both counts and is not run (CI time, issue section 9). fb and ref come from ideal PWL sources through identical bench inverter
-drivers, so both reach the divider with ring-like edges. The run follows the MDLL start as the transistor
-loop shows it: the divider is held in reset with inj_en = 1 while fb is the inverse of ref delayed by the
-ring (T/2 plus a start lag of 0.1 T), so fb rises after ref's fall and stands high through the release and
-the start edge t0 (no fb rising edge at t0); rstb rises while ref is low, at one of three times taken in
-turn over the runs (40 ps before fb's rise in reset, a release racing that edge; 0.3 ns after ref's fall;
-0.5 ns before t0); fb falls a ring delay after t0 and runs at period T, and ref then rises at every N-th
-fb rising edge (the lock alignment). After two injected cycles inj_en falls (PLL mode) for one more
-reference cycle.
-
-Loads: sel and selb each drive a NAND2 input like the ring's mux; fbg and refg each drive a NAND2 input
-like the PFD's. The divider has its own supply (for its power).
-
-Checks, each failure adding one to count_errors:
-  - fbg rises once a reference cycle, at fb's N-th rising edge after the start (N fb rising edges
-    between fbg edges, the first N after t0: fb's rise in reset is never counted, whenever rstb rises),
-    and never during reset; refg rises at every ref rising edge;
-  - MDLL mode, the first count after the release included: sel opens once per cycle after fb's
-    (N-1)-th falling edge and closes after its N-th rising edge, each edge at least 15 ps from the fb
-    edges it straddles (open: after the (N-1)-th fall and before the N-th rise; close: after the N-th
-    rise and before the N-th fall); after the reset release
-    sel closes after t0 and before fb's first fall; selb overlaps sel at each change (selb falls after
-    sel rises, and rises before sel falls); while reset, sel = 1 and selb = 0;
-  - PLL mode: sel = 0 and selb = 1 at every sample, fbg still at every N-th edge.
-Prints count_errors, path_skew_ps (R1: |(ref -> refg) - (fb -> fbg)| at the gated edges in lock),
-sel_margin_min_ps (smallest sel margin over all windows), div_power_mw (divider supply power, largest
-over N, at the test top) and the wall and ngspice CPU time of the bench (wall_s, cpu_s).
-"""
+#!/usr/bin/env python3
+# ==============================================================================
+# div.py                Divider bench: counts, gates and select window
+# ==============================================================================
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -39,9 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from luarin import spice  # noqa: E402
 
+# The ends of what the divider must count: 3.5 GHz, the bottom of the output range (the longest periods,
+# over which the TSPC flops' dynamic nodes must hold), and the test top, 1.2 x the ring's top (the shortest
+# periods, where the select window's margins against the fb edges are smallest: the gate delays that set
+# them do not scale with the period). 4.5 GHz lies between the two on both counts and is not run (CI time).
 F_GHZ = (3.5, 6.5)          # 6.5 GHz stands for 1.2 x the ring's top frequency until the ring is measured
 N_LIST = (14, 15, 16, 17, 18)
 MARGIN_PS = 15.0            # sel edges against the fb edges they straddle
@@ -53,60 +28,7 @@ START_LAG = 0.1             # the ring's first cycle after standing still is slo
 RELEASES = ("race", "early", "late")
 RACE_LEAD_PS, EARLY_PS, LATE_PS = 40.0, 300.0, 500.0
 
-DECK = """* divider bench: N = {n}, f_fb = {f_ghz} GHz
-.include {header}
-.include {netlist}
-.options method=trap
-
-* supplies ramp up from 0 V (no operating point: the count's dynamic nodes make it a poor DC problem)
-Vdd vdd 0 PWL(0 0 50p {{vdd}})
-Vdd_div vddd 0 PWL(0 0 50p {{vdd}})
-
-* bench driver: two inverters from an ideal source, the second 1 fin for starved-stage-like edges
-.subckt bdrv in out vdd vss
-Np1 m in vdd vdd pmos_lvt nfin=2 delvtrand=0
-Nn1 m in vss vss nmos_lvt nfin=2 delvtrand=0
-Np2 out m vdd vdd pmos_lvt nfin=1 delvtrand=0
-Nn2 out m vss vss nmos_lvt nfin=1 delvtrand=0
-Cm m vss {{cwire}}
-Cout out vss {{3*cwire}}
-.ends bdrv
-* load: one NAND2 input (2 fins), the other input held high
-.subckt bnand a vdd vss
-Np1 y a vdd vdd pmos_lvt nfin=2 delvtrand=0
-Np2 y vdd vdd vdd pmos_lvt nfin=2 delvtrand=0
-Nn1 y a k vss nmos_lvt nfin=2 delvtrand=0
-Nn2 k vdd vss vss nmos_lvt nfin=2 delvtrand=0
-Cy y vss {{cwire}}
-Ck k vss {{cwire}}
-.ends bnand
-
-Vfb fbs 0 PWL({fb_pwl})
-Vref refs 0 PWL({ref_pwl})
-Vrstb rstbs 0 PWL({rstb_pwl})
-Vinj injs 0 PWL({inj_pwl})
-{code_src}
-Xdfb fbs fb vdd 0 bdrv
-Xdref refs ref vdd 0 bdrv
-Xdrs rstbs rstb vdd 0 bdrv
-Xdinj injs inj_en vdd 0 bdrv
-{code_drv}
-Xdut fb ref n0 n1 n2 n3 n4 rstb inj_en sel selb fbg refg vddd 0 divider
-Xl1 sel vdd 0 bnand
-Xl2 selb vdd 0 bnand
-Xl3 fbg vdd 0 bnand
-Xl4 refg vdd 0 bnand
-
-.save v(fb) v(ref) v(sel) v(selb) v(fbg) v(refg) i(Vdd_div)
-.tran {tstep}p {tstop}p 0 {tstep}p uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata wave.txt v(fb) v(ref) v(sel) v(selb) v(fbg) v(refg) i(Vdd_div)
-.endc
-.end
-"""
+DECK = ROOT / "benches" / "div.sp"
 
 
 def stimulus(n, f_ghz, release):
@@ -145,11 +67,8 @@ def stimulus(n, f_ghz, release):
                 release=release, ref_edges=ref_edges, fb_edges=fb_edges)
 
 
-def build_deck(n, f_ghz, st):
-    bits = [(n >> i) & 1 for i in range(5)]
-    # each code bit through a bench driver (two inversions): source level = bit
-    code_src = "\n".join(f"Vc{i} c{i}s 0 {{{b}*vdd}}" for i, b in enumerate(bits))
-    code_drv = "\n".join(f"Xdc{i} c{i}s n{i} vdd 0 bdrv" for i in range(5))
+def stim_text(st):
+    """The four PWL sources of one run, each edge TEDGE_PS long around its time, levels 0/1 x vdd."""
     def src(edges, v0):
         pts = [(0.0, v0)]
         level = v0
@@ -159,14 +78,10 @@ def build_deck(n, f_ghz, st):
             level = lv
         return " ".join(f"{t:.3f}p {{{v}*vdd}}" for t, v in pts)
 
-    # 2 ps at every frequency: at ss_105c, 6.5 GHz, N = 18 (race release) 1 ps read the same count, a sel
-    # margin 0.11 ps wider and a path skew 0.007 ps larger, at twice the CPU time (scratch runs of this deck)
-    tstep = 2.0
-    return DECK.format(
-        n=n, f_ghz=f_ghz, header=spice.corner_header(), netlist=spice.cells_netlist(),
-        fb_pwl=src(st["fb_edges"], 1), ref_pwl=src(st["ref_edges"], 0),
-        rstb_pwl=src([(st["t_rel"], 1)], 0), inj_pwl=src([(st["t_pll"], 0)], 1),
-        code_src=code_src, code_drv=code_drv, tstep=tstep, tstop=f"{st['t_end']:.1f}")
+    return "\n".join([f"Vfb fbs 0 PWL({src(st['fb_edges'], 1)})",
+                      f"Vref refs 0 PWL({src(st['ref_edges'], 0)})",
+                      f"Vrstb rstbs 0 PWL({src([(st['t_rel'], 1)], 0)})",
+                      f"Vinj injs 0 PWL({src([(st['t_pll'], 0)], 1)})"]) + "\n"
 
 
 def crossings(t, v, level, rising):
@@ -302,7 +217,11 @@ def one_run(job):
     release = RELEASES[(i + j) % len(RELEASES)]
     st = stimulus(n, f, release)
     d = spice.run_dir(f"n{n}_f{f}")
-    spice.run(build_deck(n, f, st), d, "div", expect=["wave.txt"])
+    (d / "corner.spice").write_text(f".include {spice.corner_header()}\n")
+    (d / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
+    (d / "div_stim.inc").write_text(stim_text(st))
+    params = {"ndiv": n, "tstop": f"{st['t_end']:.1f}p"}
+    spice.run(spice.deck_params(DECK, params), d, "div", expect=["wave.txt"])
     return release, st, spice.read_wrdata(d / "wave.txt", ["fb", "ref", "sel", "selb", "fbg", "refg", "idiv"])
 
 
