@@ -2,21 +2,6 @@
 # ==============================================================================
 # ring_inj.py           memory of the injected edge, ring alone
 # ==============================================================================
-"""Runs benches/ring_inj.sp and measures the ring's memory coefficient m.
-
-P(e) is the time from an injected refc edge to fb's N-th rise after it, for an injection that met fb's own
-rise e early (e = fb - refc, e > 0: ref early, a shortened low pulse). A ring that restarts cleanly at
-every injection has P independent of e; m = -dP/de is the share of each injected offset that the ring
-carries into the next reference cycle (the ring's part of the loop's g_p).
-
-  python benches/ring_inj.py [--corner tt_025c] [--n 14] [--band B] [--vc V] [--cells FILE] [--out DIR] [--jobs 2]
-
-Header and cells come from SIGNOFF_HEADER and SIGNOFF_NETLIST when set, else from the corner's row in
-signoff/mdll.limits.toml and spice/vco_ring.sp with spice/bias.sp. Two free-running runs (a third or
-fourth if needed) set vctrl where the ring runs at N times the 250 MHz reference; four runs then inject
-one edge each, at e near -20, -10, +10 and +20 ps. Prints m (least squares over the four), m_early and
-m_late (the three points on either side), fit_rms_ps, vctrl_mv, wall_s and cpu_s (ngspice, all runs).
-"""
 import argparse
 import os
 import re
@@ -34,6 +19,10 @@ sys.path.insert(0, str(ROOT))
 from luarin import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "ring_inj.sp"
+# P(e): the time from an injected refc edge to fb's N-th rise after it, for an injection that met fb's own
+# rise e early (e = fb - refc, e > 0: ref early, a shortened low pulse). A ring that restarts cleanly at
+# every injection has P independent of e; m = -dP/de is the share of each injected offset that the ring
+# carries into the next reference cycle (the ring's part of the loop's g_p).
 T0, T_REF = 1e-9, 4e-9
 OPEN_AFTER_FALL = 40e-12    # the divider opens the window this long after fb's previous fall
 DV = 0.010                 # second control voltage of the calibration, V
@@ -42,6 +31,7 @@ TARGETS = [-20e-12, -10e-12, 10e-12, 20e-12]   # e at the injection, one run eac
 PRESET = {"tt_025c": (7, 0.323), "ss_105c": (11, 0.261), "ff_m40c": (3, 0.373)}
 
 
+# Outside signoff (no SIGNOFF_HEADER): the corner's row of the limits file as a header.
 def header_text(corner):
     limits = tomllib.loads((ROOT / "signoff" / "mdll.limits.toml").read_text())
     row = next((c for c in limits["corner"] if c["name"] == corner), None)
@@ -185,6 +175,7 @@ def main():
         print(f"# e {ek * 1e12:+7.2f} ps   P {pk * 1e12:9.2f} ps   P - P0 {(pk - p0) * 1e12:+6.2f} ps")
     print("# free-running: " + ", ".join(f"{t_ * 1e12:.2f} ps at {v * 1e3:.1f} mV" for v, _, _, t_ in cal)
           + f"; vctrl {vc * 1e3:.2f} mV; refc delay {delay * 1e12:.1f} ps")
+    # m: least squares over the four; m_early and m_late: the three points on either side
     early, late = e > -15e-12, e < 15e-12
     spice.emit("m", -slope)
     spice.emit("m_early", -np.polyfit(e[early], p[early], 1)[0])

@@ -997,3 +997,16 @@ in the ramp), loop_bw 19.5 / 22.4 / 18.3 MHz, model_bw_min 7.44 / 5.34 / 9.25 MH
 2.85 dB (PLL mode), logic 0 failures in 16 cases with no unknown output after reset, flow setup 0.626 ns, hold
 0.019 ns, no route violation. Time: the spec check 2713 s, the fault reruns 2047 s; the model bench's
 fault reran the whole bench at each corner, noise estimate included.
+
+### Benches as plain decks, ring, bias, divider and fcnt (issue of the wire loads and crossings, section 3)
+The ring, bias and divider benches' circuits, sources and analyses moved from Python strings into
+benches/ring.sp, ring_hold.sp, ring_leak.sp, bias.sp and div.sp; fcnt.sp was already one. Each figure was
+compared between signoff sim at tt_025c on commit 19a2116 and after the move: ring 42 of 42 equal (both
+temperature runs), bias 19 of 19, divider 4 of 4, fcnt 3 of 3.
+- **A parameter is not the literal it replaces.** The leakage deck's code sources became {vdd} expressions
+  in place of the 0.7 that the driver wrote, and ngspice's parameter parser reads 0.7 one ulp from its
+  number parser. The current into vctrl moved by up to 3.1e-7 of itself (4.6 pA, -40 C at VH), which the
+  printed figures do not show at six digits. The divider deck's stop time, now a .param, moved its last
+  time point alike in five runs of ten. Kept: both decks run by hand at any corner. The walks' and the hold
+  sweep's PWL levels are still written by the driver as literals (ring_stim.inc, ring_hold_stim.inc): the
+  hold sweep's waveform and the walks' band, trim and K_VCO tables are byte-identical.
