@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from luarin import spice  # noqa: E402
+from luarin import measure, spice  # noqa: E402
 
 # The ends of what the divider must count: 3.5 GHz, the bottom of the output range (the longest periods,
 # over which the TSPC flops' dynamic nodes must hold), and the test top, 1.2 x the ring's top (the shortest
@@ -84,23 +84,16 @@ def stim_text(st):
                       f"Vinj injs 0 PWL({src([(st['t_pll'], 0)], 1)})"]) + "\n"
 
 
-def crossings(t, v, level, rising):
-    """Times (ps) where v crosses level upward (rising) or downward, linearly interpolated."""
-    a, b = v[:-1], v[1:]
-    idx = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a >= level) & (b < level))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
-
-
 def check_run(w, n, st, vdd):
     """Checks of one run. Returns (errors, list of sel margins in ps, skews in ps, notes)."""
     t = w["time"] * 1e12
     h = vdd / 2
-    fb_r, fb_f = crossings(t, w["fb"], h, True), crossings(t, w["fb"], h, False)
-    ref_r = crossings(t, w["ref"], h, True)
-    sel_r, sel_f = crossings(t, w["sel"], h, True), crossings(t, w["sel"], h, False)
-    sb_r, sb_f = crossings(t, w["selb"], h, True), crossings(t, w["selb"], h, False)
-    fbg_r = crossings(t, w["fbg"], h, True)
-    refg_r = crossings(t, w["refg"], h, True)
+    fb_r, fb_f = measure.crossings(t, w["fb"], h, "rise"), measure.crossings(t, w["fb"], h, "fall")
+    ref_r = measure.crossings(t, w["ref"], h, "rise")
+    sel_r, sel_f = measure.crossings(t, w["sel"], h, "rise"), measure.crossings(t, w["sel"], h, "fall")
+    sb_r, sb_f = measure.crossings(t, w["selb"], h, "rise"), measure.crossings(t, w["selb"], h, "fall")
+    fbg_r = measure.crossings(t, w["fbg"], h, "rise")
+    refg_r = measure.crossings(t, w["refg"], h, "rise")
     T, NT, t0 = st["T"], st["NT"], st["t0"]
     errs, margins, skews, notes = 0, [], [], []
 
@@ -198,15 +191,6 @@ def power_mw(w, st, vdd):
     return vdd * np.trapezoid(i, t[m]) / (t[m][-1] - t[m][0]) * 1e3
 
 
-def vdd_of_header():
-    text = Path(spice.corner_header()).read_text()
-    import re
-    m = re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", text)
-    if not m:
-        raise spice.SimulationError("vdd not found in the corner header")
-    return float(m.group(1))
-
-
 # Transients side by side: signoff's fault rerun of this bench runs it alone at three corners, and the
 # machine's other cores would stand idle. Each ngspice process runs one thread in its own folder.
 WORKERS = 3
@@ -227,7 +211,7 @@ def one_run(job):
 
 def main():
     start = time.time()
-    vdd = vdd_of_header()
+    vdd = spice.header_vdd()
     errors, margins, skews, powers = 0, [], [], []
     jobs = [(i, j, f, n) for i, f in enumerate(F_GHZ) for j, n in enumerate(N_LIST)]
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
