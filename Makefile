@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test pytest signoff loop-tt dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
+.PHONY: test pytest signoff loop-tt loop-whole dcc-50 loop-edges capture-range capture-corners pll-settle pending venv \
 	wireload crossings logic logic-reset logic-case logic-synth logic-lint flow flow-plot phase-noise model
 
 # python environment
@@ -52,15 +52,23 @@ dcc-50: $(VENV)/.stamp
 EDGE_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach v,0.32 0.58,edges-$(c)-$(v)))
 loop-edges: $(EDGE_RUNS)
 edges-%: $(VENV)/.stamp
-	LOOP_MISMATCH=0 LOOP_MODEL=0 LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	LOOP_FORM=whole LOOP_MISMATCH=0 LOOP_MODEL=0 LOOP_V_AIM=$(lastword $(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
 	    --corner $(firstword $(subst -, ,$*)) --at ndiv=18 --out build/signoff/edges-$* || \
+	    echo "== $@: rows missed or not measured (above); a record, not a gate"
+
+# the whole transistor lock (finding T4): the loop from preset codes and 13 ps of start error on transistors,
+# then the same steps, every corner and N (make -j3 loop-whole); CI runs the two-run form
+WHOLE_RUNS := $(foreach c,tt_025c ss_105c ff_m40c,whole-$(c))
+loop-whole: $(WHOLE_RUNS)
+whole-%: $(VENV)/.stamp
+	LOOP_FORM=whole $(SIGNOFF) sim signoff/mdll.toml loop --corner $* --out build/signoff/whole-$* || \
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
 # capture range (findings L1, S1): the loop from larger start errors, tt_025c, N = 18 (make -j4 capture-range)
 CAPTURE_PS := 20 30 40 50 60 70
 capture-range: $(foreach e,$(CAPTURE_PS),capture-$(e))
 capture-%: $(VENV)/.stamp
-	LOOP_E_START_PS=$* $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c --at ndiv=18 \
+	LOOP_FORM=whole LOOP_E_START_PS=$* $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c --at ndiv=18 \
 	    --out build/signoff/capture-$* || \
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 
@@ -70,7 +78,7 @@ capture-%: $(VENV)/.stamp
 CAP_RUNS := $(foreach c,ss_105c ff_m40c,$(foreach n,14 18,$(foreach e,40 50 60 70,cap-$(c)-$(n)-$(e))))
 capture-corners: $(CAP_RUNS)
 cap-%: $(VENV)/.stamp
-	LOOP_MISMATCH=0 LOOP_MODEL=0 LOOP_E_START_PS=$(word 3,$(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
+	LOOP_FORM=whole LOOP_MISMATCH=0 LOOP_MODEL=0 LOOP_E_START_PS=$(word 3,$(subst -, ,$*)) $(SIGNOFF) sim signoff/mdll.toml loop \
 	    --corner $(word 1,$(subst -, ,$*)) --at ndiv=$(word 2,$(subst -, ,$*)) --out build/signoff/cap-$* || \
 	    echo "== $@: rows missed or not measured (above); a record, not a gate"
 

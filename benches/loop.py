@@ -7,6 +7,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -36,18 +37,53 @@ TRIM_DELAY = 60e-12             # the logic's clock-to-output after a ref edge
 TRIM0 = 31                      # 011111: the step to 32 changes every trim bit at one edge
 V_AIM = float(os.environ.get("LOOP_V_AIM", "0.45"))     # band search at this share of vdd
 
-# Compared edges. At 22 lock cycles vctrl still moved 1.8 mV over the window at ff_m40c, N = 18 (2 mV allowed).
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "24"))
+# Compared edges. CI runs the specification's two-run form: ten cycles on transistors started in lock, then the
+# steps, beside the model's settling from E_START through the same steps; LOOP_FORM=whole (make loop-whole)
+# locks the transistors themselves from E_START first. At 22 lock cycles vctrl still moved 1.8 mV over the
+# window at ff_m40c, N = 18 (2 mV allowed), so 24.
+FORM = os.environ.get("LOOP_FORM", "two-run")
+LOCK_CYCLES = int(os.environ.get("LOOP_CYCLES", "24"))
+HELD_CYCLES = 11                # the two-run form's ten whole cycles on transistors started in lock
 LOCK_WINDOW = 16
 TAIL_CYCLES = 8                 # phase error, spur and power: the last cycles before the steps
-PHASE_EDGE = LOOP_CYCLES        # ref later by STEP_PS from here on
-PHASE_CYCLES = 5
-FREQ_EDGE = PHASE_EDGE + PHASE_CYCLES       # every ref period FREQ_DT_PS longer from here on
-FREQ_CYCLES = 7
-TRIM_UP_EDGE = FREQ_EDGE + FREQ_CYCLES      # trim +1, and back two edges later
-TRIM_DOWN_EDGE = TRIM_UP_EDGE + 2
-TRIM_CYCLES = 4
-N_COMPARED = TRIM_UP_EDGE + TRIM_CYCLES
+PHASE_CYCLES = 5                # ref later by STEP_PS from the phase step's edge on
+FREQ_CYCLES = 7                 # every ref period FREQ_DT_PS longer from the frequency step's edge on
+TRIM_CYCLES = 4                 # trim +1 at the trim step's edge, and back two edges later
+
+
+@dataclass
+class Plan:
+    lock: int                   # compared cycles before the steps
+
+    @property
+    def phase(self):
+        return self.lock
+
+    @property
+    def freq(self):
+        return self.lock + PHASE_CYCLES
+
+    @property
+    def trim_up(self):
+        return self.freq + FREQ_CYCLES
+
+    @property
+    def trim_down(self):
+        return self.trim_up + 2
+
+    @property
+    def compared(self):
+        return self.trim_up + TRIM_CYCLES
+
+    def shift(self, k):
+        """How far compared edge k lies after its place on the unstepped reference, s."""
+        phase = STEP_PS * 1e-12 if k >= self.phase else 0.0
+        return phase + FREQ_DT_PS * 1e-12 * max(0, k - self.freq + 1)
+
+    def own_share(self, k):
+        """The reference's own share of e_k: minus the extra length of the interval that ends at edge k."""
+        return -(self.shift(k) - self.shift(k - 1)) if k else 0.0
+
 
 # Both steps are whole multiples of TSTEP and TSTEP_RETRY: a 3 ps step put the moved edges between grid points
 # and the deck stopped on "timestep too small" (ss_105c, N = 18).
@@ -335,15 +371,23 @@ def model_params(path, band, points, vdd, pump_fit, corner):
     return k, c_tot
 
 
-def model_run(work, n, band, points, vdd, pump_fit, edges, e0):
-    """The model (model/mdll_cycle.sv) through the transistor run's reference edges, from the preset that
-    gives the transistors' first error. Returns e_k (s) at the compared edges and the model's g_c."""
+def main_edges(plan, t_ring_start):
+    """ref's rising edges of a main run with this plan, and the run's stop time."""
+    t_stop = t_ring_start + plan.compared * T_REF + plan.shift(plan.compared) + 0.3e-9
+    first = RESET_CYCLES + 1
+    return ref_edges(t_stop, lambda k: plan.shift(k - first) if k >= first else 0.0), t_stop
+
+
+def model_run(work, n, band, points, vdd, pump_fit, e0):
+    """The model (model/mdll_cycle.sv) from the preset that gives a first error e0, LOCK_CYCLES to lock, then
+    the same steps as the transistors. Returns e_k (s) and vctrl (V) at the compared edges, the model's g_c."""
     corner = spice.env("SIGNOFF_CORNER")
+    plan = Plan(LOCK_CYCLES)
     params = work / "loop_params.txt"
     k, c_tot = model_params(params, band, points, vdd, pump_fit, corner)
     v_start = line_v(points, n / (T_REF + e0))
-    f_lock = n * F_REF
-    g_c = n * pump_fit["mdll"] * k / f_lock ** 2 / c_tot
+    g_c = n * pump_fit["mdll"] * k / (n * F_REF) ** 2 / c_tot
+    edges, _ = main_edges(plan, T0 + RESET_CYCLES * T_REF)
     (work / "edges.txt").write_text("".join(f"{t:.12e}\n" for t in edges))
     vvp = work / "loop_tb.vvp"
     files = [str(p) for p in modelbench.MODEL] + [str(LOOP_TB)]
@@ -356,12 +400,14 @@ def model_run(work, n, band, points, vdd, pump_fit, edges, e0):
         f"+params={params}", f"+edges={work / 'edges.txt'}", f"+ndiv={n}", f"+band={band}", f"+trim={TRIM0}",
         f"+start_edge={RESET_CYCLES}", f"+vstart={v_start:.7f}", f"+temp={temp:g}"])
     res = mf.parse_results(text, "loop", ("compared", "edge_errors"))
-    e = [float(line.split()[2]) * 1e-12 for line in text.splitlines() if line.startswith("EK ")]
-    if int(res["compared"]) != len(e) or len(e) < N_COMPARED:
-        raise spice.SimulationError(f"the model compared {len(e)} edges, {N_COMPARED} expected")
+    rows = [line.split() for line in text.splitlines() if line.startswith("EK ")]
+    if int(res["compared"]) != len(rows) or len(rows) < plan.compared:
+        raise spice.SimulationError(f"the model compared {len(rows)} edges, {plan.compared} expected")
     if int(res["edge_errors"]):
         raise spice.SimulationError(f"the model lost or gained {int(res['edge_errors'])} edges")
-    return np.array(e[:N_COMPARED]), g_c
+    e = np.array([float(r[2]) * 1e-12 for r in rows[:plan.compared]])
+    vc = np.array([float(r[3]) for r in rows[:plan.compared]])
+    return plan, edges[RESET_CYCLES + 1:RESET_CYCLES + 1 + plan.compared], e, vc, g_c
 
 
 # ------------------------------------------------------------------------------
@@ -419,12 +465,6 @@ def main_pll(n, vdd, work, t_start):
 # main
 # ------------------------------------------------------------------------------
 
-def compared_shift(k):
-    """How far compared edge k of the main run lies after its place on the unstepped reference, s."""
-    phase = STEP_PS * 1e-12 if k >= PHASE_EDGE else 0.0
-    return phase + FREQ_DT_PS * 1e-12 * max(0, k - FREQ_EDGE + 1)
-
-
 def main():
     n = int(float(spice.env("SIGNOFF_NDIV")))
     vdd = corner_vdd()
@@ -432,6 +472,10 @@ def main():
     t_start = time.time()
     if PLL_CYCLES:
         return main_pll(n, vdd, work, t_start)
+    if FORM not in ("two-run", "whole"):
+        raise spice.SimulationError(f"LOOP_FORM={FORM}: two-run or whole")
+    two_run = FORM == "two-run"
+    plan = Plan(HELD_CYCLES if two_run else LOCK_CYCLES)
 
     # mismatch decks and the model's pump fit: beside the loop, one process more
     side = ThreadPoolExecutor(max_workers=1)
@@ -440,31 +484,32 @@ def main():
 
     # presets
     band, seen, points = preset(n, vdd, work / "preset")
-    f_start = n * F_REF / (1 + E_START / T_REF)
-    v_start = line_v(points, f_start)
     kvco = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    # two-run: started in lock, at the pfd + cp balance of the pump bench's deck (mc = 0)
+    if two_run and (mc_runs is None or pump_runs is None):
+        raise spice.SimulationError("the two-run form needs the mismatch decks and the model: LOOP_MISMATCH=0 and "
+                                    "LOOP_MODEL=0 need LOOP_FORM=whole")
+    e_aim = mc_runs.result().mc0["bal"] * 1e-12 if two_run else E_START
+    v_start = line_v(points, n * F_REF / (1 + e_aim / T_REF))
     note(f"preset band {band} for N {n}: " + ", ".join(f"b{b} {f / 1e9:.4f} GHz" for b, f in sorted(seen.items()))
-         + f"; K_VCO {kvco / 1e9:.3f} GHz/V; vctrl preset {v_start * 1e3:.1f} mV")
+         + f"; K_VCO {kvco / 1e9:.3f} GHz/V; vctrl preset {v_start * 1e3:.1f} mV for a first error of "
+         f"{e_aim * 1e12:.2f} ps")
 
-    # probe: the first compared cycle from this preset, then one secant step toward E_START
+    # probe: the first compared cycle from this preset, then one secant step toward the aim
     t_ring_start = T0 + RESET_CYCLES * T_REF
     t_probe = t_ring_start + (PROBE_CYCLES + 0.5) * T_REF
     run_loop(work / "probe", "loop", n, band, v_start, t_probe, ref_edges(t_probe))
     e1 = first_error(work / "probe", vdd, t_ring_start)
     v_probe = v_start
-    v_start = v_probe + (e1 - E_START) / (T_REF * kvco / (n * F_REF))
+    v_start = v_probe + (e1 - e_aim) / (T_REF * kvco / (n * F_REF))
     note(f"probe from vctrl {v_probe * 1e3:.2f} mV: first error {e1 * 1e12:.1f} ps; vctrl preset moved to "
          f"{v_start * 1e3:.2f} mV")
 
-    # main run: lock, the phase step, the frequency step, the trim steps
-    t_stop = t_ring_start + N_COMPARED * T_REF + compared_shift(N_COMPARED) + 0.3e-9
+    # main run: lock (whole) or cycles held in lock (two-run), the phase step, the frequency step, trim steps
+    edges, t_stop = main_edges(plan, t_ring_start)
     first = RESET_CYCLES + 1
-    edges = ref_edges(t_stop, lambda k: compared_shift(k - first) if k >= first else 0.0)
-
-    def t_edge(k):
-        return edges[first + k]
-
-    trim_steps = [(t_edge(TRIM_UP_EDGE) + TRIM_DELAY, TRIM0 + 1), (t_edge(TRIM_DOWN_EDGE) + TRIM_DELAY, TRIM0)]
+    trim_steps = [(edges[first + plan.trim_up] + TRIM_DELAY, TRIM0 + 1),
+                  (edges[first + plan.trim_down] + TRIM_DELAY, TRIM0)]
     tstep = run_loop(work, "loop", n, band, v_start, t_stop, edges, trim_steps)
     w = spice.read_wrdata(work / "loop.dat", LOOP_NAMES)
     t = w["time"]
@@ -491,8 +536,8 @@ def main():
 
     # compared cycles: ref edges after the start edge
     refg_all = refg[refg > t_ring_start + T_REF / 2]
-    if len(refg_all) != N_COMPARED:
-        raise spice.SimulationError(f"{len(refg_all)} compared reference edges, {N_COMPARED} expected")
+    if len(refg_all) != plan.compared:
+        raise spice.SimulationError(f"{len(refg_all)} compared reference edges, {plan.compared} expected")
     e_all = measure.edge_errors(refg_all, fbg)
     vc_all = np.interp(refg_all, t, w["vctrl"])
     t_out = T_REF / n
@@ -504,10 +549,10 @@ def main():
     note(f"vctrl at ref edges (mV): {' '.join(f'{x * 1e3:.2f}' for x in vc_all)}")
     note(f"counts per reference cycle: {' '.join(str(int(c)) for c in counts_all)}")
 
-    # lock: the LOOP_CYCLES before the steps
-    refg_l, e_l, vc_l = refg_all[:LOOP_CYCLES], e_all[:LOOP_CYCLES], vc_all[:LOOP_CYCLES]
-    st = measure.lock_status(refg_l, e_l, vc_l, counts_all[:LOOP_CYCLES - 1], n, window=LOCK_WINDOW)
-    start_err = float(np.max(np.abs(e_l[:4])))
+    # the cycles before the steps: the lock criterion (whole) or the held cycles' own check (two-run)
+    refg_l, e_l, vc_l = refg_all[:plan.lock], e_all[:plan.lock], vc_all[:plan.lock]
+    st = measure.lock_status(refg_l, e_l, vc_l, counts_all[:plan.lock - 1], n,
+                             window=plan.lock - 1 if two_run else LOCK_WINDOW)
     last = refg_l[-(TAIL_CYCLES + 1):]
     out_last = out[(out >= last[0]) & (out < last[-1])]
     inj_last = out_inj[(out_inj >= last[0] - T_REF / 4) & (out_inj < last[-1] + inj_delay + T_REF / n)]
@@ -516,24 +561,46 @@ def main():
     sel = (t >= last[0]) & (t <= last[-1])
     power = -np.trapezoid(w["ivdd"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
 
-    # g_c and g_p over the settling and both steps; the reference's own share of e_k taken out
-    phase_k = np.array([-(compared_shift(k) - compared_shift(k - 1)) if k else 0.0 for k in range(N_COMPARED)])
-    fit = measure.loop_gains(e_all[1:TRIM_UP_EDGE], phase_k[1:TRIM_UP_EDGE], offset=True)
+    # the correction's sign: after the phase step (fb early) vctrl must fall, after the frequency step too
+    sign_errors = int(vc_all[plan.phase + 1] >= vc_all[plan.phase]) + int(vc_all[plan.freq + 1] >= vc_all[plan.freq])
+
+    # g_c and g_p over the cycles before the trim steps; the reference's own share of e_k taken out
+    phase_k = np.array([plan.own_share(k) for k in range(plan.compared)])
+    fit = measure.loop_gains(e_all[1:plan.trim_up], phase_k[1:plan.trim_up], offset=True)
 
     # drift tracking's trim steps in lock
-    trim_counts = counts_all[TRIM_UP_EDGE:]
+    trim_counts = counts_all[plan.trim_up:]
     trim_edge_errors = int(np.sum(np.abs(trim_counts - n)))
-    trim_peak = float(np.max(np.abs(e_all[TRIM_UP_EDGE + 1:])))
-    note(f"trim {TRIM0} -> {TRIM0 + 1} at compared edge {TRIM_UP_EDGE}, back at {TRIM_DOWN_EDGE}: counts "
+    trim_peak = float(np.max(np.abs(e_all[plan.trim_up + 1:])))
+    note(f"trim {TRIM0} -> {TRIM0 + 1} at compared edge {plan.trim_up}, back at {plan.trim_down}: counts "
          f"{' '.join(str(int(c)) for c in trim_counts)}; e_k after the step (ps) "
-         f"{' '.join(f'{x * 1e12:.2f}' for x in e_all[TRIM_UP_EDGE + 1:])}")
-    note(f"lock: {st}".replace("=", ": "))
-    note(f"fit over compared cycles 1..{TRIM_UP_EDGE - 1}, phase step {STEP_PS} ps at edge {PHASE_EDGE}, periods "
-         f"{FREQ_DT_PS} ps longer from edge {FREQ_EDGE}: g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error "
+         f"{' '.join(f'{x * 1e12:.2f}' for x in e_all[plan.trim_up + 1:])}")
+    note(f"{'held cycles' if two_run else 'lock'}: {st}".replace("=", ": "))
+    note(f"fit over compared cycles 1..{plan.trim_up - 1}, phase step {STEP_PS} ps at edge {plan.phase}, periods "
+         f"{FREQ_DT_PS} ps longer from edge {plan.freq}: g_c {fit.g_c:.4f}, g_p {fit.g_p:.4f}, static error "
          f"{fit.e_inf * 1e12:.3f} ps, residual {fit.residual_rms * 1e12:.3f} ps rms, {fit.equations} equations")
 
-    spice.emit("locked", 1 if st.locked else 0)
-    spice.emit("start_err_ps", start_err * 1e12)
+    # the model: settling from E_START to lock, then the same steps
+    model = None
+    if pump_runs is not None:
+        e_first = E_START if two_run else float(e_all[0])
+        mplan, m_edges, e_mod, vc_mod, g_c_model = model_run(work, n, band, points, vdd, pump_runs.result(), e_first)
+        note(f"model e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_mod)}")
+        m_st = measure.lock_status(m_edges[:mplan.lock], e_mod[:mplan.lock], vc_mod[:mplan.lock],
+                                   np.full(mplan.lock - 1, n), n, window=LOCK_WINDOW)
+        note(f"model lock: {m_st}".replace("=", ": "))
+        model = (mplan, e_mod, m_st, g_c_model)
+
+    if two_run:
+        spice.emit("locked_model", 1 if model[2].locked else 0)
+        spice.emit("held_locked", 1 if st.locked else 0)
+        spice.emit("sign_errors", sign_errors)
+        spice.emit("locked", 1 if model[2].locked and st.locked and not sign_errors else 0)
+        spice.emit("start_err_ps", float(np.max(np.abs(model[1][:4]))) * 1e12)
+    else:
+        spice.emit("locked", 1 if st.locked and not sign_errors else 0)
+        spice.emit("start_err_ps", float(np.max(np.abs(e_l[:4]))) * 1e12)
+        spice.emit("sign_errors", sign_errors)
     spice.emit("g_c", fit.g_c)
     spice.emit("g_p", fit.g_p)
     spice.emit("bw_fit_mhz", bw_fit_mhz(fit))
@@ -555,13 +622,14 @@ def main():
     spice.emit("trim_edge_errors", trim_edge_errors)
     spice.emit("trim_peak_ps", trim_peak * 1e12)
 
-    # the model through the same reference, from the transistors' first error
-    if pump_runs is not None:
-        e_mod, g_c_model = model_run(work, n, band, points, vdd, pump_runs.result(), edges, float(e_all[0]))
-        note(f"model e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_mod)}")
-        spice.emit("agree_phase_pct", measure.step_agreement(e_all, e_mod, PHASE_EDGE, PHASE_CYCLES))
-        spice.emit("agree_freq_pct", measure.step_agreement(e_all, e_mod, FREQ_EDGE, FREQ_CYCLES))
-        spice.emit("model_g_c", g_c_model)
+    # the model against the transistors on each step: each series from the edge before its step
+    if model is not None:
+        mplan, e_mod = model[0], model[1]
+        for name, t_at, m_at, length in (("agree_phase_pct", plan.phase, mplan.phase, PHASE_CYCLES),
+                                         ("agree_freq_pct", plan.freq, mplan.freq, FREQ_CYCLES)):
+            spice.emit(name, measure.step_agreement(e_all[t_at - 1:t_at + length], e_mod[m_at - 1:m_at + length],
+                                                    1, length))
+        spice.emit("model_g_c", model[3])
     else:
         note("LOOP_MODEL=0: no model run, so no agree_phase_pct or agree_freq_pct (capture runs outside CI)")
     side.shutdown()

@@ -87,21 +87,30 @@ bench's fixed-seed mismatch decks (seeds 1..10, mc = 1) of the PFD and pump and 
 conditioned reference (`benches/paths.sp`: the mux's inputs, the divider's input stages, refg and fbg) at
 the same corner, and adds the worst total shift of the static offset to both (magnitudes added, a bound):
 1.71 / 1.74 / 2.62 ps at tt / ss_105c / ff_m40c, against mc = 0 figures of 0.08–1.08 ps and −44.5 to
-−56.3 dBc. The spur at ff_m40c, N = 18 meets its row by 0.01 dB, the least margin of any row. The loop runs
-on transistors throughout (every block of `spice/mdll.sp`; fcnt, stopped through the run, by its input
-stage): preset band, trim 31 and N codes, a vctrl preset that a short probe run trims to about 13 ps of
-start error, two reset cycles, then 24 compared reference cycles with a 4 ps reference phase step at the
-third; lock over the last 16, phase error, spur and power over the last 8, g_c and g_p from a least-squares
-fit of the settling (`luarin.measure.loop_gains`) and bw_fit_mhz, the −3 dB point of the discrete response
-with them (`luarin.loopdesign`); then drift tracking's trim steps in lock, 31 → 32 (every bit at one
-reference edge) and back two cycles later, over 4 more cycles, for trim_edges and trim_peak. The ring bench
+−56.3 dBc. The spur at ff_m40c, N = 18 meets its row by 0.01 dB, the least margin of any row. The loop bench takes
+the specification's two-run form. On transistors (every block of `spice/mdll.sp`; fcnt, stopped through the
+run, by its input stage): preset band, trim 31 and N codes, a vctrl preset that a short probe run trims to the
+pump's balance (the loop's static error), two reset cycles, then eleven compared reference cycles held in
+lock (ten whole cycles: counts, |e_k| and vctrl's span as in the lock criterion; phase error, spur and power
+over the last 8), a 4 ps reference phase step held for 5 cycles, the reference period 4 ps longer (250 to
+249.75 MHz) for 7 cycles, and drift tracking's trim steps in lock, 31 → 32 (every bit at one reference edge)
+and back two cycles later, over 4 more cycles, for trim_edges and trim_peak; g_c and g_p from a least-squares
+fit of the cycles before the trim steps (`luarin.measure.loop_gains`) and bw_fit_mhz, the −3 dB point of the
+discrete response with them (`luarin.loopdesign`). On the model (`model/mdll_cycle.sv` in Icarus, with the
+ring a line through the run's own free-running points of the locked band and the pump's currents from the
+model bench's deck at the corner): the settling from 13 ps of start error through the lock criterion
+(loop_start, and locked with the transistors' held cycles and the correction's sign after each step), then
+the same two steps. agree_phase_pct and agree_freq_pct are the largest difference of the two e_k series over
+each step's cycles, each less its value at the edge before the step, as a share of the transistors' peak
+(`luarin.measure.step_agreement`). `make loop-whole` runs the whole lock from 13 ps on transistors at every
+corner instead, outside CI. The ring bench
 runs both temperature ends itself for ring_drift (fixed band, trim 32 and vctrl, the bands nearest 3.5, 4.0
 and 4.5 GHz at VL, vmid and VH), trim_reach (the smaller direction from code 32) and kvco_window (K_VCO's
 ratio over the window). The model bench fits the ring, pump, filter, comparator and DCC at its corner, runs
 the logic around the model for lock from reset and the 2.9 ms ramp, gives the bandwidth and peaking of both
 modes, and takes rj_ps from the noise estimate (`luarin.noise`, .noise and the ring's impulse sensitivity,
-the reference noiseless). What is not met or not built (the model's agreement with the transistors on
-phase and frequency steps, the PLL mode's peaking) stands in `signoff/pending`, each with its reason.
+the reference noiseless). What is not met or not built (the PLL mode's peaking among them) stands in
+`signoff/pending`, each with its reason.
 
 Bench times in that run (each bench's own wall_s and cpu_s, printed by `.ci/run`):
 

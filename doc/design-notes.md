@@ -1010,3 +1010,32 @@ temperature runs), bias 19 of 19, divider 4 of 4, fcnt 3 of 3.
   time point alike in five runs of ten. Kept: both decks run by hand at any corner. The walks' and the hold
   sweep's PWL levels are still written by the driver as literals (ring_stim.inc, ring_hold_stim.inc): the
   hold sweep's waveform and the walks' band, trim and K_VCO tables are byte-identical.
+
+### The loop bench against the model, and its two-run form (issue of the logic and the model, sections 2 and 4)
+The loop bench's deck is benches/loop.sp (with benches/loop_free.sp for the free-running presets and
+benches/loop_top.inc for the top they share). After the transistor run the bench runs model/mdll_cycle.sv in
+Icarus (tb/loop_tb.sv) through the same reference edges, with the ring a line through the run's own two
+free-running points of the locked band, the pump's currents from the model bench's held-state deck at the
+corner, and the filter from the netlist at the corner's spreads.
+- **The whole lock with the steps after it (signoff sim of the loop bench at tt_025c on commit 36a8d24, in
+  LOOP_FORM=whole's sequence: 24 cycles of lock from 13 ps, a 4 ps phase step for 5 cycles, the period
+  4 ps longer for 7, the trim steps for 4).** Every row met: agree_phase_pct 10.5 / 9.2 % and agree_freq_pct
+  9.0 / 5.7 % (N = 14 / 18), g_c 0.257 / 0.235 and g_p 0.049 / 0.033 (the fit now spans the settling and both
+  steps), phase error 2.22 / 1.97 ps and spur −42.4 / −39.0 dBc as before. The model's g_c is 0.180 / 0.172,
+  0.70 to 0.73 of the transistors': the model carries the pump's held-state current and g_p = 0, while the
+  PFD and pump give 1.10 times that charge per error (pump bench cp_gain_ratio) and the rest of the gap is
+  not taken apart. The agreement rows read that gap. The run took 2087-2137 s of wall time a run (CPU of the
+  main deck 1554-1577 s, 40 compared cycles) on a host shared with three more processes.
+- **A deck that included itself.** The bench wrote its run folder's cells.spice as one .include of signoff's
+  netlist, and for the main run that folder is signoff's own, where the netlist already sits under that name:
+  the file became an include of itself, and ngspice stopped with a segmentation fault and an empty log (exit
+  -11, both N, after the probe had run). Fix: an include file is written only where it is not the file it
+  names.
+- **Two-run form in CI (finding T4).** The whole lock on transistors takes 24 of the 40 compared cycles.
+  CI now takes the specification's two-run form: the transistors start at the pump's balance (the probe aims
+  the first error at the pump bench's mc = 0 balance skew) and hold lock for ten whole cycles (counts, |e_k|
+  and vctrl's span over them, phase error, spur and power over the last 8), then the same steps and trim
+  steps (26 compared cycles); the model settles from 13 ps (loop_start, and the lock criterion over its last
+  16 cycles) and runs the same steps. locked is the model's lock, the held cycles' and the correction's
+  sign after each step (vctrl falls at the edge after each). `make loop-whole` keeps the whole lock on
+  transistors at every corner, outside CI.
