@@ -1,52 +1,6 @@
-"""Pump bench (cells pfd, cp, lpf; vco_ring, divider, bias for the paths): reset pulse, pump currents in both
-modes, up/down match, offset, leakage, mismatch of the pump and of the ref and fb paths.
-
-Ngspice runs at the corner:
-
-1. Held states, one transient: for each vctrl point (0.30, 0.45, 0.60 x vdd) three pumps, each on its
-   own vctrl source: one with up = 1 (Iup), one with dn = 1 (Idn), one with no pulse carrying the filter
-   (leakage of pump + filter). Levels, en = 1, vc_hold = 0 and inj_en come from ideal sources through
-   bench inverter drivers; inj_en = 1 (MDLL mode) for 30 ns, then 0 (PLL mode) for 30 ns, and each
-   source's current is averaged over the last 10 ns of each mode. vmid is held at 0.45 x vdd by a source
-   (it stands in for the window comparator's ladder tap). Each ibcp is an ideal 10 uA source into the
-   pump's diode: it stands in for the bias block's pmos mirror output.
-2. Transient (pfd and cp, MDLL mode, vctrl held at 0.45 x vdd): refg and fbg come from ideal PWL sources
-   through bench inverter drivers, one reference cycle (4 ns) for each lead or lag of fbg against refg in
-   OFFSETS_PS (the first cycle only starts the flip-flops). Per cycle: up and dn widths at vdd/2, the
-   actual refg-to-fbg skew at the PFD's inputs, and the charge into the held vctrl over the cycle.
-3. Mismatch (second review, case S4; finding L4), fixed seeds 1..10 with mc = 1 against mc = 0: per seed the
-   pump's operating point, then a pfd + cp deck (MC_OFFSETS_PS, MC_T_REF_PS) for its balance skew; with
-   vco_ring, divider and bias in the netlist also benches/paths.sp (the ref and fb paths: ring conditioner
-   and mux, divider input inverters and refg/fbg gates, in the MDLL start) for the path skews
-   (mismatch_shifts; the loop bench calls it at its corner).
-
-Prints:
-  reset_pulse_ps      mean of min(up width, dn width) over the measured cycles (the reset pulse)
-  reset_pulse_min_ps, reset_pulse_max_ps  its range over the cycles
-  pfd_gain_err_ps     worst |(up width - dn width) - input skew|: no dead zone, no gain error
-  icp_mdll_ua         (Iup + Idn)/2 at vctrl = 0.45 vdd, MDLL mode; icp_mdll_min_ua/max_ua over the window
-  icp_pll_ua          the same in PLL mode; icp_pll_min_ua/max_ua; cp_k_ratio = icp_mdll_ua / icp_pll_ua
-  cp_mismatch_pct     worst |Iup - Idn| / ((Iup + Idn)/2) over vctrl = 0.30, 0.45, 0.60 vdd, MDLL mode
-  cp_mismatch_vl_pct, cp_mismatch_vmid_pct, cp_mismatch_vh_pct
-                      the same at each point (finding L5)
-  cp_mismatch_pll_pct the same in PLL mode
-  cp_offset_ps        |net charge per cycle at zero skew| / icp_mdll_ua (signed: cp_offset_signed_ps,
-                      positive = charge into vctrl, as if refg led)
-  cp_gain_ratio       charge slope over skew between +20 and -20 ps, divided by icp_mdll_ua (ideal 1)
-  vctrl_leak_na       worst |leakage| into vctrl, pump + filter, en = 1, no pulses, vc_hold = 0, MDLL mode
-                      (the mode whose static phase error it sets), over the three vctrl points
-  vctrl_leak_pll_na   the same in PLL mode; 20 ns after the mode change it still holds the tail of the
-                      bypass gate's charge decaying through R into C1 (an upper bound on the leakage)
-  pump_power_uw       pfd + cp supply power in the transient
-  cp_balance_ps       the refg-to-fbg skew at which the net charge per cycle is zero (mc = 0): the static
-                      offset the pump alone gives the loop, from the zero-skew charge and the +-20 ps slope
-  cp_balance_mc_worst_ps, cp_balance_mc_shift_ps, cp_balance_mc_sigma_ps
-                      3. (second review, case S4) the same over fixed seeds 1..10 with mc = 1 in pfd and cp:
-                      worst |balance|, worst |shift from mc = 0| and the shift's sigma over the seeds
-  paths_mc_shift_ps, paths_mc_sigma_ps, mc_shift_ps, mc_sigma_ps
-                      only with the paths' cells: worst |shift| and sigma of the paths, and of pump + paths
-  wall_s, cpu_s       wall time of the bench and CPU time of its ngspice runs
-"""
+# ==============================================================================
+# pump.py               Pump, filter and PFD bench: currents, skews, mismatch
+# ==============================================================================
 import os
 import re
 import sys
@@ -59,10 +13,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from luarin import measure, spice  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
+DECKS = {k: BENCHES / f"pump_{k}.sp" for k in ("dc", "tran", "mc", "op", "bias")}
+
+# pump_tran.sp: one reference cycle a skew (fbg edge minus refg edge); the first only starts the flip-flops
 T_REF_PS = 4000.0
 T0_PS = 1000.0
-OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)   # fbg edge minus refg edge; first is warm-up
-VC_SHARES = (0.30, 0.45, 0.60)
+OFFSETS_PS = (0, 0, 20, 10, 5, 2, 0, -2, -5, -10, -20, 0)
+VC_SHARES = (0.30, 0.45, 0.60)          # pump_dc.sp's vctrl points, x vdd
+
 # Mismatch runs (second review, case S4): fixed seeds, mc = 1 in pfd and cp. Some seeds leave the whole deck's
 # operating point without a solution ("trouble with node ibcp", seed 3 at tt), so each run starts from uic with
 # the pump's slow nodes (pb, dmp, and nb with the PLL-mode diode's 944 fins of gate) at the operating point of
@@ -74,91 +33,31 @@ VC_SHARES = (0.30, 0.45, 0.60)
 MC_SEEDS = range(1, 11)
 MC_OFFSETS_PS = (0, 0, 20, -20)
 MC_T_REF_PS = (2000.0, 2000.0, 1000.0, 1000.0)
+CYCLES = {"tran": (OFFSETS_PS, T_REF_PS), "mc": (MC_OFFSETS_PS, MC_T_REF_PS)}
 
 TEDGE_PS = 15.0
-IBCP = 10e-6
-
-COMMON = """.include {header}
-.include {netlist}
-.options method=trap
-
-* bench driver: two inverters from an ideal source
-.subckt bdrv in out vdd vss
-Np1 m in vdd vdd pmos_lvt nfin=2 delvtrand=0
-Nn1 m in vss vss nmos_lvt nfin=2 delvtrand=0
-Np2 out m vdd vdd pmos_lvt nfin=2 delvtrand=0
-Nn2 out m vss vss nmos_lvt nfin=2 delvtrand=0
-Cm m vss {{cwire}}
-Cout out vss {{cwire}}
-.ends bdrv
-"""
-
-DC_DECK = """* pump bench, held states: for each vctrl point one pump with up on, one with dn on, and one with no
-* pulse carrying the filter; vctrl of each held by its own source; MDLL mode, then PLL mode
-{common}
-Vdd vdd 0 {{vdd}}
-Vs_hi s_hi 0 {{vdd}}
-Vs_lo s_lo 0 0
-Vs_inj s_inj 0 PWL(0 {{vdd}} {t_switch}p {{vdd}} {t_switch_end}p 0)
-Xdhi s_hi hi vdd 0 bdrv
-Xdlo s_lo lo vdd 0 bdrv
-Xdinj s_inj inj_en vdd 0 bdrv
-* vmid stands in for the window comparator's mid tap; vc_hold = 0 (lo)
-Vmid vmid 0 {{0.45*vdd}}
-{instances}
-.tran 5p {tstop}p
-{meas}
-.end
-"""
-
-INSTANCE = """* vctrl = {share} vdd. Ideal 10 uA into each pump's diode: stands in for the bias block's mirror output
-Vvc_u{j} vcu{j} 0 {{{share}*vdd}}
-Vvc_d{j} vcd{j} 0 {{{share}*vdd}}
-Vvc_l{j} vcl{j} 0 {{{share}*vdd}}
-Ib_u{j} vdd ibu{j} {ibcp}
-Ib_d{j} vdd ibd{j} {ibcp}
-Ib_l{j} vdd ibl{j} {ibcp}
-Xcu{j} hi lo lo hi ibu{j} hi inj_en vcu{j} vdd 0 cp
-Xcd{j} lo hi hi lo ibd{j} hi inj_en vcd{j} vdd 0 cp
-Xcl{j} lo hi lo hi ibl{j} hi inj_en vcl{j} vdd 0 cp
-Xfl{j} vcl{j} lo inj_en vmid vdd 0 lpf
-"""
-
-TRAN_DECK = """* pump bench, transient: pfd + cp, MDLL mode, vctrl held at 0.45 vdd{title}
-{seed}{common}.param mc={mc}
-Vdd vdd 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Ibcp vddd ibcp {ibcp}
-Vref refs 0 PWL({ref_pwl})
-Vfb fbs 0 PWL({fb_pwl})
-Xdr refs refg vdd 0 bdrv
-Xdf fbs fbg vdd 0 bdrv
-Ven en 0 {{vdd}}
-Vinj inj_en 0 {{vdd}}
-Vvc vctrl 0 {{0.45*vdd}}
-Xpfd refg fbg vddd up upb dn dnb vddd 0 pfd
-Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
-{ic}.tran 1p {tstop}p{uic}
-{meas}
-.meas tran iddd avg i(Vddd) from={tfrom}p to={tstop}p
-.end
-"""
-
-
-STATE_PS = 30000.0     # each mode held this long; currents averaged over its last AVG_PS
+IBCP = 10e-6                           # the decks' ideal ibcp, 1e-05
+STATE_PS = 30000.0                     # pump_dc.sp: each mode held this long, currents over its last AVG_PS
 AVG_PS = 10000.0
 
 
-def dc_deck(common, vdd):
-    insts = "".join(INSTANCE.format(j=j, share=f"{sh:.2f}", ibcp=IBCP) for j, sh in enumerate(VC_SHARES))
-    meas = []
-    for m, mode in enumerate(("mdll", "pll")):
-        t1 = (m + 1) * STATE_PS
-        for j in range(len(VC_SHARES)):
-            for name, src in (("iup", "u"), ("idn", "d"), ("ilk", "l")):
-                meas.append(f".meas tran {name}_{mode}_{j} avg i(Vvc_{src}{j}) from={t1 - AVG_PS:.0f}p to={t1:.0f}p")
-    return DC_DECK.format(common=common, instances=insts, t_switch=f"{STATE_PS:.0f}",
-                          t_switch_end=f"{STATE_PS + 100:.0f}", tstop=f"{2 * STATE_PS:.0f}", meas="\n".join(meas))
+def deck_inputs(wd, header, netlist, **files):
+    """corner.spice and cells.spice (one .include each) and the generated inputs files (name: text) in wd."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "corner.spice").write_text(f".include {header}\n")
+    (wd / "cells.spice").write_text(f".include {netlist}\n")
+    for name, text in files.items():
+        (wd / f"{name}.inc").write_text(text)
+
+
+def held_state_deck(workdir, header, netlist, shares):
+    """pump_dc.sp's text with one held point a vctrl share (x vdd), its inputs written into workdir. The log
+    holds iup_MODE_J, idn_MODE_J and ilk_MODE_J (MODE mdll or pll, J the share's index): the currents into
+    the up, dn and leakage points' vctrl sources."""
+    points = "".join(f"Xp{j} hi lo inj_en vmid vdd held share={sh:.2f}\n" for j, sh in enumerate(shares))
+    deck_inputs(workdir, header, netlist, points=points)
+    return spice.deck_params(DECKS["dc"], {"npoints": len(shares)})
 
 
 def cycle_lengths(offsets, t_ref_ps):
@@ -179,44 +78,24 @@ def pwl(edges_ps, tstop_ps, vdd, lengths_ps):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in pts)
 
 
-def tran_meas(vdd, edges_ps, lengths_ps):
-    """Per measured cycle k (from 1): up and dn edges, refg and fbg edges, and the charge into vctrl from 500 ps
-    before its edge to 500 ps before the next."""
-    h = vdd / 2
-    out = []
-    for k in range(1, len(edges_ps)):
-        td = edges_ps[k] - 500.0
-        te = td + lengths_ps[k]
-        for sig, tag in (("up", "u"), ("dn", "d")):
-            out.append(f".meas tran {tag}r{k} when v({sig})={h:.6g} rise=1 td={td:.1f}p")
-            out.append(f".meas tran {tag}f{k} when v({sig})={h:.6g} fall=1 td={td:.1f}p")
-        out.append(f".meas tran rr{k} when v(refg)={h:.6g} rise=1 td={td:.1f}p")
-        out.append(f".meas tran fr{k} when v(fbg)={h:.6g} rise=1 td={td:.1f}p")
-        out.append(f".meas tran q{k} integ i(Vvc) from={td:.1f}p to={te:.1f}p")
-    return "\n".join(out)
-
-
-def tran_run(common, vdd, offsets, tag, seed=None, uic=False, t_ref_ps=T_REF_PS, start=None):
-    """One transient of pfd and cp, one reference cycle for each skew in offsets (the first only starts the
-    flip-flops); t_ref_ps: the cycles' length, or one length a cycle. mc = 1 with .option seed = seed when a
-    seed is given (it goes before the header: ngspice keeps the first .option seed it reads), else mc = 0.
-    uic: start from every node at 0 V instead of an operating point; start (pb, dmp, nb in V, with uic): the
-    pump's slow nodes start at these values (pump_start). Returns the log and one dict a measured cycle
-    (warm-up cycles at zero skew included)."""
+def tran_run(kind, vdd, tag, seed=None, start=None):
+    """One transient of pfd and cp: kind "tran" (pump_tran.sp, mc = 0) or "mc" (pump_mc.sp, mc = 1 with this
+    seed, from uic with the pump's slow nodes at start: pb, dmp, nb in V, pump_start). Returns the log and one
+    dict a measured cycle (warm-up cycles at zero skew included)."""
+    offsets, t_ref_ps = CYCLES[kind]
     lengths = cycle_lengths(offsets, t_ref_ps)
     edges_r = [T0_PS + sum(lengths[:k]) for k in range(len(offsets))]
     edges_f = [t + o for t, o in zip(edges_r, offsets)]
     tstop = T0_PS + sum(lengths)
-    deck = TRAN_DECK.format(title=f", mismatch seed {seed}" if seed else "",
-                            seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0,
-                            uic=" 0 uic" if uic else "",
-                            ic=(f"* the pump's slow nodes start at their operating point (same seed): pb, dmp, nb\n"
-                                f".ic v(xcp.pb)={start[0]:.5f} v(xcp.dmp)={start[1]:.5f} v(xcp.nb)={start[2]:.5f}\n")
-                            if uic and start else "",
-                            common=common, ibcp=IBCP, ref_pwl=pwl(edges_r, tstop, vdd, lengths),
-                            fb_pwl=pwl(edges_f, tstop, vdd, lengths), tstop=f"{tstop:.0f}",
-                            tfrom=f"{edges_r[1] - 500:.0f}", meas=tran_meas(vdd, edges_r, lengths))
-    log = spice.run(deck, spice.run_dir(tag), "pump_tran")
+    wd = spice.run_dir(tag)
+    deck_inputs(wd, spice.corner_header(), spice.cells_netlist(),
+                stim=f"Vref refs 0 PWL({pwl(edges_r, tstop, vdd, lengths)})\n"
+                     f"Vfb fbs 0 PWL({pwl(edges_f, tstop, vdd, lengths)})\n")
+    params = {}
+    if kind == "mc":
+        params = {"pb": f"{start[0]:.5f}", "dmp": f"{start[1]:.5f}", "nb": f"{start[2]:.5f}"}
+        params.update({"seed": seed} if seed else {"mc": 0})
+    log = spice.run(spice.deck_params(DECKS[kind], params), wd, "pump_tran")
     rows = []
     for k in range(1, len(offsets)):
         m = {x: spice.meas(log, f"{x}{k}") for x in ("ur", "uf", "dr", "df", "rr", "fr", "q")}
@@ -241,22 +120,6 @@ def balance_skew_ps(rows):
     return skew0 - (sum(r["q"] for r in zeros) / len(zeros)) / slope
 
 
-PUMP_OP = """* pump, both sources in the dump, vctrl at vmid: pb, dmp and nb, the start values of a mismatch deck
-{seed}{common}.param mc={mc}
-* straight to gmin stepping: a first plain Newton step met a singular matrix at some sizings (ff_m40c, gvp)
-.options noopiter
-Vdd vdd 0 {{vdd}}
-Ibcp vdd ibcp {ibcp}
-Vvc vc 0 {{0.45*vdd}}
-Xcp 0 vdd 0 vdd ibcp vdd vdd vc vdd 0 cp
-.control
-op
-print v(xcp.pb) v(xcp.dmp) v(xcp.nb)
-quit
-.endc
-.end
-"""
-
 def op_values(deck, workdir, name, what):
     """Positive values printed by an operating-point deck, one for each name in what."""
     log = spice.run(deck, workdir, name)
@@ -269,62 +132,36 @@ def op_values(deck, workdir, name, what):
     return vals
 
 
-def pump_start(common, tag, seed=None):
+def pump_start(tag, seed=None):
     """pb, dmp and nb (V) of the pump held in the dump at vmid, mc = 1 with this seed (mc = 0 without)."""
-    deck = PUMP_OP.format(seed=f".option seed={seed}\n" if seed else "", mc=1 if seed else 0, common=common,
-                          ibcp=IBCP)
-    return op_values(deck, spice.run_dir(tag), "pump_op", ("v(xcp.pb)", "v(xcp.dmp)", "v(xcp.nb)"))
+    wd = spice.run_dir(tag)
+    deck_inputs(wd, spice.corner_header(), spice.cells_netlist())
+    deck = spice.deck_params(DECKS["op"], {"seed": seed, "mc": 1} if seed else {})
+    return op_values(deck, wd, "pump_op", ("v(xcp.pb)", "v(xcp.dmp)", "v(xcp.nb)"))
 
 
-def pump_balance(common, vdd, tag, seed=None):
+def pump_balance(vdd, tag, seed=None):
     """Balance skew (ps) of pfd + cp, mc = 1 with this seed (mc = 0 without): the pump alone's operating point,
     then the mismatch deck from it (folder tag, the operating point in tag + "_op")."""
-    start = pump_start(common, f"{tag}_op", seed)
-    return balance_skew_ps(tran_run(common, vdd, MC_OFFSETS_PS, tag, seed=seed, uic=True, t_ref_ps=MC_T_REF_PS,
-                                    start=start)[1])
+    start = pump_start(f"{tag}_op", seed)
+    return balance_skew_ps(tran_run("mc", vdd, tag, seed=seed, start=start)[1])
 
 
-def mismatch_balances(common, vdd, prefix=""):
+def mismatch_balances(vdd, prefix=""):
     """Balance skews (ps) of pfd + cp at mc = 0 and over MC_SEEDS with mc = 1, each in its own folder (prefix +
     mc0, mc1, ...); fails when mismatch visibly did not apply. Returns (mc = 0, [seeds])."""
     workers = int(os.environ.get("LUARIN_WORKERS", "4"))
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        bal = list(ex.map(lambda sd: pump_balance(common, vdd, f"{prefix}mc{sd or 0}", sd), [None] + list(MC_SEEDS)))
+        bal = list(ex.map(lambda sd: pump_balance(vdd, f"{prefix}mc{sd or 0}", sd), [None] + list(MC_SEEDS)))
     if len({round(b, 6) for b in bal[1:]}) < 2:
         raise spice.SimulationError("two seeds gave the same balance skew: mismatch is not applied")
     return bal[0], bal[1:]
 
 
 # Mismatch of the paths (finding L4): benches/paths.sp, one deck a seed beside the pump's
-PATHS_DECK = Path(__file__).resolve().parent / "paths.sp"
+PATHS_DECK = BENCHES / "paths.sp"
 PATHS_CELLS = ("vco_ring", "divider", "bias")
 PATHS_N = 14
-BIAS_OP = """* bias block at trim 32, mc = 0: ibias into a copy of the ring's ibias diode (4-stack, 16 fins), for benches/paths.sp
-{common}
-.options noopiter
-Vdd vdd 0 {{vdd}}
-Vt5 t5 0 {{vdd}}
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3 0 0
-Vt4 t4 0 0
-Xb t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vdd 0 bias
-Vib ibias ibr 0
-Nd0 ibr ibr d0 0 nmos_lvt nfin=16 delvtrand=0
-Nd1 d0 ibr d1 0 nmos_lvt nfin=16 delvtrand=0
-Nd2 d1 ibr d2 0 nmos_lvt nfin=16 delvtrand=0
-Nd3 d2 ibr 0 0 nmos_lvt nfin=16 delvtrand=0
-Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2 delvtrand=0
-Nldc ibdcc ibdcc 0 0 nmos_lvt nfin=2 delvtrand=0
-Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=2 delvtrand=0
-.control
-op
-print i(vib)
-quit
-.endc
-.end
-"""
 
 
 def has_cells(netlist, cells):
@@ -426,14 +263,15 @@ def mismatch_shifts(vdd, prefix=""):
     header, netlist = spice.corner_header(), spice.cells_netlist()
     if not has_cells(netlist, PATHS_CELLS):
         raise spice.SimulationError(f"the paths' mismatch needs {', '.join(PATHS_CELLS)} in the netlist")
-    common = COMMON.format(header=header, netlist=netlist)
-    ibias, = op_values(BIAS_OP.format(common=common), spice.run_dir(f"{prefix}paths_op"), "bias_op", ("i(vib)",))
+    wd = spice.run_dir(f"{prefix}paths_op")
+    deck_inputs(wd, header, netlist)
+    ibias, = op_values(DECKS["bias"].read_text(), wd, "bias_op", ("i(vib)",))
     base = dict(ibias=f"{ibias * 1e6:.4f}u")
 
     def one(job):
         kind, sd = job
         if kind == "pump":
-            return pump_balance(common, vdd, f"{prefix}mc{sd or 0}", sd)
+            return pump_balance(vdd, f"{prefix}mc{sd or 0}", sd)
         d = paths_run(spice.run_dir(f"{prefix}paths_mc{sd or 0}"), header, netlist, vdd,
                       dict(base, seed=sd or 1, mc=1 if sd else 0))
         return dict(d=d, paths=((d["rd"] - d["fd"]) - (d["rm"] - d["fm"])) * 1e12)
@@ -452,10 +290,10 @@ def main():
     t_start = time.time()
     header, netlist = spice.corner_header(), spice.cells_netlist()
     vdd = spice.header_vdd(header)
-    common = COMMON.format(header=header, netlist=netlist)
 
-    # 1. held states
-    log = spice.run(dc_deck(common, vdd), spice.run_dir("dc"), "pump_dc")
+    # held states: Iup, Idn and the leakage of pump + filter at each vctrl point, MDLL then PLL mode
+    wd = spice.run_dir("dc")
+    log = spice.run(held_state_deck(wd, header, netlist, VC_SHARES), wd, "pump_dc")
     res = {}
     for mode in ("mdll", "pll"):
         iup = [spice.meas(log, f"iup_{mode}_{j}") for j in range(3)]
@@ -471,8 +309,8 @@ def main():
                   f"leak = {ilk[j]*1e9:.4g} nA (positive into vctrl)")
     icp = res["mdll"]["mean"][1]
 
-    # 2. transient
-    log, rows = tran_run(common, vdd, OFFSETS_PS, "tran")
+    # transient: pfd and cp, MDLL mode, vctrl held at 0.45 vdd
+    log, rows = tran_run("tran", vdd, "tran")
     for k, r in enumerate(rows, 1):
         print(f"# cycle {k}: set skew {r['off']:+d} ps, measured {r['skew']:+.2f} ps; up {r['upw']:.2f} ps, "
               f"dn {r['dnw']:.2f} ps; charge {r['q']*1e15:+.4f} fC")
@@ -485,41 +323,51 @@ def main():
     slope = (qp["q"] - qm["q"]) / ((qp["skew"] - qm["skew"]) * 1e-12)
     power = -spice.meas(log, "iddd") * vdd
 
+    # reset pulse: min(up width, dn width) over the measured cycles; gain error: worst
+    # |(up width - dn width) - input skew| (no dead zone, no gain error)
     spice.emit("reset_pulse_ps", sum(resets) / len(resets))
     spice.emit("reset_pulse_min_ps", min(resets))
     spice.emit("reset_pulse_max_ps", max(resets))
     spice.emit("pfd_gain_err_ps", gain_err)
+    # I_cp: (Iup + Idn) / 2 at vctrl = 0.45 vdd, its range over the three points
     for mode in ("mdll", "pll"):
         spice.emit(f"icp_{mode}_ua", res[mode]["mean"][1] * 1e6)
         spice.emit(f"icp_{mode}_min_ua", min(res[mode]["iup"] + res[mode]["idn"]) * 1e6)
         spice.emit(f"icp_{mode}_max_ua", max(res[mode]["iup"] + res[mode]["idn"]) * 1e6)
     spice.emit("cp_k_ratio", icp / res["pll"]["mean"][1])
+    # |Iup - Idn| / I_cp: worst of the three points, then each (finding L5), MDLL mode
     spice.emit("cp_mismatch_pct", res["mdll"]["mis"])
     for j, tag in enumerate(("vl", "vmid", "vh")):
         u, d = res["mdll"]["iup"][j], res["mdll"]["idn"][j]
         spice.emit(f"cp_mismatch_{tag}_pct", abs(u - d) / ((u + d) / 2) * 100)
     spice.emit("cp_mismatch_pll_pct", res["pll"]["mis"])
+    # net charge a cycle at zero skew over I_cp (signed: positive into vctrl, as if refg led); charge slope
+    # over skew between +20 and -20 ps over I_cp (ideal 1)
     spice.emit("cp_offset_ps", abs(q_net / icp) * 1e12)
     spice.emit("cp_offset_signed_ps", q_net / icp * 1e12)
     spice.emit("cp_gain_ratio", slope / icp)
+    # worst |leakage| into vctrl, pump + filter, no pulses: MDLL mode sets the static phase error; in PLL mode
+    # the bypass gate's charge still decays through R into C1 20 ns after the mode change (an upper bound)
     spice.emit("vctrl_leak_na", max(abs(x) for x in res["mdll"]["ilk"]) * 1e9)
     spice.emit("vctrl_leak_pll_na", max(abs(x) for x in res["pll"]["ilk"]) * 1e9)
     spice.emit("pump_power_uw", power * 1e6)
 
-    # 3. mismatch (case S4, finding L4): the static offset the loop settles to, over fixed seeds with mc = 1
+    # mismatch (case S4, finding L4): the static offset the loop settles to, over fixed seeds with mc = 1
     if has_cells(netlist, PATHS_CELLS):
         sh = mismatch_shifts(vdd)
         bal0, bal = sh.mc0["bal"], [r["bal"] for r in sh.seeds]
     else:
         print(f"# paths: {', '.join(PATHS_CELLS)} are not in this bench's netlist; the pump alone")
         sh = None
-        bal0, bal = mismatch_balances(common, vdd)
+        bal0, bal = mismatch_balances(vdd)
     for i, (sd, b) in enumerate(zip(MC_SEEDS, bal)):
         line = f"# seed {sd:2d}: balance skew {b:+.3f} ps (mc = 0: {bal0:+.3f} ps)"
         if sh:
             line += f"; shifts pump {sh.pump[i]:+.3f}, paths {sh.paths[i]:+.3f}, total {sh.total[i]:+.3f} ps"
         print(line)
     shift = [b - bal0 for b in bal]
+    # balance: the skew at zero net charge a cycle (mc = 0), its worst, its worst shift and the shift's sigma
+    # over the seeds; with the paths' cells, the paths' and pump + paths' shifts
     spice.emit("cp_balance_ps", bal0)
     spice.emit("cp_balance_mc_worst_ps", max(abs(b) for b in bal))
     spice.emit("cp_balance_mc_shift_ps", max(abs(x) for x in shift))
