@@ -17,10 +17,8 @@ from luarin import measure, spice  # noqa: E402
 SEEDS = list(range(1, 1 + int(os.environ.get("DCC_SEEDS", "10"))))   # fixed seeds 1..10 (make dcc-50: 50)
 FREQS_GHZ = (3.5, 4.5)
 DUTY_STEPS = (0.40, 0.60, 0.50)
-TRIM_CODE = 32
 EDGE_S = 5e-12                 # the ideal PWL's edges, ahead of the transistor driver
-TMAX_STEP = "2p"               # rest points within 0.01 % of a 1 ps run; 3 ps moved them 0.07 %
-LOAD_F = 30e-15                # ck_out: the ADC's sampling switches
+DECKS = {k: Path(__file__).resolve().parent / f"dcc_{k}.sp" for k in ("cal", "release", "loop")}
 
 # open-loop sweep (mc = 0)
 CAL_VC = [0.20 + 0.025 * k for k in range(13)]
@@ -32,8 +30,7 @@ RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
 BRACKET_V = 0.008
 WARMUP = 2                     # extra cycles on the first point, after the operating point
 WARMUP_NOMINAL = 24            # the same from the mc = 0 state, where a seed's operating point fails
-START_S = 20e-9                # start-up from 0 V to the mc = 0 state, where that has no operating point
-START_STEP = "5p"
+START_S = 20e-9                # start-up from 0 V to the mc = 0 state (dcc_release.sp, job 1)
 HOLD = 1                       # cycles with the switches closed
 FREE = 3                       # cycles free; drift and duty over the last FREE - 1
 
@@ -78,44 +75,33 @@ def header_without_seed(workdir):
 
 
 # ------------------------------------------------------------------------------
-# deck parts
+# deck inputs
 # ------------------------------------------------------------------------------
 
-def driver(src):
-    return f"""* bench driver: a plain inverter, then a starved one with edges like the ring's (own supply)
-vdrv vdrv 0 {{vdd}}
-vbn bn 0 {{0.6*vdd}}
-vbp bp 0 {{0.4*vdd}}
-Ndp1 d1 {src} vdrv vdrv pmos_lvt nfin=2
-Ndn1 d1 {src} 0 0 nmos_lvt nfin=2
-Ndp2s dt bp vdrv vdrv pmos_lvt nfin=2
-Ndp2 ck_ring d1 dt vdrv pmos_lvt nfin=2
-Ndn2 ck_ring d1 db 0 nmos_lvt nfin=2
-Ndn2s db bn 0 0 nmos_lvt nfin=2
-Cd1 d1 0 {{cwire}}
-Cd2 ck_ring 0 {{cwire}}
-"""
-
-
 def bias_block():
-    bits = " ".join(f"t{k}" for k in range(6))
-    codes = "".join(f"vt{k} t{k} 0 {{{(TRIM_CODE >> k) & 1}*vdd}}\n" for k in range(6))
-    return f"""* bias block at trim code {TRIM_CODE}, own supply; static code levels need no driver
-vddb vddb 0 {{vdd}}
-{codes}xbias {bits} ibias ibcp ibdcc ibcmp vddb 0 bias
-* its other outputs into diodes as the ring, pump and comparators take them
-Nlib ibias ibias 0 0 nmos_lvt nfin=4
-Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2
-Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=4
-"""
+    """The bias block at trim code 32 and its loads, as benches/dcc_release.sp holds them."""
+    lines = DECKS["release"].read_text().splitlines()
+    i = lines.index("* bias block at trim code 32, own supply; static code levels need no driver")
+    j = lines.index("Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=4")
+    return "\n".join(lines[i:j + 1]) + "\n"
 
 
-def detector_load():
-    return """* the detector's input stage, on ck_out
-Nlkp ckl ck_out vdut vdut pmos_lvt nfin=8
-Nlkn ckl ck_out 0 0 nmos_lvt nfin=6
-Clk ckl 0 {cwire}
-"""
+def deck_inputs(wd, header, netlist, **files):
+    """corner.spice and cells.spice (one .include each) and the generated input files (name: text) in wd."""
+    (wd / "corner.spice").write_text(f".include {header}\n")
+    (wd / "cells.spice").write_text(f".include {netlist}\n")
+    for name, text in files.items():
+        (wd / f"{name}.inc").write_text(text)
+
+
+def control_sets(text, values):
+    """The deck text with each control variable's `set NAME = ...` line given its value; a name the deck
+    does not set raises SimulationError."""
+    for name, value in values.items():
+        text, n = re.subn(rf"^(\s*set {name} = ).*$", lambda m: m.group(1) + str(value), text, count=1, flags=re.M)
+        if n != 1:
+            raise spice.SimulationError(f"the deck has no control line 'set {name} = ...'")
+    return text
 
 
 def pwl_clock(period, segments):
@@ -196,27 +182,10 @@ def calibrate(f_ghz, vdd, header, netlist):
     dwell = CAL_DWELL * period
     t_end = dwell * len(CAL_VC)
     levels = [(k * dwell, (k + 1) * dwell, vc) for k, vc in enumerate(CAL_VC)]
-    deck = f"""* dcc bench, open loop at {f_ghz} GHz: vcont stepped, input duty 40 %
-.include {header}
-.include {netlist}
-vdut vdut 0 {{vdd}}
-{pwl_clock(period, [(0.40, 0.0, t_end)])}{driver('src')}{pwl_levels('vvc', 'vcont', levels)}
-Xcor ck_ring vcont ck3 vdut 0 dcc_cor
-Xbuf ck3 ck_out vdut 0 outbuf
-Cl ck_out 0 {LOAD_F}
-{detector_load()}.options method=trap
-.save v(ck_out)
-.tran 1p {t_end:.12e} 0 {TMAX_STEP}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata cal.txt v(ck_out)
-.endc
-.end
-"""
     wd = spice.run_dir(f"cal_{f_ghz:g}")
-    spice.run(deck, wd, "dcc_cal", expect=("cal.txt",))
+    deck_inputs(wd, header, netlist, clock=pwl_clock(period, [(0.40, 0.0, t_end)]),
+                vcont=pwl_levels("vvc", "vcont", levels))
+    spice.run(spice.deck_params(DECKS["cal"], {"tstop": f"{t_end:.12e}"}), wd, "dcc_cal", expect=("cal.txt",))
     w = spice.read_wrdata(wd / "cal.txt", ["ck_out"])
     (wd / "cal.txt").unlink()
     edges = edge_10_90(w["time"], w["ck_out"], vdd)
@@ -256,42 +225,25 @@ def release_plan(period, guesses, warmup=WARMUP):
     return plan
 
 
-def release_deck(f_ghz, guesses, netlist, head, control, extra="", warmup=WARMUP, static=False):
-    """The preset-and-release deck; head carries the header and mc, control the .control lines.
-
-    static: clock held low and the presets held, for a start-up run to the operating point.
-    """
+def release_deck(wd, f_ghz, guesses, header, netlist, job, state="", warmup=WARMUP, seeds=(), uic=False):
+    """dcc_release.sp's text for a job (0 the operating point, 1 the start-up with the clock low and the presets
+    held, 2 the seeds' passes), its inputs written into wd; state: .ic or .nodeset lines. Returns the text and
+    the plan."""
     period = 1e-9 / f_ghz
     plan = release_plan(period, guesses, warmup)
+    static = job == 1
     switch = [(0.0, 1.0)]
     for k, (_, _, t0, t_rel, t1) in enumerate(plan):
         switch += ([(t0 + 2e-12, 1.0)] if k else []) + [(t_rel, 1.0), (t_rel + 1e-12, 0.0), (t1, 0.0)]
     switch = "vsw swc 0 " + ("1" if static else "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in switch) + ")") + "\n"
     clock = "vsrc src 0 0\n" if static else pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan])
-    deck = f"""* dcc bench, vcont preset and released twice a step: {f_ghz} GHz
-{head}
-.include {netlist}
-vdut vdut 0 {{vdd}}
-{bias_block()}{clock}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
-Xbuf ck3 ck_out vdut 0 outbuf
-Xdet ck_out ibdcc vcont vdut 0 dcc_det
-Cl ck_out 0 {LOAD_F}
-* presets: ideal switches onto C1 and onto the dump node, open while vcont is measured
-* The dump node's follower slews 2 pF at about 15 mV/ns: left alone it would carry one point's vcont into
-* the next.
-{pwl_levels('vpre', 'vpre', [(t0, t1, v) for _, v, t0, _, t1 in plan])}{switch}Spre vpre vcont swc 0 preset
-Sdmp vpre xdet.dmp swc 0 preset
-.model preset sw vt=0.5 vh=0 ron=1 roff=1e13
-{extra}* gmin stepping meets a singular matrix in the bias block and costs 2 s a seed; source stepping solves it
-.options method=trap gminsteps=0
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
-    return deck, plan
+    presets = pwl_levels("vpre", "vpre", [(t0, t1, v) for _, v, t0, _, t1 in plan]) + switch
+    deck_inputs(wd, header, netlist, clock=clock, presets=presets, state=state)
+    text = spice.deck_params(DECKS["release"], {"mc": 1} if job == 2 else {})
+    sets = {"job": job}
+    if job == 2:
+        sets.update(tstop=f'"{plan[-1][4]:.12e}"', seeds="( " + " ".join(map(str, seeds)) + " )", uic=int(uic))
+    return control_sets(text, sets), plan
 
 
 def nominal_state(f_ghz, guesses, netlist):
@@ -303,16 +255,13 @@ def nominal_state(f_ghz, guesses, netlist):
     with the clock held. From it the slowest tt seed's detector bias settles to 0.03 % of duty in 24 cycles.
     """
     wd = spice.run_dir(f"nominal_{f_ghz:g}")
-    head = f".include {spice.corner_header()}"
-    deck, _ = release_deck(f_ghz, guesses, netlist, head, "tran 1p 2p 0 2p\nset filetype=ascii\nwrite op.raw")
+    header = spice.corner_header()
     has_op = True
     try:
-        spice.run(deck, wd, "dcc_op", expect=("op.raw",))
+        spice.run(release_deck(wd, f_ghz, guesses, header, netlist, 0)[0], wd, "dcc_op", expect=("op.raw",))
     except spice.SimulationError:
         has_op = False
-        deck, _ = release_deck(f_ghz, guesses, netlist, head, f"tran 1p {START_S:.4g} 0 {START_STEP} uic\n"
-                               "set filetype=ascii\nwrite op.raw", static=True)
-        spice.run(deck, wd, "dcc_start", expect=("op.raw",))
+        spice.run(release_deck(wd, f_ghz, guesses, header, netlist, 1)[0], wd, "dcc_start", expect=("op.raw",))
     lines = [ln for ln in (wd / "op.raw").read_text().splitlines() if ln.strip()]
     names = []
     k = lines.index("Variables:") + 1
@@ -380,15 +329,8 @@ def bracket(a, b):
 def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup, nodeset=""):
     period = 1e-9 / f_ghz
     wd = spice.run_dir(f"release_{tag}")
-    head = f".include {header_without_seed(wd)}\n.param mc=1"
-    t_end = release_plan(period, guesses, warmup)[-1][4]
-    uic = " uic" if state else ""
-    passes = []
-    for s in seeds:
-        passes += ["remcirc", f"setseed {s}", "mc_source", f"tran 1p {t_end:.12e} 0 {TMAX_STEP}{uic}",
-                   f"wrdata seed{s}.txt v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)", "destroy all"]
-    deck, plan = release_deck(f_ghz, guesses, netlist, head, "\n".join(passes),
-                              state + nodeset + ".save v(ck_out) v(vcont) i(vdut) v(xdet.vbp) v(xdet.dmp)\n", warmup)
+    deck, plan = release_deck(wd, f_ghz, guesses, header_without_seed(wd), netlist, 2, state + nodeset, warmup,
+                              seeds, bool(state))
     try:
         spice.run(deck, wd, "dcc_release")
     except spice.SimulationError:
@@ -455,30 +397,9 @@ def closed_loop(seed, f_ghz, vc40, tau, vdd, header, netlist):
     n60 = int(np.ceil(CL_TAUS * tau / period))
     t1 = CL_LEAD * period
     t_end = t1 + n60 * period
-    deck = f"""* dcc bench, closed loop: seed {seed}, {f_ghz} GHz, 40 % from its rest point, then 60 %
-* the seed goes before the header: ngspice keeps the first .option seed it reads
-.option seed={seed}
-.include {header}
-.param mc=1
-.include {netlist}
-vdut vdut 0 {{vdd}}
-{bias_block()}{pwl_clock(period, [(0.40, 0.0, t1), (0.60, t1, t_end)])}{driver('src')}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
-Xbuf ck3 ck_out vdut 0 outbuf
-Xdet ck_out ibdcc vcont vdut 0 dcc_det
-Cl ck_out 0 {LOAD_F}
-.ic v(vcont)={vc40:.5f} v(xdet.dmp)={vc40:.5f}
-.options method=trap gminsteps=0
-.save v(ck_out) v(vcont) v(xdet.dmp)
-.tran 1p {t_end:.12e} 0 {TMAX_STEP}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.txt v(ck_out) v(vcont) v(xdet.dmp)
-.endc
-.end
-"""
     wd = spice.run_dir(f"loop_s{seed}_f{f_ghz:g}")
+    deck_inputs(wd, header, netlist, clock=pwl_clock(period, [(0.40, 0.0, t1), (0.60, t1, t_end)]))
+    deck = spice.deck_params(DECKS["loop"], {"seed": seed, "vc40": f"{vc40:.5f}", "tstop": f"{t_end:.12e}"})
     spice.run(deck, wd, "dcc_closed", expect=("loop.txt",))
     w = spice.read_wrdata(wd / "loop.txt", ["ck_out", "vcont", "dmp"])
     (wd / "loop.txt").unlink()

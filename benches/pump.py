@@ -42,7 +42,7 @@ AVG_PS = 10000.0
 
 
 def deck_inputs(wd, header, netlist, **files):
-    """corner.spice and cells.spice (one .include each) and the generated inputs files (name: text) in wd."""
+    """corner.spice and cells.spice (one .include each) and the generated input files (name: text) in wd."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "corner.spice").write_text(f".include {header}\n")
