@@ -997,3 +997,20 @@ in the ramp), loop_bw 19.5 / 22.4 / 18.3 MHz, model_bw_min 7.44 / 5.34 / 9.25 MH
 2.85 dB (PLL mode), logic 0 failures in 16 cases with no unknown output after reset, flow setup 0.626 ns, hold
 0.019 ns, no route violation. Time: the spec check 2713 s, the fault reruns 2047 s; the model bench's
 fault reran the whole bench at each corner, noise estimate included.
+
+## Benches as plain decks: dcc, pump and wincmp (issue of the wire loads and crossings, section 3)
+The dcc, pump and wincmp benches' circuits, stimuli and measurements are decks under benches/ (dcc_cal,
+dcc_release, dcc_loop, pump_dc, pump_tran, pump_mc, pump_op, pump_bias, wincmp); the Python writes
+corner.spice, cells.spice and the PWL points or instance lines a run needs (clock.inc, presets.inc, state.inc,
+vcont.inc, stim.inc, points.inc), sets .param values and reads the output.
+
+- **The dcc release passes stopped short.** After the move every seed's pass stored 4 points fewer than
+  before (4138 against 4142 at 3.5 GHz, signoff sim at tt_025c), and one seed's printed time constant read
+  16.2 against 16.1 ns, though the eight figures were equal. Cause: `set tstop = 7.428571428571e-09` in the
+  control block keeps a real, and `$tstop` prints it with six digits (7.42857E-09), so each pass ended 0.0014 ps
+  early. Fix: the value in quotes, a string that `$tstop` passes unchanged. The rerun matched the stored points
+  of every pass and every line of the bench's output.
+- **The wincmp bench ran past its 10 minutes.** Under signoff sim at tt_025c, on the host shared with three
+  other sessions' runs, the untouched bench (commit 19a2116) was stopped after five of its eleven runs. The
+  before and after runs of the comparison used a copy of the configuration with patience = 3, under which the
+  untouched bench took 922 s of wall time. The bench's minutes in signoff/mdll.toml are unchanged here.
