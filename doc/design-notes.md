@@ -1014,3 +1014,8 @@ vcont.inc, stim.inc, points.inc), sets .param values and reads the output.
   other sessions' runs, the untouched bench (commit 19a2116) was stopped after five of its eleven runs. The
   before and after runs of the comparison used a copy of the configuration with patience = 3, under which the
   untouched bench took 922 s of wall time. The bench's minutes in signoff/mdll.toml are unchanged here.
+- **Not mended: the wincmp bench stops at ss_105c.** signoff sim of the wincmp bench at ss_105c after the move
+  read the nominal run (VL 0.19624 V, VH 0.39906 V, error 3.26 mV) and then stopped at seed 1: the measures
+  vlf and vlr found no lo crossing ("out of interval"). The untouched bench's seed-1 deck (commit 19a2116),
+  run at the same corner, stops on the same measures, so the move did not cause it; the crossings report
+  saw the bench stop the same way at a mismatch seed. The cause is not yet found.
