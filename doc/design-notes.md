@@ -1018,4 +1018,6 @@ vcont.inc, stim.inc, points.inc), sets .param values and reads the output.
   read the nominal run (VL 0.19624 V, VH 0.39906 V, error 3.26 mV) and then stopped at seed 1: the measures
   vlf and vlr found no lo crossing ("out of interval"). The untouched bench's seed-1 deck (commit 19a2116),
   run at the same corner, stops on the same measures, so the move did not cause it; the crossings report
-  saw the bench stop the same way at a mismatch seed. The cause is not yet found.
+  saw the bench stop the same way at a mismatch seed. A rerun of that deck with lo written out shows lo held
+  low (under 0.1 mV) over the whole sweep, vctrl 0.166 to 0.432 V (0.25 to 0.65 vdd): seed 1's low comparator
+  does not trip above 0.25 vdd, or does not trip at all. The cause is not yet found.
