@@ -85,24 +85,15 @@ def ring_walk(temp, periods, trim_band, vdd, rd):
 def pump_fit(vdd):
     """I_cp at vmid in both modes and the leakage into vctrl: the pump bench's held-state deck with its vmid
     instances only (up, down, and no pulse carrying the filter; MDLL mode, then PLL mode)."""
-    common = pumpbench.COMMON.format(header=spice.corner_header(), netlist=spice.cells_netlist())
-    meas = []
-    for m, mode in enumerate(("mdll", "pll")):
-        t1 = (m + 1) * pumpbench.STATE_PS
-        for name, src in (("iup", "u"), ("idn", "d"), ("ilk", "l")):
-            meas.append(f".meas tran {name}_{mode} avg i(Vvc_{src}0) from={t1 - pumpbench.AVG_PS:.0f}p to={t1:.0f}p")
-    deck = pumpbench.DC_DECK.format(common=common, instances=pumpbench.INSTANCE.format(j=0, share="0.45",
-                                                                                     ibcp=pumpbench.IBCP),
-                                    t_switch=f"{pumpbench.STATE_PS:.0f}", t_switch_end=f"{pumpbench.STATE_PS + 100:.0f}",
-                                    tstop=f"{2 * pumpbench.STATE_PS:.0f}", meas="\n".join(meas))
-    log = spice.run(deck, spice.run_dir("pump"), "pump_dc")
+    wd = spice.run_dir("pump")
+    log = spice.run(pumpbench.held_state_deck(wd, spice.corner_header(), spice.cells_netlist(), (0.45,)), wd, "pump_dc")
     out = {}
     for mode in ("mdll", "pll"):
-        iup, idn = spice.meas(log, f"iup_{mode}"), -spice.meas(log, f"idn_{mode}")
+        iup, idn = spice.meas(log, f"iup_{mode}_0"), -spice.meas(log, f"idn_{mode}_0")
         if min(iup, idn) <= 0:
             raise spice.SimulationError(f"pump, {mode} mode: a current of the wrong sign (up {iup}, dn {idn})")
         out[mode] = (iup + idn) / 2
-    out["leak"] = abs(spice.meas(log, "ilk_mdll"))
+    out["leak"] = abs(spice.meas(log, "ilk_mdll_0"))
     return out
 
 

@@ -1039,3 +1039,27 @@ corner, and the filter from the netlist at the corner's spreads.
   16 cycles) and runs the same steps. locked is the model's lock, the held cycles' and the correction's
   sign after each step (vctrl falls at the edge after each). `make loop-whole` keeps the whole lock on
   transistors at every corner, outside CI.
+
+### Benches as plain decks: dcc, pump and wincmp (issue of the wire loads and crossings, section 3)
+The dcc, pump and wincmp benches' circuits, stimuli and measurements are decks under benches/ (dcc_cal,
+dcc_release, dcc_loop, pump_dc, pump_tran, pump_mc, pump_op, pump_bias, wincmp); the Python writes
+corner.spice, cells.spice and the PWL points or instance lines a run needs (clock.inc, presets.inc, state.inc,
+vcont.inc, stim.inc, points.inc), sets .param values and reads the output.
+
+- **The dcc release passes stopped short.** After the move every seed's pass stored 4 points fewer than
+  before (4138 against 4142 at 3.5 GHz, signoff sim at tt_025c), and one seed's printed time constant read
+  16.2 against 16.1 ns, though the eight figures were equal. Cause: `set tstop = 7.428571428571e-09` in the
+  control block keeps a real, and `$tstop` prints it with six digits (7.42857E-09), so each pass ended 0.0014 ps
+  early. Fix: the value in quotes, a string that `$tstop` passes unchanged. The rerun matched the stored points
+  of every pass and every line of the bench's output.
+- **The wincmp bench ran past its 10 minutes.** Under signoff sim at tt_025c, on the host shared with three
+  other sessions' runs, the untouched bench (commit 19a2116) was stopped after five of its eleven runs. The
+  before and after runs of the comparison used a copy of the configuration with patience = 3, under which the
+  untouched bench took 922 s of wall time. The bench's minutes in signoff/mdll.toml are unchanged here.
+- **Not mended: the wincmp bench stops at ss_105c.** signoff sim of the wincmp bench at ss_105c after the move
+  read the nominal run (VL 0.19624 V, VH 0.39906 V, error 3.26 mV) and then stopped at seed 1: the measures
+  vlf and vlr found no lo crossing ("out of interval"). The untouched bench's seed-1 deck (commit 19a2116),
+  run at the same corner, stops on the same measures, so the move did not cause it; the crossings report
+  saw the bench stop the same way at a mismatch seed. A rerun of that deck with lo written out shows lo held
+  low (under 0.1 mV) over the whole sweep, vctrl 0.166 to 0.432 V (0.25 to 0.65 vdd): seed 1's low comparator
+  does not trip above 0.25 vdd, or does not trip at all. The cause is not yet found.
