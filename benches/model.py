@@ -97,23 +97,7 @@ def pump_fit(vdd):
     return out
 
 
-# A transient from zero rather than an operating point: at ff_m40c the bias block's operating point fails
-# with the detector on it (gmin and source stepping both), as it does in the dcc bench. One deck a ck level,
-# each held: a ck edge 40 ns into the run stopped ngspice there ("timestep too small" in the bias block, ff_m40c).
-DET_DECK = """* model bench: the duty detector's current into vcont with ck held at {level}
-.include {header}
-.include {netlist}
-vdut vdut 0 {{vdd}}
-{bias}vck ck 0 {vck}
-vvc vcont 0 {vc:.5f}
-Xdet ck ibdcc vcont vdut 0 dcc_det
-.ic v(xdet.dmp)={vc:.5f}
-.options method=trap
-.tran 1p {t_end:.6g} 0 10p uic
-.meas tran ia avg i(vvc) from={a:.6g} to={b:.6g}
-.meas tran ib avg i(vvc) from={b:.6g} to={t_end:.6g}
-.end
-"""
+DET_DECK = ROOT / "benches" / "model_det.sp"
 DET_RUN_S = 40e-9               # the bias block starts from zero in about 20 ns
 DET_AVG_S = 5e-9                # two windows at the end; they must agree
 DET_SETTLED = 0.005
@@ -122,11 +106,15 @@ DET_SETTLED = 0.005
 def detector_currents(vdd, vc):
     """(I1, I2): the current the detector draws from vcont with ck high, and gives it with ck low."""
     out = {}
-    for level, vck in (("low", "0"), ("high", "{vdd}")):
-        deck = DET_DECK.format(level=level, header=spice.corner_header(), netlist=spice.cells_netlist(),
-                               bias=dccbench.bias_block(), vck=vck, vc=vc, t_end=DET_RUN_S,
-                               a=DET_RUN_S - 2 * DET_AVG_S, b=DET_RUN_S - DET_AVG_S)
-        log = spice.run(deck, spice.run_dir("dcc_det"), f"dcc_det_{level}")
+    wd = spice.run_dir("dcc_det")
+    (wd / "corner.spice").write_text(f".include {spice.corner_header()}\n")
+    (wd / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
+    (wd / "dcc_bias.inc").write_text(dccbench.bias_block())
+    for level, high in (("low", 0), ("high", 1)):
+        deck = spice.deck_params(DET_DECK, dict(ckhigh=high, vc=f"{vc:.5f}", tend=f"{DET_RUN_S:.6g}",
+                                                ta=f"{DET_RUN_S - 2 * DET_AVG_S:.6g}",
+                                                tb=f"{DET_RUN_S - DET_AVG_S:.6g}"))
+        log = spice.run(deck, wd, f"dcc_det_{level}")
         ia, ib = spice.meas(log, "ia"), spice.meas(log, "ib")
         if abs(ia - ib) > DET_SETTLED * abs(ib):
             raise spice.SimulationError(f"dcc_det, ck {level}: the current still moves ({ia * 1e6:.3f} then "

@@ -204,9 +204,14 @@ releases the registers. The register map is given in the table below.
 - `spice/`: one block a file (vco_ring, bias, divider, pfd, cp, lpf, wincmp, dcc_cor, outbuf, dcc_det, fcnt)
   and `mdll.sp`, the top that wires them: mdll is mdll_core (every block but fcnt) and fcnt; the loop bench
   runs mdll_core with fcnt's input stage on fb, fcnt being stopped through a lock run (not a listed cell).
-- `benches/`: the command benches that signoff runs (ring, bias, div, dcc, loop, fcnt, pump, wincmp; fcnt's
-  deck `fcnt.sp`, the pump's paths deck `paths.sp`), and `ring_inj.py` with its deck `ring_inj.sp`, the ring's
-  injection-memory test (finding L1; not a signoff bench: `python benches/ring_inj.py --corner tt_025c`).
+- `benches/`: the benches that signoff runs, each a plain ngspice deck that runs by hand from a folder holding
+  `corner.spice` and `cells.spice` (one `.include` each), with a short Python driver that sets its `.param`
+  values, writes the PWL points or instance lines a run needs, and reads the output: ring (`ring.sp`,
+  `ring_hold.sp`, `ring_leak.sp`), bias (`bias.sp`), div (`div.sp`), dcc (`dcc_cal.sp`, `dcc_release.sp`,
+  `dcc_loop.sp`), loop (`loop.sp`, `loop_free.sp`, `loop_top.inc`), fcnt (`fcnt.sp`), pump (`pump_*.sp`,
+  `paths.sp`), wincmp (`wincmp.sp`), the noise estimate's decks (`noise_*.sp`), and model, which runs the
+  other benches' decks and the logic around the model in Icarus; `ring_inj.py` with `ring_inj.sp` is the
+  ring's injection-memory test (finding L1; not a signoff bench: `python benches/ring_inj.py --corner tt_025c`).
 - `luarin/`: measurements (`measure.py`, with the loop's g_c and g_p fit), ngspice plumbing (`spice.py`), loop
   design (`loopdesign.py`), the ring bench's walks (`ringwalk.py`), bench times (`bench_times.py`), the
   README's results table (`results_table.py`), plot generators (`plot_lock.py`, `plot_tuning.py`).

@@ -1063,3 +1063,33 @@ vcont.inc, stim.inc, points.inc), sets .param values and reads the output.
   saw the bench stop the same way at a mismatch seed. A rerun of that deck with lo written out shows lo held
   low (under 0.1 mV) over the whole sweep, vctrl 0.166 to 0.432 V (0.25 to 0.65 vdd): seed 1's low comparator
   does not trip above 0.25 vdd, or does not trip at all. The cause is not yet found.
+
+### PLL-mode peaking, attempts 2 and 3 (model_peaking; findings S1, T1)
+`python3 -m luarin.pll_peaking doc/pll_corners.csv` (commit c10a789) takes the model's discrete PLL-mode
+response with each corner's K_VCO, PLL-mode current and spreads from doc/pll_corners.csv, holds C1 + C2 at
+0.84 pF (the MDLL mode's g_c), and scans C2, R (50-300 kOhm) and the PLL-mode current (x0.15 to x1.5), with
+the bandwidth at most 25 MHz; `luarin.loopdesign.pll_settle` gives the cycles to settle inside 40 ps from
+the worst band residual (5.2 %). As built (attempt 1): 2.86 dB, 17.3-22.4 MHz, 32 cycles.
+
+| C2 (fF) | least peaking (dB) | its R, current, cycles to settle | least within 96 cycles (dB) |
+|---------|--------------------|----------------------------------|-----------------------------|
+| 63      | 1.68               | 200 kOhm, x0.15, 161             | 1.76                        |
+| 40      | 1.17               | 200 kOhm, x0.2, 155              | 1.22                        |
+| 27      | 0.86               | 275 kOhm, x0.15, 216             | 1.27                        |
+| 20      | 0.67               | 262.5 kOhm, x0.2, 193            | not finished in this session |
+
+- **The ripple capacitor sets the floor.** With C1/C2 at 12 the zero and the C2 pole leave no more than about
+  60 deg of margin, less the reference cycle's delay, so no R or current gets the peaking under 1.68 dB.
+- **Low peaking settles slowly.** The choices under 1 dB put the zero near 0.7 MHz, and the slow pole-zero
+  pair takes 155-216 cycles to bring a 5.2 % residual inside 40 ps, against the logic's 96-cycle PLL-mode
+  budget. Not built: C2 near 20-27 fF, R near 260-275 kOhm, the PLL-mode current near I_cp/30-I_cp/40
+  (Ndx about five times its fins) and a PLL-mode budget near 220 cycles, which adds about 0.5 us to lock.
+
+### The testbenches' shared code and the column layout (the Style pass)
+- **Icarus does not look beside the including file.** tb/mdll_harness.svh, tb/mdll_ctrl_pins.svh and
+  tb/mdll_model_wiring.svh hold the wiring that logic_tb, model_tb, ramp_tb and reset_tb shared; iverilog 13
+  searches only the working folder and -I folders, so the logic and model benches and the Makefile pass
+  `-I tb`. Logic bench after (signoff sim at tt_025c on the merge): failures 0, cases 16, reset_x_outputs 0.
+- **The SPICE column layout broke four fault patches.** Aligning spice/*.sp changed the context lines of
+  cp_pll_switch, dcc_det_swap, div_decode_off_by_one and fcnt_retimer_phase; they were written again, each
+  patched netlist compared equal to the old patched netlist, and every patch applies with `patch -p1`.
