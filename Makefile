@@ -32,7 +32,7 @@ signoff: $(VENV)/.stamp
 # main job
 # A missed row is printed and does not stop the plot; a run that printed no figures fails it (luarin.plot_lock).
 loop-tt: $(VENV)/.stamp
-	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c || \
+	LOOP_FORM=whole $(SIGNOFF) sim signoff/mdll.toml loop --corner tt_025c || \
 	    echo "== loop-tt: signoff sim reported a row missed or not measured (above); the plot needs both runs' figures"
 	$(PY) -m luarin.plot_lock build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_14 \
 	    build/signoff/mdll.sim.loop/spec/loop/tt_025c_ndiv_18 doc/plots/lock_tt.png

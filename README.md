@@ -133,18 +133,20 @@ about 700 devices and 22 mismatch decks (CPU split in doc/design-notes.md). The 
 for the loop (the settling on the model fitted at the corner, ten cycles on transistors started in lock) is
 the next cut.
 
-Plots (generated, each by the script named in it, from the CI run above): `doc/plots/lock_tt.png`, vctrl and
-e_k of the loop bench at tt_025c, N = 14 and 18 (`luarin.plot_lock`); `doc/plots/tuning_tt.png`, the ring's
-bands and trim at tt_025c, 105 °C (`luarin.plot_tuning`, drawn by the ring bench). Not from that run:
-`doc/plots/phase_noise.png` (`make phase-noise`, tt_025c) and `doc/plots/logic_layout.png` (`make flow-plot`),
-each titled with its run.
+Plots (generated, each by the script named in it): `doc/plots/tuning_tt.png`, the ring's bands and trim at
+tt_025c, 105 °C (`luarin.plot_tuning`, drawn by the ring bench in the CI run above). Not from that run:
+`doc/plots/lock_tt.png`, vctrl and e_k of the whole lock from 13 ps with the steps after it, tt_025c, N = 14
+and 18 (`luarin.plot_lock` on signoff sim of the loop bench at tt_025c on commit 36a8d24, the sequence that
+`make loop-tt` runs), `doc/plots/phase_noise.png` (`make phase-noise`, tt_025c) and
+`doc/plots/logic_layout.png` (`make flow-plot`), each titled with its run.
 
 Only `signoff`'s last line SIGNOFF PASS signs a design off. This step ends SIGNOFF OPEN: what is not met
 or not built yet stands in `signoff/pending`, each row with its reason, and CI prints that list.
 
 ## Commands
 
-The main job, the typical loop at N = 14 and 18, drawing the lock transient (doc/plots/lock_tt.png):
+The main job, the typical loop at N = 14 and 18 locking on transistors from 13 ps of start error
+(LOOP_FORM=whole), drawing the lock transient (doc/plots/lock_tt.png):
 
     make loop-tt
 
