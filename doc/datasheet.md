@@ -160,9 +160,14 @@ mismatch decks (2.62 ps at ff_m40c) added to the static offset at mc = 0, a boun
 
 ## 6. Loop design
 
-The loop's figures at each corner are listed in Table 5, from the same CI run. g_c and g_p are fitted by
-least squares to the transistor loop's settling after a 4 ps reference step, and bw_fit is the −3 dB point
-of the discrete response with them.
+The loop's figures at each corner are listed in Table 5, from the same CI run. In the loop bench the
+transistors are held in lock for ten cycles, then the reference moves 4 ps later and, five cycles on, its
+period grows by 4 ps. g_c and g_p are fitted by least squares to e_k over those cycles, and bw_fit is the
+−3 dB point of the discrete response with them. The model, fitted at the corner from the bench's own
+free-running runs of the locked band and the pump's deck, runs the same steps after settling from 13 ps;
+each agreement figure is the largest difference of the two e_k series over the step's cycles, as a share of
+the transistors' peak. The model's lasting correction (model g_c, from the pump's held-state current) is
+about 0.7 of the transistors', which the agreement figures carry.
 
 | corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) |
 |---|---|---|---|---|---|---|
@@ -189,6 +194,11 @@ series with C1 = 0.777 pF, and C2 = 63 fF, and the pump's PLL-mode current is I_
 On transistors at ss_105c, N = 18, PLL mode from a 2 % offset came inside 40 ps after 29 cycles and handed
 over at 1.7 ps (`make pll-settle`, tree of commit 9eb7c96).
 
+The PLL mode's closed-loop response peaks 1.8 to 2.9 dB (model_peaking, against the project's 1 dB). With
+C2 at 63 fF no choice of R or PLL-mode current brings it under 1.68 dB, and with a smaller C2 the choices
+under 1 dB take 155 to 216 cycles to settle, against the logic's 96-cycle PLL-mode budget
+(`python3 -m luarin.pll_peaking doc/pll_corners.csv`; the row stands in `signoff/pending`).
+
 ## 7. Power
 
 The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 5a26c78.
@@ -206,8 +216,10 @@ drive, so they do not add up exactly.
 
 ## 8. Plots
 
-The ring's bands and trim at tt_025c and 105 °C are drawn in `doc/plots/tuning_tt.png`, and the lock
-transient at tt_025c, N = 14 and 18, in `doc/plots/lock_tt.png`, both from the CI run named in Section 5.
+The ring's bands and trim at tt_025c and 105 °C are drawn in `doc/plots/tuning_tt.png`, from the CI run
+named in Section 5. The lock transient at tt_025c, N = 14 and 18, from 13 ps of start error on transistors
+and followed by the two steps and the trim steps, is drawn in `doc/plots/lock_tt.png` (signoff sim of the
+loop bench in the sequence of `make loop-tt`, commit 36a8d24).
 The phase noise by source at tt_025c (`doc/plots/phase_noise.png`, `make phase-noise`) is an estimate from
 .noise at the ring's bias points and its impulse sensitivity function, with the reference taken noiseless.
 The tuning stage's and bias's noise on the starving lines sets most of it. The routed logic is drawn in
