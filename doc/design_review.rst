@@ -229,11 +229,12 @@ a budget fails), low (a hand-off or a record).
      - CI had no room for the next step's rows
      - longest loop run 1163 s, whole run 1659 s against 30 minutes
      - medium
-     - not fixed at this step: the loop bench's compared cycles cut to 24 (g_c is 0.17 or more everywhere),
-       4 after the trim step, and its CPU printed by part (presets, probe, main deck, mismatch decks). The
-       CI run of commit 1eca6f5 took 3421 s (longest loop run 2531 s, the machine shared with a helper's
-       Icarus runs), and that of commit 5a26c78, with the model, logic and flow benches and five faults,
-       4780 s; the loop's two-run form on the fitted model is the next cut; ci_time in signoff/pending
+     - fixed in part: the loop bench takes the specification's two-run form in CI (eleven cycles held in
+       lock on transistors, then a phase step, a frequency step and the trim steps; the model settling from
+       13 ps through the same steps), and the whole lock on transistors is ``make loop-whole``; the model
+       bench runs its noise estimates beside its fits. The CI run of commit 5a26c78 took 4780 s, that of
+       commit c043b9b 3148 s (spec check 2209 s, longest loop run 1472 s, faults 910 s), still over the
+       30-minute aim; ci_time in signoff/pending
      - ``.ci/run`` bench times; loop bench cpu_*_s (README, design notes)
    * - T5
      - The duty row held on the CI's ten seeds only

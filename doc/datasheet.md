@@ -99,17 +99,19 @@ locked and counts in LOLCNT.
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
 the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
 −15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
-from the CI run of commit 5a26c78 (`.ci/run` on a clean clone with an empty HOME). The source
+from the CI run of commit c043b9b (`.ci/run` on a clean clone with an empty HOME). The source
 is the schematic, the model fitted at the corner, the RTL or the flow, as each row names.
 
 | row | limit | worst figure | margin | at | source |
 |---|---|---|---|---|---|
 | loop_lock_tt | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_lock | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
-| loop_start | ≥ 10 ps | 13.1 | 3.13 | ss_105c ndiv=18 | schematic |
-| phase_error | ≤ 6 ps | 3.01 | 2.99 | ff_m40c ndiv=18 | schematic |
-| spur | ≤ -35 dBc | -35 | 0.0101 | ff_m40c ndiv=18 | schematic |
-| power | ≤ 20 mW | 0.921 | 19.1 | tt_025c ndiv=18 | schematic |
+| loop_start | ≥ 10 ps | 13 | 3 | ff_m40c ndiv=14 | schematic |
+| phase_error | ≤ 6 ps | 2.81 | 3.19 | ff_m40c ndiv=14 | schematic |
+| spur | ≤ -35 dBc | -35.9 | 0.942 | ff_m40c ndiv=18 | schematic |
+| power | ≤ 20 mW | 0.923 | 19.1 | tt_025c ndiv=18 | schematic |
+| model_phase_step | ≤ 20 % | 13.6 | 6.37 | ff_m40c ndiv=18 | model and schematic |
+| model_freq_step | ≤ 20 % | 9.96 | 10 | ss_105c ndiv=14 | model and schematic |
 | range_low | ≤ 3.5 GHz | 3.43 | 0.0651 | ff_m40c temp=105 | schematic |
 | range_high | ≥ 4.5 GHz | 4.68 | 0.18 | ss_105c temp=105 | schematic |
 | band_overlap | ≥ 20 % | 52.4 | 32.4 | tt_025c temp=105 | schematic |
@@ -131,14 +133,14 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | flow_setup | ≥ 0 ns | 0.626 | 0.626 | tt_025c | OpenROAD |
 | flow_hold | ≥ 0 ns | 0.0193 | 0.0193 | tt_025c | OpenROAD |
 | flow_route | ≤ 0 | 0 | 0 | tt_025c | OpenROAD |
-| loop_gc_min | ≥ 0.1 | 0.174 | 0.0738 | ss_105c ndiv=18 | schematic |
-| loop_gc_max | ≤ 0.45 | 0.26 | 0.19 | tt_025c ndiv=14 | schematic |
-| loop_gp_max | ≤ 0.1 | 0.036 | 0.064 | tt_025c ndiv=14 | schematic |
-| loop_gp_min | ≥ -0.1 | -0.0342 | 0.0658 | ff_m40c ndiv=14 | schematic |
-| loop_bw_fit_max | ≤ 25 MHz | 11.7 | 13.3 | ff_m40c ndiv=14 | schematic |
-| loop_bw_fit_min | ≥ 5 MHz | 7.38 | 2.38 | ss_105c ndiv=18 | schematic |
+| loop_gc_min | ≥ 0.1 | 0.186 | 0.0858 | ss_105c ndiv=18 | schematic |
+| loop_gc_max | ≤ 0.45 | 0.3 | 0.15 | ff_m40c ndiv=18 | schematic |
+| loop_gp_max | ≤ 0.1 | 0.061 | 0.039 | ss_105c ndiv=18 | schematic |
+| loop_gp_min | ≥ -0.1 | 0.0172 | 0.117 | ff_m40c ndiv=14 | schematic |
+| loop_bw_fit_max | ≤ 25 MHz | 13.9 | 11.1 | ff_m40c ndiv=18 | schematic |
+| loop_bw_fit_min | ≥ 5 MHz | 7.72 | 2.72 | ss_105c ndiv=18 | schematic |
 | trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
-| trim_peak | ≤ 20 ps | 10.3 | 9.68 | ss_105c ndiv=14 | schematic |
+| trim_peak | ≤ 20 ps | 11 | 8.95 | ss_105c ndiv=14 | schematic |
 | model_peaking | ≤ 1 dB | 2.85 | -1.85, unmet | ff_m40c | model |
 | model_bw_min | ≥ 5 MHz | 5.34 | 0.339 | ss_105c | model |
 | ring_drift | ≤ 4 % | 3.48 | 0.524 | tt_025c temp=-40 | schematic |
@@ -149,13 +151,10 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | fcnt_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | fcnt_overflow | ≥ 1 | 1 | 0 | tt_025c | schematic |
 
-The rows without a figure in that run are listed in Table 4, each with the reason given in `signoff/pending`.
+Every row has a figure in that run. The one that misses its limit, model_peaking, is listed in
+`signoff/pending` with three recorded attempts (section 6).
 
-| row | limit | status |
-|---|---|---|
-| model_phase_step, model_freq_step | ≤ 20 % | the loop bench's comparison with the model is not built |
-
-The spur at ff_m40c, N = 18 meets its limit by 0.01 dB. It holds the worst total shift of the fixed-seed
+The spur at ff_m40c, N = 18 meets its limit by 0.9 dB. It holds the worst total shift of the fixed-seed
 mismatch decks (2.62 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
 
 ## 6. Loop design
@@ -169,14 +168,14 @@ each agreement figure is the largest difference of the two e_k series over the s
 the transistors' peak. The model's lasting correction (model g_c, from the pump's held-state current) is
 about 0.7 of the transistors', which the agreement figures carry.
 
-| corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) |
-|---|---|---|---|---|---|---|
-| tt_025c | 14 | 0.260 | 0.036 | 11.6 | 2.23 | −42.5 |
-| tt_025c | 18 | 0.243 | 0.030 | 10.8 | 1.98 | −39.1 |
-| ss_105c | 14 | 0.203 | 0.032 | 8.79 | 2.21 | −41.9 |
-| ss_105c | 18 | 0.174 | 0.031 | 7.38 | 2.81 | −39.6 |
-| ff_m40c | 14 | 0.244 | −0.034 | 11.7 | 2.70 | −37.7 |
-| ff_m40c | 18 | 0.229 | 0.035 | 10.0 | 3.01 | −35.0 |
+| corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) | model g_c | phase step (%) | frequency step (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025c | 14 | 0.250 | 0.054 | 10.9 | 2.4 | −42.9 | 0.180 | 9.99 | 8.67 |
+| tt_025c | 18 | 0.233 | 0.035 | 10.2 | 2.18 | −39.7 | 0.172 | 8.26 | 5.66 |
+| ss_105c | 14 | 0.213 | 0.045 | 9.16 | 2.23 | −42.1 | 0.151 | 9.95 | 9.96 |
+| ss_105c | 18 | 0.186 | 0.061 | 7.72 | 2.62 | −39.8 | 0.132 | 11.7 | 9.58 |
+| ff_m40c | 14 | 0.276 | 0.017 | 12.7 | 2.81 | −38.3 | 0.215 | 6.56 | 7.18 |
+| ff_m40c | 18 | 0.300 | 0.027 | 13.9 | 2.66 | −35.9 | 0.197 | 13.6 | 9.45 |
 
 PLL mode is sized for the band search's worst residual with the measured K_VCO and I_cp at each corner, as
 listed in Table 6 (`python3 -m luarin.loopdesign --settle doc/pll_corners.csv`). The filter is R = 50 kΩ in
@@ -227,10 +226,12 @@ The tuning stage's and bias's noise on the starving lines sets most of it. The r
 
 ## 9. Wire loads and crossings
 
-With every local net at 0.30 fF in place of 0.15 fF (`doc/wire_loads.md`, block benches only, the loop not
-yet run), K_VCO falls by 4–16 %, the band overlap stays at 49.8 % or more and the trim step within
-0.137–0.226 %. At ss_105c the top band reaches only 4.16 GHz, the trim reaches 4.82 % and the divider loses
-edges at its top test frequency, so those rows are not met at doubled loads. At the crossings of the ranges
+With every local net at 0.30 fF in place of 0.15 fF (`doc/wire_loads.md`, the CI run of Section 5 against
+the block benches and the loop bench at doubled loads), K_VCO falls by 4–16 %, the band overlap stays at
+49.8 % or more and the trim step within 0.137–0.226 %. The loop locks and meets its rows at every corner and
+N but one, with g_c 0.183–0.283, phase error 2.68–3.18 ps and spur −37.3 to −42.0 dBc. At ss_105c the top
+band reaches only 4.16 GHz, so the loop at N = 18 does not lock there, the trim reaches 4.82 % and the divider
+loses edges at its top test frequency: those rows are not met at doubled loads. At the crossings of the ranges
 (`doc/crossings.md`) the ring's drift at fixed codes reaches 8.1 % at ff, 105 °C and 0.665 V and 5.75 % at ss
 with R and C −15 %, over its 4 % budget. Both are open in `signoff/pending`.
 

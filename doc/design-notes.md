@@ -1076,7 +1076,7 @@ the worst band residual (5.2 %). As built (attempt 1): 2.86 dB, 17.3-22.4 MHz, 3
 | 63      | 1.68               | 200 kOhm, x0.15, 161             | 1.76                        |
 | 40      | 1.17               | 200 kOhm, x0.2, 155              | 1.22                        |
 | 27      | 0.86               | 275 kOhm, x0.15, 216             | 1.27                        |
-| 20      | 0.67               | 262.5 kOhm, x0.2, 193            | not finished in this session |
+| 20      | 0.67               | 262.5 kOhm, x0.2, 193            | not reached: the run stopped at its 1800 s limit |
 
 - **The ripple capacitor sets the floor.** With C1/C2 at 12 the zero and the C2 pole leave no more than about
   60 deg of margin, less the reference cycle's delay, so no R or current gets the peaking under 1.68 dB.
@@ -1093,3 +1093,24 @@ the worst band residual (5.2 %). As built (attempt 1): 2.86 dB, 17.3-22.4 MHz, 3
 - **The SPICE column layout broke four fault patches.** Aligning spice/*.sp changed the context lines of
   cp_pll_switch, dcc_det_swap, div_decode_off_by_one and fcnt_retimer_phase; they were written again, each
   patched netlist compared equal to the old patched netlist, and every patch applies with `patch -p1`.
+
+### The loop at doubled wire loads (issue of the wire loads and crossings, section 1)
+signoff sim -j 6 of the loop bench with --at cwire=0.3e-15 at every corner (the tree of commit 5084812, the
+two-run form), beside the block benches' run at 0.30 fF of commit 94d4c84, in doc/wire_loads.md.
+- **ss_105c, N = 18 does not lock at 0.30 fF.** Band 15 tops out at 4.16 GHz at VH there (range_high), so
+  the preset's line through the band's two free-running points put vctrl at 0.55 V, over VH, and the held
+  cycles fell out of lock: g_c 0.030, phase error 31.7 ps, spur −18.3 dBc, agreement 28 / 46 %. Not mended:
+  the top band needs more range (sizes, band plan) before the loop can hold there.
+- **Every other corner and N locks and meets its rows at 0.30 fF:** g_c 0.183–0.283, g_p 0.014–0.054,
+  bw_fit 7.6–13.2 MHz, phase error 2.68–3.18 ps, spur −37.3 to −42.0 dBc, agreement 6.2–11.0 % (phase) and
+  6.1–10.1 % (frequency), trim peak 9.1–10.6 ps.
+
+### CI run of commit c043b9b (clean clone, shared/ beside it, empty HOME): 3148 s, SIGNOFF OPEN
+Spec 43 of 44 (model_peaking, in signoff/pending), faults 5 of 5 in 910 s, exit 0. The loop bench in its
+two-run form met every row at every corner and N: agree_phase_pct 6.6–13.6 %, agree_freq_pct 5.7–10.0 %,
+g_c 0.186–0.300, g_p 0.017–0.061, phase error 2.18–2.81 ps, spur −35.9 to −42.9 dBc (ff_m40c, N = 18 now
+meets its row by 0.9 dB, against 0.01 dB in the whole form), loop_start 13.0 ps (the model's settling). The
+ring, dcc, div, bias, fcnt, model, logic and flow rows read as in the CI run of commit 5a26c78, after their
+benches' move to plain decks, and doc/plots/tuning_tt.png came out byte-identical. The phase error reads
+0.1–0.4 ps above the whole form's at tt_025c: the held cycles start at the pump's balance, 0.1–0.4 ps from
+the loop's own static error, and drift toward it over the ten cycles.
