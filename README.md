@@ -156,7 +156,8 @@ The tests (pytest on the measurements, then `signoff run` on every configuration
     make test
 
 Longer runs, outside CI, each recorded in doc/design-notes.md when run: `make dcc-50 CORNER=ff_m40c` (the
-dcc bench over 50 mismatch seeds), `make loop-edges` (the loop locked near VL and near VH at ss_105c and
+dcc bench over 50 mismatch seeds), `make -j3 loop-whole` (the whole lock from 13 ps on transistors, every
+corner and N, with the steps after it), `make loop-edges` (the loop locked near VL and near VH at ss_105c and
 ff_m40c, N = 18), `make -j4 capture-range` (the loop from 20 to 70 ps of start error, tt_025c, N = 18),
 `make -j4 capture-corners` (from 40 to 70 ps at ss_105c and ff_m40c, N = 14 and 18; one run as
 `make cap-ss_105c-18-50`) and `make pll-settle` (PLL mode from a 2 % offset at ss_105c, N = 18, to the
@@ -164,6 +165,8 @@ hand-over). `make wireload` runs every bench at every corner at 0.15 and 0.30 fF
 doc/wire_loads.md, and `make crossings JOBS=2` runs each block's bench at the crossings of the ranges and
 writes doc/crossings.md. These targets print missed rows and do not stop on them. The PLL mode's design
 figures at each corner come from `python3 -m luarin.loopdesign --settle doc/pll_corners.csv`.
+`python3 -m luarin.pll_peaking doc/pll_corners.csv` gives the least PLL-mode peaking that each C2 allows, with
+and without the PLL-mode budget.
 
 The logic bench alone is `make logic`; `make logic-reset`, `make logic-case LOGIC_CASE=period_two`,
 `make logic-synth` (yosys) and `make logic-lint` (Verilator) serve while working on rtl/.
