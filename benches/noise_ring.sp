@@ -117,7 +117,7 @@ Rkmx kmx 0 1meg
 * run
 * ------------------------------------------------------------------------------
 .options method=trap rshunt={rshunt}
-.save v(xring.s1) v(xring.s2) v(xring.s4) v(xring.mx) v(fb) v(xring.vtn) v(xring.vpb)
+.save v(xring.s1) v(xring.s2) v(xring.s4) v(xring.mx) v(fb) v(xring.vtn) v(xring.vpb) i(vdr)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -126,6 +126,6 @@ if uic > 0
 else
   tran 0.5p $&tstop 0 $&tmax
 end
-wrdata ring.txt v(xring.s1) v(xring.s2) v(xring.s4) v(xring.mx) v(fb) v(xring.vtn) v(xring.vpb)
+wrdata ring.txt v(xring.s1) v(xring.s2) v(xring.s4) v(xring.mx) v(fb) v(xring.vtn) v(xring.vpb) i(vdr)
 .endc
 .end

@@ -22,6 +22,7 @@ DV = 0.010                 # K_VCO: central difference of +-10 mV
 K_TARGETS = (3.5e9, 4.0e9, 4.5e9)
 TRIM_MID = 32
 TEMPS = (-40.0, 105.0)     # the drift runs the bands in use at the other end too
+CWIRE_LAYOUT = 0.30e-15    # doubled wire loads, the stand-in for layout: band 0 at VL and band 15 at VH again
 
 # walk timing
 EDGE = 20e-12              # ramp of every code and control change
@@ -202,6 +203,17 @@ def other_temperature_header(rd):
     return path, temp, other
 
 
+def wire_header(rd, cwire):
+    """A copy of the corner header with every local net's wire load at cwire."""
+    text = Path(spice.corner_header()).read_text()
+    new, count = re.subn(r"^\.param\s+cwire\s*=\s*\S+", f".param cwire={cwire:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError(f"{spice.corner_header()}: no single .param cwire line")
+    path = rd / f"header_cwire_{cwire * 1e15:g}fF.spice"
+    path.write_text(new)
+    return path
+
+
 def hold_sweep(vdd):
     """The ring's starving current at every trim code, each settled for 1 ns or more."""
     gray = [n ^ (n >> 1) for n in range(64)]
@@ -309,6 +321,11 @@ def main():
     f_cold, f_hot = (f_here, f_other) if temp < other else (f_other, f_here)
     drift = (f_hot / f_cold - 1) * 100
 
+    # the range's ends again at doubled wire loads
+    segs = [band_segment(0, TRIM_MID, VL, 1.15 / f[0, 0], MARGIN), band_segment(15, TRIM_MID, VH, 1.15 / f[15, 2], MARGIN)]
+    r = walk("wire", segs, STEP_BANDS, CYCLES_BANDS, vdd, header=wire_header(rd, CWIRE_LAYOUT))
+    f_wire = [x[0] for x in r]
+
     # trim at the band nearest 4 GHz: every step from the starving currents through f(I); the checked steps
     # measured directly at 1 ps
     direct, fd = trim_walk(bt, 1 / f[bt, 1], ibias, vdd)
@@ -352,6 +369,8 @@ def main():
     for i, b in enumerate(kb):
         print(f"# drift band {b}, -40 -> 105 C at trim {TRIM_MID}: " +
               ", ".join(f"{drift[i, j]:+.2f} % at {WINDOW[j]:.2f} vdd" for j in range(3)))
+    print(f"# at {CWIRE_LAYOUT * 1e15:.2f} fF of wire load: band 0 at VL {f_wire[0] / 1e9:.4f} GHz, "
+          f"band 15 at VH {f_wire[1] / 1e9:.4f} GHz")
     for name, cpu, points in RUNS:
         print(f"# run {name}: {points} time points, {cpu:.1f} s cpu")
 
@@ -359,6 +378,8 @@ def main():
     spice.emit("fmin_ghz", f[0, 0] / 1e9)
     spice.emit("fmax_ghz", f[15, 2] / 1e9)
     spice.emit("overlap_min_pct", float(ov.min()))
+    spice.emit("fmin_wire_ghz", f_wire[0] / 1e9)
+    spice.emit("fmax_wire_ghz", f_wire[1] / 1e9)
     spice.emit("trim_step_max_pct", float(steps.max()))
     spice.emit("trim_step_min_pct", float(steps.min()))
     spice.emit("trim_conv_err_pct", max(abs(direct[k] - converted[k]) for k in pairs))

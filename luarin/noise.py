@@ -24,6 +24,7 @@ from luarin import loopdesign, ringwalk, spice
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 F_REF = 250e6
+K_B = 1.380649e-23
 BAND_LO, BAND_HI = 10e3, 125e6
 NOTE = ("estimate from ngspice .noise at the cycle's bias points and the ring's impulse sensitivity function "
         "(charge kicks in one transient); the reference is taken noiseless")
@@ -272,7 +273,7 @@ def kick_file(path, kicks, tstop):
     Path(path).write_text("".join(f"{t:.6e} {a:.6e}\n" for t, a in rows))
 
 
-NAMES = ["s1", "s2", "s4", "mx", "fb", "vtn", "vpb"]
+NAMES = ["s1", "s2", "s4", "mx", "fb", "vtn", "vpb", "idr"]
 
 
 def ring_run(r, name, band, vc, duration, kicks=None):
@@ -300,6 +301,20 @@ def ring_run(r, name, band, vc, duration, kicks=None):
     w = spice.read_wrdata(d / "ring.txt", NAMES)
     (d / "ring.txt").unlink()
     return w
+
+
+def ring_power(w, vdd, t_from):
+    """The ring's mean supply power (its own source vdr) over whole cycles of s2 after t_from."""
+    e = edges(w, "s2", vdd)
+    e = e[e > t_from]
+    if e.size < 3:
+        raise spice.SimulationError(f"ring power: {e.size} edges of s2 after {t_from * 1e9:.2f} ns")
+    return -ringwalk.mean_over(w["time"], w["idr"], e[0], e[-1]) * vdd
+
+
+def thermal_floor(p_ring, f0, df, temp_k):
+    """Thermal limit of a ring oscillator's phase noise, L(df) = 7.33 kT/P (f0/df)^2 (figure of merit 165 dB)."""
+    return 7.33 * K_B * temp_k / p_ring * (f0 / df) ** 2
 
 
 def edges(w, node, vdd, kind="rise"):
@@ -655,6 +670,12 @@ def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
     log(f"# stages alone: sigma_1 (white) {s1 * 1e15:.1f} fs; free-running L(1 MHz) white "
         f"{10 * np.log10(leeson_l(ring['p_white'], 1e6)):.1f} dBc/Hz, flicker "
         f"{10 * np.log10(leeson_l(ring['c_flicker'] / 1e6, 1e6)):.1f} dBc/Hz")
+    p_ring = ring_power(wr, r.vdd, r.t0 + T_KICK0 / 2)
+    floor = thermal_floor(p_ring, f0, 1e6, r.temp + 273.15)
+    l_free = leeson_l(ring["p_white"] + k2 * tw1, 1e6)
+    log(f"# free-running ring, white FM at 1 MHz: {10 * np.log10(l_free):.1f} dBc/Hz, the thermal floor of a ring of "
+        f"{p_ring * 1e3:.3f} mW at {f0 / 1e9:.3f} GHz {10 * np.log10(floor):.1f} dBc/Hz "
+        f"(7.33 kT/P (f0/df)^2): {10 * np.log10(l_free / floor):+.1f} dB above it")
     log(f"# tuning stage and bias referred to vctrl: white {math.sqrt(tw1) * 1e9:.1f} nV/rtHz at 1 MHz and "
         f"{math.sqrt(tw9) * 1e9:.1f} at 1 GHz, flicker {math.sqrt(tk1) * 1e9:.1f} nV/rtHz at 1 MHz; free-running "
         f"L(1 MHz) {10 * np.log10(leeson_l(k2 * (tw1 + tk1), 1e6)):.1f} dBc/Hz")
@@ -668,7 +689,8 @@ def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
     log(f"# dcc and buffer: {dcc['text']}")
     return {"rj_ps": total, "parts": parts, "f_hz": f_plot, "l_dbc_hz": {k: 10 * np.log10(v) for k, v in l_by.items()},
             "note": NOTE, "n": n, "f0_hz": f0, "kvco_hz_per_v": kvco, "g_c": g_c, "band": band, "vctrl_v": vc,
-            "sigma1_ps": s1 * 1e12, "isf": {"phase": ring["phase"].tolist(), "g": ring["g"].tolist()}}
+            "sigma1_ps": s1 * 1e12, "ring_power_w": p_ring, "floor_margin_db": float(10 * np.log10(l_free / floor)),
+            "isf": {"phase": ring["phase"].tolist(), "g": ring["g"].tolist()}}
 
 
 def smooth(f, l, f_out):

@@ -5,15 +5,15 @@
 .subckt bias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vdd vss
 
 * core
-Np1_0  p1_x0  pg   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ mirror of the core, 2-stack 1 fin: the unit I0 of every copy below
+Np1_0  p1_x0  pg   vdd  vdd  pmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}  $ mirror of the core, 2-stack 12 fins: 12 I0 in each branch, a fin of pg still carries the unit I0
 Cp1_w0  p1_x0  vss  {cwire}
-Np1_1  n1     pg   p1_x0  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Np2_0  p2_x0  pg   vdd    vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ diode, equal to the mirror
+Np1_1  n1     pg   p1_x0  vdd  pmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}
+Np2_0  p2_x0  pg   vdd    vdd  pmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}  $ diode, equal to the mirror: 12 times the current cuts the core's noise on pg 3.5x
 Cp2_w0  p2_x0  vss  {cwire}
-Np2_1  pg   pg   p2_x0  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nn1    n1   n1   vss    vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin
-Nn2    pg   n1   rs     vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ K = 4
-Rb   rs   vss  {13500*r_spread}  $ I0 about 5 uA at tt, rising 40-56 % from -40 to 105 C
+Np2_1  pg   pg   p2_x0  vdd  pmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}
+Nn1    n1   n1   vss    vss  nmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}  $ 12 fins, 1 fin a unit
+Nn2    pg   n1   rs     vss  nmos_lvt  nfin=48  delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}  $ K = 4
+Rb   rs   vss  {1125*r_spread}  $ 13.5 kOhm / 12: I0 about 5 uA a unit at tt, rising 40-56 % from -40 to 105 C
 
 * start-up
 * st is pulled high by a weak stack while n1 is low, and Nnst then pulls pg down into n1 until n1 conducts.
@@ -25,7 +25,7 @@ Npst_2  pst_x2  vss  pst_x1  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_si
 Cpst_w2  pst_x2  vss  {cwire}
 Npst_3  st   vss  pst_x2  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 Nnsn    st   n1   vss     vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ pulls st low once n1 carries current
-Nnst    n1   st   pg      vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
+Nnst    n1   st   pg      vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 4 fins for the 12-unit core
 
 * fixed outputs
 Npcp_0  pcp_x0  pg   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ ibcp = 2 I0, pump
@@ -47,25 +47,29 @@ Cpcm_w0  pcm_x0  vss  {cwire}
 Npcm_1  ibcmp  pu   pcm_x0  vdd  pmos_lvt  nfin=9  delvtrand={mc*agauss(0,vt_sigma/sqrt(9),1)}
 
 * ring current: a mix that holds the ring's frequency over temperature
-* I0 rises 40-56 % from -40 to 105 C and a pmos held on falls about 6 %; one fin of each gives a mix that
-* rises 2.7 % at every corner, which the ring's own slowing hot needs (drift at fixed codes 2.0-3.3 %).
-Npmx_0  pmx_x0  pg   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ I0 copy
+* I0 rises 40-56 % from -40 to 105 C and a pmos held on falls about 6 %; eight fins of each: the mix runs
+* at 2x ibias into pt, so no step multiplies its noise (was 3.5x). ibias rises 0.4 % from -40 to 105 C at tt
+* (4.0 % with the old 285-fin base): drift at fixed codes -2.8..+2.3 % at the corners, +6.5 % at most at
+* ff devices on 0.665 V, where the held-on pmos still sets the mix's temperature coefficient.
+Npmx_0  pmx_x0  pg   vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ 8 I0
 Cpmx_w0  pmx_x0  vss  {cwire}
-Npmx_1  nm      pg   pmx_x0  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Npct_0  pct_x0  vss  vdd     vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ held on, 2-stack 1 fin: about 15 uA at tt
+Npmx_1  nm      pg   pmx_x0  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
+Npct_0  pct_x0  vss  vdd     vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ held on, 2-stack 8 fins: about 130 uA at tt
 Cpct_w0  pct_x0  vss  {cwire}
-Npct_1  nm      vss  pct_x0  vdd  pmos_lvt  nfin=1   delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Nnmd    nm      nm   vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ mix diode
-Nnmm    pt      nm   vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nptd_0  ptd_x0  pt   vdd     vdd  pmos_lvt  nfin=81  delvtrand={mc*agauss(0,vt_sigma/sqrt(81),1)}  $ trim line diode, 81 fins: a fin on pt carries the mix / 81
+Npct_1  nm      vss  pct_x0  vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
+Nnmd    nm      nm   vss     vss  nmos_lvt  nfin=32   delvtrand={mc*agauss(0,vt_sigma/sqrt(32),1)}   $ mix diode, 32 fins: nm at 0.34 V as with 4 fins at 1/8 the current, pct's drain unchanged
+Nnmm    pt      nm   vss     vss  nmos_lvt  nfin=32   delvtrand={mc*agauss(0,vt_sigma/sqrt(32),1)}
+Nptd_0  ptd_x0  pt   vdd     vdd  pmos_lvt  nfin=122  delvtrand={mc*agauss(0,vt_sigma/sqrt(122),1)}  $ trim line diode, 122 fins: a fin on pt carries the mix / 122, 5x a fin of old
 Cptd_w0  ptd_x0  vss  {cwire}
-Nptd_1  pt   pt   ptd_x0  vdd  pmos_lvt  nfin=81  delvtrand={mc*agauss(0,vt_sigma/sqrt(81),1)}
+Nptd_1  pt   pt   ptd_x0  vdd  pmos_lvt  nfin=122  delvtrand={mc*agauss(0,vt_sigma/sqrt(122),1)}
 
-* ibias = (285 + code) fins on pt
-* 285 fins of base put one code at 0.32 % of ibias at code 32, 0.15-0.24 % of f.
-Npbs_0  pbs_x0  pt   vdd  vdd  pmos_lvt  nfin=285  delvtrand={mc*agauss(0,vt_sigma/sqrt(285),1)}  $ base
+* ibias = base + code units on ptu
+* 57 base fins at 5x the current density of a unit: moderate inversion cuts their noise 20 %; the base is
+* the 285 units of old, so one code stays at 0.32 % of ibias at code 32, 0.15-0.24 % of f. Denser (29 fins)
+* lost 7 % of ibias at ss 105 C, where the pair has 0.18 V across it.
+Npbs_0  pbs_x0  pt   vdd  vdd  pmos_lvt  nfin=57  delvtrand={mc*agauss(0,vt_sigma/sqrt(57),1)}  $ base, about 285 units
 Cpbs_w0  pbs_x0  vss  {cwire}
-Npbs_1  ibias  pt   pbs_x0  vdd  pmos_lvt  nfin=285  delvtrand={mc*agauss(0,vt_sigma/sqrt(285),1)}
+Npbs_1  ibias  pt   pbs_x0  vdd  pmos_lvt  nfin=57  delvtrand={mc*agauss(0,vt_sigma/sqrt(57),1)}
 
 * trim unit line
 * The ring runs less starved hot, where a code moves f less: the units take 40 % of their current from I0, so
@@ -73,9 +77,9 @@ Npbs_1  ibias  pt   pbs_x0  vdd  pmos_lvt  nfin=285  delvtrand={mc*agauss(0,vt_s
 Npuc_0  puc_x0  pg   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ I0 copy
 Cpuc_w0  puc_x0  vss  {cwire}
 Npuc_1  nu2     pg   puc_x0  vdd  pmos_lvt  nfin=1   delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
-Npup_0  pup_x0  pt   vdd     vdd  pmos_lvt  nfin=28  delvtrand={mc*agauss(0,vt_sigma/sqrt(28),1)}  $ pt copy
+Npup_0  pup_x0  pt   vdd     vdd  pmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ pt copy: 6 fins at 5x density for the 28 of old
 Cpup_w0  pup_x0  vss  {cwire}
-Npup_1  nu2     pt   pup_x0  vdd  pmos_lvt  nfin=28  delvtrand={mc*agauss(0,vt_sigma/sqrt(28),1)}
+Npup_1  nu2     pt   pup_x0  vdd  pmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
 Nnud2   nu2     nu2  vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Nnum2   ptu     nu2  vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Nptu_0  ptu_x0  ptu  vdd     vdd  pmos_lvt  nfin=48  delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}  $ a fin on ptu carries about what a fin on pt does cold
