@@ -77,22 +77,32 @@ _STEPPING = re.compile(r"^Note: .*stepping|^Warning: .*stepping", re.IGNORECASE)
 def log_failures(text):
     """Lines of an ngspice log that void the run.
 
-    A 'singular matrix' warning met while an operating point is being stepped (gmin or source stepping) is
-    not a failure when the line that follows it (past blank lines and further singular-matrix warnings) says
-    that the stepping completed: the solver recovered and the operating point stands. Met anywhere else, or
-    followed by anything else, it is.
+    A 'singular matrix' warning met on the way to an operating point is not a failure when the lines that
+    follow it (past blank lines and further singular-matrix warnings) are stepping notes (gmin or source
+    stepping started or failed) that end in one saying a stepping completed: the solver recovered and the
+    operating point stands. Met anywhere else, or followed by anything else, it is.
     """
     lines = text.splitlines()
     bad = []
     for i, ln in enumerate(lines):
         if not _FATAL.search(ln) or _BENIGN.search(ln):
             continue
-        if "singular matrix" in ln.lower():
-            nxt = next((x for x in lines[i + 1:] if x.strip() and "singular matrix" not in x.lower()), "")
-            if _STEPPING.search(nxt) and "completed" in nxt.lower():
-                continue
+        if "singular matrix" in ln.lower() and _recovered(lines[i + 1:]):
+            continue
         bad.append(ln)
     return bad
+
+
+def _recovered(rest):
+    """The lines after a singular-matrix warning are stepping notes ending in a completed stepping."""
+    for x in rest:
+        if not x.strip() or "singular matrix" in x.lower():
+            continue
+        if not _STEPPING.search(x):
+            return False
+        if "completed" in x.lower():
+            return True
+    return False
 
 
 def run(deck_text, workdir, name, timeout_s=None, expect=()):

@@ -82,9 +82,9 @@ Cpup_w0  pup_x0  vss  {cwire}
 Npup_1  nu2     pt   pup_x0  vdd  pmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}
 Nnud2   nu2     nu2  vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Nnum2   ptu     nu2  vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nptu_0  ptu_x0  ptu  vdd     vdd  pmos_lvt  nfin=48  delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}  $ a fin on ptu carries about what a fin on pt does cold
+Nptu_0  ptu_x0  ptu  vdd     vdd  pmos_lvt  nfin=55  delvtrand={mc*agauss(0,vt_sigma/sqrt(55),1)}  $ 55 fins: a unit is 1/55 of nu2's current, so the largest code step is 0.24 % of f (48 fins: 0.276 % at tt 105 C)
 Cptu_w0  ptu_x0  vss  {cwire}
-Nptu_1  ptu  ptu  ptu_x0  vdd  pmos_lvt  nfin=48  delvtrand={mc*agauss(0,vt_sigma/sqrt(48),1)}
+Nptu_1  ptu  ptu  ptu_x0  vdd  pmos_lvt  nfin=55  delvtrand={mc*agauss(0,vt_sigma/sqrt(55),1)}
 
 * trim sources
 * t0, t1 and t2 add 1, 2 and 4 fins; t5 t4 t3 decode to a thermometer of seven 8-fin segments (segment k on

@@ -21,6 +21,22 @@ def test_singular_matrix_during_stepping_that_completes_is_not_a_failure():
     assert spice.log_failures(log) == []
 
 
+def test_singular_matrix_before_a_stepping_that_completes_is_not_a_failure():
+    # the first Newton attempt of the ring bench's hold deck at ss devices, -40 C
+    log = (OP_HEAD + "Warning: singular matrix:  check node xbias.pcp_x0\n\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+    assert spice.log_failures(log) == []
+
+
+def test_singular_matrix_before_steppings_that_all_fail_is_a_failure():
+    log = (OP_HEAD + "Warning: singular matrix:  check node xbias.pcp_x0\n"
+           "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting source stepping\nWarning: source stepping failed\nError: Transient op failed\n")
+    bad = spice.log_failures(log)
+    assert any("singular matrix" in x for x in bad)
+
+
 def test_singular_matrix_followed_by_failed_stepping_is_a_failure():
     log = (OP_HEAD + "Note: Starting dynamic gmin stepping\n"
            "Warning: singular matrix:  check node n.x1.a\n"
