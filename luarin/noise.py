@@ -56,11 +56,12 @@ REPLICA = ("n.xring.nnrv", "n.xring.nprd")
 # 1 Tohm to ground); each tie to ground carries 4kT/rshunt of noise at most, 1.6e-30 A^2/Hz at 10 Gohm.
 TUNE_RSHUNT = (1e12, 1e11, 1e10)
 
-# band and vctrl (fraction of vdd) to start from, near N x 250 MHz: the ring bench's tables at tt, five
-# bands a GHz up from the 3.5 GHz presets of the injection bench elsewhere
-PRESET = {"tt_025c": {14: (6, 0.46), 18: (11, 0.46)},
-          "ss_105c": {14: (11, 0.39), 18: (15, 0.50)},
-          "ff_m40c": {14: (3, 0.51), 18: (8, 0.45)}}
+# band and vctrl (fraction of vdd) to start from, near N x 250 MHz: the band whose vmid frequency is nearest,
+# as the loop's band search and the model's lock point take it, from the ring bench's tables at the corner's
+# temperature (signoff sim of the ring bench: tt_025c on the trim of commit 287883c, ss_105c and ff_m40c on commit 7d5ca08)
+PRESET = {"tt_025c": {14: (7, 0.47), 18: (11, 0.47)},
+          "ss_105c": {14: (11, 0.48), 18: (14, 0.52)},
+          "ff_m40c": {14: (1, 0.50), 18: (7, 0.46)}}
 VL, VH = 0.30, 0.60
 
 # MDLL time series
