@@ -210,8 +210,9 @@ def mdll_phase_noise(increment_psd, n, g, f_ref=F_REF, ref_cycles=REF_CYCLES, se
 
 # ---------------------------------------------------------------------------------------------- decks
 
-def header_text(corner):
-    """The corner's header as signoff writes it, from the locked rows (for runs outside signoff)."""
+def header_text(corner, params=()):
+    """The corner's header as signoff writes it, from the locked rows (for runs outside signoff); params:
+    (name, value) pairs that replace the corner's own, as signoff's --at does (cwire=0.3e-15)."""
     limits = tomllib.loads((ROOT / "signoff" / "mdll.limits.toml").read_text())
     row = next((c for c in limits["corner"] if c["name"] == corner), None)
     if row is None:
@@ -219,7 +220,12 @@ def header_text(corner):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / f"asap7/models/ngspice/7nm_{row['process'].upper()}.pm"
     lines = [f"* {corner}", f".include {models}", ".option seed=1", f".temp {row['temp']}",
              f".param vdd={row['vdd']}"]
-    lines += [f".param {k}={v}" for k, v in row["params"].items()]
+    values = dict(row["params"])
+    for k, v in params:
+        if k not in values:
+            raise SystemExit(f"corner {corner} has no parameter {k}")
+        values[k] = v
+    lines += [f".param {k}={v}" for k, v in values.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -856,15 +862,25 @@ def main(argv=None):
     ap.add_argument("--out", help="work folder (build/noise/CORNER by default; SIGNOFF_DIR under signoff)")
     ap.add_argument("--plot", help="PNG of L(f) by source")
     ap.add_argument("--kick-fc", type=float, default=KICK_Q * 1e15, help="ISF kick charge, fC (linearity runs)")
+    ap.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                    help="a corner parameter in place of the corner's own (cwire=0.3e-15); outside signoff only")
     a = ap.parse_args(argv)
+    params = []
+    for s in a.param:
+        k, sep, v = s.partition("=")
+        if not sep or not k or not v:
+            ap.error(f"--param {s}: not NAME=VALUE")
+        params.append((k, v))
     KICK_Q = a.kick_fc * 1e-15
     t_start = time.time()
     ns = a.n or [14, 18]
     if os.environ.get("SIGNOFF_HEADER"):
+        if params:
+            ap.error("--param is for runs outside signoff (signoff sets the corner's parameters itself)")
         header, netlist = spice.corner_header(), spice.cells_netlist()
         work = Path(spice.env("SIGNOFF_DIR"))
     else:
-        header, netlist = header_text(a.corner), cells_text()
+        header, netlist = header_text(a.corner, params), cells_text()
         work = Path(a.out or ROOT / "build" / "noise" / a.corner)
     commit = os.popen(f"git -C {ROOT} rev-parse --short HEAD 2>/dev/null").read().strip() or "unknown"
     if os.popen(f"git -C {ROOT} status --porcelain -- luarin benches spice 2>/dev/null").read().strip():
@@ -881,7 +897,8 @@ def main(argv=None):
     spice.emit("rj_ps", worst(results)["rj_ps"], "{:.4f}")
     if a.plot:
         plot(results, a.plot, f"MDLL phase noise by source, estimate (.noise and ISF, reference noiseless): "
-                              f"python3 -m luarin.noise --corner {a.corner}, tree of commit {commit}")
+                              f"python3 -m luarin.noise --corner {a.corner}"
+                              + "".join(f" --param {k}={v}" for k, v in params) + f", tree of commit {commit}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.emit("wall_s", time.time() - t_start, "{:.1f}")
     spice.emit("cpu_s", ru.ru_utime + ru.ru_stime, "{:.1f}")

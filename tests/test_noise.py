@@ -192,3 +192,19 @@ def test_cap_outliers():
     # either order of the points
     y2, count2 = noise.cap_outliers(x[::-1])
     assert count2 == 1 and y2[1, 0] == pytest.approx(2e-24)
+
+
+def test_header_params_replace_the_corners_own():
+    text = noise.header_text("tt_025c", [("cwire", "0.3e-15")])
+    assert ".param cwire=0.3e-15" in text and text.count(".param cwire") == 1
+
+
+def test_header_refuses_a_parameter_the_corner_lacks():
+    with pytest.raises(SystemExit):
+        noise.header_text("tt_025c", [("nokit_param", "1")])
+
+
+def test_thermal_floor_of_a_ring():
+    # 7.33 kT/P (f0/df)^2 at 0.4 mW, 3.5 GHz, 1 MHz, 300 K: -90.3 dBc/Hz
+    l = noise.thermal_floor(0.4e-3, 3.5e9, 1e6, 300.0)
+    assert abs(10 * math.log10(l) + 90.3) < 0.1
