@@ -16,6 +16,7 @@ T_END = 400e-9              # the deck's ramp run
 OUTS = ["ibias", "ibcp", "ibdcc", "ibcmp"]
 START_ERR_PCT = 10          # end of the ramp run against the operating point
 I_ZERO = 0.5e-6             # an operating point below this is the zero-current state
+R_SUP = 10.0                # the deck's rsup, from vsup to vdd
 
 
 def main():
@@ -30,10 +31,12 @@ def main():
     ok = 1
     for c in CODES:
         op = spice.read_wrdata(rd / f"op{c}.txt", OUTS + ["isup", "vdd"])
-        if abs(op["vdd"][-1] - vdd) > 0.01 * vdd:
+        v_node = vdd + op["isup"][-1] * R_SUP     # i(vsup) is negative while the supply sources current
+        if abs(op["vdd"][-1] - v_node) > 0.01 * vdd:
             # an operating point without a solution can come back with the supply node at 0 V: no figure
             raise spice.SimulationError(f"operating point at code {c} did not converge: vdd node at "
-                                        f"{op['vdd'][-1]:.4g} V, not {vdd:.4g} V")
+                                        f"{op['vdd'][-1]:.4g} V, not {v_node:.4g} V ({vdd:.4g} V less "
+                                        f"{-op['isup'][-1] * 1e3:.3g} mA through {R_SUP:g} ohm)")
         tr = spice.read_wrdata(rd / f"ramp{c}.txt", OUTS + ["vdd"])
         if tr["time"][-1] < 0.999 * T_END:
             raise spice.SimulationError(f"ramp run at code {c} stopped at {tr['time'][-1]:.3g} s")

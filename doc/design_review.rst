@@ -3,7 +3,8 @@ luarin-mdll design review table
 =============================================================================
 
 Every finding of the plan's design review (R1–R12), of the second review of the plan (S1–S5), of the
-review of the first loop (L1–L7) and of the review of the repaired loop (T1–T5), with its failing case,
+review of the first loop (L1–L7), of the review of the repaired loop (T1–T5) and of the review of the built
+design (U1–U5 and its note on the jitter estimate, J), with its failing case,
 severity, the fix or the reason for none, and the test or run that covers it. "Open" items stand in
 ``signoff/pending``. Runs are
 ``signoff sim signoff/mdll.toml BENCH --corner CORNER`` unless another command is named; figures from CI
@@ -245,4 +246,54 @@ a budget fails), low (a hand-off or a record).
        1.16 % (ss_105c, mean over the plan's 0.5 %), 0.180 / 0.457 / 1.57 % (ff_m40c, sigma over 0.43 %);
        the duty row 0.55 / 0.79 / 0.91 % in the CI run of commit 1eca6f5; dcc_sigma in signoff/pending
      - ``make dcc-50 CORNER=ff_m40c``, ``tt_025c``, ``ss_105c``; dcc bench duty row
-
+   * - U1
+     - The top band had no room for layout at the slow corner
+     - ss_105c, 105 °C, band 15 at VH: 4.68 GHz at 0.15 fF, 4.16 GHz at 0.30 fF; the loop at ss_105c, N = 18
+       did not lock at doubled loads; band 0 at VL at ff, 105 °C 3.43 GHz
+     - high
+     - the ring scaled against its wire loads: stages, band switches, mux and conditioner twice the size,
+       band unit 1.46 fF, tuning stage and starving current 1.84 times. Band 0 at VL at most 3.044 GHz and
+       band 15 at VH at least 5.060 GHz at 0.15 fF (2.850 and 4.729 GHz at 0.30 fF), overlap 44.0 % or
+       more, ring 0.40–0.42 mW at tt; the loop at ss_105c, N = 18 at 0.30 fF: see doc/wire_loads.md
+     - ring bench rows range_low_room, range_high_room, range_low_wire, range_high_wire and
+       band_overlap_room at every corner and both ends; ``make wireload`` (doc/wire_loads.md)
+   * - U2
+     - The window comparator's low side was dead under mismatch at ss_105c, and no CI row ran it
+     - wincmp bench at ss_105c, seed 1: lo never trips over vctrl 0.166–0.432 V
+     - high
+     - open: the next step (every block at every allowed condition)
+     - wincmp project rows (pending)
+   * - U3
+     - The spur at ff_m40c, N = 18 held only on the worst of ten seeds
+     - −35.9 dBc with a 2.62 ps worst shift; about −35 to −32.5 dBc at 3 σ
+     - medium
+     - open: pump balance is a later step (−35.7 dBc on the scaled ring, make wireload)
+     - a 50-seed run of the static-offset decks at ff_m40c, N = 18 (pending)
+   * - U4
+     - The corrector gave no clock at ss, −40 °C, 0.665 V
+     - crossings report: seed 1, 4.5 GHz, 60 % input, no rising edge at ck_out
+     - high
+     - open: the next step (every block at every allowed condition)
+     - dcc bench at ss, −40 °C, 0.665 V as a row (pending; ``make crossings``)
+   * - U5
+     - The ramp row could not fail as run, the drift at the crossings was out of budget, and the
+       agreement rows could not see a slow model
+     - drift at fixed codes 8.1 % at ff, 105 °C, 0.665 V and 5.75 % at ss with R and C −15 %; model g_c 0.7
+       of the transistors'
+     - high
+     - drift at the crossings open after three recorded attempts: 6.50 % and the ss low-RC figure in
+       signoff/pending (the held-on pmos of the ring current mix has Vsg = vdd; a supply-independent
+       CTAT reference is the fix, not built); the ramp and the model's gains are a later step
+     - ring bench rows ring_drift_ff_low_supply and ring_drift_ss_low_rc (pending); model ramp rows
+   * - J
+     - The jitter estimate stood at 3.98 ps against 4 ps, the starving lines' noise about seven times a
+       ring's thermal floor
+     - ss_105c, N = 14: 3.98 ps, 3.6 ps of it the ring's white noise; tuning stage and bias 190–200 nV/√Hz
+       at vctrl
+     - high
+     - the bias core at twelve times the current, the ring current mix at twice ibias with no multiplying
+       step, the trim base at five times the density: 94–102 nV/√Hz at vctrl. rj 2.011 / 2.279 / 1.664 ps
+       at tt / ss / ff (0.15 fF, N = 14) and 1.922 / 2.235 / 1.677 ps at 0.30 fF; the free-running ring
+       14.6–17.9 dB over its thermal floor; figure of merit −232.8 dB at tt (−229.3 before)
+     - model bench rows jitter, jitter_stretch and jitter_budget (2.5 ps); ``python3 -m luarin.noise``
+       with and without ``--param cwire=0.3e-15`` (design notes, step 4)

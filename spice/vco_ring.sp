@@ -41,7 +41,7 @@ Cwnptd_x2  nptd_x2  vss  {cwire}
 
 * tuning stage: degenerated pair, vctrl against vrf
 * One tail a side with Rdeg between the sources: no bias current crosses Rdeg, which saves 60 mV of the
-* tails' headroom at ss -40 C. Rdeg sets the slope (about 45 uA/V) well inside the pair's linear range, so
+* tails' headroom at ss -40 C. Rdeg sets the slope (about 85 uA/V) well inside the pair's linear range, so
 * the window spans only 0.4..0.6 of the tail and the slope hardly moves with temperature.
 * pmos_slvt: the pair's sources sit at vrf + Vsg, and an lvt pair left its tails under 0.1 V at ss -40 C.
 Rrf1  vdd  vrf  {3.3k*r_spread}  $ vrf = 0.45 vdd; 1.5 kohm source: settles in ps, 5 nV/rtHz
@@ -54,7 +54,7 @@ Nptr_0  sr       ptd  nptr_x0  vdd  pmos_lvt  nfin=118  delvtrand={mc*agauss(0,v
 Nptr_1  nptr_x0  ptd  nptr_x1  vdd  pmos_lvt  nfin=118  delvtrand={mc*agauss(0,vt_sigma/sqrt(118),1)}
 Nptr_2  nptr_x1  ptd  nptr_x2  vdd  pmos_lvt  nfin=118  delvtrand={mc*agauss(0,vt_sigma/sqrt(118),1)}
 Nptr_3  nptr_x2  ptd  vdd      vdd  pmos_lvt  nfin=118  delvtrand={mc*agauss(0,vt_sigma/sqrt(118),1)}
-Rdeg  sl   sr   {10.8696k*r_spread}  $ K_VCO/f 0.55-0.96 /V over the corners
+Rdeg  sl   sr   {10.8696k*r_spread}  $ K_VCO/f 0.63-1.02 /V over the corners (mean of the bands in use)
 Npl  vss  vctrl  sl   vdd  pmos_slvt  nfin=353  delvtrand={mc*agauss(0,vt_sigma/sqrt(353),1)}
 Npr  vtn  vrf    sr   vdd  pmos_slvt  nfin=353  delvtrand={mc*agauss(0,vt_sigma/sqrt(353),1)}  $ f rises with vctrl: this side takes more
 Ndp  vtn  vtn    vss  vss  nmos_lvt   nfin=8    delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}    $ output diode: each 8-fin starver copies it 1:1

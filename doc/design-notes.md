@@ -1114,3 +1114,108 @@ ring, dcc, div, bias, fcnt, model, logic and flow rows read as in the CI run of 
 benches' move to plain decks, and doc/plots/tuning_tt.png came out byte-identical. The phase error reads
 0.1–0.4 ps above the whole form's at tt_025c: the held cycles start at the pump's balance, 0.1–0.4 ps from
 the loop's own static error, and drift toward it over the ten cycles.
+
+## Step 4: the ring for layout and noise (issue of the ring for layout and noise; review U1 and its jitter note)
+
+Every figure here is schematic. Bench runs are `signoff sim` runs named by the commit whose tree they ran
+on; `make wireload` is `signoff sim -j 6` of the loop, ring, dcc, div, bias and fcnt benches at 0.15 fF and
+again with `--at cwire=0.3e-15` (tree of commit 53fd7e0, doc/wire_loads.md). The noise figures are
+`python3 -m luarin.noise --corner C` (0.15 fF) and the same with `--param cwire=0.3e-15`, on the trees of
+commits c6b44e9 (tt_025c at 0.15 fF, which drew doc/plots/phase_noise.png) and 53fd7e0 (the others).
+
+### Scaling the ring against its wire loads (U1)
+- **The choice.** The ring before lost 11–12 % of f at the ends of its range to 0.15 fF more wire on each
+  local net (doc/wire_loads.md of commit 94d4c84). The stages, band switches, mux and ref conditioner are twice their old size,
+  the band capacitors grow to a unit of 1.46 fF (1.31 fF drawn plus its net's wire), and the tuning stage
+  and starving current grow 1.84 times: tails 64 → 118 fins, pair 192 → 353 fins of slvt, Rdeg 20 → 10.87 kΩ,
+  the tail diode 128 → 236 fins and its copy of ibias 16 → 29 fins. Doubled wire loads now cost 6–7 % of f at
+  the ends. Bit 3 carries 1.41 units a node, so that with the lower bits' off switches it steps as eight.
+- **Range, ring bench (make wireload, tree of commit 53fd7e0).** Band 0 at VL and band 15 at VH:
+
+  | corner, temperature | 0.15 fF (GHz) | 0.30 fF (GHz) | overlap (%) |
+  |---|---|---|---|
+  | tt_025c, −40 / 105 °C | 2.174–6.442 / 2.243–6.252 | 2.039–6.086 / 2.100–5.882 | 50.1 / 44.0 |
+  | ss_105c, −40 / 105 °C | 1.539–5.223 / 1.585–5.060 | 1.444–4.899 / 1.485–4.729 | 51.8 / 45.9 |
+  | ff_m40c, −40 / 105 °C | 2.969–7.649 / 3.044–7.422 | 2.785–7.280 / 2.850–7.032 | 51.5 / 45.7 |
+
+  The hard ends: band 0 at VL at ff, 105 °C is 3.044 GHz (4.4 % inside the 3.18 GHz of room, 18.6 % under
+  3.5 GHz at 0.30 fF); band 15 at VH at ss, 105 °C is 5.060 GHz (2.2 % over 4.95 GHz, 5.1 % over 4.5 GHz at
+  0.30 fF). The overlap (44.0 % at least) was spent on neither end. K_VCO/f, the mean over the bands in use,
+  is 0.63–1.02 /V.
+- **Power.** The ring with its tuning stage draws 0.404 / 0.419 mW at tt_025c (−40 / 105 °C; 0.258 / 0.271
+  before), the bias block 0.416–0.456 mW in the ring bench (the 12-times core below), and the whole macro
+  locked 1.302 / 1.354 mW (loop bench, N = 14 / 18, 0.873 / 0.923 mW before), inside the plan's 3 mW.
+
+### The starving lines' noise (the review's jitter note)
+- **Where it came from.** The estimate put 2.8–3.5 ps of the 3.1–4.0 ps in the tuning stage and bias, referred
+  to vctrl 190–200 nV/√Hz: the β-multiplier's core at one fin a branch (its noise on pg reaches every copy),
+  the ring current mix multiplied 3.5 times on its way to pt, and the base of the trim line at weak-inversion
+  density.
+- **The fix.** The core runs twelve times the current (every device ×12, Rb 13.5 kΩ → 1125 Ω, a fin of pg
+  still carries the unit I0): its noise on pg falls 3.5 times. The mix is eight fins of I0 and eight of the
+  held-on pmos (Nnmd and Nnmm 32 fins), running at twice ibias into pt, so no step multiplies its noise. The
+  trim line's diode is 122 fins and the base 57 fins at five times a unit's density (moderate inversion cuts
+  its noise 20 %; 29 fins lost 7 % of ibias at ss 105 °C). Referred to vctrl the tuning stage and bias now
+  read 94–102 nV/√Hz white at every corner. The bias's ibias rises 0.4 % from −40 to 105 °C at tt (4 % before).
+- **Trim units.** With the new base, 48 fins on ptu made the largest step 0.276 % at tt, 105 °C (row
+  0.25 %); 55 fins give 0.240 % (commit 287883c) and the reach stays 5.60–5.83 % at every corner.
+- **Jitter (rms ps over 10 kHz–125 MHz, N = 14 / 18).** By source at 0.15 fF, and the total at 0.30 fF:
+
+  | corner | ring stages white | tuning and bias white | flicker | vctrl | dcc_buffer | rj at 0.15 fF | rj at 0.30 fF |
+  |---|---|---|---|---|---|---|---|
+  | tt_025c | 0.69 / – | 1.87 / – | 0.23 / 0.23 | 0.071 / 0.071 | 0.089 / 0.078 | 2.011 / 2.005 | 1.922 / 1.958 |
+  | ss_105c | 0.93 / 1.01 | 2.06 / 1.78 | 0.23 / 0.21 | 0.084 / 0.074 | 0.143 / 0.137 | 2.279 / 2.062 | 2.235 / 1.895 |
+  | ff_m40c | 0.56 / 0.56 | 1.55 / 1.57 | 0.20 / 0.20 | 0.064 / 0.065 | 0.055 / 0.048 | 1.664 / 1.683 | 1.677 / 1.609 |
+
+  The tt_025c figures at N = 18 by part were not kept (its run folder was lost with the host's restart); its
+  ring_white is 1.990 ps (the plot). Against the last step: the ring's white part at tt, N = 14 fell from
+  3.64 to 2.00 ps (tuning and bias 1.87 ps, stages 0.69 ps) and the total from 3.67 to 2.01 ps; the worst
+  corner from 3.98 to 2.28 ps (ss_105c). Every corner is inside the 2.5 ps budget at 0.15 fF and the 3 ps
+  stretch at 0.30 fF; at 0.30 fF K_VCO falls 4–9 % and the tuning noise with it, so the totals fall a little.
+- **Against physics.** For the ring free-running, the estimate's white FM at 1 MHz lies above the thermal
+  limit of a ring at its power, L ≥ 7.33·kT/P·(f0/Δf)² (a figure of merit of 165 dB): +16.9 / +16.8 dB at
+  tt_025c (0.400 mW, −73.5 against −90.3 dBc/Hz at 3.5 GHz), +15.5 / +14.6 dB at ss_105c (0.286 mW), +17.8 /
+  +17.8 dB at ff_m40c (0.573 mW). The stages alone lie 8–9 dB above it (ff_m40c: −84.2 against −93.0 dBc/Hz).
+- **Figure of merit.** 10·log10(σ²·P / 1 mW) at tt, N = 14: 2.011 ps at 1.302 mW gives −232.8 dB, against
+  −229.3 dB (3.67 ps at 0.873 mW). The README prints the figure from its CI run.
+
+### Drift at the crossings (T3, U5): three attempts, both rows open
+The project rows ring_drift_ff_low_supply (the ff_m40c corner at 105 °C and 0.665 V) and ring_drift_ss_low_rc
+(ss_105c with R and C ×0.85) run in CI. At the corners the drift at fixed codes is 2.12–2.76 % (make
+wireload: tt 2.13, ss 2.76, ff 2.29 %).
+- **Attempt 1, a first mix on the scaled ring** (sizes not kept): +9.6 % at ff, 105 °C, 0.665 V.
+- **Attempt 2, the mix as built** (above): +6.50 % at ff, 105 °C, 0.665 V (band 5 at VL; make wireload) and
+  6.30 % at ss with R and C ×0.85 (ring bench on the tree of commit 7d5ca08), against 8.10 and 5.75 % on the
+  ring before.
+- **Attempt 3, the bias core's pmos at slvt** (a helper's tree on commit 7d5ca08, not merged): the core, its
+  copies and the mix's I0 branch on pmos_slvt at half the density lift pg 60–80 mV, so Nn2 keeps 0.13 V
+  across it at ss 105 °C with R ×0.85 (at lvt it has 78 mV there, and I0 rises 18 % instead of 42 %). The ss
+  low-RC crossing then reads 3.43 % (met), but ff, 105 °C, 0.665 V reads +7.7 %, the largest trim step
+  0.273 % (row 0.25 %), and I0 moves 13–22 %, and with it every block fed from pg. Two variants in scratch
+  DC runs (ibias from −40 to 105 °C, the ring held): the held-on device at slvt, 3–4 fins, gate at vss, moved
+  ibias's rise at ff on 0.665 V by about +3.8 points (the wrong way; +3.1 % as built); an slvt mirror on pg in its place (k = 32) gave
+  +10.8 % at ff and −3.6 % at ss.
+- **Cause.** The held-on pmos has Vsg = vdd, so the mix's temperature balance moves with the supply, and the
+  core's nmos loses its headroom hot with low R. A mix that holds needs a supply-independent CTAT reference
+  (a Vgs/R self-biased source with start-up) in place of the held-on device. Not built at this step: both
+  rows stand in signoff/pending with these figures.
+
+### The loop on the new ring
+make wireload at 0.15 fF (tree of commit 53fd7e0): every loop row met at every corner and N. g_c 0.222–0.314,
+g_p 0.007–0.079, bw_fit 9.3–15.0 MHz, phase error 2.19–4.21 ps (ff_m40c, N = 18 the worst), spur −35.7 to
+−42.9 dBc (ff_m40c, N = 18 meets its row by 0.7 dB), agreement 8.9–14.8 % (phase) and 5.4–10.0 % (frequency),
+trim peak 8.7–10.5 ps. K_VCO at the bands in use is 2.27–4.27 GHz/V at vmid, and doc/pll_corners.csv
+carries it with the pump's I_cp in PLL mode (8.43 / 8.26 / 8.80 µA at tt / ss / ff, pump bench, tree of
+commit 53fd7e0) and the new worst band residual (9.67 % between bands 14 and 15 at ss, −40 °C: 5.6 %). PLL
+mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, section 6).
+
+### Found on the way
+- **A singular matrix before a completed stepping voided good runs.** On the scaled ring, ngspice warned of a
+  singular matrix, then logged gmin stepping failing and source stepping completing; the log check took
+  only the next line and voided the run. Fix (commit 287883c): the lines after such a warning are stepping
+  notes that end in a completed stepping (tests/test_spice_log.py).
+- **The host restarted twice in this step** and lost every untracked file, the first make wireload, the
+  noise runs' folders and a helper's notes among them. The figures above come from runs made again after
+  the restarts (22:14–23:50 UTC) unless a commit is named.
+- **The pump bench timed out under load.** Three corners at once beside make wireload on 8 cores stopped at
+  its 15-minute limit at ff_m40c after its pump figures; tt_025c and ss_105c ran again with -j 1.
