@@ -1184,9 +1184,8 @@ The project rows ring_drift_ff_low_supply (the ff_m40c corner at 105 °C and 0.6
 (ss_105c with R and C ×0.85) run in CI. At the corners the drift at fixed codes is 2.12–2.76 % (make
 wireload: tt 2.13, ss 2.76, ff 2.29 %).
 - **Attempt 1, a first mix on the scaled ring** (sizes not kept): +9.6 % at ff, 105 °C, 0.665 V.
-- **Attempt 2, the mix as built** (above): +6.50 % at ff, 105 °C, 0.665 V (band 5 at VL; make wireload) and
-  6.30 % at ss with R and C ×0.85 (ring bench on the tree of commit 7d5ca08), against 8.10 and 5.75 % on the
-  ring before.
+- **Attempt 2, the mix as built** (above): +6.50 % at ff, 105 °C, 0.665 V (band 5 at VL) and 6.26 % at ss
+  with R and C ×0.85 (make wireload), against 8.10 and 5.75 % on the ring before.
 - **Attempt 3, the bias core's pmos at slvt** (a helper's tree on commit 7d5ca08, not merged): the core, its
   copies and the mix's I0 branch on pmos_slvt at half the density lift pg 60–80 mV, so Nn2 keeps 0.13 V
   across it at ss 105 °C with R ×0.85 (at lvt it has 78 mV there, and I0 rises 18 % instead of 42 %). The ss
@@ -1208,6 +1207,10 @@ trim peak 8.7–10.5 ps. K_VCO at the bands in use is 2.27–4.27 GHz/V at vmid,
 carries it with the pump's I_cp in PLL mode (8.43 / 8.26 / 8.80 µA at tt / ss / ff, pump bench, tree of
 commit 53fd7e0) and the new worst band residual (9.67 % between bands 14 and 15 at ss, −40 °C: 5.6 %). PLL
 mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, section 6).
+- **make loop-tt in a fresh clone** of commit 53fd7e0 with an empty HOME (the whole lock on transistors at
+  tt_025c, 22:15–23:07 UTC, niced beside make wireload): status 0 and doc/plots/lock_tt.png drawn; locked from
+  13.7 / 13.3 ps (N = 14 / 18), g_c 0.269 / 0.252, phase error 2.35 / 2.66 ps, spur −40.9 / −39.0 dBc, trim
+  peak 10.4 / 9.4 ps, 1451 / 1512 CPU-s a run.
 
 ### Found on the way
 - **A singular matrix before a completed stepping voided good runs.** On the scaled ring, ngspice warned of a
