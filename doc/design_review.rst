@@ -254,7 +254,8 @@ a budget fails), low (a hand-off or a record).
      - the ring scaled against its wire loads: stages, band switches, mux and conditioner twice the size,
        band unit 1.46 fF, tuning stage and starving current 1.84 times. Band 0 at VL at most 3.044 GHz and
        band 15 at VH at least 5.060 GHz at 0.15 fF (2.850 and 4.729 GHz at 0.30 fF), overlap 44.0 % or
-       more, ring 0.40–0.42 mW at tt; the loop at ss_105c, N = 18 at 0.30 fF: see doc/wire_loads.md
+       more, ring 0.40–0.42 mW at tt; the loop at ss_105c, N = 18 at 0.30 fF locks on band 15 (g_c 0.202,
+       phase error 2.85 ps, spur −38.8 dBc), and every loop row is met at every corner and N at 0.30 fF
      - ring bench rows range_low_room, range_high_room, range_low_wire, range_high_wire and
        band_overlap_room at every corner and both ends; ``make wireload`` (doc/wire_loads.md)
    * - U2

@@ -31,8 +31,11 @@ flow rows come from the logic bench (RTL in Icarus) and the OpenROAD flow. The t
 `python -m luarin.results_table` from one CI run, of commit c043b9b (`.ci/run` on a clean clone with an
 empty HOME, which runs `signoff run signoff/mdll.toml`: every bench at every corner of its rows, 3148 s in
 all on this host, 8 cores; SIGNOFF OPEN, faults 5 of 5). A cell holds the values of that corner in the
-order N = 14 / 18 or −40 / 105 °C; rows named loop_g*, loop_bw_fit_*, trim_*, ring_drift, kvco_window,
-model_peaking, model_bw_min, dcc_edge and fcnt_* are the project's own. One bench at one corner is
+order N = 14 / 18 or −40 / 105 °C; rows named loop_g*, loop_bw_fit_*, trim_*, ring_drift*, kvco_window,
+range_*_room, range_*_wire, band_overlap_room, jitter_budget, model_peaking, model_bw_min, dcc_edge and
+fcnt_* are the project's own (range_*_wire: the ring bench's band 0 at VL and band 15 at VH with every local
+net at 0.30 fF, the stand-in for layout; ring_drift_ff_low_supply and ring_drift_ss_low_rc: the drift at two
+crossings, reached from ff_m40c and ss_105c). One bench at one corner is
 `signoff sim signoff/mdll.toml BENCH --corner CORNER`.
 
 | row (limit) | tt_025c | ss_105c | ff_m40c |
@@ -137,8 +140,9 @@ doc/design-notes.md).
 Plots (generated, each by the script named in it): `doc/plots/tuning_tt.png`, the ring's bands and trim at
 tt_025c, 105 °C (`luarin.plot_tuning`, drawn by the ring bench in the CI run above). Not from that run:
 `doc/plots/lock_tt.png`, vctrl and e_k of the whole lock from 13 ps with the steps after it, tt_025c, N = 14
-and 18 (`luarin.plot_lock` on signoff sim of the loop bench at tt_025c on commit 36a8d24, the sequence that
-`make loop-tt` runs), `doc/plots/phase_noise.png` (`make phase-noise`, tt_025c) and
+and 18 (`make loop-tt` in a fresh clone of commit 53fd7e0 with an empty HOME: signoff sim of the loop bench
+at tt_025c in its whole form, then `luarin.plot_lock`), `doc/plots/phase_noise.png` (`python3 -m
+luarin.noise --corner tt_025c`, tree of commit c6b44e9) and
 `doc/plots/logic_layout.png` (`make flow-plot`), each titled with its run.
 
 Only `signoff`'s last line SIGNOFF PASS signs a design off. This step ends SIGNOFF OPEN: what is not met

@@ -1171,7 +1171,8 @@ commits c6b44e9 (tt_025c at 0.15 fF, which drew doc/plots/phase_noise.png) and 5
   ring_white is 1.990 ps (the plot). Against the last step: the ring's white part at tt, N = 14 fell from
   3.64 to 2.00 ps (tuning and bias 1.87 ps, stages 0.69 ps) and the total from 3.67 to 2.01 ps; the worst
   corner from 3.98 to 2.28 ps (ss_105c). Every corner is inside the 2.5 ps budget at 0.15 fF and the 3 ps
-  stretch at 0.30 fF; at 0.30 fF K_VCO falls 4–9 % and the tuning noise with it, so the totals fall a little.
+  stretch at 0.30 fF. At 0.30 fF the totals lie within −0.17 to +0.01 ps of those at 0.15 fF (each run sets
+  its own band and K_VCO at its load).
 - **Against physics.** For the ring free-running, the estimate's white FM at 1 MHz lies above the thermal
   limit of a ring at its power, L ≥ 7.33·kT/P·(f0/Δf)² (a figure of merit of 165 dB): +16.9 / +16.8 dB at
   tt_025c (0.400 mW, −73.5 against −90.3 dBc/Hz at 3.5 GHz), +15.5 / +14.6 dB at ss_105c (0.286 mW), +17.8 /
@@ -1199,6 +1200,20 @@ wireload: tt 2.13, ss 2.76, ff 2.29 %).
   (a Vgs/R self-biased source with start-up) in place of the held-on device. Not built at this step: both
   rows stand in signoff/pending with these figures.
 
+### Every bench at doubled wire loads (doc/wire_loads.md)
+make wireload on the tree of commit 53fd7e0 (23:14–23:21 UTC for the last runs), the bias bench run again on
+the check of commit f84c5b5. At 0.30 fF every row is met but these:
+- **div_count 23 at ss_105c**, as on the ring before: the divider's top-frequency test at N = 14, 6.5 GHz,
+  loses its fbg edges; every run at 3.5 GHz counts right, and the ring at ss_105c reaches at most 5.22 GHz
+  (band 15 at VH, −40 °C, 0.15 fF). Not mended at this step (the divider is the next step's, every block at
+  every allowed condition).
+- **range_high_room** reads 4.73 GHz at ss_105c, 105 °C: that row asks for 10 % of room at 0.15 fF only, and
+  at 0.30 fF range_high_wire (4.5 GHz) is met by 5.1 %.
+- **The two drift crossings**: 6.05 % and 6.58 % (above).
+K_VCO at the bands nearest 3.5, 4.0 and 4.5 GHz moves by −8 to +6 % (the nearest band changes with the load),
+the overlap stays 41.4 % or more, the largest trim step 0.234 %, the trim's reach 5.25 % or more, the drift
+at the corners 3.47 % at most, and the duty 0.87 % at most.
+
 ### The loop on the new ring
 make wireload at 0.15 fF (tree of commit 53fd7e0): every loop row met at every corner and N. g_c 0.222–0.314,
 g_p 0.007–0.079, bw_fit 9.3–15.0 MHz, phase error 2.19–4.21 ps (ff_m40c, N = 18 the worst), spur −35.7 to
@@ -1207,6 +1222,11 @@ trim peak 8.7–10.5 ps. K_VCO at the bands in use is 2.27–4.27 GHz/V at vmid,
 carries it with the pump's I_cp in PLL mode (8.43 / 8.26 / 8.80 µA at tt / ss / ff, pump bench, tree of
 commit 53fd7e0) and the new worst band residual (9.67 % between bands 14 and 15 at ss, −40 °C: 5.6 %). PLL
 mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, section 6).
+- **At 0.30 fF** (make wireload, the same tree) every loop row is met at every corner and N: ss_105c, N = 18
+  locks on band 15 (g_c 0.202, phase error 2.85 ps, spur −38.8 dBc; it did not lock on the ring before);
+  over all six runs g_c 0.202–0.319, g_p 0.005–0.067, bw_fit 8.4–15.4 MHz, phase error 2.21–3.94 ps, spur
+  −35.2 to −42.0 dBc (ff_m40c, N = 18 meets its row by 0.2 dB: the pump's balance under mismatch, review U3,
+  is a later step), agreement 8.5–12.9 % and 5.0–9.5 %.
 - **make loop-tt in a fresh clone** of commit 53fd7e0 with an empty HOME (the whole lock on transistors at
   tt_025c, 22:15–23:07 UTC, niced beside make wireload): status 0 and doc/plots/lock_tt.png drawn; locked from
   13.7 / 13.3 ps (N = 14 / 18), g_c 0.269 / 0.252, phase error 2.35 / 2.66 ps, spur −40.9 / −39.0 dBc, trim
