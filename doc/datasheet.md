@@ -218,22 +218,26 @@ drive, so they do not add up exactly.
 The ring's bands and trim at tt_025c and 105 °C are drawn in `doc/plots/tuning_tt.png`, from the CI run
 named in Section 5. The lock transient at tt_025c, N = 14 and 18, from 13 ps of start error on transistors
 and followed by the two steps and the trim steps, is drawn in `doc/plots/lock_tt.png` (signoff sim of the
-loop bench in the sequence of `make loop-tt`, commit 36a8d24).
-The phase noise by source at tt_025c (`doc/plots/phase_noise.png`, `make phase-noise`) is an estimate from
-.noise at the ring's bias points and its impulse sensitivity function, with the reference taken noiseless.
-The tuning stage's and bias's noise on the starving lines sets most of it. The routed logic is drawn in
+loop bench in the sequence of `make loop-tt`, a fresh clone of commit 53fd7e0).
+The phase noise by source at tt_025c (`doc/plots/phase_noise.png`, `python3 -m luarin.noise --corner
+tt_025c` on the tree of commit c6b44e9) is an estimate from .noise at the ring's bias points and its impulse
+sensitivity function, with the reference taken noiseless. The tuning stage's and bias's noise on the
+starving lines still sets most of it (1.87 of 2.01 ps at N = 14), now at 100 nV/√Hz referred to vctrl. The routed logic is drawn in
 `doc/plots/logic_layout.png` (`make flow-plot`).
 
 ## 9. Wire loads and crossings
 
-With every local net at 0.30 fF in place of 0.15 fF (`doc/wire_loads.md`, the CI run of Section 5 against
-the block benches and the loop bench at doubled loads), K_VCO falls by 4–16 %, the band overlap stays at
-49.8 % or more and the trim step within 0.137–0.226 %. The loop locks and meets its rows at every corner and
-N but one, with g_c 0.183–0.283, phase error 2.68–3.18 ps and spur −37.3 to −42.0 dBc. At ss_105c the top
-band reaches only 4.16 GHz, so the loop at N = 18 does not lock there, the trim reaches 4.82 % and the divider
-loses edges at its top test frequency: those rows are not met at doubled loads. At the crossings of the ranges
-(`doc/crossings.md`) the ring's drift at fixed codes reaches 8.1 % at ff, 105 °C and 0.665 V and 5.75 % at ss
-with R and C −15 %, over its 4 % budget. Both are open in `signoff/pending`.
+No analog block is drawn on this kit, so every local net at 0.30 fF in place of 0.15 fF stands in for layout
+(`doc/wire_loads.md`, make wireload on the tree of commit 53fd7e0). There the loop locks and meets every row
+at every corner and N (g_c 0.202–0.319, phase error 2.21–3.94 ps, spur −35.2 to −42.0 dBc), band 0 at VL
+is 2.85 GHz at most and band 15 at VH 4.73 GHz at least, the band overlap stays at 41.4 % or more, the trim
+step within 0.234 % and its reach at 5.25 % or more. The divider's top-frequency test at ss_105c (N = 14,
+6.5 GHz, over the 5.22 GHz that the ring reaches there) loses edges at 0.30 fF: div_count is not met at
+doubled loads. At the crossings of the ranges the ring's drift at fixed codes reaches 6.50 % at ff, 105 °C
+and 0.665 V and 6.26 % at ss with R and C −15 % (rows ring_drift_ff_low_supply and ring_drift_ss_low_rc,
+against 4 %), over the trim's reach from code 32 at both (5.56 and 5.54 %). Both stand in
+`signoff/pending` with three recorded attempts; the cause is the ring current mix's held-on pmos, whose
+Vsg is the supply. The other blocks at the crossings are in `doc/crossings.md`.
 
 ## 10. Comparison with the 28 nm original
 
