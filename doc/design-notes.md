@@ -1214,6 +1214,18 @@ K_VCO at the bands nearest 3.5, 4.0 and 4.5 GHz moves by −8 to +6 % (the neare
 the overlap stays 41.4 % or more, the largest trim step 0.234 %, the trim's reach 5.25 % or more, the drift
 at the corners 3.47 % at most, and the duty 0.87 % at most.
 
+### Crossings on the scaled ring (doc/crossings.md)
+make crossings JOBS=3 on the tree of commit 53fd7e0 with the bias bench's check of commit f84c5b5
+(22:44–23:31 UTC). The ring's range, trim and K_VCO rows are met at all four crossings. Found:
+- **Drift**: 6.50 % at ff, 105 °C, 0.665 V and 6.25–6.26 % at ss with R and C −15 %, as in make wireload.
+- **Overlap at ff with R and C +15 %** reads 22.4 % at 105 °C (27.3 % at −40 °C): the 20 % of band_overlap
+  holds, the project's 25 % of room (asked at the corners) does not. Larger band capacitors widen the steps
+  between bands more than the window's span; not mended at this step.
+- **At ss and −40 °C** the dcc bench still gives no clock (seed 1, 4.5 GHz, 60 % input; review U4), the bias
+  bench's operating point at code 63 comes back with the supply at 0 V, and the pump's transient and the
+  wincmp bench's nominal deck stop; the wincmp bench stops at a mismatch seed at the other three crossings
+  (review U2). These blocks are the next step's.
+
 ### The loop on the new ring
 make wireload at 0.15 fF (tree of commit 53fd7e0): every loop row met at every corner and N. g_c 0.222–0.314,
 g_p 0.007–0.079, bw_fit 9.3–15.0 MHz, phase error 2.19–4.21 ps (ff_m40c, N = 18 the worst), spur −35.7 to
