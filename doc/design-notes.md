@@ -1219,8 +1219,8 @@ make crossings JOBS=3 on the tree of commit 53fd7e0 with the bias bench's check 
 (22:44–23:31 UTC). The ring's range, trim and K_VCO rows are met at all four crossings. Found:
 - **Drift**: 6.50 % at ff, 105 °C, 0.665 V and 6.25–6.26 % at ss with R and C −15 %, as in make wireload.
 - **Overlap at ff with R and C +15 %** reads 22.4 % at 105 °C (27.3 % at −40 °C): the 20 % of band_overlap
-  holds, the project's 25 % of room (asked at the corners) does not. Larger band capacitors widen the steps
-  between bands more than the window's span; not mended at this step.
+  holds, the project's 25 % of room (asked at the corners) does not. Cause not yet taken apart; not mended
+  at this step.
 - **At ss and −40 °C** the dcc bench still gives no clock (seed 1, 4.5 GHz, 60 % input; review U4), the bias
   bench's operating point at code 63 comes back with the supply at 0 V, and the pump's transient and the
   wincmp bench's nominal deck stop; the wincmp bench stops at a mismatch seed at the other three crossings
