@@ -6,8 +6,9 @@
 
 * bias
 * I_cp is 5 x ibcp = 50 uA in MDLL mode. In PLL mode (inj_en = 0) Ndx joins the reference diode Ndn and
-* divides I_cp by K = 1 + 22/4 = 6.5, so the PLL mode crosses at 10-17 MHz. With K = 60 it crossed near
-* 2 MHz and settled too slowly. The pump bench measures K as cp_k_ratio.
+* divides I_cp by K = 1 + 26/4 = 7.5, so the PLL mode crosses at 10-15 MHz. With K = 60 it crossed near
+* 2 MHz and settled too slowly; with K = 6.5 on the scaled ring (K_VCO up to 16 % higher at ss) its closed
+* loop reached 25.15 MHz at ss_105c, N = 14. The pump bench measures K as cp_k_ratio.
 Nd0    ibcp    ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ ibcp diode, 2.5 uA a fin: moderate inversion, low Vdsat
 Nb1    pbr     ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ 10 uA into the p diode Pb1
 NPb1   pbr     pbr      vdd     vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ p diode: pbr biases the amplifier p tails and the pump reference leg
@@ -17,10 +18,10 @@ Ndn_1  ndn_x0  nb       ndn_x1  vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,v
 Ndn_2  ndn_x1  nb       ndn_x2  vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndn_3  ndn_x2  nb       vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndxs   nbx     inj_enb  nb      vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}   $ PLL-mode switch: closes while inj_en = 0
-Ndx_0  nbx     nb       ndx_x0  vss  nmos_lvt  nfin=22  delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}  $ PLL-mode diode: with Ndn, divides I_cp by K = 1 + 22/4 (6.5; measured lower)
-Ndx_1  ndx_x0  nb       ndx_x1  vss  nmos_lvt  nfin=22  delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}
-Ndx_2  ndx_x1  nb       ndx_x2  vss  nmos_lvt  nfin=22  delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}
-Ndx_3  ndx_x2  nb       vss     vss  nmos_lvt  nfin=22  delvtrand={mc*agauss(0,vt_sigma/sqrt(22),1)}
+Ndx_0  nbx     nb       ndx_x0  vss  nmos_lvt  nfin=26  delvtrand={mc*agauss(0,vt_sigma/sqrt(26),1)}  $ PLL-mode diode: with Ndn, divides I_cp by K = 1 + 26/4 (7.5; measured lower)
+Ndx_1  ndx_x0  nb       ndx_x1  vss  nmos_lvt  nfin=26  delvtrand={mc*agauss(0,vt_sigma/sqrt(26),1)}
+Ndx_2  ndx_x1  nb       ndx_x2  vss  nmos_lvt  nfin=26  delvtrand={mc*agauss(0,vt_sigma/sqrt(26),1)}
+Ndx_3  ndx_x2  nb       vss     vss  nmos_lvt  nfin=26  delvtrand={mc*agauss(0,vt_sigma/sqrt(26),1)}
 
 * steering logic
 * en = 0 parks both sources in the dump. One gate a switch, from complementary inputs:

@@ -6,7 +6,7 @@
 
 * R, C1, C2
 * Values come from luarin.loopdesign at K_VCO/f 0.69-0.73 /V (ring bench at vmid, every corner).
-R1   vctrl  rz   {50k*r_spread}     $ PLL mode: zero for 53-59 deg of margin at a 10-17 MHz crossover, I_cp/6
+R1   vctrl  rz   {50k*r_spread}     $ PLL mode: zero for 54-59 deg of margin at a 10-15 MHz crossover, I_cp/7.5
 C1   rz     vss  {0.777p*c_spread}  $ C_tot = 0.84 pF: g_c 0.33-0.36 at tt with 0.6 pF (loop bench), about 0.26 here
 C2   vctrl  vss  {63f*c_spread}     $ C_tot/C2 = 13.3, the margin's peak near the crossover
 

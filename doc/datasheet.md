@@ -179,19 +179,23 @@ about 0.7 of the transistors', which the agreement figures carry.
 
 PLL mode is sized for the band search's worst residual with the measured K_VCO and I_cp at each corner, as
 listed in Table 6 (`python3 -m luarin.loopdesign --settle doc/pll_corners.csv`). The filter is R = 50 kΩ in
-series with C1 = 0.777 pF, and C2 = 63 fF, and the pump's PLL-mode current is I_cp / 6.5.
+series with C1 = 0.777 pF, and C2 = 63 fF, and the pump's PLL-mode current is I_cp / 7.5 (6.5 until the
+scaled ring's K_VCO took the PLL mode's bandwidth to 25.15 MHz at ss_105c).
 
 | corner | N | K_VCO (GHz/V) | I_cp (µA) | crossover (MHz) | phase margin (°) | cycles to 40 ps |
 |---|---|---|---|---|---|---|
-| tt_025c | 14 | 2.571 | 8.43 | 11.8 | 58.7 | 24 |
-| tt_025c | 18 | 3.181 | 8.43 | 11.4 | 58.4 | 24 |
-| ss_105c | 14 | 2.702 | 8.28 | 13.2 | 59.1 | 32 |
-| ss_105c | 18 | 3.036 | 8.28 | 11.8 | 59.3 | 32 |
-| ff_m40c | 14 | 2.534 | 8.85 | 11.1 | 54.6 | 19 |
-| ff_m40c | 18 | 3.114 | 8.85 | 10.7 | 54.1 | 19 |
+| tt_025c | 14 | 2.806 | 7.37 | 11.3 | 58.4 | 24 |
+| tt_025c | 18 | 3.553 | 7.37 | 11.2 | 58.3 | 24 |
+| ss_105c | 14 | 3.146 | 7.19 | 13.4 | 59.0 | 32 |
+| ss_105c | 18 | 3.595 | 7.19 | 12.0 | 59.3 | 33 |
+| ff_m40c | 14 | 2.670 | 7.65 | 10.3 | 53.4 | 31 |
+| ff_m40c | 18 | 3.168 | 7.65 | 9.7 | 52.3 | 34 |
 
+K_VCO is the ring bench's at vmid for the band nearest 3.5 and 4.5 GHz (tree of commit 53fd7e0) and I_cp the
+pump bench's PLL-mode current with K = 7.5 (doc/pll_corners.csv names the runs); the settling starts from
+the worst band residual, 5.6 % (half the 9.67 % step between bands 14 and 15 at ss, −40 °C, plus one count).
 On transistors at ss_105c, N = 18, PLL mode from a 2 % offset came inside 40 ps after 29 cycles and handed
-over at 1.7 ps (`make pll-settle`, tree of commit 9eb7c96).
+over at 1.7 ps (`make pll-settle`, tree of commit 9eb7c96, on the ring before its scaling; not run again).
 
 The PLL mode's closed-loop response peaks 1.8 to 2.9 dB (model_peaking, against the project's 1 dB). With
 C2 at 63 fF no choice of R or PLL-mode current brings it under 1.68 dB, and with a smaller C2 the choices

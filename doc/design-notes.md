@@ -1249,6 +1249,19 @@ mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, sectio
   singular matrix, then logged gmin stepping failing and source stepping completing; the log check took
   only the next line and voided the run. Fix (commit 287883c): the lines after such a warning are stepping
   notes that end in a completed stepping (tests/test_spice_log.py).
+- **The PLL mode's bandwidth went over 25 MHz at ss_105c.** In the clean-clone CI run of commit bea6a25 the
+  model bench read loop_bw 25.15 MHz at ss_105c, N = 14 (PLL mode, K_VCO 3.03 GHz/V from its own fit, 16 %
+  over the ring before; peaking 1.53 dB), against the specification's 25 MHz. Fix: the pump's PLL-mode diode
+  Ndx at 26 fins for 22, K = 1 + 26/4 = 7.5 for 6.5 (spice/cp.sp; the fault patch's context follows). From
+  doc/pll_corners.csv, luarin.pll_peaking's evaluate gave the largest bandwidth 26.1 → 22.1 MHz with the
+  peaking 2.84 → 3.12 dB and the settling 32 → 34 cycles; a smaller R instead cost more peaking for the
+  same bandwidth (45 kΩ: 23.7 MHz at 3.22 dB). signoff sim of the model bench and the pump bench at the
+  three corners with K = 7.5 (00:12–00:22 UTC): loop_bw 18.5 / 21.8 / 16.5 MHz at tt / ss / ff, peaking
+  2.19 / 1.77 / 3.08 dB, I_cp in PLL mode 7.37 / 7.19 / 7.65 µA (cp_k_ratio 6.81 / 6.55 / 6.90), PLL mode
+  inside 40 ps in 24–34 cycles. model_peaking stays open (signoff/pending).
+- **The bias bench's supply check failed at ff_m40c.** The twelve-times core draws 0.78 mA there, 7.8 mV across
+  the bench's 10 Ω supply resistor, over the check's 1 % of vdd, so the bias_start row read not measured in
+  make wireload. Fix (commit f84c5b5): the check compares the node with vdd less that drop.
 - **The host restarted twice in this step** and lost every untracked file, the first make wireload, the
   noise runs' folders and a helper's notes among them. The figures above come from runs made again after
   the restarts (22:14–23:50 UTC) unless a commit is named.
