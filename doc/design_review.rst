@@ -202,9 +202,11 @@ a budget fails), low (a hand-off or a record).
      - PLL mode got 64 cycles and could hand over outside the capture range
      - ss_105c, N = 18: 127 ps left after 64 cycles from a 1 % residual (253 ps from 2 %)
      - high
-     - PLL mode sized for the worst band residual (5.2 %): R 50 kΩ, I_cp/6.5, C_tot 0.84 pF; crossover
+     - PLL mode sized for the worst band residual (5.2 %): R 50 kΩ, I_cp/6.5 (I_cp/7.5 on the scaled ring of
+       step 4, residual 5.6 %), C_tot 0.84 pF; crossover
        10.7–13.2 MHz, margin 54–59 °, inside 40 ps after 19–32 of the plan's 96 cycles at every corner and N
-       (luarin.loopdesign.pll_settle on measured K_VCO and I_cp); the logic's rule carried in
+       (luarin.loopdesign.pll_settle on measured K_VCO and I_cp; on the scaled ring 9.7–13.4 MHz, 52–59 °,
+       24–34 cycles); the logic's rule carried in
        signoff/pending. Capture from about 50 ps settles at ss_105c and ff_m40c, N = 14 and 18
      - ``python3 -m luarin.loopdesign --settle doc/pll_corners.csv`` (tests/test_loopdesign.py);
        ``make pll-settle``; ``make capture-corners`` (design notes); model row lock_time (pending)

@@ -29,7 +29,7 @@ The block diagram is shown below.
                                    └──────► pfd ◄───────────────────┘                            │
                                              │ up/dn                                             │
                                              ▼                                                   │
-                              cp (I_cp; I_cp/6.5 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
+                              cp (I_cp; I_cp/7.5 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
  bias (β-multiplier, trim[5:0]) ──► ibias (ring), ibcp, ibdcc, ibcmp
  ck_ring ──► dcc_cor (Inv1 starved, Inv2, Inv3 starved) ──► outbuf (5 stages) ──► ck_out (30 fF)
                     ▲ vcont ◄──────────── dcc_det (pump on C1) ◄────────────────────────┘
