@@ -82,7 +82,7 @@ After reset the logic waits 64 reference cycles for the bias, then searches the 
 Each of four binary steps and a fifth count at the chosen band settles for 16 cycles and counts fb / 4 for
 32 cycles, so the target is 8·N counts, and the nearer of the last two bands wins. An overflow is read as a
 count that is high. The loop then runs 96 cycles in PLL mode with the divider released, which brings the
-worst band residual (5.2 % of f) inside 40 ps of phase error at every corner (Table 6). If the comparator
+worst band residual (5.6 % of f) inside 40 ps of phase error at every corner (Table 6). If the comparator
 flags, the band moves by one and PLL mode runs again, at most twice. Injection starts at a reference edge,
 and lock is declared after two count windows within ±1 of 8·N with no flag and no phase-window flag over
 the last 16 cycles. The sequence takes about 2 µs at tt (logic bench).
@@ -99,63 +99,76 @@ locked and counts in LOLCNT.
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
 the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
 −15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
-from the CI run of commit c043b9b (`.ci/run` on a clean clone with an empty HOME). The source
+from the CI run of commit 1d571f8 (`.ci/run` on a clean clone with an empty HOME). The source
 is the schematic, the model fitted at the corner, the RTL or the flow, as each row names.
 
 | row | limit | worst figure | margin | at | source |
 |---|---|---|---|---|---|
 | loop_lock_tt | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_lock | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
-| loop_start | ≥ 10 ps | 13 | 3 | ff_m40c ndiv=14 | schematic |
-| phase_error | ≤ 6 ps | 2.81 | 3.19 | ff_m40c ndiv=14 | schematic |
-| spur | ≤ -35 dBc | -35.9 | 0.942 | ff_m40c ndiv=18 | schematic |
-| power | ≤ 20 mW | 0.923 | 19.1 | tt_025c ndiv=18 | schematic |
-| model_phase_step | ≤ 20 % | 13.6 | 6.37 | ff_m40c ndiv=18 | model and schematic |
-| model_freq_step | ≤ 20 % | 9.96 | 10 | ss_105c ndiv=14 | model and schematic |
-| range_low | ≤ 3.5 GHz | 3.43 | 0.0651 | ff_m40c temp=105 | schematic |
-| range_high | ≥ 4.5 GHz | 4.68 | 0.18 | ss_105c temp=105 | schematic |
-| band_overlap | ≥ 20 % | 52.4 | 32.4 | tt_025c temp=105 | schematic |
-| trim_step | ≤ 0.25 % | 0.238 | 0.012 | tt_025c temp=105 | schematic |
-| trim_monotonic | ≥ 0 % | 0.155 | 0.155 | ss_105c temp=105 | schematic |
-| duty | ≤ 2 % | 0.907 | 1.09 | ff_m40c | schematic |
-| duty_stretch, stretch | ≤ 1 % | 0.907 | 0.093 | ff_m40c | schematic |
+| loop_start | ≥ 10 ps | 13 | 3 | ss_105c ndiv=14 | schematic |
+| phase_error | ≤ 6 ps | 4.18 | 1.82 | ff_m40c ndiv=18 | schematic |
+| spur | ≤ -35 dBc | -35.8 | 0.776 | ff_m40c ndiv=18 | schematic |
+| power | ≤ 20 mW | 1.35 | 18.6 | tt_025c ndiv=18 | schematic |
+| model_phase_step | ≤ 20 % | 14.8 | 5.19 | ss_105c ndiv=18 | model and schematic |
+| model_freq_step | ≤ 20 % | 9.93 | 10.1 | ff_m40c ndiv=14 | model and schematic |
+| range_low | ≤ 3.5 GHz | 3.04 | 0.456 | ff_m40c temp=105 | schematic |
+| range_high | ≥ 4.5 GHz | 5.06 | 0.56 | ss_105c temp=105 | schematic |
+| band_overlap | ≥ 20 % | 44 | 24 | tt_025c temp=105 | schematic |
+| trim_step | ≤ 0.25 % | 0.24 | 0.0103 | tt_025c temp=105 | schematic |
+| trim_monotonic | ≥ 0 % | 0.161 | 0.161 | ss_105c temp=105 | schematic |
+| duty | ≤ 2 % | 0.769 | 1.23 | ss_105c | schematic |
+| duty_stretch, stretch | ≤ 1 % | 0.769 | 0.231 | ss_105c | schematic |
 | div_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | bias_start | ≥ 1 | 1 | 0 | tt_025c | schematic |
-| jitter | ≤ 4 ps | 3.98 | 0.0228 | ss_105c | model |
-| jitter_stretch, stretch | ≤ 3 ps | 3.98 | -0.977, missed | ss_105c | model |
+| jitter | ≤ 4 ps | 2.28 | 1.72 | ss_105c | model |
+| jitter_stretch, stretch | ≤ 3 ps | 2.28 | 0.721 | ss_105c | model |
 | lock_time | ≤ 4 us | 2 | 2 | tt_025c | model |
 | ramp_edges | ≤ 0 | 0 | 0 | tt_025c | model |
 | ramp_phase | ≤ 20 ps | 0.001 | 20 | tt_025c | model |
-| loop_bw | ≤ 25 MHz | 22.4 | 2.61 | ss_105c | model |
+| loop_bw | ≤ 25 MHz | 21.8 | 3.19 | ss_105c | model |
 | logic_bench | ≤ 0 | 0 | 0 | tt_025c | RTL |
 | logic_cases | ≥ 8 | 16 | 8 | tt_025c | RTL |
 | logic_reset | ≤ 0 | 0 | 0 | tt_025c | RTL |
 | flow_setup | ≥ 0 ns | 0.626 | 0.626 | tt_025c | OpenROAD |
 | flow_hold | ≥ 0 ns | 0.0193 | 0.0193 | tt_025c | OpenROAD |
 | flow_route | ≤ 0 | 0 | 0 | tt_025c | OpenROAD |
-| loop_gc_min | ≥ 0.1 | 0.186 | 0.0858 | ss_105c ndiv=18 | schematic |
-| loop_gc_max | ≤ 0.45 | 0.3 | 0.15 | ff_m40c ndiv=18 | schematic |
-| loop_gp_max | ≤ 0.1 | 0.061 | 0.039 | ss_105c ndiv=18 | schematic |
-| loop_gp_min | ≥ -0.1 | 0.0172 | 0.117 | ff_m40c ndiv=14 | schematic |
-| loop_bw_fit_max | ≤ 25 MHz | 13.9 | 11.1 | ff_m40c ndiv=18 | schematic |
-| loop_bw_fit_min | ≥ 5 MHz | 7.72 | 2.72 | ss_105c ndiv=18 | schematic |
+| loop_gc_min | ≥ 0.1 | 0.222 | 0.122 | ss_105c ndiv=18 | schematic |
+| loop_gc_max | ≤ 0.45 | 0.314 | 0.136 | ff_m40c ndiv=14 | schematic |
+| loop_gp_max | ≤ 0.1 | 0.0788 | 0.0212 | ss_105c ndiv=18 | schematic |
+| loop_gp_min | ≥ -0.1 | 0.00694 | 0.107 | ff_m40c ndiv=14 | schematic |
+| loop_bw_fit_max | ≤ 25 MHz | 15 | 9.96 | ff_m40c ndiv=14 | schematic |
+| loop_bw_fit_min | ≥ 5 MHz | 9.28 | 4.28 | ss_105c ndiv=18 | schematic |
 | trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
-| trim_peak | ≤ 20 ps | 11 | 8.95 | ss_105c ndiv=14 | schematic |
-| model_peaking | ≤ 1 dB | 2.85 | -1.85, unmet | ff_m40c | model |
-| model_bw_min | ≥ 5 MHz | 5.34 | 0.339 | ss_105c | model |
-| ring_drift | ≤ 4 % | 3.48 | 0.524 | tt_025c temp=-40 | schematic |
-| trim_reach | ≥ 5 % | 5.46 | 0.46 | ss_105c temp=105 | schematic |
-| kvco_window | ≤ 3 | 1.53 | 1.47 | tt_025c temp=-40 | schematic |
-| trim_conversion | ≤ 0.005 % | 0.00152 | 0.00348 | ff_m40c temp=-40 | schematic |
+| trim_peak | ≤ 20 ps | 10.5 | 9.5 | ss_105c ndiv=14 | schematic |
+| model_peaking | ≤ 1 dB | 3.08 | -2.08, unmet | ff_m40c | model |
+| model_bw_min | ≥ 5 MHz | 6.3 | 1.3 | ss_105c | model |
+| jitter_budget | ≤ 2.5 ps | 2.28 | 0.221 | ss_105c | model |
+| ring_drift | ≤ 4 % | 2.76 | 1.24 | ss_105c temp=-40 | schematic |
+| trim_reach | ≥ 5 % | 5.6 | 0.604 | ff_m40c temp=-40 | schematic |
+| kvco_window | ≤ 3 | 1.51 | 1.49 | tt_025c temp=105 | schematic |
+| range_low_wire | ≤ 3.5 GHz | 2.85 | 0.65 | ff_m40c temp=105 | schematic |
+| range_high_wire | ≥ 4.5 GHz | 4.73 | 0.229 | ss_105c temp=105 | schematic |
+| range_low_room | ≤ 3.18 GHz | 3.04 | 0.136 | ff_m40c temp=105 | schematic |
+| range_high_room | ≥ 4.95 GHz | 5.06 | 0.11 | ss_105c temp=105 | schematic |
+| band_overlap_room | ≥ 25 % | 44 | 19 | tt_025c temp=105 | schematic |
+| ring_drift_ff_low_supply | ≤ 4 % | 6.5 | -2.5, unmet | ff_m40c temp=105 vdd=0.665 | schematic |
+| ring_drift_ss_low_rc | ≤ 4 % | 6.26 | -2.26, unmet | ss_105c c_spread=0.85 r_spread=0.85 temp=105 | schematic |
+| trim_conversion | ≤ 0.005 % | 0.00158 | 0.00342 | tt_025c temp=-40 | schematic |
 | dcc_edge | ≤ 20 ps | 12.7 | 7.25 | ss_105c | schematic |
 | fcnt_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | fcnt_overflow | ≥ 1 | 1 | 0 | tt_025c | schematic |
 
-Every row has a figure in that run. The one that misses its limit, model_peaking, is listed in
-`signoff/pending` with three recorded attempts (section 6).
+Every row has a figure in that run. Three miss their limits and are listed in `signoff/pending`, each
+with three recorded attempts: model_peaking (section 6) and the ring's drift at two crossings,
+ring_drift_ff_low_supply and ring_drift_ss_low_rc (section 9).
 
-The spur at ff_m40c, N = 18 meets its limit by 0.9 dB. It holds the worst total shift of the fixed-seed
-mismatch decks (2.62 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
+The spur at ff_m40c, N = 18 meets its limit by 0.8 dB. It holds the worst total shift of the fixed-seed
+mismatch decks (3.17 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
+
+The random jitter is an estimate from device noise (section 8): 2.01 / 2.28 / 1.68 ps at tt_025c / ss_105c
+/ ff_m40c with every local net at 0.15 fF and 1.92 / 2.24 / 1.68 ps at 0.30 fF (N = 14). Its figure of merit
+at tt_025c, N = 14, 10·log10(σ²·P / 1 mW), is −232.8 dB (2.011 ps, 1.302 mW).
 
 ## 6. Loop design
 
@@ -170,12 +183,12 @@ about 0.7 of the transistors', which the agreement figures carry.
 
 | corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) | model g_c | phase step (%) | frequency step (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025c | 14 | 0.250 | 0.054 | 10.9 | 2.4 | −42.9 | 0.180 | 9.99 | 8.67 |
-| tt_025c | 18 | 0.233 | 0.035 | 10.2 | 2.18 | −39.7 | 0.172 | 8.26 | 5.66 |
-| ss_105c | 14 | 0.213 | 0.045 | 9.16 | 2.23 | −42.1 | 0.151 | 9.95 | 9.96 |
-| ss_105c | 18 | 0.186 | 0.061 | 7.72 | 2.62 | −39.8 | 0.132 | 11.7 | 9.58 |
-| ff_m40c | 14 | 0.276 | 0.017 | 12.7 | 2.81 | −38.3 | 0.215 | 6.56 | 7.18 |
-| ff_m40c | 18 | 0.300 | 0.027 | 13.9 | 2.66 | −35.9 | 0.197 | 13.6 | 9.45 |
+| tt_025c | 14 | 0.285 | 0.043 | 12.9 | 2.58 | −41.6 | 0.194 | 11.3 | 7.82 |
+| tt_025c | 18 | 0.253 | 0.043 | 11.2 | 2.61 | −39.1 | 0.191 | 8.89 | 5.33 |
+| ss_105c | 14 | 0.237 | 0.062 | 10.2 | 2.20 | −42.9 | 0.168 | 12.6 | 9.84 |
+| ss_105c | 18 | 0.222 | 0.079 | 9.28 | 2.50 | −40.1 | 0.148 | 14.8 | 9.69 |
+| ff_m40c | 14 | 0.314 | 0.007 | 15.0 | 3.32 | −37.8 | 0.209 | 10.0 | 9.93 |
+| ff_m40c | 18 | 0.288 | 0.049 | 13.0 | 4.18 | −35.8 | 0.214 | 10.1 | 8.47 |
 
 PLL mode is sized for the band search's worst residual with the measured K_VCO and I_cp at each corner, as
 listed in Table 6 (`python3 -m luarin.loopdesign --settle doc/pll_corners.csv`). The filter is R = 50 kΩ in
@@ -197,23 +210,25 @@ the worst band residual, 5.6 % (half the 9.67 % step between bands 14 and 15 at 
 On transistors at ss_105c, N = 18, PLL mode from a 2 % offset came inside 40 ps after 29 cycles and handed
 over at 1.7 ps (`make pll-settle`, tree of commit 9eb7c96, on the ring before its scaling; not run again).
 
-The PLL mode's closed-loop response peaks 1.8 to 2.9 dB (model_peaking, against the project's 1 dB). With
+The PLL mode's closed-loop response peaks 1.8 to 3.1 dB (model_peaking, against the project's 1 dB). With
 C2 at 63 fF no choice of R or PLL-mode current brings it under 1.68 dB, and with a smaller C2 the choices
 under 1 dB take 155 to 216 cycles to settle, against the logic's 96-cycle PLL-mode budget
-(`python3 -m luarin.pll_peaking doc/pll_corners.csv`; the row stands in `signoff/pending`).
+(`python3 -m luarin.pll_peaking doc/pll_corners.csv` on commit c10a789, the ring before its scaling; the row
+stands in `signoff/pending`).
 
 ## 7. Power
 
-The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 5a26c78.
+The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 1d571f8.
 The loop bench's figure is the whole macro locked, and the blocks' figures are taken under each bench's own
-drive, so they do not add up exactly.
+drive, so they do not add up exactly. The ring and the bias block grew with the ring's scaling for layout
+and noise (0.258 / 0.271 and 0.138 / 0.155 mW before; the macro 0.871 / 0.921 mW).
 
 | block | power (mW) | bench and condition |
 |---|---|---|
-| whole macro, locked | 0.871 / 0.921 | loop, N = 14 / 18 |
-| ring with tuning stage | 0.258 / 0.271 | ring, −40 / 105 °C |
-| duty corrector, buffer and detector | 0.434 | dcc, 30 fF load |
-| bias | 0.138 / 0.155 | bias, trim 0 / 63 |
+| whole macro, locked | 1.302 / 1.354 | loop, N = 14 / 18 |
+| ring with tuning stage | 0.404 / 0.419 | ring, −40 / 105 °C |
+| duty corrector, buffer and detector | 0.392 | dcc, 30 fF load |
+| bias | 0.419 / 0.428 | bias, trim 0 / 63 |
 | divider | 0.054 | div |
 | fcnt | 0.005 | fcnt |
 

@@ -1264,6 +1264,6 @@ mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, sectio
   make wireload. Fix (commit f84c5b5): the check compares the node with vdd less that drop.
 - **The host restarted twice in this step** and lost every untracked file, the first make wireload, the
   noise runs' folders and a helper's notes among them. The figures above come from runs made again after
-  the restarts (22:14–23:50 UTC) unless a commit is named.
+  the restarts (22:14 to 00:22 UTC) unless another commit is named.
 - **The pump bench timed out under load.** Three corners at once beside make wireload on 8 cores stopped at
   its 15-minute limit at ff_m40c after its pump figures; tt_025c and ss_105c ran again with -j 1.
