@@ -1267,3 +1267,15 @@ mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, sectio
   the restarts (22:14 to 00:22 UTC) unless another commit is named.
 - **The pump bench timed out under load.** Three corners at once beside make wireload on 8 cores stopped at
   its 15-minute limit at ff_m40c after its pump figures; tt_025c and ss_105c ran again with -j 1.
+
+### CI runs of commits bea6a25 and 1d571f8 (clean clone, shared/ beside it, empty HOME)
+- **bea6a25: 2547 s, SIGNOFF FAIL.** Spec 48 of 52: loop_bw 25.15 MHz at ss_105c (PLL mode, N = 14) beside the
+  three pending rows, and the pump's PLL-switch [[fault]] refused because loop_bw failed without it (faults
+  4 of 5). Mended by the PLL-mode current at I_cp / 7.5 (above).
+- **1d571f8: 2557 s, SIGNOFF OPEN, exit 0.** Spec 49 of 52 (model_peaking, ring_drift_ff_low_supply and
+  ring_drift_ss_low_rc, all in signoff/pending), faults 5 of 5 in 742 s, spec check 1796 s, pytest 342
+  passed. Benches 12,850 CPU-s (loop 6536, model 2186, ring 1858, dcc 1080), against 15,980 in the run of
+  commit c043b9b. Every loop row met at every corner and N (g_c 0.222–0.314, g_p 0.007–0.079, phase error
+  2.20–4.18 ps, spur −35.8 to −42.9 dBc); range 1.54–7.65 GHz at 0.15 fF and 1.44–7.28 GHz at 0.30 fF; trim
+  step 0.240 % at most; drift 2.76 % at most at the corners; loop_bw 16.5–21.8 MHz; jitter 2.01 / 2.28 / 1.68
+  ps; duty 0.77 % at most. The README and the datasheet carry its tables.
