@@ -1278,4 +1278,5 @@ mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, sectio
   commit c043b9b. Every loop row met at every corner and N (g_c 0.222–0.314, g_p 0.007–0.079, phase error
   2.20–4.18 ps, spur −35.8 to −42.9 dBc); range 1.54–7.65 GHz at 0.15 fF and 1.44–7.28 GHz at 0.30 fF; trim
   step 0.240 % at most; drift 2.76 % at most at the corners; loop_bw 16.5–21.8 MHz; jitter 2.01 / 2.28 / 1.68
-  ps; duty 0.77 % at most. The README and the datasheet carry its tables.
+  ps; duty 0.77 % at most. The README and the datasheet carry its tables, and doc/plots/tuning_tt.png is its
+  ring bench's plot at tt_025c, 105 °C (the one committed before was still the ring's before its scaling).
