@@ -259,7 +259,8 @@ a budget fails), low (a hand-off or a record).
        more, ring 0.40–0.42 mW at tt; the loop at ss_105c, N = 18 at 0.30 fF locks on band 15 (g_c 0.202,
        phase error 2.85 ps, spur −38.8 dBc), and every loop row is met at every corner and N at 0.30 fF
      - ring bench rows range_low_room, range_high_room, range_low_wire, range_high_wire and
-       band_overlap_room at every corner and both ends; ``make wireload`` (doc/wire_loads.md)
+       band_overlap_room at every corner and both ends (CI run of commit 1d571f8); ``make wireload`` on the
+       tree of commit 53fd7e0 (doc/wire_loads.md)
    * - U2
      - The window comparator's low side was dead under mismatch at ss_105c, and no CI row ran it
      - wincmp bench at ss_105c, seed 1: lo never trips over vctrl 0.166–0.432 V
@@ -270,8 +271,8 @@ a budget fails), low (a hand-off or a record).
      - The spur at ff_m40c, N = 18 held only on the worst of ten seeds
      - −35.9 dBc with a 2.62 ps worst shift; about −35 to −32.5 dBc at 3 σ
      - medium
-     - open: pump balance is a later step (−35.7 dBc on the scaled ring, make wireload)
-     - a 50-seed run of the static-offset decks at ff_m40c, N = 18 (pending)
+     - open: pump balance is a later step (−35.8 dBc on the scaled ring, CI run of commit 1d571f8)
+     - a 50-seed run of the static-offset decks at ff_m40c, N = 18 (pending: finding_U3)
    * - U4
      - The corrector gave no clock at ss, −40 °C, 0.665 V
      - crossings report: seed 1, 4.5 GHz, 60 % input, no rising edge at ck_out
@@ -284,8 +285,8 @@ a budget fails), low (a hand-off or a record).
      - drift at fixed codes 8.1 % at ff, 105 °C, 0.665 V and 5.75 % at ss with R and C −15 %; model g_c 0.7
        of the transistors'
      - high
-     - drift at the crossings open after three recorded attempts: 6.50 % and the ss low-RC figure in
-       signoff/pending (the held-on pmos of the ring current mix has Vsg = vdd; a supply-independent
+     - drift at the crossings open after three recorded attempts: 6.50 % and 6.26 % (CI run of commit
+       1d571f8), in signoff/pending (the held-on pmos of the ring current mix has Vsg = vdd; a supply-independent
        CTAT reference is the fix, not built); the ramp and the model's gains are a later step
      - ring bench rows ring_drift_ff_low_supply and ring_drift_ss_low_rc (pending); model ramp rows
    * - J

@@ -6,7 +6,7 @@
 
 * bias
 * I_cp is 5 x ibcp = 50 uA in MDLL mode. In PLL mode (inj_en = 0) Ndx joins the reference diode Ndn and
-* divides I_cp by K = 1 + 26/4 = 7.5, so the PLL mode crosses at 10-15 MHz. With K = 60 it crossed near
+* divides I_cp by K = 1 + 26/4 = 7.5, so the PLL mode crosses at 10-13 MHz. With K = 60 it crossed near
 * 2 MHz and settled too slowly; with K = 6.5 on the scaled ring (K_VCO up to 16 % higher at ss) its closed
 * loop reached 25.15 MHz at ss_105c, N = 14. The pump bench measures K as cp_k_ratio.
 Nd0    ibcp    ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ ibcp diode, 2.5 uA a fin: moderate inversion, low Vdsat

@@ -5,8 +5,9 @@
 .subckt lpf vctrl vc_hold inj_en vmid vdd vss
 
 * R, C1, C2
-* Values come from luarin.loopdesign at K_VCO/f 0.69-0.73 /V (ring bench at vmid, every corner).
-R1   vctrl  rz   {50k*r_spread}     $ PLL mode: zero for 54-59 deg of margin at a 10-15 MHz crossover, I_cp/7.5
+* Values come from luarin.loopdesign at K_VCO/f 0.69-0.73 /V (ring bench at vmid, every corner, before the
+* ring's scaling; 0.63-1.02 /V since, where the MDLL mode's g_c reads 0.22-0.31 in the loop bench).
+R1   vctrl  rz   {50k*r_spread}     $ PLL mode: zero for 52-59 deg of margin at a 10-13 MHz crossover, I_cp/7.5
 C1   rz     vss  {0.777p*c_spread}  $ C_tot = 0.84 pF: g_c 0.33-0.36 at tt with 0.6 pF (loop bench), about 0.26 here
 C2   vctrl  vss  {63f*c_spread}     $ C_tot/C2 = 13.3, the margin's peak near the crossover
 

@@ -41,7 +41,7 @@ Cwnptd_x2  nptd_x2  vss  {cwire}
 
 * tuning stage: degenerated pair, vctrl against vrf
 * One tail a side with Rdeg between the sources: no bias current crosses Rdeg, which saves 60 mV of the
-* tails' headroom at ss -40 C. Rdeg sets the slope (about 85 uA/V) well inside the pair's linear range, so
+* tails' headroom at ss -40 C. Rdeg sets the slope (at most 1/Rdeg, 92 uA/V) well inside the pair's linear range, so
 * the window spans only 0.4..0.6 of the tail and the slope hardly moves with temperature.
 * pmos_slvt: the pair's sources sit at vrf + Vsg, and an lvt pair left its tails under 0.1 V at ss -40 C.
 Rrf1  vdd  vrf  {3.3k*r_spread}  $ vrf = 0.45 vdd; 1.5 kohm source: settles in ps, 5 nV/rtHz
