@@ -170,10 +170,33 @@ def meas(log_text, name):
     return float(m.group(1))
 
 
+def _drop_repeats(data, path):
+    """Rows of a waveform table with the repeats ngspice writes at a breakpoint dropped.
+
+    A row whose time and every value equal the row before it is the same point written twice; it goes. A time
+    that runs backwards, or one written twice with another value, raises.
+    """
+    t = data[:, 0]
+    dt = np.diff(t)
+    back = np.flatnonzero(dt < 0)
+    if back.size:
+        k = back[0]
+        raise SimulationError(f"{path}: time runs backwards at row {k + 2} ({t[k]:.6g} s, then {t[k + 1]:.6g} s)")
+    same = np.flatnonzero(dt == 0)
+    if same.size == 0:
+        return data
+    differ = same[np.any(data[same + 1] != data[same], axis=1)]
+    if differ.size:
+        k = differ[0]
+        raise SimulationError(f"{path}: time {t[k]:.6g} s is written twice with different values (row {k + 2})")
+    return np.delete(data, same + 1, axis=0)
+
+
 def read_wrdata(path, names):
     """Read an ngspice 'wrdata' file written with 'set wr_singlescale' and 'set wr_vecnames'.
 
-    Returns a dict: 'time' and each name in names, as numpy arrays.
+    Returns a dict: 'time' and each name in names, as numpy arrays, time strictly increasing (see
+    _drop_repeats).
     """
     path = Path(path)
     if not path.exists():
@@ -185,6 +208,7 @@ def read_wrdata(path, names):
         raise SimulationError(f"{path}: empty waveform file")
     if len(head) != data.shape[1] or len(head) != len(names) + 1:
         raise SimulationError(f"{path}: columns {head} do not match the names {names}")
+    data = _drop_repeats(data, path)
     out = {"time": data[:, 0]}
     for i, n in enumerate(names):
         out[n] = data[:, i + 1]
