@@ -15,6 +15,7 @@ module regs (
   input  logic       search_fail,
   input  logic       trim_sat,
   input  logic       lol,
+  input  logic       lock_timeout,
   input  logic [1:0] retries,
   output logic       enable,
   output logic       auto_relock,
@@ -38,6 +39,7 @@ module regs (
 
   logic       lol_seen;
   logic       ndiv_refused;
+  logic       timeout_seen;
   logic [7:0] lolcnt;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -51,6 +53,7 @@ module regs (
       trim_reg     <= 6'd32;
       lol_seen     <= 1'b0;
       ndiv_refused <= 1'b0;
+      timeout_seen <= 1'b0;
       lolcnt       <= '0;
     end else begin
       if (we) begin
@@ -71,10 +74,13 @@ module regs (
         endcase
       end
 
-      // STATUS: lol and ndiv_refused clear on a written one
+      // STATUS: lol, ndiv_refused and lock_timeout clear on a written one
+      // lock_timeout stays through the relock that auto_relock starts, so it is read after the fact.
       if (we && addr == A_STATUS && wdata[4]) ndiv_refused <= 1'b0;
       if (lol) lol_seen <= 1'b1;
       else if (we && addr == A_STATUS && wdata[3]) lol_seen <= 1'b0;
+      if (lock_timeout) timeout_seen <= 1'b1;
+      else if (we && addr == A_STATUS && wdata[7]) timeout_seen <= 1'b0;
 
       // LOLCNT: saturates; any write clears it
       if (we && addr == A_LOLCNT) lolcnt <= '0;
@@ -88,7 +94,7 @@ module regs (
       A_NDIV:   rdata = {3'd0, ndiv_reg};
       A_BAND:   rdata = {4'd0, band};
       A_TRIM:   rdata = {2'd0, trim};
-      A_STATUS: rdata = {1'b0, retries, ndiv_refused, lol_seen, trim_sat, search_fail, locked};
+      A_STATUS: rdata = {timeout_seen, retries, ndiv_refused, lol_seen, trim_sat, search_fail, locked};
       A_LOLCNT: rdata = lolcnt;
       A_DUTY:   rdata = 8'd0;
       default:  rdata = 8'd0;

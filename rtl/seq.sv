@@ -17,6 +17,7 @@ module seq (
   input  logic [3:0] search_band,
   input  logic       search_done,
   input  logic       lol,
+  input  logic       locked,
   output logic       search_start,
   output logic       count_done,
   output logic [9:0] count,
@@ -32,7 +33,8 @@ module seq (
   output logic       inj_en,
   output logic       vc_hold,
   output logic       cp_en,
-  output logic       search_fail
+  output logic       search_fail,
+  output logic       lock_timeout
 );
 
   // cycle budget
@@ -46,16 +48,27 @@ module seq (
   localparam int         READ_AT       = 1;
   localparam logic [1:0] MAX_RETRIES   = 2'd2;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, PLL, RETRY, MDLL, FAIL} state_t;
+  // lock timeout
+  // An attempt runs from its restart to its first lock. The longest that locks: settle 64, search 258,
+  // PLL mode P, two retries of 16 + P, two count windows 71: 425 + 3 P = 713 at P = 96 (today), 935 at
+  // P = 170 (the phase-window ceiling the budget allows), 1007 if a retry grows to a full count (52 + P).
+  // 2048 cycles (8.2 us at 250 MHz) keep twice that: about 28 more count windows for a late lock.
+  localparam int         TIMEOUT_CYCLES = 2048;
 
-  state_t     state;
-  state_t     state_next;
-  logic [7:0] cycle;
-  logic [7:0] cycle_next;
-  logic       div_run;
+  typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, PLL, RETRY, MDLL, FAIL, TIMEOUT} state_t;
+
+  state_t      state;
+  state_t      state_next;
+  logic [7:0]  cycle;
+  logic [7:0]  cycle_next;
+  logic        div_run;
+  logic        armed;
+  logic [10:0] attempt;
+  logic        expired;
 
   assign target    = {1'b0, ndiv, 3'b000};
   assign mdll_mode = state == MDLL;
+  assign expired   = armed && !locked && attempt == 11'(TIMEOUT_CYCLES - 1);
 
   // next state
   always_comb begin
@@ -100,13 +113,19 @@ module seq (
           cycle_next = '0;
         end
       end
-      FAIL:
+      FAIL, TIMEOUT:
         cycle_next = '0;
       default: begin
         state_next = IDLE;
         cycle_next = '0;
       end
     endcase
+    // an attempt that has not locked in time: again with auto_relock, otherwise stopped and reported
+    if (expired) begin
+      if (auto_relock) state_next = SETTLE;
+      else state_next = TIMEOUT;
+      cycle_next = '0;
+    end
     if (!enable) begin
       state_next = IDLE;
       cycle_next = '0;
@@ -125,6 +144,26 @@ module seq (
 
   assign restart      = state_next == SETTLE && state != SETTLE;
   assign search_start = state_next == SEARCH && state != SEARCH;
+
+  // attempt timer: armed at a restart, disarmed by the first lock, a fail or a stop
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      armed        <= 1'b0;
+      attempt      <= '0;
+      lock_timeout <= 1'b0;
+    end else begin
+      lock_timeout <= expired;
+      if (restart) begin
+        armed   <= 1'b1;
+        attempt <= '0;
+      end else if (expired || locked || state_next == IDLE || state_next == FAIL) begin
+        armed   <= 1'b0;
+        attempt <= '0;
+      end else if (armed) begin
+        attempt <= attempt + 11'd1;
+      end
+    end
+  end
 
   // count read
   // The count is read two cycles after cnt_en falls, so that fcnt's retimer has drained. A wrap (ovf)
