@@ -6,8 +6,9 @@
 module logic_tb;
   import mdll_params::*;
 
-  localparam real US            = 1e6;  // ps
-  localparam real LOCK_LIMIT_US = 4.0;
+  localparam real US             = 1e6;  // ps
+  localparam real LOCK_LIMIT_US  = 4.0;
+  localparam int  TIMEOUT_CYCLES = 2048;  // ref cycles from a restart to the lock timeout (datasheet)
 
   // ------------------------------------------------------------------------------
   // reference, logic and model
@@ -45,6 +46,21 @@ module logic_tb;
   int  early_late_swaps = 0;
   bit  early_last       = 1'b0;
   bit  late_last        = 1'b0;
+
+  // restarts and lock timeouts, in ref cycles; a case that expects no timeout fails on one
+  int ref_cycles = 0;
+  int restarts[$];
+  int timeouts[$];
+  int locks[$];
+  bit timeout_expected = 1'b0;
+  bit locked_last      = 1'b0;
+  always @(posedge ref_clk) ref_cycles++;
+  always @(negedge ref_clk) begin
+    if (u_ctrl.restart === 1'b1 && u_ctrl.rst_sync_n === 1'b1) restarts.push_back(ref_cycles);
+    if (u_ctrl.lock_timeout === 1'b1) timeouts.push_back(ref_cycles);
+    if (locked === 1'b1 && !locked_last) locks.push_back(ref_cycles);
+    locked_last = locked === 1'b1;
+  end
 
   // +trace: e_k and vctrl at every comparison
   bit trace = 1'b0;
@@ -144,6 +160,13 @@ module logic_tb;
     end
   endtask
 
+  task automatic wait_timeouts(input int n, input real limit_us);
+    real t_end;
+    t_end = $realtime + limit_us * US;
+    while ($realtime < t_end && timeouts.size() < n) @(posedge ref_clk);
+    @(negedge ref_clk);
+  endtask
+
   task automatic wait_us(input real t);
     #(t * US);
   endtask
@@ -170,6 +193,31 @@ module logic_tb;
 
   function automatic real vh_freq(input int b);
     return ring_freq(4'(b), 6'd32, vh(), temp);
+  endfunction
+
+  // timeout i: TIMEOUT_CYCLES after the restart of its attempt, the pulse one cycle later
+  task automatic check_timeout(input int i, input string what);
+    int start;
+    check(timeouts.size() > i, {what, ": no lock timeout"});
+    if (timeouts.size() > i) begin
+      start = -1;
+      foreach (restarts[j])
+        if (restarts[j] < timeouts[i] - 1) start = restarts[j];
+      check(timeouts[i] - 1 - start == TIMEOUT_CYCLES,
+            $sformatf("%s: timeout %0d cycles after the restart", what, timeouts[i] - 1 - start));
+    end
+  endtask
+
+  function automatic bit restarted_at_timeout(input int i);
+    if (timeouts.size() <= i) return 1'b0;
+    foreach (restarts[j])
+      if (restarts[j] == timeouts[i] - 1) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // the reference 10 % under band 0's reach at N = 14 even with vctrl at 0 V
+  function automatic real ref_under_band0();
+    return 0.9 * ring_freq(4'd0, 6'd32, 0.0, temp) / 14.0;
   endfunction
 
   // ------------------------------------------------------------------------------
@@ -266,6 +314,17 @@ module logic_tb;
       expect_lock(t_release, 1.0, "retry");
       check(u_ctrl.retries == 1, $sformatf("%0d retries", u_ctrl.retries));
       check(pll_bands.size() == 2 && int'(band) == pll_bands[0] + 1, $sformatf("band %0d", band));
+    end else if (steps == 2) begin
+      // both retries, then lock: the longest attempt that locks, well inside the timeout
+      expect_lock(t_release, 1.0, "two retries");
+      check(u_ctrl.retries == 2, $sformatf("%0d retries", u_ctrl.retries));
+      check(pll_bands.size() == 3 && int'(band) == pll_bands[0] + 2, $sformatf("band %0d", band));
+      check(restarts.size() == 1, $sformatf("%0d restarts", restarts.size()));
+      if (locks.size() > 0 && restarts.size() > 0) begin
+        check(2 * (locks[0] - restarts[0]) <= TIMEOUT_CYCLES,
+              $sformatf("an attempt of %0d cycles: the timeout not twice it", locks[0] - restarts[0]));
+        note($sformatf("attempt_cycles=%0d", locks[0] - restarts[0]));
+      end
     end else begin
       wait_fail(6.0, t_us);
       check(t_us > 0.0, "no search_fail when the retries ran out");
@@ -275,6 +334,127 @@ module logic_tb;
       if (t_us > 0.0) note($sformatf("fail_us=%0.3f", t_us - t_release / US));
     end
     note($sformatf("pll_bands=%0d", pll_bands.size()));
+  endtask
+
+  // cmp_lo dead (review U2) and the reference under band 0's reach: PLL mode at band 0 ends with no flag,
+  // no count window is right, and only the timeout ends each attempt. auto_relock restarts after each;
+  // with the reference back at 250 MHz the next attempt locks, and STATUS keeps the timeout.
+  task automatic case_lo_dead_slow();
+    logic [7:0] d;
+    real vctrl_end;
+    timeout_expected = 1'b1;
+    force u_ctrl.cmp_lo = 1'b0;
+    set_ref_hz(ref_under_band0());
+    start_at(14);
+    @(posedge inj_en);
+    vctrl_end = vctrl;
+    check(vctrl_end < vl() - hyst, $sformatf("vctrl %0.3f V at the hand-over: no lo flag due", vctrl_end));
+    wait_timeouts(1, 1.2 * TIMEOUT_CYCLES * t_ref_ps / US);
+    check_timeout(0, "first attempt");
+    check(pll_bands.size() == 1 && pll_bands[0] == 0, "PLL mode not once at band 0");
+    check(u_ctrl.retries == 0 && u_ctrl.lo_s === 1'b0, "a retry or a lo flag");
+    check(t_lock.size() == 0 && search_fail === 1'b0, "locked or search_fail");
+    check(restarted_at_timeout(0), "no restart at the timeout");
+    reg_read(3'd4, d);
+    check(d[7] == 1'b1 && d[1:0] == 2'b00, $sformatf("STATUS %02h after the timeout", d));
+    if (timeouts.size() > 0 && restarts.size() > 1)
+      note($sformatf("timeout_us=%0.3f", (timeouts[0] - 1 - restarts[restarts.size() - 2]) * t_ref_ps / US));
+    wait_timeouts(2, 1.2 * TIMEOUT_CYCLES * t_ref_ps / US);
+    check_timeout(1, "second attempt");
+    check(restarted_at_timeout(1), "no restart at the second timeout");
+    check(pll_bands.size() == 2 && pll_bands[1] == 0, "PLL mode not again at band 0");
+    set_ref_hz(250e6);
+    expect_lock($realtime, 0.5, "reference in range");
+    reg_read(3'd4, d);
+    check(d[7] == 1'b1 && d[0] == 1'b1, $sformatf("STATUS %02h in lock after the timeouts", d));
+    reg_write(3'd4, 8'h80);
+    reg_read(3'd4, d);
+    check(d[7] == 1'b0 && d[0] == 1'b1, $sformatf("STATUS %02h after writing 80", d));
+    note($sformatf("timeouts=%0d vctrl_end=%0.3f", timeouts.size(), vctrl_end));
+  endtask
+
+  // The same with auto_relock clear: the timeout stops the loop (divider held, pump off, vctrl held) and
+  // STATUS reports it until a one is written to bit 7; the enable starts the next attempt.
+  task automatic case_lo_dead_stop();
+    logic [7:0] d;
+    int n_restarts;
+    int n_pll;
+    timeout_expected = 1'b1;
+    force u_ctrl.cmp_lo = 1'b0;
+    set_ref_hz(ref_under_band0());
+    start_at(14);
+    reg_write(3'd0, 8'h01);
+    wait_timeouts(1, 1.2 * TIMEOUT_CYCLES * t_ref_ps / US);
+    check_timeout(0, "the attempt");
+    check(!restarted_at_timeout(0), "a restart with auto_relock clear");
+    n_restarts = restarts.size();
+    n_pll      = pll_bands.size();
+    repeat (TIMEOUT_CYCLES + 64) @(posedge ref_clk);
+    #1;
+    check(restarts.size() == n_restarts && pll_bands.size() == n_pll && timeouts.size() == 1,
+          "a new attempt with auto_relock clear");
+    check(u_ctrl.u_seq.state == u_ctrl.u_seq.TIMEOUT, "not stopped");
+    check(cp_en === 1'b0 && vc_hold === 1'b1 && inj_en === 1'b0 && rstb_div === 1'b0 && cnt_en === 1'b0
+          && locked === 1'b0 && search_fail === 1'b0, "outputs not stopped");
+    reg_read(3'd4, d);
+    check(d[7] == 1'b1 && d[1:0] == 2'b00, $sformatf("STATUS %02h stopped", d));
+    reg_write(3'd4, 8'h18);
+    reg_read(3'd4, d);
+    check(d[7] == 1'b1, $sformatf("STATUS %02h after writing 18", d));
+    reg_write(3'd4, 8'h80);
+    reg_read(3'd4, d);
+    check(d[7] == 1'b0, $sformatf("STATUS %02h after writing 80", d));
+    set_ref_hz(250e6);
+    reg_write(3'd0, 8'h00);
+    reg_write(3'd0, 8'h01);
+    expect_lock($realtime, 0.5, "after the enable");
+    reg_read(3'd4, d);
+    check(d[7] == 1'b0 && d[0] == 1'b1, $sformatf("STATUS %02h in lock", d));
+  endtask
+
+  // cmp_hi stuck at 1 from reset: every PLL mode ends flagged, the retries step up twice and search_fail
+  // ends the attempt, which disarms the timeout: one failure, one report
+  task automatic case_hi_stuck();
+    real t_us;
+    logic [7:0] d;
+    force u_ctrl.cmp_hi = 1'b1;
+    set_ref_hz(250e6);
+    start_at(16);
+    wait_fail(6.0, t_us);
+    check(t_us > 0.0, "no search_fail");
+    check(u_ctrl.retries == 2 && pll_bands.size() == 3, $sformatf("%0d retries, %0d PLL modes",
+                                                                  u_ctrl.retries, pll_bands.size()));
+    check(pll_bands.size() == 3 && int'(band) == pll_bands[0] + 2, $sformatf("band %0d", band));
+    if (t_us > 0.0) note($sformatf("fail_us=%0.3f", t_us - t_release / US));
+    repeat (TIMEOUT_CYCLES + 64) @(posedge ref_clk);
+    check(search_fail === 1'b1 && t_lock.size() == 0, "search_fail not held");
+    reg_read(3'd4, d);
+    check(d[7] == 1'b0 && d[1:0] == 2'b10, $sformatf("STATUS %02h", d));
+  endtask
+
+  // cmp_lo stuck at 1 from the first hand-over: no count window qualifies, so that attempt times out;
+  // the restart's PLL mode then ends flagged low, the retries step down and search_fail follows
+  task automatic case_lo_stuck_mdll();
+    real t_us;
+    logic [7:0] d;
+    timeout_expected = 1'b1;
+    set_ref_hz(250e6);
+    start_at(16);
+    @(posedge inj_en);
+    force u_ctrl.cmp_lo = 1'b1;
+    wait_timeouts(1, 1.2 * TIMEOUT_CYCLES * t_ref_ps / US);
+    check_timeout(0, "first attempt");
+    check(t_lock.size() == 0, "locked with cmp_lo up");
+    check(restarted_at_timeout(0), "no restart at the timeout");
+    wait_fail(6.0, t_us);
+    check(t_us > 0.0, "no search_fail after the restart");
+    check(u_ctrl.retries == 2 && pll_bands.size() == 4, $sformatf("%0d retries, %0d PLL modes",
+                                                                  u_ctrl.retries, pll_bands.size()));
+    check(pll_bands.size() == 4 && int'(band) == pll_bands[1] - 2, $sformatf("band %0d", band));
+    reg_read(3'd4, d);
+    check(d[7] == 1'b1 && d[1:0] == 2'b10, $sformatf("STATUS %02h", d));
+    check(timeouts.size() == 1, $sformatf("%0d timeouts", timeouts.size()));
+    if (t_us > 0.0) note($sformatf("fail_us=%0.3f", t_us - t_release / US));
   endtask
 
   task automatic case_lol_relock();
@@ -453,7 +633,12 @@ module logic_tb;
         else if (case_name == "end_band_n14") case_end_band(14, 0);
         else if (case_name == "end_band_n18") case_end_band(18, 15);
         else if (case_name == "band_retry") case_retry(1);
+        else if (case_name == "retry_two") case_retry(2);
         else if (case_name == "retry_exhausted") case_retry(3);
+        else if (case_name == "lo_dead_slow") case_lo_dead_slow();
+        else if (case_name == "lo_dead_stop") case_lo_dead_stop();
+        else if (case_name == "hi_stuck") case_hi_stuck();
+        else if (case_name == "lo_stuck_mdll") case_lo_stuck_mdll();
         else if (case_name == "lol_relock") case_lol_relock();
         else if (case_name == "period_two") case_period_two();
         else if (case_name == "ndiv_write") case_ndiv_write();
@@ -471,6 +656,7 @@ module logic_tb;
     join_any
     disable fork;
     check(start_errors == 0, $sformatf("%0d divider releases with ref high", start_errors));
+    if (!timeout_expected) check(timeouts.size() == 0, $sformatf("%0d lock timeouts", timeouts.size()));
     $display("CASE %s %s checks=%0d failures=%0d%s edge_errors=%0d", case_name,
              failures == 0 ? "PASS" : "FAIL", checks, failures, notes, edge_errors);
     $finish;
