@@ -1,9 +1,18 @@
 # ==============================================================================
 # test_logicsim.py      Verdicts read from the logic bench's transcripts
 # ==============================================================================
+import importlib.util
+import re
+from pathlib import Path
+
 import pytest
 
 from luarin import logicsim
+
+ROOT = Path(__file__).resolve().parents[1]
+_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic_bench)
 
 PASS_LOG = """CASE lock_n16 PASS checks=10 failures=0 lock_us=1.982 band=9 edge_errors=0
 tb/logic_tb.sv:593: $finish called at 3000001000 (1fs)
@@ -93,3 +102,15 @@ def test_reset_line():
 def test_missing_or_garbled_reset_line_raises(text):
     with pytest.raises(ValueError):
         logicsim.parse_reset(text)
+
+
+# a case the testbench knows but the bench does not list would never run
+def test_the_bench_runs_every_case_of_the_testbench():
+    tb = (ROOT / "tb" / "logic_tb.sv").read_text()
+    known = set(re.findall(r'case_name == "(\w+)"', tb))
+    assert len(logic_bench.CASES) == len(set(logic_bench.CASES))
+    assert set(logic_bench.CASES) == known
+
+
+def test_the_lock_timeout_cases_are_listed():
+    assert {"lo_dead_slow", "lo_dead_stop", "hi_stuck", "lo_stuck_mdll", "retry_two"} <= set(logic_bench.CASES)
