@@ -74,16 +74,16 @@ module mdll_ctrl (
   regs u_regs (
     .clk(clk_ref), .rst_n(rst_sync_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .band(band), .trim(trim), .locked(locked), .search_fail(search_fail), .trim_sat(trim_sat),
-    .lol(lol), .lock_timeout(lock_timeout), .retries(retries), .enable(enable), .auto_relock(auto_relock), .band_ovr(band_ovr),
-    .trim_ovr(trim_ovr), .ndiv_reg(ndiv_reg), .band_reg(band_reg), .trim_reg(trim_reg)
+    .lol(lol), .lock_timeout(lock_timeout), .retries(retries), .enable(enable),
+    .auto_relock(auto_relock), .band_ovr(band_ovr), .trim_ovr(trim_ovr), .ndiv_reg(ndiv_reg),
+    .band_reg(band_reg), .trim_reg(trim_reg)
   );
 
   seq u_seq (
     .clk(clk_ref), .rst_n(rst_sync_n), .enable(enable), .auto_relock(auto_relock),
     .band_ovr(band_ovr), .band_reg(band_reg), .ndiv_reg(ndiv_reg), .c(c), .ovf(ovf),
     .cmp_hi(hi_s), .cmp_lo(lo_s), .search_band(search_band), .search_done(search_done), .lol(lol),
-    .locked(locked),
-    .search_start(search_start), .count_done(count_done), .count(count), .target(target),
+    .locked(locked), .search_start(search_start), .count_done(count_done), .count(count), .target(target),
     .restart(restart), .mdll_mode(mdll_mode), .retries(retries), .band(band), .ndiv(ndiv),
     .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div), .inj_en(inj_en), .vc_hold(vc_hold),
     .cp_en(cp_en), .search_fail(search_fail), .lock_timeout(lock_timeout)
