@@ -50,9 +50,10 @@ module seq (
 
   // lock timeout
   // An attempt runs from its restart to its first lock. The longest that locks: settle 64, search 258,
-  // PLL mode P, two retries of 16 + P, two count windows 71: 425 + 3 P = 713 at P = 96 (today), 935 at
-  // P = 170 (the phase-window ceiling the budget allows), 1007 if a retry grows to a full count (52 + P).
-  // 2048 cycles (8.2 us at 250 MHz) keep twice that: about 28 more count windows for a late lock.
+  // PLL mode P, two retries of 16 + P, two count windows 71: 425 + 3 P = 713 at P = 96 (today; 717 in the
+  // logic bench's retry_two), 935 at P = 170 (the budget's phase-window ceiling), 1157 at P = 220 with
+  // retries of 52 + P (the PLL mode that peaking under 1 dB asks for). 2048 cycles (8.2 us at 250 MHz)
+  // keep 1.8 times the longest: about 24 more count windows for a late lock.
   localparam int         TIMEOUT_CYCLES = 2048;
 
   typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, PLL, RETRY, MDLL, FAIL, TIMEOUT} state_t;
