@@ -72,7 +72,7 @@ The register map is given in Table 2. Writes take effect at a ref rising edge, t
 | 1 | NDIV | 4:0 | rw | 16 | divide ratio, applied at the next restart; a value outside 14–18 is refused and flagged |
 | 2 | BAND | 3:0 | rw | 8 | band in use |
 | 3 | TRIM | 5:0 | rw | 32 | trim in use |
-| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries | r, w1c | 0 | lol and ndiv_refused hold until cleared |
+| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries, 7 lock_timeout | r, w1c | 0 | lol, ndiv_refused and lock_timeout hold until a one is written to them |
 | 5 | LOLCNT | 7:0 | r, cleared by a write | 0 | losses of lock, saturating at 255 |
 | 6 | DUTY | 7:0 | reserved | 0 | kept for the duty monitor |
 
@@ -93,6 +93,12 @@ trim_sat is set at code 0 or 63 with the flag still up. search_fail is set when 
 mode, still leaves the comparator flagging outward, or when the retries run out. Loss of lock (counts
 outside ±1, or a phase-window flag held, including the alternating flags of a period-two state) clears
 locked and counts in LOLCNT.
+
+An attempt that has not locked 2048 reference cycles (8.2 µs at 250 MHz) after its restart sets
+lock_timeout, then restarts with auto_relock, or stops (divider held, pump off, vctrl held) until enable
+goes 0 → 1. The longest attempt that locks, both retries included, takes 717 cycles (logic bench,
+case retry_two), so a comparator flag that never comes ends in a reported failure, never in STATUS
+reading unlocked with no failure.
 
 ## 5. Electrical characteristics
 

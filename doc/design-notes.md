@@ -1280,3 +1280,40 @@ mode reaches 40 ps in 19–32 cycles with 54–59° of margin (datasheet, sectio
   step 0.240 % at most; drift 2.76 % at most at the corners; loop_bw 16.5–21.8 MHz; jitter 2.01 / 2.28 / 1.68
   ps; duty 0.77 % at most. The README and the datasheet carry its tables, and doc/plots/tuning_tt.png is its
   ring bench's plot at tt_025c, 105 °C (the one committed before was still the ring's before its scaling).
+
+## Step 5: every block at every allowed condition (issue of every block at every allowed condition; review U2, U4)
+
+Every figure here is schematic; each run is named by the commit of the tree it ran on.
+
+### Lock timeout (review U2, the logic's half)
+An attempt that has not locked 2048 ref cycles (8.2 µs at 250 MHz) after its restart sets STATUS bit 7
+(lock_timeout, held until a one is written to it) and restarts with auto_relock, or stops (state TIMEOUT:
+divider held, pump off, vctrl held) until enable goes 0 → 1. The timer stops at the attempt's first lock, at
+search_fail or at enable 0; after a lock, lol reports. The bound: the longest attempt that locks is
+425 + 3·P cycles, 713 at P = 96 (717 in the logic bench's retry_two), 935 at P = 170 and 1157 at P = 220 with
+retries of 52 + P (the PLL mode that the peaking fix in signoff/pending would need); 2048 keeps 1.8 times the
+worst. Bit 7 is not cleared at the next attempt: auto_relock starts that attempt in the same cycle, so the bit
+would never be read.
+
+| run (tree of commit 2bb81c2 unless named) | figures |
+|---|---|
+| signoff sim signoff/mdll.toml logic | failures 0, cases 21, reset_x_outputs 0; lo_dead_slow times out at 2048 cycles (14.83 µs at 138 MHz), relocks in 1.968 µs; retry_two 717 cycles |
+| signoff sim signoff/mdll.toml flow | setup 0.6304 ns, hold 0.0197 ns, route violations 0, 1456 cells |
+| logic bench on a copy with tests/faults/logic_retry_bound.patch | failures 8 (retry_exhausted 4, hi_stuck 2, lo_stuck_mdll 2) |
+| signoff sim signoff/mdll.toml model --corner tt_025c (commit 990ee50) | lock_us 2.002, ramp_edge_errors 0, model_failures 0; model_peaking 2.19 dB unmet (pending) |
+
+The new cases: lo_dead_slow (cmp_lo held at 0 with the reference 10 % below band 0's reach: timeout, bit 7,
+restart, a second timeout, then lock once the reference comes back, and bit 7 cleared by a written one),
+lo_dead_stop (the same with auto_relock 0: no restart over a further 2112 cycles, every output stopped, a new
+attempt on enable 0 → 1), hi_stuck (cmp_hi held at 1: two retries up, then search_fail, no timeout),
+lo_stuck_mdll (cmp_lo held at 1 from the first hand-over: a timeout, a restart, two retries down, search_fail)
+and retry_two (both retries, then lock, within half the bound). With the timeout removed by hand in a scratch
+copy (the expiry tied to 0), lo_dead_slow, lo_dead_stop and lo_stuck_mdll failed 10, 6 and 7 checks: STATUS
+read unlocked with no failure, the review's symptom.
+- **Icarus refused the enum ternary** (`state_next = auto_relock ? SETTLE : TIMEOUT`, "requires an explicit
+  cast"). Fix: if/else.
+- **Icarus refused `force` on the bench's cmp_lo**, which the model's output port drives. Fix: the bench forces
+  mdll_ctrl's input port (u_ctrl.cmp_lo), so the model's own flag stays visible to the checks.
+- **The bench counted 6 restarts in retry_two.** Cause: `restart` is combinational and reads 1 while the
+  sequencer is held in reset (enable resets to 1), harmless in the RTL, whose flops are all in reset. Fix: the
+  bench's observer counts restarts only after rst_sync_n rises.
