@@ -8,22 +8,23 @@
 .include corner.spice
 .param mc=0
 .include cells.spice
-* gminsteps=20: one seed's operating point failed with the default 10 gmin steps
-.options method=trap gminsteps=20
+.options method=gear
 
 * ------------------------------------------------------------------------------
 * sweep times
 * ------------------------------------------------------------------------------
 * thold: vctrl held at 0.45 vdd (input leakage over the last half); tup, tdn: the up and down sweeps'
 * starts; tend: the sweep's end
-.param thold=2e-07 thalf=1e-07 tup=1.048e-06 tdn=2.744e-06 tend=4.44e-06
+.param thold=6e-08 thalf=3e-08 tup=1.8e-07 tdn=1.017e-06 tend=1.854e-06
+* supply, ibcmp and vctrl rise from 0 over tramp, so the run starts from the trivial operating point
+.param tramp=2e-08
 
 * ------------------------------------------------------------------------------
 * sources
 * ------------------------------------------------------------------------------
-Vdd vdd 0 {vdd}
-* ideal 2 uA into the block's diode: stands in for the bias block's pmos mirror output
-Ibcmp vdd ibcmp 2u
+Vdd vdd 0 PWL(0 0 {tramp} {vdd})
+* 2 uA into the block's diode: stands in for the bias block's pmos mirror output
+Ibcmp vdd ibcmp PWL(0 0 {tramp} 2u)
 * vctrl: an analog level, as the filter holds it in the loop
 .include stim.inc
 
@@ -43,16 +44,22 @@ Xl2 lo vdd 0 bload
 Cvm vmid 0 1f
 
 * ------------------------------------------------------------------------------
-* run and trip points
+* run, levels and waveforms
 * ------------------------------------------------------------------------------
-* 0.02 ns step: at 0.05-0.1 ns ngspice stopped with "timestep too small" as an output flipped (the failure
-* moved with the step, not with added capacitance)
-.tran 0.02n {tend}
+* Steps up to 0.1 ns, gear. With longer steps, or trap, ngspice stopped (timestep too small) as a flag
+* switched: once a Newton solve fails, the OSDI devices restart from its last iterate, and no smaller step
+* recovers. vctrl crosses a trip point at 0.075 mV/ns.
+.tran 0.02n {tend} 0 0.1n
+.save v(vctrl) v(hi) v(lo) v(vmid) i(Vdd) i(Vvc)
 .meas tran vmid_v find v(vmid) at={thold}
 .meas tran ileak avg i(Vvc) from={thalf} to={thold}
-.meas tran vlf find v(vctrl) when v(lo)={vdd/2} fall=1 td={tup}
-.meas tran vhr find v(vctrl) when v(hi)={vdd/2} rise=1 td={tup}
-.meas tran vhf find v(vctrl) when v(hi)={vdd/2} fall=1 td={tdn}
-.meas tran vlr find v(vctrl) when v(lo)={vdd/2} rise=1 td={tdn}
 .meas tran idd avg i(Vdd) from={tup} to={tend}
+* trip points: benches/wincmp.py reads the flags' crossings from the sweep
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wincmp.txt v(vctrl) v(hi) v(lo)
+quit
+.endc
 .end
