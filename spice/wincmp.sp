@@ -87,7 +87,7 @@ Rls   rl     rlm    {200k*r_spread}
 Nls   rl     lo     rlp   vss  nmos_lvt   nfin=16   delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}
 
 * tap, second-stage and flag nodes
-* Each node of the hysteresis loop carries enough capacitance that one 0.1 ns simulator step moves it less
+* Each node of the hysteresis loop carries enough capacitance that one 0.05 ns simulator step moves it less
 * than its conductance would: with the gates alone (0.3-1 fF) the loop's snap was a DC-like solve within one
 * step, ngspice's Newton failed there and the run stopped (timestep too small). Edges stay under 5 ns, and
 * the flags are read once a reference cycle at most.
