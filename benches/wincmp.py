@@ -17,16 +17,21 @@ SEEDS = tuple(range(1, 11))        # fixed seeds, mc = 1
 T_RAMP = 20e-9                     # supply, ibcmp and vctrl rise from 0 (the deck's tramp)
 T_HOLD = 60e-9                     # vctrl held at 0.45 vdd (input leakage over the last half)
 # Each trip point is crossed slowly: the comparators lag a ramp by about 15 ns, which adds 2 x 15 ns x SLOW to
-# the hysteresis read. WIN covers a threshold error of 10 mV and that lag.
+# the hysteresis read. WIN covers a threshold error of 10 mV and that lag. A flag switching within a fast
+# stretch (2 mV/ns) stopped ngspice at ss and ff: a flag switches only where the sweep is measured.
 SLOW = 0.075e-3 / 1e-9             # V/s within +-WIN of a tap
-FAST = 2e-3 / 1e-9                 # V/s elsewhere
+FAST = 1e-3 / 1e-9                 # V/s elsewhere
 WIN = 0.018                        # share of vdd each side of a tap
-T_TURN = 50e-9                     # hold at each turn of the sweep, past the comparators' lag
 DELTA = 0.0107                     # a tap's distance from its threshold, share of vdd (7.5 mV at 0.7 V)
+T_TURN = 50e-9                     # hold at each turn of the sweep, past the comparators' lag
 WORKERS = 2                        # ngspice processes at a time
 
-# (flag, direction of its edge) for each trip point: vlf and vhr on the up sweep, vhf and vlr on the down sweep
-TRIPS = {"vlf": ("lo", -1, "up"), "vhr": ("hi", 1, "up"), "vhf": ("hi", -1, "down"), "vlr": ("lo", 1, "down")}
+# sweep legs from the hold at 0.45 vdd: (from, to, the tap that each flag trips at)
+LEGS = (("rise", 0.45, 0.65, (0.60 + DELTA,)),
+        ("fall", 0.65, 0.25, (0.60 - DELTA, 0.30 - DELTA)),
+        ("back", 0.25, 0.45, (0.30 + DELTA,)))
+# each trip point: flag, direction of its edge, leg
+TRIPS = {"vhr": ("hi", 1, "rise"), "vhf": ("hi", -1, "fall"), "vlr": ("lo", 1, "fall"), "vlf": ("lo", -1, "back")}
 
 
 class NoTrip(spice.SimulationError):
@@ -34,16 +39,13 @@ class NoTrip(spice.SimulationError):
 
 
 def sweep(vdd):
-    """vctrl's PWL text (rise with the supply, hold at 0.45 vdd, down to 0.25, up to 0.65, back to 0.25 vdd),
-    the up and down sweeps' start times and the end time, each turn held for T_TURN. The first fall only sets
-    the flags' state and is fast;
-    the up sweep is slow near the taps it trips at (VL + delta, VH + delta), the down sweep near VH - delta and
-    VL - delta."""
+    """vctrl's PWL text (rise with the supply, hold at 0.45 vdd, up to 0.65, down to 0.25, back to 0.45 vdd),
+    each leg's start time and the end time. A leg is slow near the taps it trips at and held for T_TURN at its
+    end."""
     pts = [(0.0, 0.0), (T_RAMP, 0.45 * vdd), (T_HOLD, 0.45 * vdd)]
-    t, starts = T_HOLD, []
-    for a, b, taps in ((0.45, 0.25, ()), (0.25, 0.65, (0.30 + DELTA, 0.60 + DELTA)),
-                       (0.65, 0.25, (0.60 - DELTA, 0.30 - DELTA))):
-        starts.append(t)
+    t, starts = T_HOLD, {}
+    for leg, a, b, taps in LEGS:
+        starts[leg] = t
         marks = sorted({a, b} | {x for tap in taps for x in (tap - WIN, tap + WIN)}, reverse=b < a)
         for u, v in zip(marks, marks[1:]):
             slow = any(abs((u + v) / 2 - tap) < WIN for tap in taps)
@@ -51,7 +53,7 @@ def sweep(vdd):
             pts.append((t, v * vdd))
         t += T_TURN
         pts.append((t, b * vdd))
-    return " ".join(f"{tt:.6g} {v:.6g}" for tt, v in pts), starts[1], starts[2], t
+    return " ".join(f"{tt:.6g} {v:.6g}" for tt, v in pts), starts, t
 
 
 def edges(t, v, level):
@@ -62,14 +64,14 @@ def edges(t, v, level):
     return tc, np.where(above[k + 1], 1, -1)
 
 
-def trips(wave, vdd, t_up, t_dn, t_end):
+def trips(wave, vdd, starts, t_end):
     """Each trip point's vctrl (None where its flag did not switch), and the count of edges past one a flag
-    and sweep: a flag must switch exactly once on each sweep."""
+    and leg: a flag must switch exactly once on each leg it trips on."""
     t = wave["time"]
+    ends = dict(zip(starts, list(starts.values())[1:] + [t_end]))
     out, extra = {}, 0
-    spans = {"up": (t_up, t_dn), "down": (t_dn, t_end)}
-    for name, (flag, sign, span) in TRIPS.items():
-        lo, hi = spans[span]
+    for name, (flag, sign, leg) in TRIPS.items():
+        lo, hi = starts[leg], ends[leg]
         tc, dirs = edges(t, wave[flag], vdd / 2)
         sel = (tc > lo) & (tc <= hi)
         tc, dirs = tc[sel], dirs[sel]
@@ -85,19 +87,19 @@ def run_one(vdd, seed=None, strict=True):
     With strict, a flag that does not switch raises NoTrip; otherwise its trip points read None and the
     thresholds and hysteresis it bears on are left out."""
     name = "nominal" if seed is None else f"seed{seed}"
-    pwl, t_up0, t_dn0, t_end = sweep(vdd)
+    pwl, starts, t_end = sweep(vdd)
     d = spice.run_dir(name)
     (d / "corner.spice").write_text(f".include {spice.corner_header()}\n")
     (d / "cells.spice").write_text(f".include {spice.cells_netlist()}\n")
     (d / "stim.inc").write_text(f"Vvc vctrl 0 PWL({pwl})\n")
-    params = {"tramp": f"{T_RAMP:.4g}", "thold": f"{T_HOLD:.4g}", "thalf": f"{T_HOLD / 2:.4g}", "tup": f"{t_up0:.4g}",
-              "tdn": f"{t_dn0:.4g}", "tend": f"{t_end:.4g}"}
+    params = {"tramp": f"{T_RAMP:.4g}", "thold": f"{T_HOLD:.4g}", "thalf": f"{T_HOLD / 2:.4g}",
+              "tup": f"{starts['rise']:.4g}", "tdn": f"{starts['fall']:.4g}", "tend": f"{t_end:.4g}"}
     if seed is not None:
         params.update(seed=seed, mc=1)
     log = spice.run(spice.deck_params(DECK, params), d, "wincmp", expect=("wincmp.txt",))
     r = {k: spice.meas(log, k) for k in ("vmid_v", "ileak", "idd")}
     wave = spice.read_wrdata(d / "wincmp.txt", ["vctrl", "hi", "lo"])
-    tp, r["extra_edges"] = trips(wave, vdd, t_up0, t_dn0, t_end)
+    tp, r["extra_edges"] = trips(wave, vdd, starts, t_end)
     r.update(tp)
     r["no_trip"] = [f for f in ("lo", "hi") if any(tp[k] is None for k, x in TRIPS.items() if x[0] == f)]
     if strict and (r["no_trip"] or r["extra_edges"]):

@@ -13,9 +13,9 @@
 * ------------------------------------------------------------------------------
 * sweep times
 * ------------------------------------------------------------------------------
-* thold: vctrl held at 0.45 vdd (input leakage over the last half); tup, tdn: the up and down sweeps'
-* starts; tend: the sweep's end
-.param thold=6e-08 thalf=3e-08 tup=1.8e-07 tdn=1.017e-06 tend=1.854e-06
+* thold: vctrl held at 0.45 vdd (input leakage over the last half); tup, tdn: the starts of the rise to
+* 0.65 vdd and the fall to 0.25 vdd; tend: the sweep's end, back at 0.45 vdd
+.param thold=6e-08 thalf=3e-08 tup=6e-08 tdn=5.608e-07 tend=2.013e-06
 * supply, ibcmp and vctrl rise from 0 over tramp, so the run starts from the trivial operating point
 .param tramp=2e-08
 
