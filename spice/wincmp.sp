@@ -28,9 +28,9 @@ Rpbp  vdd    pbps   {25k*r_spread}
 
 * hi: n-input pair, vctrl against rh (VH+delta while hi = 0, VH-delta while hi = 1)
 * The pair's drains sit a load Vsg and 0.1 V of degeneration under vdd, its sources a Vgs under VH. slvt
-* loads (32 fins) leave the pair 0.14-0.2 V of Vds at every corner, both temperature ends and 0.665 V; lvt
-* loads of 8 fins left 0.10 V at ff, 105 C, 0.665 V. 8 uA in the tail: at 2 uA the first stage's output
-* pole (about 15 ns) added 4-7 mV to the hysteresis read on a 0.15 mV/ns sweep.
+* loads (32 fins) leave the pair 0.15-0.24 V of Vds and the tail 0.13-0.31 V at VH +- delta, at every corner,
+* both temperature ends and 0.665-0.735 V; lvt loads of 8 fins left 0.10 V at ff, 105 C, 0.665 V. 8 uA in
+* the tail, four times the first sizing, to shorten the first stage's lag behind a moving vctrl.
 Nht   htl    ibcmp  hts   vss  nmos_lvt   nfin=16   delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}   $ hi tail, 8 uA
 Rht   hts    vss    {6.25k*r_spread}
 Nh1   ha     vctrl  htl   vss  nmos_lvt   nfin=128  delvtrand={mc*agauss(0,vt_sigma/sqrt(128),1)}  $ 2.5 mV sigma a pair
@@ -51,18 +51,18 @@ NPhi2 hib    hi     vdd   vdd  pmos_lvt   nfin=1    delvtrand={mc*agauss(0,vt_si
 Nhi2  hib    hi     vss   vss  nmos_lvt   nfin=1    delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}
 
 * tap select for hi: rh = rhp through Rhs while hi = 0; NPhs pulls it to rhm while hi = 1
-* One switch against 200 kOhm instead of a switch to each tap: a switch that closes onto a tap with no current
-* through it left ngspice without an operating point just past the trip point. 1 MOhm let the pair's gate
-* capacitance drag rh after a moving vctrl (4 mV late at 0.075 mV/ns); 200 kOhm and 16 fins of switch (about
-* 5 kOhm) cost about 3 % of the hysteresis. p switch: at 0.6 vdd it has 0.39 V of drive at 0.665 V, an n
-* switch 0.26 V.
+* One switch against 200 kOhm instead of a switch to each tap: with a switch closed onto a tap and no current
+* through it, ngspice found no DC operating point just past the trip point. 1 MOhm let the pair's gate
+* capacitance drag rh after a moving vctrl (4 mV late at 0.075 mV/ns). 16 fins keep the switch a few % of
+* 200 kOhm. p switch: at 0.6 vdd it has 0.39 V of drive at 0.665 V, an n switch 0.26 V.
 Rhs   rh     rhp    {200k*r_spread}
 NPhs  rh     hib    rhm   vdd  pmos_lvt   nfin=16   delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}
 
 * lo: p-input pair, vctrl against rl (VL-delta while lo = 0, VL+delta while lo = 1)
 * The pair's drains sit a load Vgs and 0.1 V of degeneration over vss, its sources a Vsg over VL. An lvt
-* pair over 8-fin lvt loads had no Vds left at ss, 105 C. An rvt pair over 32-fin slvt loads leaves it
-* 0.12-0.2 V at every corner, both temperature ends and 0.665 V. 8 uA in the tail, as for hi.
+* pair over 8-fin lvt loads had no Vds left at ss, 105 C. An rvt pair (higher Vsg) over 32-fin slvt loads
+* (lower Vgs) leaves it 0.12-0.25 V and the tail 0.13-0.33 V at VL +- delta, at every corner, both
+* temperature ends and 0.665-0.735 V. 8 uA in the tail, as for hi.
 NPlt  ltl    pbias  lts   vdd  pmos_lvt   nfin=16   delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}   $ lo tail, 8 uA
 Rlt   vdd    lts    {6.25k*r_spread}
 NPl1  la     vctrl  ltl   vdd  pmos_rvt   nfin=128  delvtrand={mc*agauss(0,vt_sigma/sqrt(128),1)}  $ 2.5 mV sigma a pair
@@ -87,10 +87,10 @@ Rls   rl     rlm    {200k*r_spread}
 Nls   rl     lo     rlp   vss  nmos_lvt   nfin=16   delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}
 
 * tap, second-stage and flag nodes
-* Each node of the hysteresis loop carries enough capacitance that one 0.05 ns simulator step moves it less
-* than its conductance would: with the gates alone (0.3-1 fF) the loop's snap was a DC-like solve within one
-* step, ngspice's Newton failed there and the run stopped (timestep too small). Edges stay under 5 ns, and
-* the flags are read once a reference cycle at most.
+* Deliberate capacitance on the hysteresis loop past the first stage, so that its snap takes 1-5 ns instead
+* of a few ps: with the gates alone (0.3-1 fF) a flag switched within one simulator step, ngspice's Newton
+* solve failed there and the run stopped (timestep too small). The flags are read once a reference cycle at
+* most.
 Crh   rh     vss    {10f*c_spread}  $ 2-5 ns against the 200 kOhm
 Crl   rl     vss    {10f*c_spread}
 Cho2  ho2    vss    {20f*c_spread}  $ 2 uA: 0.1 V/ns
