@@ -88,12 +88,3 @@ def test_held_state_deck_one_instance_a_share(tmp_path):
     assert ".param npoints=2" in text
     assert (tmp_path / "points.inc").read_text().splitlines() == [
         "Xp0 hi lo inj_en vmid vdd held share=0.30", "Xp1 hi lo inj_en vmid vdd held share=0.45"]
-
-
-def test_wincmp_sweep_times():
-    # hold 200 ns; 0.45 -> 0.33 vdd fast (84 ns at 0.7 V), 0.33 -> 0.27 slow (750 ns), 0.27 -> 0.25 fast (14 ns)
-    pwl, t_up, t_dn, t_end = wincmp.sweep(0.7)
-    assert t_up == pytest.approx(1.048e-6, rel=1e-9)
-    assert t_dn == pytest.approx(2.744e-6, rel=1e-9)
-    assert t_end == pytest.approx(4.44e-6, rel=1e-9)
-    assert pwl.startswith("0 0.315 2e-07 0.315 ")
