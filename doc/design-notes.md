@@ -1317,3 +1317,45 @@ read unlocked with no failure, the review's symptom.
 - **The bench counted 6 restarts in retry_two.** Cause: `restart` is combinational and reads 1 while the
   sequencer is held in reset (enable resets to 1), harmless in the RTL, whose flops are all in reset. Fix: the
   bench's observer counts restarts only after rst_sync_n rises.
+
+### Window comparator at every condition (review U2; spice/wincmp.sp, benches/wincmp.*)
+- **The lo comparator was dead at ss, 105 °C.** The lvt p pair over 8-fin lvt loads with 0.1 V of
+  degeneration had no Vds left near VL − δ (0.19 V). Fix: an rvt pair (128 fins, a higher Vsg) over 32-fin slvt
+  loads, the 0.1 V of degeneration kept for the offset; the hi side has 32-fin slvt loads as well, and the
+  tails run 8 µA. Operating points at VL ± δ and VH ± δ, ss / tt / ff, −40 and 105 °C, 0.665–0.735 V: lo pair
+  Vsd 0.12–0.25 V, hi pair Vds 0.145–0.235 V, tails 0.13 V or more.
+- **"Timestep too small" as a flag switched, at every corner.** Once one Newton solve failed, no smaller step
+  recovered (the step fell to 1e-22 s, and the node named was the first free node of the netlist). Solver
+  options (KLU, itl4, rshunt, nodedamping, tolerances) did not help. The cause is not taken apart; reading
+  ngspice's OSDI loader suggests it evaluates at the last Newton iterate rather than predicting from the last
+  accepted step (not shown by a run). Fix: gear with 0.05 ns steps; 20 fF on each second-stage output and
+  50 fF on the flag nodes, so that the hysteresis snap takes 1–5 ns; supply, ibcmp and vctrl ramped from 0 V;
+  the sweep rises first, so that a flag switches only on a slow, measured stretch (a 2 mV/ns crossing stopped
+  ff, −40 °C, seed 3). At 0.1 ns steps tt, −40 °C still stopped at seeds 8 and 4.
+- **No DC operating point past a trip point** with a switch closed onto a tap that carries no current. Fix: one
+  switch a comparator (16 fins) against 200 kΩ to the other tap; 1 MΩ let the pair's gate capacitance drag the
+  tap behind vctrl (4 mV late at 0.075 mV/ns).
+- **The hysteresis reads high.** The comparators lag a 0.075 mV/ns ramp by 15–25 ns, so the bench reads 2–5 mV
+  over the ladder's 14.3–15.8 mV; the figure is an upper bound that holds the lag in it. 8 µA tails instead of
+  2 µA took ss, −40 °C from 21.3 to 19.8 mV. Tightest now at ff with R and C +15 % (19.68 mV against 20 mV).
+- **The bench.** The nominal and ten fixed seeds (mc = 1), trips read from the waveform. A flag that never
+  switches counts in wincmp_no_trip and fails its row; a stopped ngspice run fails the bench. Rows at every
+  corner at both temperature ends and at the cold slow crossing (signoff/mdll.toml).
+
+| condition (signoff sim of the wincmp bench, tree of commit c975b19) | error, worst (mV) | hysteresis min / max (mV) | power (µW) | wall / CPU (s) |
+|---|---|---|---|---|
+| ss_105c, −40 °C, 0.665 V | 5.56 | 17.48 / 18.42 | 14.8 | 67 / 122 |
+| ss_105c, 105 °C | 6.67 | 17.42 / 18.55 | 18.2 | 71 / 134 |
+| tt_025c, −40 °C | 5.60 | 17.90 / 18.55 | 17.3 | 75 / 140 |
+| tt_025c, 105 °C | 7.20 | 17.77 / 18.67 | 20.6 | 75 / 149 |
+| ff_m40c, −40 °C | 5.62 | 18.21 / 18.67 | 20.3 | 74 / 143 |
+| ff_m40c, 105 °C | 7.94 | 18.02 / 18.74 | 23.2 | 85 / 154 |
+| ff_m40c, 105 °C, 0.665 V | 7.81 | 16.47 / 17.28 | 20.2 | 77 / 142 |
+| ss_105c, R and C ×0.85 | 6.74 | 16.61 / 17.48 | 19.4 | 72 / 134 |
+| ff_m40c, R and C ×1.15 | 5.74 | 19.08 / 19.68 | 18.7 | 93 / 175 |
+
+No flag failed to trip and none switched twice; seed 9 (hi) is the worst everywhere. The wall times are with
+two seeds at a time. A run costs 122–175 CPU-s, over the 60 s aimed at, for the 0.05 ns steps (the CI-time
+issue's). The model bench's comparator step alone at tt_025c read VL 0.2996·vdd, VH 0.6007·vdd and hysteresis
+18.19 / 18.11 mV (one ngspice run); the model bench whole and the loop deck were not run on this block by the
+helper that built it.
