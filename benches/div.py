@@ -2,6 +2,7 @@
 # ==============================================================================
 # div.py                Divider bench: counts, gates and select window
 # ==============================================================================
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -193,7 +194,8 @@ def power_mw(w, st, vdd):
 
 # Transients side by side: signoff's fault rerun of this bench runs it alone at three corners, and the
 # machine's other cores would stand idle. Each ngspice process runs one thread in its own folder.
-WORKERS = 3
+# DIV_WORKERS: fewer on a shared machine.
+WORKERS = int(os.environ.get("DIV_WORKERS", "3"))
 
 
 def one_run(job):

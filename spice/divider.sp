@@ -38,17 +38,17 @@ Cfbg   fbg   vss  {cwire}
 Crefg  refg  vss  {cwire}
 
 * Clock of the count: clk = fb polarity, drives 9 flops
-Nck_p  clk  fbn  vdd  vdd  pmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ fan-out about 4 into the flops' clock gates
-Nck_n  clk  fbn  vss  vss  nmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ sharp clock edges keep the TSPC stages race-free
+Nck_p  clk  fbn  vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ 8 fins: clk's rise starts the window's close at the N-th edge (44 fins of clock gates)
+Nck_n  clk  fbn  vss  vss  nmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ clk's fall is not timed; sharp enough for the TSPC stages
 
 * Replica on the ref side: refn sees the same inverter as fbn
-Nrk_p  rclk  refn  vdd  vdd  pmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ copy of ck_p: equal load on refn
+Nrk_p  rclk  refn  vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ copy of ck_p: equal load on refn
 Nrk_n  rclk  refn  vss  vss  nmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ copy of ck_n
 
 * no dummy load has drain, source and bulk tied: such devices left internal nodes with no conductance and
 * stopped loop decks on "timestep too small". This one is an inverter with a loaded output
-Ndk_n  ydk  rclk  vss  vss  nmos_lvt  nfin=18  delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)}  $ dummy: rclk carries the flops' clock-gate load (about 36 fins)
-Ndk_p  ydk  rclk  vdd  vdd  pmos_lvt  nfin=18  delvtrand={mc*agauss(0,vt_sigma/sqrt(18),1)}  $ so refn sees the clock inverter as fbn does
+Ndk_n  ydk  rclk  vss  vss  nmos_lvt  nfin=23  delvtrand={mc*agauss(0,vt_sigma/sqrt(23),1)}  $ dummy: rclk carries the flops' clock-gate load (46 fins, with ydk's drains)
+Ndk_p  ydk  rclk  vdd  vdd  pmos_lvt  nfin=23  delvtrand={mc*agauss(0,vt_sigma/sqrt(23),1)}  $ so refn sees the clock inverter as fbn does
 Cydk   ydk   vss  {cwire}
 Cclk   clk   vss  {cwire}
 Crclk  rclk  vss  {cwire}
@@ -78,12 +78,12 @@ Nf1_p2  x1   clk  a1   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sq
 Nf1_n1  x1   d0   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 1 pull-down
 Nf1_p3  y1   clk  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 precharge while clk low
 Nf1_pr  y1   hb   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold (hb = 0): y = 1
-Nf1_n2  y1   x1   e1   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 evaluate
-Nf1_n3  e1   clk  r1   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 clock
-Nf1_nr  r1   hb   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold: cuts the pull-down of y
-Nf1_p4  o1   y1   vdd  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ stage 3 pull-up: o1 drives the window gates
-Nf1_n4  o1   y1   h1   vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ stage 3 pull-down
-Nf1_n5  h1   clk  vss  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ stage 3 clock
+Nf1_n2  y1   x1   e1   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 evaluate, 2 fins: y1 falls before o1 has glitched far at clk rise
+Nf1_n3  e1   clk  r1   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 clock, 2 fins
+Nf1_nr  r1   hb   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ hold: cuts the pull-down of y; 2 fins, in the same stack
+Nf1_p4  o1   y1   vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ stage 3 pull-up: o1 drives the window gates (about 20 fins)
+Nf1_n4  o1   clk  h1   vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ stage 3 clock next to o1: y1 is high before clk rises, h1 already low
+Nf1_n5  h1   y1   vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 4 fins: o1's fall at the N-th edge closes the window
 Cx1  x1   vss  {cwire}
 Cy1  y1   vss  {cwire}
 Co1  o1   vss  {cwire}
@@ -201,12 +201,12 @@ Nf7_p2  x7   clk  a7   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sq
 Nf7_n1  x7   o6   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 1 pull-down
 Nf7_pr  r7   hd   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold (hd = 1): cuts the precharge
 Nf7_p3  y7   clk  r7   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 precharge while clk low
-Nf7_n2  y7   x7   e7   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 evaluate
-Nf7_n3  e7   clk  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 clock
+Nf7_n2  y7   x7   e7   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 evaluate, 2 fins: q7 ends the count at N = 14 (6.5 GHz, ss_105c, 0.30 fF)
+Nf7_n3  e7   clk  vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 clock, 2 fins
 Nf7_nr  y7   hd   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold: y = 0, so o = 1 statically
-Nf7_p4  o7   y7   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 pull-up
-Nf7_n4  o7   y7   h7   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 pull-down
-Nf7_n5  h7   clk  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 clock
+Nf7_p4  o7   y7   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 pull-up, 2 fins: o7 drives the tap inverter and flop 8
+Nf7_n4  o7   y7   h7   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 pull-down, 2 fins
+Nf7_n5  h7   clk  vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 clock, 2 fins
 Cx7  x7   vss  {cwire}
 Cy7  y7   vss  {cwire}
 Co7  o7   vss  {cwire}
@@ -221,12 +221,12 @@ Nf8_p2  x8   clk  a8   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sq
 Nf8_n1  x8   o7   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 1 pull-down
 Nf8_p3  y8   clk  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 precharge while clk low
 Nf8_pr  y8   hb   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold (hb = 0): y = 1
-Nf8_n2  y8   x8   e8   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 evaluate
-Nf8_n3  e8   clk  r8   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 clock
+Nf8_n2  y8   x8   e8   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 evaluate, 2 fins: o8 ends the count at N = 15
+Nf8_n3  e8   clk  r8   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 clock, 2 fins
 Nf8_nr  r8   hb   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold: cuts the pull-down of y
-Nf8_p4  o8   y8   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 pull-up
-Nf8_n4  o8   y8   h8   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 pull-down
-Nf8_n5  h8   clk  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 clock
+Nf8_p4  o8   y8   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 pull-up, 2 fins: o8 drives the AOI directly and flop 9
+Nf8_n4  o8   y8   h8   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 pull-down, 2 fins
+Nf8_n5  h8   clk  vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 clock, 2 fins
 Cx8  x8   vss  {cwire}
 Cy8  y8   vss  {cwire}
 Co8  o8   vss  {cwire}
@@ -241,12 +241,12 @@ Nf9_p2  x9   clk  a9   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sq
 Nf9_n1  x9   o8   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 1 pull-down
 Nf9_pr  r9   hd   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold (hd = 1): cuts the precharge
 Nf9_p3  y9   clk  r9   vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 precharge while clk low
-Nf9_n2  y9   x9   e9   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 evaluate
-Nf9_n3  e9   clk  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 2 clock
+Nf9_n2  y9   x9   e9   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 evaluate, 2 fins: q9 ends the count at N = 16..18
+Nf9_n3  e9   clk  vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 2 clock, 2 fins
 Nf9_nr  y9   hd   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ hold: y = 0, so o = 1 statically
-Nf9_p4  o9   y9   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 pull-up
-Nf9_n4  o9   y9   h9   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 pull-down
-Nf9_n5  h9   clk  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ stage 3 clock
+Nf9_p4  o9   y9   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 pull-up, 2 fins: o9 drives the tap inverter
+Nf9_n4  o9   y9   h9   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 pull-down, 2 fins
+Nf9_n5  h9   clk  vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ stage 3 clock, 2 fins
 Cx9  x9   vss  {cwire}
 Cy9  y9   vss  {cwire}
 Co9  o9   vss  {cwire}
@@ -264,10 +264,10 @@ Nu3p  ydu3  vdd  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqr
 Cydu3  ydu3  vss  {cwire}
 
 * Taps: q7 = NOT o7, q8 = o8, q9 = NOT o9
-Nt7_p  q7   o7   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ tap inverter, 1 fin
-Nt7_n  q7   o7   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ tap inverter, 1 fin
-Nt9_p  q9   o9   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ tap inverter, 1 fin
-Nt9_n  q9   o9   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ tap inverter, 1 fin
+Nt7_p  q7   o7   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ tap inverter, 2 fins: q7's fall starts d0's rise at N = 14
+Nt7_n  q7   o7   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ tap inverter, 2 fins
+Nt9_p  q9   o9   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ tap inverter, 2 fins: q9's fall starts d0's rise at N = 16..18
+Nt9_n  q9   o9   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ tap inverter, 2 fins
 Cq7  q7   vss  {cwire}
 Cq9  q9   vss  {cwire}
 
@@ -278,12 +278,12 @@ Nao_n3  d0   sbl  k2   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sq
 Nao_n4  k2   o8   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ branch q8
 Nao_n5  d0   scl  k3   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ branch q9
 Nao_n6  k3   q9   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ branch q9
-Nao_p1  k4   sal  vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ pull-up, 3 pairs in series
-Nao_p2  k4   q7   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: 3 in series, d0 settles well inside one fb period
-Nao_p3  k5   sbl  k4   vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ as ao_p1
-Nao_p4  k5   o8   k4   vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ as ao_p1
-Nao_p5  d0   scl  k5   vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ as ao_p1
-Nao_p6  d0   q9   k5   vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ as ao_p1
+Nao_p1  k4   sal  vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ pull-up, 3 pairs in series, 4 fins: d0 rises inside T/2 of the last tap's edge
+Nao_p2  k4   q7   vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 4 fins: q7 at the rail side is the slowest case (N = 14, charges k4, k5 and d0)
+Nao_p3  k5   sbl  k4   vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ as ao_p1
+Nao_p4  k5   o8   k4   vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ as ao_p1
+Nao_p5  d0   scl  k5   vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ as ao_p1
+Nao_p6  d0   q9   k5   vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ as ao_p1: q9, the last tap for N = 16..18, next to d0
 Cd0  d0   vss  {cwire}
 Ck1  k1   vss  {cwire}
 Ck2  k2   vss  {cwire}
@@ -321,12 +321,12 @@ Csbl  sbl  vss  {cwire}
 Cscl  scl  vss  {cwire}
 
 * en: S0 = o1.d0, latched while fb is low (clocked on fb and fbn: one stage after fb falls) (clocked inverter of dl = NAND(o1, d0)); enb = NOT en
-Ndl_p1  dl   o1   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ NAND2, 1 fin: off the timed path
-Ndl_p2  dl   d0   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin: dl has half a period to settle
-Ndl_n1  dl   o1   k9   vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin
-Ndl_n2  k9   d0   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin
-Nen_p1  k10  dl   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ clocked inverter: en rises one stage after clk falls
-Nen_p2  en   fb   k10  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: en rise opens the window
+Ndl_p1  dl   o1   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ NAND2, 2 fins: dl's rise is not timed (fb is high then)
+Ndl_p2  dl   d0   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins
+Ndl_n1  dl   d0   k9   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ d0, the late input, next to dl; 2 fins: dl falls inside fb's low phase at 6.5 GHz
+Ndl_n2  k9   o1   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ o1 is high a cycle before d0 rises: k9 is already low
+Nen_p1  k10  fb   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ clock at the rail side: k10 charged while fb is low; 2 fins, as on ref (dr_p)
+Nen_p2  en   dl   k10  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ dl, the late input, next to en; 4 fins: en drives 16 fins of window and enb
 Nen_n1  en   fbn  k11  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin: en fall is not timed
 Nen_n2  k11  dl   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin
 Neb_p   enb  en   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ enb drives the fbg gate
@@ -346,11 +346,11 @@ Cenb  enb  vss  {cwire}
 Nmb_n1  mb   rst   vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ Mb = NOT(rst + M.refb)
 Nmb_n2  mb   mm    k12  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ holds Mb low until ref rises
 Nmb_n3  k12  refn  vss  vss  nmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin, static
-Nmb_p1  k13  rst   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 in series: Mb rises fast at the ref edge
+Nmb_p1  k13  rst   vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ rail side, 4 fins: Mb rises fast at the ref edge (release window closes well before fb falls)
 Nmb_p2  mb   mm    k13  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ keeps Mb high once M = 0
 Nmb_p3  mb   refn  k13  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ ref rising: Mb rises
-Nmm_p   mm   mb    vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ M, 2 fins: drives 3 window gates
-Nmm_n   mm   mb    vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ M
+Nmm_p   mm   mb    vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ M, 4 fins: drives 12 fins of window and hold gates; its fall closes the release window
+Nmm_n   mm   mb    vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ M, 4 fins
 Cmb   mb   vss  {cwire}
 Ck12  k12  vss  {cwire}
 Ck13  k13  vss  {cwire}
@@ -366,14 +366,14 @@ Chb  hb   vss  {cwire}
 Chd  hd   vss  {cwire}
 
 * Window: xb = NOT(inj_en.(M + en.o1)); selb = NOT(sel.inj_en.(M + en.o1)); sel = NAND(xb, selb)
-Nxb_n1  xb    inj_en  k14  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ xb
-Nxb_n2  k14   mm      vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: static in reset
-Nxb_n3  k14   en      k15  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins: opening path, 3 in series
-Nxb_n4  k15   o1      vss  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins: opening path
+Nxb_n1  k14   inj_en  vss  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ static mode input at the rail side; 3 fins, shared by both branches
+Nxb_n2  xb    mm      k14  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: static in reset
+Nxb_n3  xb    en      k15  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ en, the late input, next to xb: only xb discharges when en rises
+Nxb_n4  k15   o1      k14  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins: opening path
 Nxb_p1  xb    inj_en  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ static mode input, 2 fins
-Nxb_p2  k16   mm      vdd  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins, rail side: k16 stays charged, so the close is fast
-Nxb_p3  xb    en      k16  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ parallel with xb_p4
-Nxb_p4  xb    o1      k16  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ close: o1 falls, xb rises
+Nxb_p2  k16   mm      vdd  vdd  pmos_lvt  nfin=5  delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}  $ 5 fins, rail side: k16 stays charged, so the close is fast
+Nxb_p3  xb    en      k16  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin: en falls after o1 has closed the window, off the timed path (light load on en)
+Nxb_p4  xb    o1      k16  vdd  pmos_lvt  nfin=5  delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}  $ 5 fins: close, o1 falls and xb rises within T/2 of the N-th edge at 6.5 GHz
 Nsb_n1  selb  sel     k17  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ selb pull-down, 4 high: falls after sel has risen
 Nsb_n2  k17   inj_en  k18  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 4 in series: 3 fins
 Nsb_n3  k18   mm      vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: static
@@ -381,13 +381,13 @@ Nsb_n4  k18   en      k19  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigm
 Nsb_n5  k19   o1      vss  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins
 Nsb_p1  selb  sel     vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: selb rises as sel falls in PLL mode
 Nsb_p2  selb  inj_en  vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin: PLL mode holds selb high
-Nsb_p3  k20   mm      vdd  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins, rail side: k20 stays charged
-Nsb_p4  selb  en      k20  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ parallel with sb_p5
-Nsb_p5  selb  o1      k20  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ close: o1 falls, selb rises first
-Nse_p1  sel   xb      vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ sel = NAND(xb, selb): drives the ring's mux
+Nsb_p3  k20   mm      vdd  vdd  pmos_lvt  nfin=5  delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}  $ 5 fins, rail side: k20 stays charged
+Nsb_p4  selb  en      k20  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ 1 fin: as xb_p3, off the timed path
+Nsb_p5  selb  o1      k20  vdd  pmos_lvt  nfin=5  delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}  $ 5 fins: close, o1 falls and selb rises before xb has made sel fall
+Nse_p1  sel   xb      vdd  vdd  pmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins: sel's rise opens the window at least 15 ps before fb's N-th rise at 6.5 GHz
 Nse_p2  sel   selb    vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: a mux input load
-Nse_n1  sel   xb      k21  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ falls only once selb is high
-Nse_n2  k21   selb    vss  vss  nmos_lvt  nfin=3  delvtrand={mc*agauss(0,vt_sigma/sqrt(3),1)}  $ 3 fins: 2 in series
+Nse_n1  sel   xb      k21  vss  nmos_lvt  nfin=5  delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}  $ 5 fins: falls only once selb is high; the close's last stage
+Nse_n2  k21   selb    vss  vss  nmos_lvt  nfin=5  delvtrand={mc*agauss(0,vt_sigma/sqrt(5),1)}  $ 5 fins: 2 in series
 Cxb    xb    vss  {cwire}
 Ck14   k14   vss  {cwire}
 Ck15   k15   vss  {cwire}
