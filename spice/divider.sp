@@ -39,11 +39,11 @@ Crefg  refg  vss  {cwire}
 
 * Clock of the count: clk = fb polarity, drives 9 flops
 Nck_p  clk  fbn  vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ 8 fins: clk's rise starts the window's close at the N-th edge (44 fins of clock gates)
-Nck_n  clk  fbn  vss  vss  nmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ clk's fall is not timed; sharp enough for the TSPC stages
+Nck_n  clk  fbn  vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 4 fins: clk's fall is not timed (half a period to precharge); a lighter load on fbn, whose fall starts the close
 
 * Replica on the ref side: refn sees the same inverter as fbn
 Nrk_p  rclk  refn  vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ copy of ck_p: equal load on refn
-Nrk_n  rclk  refn  vss  vss  nmos_lvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ copy of ck_n
+Nrk_n  rclk  refn  vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ copy of ck_n
 
 * no dummy load has drain, source and bulk tied: such devices left internal nodes with no conductance and
 * stopped loop decks on "timestep too small". This one is an inverter with a loaded output
@@ -321,8 +321,8 @@ Csbl  sbl  vss  {cwire}
 Cscl  scl  vss  {cwire}
 
 * en: S0 = o1.d0, latched while fb is low (clocked on fb and fbn: one stage after fb falls) (clocked inverter of dl = NAND(o1, d0)); enb = NOT en
-Ndl_p1  dl   o1   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ NAND2, 2 fins: dl's rise is not timed (fb is high then)
-Ndl_p2  dl   d0   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins
+Ndl_p1  dl   o1   vdd  vdd  pmos_lvt  nfin=1  delvtrand={mc*agauss(0,vt_sigma/sqrt(1),1)}  $ NAND2, 1 fin: dl's rise is not timed (fb is high then); a light load on o1, whose fall closes the window
+Ndl_p2  dl   d0   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ 2 fins: dl's rise is not timed
 Ndl_n1  dl   d0   k9   vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ d0, the late input, next to dl; 2 fins: dl falls inside fb's low phase at 6.5 GHz
 Ndl_n2  k9   o1   vss  vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ o1 is high a cycle before d0 rises: k9 is already low
 Nen_p1  k10  fb   vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ clock at the rail side: k10 charged while fb is low; 2 fins, as on ref (dr_p)
