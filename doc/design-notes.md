@@ -1359,3 +1359,27 @@ two seeds at a time. A run costs 122–175 CPU-s, over the 60 s aimed at, for th
 issue's). The model bench's comparator step alone at tt_025c read VL 0.2996·vdd, VH 0.6007·vdd and hysteresis
 18.19 / 18.11 mV (one ngspice run); the model bench whole and the loop deck were not run on this block by the
 helper that built it.
+
+### Divider: fbg edges and select window lost at 6.5 GHz, ss_105c, 0.30 fF (doubled wire loads)
+- **Found.** `signoff sim signoff/mdll.toml div --corner ss_105c --at cwire=0.3e-15` on the tree of commit
+  375c413: count_errors 23, smallest select-window margin −12.7 ps, path skew 23.1 ps; every 6.5 GHz run
+  failed, every 3.5 GHz run passed.
+- **Cause.** The last-state decode was too slow for fb's low phase (77 ps): fb rise → clk → o7 → q7 → d0 → dl
+  took 130 ps (N = 14 the slowest, q7 at the rail end of the AOI pull-up), so en rose too late or not at all
+  (no fbg, fbg following enb, the window opening 12 ps after fb's N-th rise). The window's close (fb → clk → o1
+  → xb/selb → sel, 61 ps) and the release's close (ref → M → sel) each left 13 ps before fb falls, against the
+  bench's 15 ps. The TSPC flops counted right.
+- **Fix** (sizes and stack order, no change of logic; spice/divider.sp): flops 7–9 stages 2–3 and the q7 / q9
+  taps at 2 fins; the AOI pull-up at 4 fins; the dl NAND at 2 fins with d0 next to its output; the en latch
+  with fb at the rail (2 fins, fb's load still 8 fins) and dl next to en (4 fins); en next to xb in its
+  pull-down; the en-gated window pmos at 1 fin (off the timed path); flop 1's stage 3 at 4 fins with its clock
+  device next to o1; the window's close pmos at 5 fins, the sel NAND's pull-down at 5, its pull-up at 3; the
+  clock inverter 8 / 4 fins with ref's replica and dummy alike (fb and ref see 8 fins each, fbn and refn 24);
+  Mb and M at 4 fins.
+- **Result** (div bench, tree of commit 8d6678b): count_errors 0 at tt_025c, ss_105c and ff_m40c at 0.15 and
+  0.30 fF and at ss_105c −40 °C 0.665 V and ff_m40c 105 °C 0.665 V (each at both loads). Smallest window
+  margin 19.6 ps (ss_105c, 0.30 fF, the close before fb's fall); 21.0 ps at ff_m40c, 0.15 fF (the opening after
+  fb's fall), 26.6 ps at tt (33.7 before: the window now opens earlier, which centres it at ss). R1 path skew
+  0.21 ps at most. Power 0.0541 → 0.0578 mW at tt_025c, 0.15 fF (+7 %). The [[fault]] div_decode_off_by_one,
+  applied to a copy, read 44 count errors at tt_025c (not run at ss and ff by hand; CI runs it at every
+  corner). The loop bench was not run on the new divider by the helper that sized it.
