@@ -14,8 +14,9 @@
 * ------------------------------------------------------------------------------
 * ring at band 8 and vmid, N = 14; ibias: the bias block's output at trim 32 (the bench sets it a corner)
 .param band=8 vc={0.45*vdd} ibias=71u
-* reset released at trst; start edge at tstart; a second ref edge at tref2, mid count
-.param trst=0.15n tstart=0.3n tref2=1.3n tedge=15p
+* supply ramped from 0 V over tramp; reset released at trst; start edge at tstart; a second ref edge at
+* tref2, mid count
+.param tramp=0.2n trst=0.35n tstart=0.5n tref2=1.5n tedge=15p
 * tstop only bounds a run that fails: the run stops once fbg has risen
 .param tstop=8n tmax=2p
 
@@ -47,7 +48,9 @@ Nln y a vss vss nmos_lvt nfin={n} delvtrand=0
 Cy y vss {cwire}
 .ends gload
 
-Vddr vddr 0 {vdd}
+* ramped from 0 V, so that the uic start is every node at 0 V with the supply: from the supply already up,
+* seed 2's fbg rose at 0.12 ns at tt_025c on the divider of commit 8d6678b, before the reset had reached it
+Vddr vddr 0 pwl(0 0 {tramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * paths: ring and divider in the MDLL start, N = 14
@@ -82,12 +85,13 @@ Xlfg fbg vddr 0 gload p=8 n=8
 Xlck ck_ring vddr 0 gload p=3 n=3
 
 * ------------------------------------------------------------------------------
-* run: stops once fbg has risen; the edges go to paths.dat
+* run: stops once fbg has risen after the start edge; the edges go to paths.dat
 * ------------------------------------------------------------------------------
+.csparam tarm={tstart}
 .save v(refc) v(refg) v(fb) v(fbg) v(xring.mx)
 .tran {tmax} {tstop} uic
 .control
-stop when v(fbg) > 0.5
+stop when time > $&tarm when v(fbg) > 0.5
 run
 set wr_singlescale
 set wr_vecnames

@@ -191,8 +191,9 @@ def path_delays(w, vdd, tstart, tref2, n=PATHS_N):
     if len(r0) != 1 or len(r1) != 1:
         raise spice.SimulationError(f"paths: refc rises {len(r0)} at the start edge, {len(r1)} at the second")
     r0, r1 = float(r0[0]), float(r1[0])
+    fg = fg[fg > r0]
     if len(fg) < 1:
-        raise spice.SimulationError("paths: fbg never rose (the count did not reach N in the run)")
+        raise spice.SimulationError("paths: fbg never rose after the start edge (the count did not reach N in the run)")
     fbn = fb[(fb > r0) & (fb < fg[0])]
     if len(fbn) != n:
         raise spice.SimulationError(f"paths: fbg rose after {len(fbn)} fb rises from the start edge, not {n}")
