@@ -29,10 +29,32 @@ RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
 # Holds of 1 to 3 cycles and 2 to 5 free cycles gave rest points within 0.03 % of each other.
 BRACKET_V = 0.008
 WARMUP = 2                     # extra cycles on the first point, after the operating point
-WARMUP_NOMINAL = 24            # the same from the mc = 0 state, where a seed's operating point fails
+WARMUP_NOMINAL = 24            # the same after a ramped start, where a seed's operating point fails
 START_S = 20e-9                # start-up from 0 V to the mc = 0 state (dcc_release.sp, job 1)
-HOLD = 1                       # cycles with the switches closed
+HOLD = 1                       # cycles with the presets on
 FREE = 3                       # cycles free; drift and duty over the last FREE - 1
+
+# ramped start (uic 1): supplies up over RAMP_S, the detector's bias gates held at the mc = 0 state until
+# the clock starts RAMP_HOLD_S later
+RAMP_S = 2e-9                  # 0.5 ns stopped the bias block's start-up at ff_m40c (timestep too small)
+RAMP_HOLD_S = 0.5e-9
+
+# presets switch over PRESET_EDGE_S, where the input clock is quiet for 40 to 60 % duty: on at 0.15 T, off at
+# 0.8 T, the level moved at 0.9 T of the cycle before
+PRESET_EDGE_S = 10e-12
+PRESET_ON, PRESET_OFF, PRESET_MOVE = 0.15, -0.2, -0.1
+
+# recovery from vcont at a rail, seed 1, 4.5 GHz: 40 % input from 0 V and 60 % from vdd, the rest points
+# farthest from each rail. The loop runs free from a ladder of presets 50 mV apart, from the rail to past the
+# rest point, and the time to the rest point is the integral of dv / drift along it. A whole transient from
+# each rail (DCC_RECOVER_TRAN=1, outside CI) costs about 2 CPU-s a ns for 100-150 ns.
+RECOVER_SEED = 1
+RECOVER_F_GHZ = 4.5
+RECOVER_STEP_V = 0.05
+RECOVER_REACH_V = 0.55         # the ladder from 0 V ends here, the one from vdd at vdd - RECOVER_REACH_V
+RECOVER_BAND = 0.01            # duty within 1 % of the rest point's
+RECOVER_NS = 150.0             # whole transient: free run after the release
+RECOVER_TAIL = 20              # whole transient: cycles of the final duty
 
 # settling: a first-order loop takes tau x ln(20 % / 0.25 %) after the 40 -> 60 % step
 SETTLE_BAND = 0.0025
@@ -112,14 +134,20 @@ def pwl_clock(period, segments):
             tr = n * period + 1e-12
             tf = tr + duty * period
             pts += [(tr, 0.0), (tr + EDGE_S, 1.0), (tf, 1.0), (tf + EDGE_S, 0.0)]
-    return "vsrc src 0 pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")\n"
+    return "vsrc src 0 pwl(" + " ".join(f"{t:.9e} {{{v}*vdd}}" for t, v in pts) + ")\n"
 
 
-def pwl_levels(name, node, levels):
-    """A PWL stair: levels = [(t_start, t_end, value)], 5 ps ramps at the starts."""
+def pwl_levels(name, node, levels, period):
+    """A PWL stair: levels = [(t_start, t_end, value)], each step a PRESET_EDGE_S ramp from PRESET_ON periods
+    after its start, where the input clock is quiet. No point lies at the run's end: a breakpoint a rounding
+    away from tstop made ngspice write the last time twice with different values."""
     pts = []
     for k, (t0, t1, v) in enumerate(levels):
-        pts += [(t0 + (5e-12 if k else 0.0), v), (t1, v)]
+        if k:
+            ts = t0 + PRESET_ON * period
+            pts += [(ts, levels[k - 1][2]), (ts + PRESET_EDGE_S, v)]
+        else:
+            pts.append((0.0, v))
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pts) + ")\n"
 
 
@@ -184,7 +212,7 @@ def calibrate(f_ghz, vdd, header, netlist):
     levels = [(k * dwell, (k + 1) * dwell, vc) for k, vc in enumerate(CAL_VC)]
     wd = spice.run_dir(f"cal_{f_ghz:g}")
     deck_inputs(wd, header, netlist, clock=pwl_clock(period, [(0.40, 0.0, t_end)]),
-                vcont=pwl_levels("vvc", "vcont", levels))
+                vcont=pwl_levels("vvc", "vcont", levels, period))
     spice.run(spice.deck_params(DECKS["cal"], {"tstop": f"{t_end:.12e}"}), wd, "dcc_cal", expect=("cal.txt",))
     w = spice.read_wrdata(wd / "cal.txt", ["ck_out"])
     (wd / "cal.txt").unlink()
@@ -214,9 +242,14 @@ def rest_point_guess(vc, d, d_in):
 # preset and release, mc = 1: the loop rests where vcont stops drifting
 # ------------------------------------------------------------------------------
 
-def release_plan(period, guesses, warmup=WARMUP):
-    """Points [(input duty, preset, t_start, t_release, t_end)], two presets a step."""
-    plan, t = [], 0.0
+def ramp_start(period):
+    """Where the clock starts after a ramped start: the first whole period after the supplies' ramp and hold."""
+    return float(np.ceil((RAMP_S + RAMP_HOLD_S) / period)) * period
+
+
+def release_plan(period, guesses, warmup=WARMUP, start=0.0):
+    """Points [(input duty, preset, t_start, t_release, t_end)], two presets a step, from start."""
+    plan, t = [], start
     for d_in, vg in zip(DUTY_STEPS, guesses):
         for vc in (vg - BRACKET_V, vg + BRACKET_V):
             t_rel = t + (HOLD + (0 if plan else warmup)) * period
@@ -225,21 +258,60 @@ def release_plan(period, guesses, warmup=WARMUP):
     return plan
 
 
-def release_deck(wd, f_ghz, guesses, header, netlist, job, state="", warmup=WARMUP, seeds=(), uic=False):
-    """dcc_release.sp's text for a job (0 the operating point, 1 the start-up with the clock low and the presets
-    held, 2 the seeds' passes), its inputs written into wd; state: .ic or .nodeset lines. Returns the text and
-    the plan."""
-    period = 1e-9 / f_ghz
-    plan = release_plan(period, guesses, warmup)
-    static = job == 1
+def pwl(name, node, pts):
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.9e} {v:.5g}" for t, v in pts) + ")\n"
+
+
+def preset_sources(period, plan, ramped, bias):
+    """vpre and its switch swc along the plan, and the bias gates' presets (vibp, vvbp) and their switch swb.
+
+    Every change is a PRESET_EDGE_S ramp where the input clock is quiet. From a ramped start the presets rise
+    with the supplies and the bias gates are let go as the clock starts; from an operating point they stay off.
+    """
+    e = PRESET_EDGE_S
+    _, v0, t_first, _, _ = plan[0]
+    level = [(0.0, 0.0), (RAMP_S, v0)] if ramped else [(0.0, v0)]
     switch = [(0.0, 1.0)]
-    for k, (_, _, t0, t_rel, t1) in enumerate(plan):
-        switch += ([(t0 + 2e-12, 1.0)] if k else []) + [(t_rel, 1.0), (t_rel + 1e-12, 0.0), (t1, 0.0)]
-    switch = "vsw swc 0 " + ("1" if static else "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in switch) + ")") + "\n"
+    for k, (_, v, t0, t_rel, t1) in enumerate(plan):
+        if k:
+            tm, ton = t0 + PRESET_MOVE * period, t0 + PRESET_ON * period
+            level += [(tm, plan[k - 1][1]), (tm + e, v)]
+            switch += [(ton, 0.0), (ton + e, 1.0)]
+        toff = t_rel + PRESET_OFF * period
+        switch += [(toff, 1.0), (toff + e, 0.0)]
+    out = pwl("vpre", "vpre", level) + pwl("vsw", "swc", switch)
+    if ramped:
+        ib, vbp = bias
+        trel = t_first + PRESET_ON * period
+        out += (pwl("vibp", "vibp", [(0.0, 0.0), (RAMP_S, ib)]) + pwl("vvbp", "vvbp", [(0.0, 0.0), (RAMP_S, vbp)]) +
+                pwl("vswb", "swb", [(0.0, 1.0), (trel, 1.0), (trel + e, 0.0)]))
+    else:
+        out += "vibp vibp 0 0\nvvbp vvbp 0 0\nvswb swb 0 0\n"
+    return out
+
+
+def release_deck(wd, f_ghz, guesses, header, netlist, job, state="", warmup=WARMUP, seeds=(), uic=False,
+                 bias=(0.0, 0.0), plan=None):
+    """dcc_release.sp's text for a job (0 the operating point, 1 the start-up from 0 V with the clock low and the
+    presets held, 2 the seeds' passes), its inputs written into wd; state: .nodeset lines. uic: the seeds' passes
+    start from 0 V with every source ramped, the detector's bias gates held at bias (ibdcc, vbp) until the clock
+    starts. plan: the points, by default two presets about each guess. Returns the text and the plan."""
+    period = 1e-9 / f_ghz
+    ramped = job == 1 or (job == 2 and uic)
+    if plan is None:
+        plan = release_plan(period, guesses, warmup, ramp_start(period) if ramped else 0.0)
+    static = job == 1
     clock = "vsrc src 0 0\n" if static else pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan])
-    presets = pwl_levels("vpre", "vpre", [(t0, t1, v) for _, v, t0, _, t1 in plan]) + switch
+    if static:
+        presets = pwl("vpre", "vpre", [(0.0, 0.0), (RAMP_S, plan[0][1])]) + "vsw swc 0 1\n" + \
+            "vibp vibp 0 0\nvvbp vvbp 0 0\nvswb swb 0 0\n"
+    else:
+        presets = preset_sources(period, plan, ramped, bias)
     deck_inputs(wd, header, netlist, clock=clock, presets=presets, state=state)
-    text = spice.deck_params(DECKS["release"], {"mc": 1} if job == 2 else {})
+    params = {"mc": 1} if job == 2 else {}
+    if ramped:
+        params.update(ramp=1, tramp=f"{RAMP_S:g}")
+    text = spice.deck_params(DECKS["release"], params)
     sets = {"job": job}
     if job == 2:
         sets.update(tstop=f'"{plan[-1][4]:.12e}"', seeds="( " + " ".join(map(str, seeds)) + " )", uic=int(uic))
@@ -247,12 +319,13 @@ def release_deck(wd, f_ghz, guesses, header, netlist, job, state="", warmup=WARM
 
 
 def nominal_state(f_ghz, guesses, netlist):
-    """.ic of every node at the corner's mc = 0 operating point; the seeds that need it start there (uic).
+    """.ic of every node at the corner's mc = 0 operating point: the seeds' .nodeset, and the detector's bias
+    gates for a ramped start.
 
     With mismatch the operating point can fail to converge (ss_105c, seed 7: gmin and source stepping both
     fail, also from a .nodeset), and at ff_m40c it fails for every seed and at mc = 0 too, though the bias block
     alone and the blocks on an ideal ibdcc each converge. There the state comes from a start-up run from 0 V
-    with the clock held. From it the slowest tt seed's detector bias settles to 0.03 % of duty in 24 cycles.
+    with the supplies ramped and the clock held.
     """
     wd = spice.run_dir(f"nominal_{f_ghz:g}")
     header = spice.corner_header()
@@ -272,6 +345,19 @@ def nominal_state(f_ghz, guesses, netlist):
     if not any(n.startswith("v(xbias.") for n in names):
         raise spice.SimulationError(f"{wd / 'op.raw'}: no bias node in the operating point")
     return ".ic " + " ".join(f"{n}={v:.6f}" for n, v in zip(names, values) if n.startswith("v(")) + "\n", has_op
+
+
+def state_value(state, node):
+    """A node's voltage in an .ic line."""
+    m = re.search(rf"\bv\({re.escape(node)}\)=([-+0-9.eE]+)", state, re.IGNORECASE)
+    if not m:
+        raise spice.SimulationError(f"no v({node}) in the mc = 0 state")
+    return float(m.group(1))
+
+
+def state_bias(state):
+    """(ibdcc, the detector's pmos diode gate) in the mc = 0 state, the presets of a ramped start."""
+    return state_value(state, "ibdcc"), state_value(state, "xdet.vbp")
 
 
 # ngspice's fourth way to an operating point (after source stepping, a transient from uic): the singular-matrix
@@ -300,20 +386,22 @@ def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag, nominal):
 
 
 def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, has_op):
-    """From each seed's operating point; a seed without one starts from the mc = 0 state, warmed up longer."""
+    """From each seed's operating point; a seed without one starts from 0 V with its supplies ramped, warmed up
+    longer."""
     if has_op:
         # the mc = 0 operating point as each seed's first guess: the bias block's start-up loop converges from it
         nodeset = state.replace(".ic", ".nodeset", 1)
-        out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, "", WARMUP, nodeset)
+        out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, nodeset, WARMUP)
     else:
         out, failed = {}, list(seeds)
     if failed:
         if has_op:
             print(f"{f_ghz} GHz: no operating point for seed " + " ".join(map(str, failed)) +
-                  f"; run from the mc = 0 state with {WARMUP_NOMINAL} cycles of warm-up")
-        more, still = release_pass(f_ghz, failed, guesses, vdd, netlist, tag + "_nominal", state, WARMUP_NOMINAL)
+                  f"; run from a ramped start with {WARMUP_NOMINAL} cycles of warm-up")
+        more, still = release_pass(f_ghz, failed, guesses, vdd, netlist, tag + "_ramped", "", WARMUP_NOMINAL,
+                                   bias=state_bias(state))
         if still:
-            raise spice.SimulationError(f"{f_ghz} GHz, seed {still[0]}: the transient failed from the mc = 0 state")
+            raise spice.SimulationError(f"{f_ghz} GHz, seed {still[0]}: the transient failed from a ramped start")
         for s in more:
             more[s]["nominal"] = True
         out.update(more)
@@ -326,11 +414,13 @@ def bracket(a, b):
     return x, a["v"] + x * (b["v"] - a["v"])
 
 
-def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup, nodeset=""):
+def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, nodeset, warmup, bias=None):
+    """One ngspice process over the seeds: from each one's operating point (nodeset), or from a ramped start
+    with the detector's bias gates preset (bias)."""
     period = 1e-9 / f_ghz
     wd = spice.run_dir(f"release_{tag}")
-    deck, plan = release_deck(wd, f_ghz, guesses, header_without_seed(wd), netlist, 2, state + nodeset, warmup,
-                              seeds, bool(state))
+    deck, plan = release_deck(wd, f_ghz, guesses, header_without_seed(wd), netlist, 2, nodeset, warmup,
+                              seeds, bias is not None, bias or (0.0, 0.0))
     try:
         spice.run(deck, wd, "dcc_release")
     except spice.SimulationError:
@@ -349,20 +439,31 @@ def release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, state, warmup, nodese
         (wd / f"seed{s}.txt").unlink()
         if w["time"][-1] < plan[-1][4] - 1e-12:
             raise spice.SimulationError(f"{wd}, seed {s}: the transient stopped at {w['time'][-1]:.4e} s")
-        points = []
-        for d_in, vc, _, t_rel, t1 in plan:
-            n1 = int(round(t1 / period))
-            ts = np.arange(n1 - FREE + 1, n1 + 1) * period      # same phase each cycle: the ripple drops out
-            vs = np.interp(ts, w["time"], w["vcont"])
-            what = f"seed {s}, {f_ghz} GHz, {d_in * 100:.0f} % in, preset {vc:.4f} V"
-            points.append({"d_in": d_in, "v": float(vs.mean()),
-                           "drift": float((vs[-1] - vs[0]) / (ts[-1] - ts[0])),
-                           "duty": duty(w, vdd / 2, ts[0], ts[-1], what),
-                           "p": -mean(w, "idd", ts[0], ts[-1]) * vdd})
         t_last = plan[-1][4]
-        out[s] = {"points": points, "vbp": mean(w, "vbp", t_last - (FREE - 1) * period, t_last),
+        out[s] = {"points": free_points(w, plan, period, vdd, f"seed {s}, {f_ghz} GHz"),
+                  "vbp": mean(w, "vbp", t_last - (FREE - 1) * period, t_last),
                   "dmp": mean(w, "dmp", t_last - (FREE - 1) * period, t_last), "nominal": False}
     return out, failed
+
+
+def free_points(w, plan, period, vdd, what, stopped=False):
+    """vcont, its drift, ck_out's duty and the power over the last FREE - 1 cycles of each point. stopped: a
+    clock held at a level reads 0 or 1 instead of failing the run."""
+    points = []
+    for d_in, vc, _, t_rel, t1 in plan:
+        n1 = int(round(t1 / period))
+        ts = np.arange(n1 - FREE + 1, n1 + 1) * period      # same phase each cycle: the ripple drops out
+        vs = np.interp(ts, w["time"], w["vcont"])
+        where = f"{what}, {d_in * 100:.0f} % in, preset {vc:.4f} V"
+        try:
+            d = duty(w, vdd / 2, ts[0], ts[-1], where)
+        except spice.SimulationError:
+            if not stopped:
+                raise
+            d = float(mean(w, "ck_out", ts[0], ts[-1]) > vdd / 2)
+        points.append({"d_in": d_in, "v": float(vs.mean()), "drift": float((vs[-1] - vs[0]) / (ts[-1] - ts[0])),
+                       "duty": d, "p": -mean(w, "idd", ts[0], ts[-1]) * vdd})
+    return points
 
 
 def rest_points(seed, f_ghz, run):
@@ -386,6 +487,114 @@ def rest_points(seed, f_ghz, run):
         res["p"].append(a["p"] + x * (b["p"] - a["p"]))
         res["tau"].append(-1.0 / gain)
     return res
+
+
+# ------------------------------------------------------------------------------
+# recovery, mc = 1: from vcont at either rail to the rest point
+# ------------------------------------------------------------------------------
+
+def recovery_ladders(vdd):
+    """[(input duty, presets from the rail toward the rest point)] for the runs from 0 V and from vdd."""
+    n = int(round(RECOVER_REACH_V / RECOVER_STEP_V))
+    up = [k * RECOVER_STEP_V for k in range(n + 1)]
+    down = [vdd] + [vdd - k * RECOVER_STEP_V for k in range(1, n + 1)]
+    return [(0.40, up), (0.60, down)]
+
+
+def recovery_time(points):
+    """ns from the first preset (a rail) to within RECOVER_BAND of the rest point's duty, integrating dv / drift
+    along the ladder; None where vcont stops short of a rest point near 50 % or the ladder holds no rest point.
+    Also the rest point's vcont and duty."""
+    v = np.array([p["v"] for p in points])
+    dv = np.array([p["drift"] for p in points])
+    d = np.array([p["duty"] for p in points])
+    sign = np.sign(v[1] - v[0])                       # the way back from the rail
+    ahead = np.nonzero(dv * sign <= 0)[0]
+    if not len(ahead):
+        return None, None, None
+    k = ahead[0]
+    if k == 0:
+        return None, float(v[0]), float(d[0])
+    x = dv[k - 1] / (dv[k - 1] - dv[k])
+    v_rest = v[k - 1] + x * (v[k] - v[k - 1])
+    d_rest = d[k - 1] + x * (d[k] - d[k - 1])
+    if abs(d_rest - 0.5) > 0.05:
+        return None, float(v_rest), float(d_rest)      # a rest point that is no duty correction
+    # fine grid from the rail to the rest point, increasing along the way back
+    grid = np.linspace(v[0], v_rest, 4001)
+    order = np.argsort(v[:k + 1])
+    drift = np.interp(grid, v[:k + 1][order], dv[:k + 1][order])
+    duty_g = np.interp(grid, v[:k + 1][order], d[:k + 1][order])
+    inside = np.nonzero(np.abs(duty_g - d_rest) <= RECOVER_BAND)[0]
+    j = inside[0] if len(inside) else len(grid) - 1
+    rate = np.abs(drift[:j + 1])
+    t = float(np.trapezoid(1.0 / rate, np.abs(grid[:j + 1] - grid[0]))) if j else 0.0
+    return t * 1e9, float(v_rest), float(d_rest)
+
+
+def recovery(f_ghz, vdd, netlist, bias):
+    """Both ladders in one pass from a ramped start: [(ns to the rest point or None, rest vcont, rest duty)]."""
+    period = 1e-9 / f_ghz
+    plan, t = [], ramp_start(period)
+    for d_in, presets in recovery_ladders(vdd):
+        for v in presets:
+            t_rel = t + (HOLD + (0 if plan else WARMUP_NOMINAL)) * period
+            plan.append((d_in, v, t, t_rel, t_rel + FREE * period))
+            t = t_rel + FREE * period
+    wd = spice.run_dir("recover")
+    deck, _ = release_deck(wd, f_ghz, [], header_without_seed(wd), netlist, 2, "", seeds=(RECOVER_SEED,), uic=True,
+                           bias=bias, plan=plan)
+    spice.run(deck, wd, "dcc_recover", expect=(f"seed{RECOVER_SEED}.txt",))
+    w = spice.read_wrdata(wd / f"seed{RECOVER_SEED}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
+    (wd / f"seed{RECOVER_SEED}.txt").unlink()
+    if w["time"][-1] < plan[-1][4] - 1e-12:
+        raise spice.SimulationError(f"{wd}: the transient stopped at {w['time'][-1]:.4e} s")
+    points = free_points(w, plan, period, vdd, f"recovery, seed {RECOVER_SEED}, {f_ghz} GHz", stopped=True)
+    out, k = [], 0
+    for d_in, presets in recovery_ladders(vdd):
+        pts = points[k:k + len(presets)]
+        k += len(presets)
+        print(f"recovery ladder, {d_in * 100:.0f} % in: " +
+              " ".join(f"{p['v']:.3f}V:{p['drift'] * 1e-6:+.2f}mV/ns:{p['duty'] * 100:.1f}%" for p in pts))
+        out.append(recovery_time(pts))
+    return out
+
+
+def recovery_transient(d_in, v_start, f_ghz, vdd, netlist, bias):
+    """ns from the release until every later cycle's duty stays within RECOVER_BAND of the last cycles' mean, and
+    that mean; None where ck_out has no RECOVER_TAIL whole cycles at the end or never settles."""
+    period = 1e-9 / f_ghz
+    t0 = ramp_start(period)
+    t_rel = t0 + (HOLD + WARMUP_NOMINAL) * period
+    t_end = t_rel + np.ceil(RECOVER_NS * 1e-9 / period) * period
+    plan = [(d_in, v_start, t0, t_rel, t_end)]
+    tag = f"recover_{'vdd' if v_start else '0'}"
+    wd = spice.run_dir(tag)
+    deck, _ = release_deck(wd, f_ghz, [], header_without_seed(wd), netlist, 2, "", seeds=(RECOVER_SEED,), uic=True,
+                           bias=bias, plan=plan)
+    spice.run(deck, wd, "dcc_recover", expect=(f"seed{RECOVER_SEED}.txt",))
+    w = spice.read_wrdata(wd / f"seed{RECOVER_SEED}.txt", ["ck_out", "vcont", "idd", "vbp", "dmp"])
+    (wd / f"seed{RECOVER_SEED}.txt").unlink()
+    if w["time"][-1] < t_end - 1e-12:
+        raise spice.SimulationError(f"{wd}: the transient stopped at {w['time'][-1]:.4e} s")
+    what = f"recovery from {v_start:.3f} V, {d_in * 100:.0f} % in"
+    rise = measure.crossings(*window(w, t_rel, t_end), vdd / 2, "rise")
+    rise = rise[rise >= t_rel]
+    if rise.size < RECOVER_TAIL + 2:
+        print(f"{what}: ck_out has {rise.size} rising edges after the release; vcont ends at "
+              f"{w['vcont'][-1]:.4f} V")
+        return None, None
+    starts, per = cycle_duties(w, vdd / 2, rise[0], t_end, what)
+    final = float(per[-RECOVER_TAIL:].mean())
+    off = np.nonzero(np.abs(per - final) > RECOVER_BAND)[0]
+    if len(off) and off[-1] >= len(per) - RECOVER_TAIL:
+        print(f"{what}: not settled, last cycles {per[-RECOVER_TAIL:].min() * 100:.2f} to "
+              f"{per[-RECOVER_TAIL:].max() * 100:.2f} %")
+        return None, final
+    t_in = starts[off[-1] + 1] if len(off) else rise[0]
+    print(f"{what}: first edge {(rise[0] - t_rel) * 1e9:.1f} ns after the release, within {RECOVER_BAND * 100:g} % "
+          f"of {final * 100:.2f} % after {(t_in - t_rel) * 1e9:.1f} ns, vcont {w['vcont'][-1]:.4f} V")
+    return (t_in - t_rel) * 1e9, final
 
 
 # ------------------------------------------------------------------------------
@@ -459,7 +668,9 @@ def main():
     chunks = max(1, workers // len(FREQS_GHZ))
     jobs = [(f, SEEDS[k::chunks], f"{f:g}_{k}") for f in FREQS_GHZ for k in range(chunks) if SEEDS[k::chunks]]
     with ThreadPoolExecutor(max_workers=workers) as ex:
+        rec = ex.submit(recovery, RECOVER_F_GHZ, vdd, netlist, state_bias(nominal[0]))
         runs = list(ex.map(lambda j: release_runs(j[0], j[1], guesses[j[0]], vdd, netlist, j[2], nominal), jobs))
+        rec = rec.result()
     results = sorted((rest_points(s, f, run[s]) for (f, seeds, _), run in zip(jobs, runs) for s in seeds),
                      key=lambda r: (r["f"], r["seed"]))
 
@@ -485,6 +696,22 @@ def main():
     spice.emit("duty_err_sigma_pct", float(np.max(sigmas)))
     spice.emit("dcc_power_mw", float(max(max(r["p"]) for r in results)) * 1e3)
     spice.emit("settle_ns", max(r["tau"][1] for r in results) * np.log(SETTLE_STEP / SETTLE_BAND) * 1e9)
+
+    for (d_in, presets), (t, v_rest, d_rest) in zip(recovery_ladders(vdd), rec):
+        where = "" if v_rest is None else f", rest point {v_rest:.4f} V at {d_rest * 100:.2f} %"
+        print(f"recovery from {presets[0]:.3f} V, {d_in * 100:.0f} % in: " +
+              ("no way back" if t is None else f"{t:.1f} ns to within {RECOVER_BAND * 100:g} %") + where)
+    # a case with no way back reads as not recovered, and the figure as infinite
+    spice.emit("dcc_recover_fail", sum(t is None for t, _, _ in rec))
+    spice.emit("dcc_recover_ns", max(float("inf") if t is None else t for t, _, _ in rec))
+    if os.environ.get("DCC_RECOVER_TRAN") == "1":
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            tran = list(ex.map(lambda c: recovery_transient(c[0], c[1][0], RECOVER_F_GHZ, vdd, netlist,
+                                                            state_bias(nominal[0])), recovery_ladders(vdd)))
+        for (d_in, presets), (t, d_end) in zip(recovery_ladders(vdd), tran):
+            print(f"whole transient from {presets[0]:.3f} V, {d_in * 100:.0f} % in: " +
+                  ("not settled" if t is None else f"{t:.1f} ns to within {RECOVER_BAND * 100:g} % of "
+                                                   f"{d_end * 100:.2f} %"))
 
     if os.environ.get("DCC_LOOP_CHECK") == "1":
         worst = {f: max((r for r in results if r["f"] == f), key=lambda r: max(abs(d - 0.5) for d in r["duty"]))

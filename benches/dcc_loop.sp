@@ -10,19 +10,21 @@
 .include cells.spice
 * vc40: the seed's rest point at 40 % input
 .param vc40=0.38 tstop=1e-07
+* the release deck's bias block, from its operating point here
+.param ramp=0 tramp=2e-09
 vdut vdut 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * bias block
 * ------------------------------------------------------------------------------
 * bias block at trim code 32, own supply; static code levels need no driver
-vddb vddb 0 {vdd}
+vddb vddb 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb 0 bias
 * its other outputs into diodes as the ring, pump and comparators take them
 Nlib ibias ibias 0 0 nmos_lvt nfin=4

@@ -7,19 +7,21 @@
 .include corner.spice
 .param mc=0
 .include cells.spice
-vdut vdut 0 {vdd}
+* ramp 1: every supply and bias rises from 0 V over tramp, so a start from rest is consistent
+.param ramp=0 tramp=2e-09
+vdut vdut 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * bias block
 * ------------------------------------------------------------------------------
 * bias block at trim code 32, own supply; static code levels need no driver
-vddb vddb 0 {vdd}
+vddb vddb 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 xbias t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vddb 0 bias
 * its other outputs into diodes as the ring, pump and comparators take them
 Nlib ibias ibias 0 0 nmos_lvt nfin=4
@@ -33,9 +35,9 @@ Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=4
 * start-up run)
 .include clock.inc
 * a plain inverter, then a starved one with edges like the ring's (own supply)
-vdrv vdrv 0 {vdd}
-vbn bn 0 {0.6*vdd}
-vbp bp 0 {0.4*vdd}
+vdrv vdrv 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+vbn bn 0 pwl(0 {0.6*vdd*(1-ramp)} {tramp} {0.6*vdd})
+vbp bp 0 pwl(0 {0.4*vdd*(1-ramp)} {tramp} {0.4*vdd})
 Ndp1 d1 src vdrv vdrv pmos_lvt nfin=2
 Ndn1 d1 src 0 0 nmos_lvt nfin=2
 Ndp2s dt bp vdrv vdrv pmos_lvt nfin=2
@@ -57,13 +59,17 @@ Cl ck_out 0 3e-14
 * ------------------------------------------------------------------------------
 * presets
 * ------------------------------------------------------------------------------
-* ideal switches onto C1 and onto the dump node, open while vcont is measured
+* conductances of 1 S onto C1 and onto the dump node, off while vcont is measured
 * The dump node's follower slews 2 pF at about 15 mV/ns: left alone it would carry one point's vcont into
-* the next.
+* the next. swc ramps over 10 ps in the input's low phase: an ideal switch's step at a clock breakpoint cut
+* ngspice's step to nothing at ss_105c.
 .include presets.inc
-Spre vpre vcont swc 0 preset
-Sdmp vpre xdet.dmp swc 0 preset
-.model preset sw vt=0.5 vh=0 ron=1 roff=1e13
+Bpre vpre vcont I=v(swc)*(v(vpre)-v(vcont))
+Bdmp vpre xdet.dmp I=v(swc)*(v(vpre)-v(xdet.dmp))
+* the detector's bias gates, held at the mc = 0 state through a ramped start: ibdcc's 5000 fins of gate on
+* 10 uA take 15 ns to charge from 0 V
+Bibp vibp ibdcc I=v(swb)*(v(vibp)-v(ibdcc))
+Bvbp vvbp xdet.vbp I=v(swb)*(v(vvbp)-v(xdet.vbp))
 .include state.inc
 * gmin stepping meets a singular matrix in the bias block and costs 2 s a seed; source stepping solves it
 .options method=trap gminsteps=0
@@ -71,8 +77,9 @@ Sdmp vpre xdet.dmp swc 0 preset
 * ------------------------------------------------------------------------------
 * runs
 * ------------------------------------------------------------------------------
-* job 0: the operating point (one 2 ps step) into op.raw; job 1: the start-up from 0 V with the clock
-* held, into op.raw, where there is no operating point; job 2: one pass a seed, uic 1 from state.inc's .ic
+* job 0: the operating point (one 2 ps step) into op.raw; job 1: the start-up from 0 V (ramp 1) with the
+* clock held, into op.raw, where there is no operating point; job 2: one pass a seed, from its operating
+* point (uic 0) or from 0 V with every source at 0 V (uic 1, ramp 1)
 * tstop in quotes: set keeps a bare number as a real, and $tstop would print it with six digits
 .control
 set wr_singlescale
@@ -87,7 +94,7 @@ if $job = 0
   write op.raw
 end
 if $job = 1
-  tran 1p 2e-08 0 5p uic
+  tran 1p 2e-08 0 10p uic
   set filetype=ascii
   write op.raw
 end
