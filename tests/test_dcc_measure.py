@@ -199,3 +199,107 @@ def test_failed_transient_op_still_voids_the_run():
 def test_singular_matrix_in_the_transient_voids_the_run():
     log = "Note: Transient op finished successfully\nWarning: singular matrix:  check node x\n"
     assert spice.log_failures(dcc.OP_BY_TRANSIENT.sub("", log))
+
+
+# stimulus breakpoints
+
+def breakpoints(line):
+    """Times of a PWL source line."""
+    nums = line.split("pwl(", 1)[1].rstrip(")\n").split()
+    return np.array([float(x) for x in nums[0::2]])
+
+
+def test_presets_keep_clear_of_clock_edges():
+    period = 1e9 / 4.5e9 * 1e-9
+    plan = dcc.release_plan(period, [0.38, 0.30, 0.34], start=dcc.ramp_start(period))
+    clock = breakpoints(dcc.pwl_clock(period, [(d, t0, t1) for d, _, t0, _, t1 in plan]))
+    presets = dcc.preset_sources(period, plan, True, (0.41, 0.34)).splitlines()
+    for line in presets:
+        t = breakpoints(line)
+        assert np.all(np.diff(t) >= dcc.PRESET_EDGE_S - 1e-18)
+        assert t[-1] < plan[-1][4] - period / 4                  # no breakpoint at the run's end
+        near = np.min(np.abs(t[1:, None] - clock[None, 1:]), axis=1)
+        assert np.all(near >= 5e-12)
+
+
+def test_cal_steps_keep_clear_of_clock_edges():
+    period = 1e-9 / 3.5
+    dwell = dcc.CAL_DWELL * period
+    levels = [(k * dwell, (k + 1) * dwell, v) for k, v in enumerate(dcc.CAL_VC)]
+    t = breakpoints(dcc.pwl_levels("vvc", "vcont", levels, period))
+    clock = breakpoints(dcc.pwl_clock(period, [(0.40, 0.0, dwell * len(dcc.CAL_VC))]))
+    assert t[-1] < levels[-1][1]
+    assert np.min(np.abs(t[1:, None] - clock[None, 1:])) >= 5e-12
+
+
+def test_ramped_pass_sets_the_ramp_and_holds_the_bias_gates(tmp_path):
+    text, plan = dcc.release_deck(tmp_path, 3.5, [0.38, 0.30, 0.34], "h.spice", "c.spice", 2, seeds=(1,),
+                                  uic=True, bias=(0.41, 0.34))
+    assert ".param ramp=1 " in text and "set uic = 1" in text
+    assert plan[0][2] == pytest.approx(dcc.ramp_start(1e-9 / 3.5))
+    presets = (tmp_path / "presets.inc").read_text()
+    assert "vibp vibp 0 pwl(0.000000000e+00 0 2.000000000e-09 0.41)" in presets
+    assert "vswb swb 0 pwl(" in presets
+
+
+def test_pass_from_an_operating_point_keeps_the_supplies(tmp_path):
+    text, plan = dcc.release_deck(tmp_path, 3.5, [0.38, 0.30, 0.34], "h.spice", "c.spice", 2, seeds=(1,))
+    assert ".param ramp=0 " in text and plan[0][2] == 0.0
+    assert "vswb swb 0 0" in (tmp_path / "presets.inc").read_text()
+
+
+# recovery from a rail
+
+def ladder(presets, v_rest, tau, stuck_rate, d_per_v=2.0):
+    """Released points of a first-order loop whose pump saturates at stuck_rate (V/s) far from rest."""
+    out = []
+    for v in presets:
+        rate = -(v - v_rest) / tau
+        rate = float(np.clip(rate, -stuck_rate, stuck_rate))
+        out.append({"v": v, "drift": rate, "duty": float(np.clip(0.5 + d_per_v * (v - v_rest), 0, 1))})
+    return out
+
+
+def test_recovery_time_of_a_saturating_loop():
+    tau, rate, v_rest = 20e-9, 10e6, 0.40
+    pts = ladder([0.05 * k for k in range(12)], v_rest, tau, rate)
+    t, vr, dr = dcc.recovery_time(pts)
+    # slew at 10 mV/ns to 0.2 V from rest, then exponential from 0.2 V to the 1 % band (5 mV from rest)
+    # along the ladder's straight segments: compare with the same integral on a fine grid
+    grid = np.linspace(0.0, v_rest - 0.005, 200001)
+    exact = np.trapezoid(1.0 / np.interp(grid, [p["v"] for p in pts], [p["drift"] for p in pts]), grid) * 1e9
+    assert vr == pytest.approx(v_rest, abs=1e-9) and dr == pytest.approx(0.5, abs=1e-9)
+    assert t == pytest.approx(exact, rel=1e-2)
+    assert 20.0 + 20.0 * np.log(0.2 / 0.005) * 0.5 < t < 20.0 + 20.0 * np.log(0.2 / 0.005) * 1.5
+
+
+def test_recovery_from_the_top_rail():
+    pts = ladder([0.7 - 0.05 * k for k in range(12)], 0.30, 15e-9, 8e6)
+    t, vr, _ = dcc.recovery_time(pts)
+    assert vr == pytest.approx(0.30, abs=1e-9) and t > 0
+
+
+def test_recovery_stuck_at_the_rail_is_none():
+    pts = ladder([0.05 * k for k in range(12)], 0.40, 20e-9, 10e6)
+    pts[0]["drift"] = 0.0
+    assert dcc.recovery_time(pts)[0] is None
+
+
+def test_false_rest_point_far_from_50_is_none():
+    pts = ladder([0.05 * k for k in range(12)], 0.40, 20e-9, 10e6)
+    for p in pts[3:6]:
+        p["drift"] = -1e6                          # vcont would settle near 0.12 V with ck_out held low
+    t, vr, dr = dcc.recovery_time(pts)
+    assert t is None and abs(dr - 0.5) > 0.05
+
+
+def test_no_rest_point_on_the_ladder_is_none():
+    pts = ladder([0.05 * k for k in range(6)], 0.60, 20e-9, 10e6)
+    assert dcc.recovery_time(pts)[0] is None
+
+
+def test_recovery_ladders_start_at_the_rails():
+    (d_up, up), (d_down, down) = dcc.recovery_ladders(0.665)
+    assert (d_up, d_down) == (0.40, 0.60)
+    assert up[0] == 0.0 and down[0] == 0.665
+    assert up[-1] == pytest.approx(dcc.RECOVER_REACH_V) and down[-1] == pytest.approx(0.665 - dcc.RECOVER_REACH_V)
