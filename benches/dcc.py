@@ -27,12 +27,12 @@ RANGE_SPAN = (0.25, 0.45)      # where the pump's I1/I2 stays within about 1 %
 
 # preset-and-release runs (mc = 1): vcont preset through a switch, then free on C1; two points a step
 # Holds of 1 to 3 cycles and 2 to 5 free cycles gave rest points within 0.03 % of each other.
-BRACKET_V = 0.008
+BRACKET_V = 0.012              # 8 mV sent a tt seed's rest point outside its presets on the slvt corrector
 WARMUP = 2                     # extra cycles on the first point, after the operating point
 WARMUP_NOMINAL = 24            # the same after a ramped start, where a seed's operating point fails
 START_S = 20e-9                # start-up from 0 V to the mc = 0 state (dcc_release.sp, job 1)
 HOLD = 1                       # cycles with the presets on
-FREE = 3                       # cycles free; drift and duty over the last FREE - 1
+FREE = 3                       # cycles free; drift and duty over the last FREE - 1, two rising edges
 
 # ramped start (uic 1): supplies up over RAMP_S, the detector's bias gates held at the mc = 0 state until
 # the clock starts RAMP_HOLD_S later
@@ -45,14 +45,17 @@ PRESET_EDGE_S = 10e-12
 PRESET_ON, PRESET_OFF, PRESET_MOVE = 0.15, -0.2, -0.1
 
 # recovery from vcont at a rail, seed 1, 4.5 GHz: 40 % input from 0 V and 60 % from vdd, the rest points
-# farthest from each rail. The loop runs free from a ladder of presets 50 mV apart, from the rail to past the
-# rest point, and the time to the rest point is the integral of dv / drift along it. A whole transient from
+# farthest from each rail. The loop runs free from a ladder of presets, 100 mV apart from the rail and 50 mV apart
+# within 150 mV of the open-loop guess and 100 mV past it, and the time to the rest point is the integral of
+# dv / drift along it. A whole transient from
 # each rail (DCC_RECOVER_TRAN=1, outside CI) costs about 2 CPU-s a ns for 100-150 ns.
 RECOVER_SEED = 1
 RECOVER_F_GHZ = 4.5
-RECOVER_STEP_V = 0.05
-RECOVER_REACH_V = 0.55         # the ladder from 0 V ends here, the one from vdd at vdd - RECOVER_REACH_V
+RECOVER_STEPS_V = (0.10, 0.05)
+RECOVER_NEAR_V = 0.15
+RECOVER_PAST_V = 0.10
 RECOVER_BAND = 0.01            # duty within 1 % of the rest point's
+RECOVER_WARMUP = 8             # cycles at the rail after the ramped start
 RECOVER_NS = 150.0             # whole transient: free run after the release
 RECOVER_TAIL = 20              # whole transient: cycles of the final duty
 
@@ -373,29 +376,30 @@ OP_FAILED = re.compile(r"operating point|transient op|timestep too small|simulat
 
 def release_runs(f_ghz, seeds, guesses, vdd, netlist, tag, nominal):
     """Rest-point runs of the seeds; a seed whose rest point falls outside its presets runs again about it."""
-    state, has_op = nominal
-    out = release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, has_op)
+    state, _ = nominal
+    out = release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, True)
     for s in seeds:
         where = [bracket(out[s]["points"][2 * k], out[s]["points"][2 * k + 1]) for k in range(len(DUTY_STEPS))]
         if any(not -0.5 <= x <= 1.5 for x, _ in where):
             centred = [v for _, v in where]
             print(f"{f_ghz} GHz, seed {s}: presets again about " + " ".join(f"{v:.4f}" for v in centred) + " V")
             out[s] = release_seeds(f_ghz, [s], centred, vdd, netlist, f"{tag}_s{s}", state,
-                                   has_op and not out[s]["nominal"])[s]
+                                   not out[s]["nominal"])[s]
     return out
 
 
-def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, has_op):
-    """From each seed's operating point; a seed without one starts from 0 V with its supplies ramped, warmed up
-    longer."""
-    if has_op:
-        # the mc = 0 operating point as each seed's first guess: the bias block's start-up loop converges from it
+def release_seeds(f_ghz, seeds, guesses, vdd, netlist, tag, state, try_op):
+    """From each seed's operating point (try_op); a seed without one starts from 0 V with its supplies ramped,
+    warmed up longer."""
+    if try_op:
+        # the mc = 0 state as each seed's first guess: the bias block's start-up loop converges from it, also
+        # where the mc = 0 operating point itself failed and the state comes from the ramped start-up
         nodeset = state.replace(".ic", ".nodeset", 1)
         out, failed = release_pass(f_ghz, seeds, guesses, vdd, netlist, tag, nodeset, WARMUP)
     else:
         out, failed = {}, list(seeds)
     if failed:
-        if has_op:
+        if try_op:
             print(f"{f_ghz} GHz: no operating point for seed " + " ".join(map(str, failed)) +
                   f"; run from a ramped start with {WARMUP_NOMINAL} cycles of warm-up")
         more, still = release_pass(f_ghz, failed, guesses, vdd, netlist, tag + "_ramped", "", WARMUP_NOMINAL,
@@ -493,12 +497,21 @@ def rest_points(seed, f_ghz, run):
 # recovery, mc = 1: from vcont at either rail to the rest point
 # ------------------------------------------------------------------------------
 
-def recovery_ladders(vdd):
-    """[(input duty, presets from the rail toward the rest point)] for the runs from 0 V and from vdd."""
-    n = int(round(RECOVER_REACH_V / RECOVER_STEP_V))
-    up = [k * RECOVER_STEP_V for k in range(n + 1)]
-    down = [vdd] + [vdd - k * RECOVER_STEP_V for k in range(1, n + 1)]
-    return [(0.40, up), (0.60, down)]
+def ladder(rail, guess):
+    """Presets from rail toward guess and RECOVER_PAST_V beyond, coarse far from it."""
+    way = 1.0 if guess > rail else -1.0
+    far, near = RECOVER_STEPS_V
+    pts, v = [rail], rail
+    while way * (guess + way * RECOVER_PAST_V - v) > 1e-9:
+        v += way * (far if abs(guess - v) > RECOVER_NEAR_V + 1e-9 else near)
+        pts.append(round(v, 4))
+    return pts
+
+
+def recovery_ladders(vdd, guesses):
+    """[(input duty, presets from the rail toward the rest point)] for the runs from 0 V (40 % input) and from
+    vdd (60 % input); guesses: the open-loop rest points at 40 and 60 %."""
+    return [(0.40, ladder(0.0, guesses[0])), (0.60, ladder(vdd, guesses[1]))]
 
 
 def recovery_time(points):
@@ -532,13 +545,13 @@ def recovery_time(points):
     return t * 1e9, float(v_rest), float(d_rest)
 
 
-def recovery(f_ghz, vdd, netlist, bias):
+def recovery(f_ghz, guesses, vdd, netlist, bias):
     """Both ladders in one pass from a ramped start: [(ns to the rest point or None, rest vcont, rest duty)]."""
     period = 1e-9 / f_ghz
     plan, t = [], ramp_start(period)
-    for d_in, presets in recovery_ladders(vdd):
+    for d_in, presets in recovery_ladders(vdd, guesses):
         for v in presets:
-            t_rel = t + (HOLD + (0 if plan else WARMUP_NOMINAL)) * period
+            t_rel = t + (HOLD + (0 if plan else RECOVER_WARMUP)) * period
             plan.append((d_in, v, t, t_rel, t_rel + FREE * period))
             t = t_rel + FREE * period
     wd = spice.run_dir("recover")
@@ -551,7 +564,7 @@ def recovery(f_ghz, vdd, netlist, bias):
         raise spice.SimulationError(f"{wd}: the transient stopped at {w['time'][-1]:.4e} s")
     points = free_points(w, plan, period, vdd, f"recovery, seed {RECOVER_SEED}, {f_ghz} GHz", stopped=True)
     out, k = [], 0
-    for d_in, presets in recovery_ladders(vdd):
+    for d_in, presets in recovery_ladders(vdd, guesses):
         pts = points[k:k + len(presets)]
         k += len(presets)
         print(f"recovery ladder, {d_in * 100:.0f} % in: " +
@@ -663,12 +676,12 @@ def main():
     # rest points; the seeds of one frequency share an ngspice process (or a few)
     nominal = nominal_state(FREQS_GHZ[0], guesses[FREQS_GHZ[0]], netlist)
     if not nominal[1]:
-        print(f"no operating point at mc = 0: every seed starts from a {START_S * 1e9:g} ns start-up state with "
-              f"{WARMUP_NOMINAL} cycles of warm-up")
+        print(f"no operating point at mc = 0: the mc = 0 state from a {START_S * 1e9:g} ns ramped start-up, and every "
+              f"seed from a ramped start with {WARMUP_NOMINAL} cycles of warm-up")
     chunks = max(1, workers // len(FREQS_GHZ))
     jobs = [(f, SEEDS[k::chunks], f"{f:g}_{k}") for f in FREQS_GHZ for k in range(chunks) if SEEDS[k::chunks]]
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        rec = ex.submit(recovery, RECOVER_F_GHZ, vdd, netlist, state_bias(nominal[0]))
+        rec = ex.submit(recovery, RECOVER_F_GHZ, guesses[RECOVER_F_GHZ], vdd, netlist, state_bias(nominal[0]))
         runs = list(ex.map(lambda j: release_runs(j[0], j[1], guesses[j[0]], vdd, netlist, j[2], nominal), jobs))
         rec = rec.result()
     results = sorted((rest_points(s, f, run[s]) for (f, seeds, _), run in zip(jobs, runs) for s in seeds),
@@ -697,7 +710,8 @@ def main():
     spice.emit("dcc_power_mw", float(max(max(r["p"]) for r in results)) * 1e3)
     spice.emit("settle_ns", max(r["tau"][1] for r in results) * np.log(SETTLE_STEP / SETTLE_BAND) * 1e9)
 
-    for (d_in, presets), (t, v_rest, d_rest) in zip(recovery_ladders(vdd), rec):
+    ladders = recovery_ladders(vdd, guesses[RECOVER_F_GHZ])
+    for (d_in, presets), (t, v_rest, d_rest) in zip(ladders, rec):
         where = "" if v_rest is None else f", rest point {v_rest:.4f} V at {d_rest * 100:.2f} %"
         print(f"recovery from {presets[0]:.3f} V, {d_in * 100:.0f} % in: " +
               ("no way back" if t is None else f"{t:.1f} ns to within {RECOVER_BAND * 100:g} %") + where)
@@ -707,8 +721,8 @@ def main():
     if os.environ.get("DCC_RECOVER_TRAN") == "1":
         with ThreadPoolExecutor(max_workers=workers) as ex:
             tran = list(ex.map(lambda c: recovery_transient(c[0], c[1][0], RECOVER_F_GHZ, vdd, netlist,
-                                                            state_bias(nominal[0])), recovery_ladders(vdd)))
-        for (d_in, presets), (t, d_end) in zip(recovery_ladders(vdd), tran):
+                                                            state_bias(nominal[0])), ladders))
+        for (d_in, presets), (t, d_end) in zip(ladders, tran):
             print(f"whole transient from {presets[0]:.3f} V, {d_in * 100:.0f} % in: " +
                   ("not settled" if t is None else f"{t:.1f} ns to within {RECOVER_BAND * 100:g} % of "
                                                    f"{d_end * 100:.2f} %"))
@@ -727,6 +741,11 @@ def main():
                   f"settle {c['settle_ns']:.1f} ns ({r['tau'][1] * np.log(SETTLE_STEP / SETTLE_BAND) * 1e9:.1f} ns "
                   f"from tau), vcont {c['vc_end']:.4f} V ({r['vc'][1]:.4f} V), dump node {c['dmp']:.3f} V")
 
+    split = {}
+    for path, cpu, _ in spice.RUNS:
+        kind = Path(path).parent.name.split("_")[0]
+        split[kind] = split.get(kind, 0.0) + cpu
+    print("ngspice CPU s by part: " + " ".join(f"{k} {v:.1f}" for k, v in split.items()))
     spice.emit("wall_s", time.time() - t_start, "{:.1f}")
     spice.emit("cpu_s", cpu_s() - cpu_start, "{:.1f}")
 

@@ -298,8 +298,10 @@ def test_no_rest_point_on_the_ladder_is_none():
     assert dcc.recovery_time(pts)[0] is None
 
 
-def test_recovery_ladders_start_at_the_rails():
-    (d_up, up), (d_down, down) = dcc.recovery_ladders(0.665)
+def test_recovery_ladders_start_at_the_rails_and_pass_the_guess():
+    (d_up, up), (d_down, down) = dcc.recovery_ladders(0.665, [0.365, 0.316, 0.34])
     assert (d_up, d_down) == (0.40, 0.60)
     assert up[0] == 0.0 and down[0] == 0.665
-    assert up[-1] == pytest.approx(dcc.RECOVER_REACH_V) and down[-1] == pytest.approx(0.665 - dcc.RECOVER_REACH_V)
+    assert up[-1] >= 0.365 + dcc.RECOVER_PAST_V - 1e-9 and down[-1] <= 0.316 - dcc.RECOVER_PAST_V + 1e-9
+    assert np.all(np.diff(up) > 0) and np.all(np.diff(down) < 0)
+    assert max(np.diff(up)) == pytest.approx(0.10) and min(np.diff(up)) == pytest.approx(0.05)

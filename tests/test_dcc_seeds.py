@@ -17,6 +17,7 @@ SEEDS = (3, 4, 7)
 CELLS = ("bias", "dcc_cor", "outbuf", "dcc_det")
 
 BODY = """.param mc=1
+.param ramp=0 tramp=2e-09
 {includes}
 vdut vdut 0 {{vdd}}
 {bias}Xcor ck_ring vcont ck3 vdut 0 dcc_cor
