@@ -93,8 +93,10 @@ if $job = 0
   set filetype=ascii
   write op.raw
 end
+* job 1 at a 2 ps step as well: at 10 ps the bias block's start-up stopped at ss, -40 C (timestep too small at
+* its mirror's stack node p1_x0)
 if $job = 1
-  tran 1p 2e-08 0 10p uic
+  tran 1p 2e-08 0 2p uic
   set filetype=ascii
   write op.raw
 end
