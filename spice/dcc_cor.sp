@@ -9,7 +9,8 @@
 * Inv1, starved
 * A higher vcont speeds each starved stage's falling edge and slows its rising one, so out's duty falls by
 * about 2*(t_rise - t_fall)/T. The starving pair is slvt: with lvt both gates sat under threshold at mid-rail
-* at ss, -40 C, 0.665 V, the duty moved 1.3 %/mV and ck_out stopped 25 mV either side of the rest point.
+* at ss, -40 C, 0.665 V, where the duty moved 1.3 %/mV at 4.5 GHz and ck_out stopped within 50 mV of the
+* rest point. slvt: 0.43 %/mV, and a clock over 0.30-0.43 V for a 40 % input.
 Np1s  t1   vcont  vdd  vdd  pmos_slvt  nfin=6  delvtrand={mc*agauss(0,vt_sigma/sqrt(6),1)}  $ 6 fins against the nmos's 4: the weaker pmos
 Np1   n1   in     t1   vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ little drop beside the starving device
 Nn1   n1   in     b1   vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
