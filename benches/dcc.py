@@ -46,14 +46,14 @@ PRESET_ON, PRESET_OFF, PRESET_MOVE = 0.15, -0.2, -0.1
 
 # recovery from vcont at a rail, seed 1, 4.5 GHz: 40 % input from 0 V and 60 % from vdd, the rest points
 # farthest from each rail. The loop runs free from a ladder of presets, 100 mV apart from the rail and 50 mV apart
-# within 150 mV of the open-loop guess and 100 mV past it, and the time to the rest point is the integral of
+# within 100 mV of the open-loop guess and 60 mV past it, and the time to the rest point is the integral of
 # dv / drift along it. A whole transient from
 # each rail (DCC_RECOVER_TRAN=1, outside CI) costs about 2 CPU-s a ns for 100-150 ns.
 RECOVER_SEED = 1
 RECOVER_F_GHZ = 4.5
 RECOVER_STEPS_V = (0.10, 0.05)
-RECOVER_NEAR_V = 0.15
-RECOVER_PAST_V = 0.10
+RECOVER_NEAR_V = 0.10
+RECOVER_PAST_V = 0.06          # seeds' rest points lay within 20 mV of the guess
 RECOVER_BAND = 0.01            # duty within 1 % of the rest point's
 RECOVER_WARMUP = 8             # cycles at the rail after the ramped start
 RECOVER_NS = 150.0             # whole transient: free run after the release
@@ -676,8 +676,7 @@ def main():
     # rest points; the seeds of one frequency share an ngspice process (or a few)
     nominal = nominal_state(FREQS_GHZ[0], guesses[FREQS_GHZ[0]], netlist)
     if not nominal[1]:
-        print(f"no operating point at mc = 0: the mc = 0 state from a {START_S * 1e9:g} ns ramped start-up, and every "
-              f"seed from a ramped start with {WARMUP_NOMINAL} cycles of warm-up")
+        print(f"no operating point at mc = 0: the mc = 0 state from a {START_S * 1e9:g} ns ramped start-up")
     chunks = max(1, workers // len(FREQS_GHZ))
     jobs = [(f, SEEDS[k::chunks], f"{f:g}_{k}") for f in FREQS_GHZ for k in range(chunks) if SEEDS[k::chunks]]
     with ThreadPoolExecutor(max_workers=workers) as ex:
