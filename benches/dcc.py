@@ -45,10 +45,11 @@ PRESET_EDGE_S = 10e-12
 PRESET_ON, PRESET_OFF, PRESET_MOVE = 0.15, -0.2, -0.1
 
 # recovery from vcont at a rail, seed 1, 4.5 GHz: 40 % input from 0 V and 60 % from vdd, the rest points
-# farthest from each rail. The loop runs free from a ladder of presets, 100 mV apart from the rail and 50 mV apart
-# within 100 mV of the open-loop guess and 60 mV past it, and the time to the rest point is the integral of
-# dv / drift along it. A whole transient from
-# each rail (DCC_RECOVER_TRAN=1, outside CI) costs about 2 CPU-s a ns for 100-150 ns.
+# farthest from each rail. The loop runs free from a ladder of presets, 100 mV apart from the rail and 50 mV
+# apart within 100 mV of the open-loop guess and up to 60 mV past it, and the time to the rest point is the
+# integral of dv / drift along it. A whole transient from each rail (DCC_RECOVER_TRAN=1, outside CI) costs
+# about 2 CPU-s a ns for 100-150 ns; at tt it took 86 ns where the ladder reads 72 ns, as the dump node's
+# follower lags vcont on the way.
 RECOVER_SEED = 1
 RECOVER_F_GHZ = 4.5
 RECOVER_STEPS_V = (0.10, 0.05)
