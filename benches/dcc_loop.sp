@@ -10,7 +10,7 @@
 .include cells.spice
 * vc40: the seed's rest point at 40 % input
 .param vc40=0.38 tstop=1e-07
-* the release deck's bias block, from its operating point here
+* ramp 0: the bias block, shared with the release deck, starts here from its operating point
 .param ramp=0 tramp=2e-09
 vdut vdut 0 {vdd}
 
