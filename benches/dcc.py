@@ -48,8 +48,9 @@ PRESET_ON, PRESET_OFF, PRESET_MOVE = 0.15, -0.2, -0.1
 # farthest from each rail. The loop runs free from a ladder of presets, 100 mV apart from the rail and 50 mV
 # apart within 100 mV of the open-loop guess and up to 60 mV past it, and the time to the rest point is the
 # integral of dv / drift along it. A whole transient from each rail (DCC_RECOVER_TRAN=1, outside CI) costs
-# about 2 CPU-s a ns for 100-150 ns; at tt it took 86 ns where the ladder reads 72 ns, as the dump node's
-# follower lags vcont on the way.
+# about 2 CPU-s a ns for 100-150 ns. It took 86 ns at tt (40 % from 0 V; ladder 72 ns) and 94 and 85 ns at ss,
+# -40 C, 0.665 V (ladder 67 and 78 ns): the dump node's follower lags vcont on the way, which the ladder's
+# presets do not.
 RECOVER_SEED = 1
 RECOVER_F_GHZ = 4.5
 RECOVER_STEPS_V = (0.10, 0.05)
