@@ -59,7 +59,7 @@ def test_bias_block_is_the_release_decks():
     lines = dcc.bias_block().splitlines()
     assert lines[0].startswith("* bias block at trim code 32")
     assert lines[-1] == "Nlcm ibcmp ibcmp 0 0 nmos_lvt nfin=4"
-    assert "vt5 t5 0 {vdd}" in lines and "vt0 t0 0 0" in lines
+    assert "vt5 t5 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})" in lines and "vt0 t0 0 0" in lines
     assert "\n".join(lines) in dcc.DECKS["loop"].read_text()
 
 
