@@ -1383,3 +1383,48 @@ helper that built it.
   0.21 ps at most. Power 0.0541 → 0.0578 mW at tt_025c, 0.15 fF (+7 %). The [[fault]] div_decode_off_by_one,
   applied to a copy, read 44 count errors at tt_025c (not run at ss and ff by hand; CI runs it at every
   corner). The loop bench was not run on the new divider by the helper that sized it.
+
+### The duty-cycle corrector cold (review U4)
+- **No clock at ss, −40 °C, 0.665 V** (signoff sim of the dcc bench, ss_105c --at temp=-40 --at vdd=0.665, tree
+  of commit 000a2c6: seed 1, 4.5 GHz, 60 % input, preset 0.3417 V, no rising edge). Cause: both lvt starving
+  gates sat under threshold at mid-rail; the duty moved 1.3 %/mV at 4.5 GHz and ck_out ran only within 50 mV of
+  the rest point. Fix (spice/dcc_cor.sp): an slvt starving pair, 0.43 %/mV; a 40 % input has a clock over
+  0.30–0.43 V there. Keep-alive sizes tried in open-loop sweeps, none kept: 3-fin stacks kept a clock at every
+  vcont cold but held a 40 % input under 45 % at ff, −40 °C, 3.5 GHz; one fin unstacked reached 49.3 %; gates
+  on a mid-rail divider, and lvt nmos with slvt pmos, were worse cold. At 4.5 GHz cold, ck_out stops under about
+  0.28 V (held low) and over about 0.43 V (held high), each the level that pumps vcont back.
+- **Its cost.** The lower gain widens vcont's span: at ff, 105 °C, 0.665 V the duty error rose from 0.72 to
+  1.49 % (mean 1.01 %), at ss with R and C ×0.85 from 0.75 to 1.17 % (inside the 2 % row, over the 1 %
+  stretch); ss_105c's mean reads 0.64 %; range_up at ff_m40c over 0.25–0.45 V is 20.2 ps against the plan's
+  32 ps (about 39 ps with the lvt pair, open-loop sweep; no row reads it). The 60 % input rests at 0.26 V at
+  ff, 105 °C, 0.665 V, where I1 loses headroom: the detector's I1 headroom (pending dcc_sigma) is the next fix.
+- **Decks that stopped.** "Timestep too small" at xbias.p1_x0 from a uic start at ff_m40c; at an ideal switch's
+  step beside a clock breakpoint at ss_105c; the last time written twice with different values where a PWL
+  point sat a rounding away from tstop. Fix (benches/dcc.py, dcc_release.sp, dcc_loop.sp): each seed from its
+  operating point with the mc = 0 state as its guess, else from 0 V with every supply and bias ramped over 2 ns
+  (0.5 ns stopped the bias block at ff_m40c) and the detector's bias gates held until the clock starts; the
+  mc = 0 state from a 20 ns ramped start-up at a 2 ps step (10 ps stopped at ss, −40 °C); presets as 1 S
+  conductances ramped over 10 ps in the input's quiet phase; no PWL point at tstop.
+- **Recovery from either rail** (row dcc_recover, 500 ns: the clock reaches the corrector when band search
+  starts, and lock comes 420 reference cycles, 1.68 µs, later at the earliest). Seed 1 at 4.5 GHz, 40 % input
+  from vcont = 0 and 60 % input from vdd: the loop runs free from a ladder of presets from the rail to past
+  the rest point, and dcc_recover_ns integrates the distance over the drift along it, to within 1 % of the rest
+  duty; dcc_recover_fail counts cases with no way back. Against whole transients (DCC_RECOVER_TRAN=1, outside
+  CI, tree of commit a064b3e): tt 72 against 86 ns; ss, −40 °C 67 / 78 against 94 / 85 ns: the ladder reads
+  low, as the dump node's follower lags vcont on the way back, well inside the 500 ns.
+
+| run (signoff sim of the dcc bench, one worker) | tree | duty error / mean / σ (%) | edge (ps) | power (mW) | settle (ns) | recover (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_025c | a53354c | 0.612 / 0.215 / 0.250 | 8.90 | 0.392 | 141.7 | 80.3 | 405 |
+| ss_105c | a53354c | 0.910 / 0.644 / 0.236 | 12.72 | 0.322 | 122.8 | 81.1 | 371 |
+| ff_m40c | a064b3e | 0.903 / 0.316 / 0.500 | 6.59 | 0.461 | 177.1 | 93.0 | 435 |
+| ss_105c, −40 °C, 0.665 V | a53354c | 0.523 / 0.101 / 0.307 | 10.06 | 0.297 | 137.3 | 77.5 | 398 |
+| ff_m40c, 105 °C, 0.665 V | a53354c | 1.493 / 1.008 / 0.318 | 8.69 | 0.420 | 93.8 | 70.2 | 423 |
+| ss_105c, R and C ×0.85 | a064b3e | 1.167 / 0.778 / 0.292 | 12.72 | 0.338 | 84.4 | 59.5 | 358 |
+
+Every dcc row is met in every run above, the new duty_ss_cold, dcc_edge_ss_cold, dcc_recover and
+dcc_recover_ss_cold among them. A corner run costs 358–435 CPU-s (the recovery ladder 33–43, the ramped
+start-up 27–34 where the mc = 0 operating point fails), so the dcc bench's CI share rises from about 1080 to
+about 1610 CPU-s with the cold crossing's run. Not run: 50 seeds, ff at −40 °C and 0.665 V, DCC_LOOP_CHECK.
+`signoff sim` of a bench at one corner runs every `at` of the bench's rows (the cold crossing too), where
+`signoff run` keeps to each row's corners, so `make dcc-50 CORNER=…` now runs the crossing as well.
