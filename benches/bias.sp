@@ -63,9 +63,14 @@ Nlcm lcm lcm vss vss nmos_lvt nfin=2
 * ngspice's fallback transient op returned every node at 0 V, the supply too; 1 TOhm on every node (0.7 pA
 * at most, against microamp outputs) let it converge. With the ring-current mix it failed again there, and
 * converges with 1000 Newton iterations in place of the default 100 (itl1).
+* noopiter: at ss devices, -40 C and 0.665 V the operating point at code 63 failed its plain Newton
+* iterations, then gmin and source stepping from where those left it, and ngspice's fallback transient op
+* returned every node at 0 V; started straight from gmin stepping it converges (64.30 uA, as the ramp's end).
 * tmax: at 0.2 ns the ramp at tt stopped on "timestep too small" at vdd near 0.4 V, as the ring-current
 * mix came up (code 0); 0.05 ns runs through at every corner.
-.options method=trap rshunt=1e12 itl1=1000
+* uic: every source is 0 V at t = 0, so all nodes at 0 V is the circuit's own state there (the
+* zero-current state); an operating point would take the sources' dc values, the full supply.
+.options method=trap rshunt=1e12 itl1=1000 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

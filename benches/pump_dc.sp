@@ -5,7 +5,8 @@
 * points.inc: one held instance a vctrl point, from benches/pump.py
 .include corner.spice
 .include cells.spice
-.options method=trap
+* noopiter: straight to gmin stepping, as pump_tran.sp (its plain Newton iterations fail at every corner run)
+.options method=trap noopiter
 * npoints: the held instances in points.inc, xp0 to xp(npoints-1)
 .param npoints=3
 .csparam npoints={npoints}

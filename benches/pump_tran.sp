@@ -7,7 +7,9 @@
 .option seed=1
 .include corner.spice
 .include cells.spice
-.options method=trap
+* noopiter: straight to gmin stepping; at ss devices and -40 C the plain Newton iterations left the operating
+* point where gmin and source stepping failed ("trouble with node ibcp", ngspice exited 1)
+.options method=trap noopiter
 
 * ------------------------------------------------------------------------------
 * bench driver
