@@ -5,7 +5,7 @@
 * points.inc: one held instance a vctrl point, from benches/pump.py
 .include corner.spice
 .include cells.spice
-* noopiter: straight to gmin stepping, as pump_tran.sp (its plain Newton iterations fail at every corner run)
+* noopiter: straight to gmin stepping, as pump_tran.sp (at ss, -40 C its plain Newton iterations failed too)
 .options method=trap noopiter
 * npoints: the held instances in points.inc, xp0 to xp(npoints-1)
 .param npoints=3

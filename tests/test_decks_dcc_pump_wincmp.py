@@ -43,6 +43,24 @@ def test_deck_without_a_parameter_fails():
         spice.deck_params(pump.DECKS["tran"], {"tstop": "1n"})
 
 
+# ss devices, -40 C, 0.665 V (review U4): the plain Newton iterations left bias code 63 and the pump's
+# transient without an operating point; these decks go straight to gmin stepping
+@pytest.mark.parametrize("deck", [pump.DECKS["dc"], pump.DECKS["tran"], pump.DECKS["op"], pump.DECKS["bias"],
+                                  ROOT / "benches" / "bias.sp"])
+def test_operating_point_decks_skip_the_plain_newton_start(deck):
+    opts = [ln for ln in deck.read_text().splitlines() if ln.lower().startswith(".options")]
+    assert any("noopiter" in ln.lower().split() for ln in opts)
+
+
+def test_bias_ramp_starts_from_zero_sources():
+    # uic on the ramp is the zero-current state only while every source is 0 V at t = 0
+    text = (ROOT / "benches" / "bias.sp").read_text()
+    srcs = [ln for ln in text.splitlines() if ln.lower().startswith("v") and "pwl(" in ln.lower()]
+    assert len(srcs) == 7
+    assert all(ln.lower().split("pwl(")[1].startswith("0 0 ") for ln in srcs)
+    assert "uic" in [ln for ln in text.splitlines() if ln.strip().startswith("tran ")][0]
+
+
 def test_control_sets_replaces_each_line_once():
     text = dcc.control_sets(dcc.DECKS["release"].read_text(),
                             {"job": 2, "tstop": '"1.5e-08"', "seeds": "( 3 4 )", "uic": 1})
