@@ -102,6 +102,9 @@ def tran_run(kind, vdd, tag, seed=None, start=None):
         upw = (m["uf"] - m["ur"]) * 1e12
         dnw = (m["df"] - m["dr"]) * 1e12
         skew = (m["fr"] - m["rr"]) * 1e12
+        if kind == "tran":
+            # pump_tran.sp's edges lie up to 49 ns in, printed on a 0.1 ps grid: its widths and skews as measures
+            upw, dnw, skew = (spice.meas(log, f"{x}{k}") * 1e12 for x in ("upw", "dnw", "skw"))
         if upw <= 0 or dnw <= 0:
             raise spice.SimulationError(f"{tag} cycle {k}: up/dn edges out of order (up {upw:.3g} ps, "
                                         f"dn {dnw:.3g} ps)")

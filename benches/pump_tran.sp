@@ -52,6 +52,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 * ------------------------------------------------------------------------------
 * per measured cycle: up and dn edges, refg and fbg edges, and the charge into vctrl from 500 ps before
 * its ref edge to 500 ps before the next (the first cycle only starts the flip-flops)
+* upw, dnw, skw: the up and dn widths and the refg-to-fbg skew as one measure each. An edge time 40 ns in
+* prints on a 0.1 ps grid (six digits): at ss, -40 C and 0.665 V the up width at -20 ps read 15.0 ps as a
+* difference of two edges and is 14.96 ps.
 .tran 1p 49000p
 .meas tran ur1 when v(up)={vdd/2} rise=1 td=4500.0p
 .meas tran uf1 when v(up)={vdd/2} fall=1 td=4500.0p
@@ -60,6 +63,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr1 when v(refg)={vdd/2} rise=1 td=4500.0p
 .meas tran fr1 when v(fbg)={vdd/2} rise=1 td=4500.0p
 .meas tran q1 integ i(Vvc) from=4500.0p to=8500.0p
+.meas tran upw1 trig v(up) val={vdd/2} rise=1 td=4500.0p targ v(up) val={vdd/2} fall=1 td=4500.0p
+.meas tran dnw1 trig v(dn) val={vdd/2} rise=1 td=4500.0p targ v(dn) val={vdd/2} fall=1 td=4500.0p
+.meas tran skw1 trig v(refg) val={vdd/2} rise=1 td=4500.0p targ v(fbg) val={vdd/2} rise=1 td=4500.0p
 .meas tran ur2 when v(up)={vdd/2} rise=1 td=8500.0p
 .meas tran uf2 when v(up)={vdd/2} fall=1 td=8500.0p
 .meas tran dr2 when v(dn)={vdd/2} rise=1 td=8500.0p
@@ -67,6 +73,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr2 when v(refg)={vdd/2} rise=1 td=8500.0p
 .meas tran fr2 when v(fbg)={vdd/2} rise=1 td=8500.0p
 .meas tran q2 integ i(Vvc) from=8500.0p to=12500.0p
+.meas tran upw2 trig v(up) val={vdd/2} rise=1 td=8500.0p targ v(up) val={vdd/2} fall=1 td=8500.0p
+.meas tran dnw2 trig v(dn) val={vdd/2} rise=1 td=8500.0p targ v(dn) val={vdd/2} fall=1 td=8500.0p
+.meas tran skw2 trig v(refg) val={vdd/2} rise=1 td=8500.0p targ v(fbg) val={vdd/2} rise=1 td=8500.0p
 .meas tran ur3 when v(up)={vdd/2} rise=1 td=12500.0p
 .meas tran uf3 when v(up)={vdd/2} fall=1 td=12500.0p
 .meas tran dr3 when v(dn)={vdd/2} rise=1 td=12500.0p
@@ -74,6 +83,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr3 when v(refg)={vdd/2} rise=1 td=12500.0p
 .meas tran fr3 when v(fbg)={vdd/2} rise=1 td=12500.0p
 .meas tran q3 integ i(Vvc) from=12500.0p to=16500.0p
+.meas tran upw3 trig v(up) val={vdd/2} rise=1 td=12500.0p targ v(up) val={vdd/2} fall=1 td=12500.0p
+.meas tran dnw3 trig v(dn) val={vdd/2} rise=1 td=12500.0p targ v(dn) val={vdd/2} fall=1 td=12500.0p
+.meas tran skw3 trig v(refg) val={vdd/2} rise=1 td=12500.0p targ v(fbg) val={vdd/2} rise=1 td=12500.0p
 .meas tran ur4 when v(up)={vdd/2} rise=1 td=16500.0p
 .meas tran uf4 when v(up)={vdd/2} fall=1 td=16500.0p
 .meas tran dr4 when v(dn)={vdd/2} rise=1 td=16500.0p
@@ -81,6 +93,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr4 when v(refg)={vdd/2} rise=1 td=16500.0p
 .meas tran fr4 when v(fbg)={vdd/2} rise=1 td=16500.0p
 .meas tran q4 integ i(Vvc) from=16500.0p to=20500.0p
+.meas tran upw4 trig v(up) val={vdd/2} rise=1 td=16500.0p targ v(up) val={vdd/2} fall=1 td=16500.0p
+.meas tran dnw4 trig v(dn) val={vdd/2} rise=1 td=16500.0p targ v(dn) val={vdd/2} fall=1 td=16500.0p
+.meas tran skw4 trig v(refg) val={vdd/2} rise=1 td=16500.0p targ v(fbg) val={vdd/2} rise=1 td=16500.0p
 .meas tran ur5 when v(up)={vdd/2} rise=1 td=20500.0p
 .meas tran uf5 when v(up)={vdd/2} fall=1 td=20500.0p
 .meas tran dr5 when v(dn)={vdd/2} rise=1 td=20500.0p
@@ -88,6 +103,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr5 when v(refg)={vdd/2} rise=1 td=20500.0p
 .meas tran fr5 when v(fbg)={vdd/2} rise=1 td=20500.0p
 .meas tran q5 integ i(Vvc) from=20500.0p to=24500.0p
+.meas tran upw5 trig v(up) val={vdd/2} rise=1 td=20500.0p targ v(up) val={vdd/2} fall=1 td=20500.0p
+.meas tran dnw5 trig v(dn) val={vdd/2} rise=1 td=20500.0p targ v(dn) val={vdd/2} fall=1 td=20500.0p
+.meas tran skw5 trig v(refg) val={vdd/2} rise=1 td=20500.0p targ v(fbg) val={vdd/2} rise=1 td=20500.0p
 .meas tran ur6 when v(up)={vdd/2} rise=1 td=24500.0p
 .meas tran uf6 when v(up)={vdd/2} fall=1 td=24500.0p
 .meas tran dr6 when v(dn)={vdd/2} rise=1 td=24500.0p
@@ -95,6 +113,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr6 when v(refg)={vdd/2} rise=1 td=24500.0p
 .meas tran fr6 when v(fbg)={vdd/2} rise=1 td=24500.0p
 .meas tran q6 integ i(Vvc) from=24500.0p to=28500.0p
+.meas tran upw6 trig v(up) val={vdd/2} rise=1 td=24500.0p targ v(up) val={vdd/2} fall=1 td=24500.0p
+.meas tran dnw6 trig v(dn) val={vdd/2} rise=1 td=24500.0p targ v(dn) val={vdd/2} fall=1 td=24500.0p
+.meas tran skw6 trig v(refg) val={vdd/2} rise=1 td=24500.0p targ v(fbg) val={vdd/2} rise=1 td=24500.0p
 .meas tran ur7 when v(up)={vdd/2} rise=1 td=28500.0p
 .meas tran uf7 when v(up)={vdd/2} fall=1 td=28500.0p
 .meas tran dr7 when v(dn)={vdd/2} rise=1 td=28500.0p
@@ -102,6 +123,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr7 when v(refg)={vdd/2} rise=1 td=28500.0p
 .meas tran fr7 when v(fbg)={vdd/2} rise=1 td=28500.0p
 .meas tran q7 integ i(Vvc) from=28500.0p to=32500.0p
+.meas tran upw7 trig v(up) val={vdd/2} rise=1 td=28500.0p targ v(up) val={vdd/2} fall=1 td=28500.0p
+.meas tran dnw7 trig v(dn) val={vdd/2} rise=1 td=28500.0p targ v(dn) val={vdd/2} fall=1 td=28500.0p
+.meas tran skw7 trig v(refg) val={vdd/2} rise=1 td=28500.0p targ v(fbg) val={vdd/2} rise=1 td=28500.0p
 .meas tran ur8 when v(up)={vdd/2} rise=1 td=32500.0p
 .meas tran uf8 when v(up)={vdd/2} fall=1 td=32500.0p
 .meas tran dr8 when v(dn)={vdd/2} rise=1 td=32500.0p
@@ -109,6 +133,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr8 when v(refg)={vdd/2} rise=1 td=32500.0p
 .meas tran fr8 when v(fbg)={vdd/2} rise=1 td=32500.0p
 .meas tran q8 integ i(Vvc) from=32500.0p to=36500.0p
+.meas tran upw8 trig v(up) val={vdd/2} rise=1 td=32500.0p targ v(up) val={vdd/2} fall=1 td=32500.0p
+.meas tran dnw8 trig v(dn) val={vdd/2} rise=1 td=32500.0p targ v(dn) val={vdd/2} fall=1 td=32500.0p
+.meas tran skw8 trig v(refg) val={vdd/2} rise=1 td=32500.0p targ v(fbg) val={vdd/2} rise=1 td=32500.0p
 .meas tran ur9 when v(up)={vdd/2} rise=1 td=36500.0p
 .meas tran uf9 when v(up)={vdd/2} fall=1 td=36500.0p
 .meas tran dr9 when v(dn)={vdd/2} rise=1 td=36500.0p
@@ -116,6 +143,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr9 when v(refg)={vdd/2} rise=1 td=36500.0p
 .meas tran fr9 when v(fbg)={vdd/2} rise=1 td=36500.0p
 .meas tran q9 integ i(Vvc) from=36500.0p to=40500.0p
+.meas tran upw9 trig v(up) val={vdd/2} rise=1 td=36500.0p targ v(up) val={vdd/2} fall=1 td=36500.0p
+.meas tran dnw9 trig v(dn) val={vdd/2} rise=1 td=36500.0p targ v(dn) val={vdd/2} fall=1 td=36500.0p
+.meas tran skw9 trig v(refg) val={vdd/2} rise=1 td=36500.0p targ v(fbg) val={vdd/2} rise=1 td=36500.0p
 .meas tran ur10 when v(up)={vdd/2} rise=1 td=40500.0p
 .meas tran uf10 when v(up)={vdd/2} fall=1 td=40500.0p
 .meas tran dr10 when v(dn)={vdd/2} rise=1 td=40500.0p
@@ -123,6 +153,9 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr10 when v(refg)={vdd/2} rise=1 td=40500.0p
 .meas tran fr10 when v(fbg)={vdd/2} rise=1 td=40500.0p
 .meas tran q10 integ i(Vvc) from=40500.0p to=44500.0p
+.meas tran upw10 trig v(up) val={vdd/2} rise=1 td=40500.0p targ v(up) val={vdd/2} fall=1 td=40500.0p
+.meas tran dnw10 trig v(dn) val={vdd/2} rise=1 td=40500.0p targ v(dn) val={vdd/2} fall=1 td=40500.0p
+.meas tran skw10 trig v(refg) val={vdd/2} rise=1 td=40500.0p targ v(fbg) val={vdd/2} rise=1 td=40500.0p
 .meas tran ur11 when v(up)={vdd/2} rise=1 td=44500.0p
 .meas tran uf11 when v(up)={vdd/2} fall=1 td=44500.0p
 .meas tran dr11 when v(dn)={vdd/2} rise=1 td=44500.0p
@@ -130,5 +163,8 @@ Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
 .meas tran rr11 when v(refg)={vdd/2} rise=1 td=44500.0p
 .meas tran fr11 when v(fbg)={vdd/2} rise=1 td=44500.0p
 .meas tran q11 integ i(Vvc) from=44500.0p to=48500.0p
+.meas tran upw11 trig v(up) val={vdd/2} rise=1 td=44500.0p targ v(up) val={vdd/2} fall=1 td=44500.0p
+.meas tran dnw11 trig v(dn) val={vdd/2} rise=1 td=44500.0p targ v(dn) val={vdd/2} fall=1 td=44500.0p
+.meas tran skw11 trig v(refg) val={vdd/2} rise=1 td=44500.0p targ v(fbg) val={vdd/2} rise=1 td=44500.0p
 .meas tran iddd avg i(Vddd) from=4500p to=49000p
 .end
