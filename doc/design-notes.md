@@ -1428,3 +1428,45 @@ start-up 27–34 where the mc = 0 operating point fails), so the dcc bench's CI 
 about 1610 CPU-s with the cold crossing's run. Not run: 50 seeds, ff at −40 °C and 0.665 V, DCC_LOOP_CHECK.
 `signoff sim` of a bench at one corner runs every `at` of the bench's rows (the cold crossing too), where
 `signoff run` keeps to each row's corners, so `make dcc-50 CORNER=…` now runs the crossing as well.
+
+### The bias and pump benches at the cold slow crossing (review U4)
+- **No operating point at ss, −40 °C, 0.665 V.** The bias deck at trim code 63: the plain Newton iterations
+  failed, gmin and source stepping from where they left off failed, and ngspice's fallback transient op came
+  back with every node at 0 V, the supply too. pump_tran.sp (spice/cp.sp of commit 53fd7e0): "trouble with node
+  ibcp", ngspice exit 1; on commit 000a2c6 it passed only through dynamic gmin stepping. Fix: `.options
+  noopiter` in bias.sp, pump_tran.sp and pump_dc.sp (pump_op.sp and pump_bias.sp had it), so gmin stepping
+  starts fresh: code 63 gives 64.30 µA, the ramp's end 64.299 µA. Tried on the bias operating point and not
+  kept: rshunt=1e10, itl1=5000, gminsteps=100 (failed), srcsteps=100 (no result), gmin=1e-10 (converged, a
+  looser tolerance). The circuit starts; spice/bias.sp is unchanged. The ramp keeps uic: every source is 0 V
+  at t = 0, so every node at 0 V is a consistent start.
+- **The pump bench's widths sat on a 0.1 ps grid** (edge times 41 ns into the run printed with six digits: the
+  reset pulse at the crossing read 15.0 ps and is 14.96 ps). Fix (commit 638dedb): the up and dn widths and the
+  skew as trig/targ measures.
+- **Rows at the crossing**: bias_start_ss_cold, and from the pump bench pump_mismatch_ss_cold (3 %),
+  pump_leak_ss_cold (10 nA), pump_reset_max_ss_cold and pump_reset_min_ss_cold (the plan's 15–30 ps). The
+  last misses by 0.04 ps (pending), and the reset pulse is under 15 ps at tt and ff as well.
+- **The paths deck's start** (benches/paths.sp, which the loop bench's mismatch decks and the pump bench share):
+  from a uic start with the supply already up, seed 2's fbg rose at 0.12 ns at tt_025c on the new divider,
+  before the reset had reached it, and the loop bench stopped ("refc rises 0 at the start edge"; signoff sim of
+  the loop bench at tt_025c on the tree of commit 078dbc2). Fix (commit 91717e8): the supply ramps from 0 V over
+  0.2 ns before the reset and start edges, the stop is armed after the start edge and fbg's rises are read after
+  it; seeds 0 and 5 at tt gave delays within 0.013 ps of the old start.
+
+| condition (signoff sim, tree of commit 638dedb; bias on 5f9e713) | start_ok | reset min / max (ps) | mismatch MDLL / PLL (%) | leak MDLL / PLL (nA) | pump CPU (s) |
+|---|---|---|---|---|---|
+| tt_025c | 1 | 13.44 / 15.09 | 0.12 / 0.93 | 0.020 / 0.83 | 522 |
+| ss_105c | 1 | 17.17 / 19.64 | 0.65 / 1.47 | 0.052 / 0.88 | 601 |
+| ff_m40c | 1 | 10.82 / 11.98 | 0.08 / 1.50 | 0.025 / 1.66 | 554 |
+| ss, −40 °C, 0.665 V | 1 | 14.96 / 16.59 | 0.18 / 0.81 | 0.011 / 1.21 | 550 |
+| ff, 105 °C, 0.665 V | 1 | 13.15 / 15.09 | 1.05 / 2.30 | 0.046 / 0.93 | 502 |
+| ss, R and C ×0.85 | 1 | 17.24 / 19.68 | 0.65 / 1.46 | 0.053 / 1.17 | 507 |
+| ff, R and C ×1.15 | 1 | 10.79 / 11.97 | 0.08 / 0.90 | 0.024 / 1.58 | 509 |
+| tt, −40 / 105 °C | 1 / 1 | 12.54 / 13.87, 14.17 / 16.29 | 0.04 / 1.56, 1.06 / 2.17 | 0.016 / 1.49, 0.030 / 0.75 | 524, 530 |
+| ff, 105 °C (tree of 5f9e713) | 1 | 12.0 / 14.0 | 1.67 / 3.19 | 0.020 / 1.15 | 455 |
+
+Every bias and pump run above finished; the bias bench takes 21–31 s. Open (signoff/pending): the reset
+pulse's lower bound; the PLL-mode mismatch 3.19 % at ff, 105 °C (no row reads it); a pump run costs 500–600
+CPU-s (held states 123, transient 88, the pump's mismatch decks 150, the paths' 189 s at the crossing), and the
+crossing rows add one such run to CI; the paths deck of seed 3 at ff_m40c stops at a 2 ps step and runs on the
+bench's 1 ps retry (pending paths_ff_retry); the bias block's ibcp spans 6.3–14.7 µA where the pump decks feed
+an ideal 10 µA (pending pump_icp_bias).
