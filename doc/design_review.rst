@@ -265,8 +265,13 @@ a budget fails), low (a hand-off or a record).
      - The window comparator's low side was dead under mismatch at ss_105c, and no CI row ran it
      - wincmp bench at ss_105c, seed 1: lo never trips over vctrl 0.166–0.432 V
      - high
-     - open: the next step (every block at every allowed condition)
-     - wincmp project rows (pending)
+     - the lo pair at rvt (128 fins) over 32-fin slvt loads, the hi side's loads slvt, 8 µA tails: worst
+       threshold error 5.56–7.94 mV, hysteresis 16.5–19.7 mV (lag included), no flag left untripped, 14.8–23.2 µW
+       over the corners, both ends and the four crossings (signoff sim of the wincmp bench, tree of commit
+       c975b19); the bench from a ramped start with gear at 0.05 ns. The logic's lock timeout: 2048 ref cycles
+       after a restart, STATUS bit 7, a restart with auto_relock (logic bench, 21 cases, tree of commit 2bb81c2)
+     - wincmp project rows at every corner, both ends and the cold slow crossing (the clean-clone CI run named in the README); logic bench
+       cases lo_dead_slow, lo_dead_stop, hi_stuck, lo_stuck_mdll and retry_two
    * - U3
      - The spur at ff_m40c, N = 18 held only on the worst of ten seeds
      - −35.9 dBc with a 2.62 ps worst shift; about −35 to −32.5 dBc at 3 σ
@@ -277,8 +282,13 @@ a budget fails), low (a hand-off or a record).
      - The corrector gave no clock at ss, −40 °C, 0.665 V
      - crossings report: seed 1, 4.5 GHz, 60 % input, no rising edge at ck_out
      - high
-     - open: the next step (every block at every allowed condition)
-     - dcc bench at ss, −40 °C, 0.665 V as a row (pending; ``make crossings``)
+     - the corrector's starving pair at slvt: at ss, −40 °C, 0.665 V duty error 0.523 %, edge 10.1 ps,
+       recovery from vcont at either rail in 78 ns at most (signoff sim of the dcc bench, tree of commit
+       a53354c); its decks from a ramped start; the bias and pump decks straight to gmin stepping (noopiter):
+       bias_start 1 and the pump's figures at the crossing (tree of commit 638dedb), the reset pulse 14.96 ps
+       against 15 ps (pending pump_reset_min_ss_cold)
+     - dcc rows duty_ss_cold, dcc_edge_ss_cold, dcc_recover, dcc_recover_ss_cold; bias_start_ss_cold; pump
+       rows at the crossing (the clean-clone CI run named in the README); ``make crossings`` (doc/crossings.md, with the tree it ran on)
    * - U5
      - The ramp row could not fail as run, the drift at the crossings was out of budget, and the
        agreement rows could not see a slow model
