@@ -14,9 +14,10 @@
 * ------------------------------------------------------------------------------
 * ring at band 8 and vmid, N = 14; ibias: the bias block's output at trim 32 (the bench sets it a corner)
 .param band=8 vc={0.45*vdd} ibias=71u
-* supply ramped from 0 V over tramp; reset released at trst; start edge at tstart; a second ref edge at
-* tref2, mid count
-.param tramp=0.2n trst=0.35n tstart=0.5n tref2=1.5n tedge=15p
+* supply ramped from 0 V over tramp; a ref pulse in reset from tpre to tpre + 0.3 ns, so that fb is low once
+* with the supply up and the en latch takes the held state S1 (in the loop ref toggles through reset); reset
+* released at trst, 0.3 ns after that pulse falls; start edge at tstart; a second ref edge at tref2, mid count
+.param tramp=0.2n tpre=0.25n trst=0.85n tstart=1.4n tref2=2.4n tedge=15p
 * tstop only bounds a run that fails: the run stops once fbg has risen
 .param tstop=8n tmax=2p
 
@@ -49,7 +50,9 @@ Cy y vss {cwire}
 .ends gload
 
 * ramped from 0 V, so that the uic start is every node at 0 V with the supply: from the supply already up,
-* seed 2's fbg rose at 0.12 ns at tt_025c on the divider of commit 8d6678b, before the reset had reached it
+* seed 2's fbg rose at 0.12 ns at tt_025c on the divider of commit 8d6678b, before the reset had reached it;
+* with the ramp alone, at ff devices, 105 C, 0.665 V its en latch kept its power-up state (fb had been low
+* only during the ramp) and fbg rose 60 ps after the start edge: hence the ref pulse in reset
 Vddr vddr 0 pwl(0 0 {tramp} {vdd})
 
 * ------------------------------------------------------------------------------
@@ -74,7 +77,8 @@ Vn4 n4 0 0
 Vinj inj_en 0 {vdd}
 Vrst rsts 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 Xdrst rsts rstb vddr 0 bdrv
-Vref refs 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+0.3n} {vdd} {tstart+0.3n+tedge} 0
+Vref refs 0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd} {tpre+0.3n} {vdd} {tpre+0.3n+tedge} 0
++ {tstart} 0 {tstart+tedge} {vdd} {tstart+0.3n} {vdd} {tstart+0.3n+tedge} 0
 + {tref2} 0 {tref2+tedge} {vdd} {tref2+0.3n} {vdd} {tref2+0.3n+tedge} 0)
 Xdref refs ref vddr 0 drv_ref
 Xring ref sel selb vcr ibias b0 b1 b2 b3 fb refc ck_ring vddr 0 vco_ring

@@ -163,8 +163,8 @@ def main():
     spice.emit("wincmp_power_uw", -nom["idd"] * vdd * 1e6)
     # the vctrl input's share of vctrl's leakage, at 0.45 vdd
     spice.emit("wincmp_leak_na", abs(nom["ileak"]) * 1e9)
-    spice.emit("wincmp_wall_s", time.time() - t_start, "{:.1f}")
-    spice.emit("wincmp_cpu_s", sum(x[1] for x in spice.RUNS), "{:.1f}")
+    # the bench's wall and ngspice CPU time, under the names that CI's bench-time table reads
+    spice.emit_times(t_start)
 
 
 if __name__ == "__main__":
