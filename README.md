@@ -209,7 +209,7 @@ releases the registers. The register map is given in the table below.
 | 1 | NDIV   | 4:0 | rw | 16 | Divide ratio, applied at the next restart. A value outside 14–18 is refused, so the register keeps its value and ndiv_refused is set. |
 | 2 | BAND   | 3:0 | rw | 8  | Reads the band in use. The written value serves band_ovr. |
 | 3 | TRIM   | 5:0 | rw | 32 | Reads the trim in use. The written value serves trim_ovr. |
-| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries | r, w1c (lol, ndiv_refused) | 0 | lol and ndiv_refused hold until a 1 is written to them. The other bits follow the logic. |
+| 4 | STATUS | 0 locked, 1 search_fail, 2 trim_sat, 3 lol, 4 ndiv_refused, 6:5 band retries, 7 lock_timeout | r, w1c (lol, ndiv_refused, lock_timeout) | 0 | lol, ndiv_refused and lock_timeout hold until a 1 is written to them. lock_timeout: an attempt not locked 2048 ref cycles after its restart; with auto_relock the sequence restarts, without it the loop stops until enable goes 0 → 1. The other bits follow the logic. |
 | 5 | LOLCNT | 7:0 | r, cleared by a write | 0 | Losses of lock, saturating at 255. |
 | 6 | DUTY   | 7:0 | reserved | 0 | Kept for the later duty monitor. Reads 0. |
 | 7 | –      | 7:0 | – | 0 | Reads 0. |
