@@ -6,6 +6,9 @@
 .include corner.spice
 .include cells.spice
 .include dcc_bias.inc
+* ramp 0: the bias block's sources, shared with the dcc bench's release deck, stand at their levels from the
+* start, as before that deck's ramp was added (the transient below starts from zero)
+.param ramp=0 tramp=2e-09
 
 * ck held low (ckhigh 0) or high (1); vcont held at vc; two averaging windows at the end must agree
 .param ckhigh=0 vc=0.35 tend=40n ta=30n tb=35n
