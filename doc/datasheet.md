@@ -105,7 +105,7 @@ reading unlocked with no failure.
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
 the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
 −15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
-from the CI run of commit 1d571f8 (`.ci/run` on a clean clone with an empty HOME). The source
+from the CI run of commit 2fc3e3b (`.ci/run` on a clean clone with an empty HOME). The source
 is the schematic, the model fitted at the corner, the RTL or the flow, as each row names.
 
 | row | limit | worst figure | margin | at | source |
@@ -113,43 +113,43 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | loop_lock_tt | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_lock | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_start | ≥ 10 ps | 13 | 3 | ss_105c ndiv=14 | schematic |
-| phase_error | ≤ 6 ps | 4.18 | 1.82 | ff_m40c ndiv=18 | schematic |
-| spur | ≤ -35 dBc | -35.8 | 0.776 | ff_m40c ndiv=18 | schematic |
-| power | ≤ 20 mW | 1.35 | 18.6 | tt_025c ndiv=18 | schematic |
-| model_phase_step | ≤ 20 % | 14.8 | 5.19 | ss_105c ndiv=18 | model and schematic |
-| model_freq_step | ≤ 20 % | 9.93 | 10.1 | ff_m40c ndiv=14 | model and schematic |
+| phase_error | ≤ 6 ps | 4 | 2 | ff_m40c ndiv=14 | schematic |
+| spur | ≤ -35 dBc | -36 | 0.962 | ff_m40c ndiv=18 | schematic |
+| power | ≤ 20 mW | 1.37 | 18.6 | tt_025c ndiv=18 | schematic |
+| model_phase_step | ≤ 20 % | 15.1 | 4.91 | ss_105c ndiv=18 | model and schematic |
+| model_freq_step | ≤ 20 % | 11.1 | 8.88 | ff_m40c ndiv=14 | model and schematic |
 | range_low | ≤ 3.5 GHz | 3.04 | 0.456 | ff_m40c temp=105 | schematic |
 | range_high | ≥ 4.5 GHz | 5.06 | 0.56 | ss_105c temp=105 | schematic |
 | band_overlap | ≥ 20 % | 44 | 24 | tt_025c temp=105 | schematic |
 | trim_step | ≤ 0.25 % | 0.24 | 0.0103 | tt_025c temp=105 | schematic |
 | trim_monotonic | ≥ 0 % | 0.161 | 0.161 | ss_105c temp=105 | schematic |
-| duty | ≤ 2 % | 0.769 | 1.23 | ss_105c | schematic |
-| duty_stretch, stretch | ≤ 1 % | 0.769 | 0.231 | ss_105c | schematic |
+| duty | ≤ 2 % | 0.91 | 1.09 | ss_105c | schematic |
+| duty_stretch, stretch | ≤ 1 % | 0.91 | 0.0902 | ss_105c | schematic |
 | div_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | bias_start | ≥ 1 | 1 | 0 | tt_025c | schematic |
 | jitter | ≤ 4 ps | 2.28 | 1.72 | ss_105c | model |
-| jitter_stretch, stretch | ≤ 3 ps | 2.28 | 0.721 | ss_105c | model |
+| jitter_stretch, stretch | ≤ 3 ps | 2.28 | 0.723 | ss_105c | model |
 | lock_time | ≤ 4 us | 2 | 2 | tt_025c | model |
 | ramp_edges | ≤ 0 | 0 | 0 | tt_025c | model |
 | ramp_phase | ≤ 20 ps | 0.001 | 20 | tt_025c | model |
 | loop_bw | ≤ 25 MHz | 21.8 | 3.19 | ss_105c | model |
 | logic_bench | ≤ 0 | 0 | 0 | tt_025c | RTL |
-| logic_cases | ≥ 8 | 16 | 8 | tt_025c | RTL |
+| logic_cases | ≥ 8 | 21 | 13 | tt_025c | RTL |
 | logic_reset | ≤ 0 | 0 | 0 | tt_025c | RTL |
-| flow_setup | ≥ 0 ns | 0.626 | 0.626 | tt_025c | OpenROAD |
-| flow_hold | ≥ 0 ns | 0.0193 | 0.0193 | tt_025c | OpenROAD |
+| flow_setup | ≥ 0 ns | 0.63 | 0.63 | tt_025c | OpenROAD |
+| flow_hold | ≥ 0 ns | 0.0197 | 0.0197 | tt_025c | OpenROAD |
 | flow_route | ≤ 0 | 0 | 0 | tt_025c | OpenROAD |
-| loop_gc_min | ≥ 0.1 | 0.222 | 0.122 | ss_105c ndiv=18 | schematic |
-| loop_gc_max | ≤ 0.45 | 0.314 | 0.136 | ff_m40c ndiv=14 | schematic |
-| loop_gp_max | ≤ 0.1 | 0.0788 | 0.0212 | ss_105c ndiv=18 | schematic |
-| loop_gp_min | ≥ -0.1 | 0.00694 | 0.107 | ff_m40c ndiv=14 | schematic |
-| loop_bw_fit_max | ≤ 25 MHz | 15 | 9.96 | ff_m40c ndiv=14 | schematic |
-| loop_bw_fit_min | ≥ 5 MHz | 9.28 | 4.28 | ss_105c ndiv=18 | schematic |
+| loop_gc_min | ≥ 0.1 | 0.223 | 0.123 | ss_105c ndiv=18 | schematic |
+| loop_gc_max | ≤ 0.45 | 0.319 | 0.131 | ff_m40c ndiv=18 | schematic |
+| loop_gp_max | ≤ 0.1 | 0.07 | 0.03 | ss_105c ndiv=18 | schematic |
+| loop_gp_min | ≥ -0.1 | 0.0185 | 0.119 | ff_m40c ndiv=18 | schematic |
+| loop_bw_fit_max | ≤ 25 MHz | 15.2 | 9.84 | ff_m40c ndiv=18 | schematic |
+| loop_bw_fit_min | ≥ 5 MHz | 9.42 | 4.42 | ss_105c ndiv=18 | schematic |
 | trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
-| trim_peak | ≤ 20 ps | 10.5 | 9.5 | ss_105c ndiv=14 | schematic |
+| trim_peak | ≤ 20 ps | 10.5 | 9.54 | ss_105c ndiv=14 | schematic |
 | model_peaking | ≤ 1 dB | 3.08 | -2.08, unmet | ff_m40c | model |
 | model_bw_min | ≥ 5 MHz | 6.3 | 1.3 | ss_105c | model |
-| jitter_budget | ≤ 2.5 ps | 2.28 | 0.221 | ss_105c | model |
+| jitter_budget | ≤ 2.5 ps | 2.28 | 0.223 | ss_105c | model |
 | ring_drift | ≤ 4 % | 2.76 | 1.24 | ss_105c temp=-40 | schematic |
 | trim_reach | ≥ 5 % | 5.6 | 0.604 | ff_m40c temp=-40 | schematic |
 | kvco_window | ≤ 3 | 1.51 | 1.49 | tt_025c temp=105 | schematic |
@@ -161,15 +161,35 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | ring_drift_ff_low_supply | ≤ 4 % | 6.5 | -2.5, unmet | ff_m40c temp=105 vdd=0.665 | schematic |
 | ring_drift_ss_low_rc | ≤ 4 % | 6.26 | -2.26, unmet | ss_105c c_spread=0.85 r_spread=0.85 temp=105 | schematic |
 | trim_conversion | ≤ 0.005 % | 0.00158 | 0.00342 | tt_025c temp=-40 | schematic |
-| dcc_edge | ≤ 20 ps | 12.7 | 7.25 | ss_105c | schematic |
+| dcc_edge | ≤ 20 ps | 12.7 | 7.28 | ss_105c | schematic |
+| duty_ss_cold | ≤ 2 % | 0.523 | 1.48 | ss_105c temp=-40 vdd=0.665 | schematic |
+| dcc_edge_ss_cold | ≤ 20 ps | 10.1 | 9.94 | ss_105c temp=-40 vdd=0.665 | schematic |
+| dcc_recover | ≤ 500 ns | 93 | 407 | ff_m40c | schematic |
+| dcc_recover_ss_cold | ≤ 500 ns | 77.5 | 423 | ss_105c temp=-40 vdd=0.665 | schematic |
+| bias_start_ss_cold | ≥ 1 | 1 | 0 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_mismatch_ss_cold | ≤ 3 % | 0.183 | 2.82 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_leak_ss_cold | ≤ 10 nA | 0.0109 | 9.99 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_reset_min_ss_cold | ≥ 15 ps | 15 | -0.0374, unmet | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_reset_max_ss_cold | ≤ 30 ps | 16.6 | 13.4 | ss_105c temp=-40 vdd=0.665 | schematic |
+| wincmp_err | ≤ 10 mV | 7.94 | 2.06 | ff_m40c temp=105 | schematic |
+| wincmp_hyst_min | ≥ 10 mV | 17.4 | 7.42 | ss_105c temp=105 | schematic |
+| wincmp_hyst_max | ≤ 20 mV | 18.7 | 1.26 | ff_m40c temp=105 | schematic |
+| wincmp_trips | ≤ 0 | 0 | 0 | tt_025c temp=-40 | schematic |
+| wincmp_power | ≤ 50 uW | 23.2 | 26.8 | ff_m40c temp=105 | schematic |
+| wincmp_err_ss_cold | ≤ 10 mV | 5.56 | 4.44 | ss_105c temp=-40 vdd=0.665 | schematic |
+| wincmp_hyst_min_ss_cold | ≥ 10 mV | 17.5 | 7.48 | ss_105c temp=-40 vdd=0.665 | schematic |
+| wincmp_hyst_max_ss_cold | ≤ 20 mV | 18.4 | 1.58 | ss_105c temp=-40 vdd=0.665 | schematic |
+| wincmp_trips_ss_cold | ≤ 0 | 0 | 0 | ss_105c temp=-40 vdd=0.665 | schematic |
+| wincmp_power_ss_cold | ≤ 50 uW | 14.8 | 35.2 | ss_105c temp=-40 vdd=0.665 | schematic |
 | fcnt_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | fcnt_overflow | ≥ 1 | 1 | 0 | tt_025c | schematic |
 
-Every row has a figure in that run. Three miss their limits and are listed in `signoff/pending`, each
-with three recorded attempts: model_peaking (section 6) and the ring's drift at two crossings,
-ring_drift_ff_low_supply and ring_drift_ss_low_rc (section 9).
+Every row has a figure in that run. Four miss their limits and are listed in `signoff/pending`:
+model_peaking (section 6) and the ring's drift at two crossings, ring_drift_ff_low_supply and
+ring_drift_ss_low_rc (section 9), each with three recorded attempts, and the PFD's shortest reset pulse at
+ss, −40 °C, 0.665 V, 14.96 ps against the plan's 15 ps (pump_reset_min_ss_cold, no attempt yet).
 
-The spur at ff_m40c, N = 18 meets its limit by 0.8 dB. It holds the worst total shift of the fixed-seed
+The spur at ff_m40c, N = 18 meets its limit by 1.0 dB. It holds the worst total shift of the fixed-seed
 mismatch decks (3.17 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
 
 The random jitter is an estimate from device noise (section 8): 2.01 / 2.28 / 1.68 ps at tt_025c / ss_105c
@@ -224,19 +244,20 @@ stands in `signoff/pending`).
 
 ## 7. Power
 
-The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 1d571f8.
+The power by block at tt_025c is listed in Table 7, each from its own bench in the CI run of commit 2fc3e3b.
 The loop bench's figure is the whole macro locked, and the blocks' figures are taken under each bench's own
 drive, so they do not add up exactly. The ring and the bias block grew with the ring's scaling for layout
 and noise (0.258 / 0.271 and 0.138 / 0.155 mW before; the macro 0.871 / 0.921 mW).
 
 | block | power (mW) | bench and condition |
 |---|---|---|
-| whole macro, locked | 1.302 / 1.354 | loop, N = 14 / 18 |
+| whole macro, locked | 1.313 / 1.366 | loop, N = 14 / 18 |
 | ring with tuning stage | 0.404 / 0.419 | ring, −40 / 105 °C |
 | duty corrector, buffer and detector | 0.392 | dcc, 30 fF load |
 | bias | 0.419 / 0.428 | bias, trim 0 / 63 |
-| divider | 0.054 | div |
+| divider | 0.058 | div |
 | fcnt | 0.005 | fcnt |
+| window comparator | 0.017 / 0.021 | wincmp, −40 / 105 °C, ladder and ibcmp included |
 
 ## 8. Plots
 
@@ -257,8 +278,8 @@ No analog block is drawn on this kit, so every local net at 0.30 fF in place of 
 at every corner and N (g_c 0.202–0.319, phase error 2.21–3.94 ps, spur −35.2 to −42.0 dBc), band 0 at VL
 is 2.85 GHz at most and band 15 at VH 4.73 GHz at least, the band overlap stays at 41.4 % or more, the trim
 step within 0.234 % and its reach at 5.25 % or more. The divider's top-frequency test at ss_105c (N = 14,
-6.5 GHz, over the 5.22 GHz that the ring reaches there) loses edges at 0.30 fF: div_count is not met at
-doubled loads. At the crossings of the ranges the ring's drift at fixed codes reaches 6.50 % at ff, 105 °C
+6.5 GHz, over the 5.22 GHz that the ring reaches there) lost edges at 0.30 fF on that tree; the divider
+resized since counts right there with a window margin of 19.6 ps (design notes, step 5). At the crossings of the ranges the ring's drift at fixed codes reaches 6.50 % at ff, 105 °C
 and 0.665 V and 6.26 % at ss with R and C −15 % (rows ring_drift_ff_low_supply and ring_drift_ss_low_rc,
 against 4 %), over the trim's reach from code 32 at both (5.56 and 5.54 %). Both stand in
 `signoff/pending` with three recorded attempts; the cause is the ring current mix's held-on pmos, whose

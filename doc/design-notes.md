@@ -1470,3 +1470,15 @@ CPU-s (held states 123, transient 88, the pump's mismatch decks 150, the paths' 
 crossing rows add one such run to CI; the paths deck of seed 3 at ff_m40c stops at a 2 ps step and runs on the
 bench's 1 ps retry (pending paths_ff_retry); the bias block's ibcp spans 6.3–14.7 µA where the pump decks feed
 an ideal 10 µA (pending pump_icp_bias).
+
+### CI run of commit 2fc3e3b
+`.ci/run` on a clean clone with an empty HOME (CI=true, shared/ beside it): the spec check 67 of 71 in 2780 s,
+every miss in signoff/pending (model_peaking, the two drift crossings, pump_reset_min_ss_cold). The benches took
+19,391 CPU-s against 12,850 in the CI run of commit 1d571f8: the new rows' runs (wincmp 873 in seven runs, a
+dcc, bias and pump run at the cold slow crossing) and the loop's six runs, 6536 → 9819 CPU-s, longest
+1180 → 2675 s wall. The loop's rise is not taken apart: the paths deck's new start (a ramp and a ref pulse in
+reset) lengthens each of its 22 mismatch decks a run by about a quarter, and the divider, comparator and
+corrector changed in the same step; the loop bench at tt_025c alone on the tree of commit 87eb67d took
+1500 / 1570 CPU-s a run. With the [[fault]] reruns the whole run is over the 3000 s that this step allows
+(pending ci_time). An earlier run of commit 775f10b stopped in the model bench (the detector deck lacked the
+shared bias block's new ramp parameter; mended in commit 2fc3e3b) and was ended in its faults phase.
