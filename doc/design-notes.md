@@ -1479,6 +1479,6 @@ dcc, bias and pump run at the cold slow crossing) and the loop's six runs, 6536 
 1180 → 2675 s wall. The loop's rise is not taken apart: the paths deck's new start (a ramp and a ref pulse in
 reset) lengthens each of its 22 mismatch decks a run by about a quarter, and the divider, comparator and
 corrector changed in the same step; the loop bench at tt_025c alone on the tree of commit 87eb67d took
-1500 / 1570 CPU-s a run. With the [[fault]] reruns the whole run is over the 3000 s that this step allows
-(pending ci_time). An earlier run of commit 775f10b stopped in the model bench (the detector deck lacked the
+1500 / 1570 CPU-s a run. The [[fault]] reruns took 745 s (5 of 5 caught), 3552 s in all, SIGNOFF OPEN, exit 0: over the 3000 s
+that this step allows (pending ci_time). An earlier run of commit 775f10b stopped in the model bench (the detector deck lacked the
 shared bias block's new ramp parameter; mended in commit 2fc3e3b) and was ended in its faults phase.
