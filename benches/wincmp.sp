@@ -47,8 +47,8 @@ Cvm vmid 0 1f
 * run, levels and waveforms
 * ------------------------------------------------------------------------------
 * Steps up to 0.05 ns, gear. With 0.1 ns or more, or trap, ngspice stopped (timestep too small) as a flag
-* switched: once a Newton solve fails, the OSDI devices restart from its last iterate, and no smaller step
-* recovers. vctrl crosses a trip point at 0.075 mV/ns.
+* switched: once a Newton solve failed, no smaller step recovered (the step fell to 1e-22 s; the cause is
+* not taken apart). vctrl crosses a trip point at 0.075 mV/ns.
 .tran 0.02n {tend} 0 0.05n
 .save v(vctrl) v(hi) v(lo) v(vmid) i(Vdd) i(Vvc)
 .meas tran vmid_v find v(vmid) at={thold}
