@@ -616,6 +616,13 @@ def main():
         spice.emit("pump_mc_shift_ps", max(abs(x) for x in sh.pump))
         spice.emit("paths_mc_shift_ps", max(abs(x) for x in sh.paths))
         spice.emit("mc_shift_ps", worst)
+        # over the seeds: the shift's mean and sample sigma, and the spur at |mean| + 3 sigma (finding U3;
+        # make loop-mc runs 50 seeds)
+        mean, sigma = float(np.mean(sh.total)), float(np.std(sh.total, ddof=1))
+        spice.emit("mc_seeds", len(sh.total), "{:d}")
+        spice.emit("mc_mean_ps", mean)
+        spice.emit("mc_sigma_ps", sigma)
+        spice.emit("spur_3sigma_dbc", 20 * np.log10(10 ** (spur / 20) + n * F_REF * (abs(mean) + 3 * sigma) * 1e-12))
     else:
         note("LOOP_MISMATCH=0: no mismatch decks, so no phase_err_ps or spur_dbc (capture runs outside CI)")
     spice.emit("power_mw", power * 1e3)

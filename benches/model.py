@@ -301,8 +301,8 @@ def main():
 
     # the noise estimates need no fit: they run beside the fits, two processes more
     side = ThreadPoolExecutor(max_workers=len(NDIVS))
-    rj_runs = [side.submit(noise.estimate, spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n)
-               for n in NDIVS]
+    rj_runs = [side.submit(noise.estimate, spice.run_dir(f"noise_n{n}"), spice.corner_header(), spice.cells_netlist(), n,
+                           checks=False) for n in NDIVS]
 
     # fits
     fit = fit_blocks(vdd, rd)

@@ -30,7 +30,11 @@ VC_SHARES = (0.30, 0.45, 0.60)          # pump_dc.sp's vctrl points, x vdd
 # (the zero-skew charge cancels in the slope). From uic alone the zero-skew cycles had not settled (seed 2 at
 # tt: 37 and 22 aC in the two cycles, 0.15 ps of balance); this start settles them within 0.01 ps of balance.
 # (A first edge at 0.5 ns instead of 1 ns moved seed 8's balance by 0.09 ps at tt.) 7 ns a deck instead of 11.
-MC_SEEDS = range(1, 11)
+# Seeds 1-10 in CI (the loop bench's decks); LUARIN_MC_SEEDS=50 for make loop-mc and make pump-mc.
+MC_SEEDS = range(1, 1 + int(os.environ.get("LUARIN_MC_SEEDS", "10")))
+# The pump bench's own mismatch decks (the loop bench's, without the loop) run with PUMP_MC=1 (make pump-mc):
+# no row of the pump bench reads them, and they were 340 of its 502 CPU-s in the CI run of commit 2fc3e3b.
+PUMP_MC = os.environ.get("PUMP_MC", "0") != "0"
 MC_OFFSETS_PS = (0, 0, 20, -20)
 MC_T_REF_PS = (2000.0, 2000.0, 1000.0, 1000.0)
 CYCLES = {"tran": (OFFSETS_PS, T_REF_PS), "mc": (MC_OFFSETS_PS, MC_T_REF_PS)}
@@ -357,6 +361,10 @@ def main():
     spice.emit("pump_power_uw", power * 1e6)
 
     # mismatch (case S4, finding L4): the static offset the loop settles to, over fixed seeds with mc = 1
+    if not PUMP_MC:
+        print("# mismatch decks: not run (PUMP_MC=1, make pump-mc; the loop bench runs the same decks in CI)")
+        spice.emit_times(t_start)
+        return
     if has_cells(netlist, PATHS_CELLS):
         sh = mismatch_shifts(vdd)
         bal0, bal = sh.mc0["bal"], [r["bal"] for r in sh.seeds]

@@ -387,14 +387,15 @@ def shifts(wk, wr, vdd, node, t_kicks):
     return np.array(after) - np.array(before)
 
 
-def plan_kicks(wr, vdd, period, t_start=0.0):
-    """Kick times: the ISF on s2 at PHASES phases, twice the charge at four of them, then s4 and mx at four
-    phases each (phase from each node's own rising edge in the reference run)."""
+def plan_kicks(wr, vdd, period, t_start=0.0, checks=True):
+    """Kick times: the ISF on s2 at PHASES phases; with checks, twice the charge at four of them, then s4 and
+    mx at four phases each (phase from each node's own rising edge in the reference run)."""
     rises = {node: edges(wr, node, vdd) for node in ("s2", "s4", "mx")}
     plan = [("s2", (i + 0.5) / PHASES, KICK_Q) for i in range(PHASES)]
-    plan += [("s2", p, 2 * KICK_Q) for p in CHECK_PHASES]
-    plan += [("s4", p, KICK_Q) for p in CHECK_PHASES]
-    plan += [("mx", p, KICK_Q) for p in CHECK_PHASES]
+    if checks:
+        plan += [("s2", p, 2 * KICK_Q) for p in CHECK_PHASES]
+        plan += [("s4", p, KICK_Q) for p in CHECK_PHASES]
+        plan += [("mx", p, KICK_Q) for p in CHECK_PHASES]
     out, t = [], T_KICK0 + t_start
     for node, p, q in plan:
         e = rises[node]
@@ -404,14 +405,14 @@ def plan_kicks(wr, vdd, period, t_start=0.0):
     return out, t + 1.5 * period
 
 
-def ring_isf(r, n, band, vc):
+def ring_isf(r, n, band, vc, checks=True):
     """Free-running reference run and kicked run; returns the ISF table and the reference waveforms."""
     period0 = 1 / (n * F_REF)
-    duration = T_KICK0 + (PHASES + 3 * len(CHECK_PHASES) + 2) * SPACING * period0 * 1.03
+    duration = T_KICK0 + (PHASES + (3 * len(CHECK_PHASES) if checks else 0) + 2) * SPACING * period0 * 1.03
     wr = ring_run(r, f"n{n}_ref", band, vc, duration)
     tstop_guess = r.t0 + duration
     f0 = frequency(wr, r.vdd, r.t0 + T_KICK0 / 2)
-    plan, t_end = plan_kicks(wr, r.vdd, 1 / f0, r.t0)
+    plan, t_end = plan_kicks(wr, r.vdd, 1 / f0, r.t0, checks)
     if t_end > tstop_guess:
         raise spice.SimulationError(f"the kicks need {t_end * 1e9:.2f} ns, the run has {tstop_guess * 1e9:.2f}")
     kicks = {}
@@ -599,11 +600,13 @@ def ring_figures(rows, pts, tune, f0, kvco):
             "sw_pts": sw, "kp_pts": kp, "kn_pts": kn, "p_pts": p_pts}
 
 
-def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
+def estimate(workdir, header, netlist, ndiv, corner=None, log=print, checks=True):
     """Random jitter at N = ndiv: {'rj_ps', 'parts', 'f_hz', 'l_dbc_hz', 'note', ...}.
 
     header and netlist: the corner header and a netlist with vco_ring, bias, fcnt, cp and lpf (paths or
-    text). corner names the band preset (the corner header's own name when None).
+    text). corner names the band preset (the corner header's own name when None). checks: the ISF's
+    linearity and node checks (twice the charge; s4 and mx), which only print; the model bench leaves them
+    to make phase-noise.
     """
     r = Runner(Path(workdir) / f"noise_n{ndiv}", header, netlist)
     if corner is None:
@@ -611,7 +614,7 @@ def estimate(workdir, header, netlist, ndiv, corner=None, log=print):
         corner = os.environ.get("SIGNOFF_CORNER") or (m.group(1) if m else "")
     n = int(ndiv)
     band, vc, kvco = calibrate(r, corner, n)
-    rows, f0, wr = ring_isf(r, n, band, vc)
+    rows, f0, wr = ring_isf(r, n, band, vc, checks)
     pts = stage_noise(r, n, wr, f0)
     tune = tune_noise(r, n, band, vc)
     ring = ring_figures(rows, pts, tune, f0, kvco)
