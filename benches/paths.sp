@@ -24,16 +24,14 @@
 * ------------------------------------------------------------------------------
 * bench drivers
 * ------------------------------------------------------------------------------
-* a driver's own wiring, 1 fF a node: at cwire (0.15 fF) seeds 3, 7, 8 and 9 stopped at ff_m40c on "timestep
-* too small" (node ibias, 0.29 ns, in the supply ramp) and ran again at 1 ps; with 1 fF all four ran at 2 ps
 * rstb: two inverters from an ideal source
 .subckt bdrv in out vdd vss
 Np1 m in vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nn1 m in vss vss nmos_lvt nfin=2 delvtrand=0
 Np2 out m vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nn2 out m vss vss nmos_lvt nfin=2 delvtrand=0
-Cm m vss 1f
-Cout out vss 1f
+Cm m vss {cwire}
+Cout out vss {cwire}
 .ends bdrv
 * ref: the pad driver of the loop bench
 .subckt drv_ref a y vdd vss
@@ -41,8 +39,8 @@ Nd1p m a vdd vdd pmos_lvt nfin=4 delvtrand=0
 Nd1n m a vss vss nmos_lvt nfin=4 delvtrand=0
 Nd2p y m vdd vdd pmos_lvt nfin=8 delvtrand=0
 Nd2n y m vss vss nmos_lvt nfin=8 delvtrand=0
-Cm m vss 1f
-Cy y vss 1f
+Cm m vss {cwire}
+Cy y vss {cwire}
 .ends drv_ref
 * a gate load of p and n fins, output on a wire
 .subckt gload a vdd vss p=1 n=1

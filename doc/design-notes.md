@@ -1471,6 +1471,15 @@ crossing rows add one such run to CI; the paths deck of seed 3 at ff_m40c stops 
 bench's 1 ps retry (pending paths_ff_retry); the bias block's ibcp spans 6.3–14.7 µA where the pump decks feed
 an ideal 10 µA (pending pump_icp_bias).
 
+### Crossings on the step's tree (doc/crossings.md)
+make crossings JOBS=8 on the tree of commit 8fd2c3d (08:40–09:23 UTC, with one loop bench run and a helper's two
+runs beside it): every run of the ring, dcc, div, bias, fcnt, pump and wincmp benches finished at all four
+crossings, 2186–3595 CPU-s a crossing. The window comparator, the corrector, the bias and the pump meet every row
+they print at every crossing. Missed, all known and pending: the drift at fixed codes (6.25–6.50 %; the two
+drift crossing rows), the reset pulse's lower bound (14.96 ps at ss, −40 °C, 0.665 V; 13.1 ps at ff, 105 °C,
+0.665 V; 11.7 ps at ff with R and C +15 %), and the project's 25 % of band overlap at ff with R and C +15 %
+(22.4 % at 105 °C; the 20 % of band_overlap holds).
+
 ### CI run of commit 2fc3e3b
 `.ci/run` on a clean clone with an empty HOME (CI=true, shared/ beside it): the spec check 67 of 71 in 2780 s,
 every miss in signoff/pending (model_peaking, the two drift crossings, pump_reset_min_ss_cold). The benches took
