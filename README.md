@@ -207,7 +207,10 @@ ff_m40c, N = 18), `make -j4 capture-range` (the loop from 20 to 70 ps of start e
 `make cap-ss_105c-18-50`) and `make pll-settle` (PLL mode from a 2 % offset at ss_105c, N = 18, to the
 hand-over). `make wireload` runs every bench at every corner at 0.15 and 0.30 fF of wire load and writes
 doc/wire_loads.md, and `make crossings JOBS=2` runs each block's bench at the crossings of the ranges and
-writes doc/crossings.md. These targets print missed rows and do not stop on them. The PLL mode's design
+writes doc/crossings.md. `make loop-mc` runs the loop bench at N = 18 at each corner with 50 mismatch seeds
+and writes doc/pump_balance.md (the static offset's mean and sigma, the spur at mean + 3 sigma), and
+`make pump-mc CORNER=ff_m40c` runs the pump bench with its own mismatch decks. These targets print missed rows
+and do not stop on them. The PLL mode's design
 figures at each corner come from `python3 -m luarin.loopdesign --settle doc/pll_corners.csv`.
 `python3 -m luarin.pll_peaking doc/pll_corners.csv` gives the least PLL-mode peaking that each C2 allows, with
 and without the PLL-mode budget.
