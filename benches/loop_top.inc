@@ -10,10 +10,9 @@ Nd1p m a vdd vdd pmos_lvt nfin=4
 Nd1n m a vss vss nmos_lvt nfin=4
 Nd2p y m vdd vdd pmos_lvt nfin=8
 Nd2n y m vss vss nmos_lvt nfin=8
-* a driver's own wiring, 1 fF a node: at cwire (0.15 fF) the deck at ff_m40c, N = 18 still stopped on
-* "timestep too small" at m, 47 ps after a ref edge in reset (CI run of commit 2fc3e3b), and ran again at 1 ps
-Cm m vss 1f
-Cy y vss 1f
+* wire loads like every local net: without them a deck at ff -40 C stopped on "timestep too small" at m
+Cm m vss {cwire}
+Cy y vss {cwire}
 .ends bench_drv
 
 * supplies: the mdll's own (power_mw) and the drivers'
