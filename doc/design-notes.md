@@ -1491,3 +1491,44 @@ corrector changed in the same step; the loop bench at tt_025c alone on the tree 
 1500 / 1570 CPU-s a run. The [[fault]] reruns took 745 s (5 of 5 caught), 3552 s in all, SIGNOFF OPEN, exit 0: over the 3000 s
 that this step allows (pending ci_time). An earlier run of commit 775f10b stopped in the model bench (the detector deck lacked the
 shared bias block's new ramp parameter; mended in commit 2fc3e3b) and was ended in its faults phase.
+
+## Step 6: pump balance and CI time (issue of pump balance at three sigma and CI within 30 minutes; review U3)
+
+Every figure here is schematic; each run is named by the commit of the tree it ran on.
+
+### The static offset over 50 seeds (U3; doc/pump_balance.md)
+make loop-mc on the tree of commit d29583e: the loop bench at N = 18 at each corner with LUARIN_MC_SEEDS=50 (the
+pump and PFD deck and the paths deck a seed, mc = 1 in pfd, cp, vco_ring and divider), beside its transistor run.
+
+| corner | mean / sigma of the shift (ps) | pump's sigma / paths' sigma (ps) | worst of 50 (ps) | spur at mean + 3 sigma (dBc) |
+|---|---|---|---|---|
+| tt_025c | 0.38 / 1.53 | 1.32 / 0.82 | 3.61 | −31.4 |
+| ss_105c | 0.37 / 1.80 | 1.50 / 1.11 | 4.89 | −29.9 |
+| ff_m40c | 0.65 / 1.64 | 1.49 / 0.64 | 5.00 | −31.3 |
+
+The budget is sigma ≤ 0.75 ps at ff_m40c, so that mean + 3 sigma meets −35 dBc: missed by a factor of 2.2.
+With 50 seeds the worst seed misses the spur row at every corner (−31.1 to −33.6 dBc) and the phase_error row
+at ss_105c (6.15 ps); the CI's ten seeds hold both. Halving sigma by size alone asks four times the area of
+every matched device in the PFD, the pump and the paths (Pelgrom), on refg's and fbg's load and the divider's.
+A calibration of the static offset (a phase window on transistors measures it; the calibrating half's step) is
+the other way.
+
+### CI time
+- **The loop deck at ff_m40c, N = 18 runs at 1 ps.** In the CI run of commit 2fc3e3b it stopped at 2 ps at
+  9.05 ns ("timestep too small", node xrd.m, the bench driver's first inverter, as the PFD resets) and ran again
+  at 1 ps: 1626 CPU-s and 2675 s of wall for that run, the critical path of the whole CI. Attempts (scratch runs
+  of that deck, and make loop-mc on the tree of commit d29583e):
+  1 fF on the driver's nodes ran past 9.05 ns but stopped at 109 ns, the same node, so the retry wasted nearly
+  a whole run (reverted); trap with xmu = 0.45 ran through at 2 ps with 1 fF (not with cwire: stopped at
+  17 ns), and so did gear, but both moved the free-running ring's numerical frequency: from the same preset
+  the first compared error read −16.35 ps (xmu) and +7.82 ps (gear) against −3.80 ps at 1 ps with trap (trap
+  at 2 ps, whose probe set that preset, aimed at −0.49 ps), while the step responses agreed within 0.3 ps.
+  Not applied: trap at 2 ps stays the step, with the 1 ps retry.
+- **The pump bench's own mismatch decks** (340 of its 502 CPU-s in the CI run of commit 2fc3e3b, read by no
+  row; the loop bench runs the same decks) run only with PUMP_MC=1 (make pump-mc). A pump run at tt_025c on the
+  tree of commit 51058c4: 258–263 CPU-s on a loaded host (438 before, lighter load).
+- **The ISF's checks** (twice the charge at four phases, and kicks on s4 and mx) only print, and cost a third of
+  the two ISF runs a noise estimate: the model bench leaves them to make phase-noise. rj_ps at tt_025c 2.0085 ps
+  (tree of commit 51058c4) against 2.0105 with them.
+- **Pump rows at every corner**: pump_mismatch, pump_leak, pump_reset_min and pump_reset_max, the plan's
+  budgets, so the pump bench runs at each corner (three runs more, about 200 CPU-s each).
