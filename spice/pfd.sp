@@ -11,7 +11,10 @@
 * A delay difference between the up and dn paths reaches the pump one for one as static offset. Gates of
 * 1 fin and output stages of 2 read 2.0 and 1.2 ps sigma in the pump bench's mismatch decks, so every device
 * is 8 times that size, except the two clock inputs of each clocked gate (4 fins), which hold refg's and
-* fbg's load at 16 fins. With the pump, cp_balance_mc_sigma_ps reads 1.14 (tt), 1.46 (ss_105c), 1.37 (ff_m40c).
+* fbg's load at 16 fins, and q's pull-up from n2 (16 fins, below).
+* Threshold sensitivities (one device at a time, ff_m40c): the PFD's devices sum to 0.54 ps sigma of the
+* pump + PFD balance against 1.06 ps for the pump's source stacks. Largest: q's pull-up from n2 (0.26 ps a
+* sigma at 8 fins) and the clock input of n2's pull-down (0.22 ps at 4 fins).
 
 * reference side, clocked by refg
 Nr1pa  rn1    rn4   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}   $ flip-flop gate, 8 fins (matching)
@@ -34,7 +37,7 @@ Nr4pa  rn4    rn3   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sig
 Nr4pb  rn4    clrb  vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nr4na  rn4    rn3   r4_s   vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nr4nb  r4_s   clrb  vss    vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
-Nr5pa  rq     rn2   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}   $ output latch: q holds while the clock is low
+Nr5pa  rq     rn2   vdd    vdd  pmos_lvt  nfin=16  delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}  $ output latch: q holds while the clock is low; 16 fins: sets q on the clock edge into 48 fins of gate
 Nr5pb  rq     rqb   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nr5na  rq     rn2   r5_s   vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nr5nb  r5_s   rqb   vss    vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
@@ -79,7 +82,7 @@ Nf4pa  fn4    fn3   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sig
 Nf4pb  fn4    clrb  vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nf4na  fn4    fn3   f4_s   vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nf4nb  f4_s   clrb  vss    vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
-Nf5pa  fq     fn2   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}   $ output latch: q holds while the clock is low
+Nf5pa  fq     fn2   vdd    vdd  pmos_lvt  nfin=16  delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}  $ output latch: q holds while the clock is low; 16 fins: sets q on the clock edge into 48 fins of gate
 Nf5pb  fq     fqb   vdd    vdd  pmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nf5na  fq     fn2   f5_s   vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nf5nb  f5_s   fqb   vss    vss  nmos_lvt  nfin=8   delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
@@ -106,6 +109,9 @@ Nfobn  dnb  fqt  vss  vss  nmos_lvt  nfin=16  delvtrand={mc*agauss(0,vt_sigma/sq
 * reset: rb falls when both q are high; an even inverter chain sets the reset pulse (15-30 ps)
 * en = 0 (cp_en) holds both flip-flops cleared, so no stale up or dn outlasts a held divider into the
 * first compare. The first delay stage is a NAND of rb and en.
+* With two stages the pulse read 10.8 ps at ff_m40c and 19.6 ps at ss_105c; two more inverters (4 and 12
+* fins) add about 5.6 ps at ff and 8 ps at ss. Each added ps lets 1/17 more of the pump's up/down mismatch
+* through, so the pulse stays near the bottom of the range at the fastest corner.
 Nrspa  rb    rq   vdd   vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ reset detect
 Nrspb  rb    fq   vdd   vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nrsna  rb    rq   rs_s  vss  nmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
@@ -115,8 +121,12 @@ Ndl1q  d1    en   vdd   vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/s
 Ndl1n  d1    rb   dl_s  vss  nmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Ndl1m  dl_s  en   vss   vss  nmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ series enable
 Cw44  dl_s  vss  {cwire}
-Ndl2p  clrb  d1   vdd  vdd  pmos_lvt  nfin=32  delvtrand={mc*agauss(0,vt_sigma/sqrt(32),1)}  $ delay stage 2: ends the reset
-Ndl2n  clrb  d1   vss  vss  nmos_lvt  nfin=16  delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}  $ delay stage 2: its pull-down sets clrb's fall into the six clear inputs
+Ndl2p  d2    d1   vdd  vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ delay stage 2, 4 fins: its small drive into stage 3 sets most of the added delay
+Ndl2n  d2    d1   vss  vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Ndl3p  d3    d2   vdd  vdd  pmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}  $ delay stage 3, 12 fins: drives the 48-fin clrb driver at a fan-out of two
+Ndl3n  d3    d2   vss  vss  nmos_lvt  nfin=12  delvtrand={mc*agauss(0,vt_sigma/sqrt(12),1)}
+Ndl4p  clrb  d3   vdd  vdd  pmos_lvt  nfin=32  delvtrand={mc*agauss(0,vt_sigma/sqrt(32),1)}  $ delay stage 4: ends the reset
+Ndl4n  clrb  d3   vss  vss  nmos_lvt  nfin=16  delvtrand={mc*agauss(0,vt_sigma/sqrt(16),1)}  $ delay stage 4: its pull-down sets clrb's fall into the six clear inputs
 
 * wire loads
 Cw0   rn1    vss  {cwire}
@@ -163,6 +173,8 @@ Cw40  d1     vss  {cwire}
 Cw41  clrb   vss  {cwire}
 Cw42  rb     vss  {cwire}
 Cw43  rs_s   vss  {cwire}
+Cw45  d2     vss  {cwire}
+Cw46  d3     vss  {cwire}
 
 * up, upb, dn, dnb run to the pump, a route between blocks: about 1 fF each (c_spread) beside the local
 * cwire. With cwire alone the 16-fin output inverters (sized for matching) drove 4-fin gates and overshot
