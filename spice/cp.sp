@@ -9,7 +9,7 @@
 * divides I_cp by K = 1 + 26/4 = 7.5, so the PLL mode crosses at 10-13 MHz. With K = 60 it crossed near
 * 2 MHz and settled too slowly; with K = 6.5 on the scaled ring (K_VCO up to 16 % higher at ss) its closed
 * loop reached 25.15 MHz at ss_105c, N = 14. The pump bench measures K as cp_k_ratio.
-Nd0    ibcp    ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ ibcp diode, 2.5 uA a fin: moderate inversion, low Vdsat
+Nd0    ibcp    ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ ibcp diode, 2.5 uA a fin: moderate inversion, low Vdsat; with Nb1, NPb1 and NPb2 it spreads I_cp over 22-83 uA across ten seeds at ff_m40c
 Nb1    pbr     ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ 10 uA into the p diode Pb1
 NPb1   pbr     pbr      vdd     vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ p diode: pbr biases the amplifier p tails and the pump reference leg
 NPb2   nb      pbr      vdd     vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ 10 uA into the pump's reference diode Ndn
@@ -54,8 +54,12 @@ Ngdnnb   gdn_s    en      vss    vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,v
 
 * main sources, 50 uA each in MDLL mode
 * Every mirror device is a stack of four, which halves sigma(Vt) for the same fins: single 20-fin sources
-* read 2.7 ps sigma of static offset in the pump bench, the stacks 0.13 ps. The up source has twice the
-* sink's fins because with 20 fins pb sat at 0.16 V at ss_105c, VH, and up/down mismatch reached 6.6 %.
+* read 2.7 ps sigma of static offset in the pump bench. The up source has twice the sink's fins because
+* with 20 fins pb sat at 0.16 V at ss_105c, VH, and up/down mismatch reached 6.6 %.
+* Threshold sensitivities (one device at a time, ff_m40c, reset pulse 16.7 ps): the four stacks still carry
+* 1.06 ps sigma of the pump + PFD balance (main against replica, 0.82 n and 0.68 p), the top device of each
+* stack about half of it. Twice their fins, or stacks of eight, gave larger shifts, not smaller: the
+* seeds whose I_cp the 4-fin bias mirrors below leave at 22 uA (ff_m40c) divide a larger fixed charge.
 Nsk_0   tn       nb   nsk_x0   vss  nmos_lvt  nfin=20  delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}  $ down sink, stack of four 20-fin devices = 5 x Ndn: 50 uA
 Nsk_1   nsk_x0   nb   nsk_x1   vss  nmos_lvt  nfin=20  delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nsk_2   nsk_x1   nb   nsk_x2   vss  nmos_lvt  nfin=20  delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
