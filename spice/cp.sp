@@ -9,26 +9,10 @@
 * divides I_cp by K = 1 + 26/4 = 7.5, so the PLL mode crosses at 10-13 MHz. With K = 60 it crossed near
 * 2 MHz and settled too slowly; with K = 6.5 on the scaled ring (K_VCO up to 16 % higher at ss) its closed
 * loop reached 25.15 MHz at ss_105c, N = 14. The pump bench measures K as cp_k_ratio.
-* Every bias mirror is a stack of four, like Ndn, and so are the amplifier tails that mirror them. Single
-* 4-fin mirrors left I_cp at 22-83 uA over the ten seeds at ff_m40c (mc = 0: 53 uA), and the balance moves
-* as 1/I_cp (a fixed charge of about -0.1 fC a cycle): its sigma read 1.64 ps there, 0.94 ps with the stacks
-* (I_cp 38-65 uA).
-Nd0_0   ibcp      ibcp     nd0_x0    vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ ibcp diode, stack of four 4-fin devices (2.5 uA a fin), like Ndn
-Nd0_1   nd0_x0    ibcp     nd0_x1    vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nd0_2   nd0_x1    ibcp     nd0_x2    vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nd0_3   nd0_x2    ibcp     vss       vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nb1_0   pbr       ibcp     nb1_x0    vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 10 uA into the p diode Pb1, equal to Nd0
-Nb1_1   nb1_x0    ibcp     nb1_x1    vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nb1_2   nb1_x1    ibcp     nb1_x2    vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Nb1_3   nb1_x2    ibcp     vss       vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-NPb1_0  pbr       pbr      npb1_x0   vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ p diode, stack of four 4-fin devices: pbr biases the amplifier p tails and the pump reference leg
-NPb1_1  npb1_x0   pbr      npb1_x1   vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-NPb1_2  npb1_x1   pbr      npb1_x2   vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-NPb1_3  npb1_x2   pbr      vdd       vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-NPb2_0  nb        pbr      npb2_x0   vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 10 uA into the pump's reference diode Ndn, equal to NPb1
-NPb2_1  npb2_x0   pbr      npb2_x1   vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-NPb2_2  npb2_x1   pbr      npb2_x2   vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-NPb2_3  npb2_x2   pbr      vdd       vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
+Nd0    ibcp    ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ ibcp diode, 2.5 uA a fin: moderate inversion, low Vdsat; with Nb1, NPb1 and NPb2 it spreads I_cp over 22-83 uA across ten seeds at ff_m40c
+Nb1    pbr     ibcp     vss     vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ 10 uA into the p diode Pb1
+NPb1   pbr     pbr      vdd     vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ p diode: pbr biases the amplifier p tails and the pump reference leg
+NPb2   nb      pbr      vdd     vdd  pmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ 10 uA into the pump's reference diode Ndn
 Ndn_0  nb      nb       ndn_x0  vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}   $ pump reference diode, stack of four 4-fin devices: the same current a fin as the sinks
 Ndn_1  ndn_x0  nb       ndn_x1  vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Ndn_2  ndn_x1  nb       ndn_x2  vss  nmos_lvt  nfin=4   delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
@@ -74,8 +58,8 @@ Ngdnnb   gdn_s    en      vss    vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,v
 * with 20 fins pb sat at 0.16 V at ss_105c, VH, and up/down mismatch reached 6.6 %.
 * Threshold sensitivities (one device at a time, ff_m40c, reset pulse 16.7 ps): the four stacks still carry
 * 1.06 ps sigma of the pump + PFD balance (main against replica, 0.82 n and 0.68 p), the top device of each
-* stack about half of it. With the single 4-fin bias mirrors, twice their fins or stacks of eight gave larger
-* shifts, not smaller: the seeds left at 22 uA of I_cp divided a larger fixed charge.
+* stack about half of it. Twice their fins, or stacks of eight, gave larger shifts, not smaller: the
+* seeds whose I_cp the 4-fin bias mirrors below leave at 22 uA (ff_m40c) divide a larger fixed charge.
 Nsk_0   tn       nb   nsk_x0   vss  nmos_lvt  nfin=20  delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}  $ down sink, stack of four 20-fin devices = 5 x Ndn: 50 uA
 Nsk_1   nsk_x0   nb   nsk_x1   vss  nmos_lvt  nfin=20  delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
 Nsk_2   nsk_x1   nb   nsk_x2   vss  nmos_lvt  nfin=20  delvtrand={mc*agauss(0,vt_sigma/sqrt(20),1)}
@@ -103,18 +87,12 @@ NPrsr_3  nprsr_x2  pb   vdd       vdd  pmos_lvt  nfin=40  delvtrand={mc*agauss(0
 NPrsw    x         vss  trp       vdd  pmos_lvt  nfin=10  delvtrand={mc*agauss(0,vt_sigma/sqrt(10),1)}  $ replica of the closed p switch, equal to NPswv
 
 * replica amplifier arep
-NPareppt_0  arep_tp   pbr      arep_tpx0 vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ p-pair tail, stack of four 2-fin devices: 5 uA from the stacked pbr diode
-NPareppt_1  arep_tpx0 pbr      arep_tpx1 vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPareppt_2  arep_tpx1 pbr      arep_tpx2 vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPareppt_3  arep_tpx2 pbr      vdd       vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPareppt  arep_tp   pbr       vdd      vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ p-pair tail, 5 uA from pbr
 NParepp1  arep_dp1  x         arep_tp  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ p pair: works from vss up to about 0.3 V
 NParepp2  pb        vctrl     arep_tp  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Narepn3   arep_dp1  arep_dp1  vss      vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ n mirror load of the p pair
 Narepn4   pb        arep_dp1  vss      vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Narepnt_0  arep_tn   ibcp     arep_tnx0 vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ n-pair tail, stack of four 2-fin devices: 5 uA from the stacked ibcp diode
-Narepnt_1  arep_tnx0 ibcp     arep_tnx1 vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Narepnt_2  arep_tnx1 ibcp     arep_tnx2 vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Narepnt_3  arep_tnx2 ibcp     vss       vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Narepnt   arep_tn   ibcp      vss      vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ n-pair tail, 5 uA from the ibcp diode
 Narepn1   arep_dn1  x         arep_tn  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ n pair: works from about 0.25 V up
 Narepn2   pb        vctrl     arep_tn  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 NParepp3  arep_dn1  arep_dn1  vdd      vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ p mirror load of the n pair
@@ -123,18 +101,12 @@ Ccomp  pb   vss  {50f*c_spread}  $ dominant pole of the replica loop; also holds
 
 * dump buffer abuf
 * dmp follows vctrl, so the sources' drains do not jump when they are switched.
-NPabufpt_0  abuf_tp   pbr      abuf_tpx0 vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ p-pair tail, stack of four 2-fin devices: 5 uA from pbr
-NPabufpt_1  abuf_tpx0 pbr      abuf_tpx1 vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPabufpt_2  abuf_tpx1 pbr      abuf_tpx2 vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-NPabufpt_3  abuf_tpx2 pbr      vdd       vdd  pmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+NPabufpt  abuf_tp   pbr       vdd      vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ p-pair tail, 5 uA from pbr
 NPabufp1  abuf_dp1  vctrl     abuf_tp  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ p pair: works from vss up to about 0.3 V
 NPabufp2  dmp       dmp       abuf_tp  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 Nabufn3   abuf_dp1  abuf_dp1  vss      vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ n mirror load of the p pair
 Nabufn4   dmp       abuf_dp1  vss      vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Nabufnt_0  abuf_tn   ibcp     abuf_tnx0 vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ n-pair tail, stack of four 2-fin devices: 5 uA from ibcp
-Nabufnt_1  abuf_tnx0 ibcp     abuf_tnx1 vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Nabufnt_2  abuf_tnx1 ibcp     abuf_tnx2 vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
-Nabufnt_3  abuf_tnx2 ibcp     vss       vss  nmos_lvt  nfin=2   delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}
+Nabufnt   abuf_tn   ibcp      vss      vss  nmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ n-pair tail, 5 uA from the ibcp diode
 Nabufn1   abuf_dn1  vctrl     abuf_tn  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ n pair: works from about 0.25 V up
 Nabufn2   dmp       dmp       abuf_tn  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
 NPabufp3  abuf_dn1  abuf_dn1  vdd      vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ p mirror load of the n pair
@@ -188,29 +160,5 @@ Cws14  nrsk_x2   vss  {cwire}
 Cws15  nprsr_x0  vss  {cwire}
 Cws16  nprsr_x1  vss  {cwire}
 Cws17  nprsr_x2  vss  {cwire}
-Cwb0    nd0_x0    vss  {cwire}
-Cwb1    nd0_x1    vss  {cwire}
-Cwb2    nd0_x2    vss  {cwire}
-Cwb3    nb1_x0    vss  {cwire}
-Cwb4    nb1_x1    vss  {cwire}
-Cwb5    nb1_x2    vss  {cwire}
-Cwb6    npb1_x0   vss  {cwire}
-Cwb7    npb1_x1   vss  {cwire}
-Cwb8    npb1_x2   vss  {cwire}
-Cwb9    npb2_x0   vss  {cwire}
-Cwb10   npb2_x1   vss  {cwire}
-Cwb11   npb2_x2   vss  {cwire}
-Cwb12   vdd       vss  {cwire}
-Cwb13   vdd       vss  {cwire}
-Cwb14   vdd       vss  {cwire}
-Cwb15   vss       vss  {cwire}
-Cwb16   vss       vss  {cwire}
-Cwb17   vss       vss  {cwire}
-Cwb18   vdd       vss  {cwire}
-Cwb19   vdd       vss  {cwire}
-Cwb20   vdd       vss  {cwire}
-Cwb21   vss       vss  {cwire}
-Cwb22   vss       vss  {cwire}
-Cwb23   vss       vss  {cwire}
 
 .ends cp
