@@ -1513,6 +1513,43 @@ every matched device in the PFD, the pump and the paths (Pelgrom), on refg's and
 A calibration of the static offset (a phase window on transistors measures it; the calibrating half's step) is
 the other way.
 
+### The PFD's reset pulse and the pump's balance (U3; spice/pfd.sp, spice/cp.sp)
+- **Reset pulse under 15 ps**: 10.8 ps at ff_m40c, 13.4 ps at tt, 14.96 ps at ss, −40 °C, 0.665 V against the
+  plan's 15–30 ps. Cause: two delay stages (an 8-fin NAND and the 48-fin clrb driver). Fix (commit 4e77009): two
+  inverters of 4 and 12 fins before the clrb driver, and q's pull-up from n2 at 16 fins. Pump bench (signoff
+  sim, trees of commits 4e77009 and f7448fc, the same circuit):
+
+| condition | reset min–max (ps) | gain error (ps) | I_cp MDLL (µA) | K | mismatch (%) | leak (nA) | balance / paths / total sigma, 10 seeds (ps) |
+|---|---|---|---|---|---|---|---|
+| tt_025c | 20.46–21.50 | 0.84 | 50.2 | 6.81 | 0.116 | 0.020 | 1.54 / 0.56 / 1.39 |
+| ff_m40c | 16.67–17.42 | 0.74 | 52.7 | 6.90 | 0.080 | 0.025 | 1.64 / 0.42 / 1.59 |
+| ss_105c | 26.03–27.55 | 1.02 | 47.1 | 6.55 | 0.651 | 0.052 | 1.77 / 0.75 / 1.38 |
+| ss, −40 °C, 0.665 V | 22.77–23.84 | 0.76 | 45.6 | 6.89 | 0.183 | 0.011 | 1.63 / 0.93 / 1.36 |
+| ff, 105 °C, 0.665 V | 20.24–21.39 | 1.02 | 52.6 | 6.68 | 1.052 | 0.046 | 1.57 / 0.55 / 1.42 |
+
+  The added delay is about 1.55 times larger at ss than at ff, so ss_105c's 30 ps caps the ff minimum near
+  16.5–17 ps (inverters of 2 and 6 fins: 31.2 ps at ss; of 6 and 16 fins: 15.5 ps at ff). The PFD's gain error
+  fell (1.85 → 0.74 ps at ff, 2.74 → 1.02 ps at ss), and the PFD and pump draw about 1 µW more. The loop bench at
+  tt_025c on the tree of commit f7448fc met all 16 rows: phase error 3.52 / 3.11 ps, spur −38.68 / −37.01 dBc,
+  g_c 0.257 / 0.213, agreement 6.92 / 5.28 % (phase) and 7.14 / 4.87 % (frequency) at N = 14 / 18.
+- **What carries the balance's sigma** (each device's threshold moved by 3 sigma alone, ff_m40c, all 178
+  devices of PFD and pump; linear sum 1.48 ps): the source stacks, main against replica, 1.06 ps (the top device
+  of each stack about half); the 4-fin bias mirrors 0.34 ps at 1 sigma, 0.83 ps at 3 (not linear); the
+  reference and feedback flip-flops 0.37 and 0.31; the dump buffer 0.24; the rest under 0.2 each. Across seeds
+  the bias mirrors spread I_cp over 22–83 µA at ff_m40c (the architecture holds I_cp within ±15 %), and the shift
+  goes as 1/I_cp (shift = −1.75 + 105/I_cp ps, I_cp in µA, correlation 0.81): a fixed charge of about −0.1 fC a
+  cycle divided by the current.
+- **Attempts at the sigma** (pump and PFD balance, ten seeds each, scratch runs of the pump bench's decks; ten
+  seeds give sigma within about ±25 %), at tt / ff_m40c: the design before 1.36 / 1.55 ps; with the longer reset
+  1.54 / 1.64; (1) stacks of eight (40 n and 80 p fins), the dump buffer doubled and 16-fin bias mirrors 1.75 /
+  4.49 (seed 9 shifted 12.7 ps); (2) the same without the bias change 3.65 / 6.07; (3) sources at twice the fins
+  1.87 / 2.84 (larger sources carry a larger fixed charge, which the low-I_cp seeds divide); (4) bias mirrors
+  and amplifier tails as stacks of four (commit 8c4711f): 0.94 ps at ff_m40c (total with the paths 0.99 ps, I_cp
+  38–65 µA over ten seeds), but I_cp at ss_105c fell to 38.3 µA at VL, under the 40 µA budget (the stacked Nb1
+  short of headroom at 0.665 V, 105 °C); reverted (commit 020af91), no loop run on it. Next: stacked bias mirrors
+  with headroom at ss, the fixed charge found and cancelled (the switches' charge split), and the paths' own
+  0.42–0.93 ps, which alone sit near the 0.75 ps budget.
+
 ### CI time
 - **The loop deck at ff_m40c, N = 18 runs at 1 ps.** In the CI run of commit 2fc3e3b it stopped at 2 ps at
   9.05 ns ("timestep too small", node xrd.m, the bench driver's first inverter, as the PFD resets) and ran again
