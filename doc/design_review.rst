@@ -276,8 +276,15 @@ a budget fails), low (a hand-off or a record).
      - The spur at ff_m40c, N = 18 held only on the worst of ten seeds
      - −35.9 dBc with a 2.62 ps worst shift; about −35 to −32.5 dBc at 3 σ
      - medium
-     - open: pump balance is a later step (−35.8 dBc on the scaled ring, CI run of commit 1d571f8)
-     - a 50-seed run of the static-offset decks at ff_m40c, N = 18 (pending: finding_U3)
+     - open after four recorded attempts: 50 seeds of the loop bench's mismatch decks read sigma 1.53 /
+       1.80 / 1.64 ps at tt / ss / ff and the spur at mean + 3 σ −31.4 / −29.9 / −31.3 dBc (make loop-mc,
+       tree of commit d29583e) against 0.75 ps and −35 dBc; the pump's bias mirrors spread I_cp over
+       22–83 µA across seeds and the shift goes as 1/I_cp; stacked bias mirrors read 0.94 ps at ff_m40c but
+       broke the 40 µA floor at ss_105c (reverted). The PFD's reset pulse now 16.7–27.6 ps (pump bench,
+       tree of commit f7448fc; rows at every corner); pending finding_U3
+     - ``make loop-mc`` (doc/pump_balance.md); the loop bench's mc_sigma_ps and spur_3sigma_dbc (ten seeds
+       in CI); pump rows pump_mismatch, pump_leak, pump_reset_min, pump_reset_max at every corner and the
+       cold slow crossing (the clean-clone CI run named in the README)
    * - U4
      - The corrector gave no clock at ss, −40 °C, 0.665 V
      - crossings report: seed 1, 4.5 GHz, 60 % input, no rising edge at ck_out
