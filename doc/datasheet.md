@@ -105,7 +105,7 @@ reading unlocked with no failure.
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
 the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
 −15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
-from the CI run of commit 2fc3e3b (`.ci/run` on a clean clone with an empty HOME). The source
+from the CI run of commit 7e216fb (`.ci/run` on a clean clone with an empty HOME). The source
 is the schematic, the model fitted at the corner, the RTL or the flow, as each row names.
 
 | row | limit | worst figure | margin | at | source |
@@ -113,11 +113,11 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | loop_lock_tt | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_lock | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_start | ≥ 10 ps | 13 | 3 | ss_105c ndiv=14 | schematic |
-| phase_error | ≤ 6 ps | 4 | 2 | ff_m40c ndiv=14 | schematic |
-| spur | ≤ -35 dBc | -36 | 0.962 | ff_m40c ndiv=18 | schematic |
+| phase_error | ≤ 6 ps | 4.05 | 1.95 | ff_m40c ndiv=14 | schematic |
+| spur | ≤ -35 dBc | -35.2 | 0.204 | ss_105c ndiv=18 | schematic |
 | power | ≤ 20 mW | 1.37 | 18.6 | tt_025c ndiv=18 | schematic |
-| model_phase_step | ≤ 20 % | 15.1 | 4.91 | ss_105c ndiv=18 | model and schematic |
-| model_freq_step | ≤ 20 % | 11.1 | 8.88 | ff_m40c ndiv=14 | model and schematic |
+| model_phase_step | ≤ 20 % | 12.3 | 7.65 | ss_105c ndiv=18 | model and schematic |
+| model_freq_step | ≤ 20 % | 7.25 | 12.8 | ff_m40c ndiv=14 | model and schematic |
 | range_low | ≤ 3.5 GHz | 3.04 | 0.456 | ff_m40c temp=105 | schematic |
 | range_high | ≥ 4.5 GHz | 5.06 | 0.56 | ss_105c temp=105 | schematic |
 | band_overlap | ≥ 20 % | 44 | 24 | tt_025c temp=105 | schematic |
@@ -139,14 +139,14 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | flow_setup | ≥ 0 ns | 0.63 | 0.63 | tt_025c | OpenROAD |
 | flow_hold | ≥ 0 ns | 0.0197 | 0.0197 | tt_025c | OpenROAD |
 | flow_route | ≤ 0 | 0 | 0 | tt_025c | OpenROAD |
-| loop_gc_min | ≥ 0.1 | 0.223 | 0.123 | ss_105c ndiv=18 | schematic |
-| loop_gc_max | ≤ 0.45 | 0.319 | 0.131 | ff_m40c ndiv=18 | schematic |
-| loop_gp_max | ≤ 0.1 | 0.07 | 0.03 | ss_105c ndiv=18 | schematic |
-| loop_gp_min | ≥ -0.1 | 0.0185 | 0.119 | ff_m40c ndiv=18 | schematic |
-| loop_bw_fit_max | ≤ 25 MHz | 15.2 | 9.84 | ff_m40c ndiv=18 | schematic |
-| loop_bw_fit_min | ≥ 5 MHz | 9.42 | 4.42 | ss_105c ndiv=18 | schematic |
+| loop_gc_min | ≥ 0.1 | 0.191 | 0.0909 | ss_105c ndiv=18 | schematic |
+| loop_gc_max | ≤ 0.45 | 0.272 | 0.178 | ff_m40c ndiv=18 | schematic |
+| loop_gp_max | ≤ 0.1 | 0.0712 | 0.0288 | ss_105c ndiv=18 | schematic |
+| loop_gp_min | ≥ -0.1 | 0.0207 | 0.121 | ff_m40c ndiv=18 | schematic |
+| loop_bw_fit_max | ≤ 25 MHz | 12.4 | 12.6 | ff_m40c ndiv=18 | schematic |
+| loop_bw_fit_min | ≥ 5 MHz | 7.89 | 2.89 | ss_105c ndiv=18 | schematic |
 | trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
-| trim_peak | ≤ 20 ps | 10.5 | 9.54 | ss_105c ndiv=14 | schematic |
+| trim_peak | ≤ 20 ps | 10.8 | 9.18 | ss_105c ndiv=14 | schematic |
 | model_peaking | ≤ 1 dB | 3.08 | -2.08, unmet | ff_m40c | model |
 | model_bw_min | ≥ 5 MHz | 6.3 | 1.3 | ss_105c | model |
 | jitter_budget | ≤ 2.5 ps | 2.28 | 0.223 | ss_105c | model |
@@ -167,10 +167,14 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | dcc_recover | ≤ 500 ns | 93 | 407 | ff_m40c | schematic |
 | dcc_recover_ss_cold | ≤ 500 ns | 77.5 | 423 | ss_105c temp=-40 vdd=0.665 | schematic |
 | bias_start_ss_cold | ≥ 1 | 1 | 0 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_mismatch | ≤ 3 % | 0.651 | 2.35 | ss_105c | schematic |
+| pump_leak | ≤ 10 nA | 0.0522 | 9.95 | ss_105c | schematic |
+| pump_reset_min | ≥ 15 ps | 16.7 | 1.67 | ff_m40c | schematic |
+| pump_reset_max | ≤ 30 ps | 27.6 | 2.45 | ss_105c | schematic |
 | pump_mismatch_ss_cold | ≤ 3 % | 0.183 | 2.82 | ss_105c temp=-40 vdd=0.665 | schematic |
 | pump_leak_ss_cold | ≤ 10 nA | 0.0109 | 9.99 | ss_105c temp=-40 vdd=0.665 | schematic |
-| pump_reset_min_ss_cold | ≥ 15 ps | 15 | -0.0374, unmet | ss_105c temp=-40 vdd=0.665 | schematic |
-| pump_reset_max_ss_cold | ≤ 30 ps | 16.6 | 13.4 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_reset_min_ss_cold | ≥ 15 ps | 22.8 | 7.77 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_reset_max_ss_cold | ≤ 30 ps | 23.8 | 6.16 | ss_105c temp=-40 vdd=0.665 | schematic |
 | wincmp_err | ≤ 10 mV | 7.94 | 2.06 | ff_m40c temp=105 | schematic |
 | wincmp_hyst_min | ≥ 10 mV | 17.4 | 7.42 | ss_105c temp=105 | schematic |
 | wincmp_hyst_max | ≤ 20 mV | 18.7 | 1.26 | ff_m40c temp=105 | schematic |
@@ -184,13 +188,18 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | fcnt_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | fcnt_overflow | ≥ 1 | 1 | 0 | tt_025c | schematic |
 
-Every row has a figure in that run. Four miss their limits and are listed in `signoff/pending`:
+Every row has a figure in that run. Three miss their limits and are listed in `signoff/pending`:
 model_peaking (section 6) and the ring's drift at two crossings, ring_drift_ff_low_supply and
-ring_drift_ss_low_rc (section 9), each with three recorded attempts, and the PFD's shortest reset pulse at
-ss, −40 °C, 0.665 V, 14.96 ps against the plan's 15 ps (pump_reset_min_ss_cold, no attempt yet).
+ring_drift_ss_low_rc (section 9), each with three recorded attempts. The PFD's reset pulse, 16.7–27.6 ps over
+the corners and 22.8–23.8 ps at ss, −40 °C, 0.665 V, meets the plan's 15–30 ps since its reset chain gained
+two inverters.
 
-The spur at ff_m40c, N = 18 meets its limit by 1.0 dB. It holds the worst total shift of the fixed-seed
-mismatch decks (3.17 ps at ff_m40c) added to the static offset at mc = 0, a bound rather than a sample.
+The spur's least margin is at ss_105c, N = 18: −35.2 dBc, 0.2 dB. It holds the worst total shift of the ten
+fixed-seed mismatch decks (2.42 / 2.69 / 2.87 ps at tt / ss / ff) added to the static offset at mc = 0, a bound
+rather than a sample. Over 50 seeds the shift's sigma is 1.53 / 1.80 / 1.64 ps and the spur at mean + 3 sigma
+−31.4 / −29.9 / −31.3 dBc at N = 18 (`doc/pump_balance.md`, make loop-mc on the tree of commit d29583e, before
+the PFD's reset change), against the plan's 0.75 ps and −35 dBc. Added as the bench adds them, a shift of 2.6–3.5 ps
+reaches the spur row at N = 18, 1.3–1.7 sigma above the mean (review U3, pending).
 
 The random jitter is an estimate from device noise (section 8): 2.01 / 2.28 / 1.68 ps at tt_025c / ss_105c
 / ff_m40c with every local net at 0.15 fF and 1.92 / 2.24 / 1.68 ps at 0.30 fF (N = 14). Its figure of merit
