@@ -1569,3 +1569,23 @@ the other way.
   (tree of commit 51058c4) against 2.0105 with them.
 - **Pump rows at every corner**: pump_mismatch, pump_leak, pump_reset_min and pump_reset_max, the plan's
   budgets, so the pump bench runs at each corner (three runs more, about 200 CPU-s each).
+
+### CI run of commit 7e216fb
+`.ci/run` on a clean clone with an empty HOME (CI=true, shared/ beside it): SIGNOFF OPEN, exit 0, the spec
+check 72 of 75 in 2768 s with every miss in signoff/pending (model_peaking, the two drift crossings), the
+[[fault]] reruns 5 of 5 in 963 s, 3752 s in all; the benches 20,885 CPU-s (loop 10,407 in six runs, longest
+2768 s wall; ring 2756; model 2473; dcc 1668; div 1025; wincmp 937; pump 872 in four runs; flow 377; fcnt 213;
+bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and two at nice 19 shared the host.
+- **Still over 3000 s.** The loop deck at ff_m40c, N = 18 stopped at 2 ps at 9.05 ns (node xrd.m), as in the
+  run of commit 2fc3e3b, and its 1 ps retry (main deck 1777 CPU-s against 888–997 at 2 ps) set the spec check's
+  length. Scratch runs of that deck (tree of commit 7e216fb) with 5 fF on the driver's nodes stopped at 5.06 ns,
+  the same node; a run that saved the node showed trap's step-to-step ringing on m and on the driver's supply
+  current (±1.2 µA alternating every step) from the ref edge on, until the start edge's transients broke the
+  Newton iteration. Not mended: the damped methods move the ring's numerical frequency (above). The [[fault]]
+  reruns ran side by side (longest 448 s wall, the flow's) and the phase took 963 s.
+- **The PFD's longer reset pulse** costs spur margin at ss_105c, N = 18: −35.2 dBc (−37.5 in the run of commit
+  2fc3e3b), the worst shift of the ten seeds there 2.69 ps (1.68 before); phase error 3.79 ps. Every reset row
+  is met: 16.7 ps at ff_m40c, 27.6 ps at ss_105c, 22.8–23.8 ps at the cold slow crossing. g_c fell to
+  0.191–0.272 (0.223–0.319 before), bw_fit 7.9–12.4 MHz, agreement 4.3–12.3 %.
+- Not run on this tree: make loop-mc (its record is of the tree of commit d29583e, before the PFD's change),
+  make crossings (of the tree of commit 8fd2c3d).
