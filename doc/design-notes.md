@@ -1579,7 +1579,7 @@ bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and t
 - **Still over 3000 s.** The loop deck at ff_m40c, N = 18 stopped at 2 ps at 9.05 ns (node xrd.m), as in the
   run of commit 2fc3e3b, and its 1 ps retry (main deck 1777 CPU-s against 888–997 at 2 ps) set the spec check's
   length. Scratch runs of that deck (tree of commit 7e216fb) with 5 fF on the driver's nodes stopped at 5.06 ns,
-  the same node; a run that saved the node showed trap's step-to-step ringing on m and on the driver's supply
+  the same node; a run of the deck of commit 2fc3e3b that saved the node showed trap's step-to-step ringing on m and on the driver's supply
   current (±1.2 µA alternating every step) from the ref edge on, until the start edge's transients broke the
   Newton iteration. Not mended: the damped methods move the ring's numerical frequency (above). The [[fault]]
   reruns ran side by side (longest 448 s wall, the flow's) and the phase took 963 s.
