@@ -1581,7 +1581,12 @@ bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and t
   length. Scratch runs of that deck (tree of commit 7e216fb) with 5 fF on the driver's nodes stopped at 5.06 ns,
   the same node; a run of the deck of commit 2fc3e3b that saved the node showed trap's step-to-step ringing on m and on the driver's supply
   current (±1.2 µA alternating every step) from the ref edge on, until the start edge's transients broke the
-  Newton iteration. Not mended: the damped methods move the ring's numerical frequency (above). The [[fault]]
+  Newton iteration. Not mended: the damped methods move the ring's numerical frequency (above). Found after
+  the run, not applied at this step (no CI run on it): the driver's first inverter fed through 1 kΩ and 10 fF
+  from the ideal PWL (its input with no slope corners) ran the same deck through at 2 ps with trap (1166 CPU-s
+  alone; scratch run on the tree of commit 7e216fb), e_k −0.01 … −0.53 ps over the held cycles and the phase
+  and frequency steps within 0.2 ps of the 1 ps run's (−4.86 / −4.67 ps against −5.00 / −4.53 at the steps).
+  The next step's first change. The [[fault]]
   reruns ran side by side (longest 448 s wall, the flow's) and the phase took 963 s.
 - **The PFD's longer reset pulse** costs spur margin at ss_105c, N = 18: −35.2 dBc (−37.5 in the run of commit
   2fc3e3b), the worst shift of the ten seeds there 2.69 ps (1.68 before); phase error 3.79 ps. Every reset row
