@@ -1477,7 +1477,7 @@ runs beside it): every run of the ring, dcc, div, bias, fcnt, pump and wincmp be
 crossings, 2186–3595 CPU-s a crossing. The window comparator, the corrector, the bias and the pump meet every row
 they print at every crossing. Missed, all known and pending: the drift at fixed codes (6.25–6.50 %; the two
 drift crossing rows), the reset pulse's lower bound (14.96 ps at ss, −40 °C, 0.665 V; 13.1 ps at ff, 105 °C,
-0.665 V; 11.7 ps at ff with R and C +15 %), and the project's 25 % of band overlap at ff with R and C +15 %
+0.665 V; 11.7 ps at ff with R and C +15 %; mended in step 6, the crossings not rerun on it), and the project's 25 % of band overlap at ff with R and C +15 %
 (22.4 % at 105 °C; the 20 % of band_overlap holds).
 
 ### CI run of commit 2fc3e3b
