@@ -293,7 +293,7 @@ a budget fails), low (a hand-off or a record).
        recovery from vcont at either rail in 78 ns at most (signoff sim of the dcc bench, tree of commit
        a53354c); its decks from a ramped start; the bias and pump decks straight to gmin stepping (noopiter):
        bias_start 1 and the pump's figures at the crossing (tree of commit 638dedb), the reset pulse 14.96 ps
-       against 15 ps (pending pump_reset_min_ss_cold)
+       against 15 ps, 22.8 ps since the PFD's longer reset chain (CI run of commit 7e216fb)
      - dcc rows duty_ss_cold, dcc_edge_ss_cold, dcc_recover, dcc_recover_ss_cold; bias_start_ss_cold; pump
        rows at the crossing (the clean-clone CI run named in the README); ``make crossings`` (doc/crossings.md, with the tree it ran on)
    * - U5
