@@ -1586,7 +1586,9 @@ bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and t
   from the ideal PWL (its input with no slope corners) ran the same deck through at 2 ps with trap (1166 CPU-s
   alone; scratch run on the tree of commit 7e216fb), e_k −0.01 … −0.53 ps over the held cycles and the phase
   and frequency steps within 0.2 ps of the 1 ps run's (−4.86 / −4.67 ps against −5.00 / −4.53 at the steps).
-  The next step's first change. The [[fault]]
+  But the whole loop bench at ff_m40c, N = 18 with that input (signoff sim, same tree) stopped in its probe
+  deck at 2 ps, 13.06 ns in, at the new input node (xrd.ai), and ran again at 1 ps: the RC moves the stop, as
+  the capacitors did. Not a fix; the stiff nodes that trap rings on remain the open question. The [[fault]]
   reruns ran side by side (longest 448 s wall, the flow's) and the phase took 963 s.
 - **The PFD's longer reset pulse** costs spur margin at ss_105c, N = 18: −35.2 dBc (−37.5 in the run of commit
   2fc3e3b), the worst shift of the ten seeds there 2.69 ps (1.68 before); phase error 3.79 ps. Every reset row
