@@ -38,20 +38,23 @@ a budget fails), low (a hand-off or a record).
      - The start-up sequence did not fit the lock-time row
      - 1024 reference cycles = 4.10 µs > 4 µs
      - high
-     - open: fcnt and the logic are not built
-     - model row lock_time (pending)
+     - fcnt and the logic built: 484 cycles from reset to lock (1.9 µs), 3.1 µs with both band retries; a
+       lock timeout ends an attempt that never locks
+     - model bench lock_us 2.0 µs at every corner (lock_time row, CI run named in the README); logic bench
+       cases lock_n14, lock_n16, lock_n18, retry_two
    * - R4
      - Band search resolution coarser than a band's half-window
      - 3.1 % a count against a 2–4 % half-window
      - high
-     - open: fcnt and the logic are not built
-     - logic bench (pending)
+     - fcnt counts 8·N a window at target (0.8 % a count); the nearer of the last two bands wins
+     - fcnt bench fcnt_count at every corner; logic bench cases band_edge, band_retry (logic_bench row, CI
+       run named in the README)
    * - R5
      - A reference too slow for band 0 was never reported
      - search ends on band 0 with search_fail = 0
      - high
-     - open: the logic is not built (the rule is in signoff/pending)
-     - logic bench (pending)
+     - search_fail when band 0 still counts high or band 15 still low, both ends tested
+     - logic bench cases ref_slow, ref_fast, end_band_n14, end_band_n18 (logic_bench row)
    * - R6
      - Trim reach did not cover the temperature drift
      - 6 % of drift against 4.65 % of trim
@@ -93,8 +96,10 @@ a budget fails), low (a hand-off or a record).
      - Hand-offs into the divider and logic
      - false counts, NDIV mid-count
      - low
-     - divider side built (release at a ref edge, NDIV sampled once a count); logic side open
-     - div bench; logic bench (pending)
+     - divider side built (release at a ref edge, NDIV sampled once a count); the NDIV register refuses
+       values outside 14–18 (a STATUS flag) and applies a new N at the next restart; rstb_div's window is held by two output delays in
+       the flow's SDC
+     - div bench; logic bench cases ndiv_write, reset_mid_search; flow bench (flow_setup, flow_hold)
    * - S1
      - The resistor adds no lasting correction in MDLL mode
      - MDLL bandwidth far below plan
@@ -102,13 +107,14 @@ a budget fails), low (a hand-off or a record).
      - R bypassed in MDLL mode. Step 1 closed this on the tt transient read as "0.8 a cycle, as G ≈ 0.2
        predicts"; that reading was wrong (L1): the loop alternated, g_p ≈ 0.6. Reopened with L1; the
        five-stage ring took g_p under 0.07; g_c spans 0.11–0.59 over the corners
-     - loop bench g_c, g_p at every corner and N (rows loop_gc_*, loop_gp_*); model bw_mhz (pending)
+     - loop bench g_c, g_p at every corner and N (rows loop_gc_*, loop_gp_*); model bench bw_mhz (loop_bw
+       row); PLL mode's peaking pending (model_peaking)
    * - S2
      - Band search fails at legal frequencies only the end bands reach
      - search_fail at N = 14 or 18
      - high
-     - open: the rule is carried in signoff/pending for the logic and the model
-     - logic bench, model bench at N = 14 and 18 (pending)
+     - both end bands tested before search_fail; the model bench locks at N = 14 and 18 at every corner
+     - logic bench cases end_band_n14, end_band_n18; model bench lock_us at N = 14 and 18 (lock_time row)
    * - S3
      - A ten-cycle transistor run reads phase error before the static offset
      - phase error and spur read during settling
@@ -122,13 +128,15 @@ a budget fails), low (a hand-off or a record).
      - high
      - PFD and pump resized; fixed-seed mismatch runs of pump and paths (L4) added to phase_err_ps and
        spur_dbc
-     - loop bench pump_mc_shift_ps, paths_mc_shift_ps; phase_error, spur (pending)
+     - loop bench pump_mc_shift_ps, paths_mc_shift_ps, phase_error and spur rows at every corner and N;
+       the 50-seed record under U3
    * - S5
      - The 9-bit count wraps, so a slow reference passes band search
      - 50 MHz reference locks nowhere and reports nothing
      - high
-     - fcnt built with a sticky overflow bit, cleared with the count; the logic is not built
-     - fcnt bench fcnt_overflow at every corner; logic bench (pending)
+     - fcnt built with a sticky overflow bit, cleared with the count; the logic reads ovf as too fast a
+       band and ends in search_fail when no band fits
+     - fcnt bench fcnt_overflow at every corner; logic bench case ref_50mhz (logic_bench row)
    * - L1
      - The transistor loop is not the G = 0.2 loop of the design
      - tt e_k +20, −12, +10, −4 ...: g_c ≈ 0.1–0.25, g_p ≈ 0.6; period-two state from 34 ps

@@ -1570,6 +1570,40 @@ the other way.
 - **Pump rows at every corner**: pump_mismatch, pump_leak, pump_reset_min and pump_reset_max, the plan's
   budgets, so the pump bench runs at each corner (three runs more, about 200 CPU-s each).
 
+### Where a loop deck's time goes, and the floor of the loop bench as specified
+Scratch runs of the loop bench's main deck at tt_025c, N = 18: the netlist and preset of the loop bench's run
+folder of 08:24 UTC on 25 December (the working tree between commits 8fd2c3d and 51058c4, the PFD before its
+longer reset) with the top of commit c10f7be; `rusage all`, 20 and 30 ns of the 117 ns deck, alone on the
+host unless said:
+- **Device evaluation is the cost.** Of 110.9 s for 20 ns, 100.6 s is the matrix load (BSIM-CMG through
+  OSDI, 778 devices), 3.8 s factoring and 1.1 s solving (KLU); 3.07 Newton iterations a time point, and every
+  step sits at the 2 ps maximum (59,067 points for the whole 117 ns deck in the bench's run). A deck's cost is
+  therefore simulated time × 500 points a ns × 3 iterations × the device count: nothing but fewer
+  nanoseconds, fewer devices or a longer step makes it cheaper.
+- **No load inflation on this host.** Eight copies of a 5 ns deck side by side took 21.0–23.6 CPU-s each
+  against 22.8 alone. The loop bench's main deck took 599 / 620 CPU-s at tt_025c, N = 14 / 18 in that run
+  (beside other benches) against 888–997 at ss_105c and ff_m40c in the CI run of commit
+  7e216fb: the slow and fast corners cost more a nanosecond (not taken apart).
+- **The step cannot grow.** 30 ns from the same preset, each against trap at 1 ps (30,116 points, 311
+  CPU-s): trap at 2 ps put ck_out's edges within 4.1 ps and the first e_k at −0.94 ps against −3.81 ps;
+  a 3 ps maximum step 10.8 ps and +3.84 ps (130 CPU-s); 4 ps 21.5 ps and +12.61 ps (110 CPU-s, 7,420
+  points); gear at 2 ps 13.0 ps and +5.69 ps (191 CPU-s, more than trap's 178); gear at 1 ps 3.2 ps. The
+  ring's numerical period moves with the step, so trap at 2 ps stays, and its 1 ps retry.
+- **The floor as specified.** The specification's two-run form asks ten reference cycles on transistors
+  started in lock; the agreement rows add the phase step's 5 and the frequency step's 7 cycles, and the
+  trim rows 4: 27 compared cycles, 117 ns a deck, at N = 14 and 18 and three corners, every row's `at` locked.
+  The six main decks alone take about 5,500 CPU-s, and the presets, probes and the mismatch decks that the
+  phase_error and spur rows need (finding L4, 22 decks a run, the same at N = 14 and 18, and benches share
+  no results) bring a run to 1,021 / 1,046 CPU-s at tt_025c, N = 14 / 18 (the run above) and the six to
+  10,407 CPU-s in the CI run of commit 7e216fb: the loop bench alone fills the 10,000 CPU-s aim. The
+  aim is therefore out of reach without cutting what the locked rows measure, which is not done. On a CI
+  machine with 2 cores the run of commit 7e216fb (20,885 CPU-s of benches and the [[fault]] reruns) would
+  take over three hours and not land.
+- Recorded attempts at CI time (this step and before): content outside the rows moved to make targets
+  (the pump bench's mismatch decks, the ISF's checks; earlier the whole lock and the capture runs); the
+  compared cycles cut 26 → 22 → 24 and the trim cycles 6 → 4; the ff_m40c, N = 18 stop (capacitors on the
+  driver's nodes, an RC-fed driver, xmu and gear); the step (above). The ci_time row stays pending.
+
 ### CI run of commit 7e216fb
 `.ci/run` on a clean clone with an empty HOME (CI=true, shared/ beside it): SIGNOFF OPEN, exit 0, the spec
 check 72 of 75 in 2768 s with every miss in signoff/pending (model_peaking, the two drift crossings), the
@@ -1596,3 +1630,9 @@ bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and t
   0.191–0.272 (0.223–0.319 before), bw_fit 7.9–12.4 MHz, agreement 4.3–12.3 %.
 - Not run on this tree: make loop-mc (its record is of the tree of commit d29583e, before the PFD's change),
   make crossings (of the tree of commit 8fd2c3d).
+
+## Records of built parts (moved from signoff/pending, which lists only what is open)
+
+- **The noise estimate** (noise_estimate): built: luarin/noise.py, estimate(workdir, header, netlist, ndiv) for the model bench, with its decks benches/noise_*.sp and `make phase-noise`: the ring's ISF from charge kicks, .noise of a starved stage at ten points of the cycle, the tuning stage and bias, pump and filter, corrector and buffer, through the MDLL's reset and loop, 10 kHz-125 MHz, the reference noiseless; --param cwire=0.3e-15 runs it at doubled wire loads. On the scaled ring (python3 -m luarin.noise, N = 14 / 18): rj_ps 2.011 / 2.005 at tt_025c (commit c6b44e9), 2.279 / 2.062 at ss_105c and 1.664 / 1.683 at ff_m40c (commit 53fd7e0), inside the project's 2.5 ps budget (jitter_budget) and the specification's 3 ps stretch; at 0.30 fF 1.922 / 1.958, 2.235 / 1.895 and 1.677 / 1.609 ps. The tuning stage's and bias's white noise still sets most of it (1.55-2.06 ps), against the plan's 1.3 ps in all; the free-running ring's estimate lies 14.6-17.9 dB over the thermal floor of a ring at its power (design notes, step 4). The reference's own noise is not in it
+- **The circuit [[fault]] that moves a model row** (fault_model_circuit): built and caught at every corner in the CI runs of commits 5a26c78, c043b9b, 1d571f8, 2fc3e3b and 7e216fb (faults 5 of 5; in the CI run of commit bea6a25 signoff refused it, as loop_bw failed without the fault at 25.15 MHz, mended by the PLL-mode current of commit 1d571f8): tests/faults/cp_pll_switch.patch (the pump's PLL-mode switch on inj_en instead of its complement) with fails = spec:loop_bw; on a patched copy at tt_025c (signoff sim of the model bench) it read bw_mhz 125 (f_ref/2, a lower bound: the PLL mode's |H| stays above -3 dB), bw_min_mhz 1.15 (MDLL mode, g_c 0.03) and peaking_db 5.6, so loop_bw, model_bw_min and model_peaking missed. Not run at ss_105c and ff_m40c
+- **The layout [[fault]]** (fault_layout): built and caught in the CI runs of commits 5a26c78, c043b9b, 1d571f8, 2fc3e3b and 7e216fb (faults 5 of 5): no analog block is drawn on this kit, so the layout [[fault]] is the logic's flow's, tests/faults/flow_period_ns.patch (the reference period written in ns, 4.0, in the flow's SDC, which asap7 counts in ps). Applied with patch -p1 to a copy of commit b200bf8 (git archive), signoff sim of the flow bench at tt_025c read setup_slack_ns -0.8409 and hold_slack_ns -0.2049 (flow_setup and flow_hold missed, flow_route met; 390 s wall, which the [[fault]] check adds to a CI run) against 0.6261 and 0.0193 unpatched
