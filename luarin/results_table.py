@@ -1,11 +1,12 @@
 # ==============================================================================
 # results_table.py      Results table from one signoff run's values.csv
 # ==============================================================================
-"""python -m luarin.results_table [--margins] [VALUES_CSV] [LIMITS_TOML ...]
+"""python -m luarin.results_table [--margins | --loop] [VALUES_CSV] [LIMITS_TOML ...]
 
 Defaults: build/signoff/mdll/spec/values.csv, signoff/mdll.limits.toml and signoff/mdll.toml. A value
 outside its limit is printed in bold with "unmet" ("missed" for a stretch row). --margins prints the
-datasheet's form: the worst value of every corner, its margin to the limit and where it stands.
+datasheet's form: the worst value of every corner, its margin to the limit and where it stands. --loop
+prints the datasheet's loop table: the loop bench's rows a corner and N.
 """
 import csv
 import sys
@@ -61,11 +62,40 @@ def margins_table(rows, lim):
     return 0
 
 
+# the datasheet's loop table: column title and the row that carries it (a row of the loop bench, at ndiv)
+LOOP_COLUMNS = (("g_c", "loop_gc_min"), ("g_p", "loop_gp_max"), ("bw_fit (MHz)", "loop_bw_fit_max"),
+                ("phase error (ps)", "phase_error"), ("spur (dBc)", "spur"),
+                ("model / transistors g_c", "model_gc_ratio_min"), ("phase step (%)", "model_phase_step"),
+                ("frequency step (%)", "model_freq_step"))
+
+
+def loop_table(rows):
+    """One line a corner and N; a row that the run did not hold prints a dash."""
+    conds = sorted({cond for _, row in LOOP_COLUMNS for items in rows.get(row, {}).values() for cond, _, _ in items
+                    if cond.startswith("ndiv=")}, key=lambda c: int(float(c.split("=")[1])))
+    if not conds:
+        print("results_table: no loop bench row at ndiv in the run", file=sys.stderr)
+        return 1
+    print("| corner | N | " + " | ".join(title for title, _ in LOOP_COLUMNS) + " |")
+    print("|---|---|" + "---|" * len(LOOP_COLUMNS))
+    for c in CORNERS:
+        for cond in conds:
+            cells = []
+            for _, row in LOOP_COLUMNS:
+                v = [x for k, x, _ in rows.get(row, {}).get(c, []) if k == cond]
+                cells.append(fmt(v[0]) if v else "–")
+            print(f"| {c} | {int(float(cond.split('=')[1]))} | " + " | ".join(cells) + " |")
+    return 0
+
+
 def main(argv):
     argv = list(argv)
     margins = "--margins" in argv
     if margins:
         argv.remove("--margins")
+    loop = "--loop" in argv
+    if loop:
+        argv.remove("--loop")
     values = Path(argv[1] if len(argv) > 1 else "build/signoff/mdll/spec/values.csv")
     lim = limits(argv[2:] or ["signoff/mdll.limits.toml", "signoff/mdll.toml"])
     if not values.exists():
@@ -82,6 +112,8 @@ def main(argv):
         return 1
     if margins:
         return margins_table(rows, lim)
+    if loop:
+        return loop_table(rows)
     print("| row (limit) | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
     for name, by_corner in rows.items():
