@@ -31,6 +31,9 @@ TRIM_CODES = (0, 32, 63)
 DCC_F_GHZ = 3.5                 # the corrector's open-loop curve: slowest edges' share of the period
 DCC_INPUTS = (0.40, 0.60)       # input duty of the lock runs: the ends of the specification's range
 RAMP_C_PER_MS = 50.0
+RAMP_KEYS = ("lock_us", "edge_errors", "phase_ps", "trim_steps", "trim_peak_ps", "failures", "temp_end", "dir", "band",
+             "residual_pct", "drift_fit_pct", "drift_pct", "trim_asked_pct", "trim_reach_pct", "trim_low", "trim_high",
+             "first_step_c", "sat_cycles")
 SIM_TIMEOUT_S = 900             # a safety stop on one Icarus run; reaching it fails the bench
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -348,10 +351,10 @@ def main():
             text = run_vvp(lock_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+duty_in={din}",
                                                  f"+temp={fit['temp']:g}"])
             return mf.parse_results(text, "lock", ("lock_us", "mdll_us", "dcc_us", "edge_errors", "failures"))
+        # the tb starts from the worst band residual at the worst recorded drift, the worse direction
         name = f"ramp_n{n}"
         text = run_vvp(ramp_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+rate={RAMP_C_PER_MS}"])
-        return mf.parse_results(text, "ramp", ("lock_us", "edge_errors", "phase_ps", "trim_steps", "failures",
-                                               "temp_end"))
+        return mf.parse_results(text, "ramp", RAMP_KEYS)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         res = dict(zip(jobs, ex.map(sim, jobs)))
@@ -363,9 +366,15 @@ def main():
     failures = sum(int(r["failures"]) for r in res.values())
 
     spice.emit("lock_us", max(r["lock_us"] for r in locks))
-    spice.emit("ramp_edge_errors", sum(int(r["edge_errors"]) for r in ramps), "{:d}")
-    spice.emit("ramp_phase_ps", max(r["phase_ps"] for r in ramps))
-    spice.emit("ramp_trim_steps", min(int(r["trim_steps"]) for r in ramps), "{:d}")
+    # a ramp that never locked at the cold end has no figures: its rows read not measured
+    if all(r["lock_us"] > 0 for r in ramps):
+        spice.emit("ramp_edge_errors", sum(int(r["edge_errors"]) for r in ramps), "{:d}")
+        spice.emit("ramp_phase_ps", max(r["phase_ps"] for r in ramps))
+        spice.emit("ramp_trim_steps", min(int(r["trim_steps"]) for r in ramps), "{:d}")
+        spice.emit("ramp_trim_peak_ps", max(r["trim_peak_ps"] for r in ramps))
+    else:
+        print("# ramp: no lock at the cold end; ramp_edge_errors, ramp_phase_ps and ramp_trim_steps not measured",
+              flush=True)
     spice.emit("model_failures", failures, "{:d}")
 
     # random jitter, an estimate from .noise and the ring's ISF (luarin.noise)
