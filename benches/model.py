@@ -296,6 +296,17 @@ def loop_figures(fit, vdd):
     return rows
 
 
+def ramp_figures(ramps):
+    """(name, value, format) of the ramp's figures over its runs; none when a run never locked at the cold end,
+    so that its rows read not measured."""
+    if not ramps or any(r["lock_us"] <= 0 for r in ramps):
+        return []
+    return [("ramp_edge_errors", sum(int(r["edge_errors"]) for r in ramps), "{:d}"),
+            ("ramp_phase_ps", max(r["phase_ps"] for r in ramps), "{:.6g}"),
+            ("ramp_trim_steps", min(int(r["trim_steps"]) for r in ramps), "{:d}"),
+            ("ramp_trim_peak_ps", max(r["trim_peak_ps"] for r in ramps), "{:.6g}")]
+
+
 def main():
     t_start, cpu_start = time.time(), cpu_s()
     vdd = spice.header_vdd()
@@ -366,15 +377,12 @@ def main():
     failures = sum(int(r["failures"]) for r in res.values())
 
     spice.emit("lock_us", max(r["lock_us"] for r in locks))
-    # a ramp that never locked at the cold end has no figures: its rows read not measured
-    if all(r["lock_us"] > 0 for r in ramps):
-        spice.emit("ramp_edge_errors", sum(int(r["edge_errors"]) for r in ramps), "{:d}")
-        spice.emit("ramp_phase_ps", max(r["phase_ps"] for r in ramps))
-        spice.emit("ramp_trim_steps", min(int(r["trim_steps"]) for r in ramps), "{:d}")
-        spice.emit("ramp_trim_peak_ps", max(r["trim_peak_ps"] for r in ramps))
-    else:
+    figures = ramp_figures(ramps)
+    if not figures:
         print("# ramp: no lock at the cold end; ramp_edge_errors, ramp_phase_ps and ramp_trim_steps not measured",
               flush=True)
+    for name, value, fmt in figures:
+        spice.emit(name, value, fmt)
     spice.emit("model_failures", failures, "{:d}")
 
     # random jitter, an estimate from .noise and the ring's ISF (luarin.noise)

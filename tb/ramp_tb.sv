@@ -36,16 +36,22 @@ module ramp_tb;
   // ------------------------------------------------------------------------------
   // worst start: band residual and drift on the fitted surface
   // ------------------------------------------------------------------------------
-  // Direction +1: the ring slows when hot, the lock starts with vctrl above vmid and trim steps up.
-  // Direction -1: the ring speeds up when hot, vctrl starts below vmid and trim steps down.
-  real scale[2];
-  real tilt[2];             // f(105 C) / f(-40 C) added to the fitted surface
-  real drift_fit[2];
-  real demand[2];           // trim needed at the hot end beyond the window's threshold
-  real reach[2];            // trim available from code 32 that way
+  // Four starts, c = 2 d + r. Drift d = 0: the ring slows when hot, vctrl rises and trim steps up; d = 1: it
+  // speeds up, vctrl falls, trim steps down. Residual r = 0: the ring at vmid is slow by the residual, vctrl
+  // locks above vmid; r = 1: fast, below.
+  real scale[4];
+  real tilt[4];             // f(105 C) / f(-40 C) added to the fitted surface
+  real drift_fit[4];        // the corner's own, at the lock point
+  real v_lock[4];
+  real demand[4];           // trim asked at the hot end beyond the window's edge (negative: none)
+  real reach[4];            // trim from code 32 that way
 
-  function automatic int dir_index(input int dir);
-    return (dir > 0) ? 0 : 1;
+  function automatic int dir_of(input int c);
+    return (c < 2) ? 1 : -1;
+  endfunction
+
+  function automatic int side_of(input int c);
+    return (c % 2 == 0) ? 1 : -1;
   endfunction
 
   function automatic real tilt_at(input real t, input real hot);
@@ -76,7 +82,8 @@ module ramp_tb;
     return best;
   endfunction
 
-  // half the largest band step at vmid plus one count of 8 N, at the cold end
+  // Half the largest band step at vmid plus one count of 8 N, at the cold end: the band search's worst
+  // residual (the architecture's sequence and budget).
   function automatic real band_residual(input int n);
     real step;
     real largest;
@@ -88,33 +95,29 @@ module ramp_tb;
     return 0.5 * largest + 1.0 / (8.0 * n);
   endfunction
 
-  // both directions on the unchanged surface: scale, tilt, and the trim the hot end asks for
-  task automatic plan_start(input logic [3:0] b, input real f_target, input real residual);
-    int   i;
-    real  v_lock;
+  // every start on the unchanged surface: scale, tilt, and the trim that the hot end asks for
+  task automatic plan_starts(input logic [3:0] b, input real f_target, input real residual);
+    int   d;
     real  f_edge;
     real  v_edge;
-    for (int dir = 1; dir >= -1; dir -= 2) begin
-      i = dir_index(dir);
-      scale[i] = f_target * (1.0 - dir * residual) / ring_freq(b, 6'd32, vmid(), T_COLD);
-      v_lock = vctrl_for(b, f_target / scale[i], T_COLD);
-      drift_fit[i] = ring_freq(b, 6'd32, v_lock, T_HOT) / ring_freq(b, 6'd32, v_lock, T_COLD) - 1.0;
-      tilt[i] = (1.0 - dir * DRIFT_WORST) / (1.0 + drift_fit[i]);
-      v_edge = (dir > 0) ? vh() : vl();
-      f_edge = scale[i] * tilt[i] * ring_freq(b, 6'd32, v_edge, T_HOT);
-      demand[i] = dir * (f_target / f_edge - 1.0);
-      reach[i] = dir * (ring_freq(b, (dir > 0) ? 6'd63 : 6'd0, v_edge, T_HOT) / ring_freq(b, 6'd32, v_edge, T_HOT)
-                        - 1.0);
+    for (int c = 0; c < 4; c++) begin
+      d = dir_of(c);
+      scale[c] = f_target * (1.0 - side_of(c) * residual) / ring_freq(b, 6'd32, vmid(), T_COLD);
+      v_lock[c] = vctrl_for(b, f_target / scale[c], T_COLD);
+      drift_fit[c] = ring_freq(b, 6'd32, v_lock[c], T_HOT) / ring_freq(b, 6'd32, v_lock[c], T_COLD) - 1.0;
+      tilt[c] = (1.0 - d * DRIFT_WORST) / (1.0 + drift_fit[c]);
+      v_edge = (d > 0) ? vh() : vl();
+      f_edge = scale[c] * tilt[c] * ring_freq(b, 6'd32, v_edge, T_HOT);
+      demand[c] = d * (f_target / f_edge - 1.0);
+      reach[c] = d * (ring_freq(b, (d > 0) ? 6'd63 : 6'd0, v_edge, T_HOT) / ring_freq(b, 6'd32, v_edge, T_HOT) - 1.0);
     end
   endtask
 
-  // the chosen direction's scale and tilt written into the surface at every fitted temperature
-  task automatic apply_start(input int dir);
-    int i;
+  // the chosen start's scale and tilt written into the surface at every fitted temperature
+  task automatic apply_start(input int c);
     real k;
-    i = dir_index(dir);
     for (int t = 0; t < n_temps; t++) begin
-      k = scale[i] * tilt_at(s_temp[t], tilt[i]);
+      k = scale[c] * tilt_at(s_temp[t], tilt[c]);
       for (int b = 0; b < 16; b++)
         for (int j = 0; j < 3; j++) s_f[t][b][j] = k * s_f[t][b][j];
     end
@@ -178,9 +181,9 @@ module ramp_tb;
 
   initial begin
     int n;
-    int dir;
-    int i;
+    int c;
     string drift_arg;
+    string side_arg;
     real rate;
     real f_target;
     real residual;
@@ -195,28 +198,31 @@ module ramp_tb;
     if (!$value$plusargs("ndiv=%d", n)) $fatal(1, "ramp_tb: no +ndiv=N");
     if (!$value$plusargs("rate=%f", rate)) $fatal(1, "ramp_tb: no +rate=C_PER_MS");
     if (!$value$plusargs("drift=%s", drift_arg)) drift_arg = "worse";
+    if (!$value$plusargs("residual=%s", side_arg)) side_arg = "worse";
+    if (drift_arg != "slow" && drift_arg != "fast" && drift_arg != "worse")
+      $fatal(1, "ramp_tb: +drift=%s: slow, fast or worse (the ring when hot)", drift_arg);
+    if (side_arg != "high" && side_arg != "low" && side_arg != "worse")
+      $fatal(1, "ramp_tb: +residual=%s: high, low or worse (vctrl against vmid)", side_arg);
     step_trace = $test$plusargs("step_trace");
     wait (loaded);
     if (n_temps < 2 || s_temp[0] != T_COLD || s_temp[n_temps - 1] != T_HOT)
       $fatal(1, "ramp_tb: the ring surface must be fitted at %0.0f and %0.0f C", T_COLD, T_HOT);
 
-    // start: the band nearest N f_ref, its residual either way, the worse of the two unless asked
+    // start: the band nearest N f_ref, the residual either side, the drift either way; the least trim margin
     f_target = n * 1e12 / t_ref_ps;
     b = nearest_band(f_target);
     residual = band_residual(n);
-    plan_start(b, f_target, residual);
-    for (int d = 1; d >= -1; d -= 2) begin
-      i = dir_index(d);
-      $display("ramp start %s: band %0d, residual %0.3f %%, drift fitted %0.3f %% -> %0.3f %%, trim asked %0.3f %% of %0.3f %%",
-               (d > 0) ? "slow when hot" : "fast when hot", b, -d * residual * 100.0, drift_fit[i] * 100.0,
-               -d * DRIFT_WORST * 100.0, demand[i] * 100.0, reach[i] * 100.0);
+    plan_starts(b, f_target, residual);
+    c = -1;
+    for (int k = 0; k < 4; k++) begin
+      $display("ramp start %0d: band %0d, vctrl %0.4f V (%s vmid by %0.3f %%), drift fitted %0.3f %% -> %0.3f %%, trim asked %0.3f %% of %0.3f %%",
+               k, b, v_lock[k], (side_of(k) > 0) ? "above" : "below", residual * 100.0, drift_fit[k] * 100.0,
+               -dir_of(k) * DRIFT_WORST * 100.0, demand[k] * 100.0, reach[k] * 100.0);
+      if ((drift_arg == "worse" || (drift_arg == "slow") == (dir_of(k) > 0))
+          && (side_arg == "worse" || (side_arg == "high") == (side_of(k) > 0))
+          && (c < 0 || reach[k] - demand[k] < reach[c] - demand[c])) c = k;
     end
-    if (drift_arg == "slow") dir = 1;
-    else if (drift_arg == "fast") dir = -1;
-    else if (drift_arg == "worse") dir = (reach[0] - demand[0] <= reach[1] - demand[1]) ? 1 : -1;
-    else $fatal(1, "ramp_tb: +drift=%s: slow, fast or worse", drift_arg);
-    i = dir_index(dir);
-    apply_start(dir);
+    apply_start(c);
 
     // reset; NDIV and the band held by the override take effect when the enable is set again
     // The search would take the neighbour, which lies nearer than the residual, so the band is held.
@@ -239,9 +245,9 @@ module ramp_tb;
     end
     check(t_locked > 0.0, "no lock at the cold end");
     if (t_locked < 0.0) begin
-      $display("RESULT ramp lock_us=-1 edge_errors=-1 phase_ps=-1 trim_steps=0 trim_peak_ps=-1 failures=%0d temp_end=%0.1f dir=%0d band=%0d residual_pct=%0.3f drift_fit_pct=%0.3f drift_pct=%0.3f trim_asked_pct=%0.3f trim_reach_pct=%0.3f steps_up=0 steps_down=0 trim_low=-1 trim_high=-1 first_step_c=-1 sat_cycles=0 trim=%0d vctrl=%0.4f",
-               failures, temp, dir, b, -dir * residual * 100.0, drift_fit[i] * 100.0, -dir * DRIFT_WORST * 100.0,
-               demand[i] * 100.0, reach[i] * 100.0, trim, vctrl);
+      $display("RESULT ramp lock_us=-1 edge_errors=-1 phase_ps=-1 trim_steps=0 trim_peak_ps=-1 failures=%0d temp_end=%0.1f start=%0d dir=%0d band=%0d residual_pct=%0.3f drift_fit_pct=%0.3f drift_pct=%0.3f trim_asked_pct=%0.3f trim_reach_pct=%0.3f steps_up=0 steps_down=0 trim_low=-1 trim_high=-1 first_step_c=-1 sat_cycles=0 trim=%0d vctrl=%0.4f",
+               failures, temp, c, dir_of(c), b, -side_of(c) * residual * 100.0, drift_fit[c] * 100.0,
+               -dir_of(c) * DRIFT_WORST * 100.0, demand[c] * 100.0, reach[c] * 100.0, trim, vctrl);
       $finish;
     end
     check(band == b, $sformatf("locked on band %0d, not the held band %0d", band, b));
@@ -264,11 +270,11 @@ module ramp_tb;
     check(edge_errors == n_errors, $sformatf("%0d missing or extra edges", edge_errors - n_errors));
     check(over_limit == 0, $sformatf("%0d comparisons over %0.0f ps", over_limit, PHASE_LIMIT_PS));
     check(search_fail === 1'b0, "search_fail");
-    $display("RESULT ramp lock_us=%0.4f edge_errors=%0d phase_ps=%0.3f trim_steps=%0d trim_peak_ps=%0.3f failures=%0d temp_end=%0.1f dir=%0d band=%0d residual_pct=%0.3f drift_fit_pct=%0.3f drift_pct=%0.3f trim_asked_pct=%0.3f trim_reach_pct=%0.3f steps_up=%0d steps_down=%0d trim_low=%0d trim_high=%0d first_step_c=%0.1f sat_cycles=%0d trim=%0d vctrl=%0.4f",
+    $display("RESULT ramp lock_us=%0.4f edge_errors=%0d phase_ps=%0.3f trim_steps=%0d trim_peak_ps=%0.3f failures=%0d temp_end=%0.1f start=%0d dir=%0d band=%0d residual_pct=%0.3f drift_fit_pct=%0.3f drift_pct=%0.3f trim_asked_pct=%0.3f trim_reach_pct=%0.3f steps_up=%0d steps_down=%0d trim_low=%0d trim_high=%0d first_step_c=%0.1f sat_cycles=%0d trim=%0d vctrl=%0.4f",
              (t_locked - t_release) / US, edge_errors - n_errors, phase_peak * 1e12, trim_steps, step_peak * 1e12,
-             failures, temp, dir, b, -dir * residual * 100.0, drift_fit[i] * 100.0, -dir * DRIFT_WORST * 100.0,
-             demand[i] * 100.0, reach[i] * 100.0, steps_up, steps_down, trim_low, trim_high, temp_first, sat_cycles,
-             trim, vctrl);
+             failures, temp, c, dir_of(c), b, -side_of(c) * residual * 100.0, drift_fit[c] * 100.0,
+             -dir_of(c) * DRIFT_WORST * 100.0, demand[c] * 100.0, reach[c] * 100.0, steps_up, steps_down, trim_low,
+             trim_high, temp_first, sat_cycles, trim, vctrl);
     $finish;
   end
 
