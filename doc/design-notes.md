@@ -1631,6 +1631,30 @@ bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and t
 - Not run on this tree: make loop-mc (its record is of the tree of commit d29583e, before the PFD's change),
   make crossings (of the tree of commit 8fd2c3d).
 
+## Step 7: the calibrating half held to the transistors (issue of the calibrating half; review U5)
+
+Every figure here is schematic unless it says model; each run is named by the commit of the tree it ran on.
+
+### The ramp across trim steps (U5)
+- **The ramp made no trim step, so ramp_phase (0.001 ps) could not fail.** It started where vctrl sat inside
+  the window. Fix: tb/ramp_tb.sv holds the band nearest N f_ref through the BAND override, scales the fitted
+  surface so the ring at vmid is off by the worst band residual (half the largest band step plus one count,
+  4.4–5.7 %), and tilts it in temperature so the drift at the lock point is 6.50 % (the ff, 105 °C, 0.665 V
+  crossing's drift at fixed codes) either way; of the four starts it runs the one with the least trim margin.
+  A residual and a drift on opposite sides make no step, since the window covers them. Row ramp_trim counts
+  the steps (≥ 1). signoff sim of the model bench, tree of commit 9669c72 (ramp_trim_steps / ramp_phase_ps /
+  ramp_edge_errors, worst of N = 14 and 18): tt_025c 21 / 7.81 ps / 0, ss_105c 18 / 7.25 ps / 0, ff_m40c
+  21 / 7.38 ps / 0, ff at 105 °C and 0.665 V 21 / 7.55 ps / 0. The ring slowed when hot in every run, trim
+  went up 18–24 codes (to code 56 of 63) with no saturation, and the first step came at 33–52 °C. A step
+  reads one comparison of T_ref · Δf/f (−7.81 ps at tt, N = 14) and decays by 0.85 a comparison. The other
+  same-side start (fast when hot, vctrl low) reads 8.21 ps at tt in 9 downward steps (run by hand in Icarus
+  from that run's folder; not in CI, about 100 CPU-s a corner more).
+- The model's trim steps are the mean step of a quadratic through codes 0, 32 and 63, under the largest step
+  the ring bench measures (0.241 %), so its peaks sit under the transistor loop's trim_peak (8.55–10.8 ps);
+  a 0.25 % step would read about 10 ps, under the 20 ps row.
+- A ramp that never locks now reads its rows as not measured; before, its edge_errors of −1 summed into
+  ramp_edges and passed.
+
 ## Records of built parts (moved from signoff/pending, which lists only what is open)
 
 - **The noise estimate** (noise_estimate): built: luarin/noise.py, estimate(workdir, header, netlist, ndiv) for the model bench, with its decks benches/noise_*.sp and `make phase-noise`: the ring's ISF from charge kicks, .noise of a starved stage at ten points of the cycle, the tuning stage and bias, pump and filter, corrector and buffer, through the MDLL's reset and loop, 10 kHz-125 MHz, the reference noiseless; --param cwire=0.3e-15 runs it at doubled wire loads. On the scaled ring (python3 -m luarin.noise, N = 14 / 18): rj_ps 2.011 / 2.005 at tt_025c (commit c6b44e9), 2.279 / 2.062 at ss_105c and 1.664 / 1.683 at ff_m40c (commit 53fd7e0), inside the project's 2.5 ps budget (jitter_budget) and the specification's 3 ps stretch; at 0.30 fF 1.922 / 1.958, 2.235 / 1.895 and 1.677 / 1.609 ps. The tuning stage's and bias's white noise still sets most of it (1.55-2.06 ps), against the plan's 1.3 ps in all; the free-running ring's estimate lies 14.6-17.9 dB over the thermal floor of a ring at its power (design notes, step 4). The reference's own noise is not in it
