@@ -21,7 +21,7 @@ CASES = (
     "lock_n14", "lock_n16", "lock_n18",
     "ref_slow", "ref_fast", "ref_50mhz",
     "band_edge", "end_band_n14", "end_band_n18",
-    "band_retry", "retry_two", "retry_exhausted",
+    "band_retry", "retry_two", "retry_exhausted", "pll_window", "pll_ceiling",
     "lo_dead_slow", "lo_dead_stop", "hi_stuck", "lo_stuck_mdll",
     "lol_relock", "period_two", "ndiv_write",
     "drift_trim_sat", "reset_mid_search",

@@ -82,7 +82,8 @@ module mdll_ctrl (
   seq u_seq (
     .clk(clk_ref), .rst_n(rst_sync_n), .enable(enable), .auto_relock(auto_relock),
     .band_ovr(band_ovr), .band_reg(band_reg), .ndiv_reg(ndiv_reg), .c(c), .ovf(ovf),
-    .cmp_hi(hi_s), .cmp_lo(lo_s), .search_band(search_band), .search_done(search_done), .lol(lol),
+    .cmp_hi(hi_s), .cmp_lo(lo_s), .pe_early(early_s), .pe_late(late_s), .search_band(search_band),
+    .search_done(search_done), .lol(lol),
     .locked(locked), .search_start(search_start), .count_done(count_done), .count(count), .target(target),
     .restart(restart), .mdll_mode(mdll_mode), .retries(retries), .band(band), .ndiv(ndiv),
     .cnt_en(cnt_en), .cnt_rst(cnt_rst), .rstb_div(rstb_div), .inj_en(inj_en), .vc_hold(vc_hold),

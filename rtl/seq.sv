@@ -14,6 +14,8 @@ module seq (
   input  logic       ovf,
   input  logic       cmp_hi,
   input  logic       cmp_lo,
+  input  logic       pe_early,
+  input  logic       pe_late,
   input  logic [3:0] search_band,
   input  logic       search_done,
   input  logic       lol,
@@ -39,7 +41,9 @@ module seq (
 
   // cycle budget
   localparam int         SETTLE_CYCLES = 64;
-  localparam int         PLL_CYCLES    = 96;
+  localparam int         PLL_MAX       = 168;
+  localparam int         PE_FROM       = 8;
+  localparam int         PE_INSIDE     = 16;
   localparam int         RETRY_CYCLES  = 16;
   localparam int         STEP_SETTLE   = 16;
   localparam int         STEP_COUNT    = 32;
@@ -50,11 +54,15 @@ module seq (
 
   // lock timeout
   // An attempt runs from its restart to its first lock. The longest that locks: settle 64, search 258,
-  // PLL mode P, two retries of 16 + P, two count windows 71: 425 + 3 P = 713 at P = 96 (today; 717 in the
-  // logic bench's retry_two), 935 at P = 170 (the budget's phase-window ceiling), 1157 at P = 220 with
-  // retries of 52 + P (the PLL mode that peaking under 1 dB asks for). 2048 cycles (8.2 us at 250 MHz)
-  // keep 1.8 times the longest: about 24 more count windows for a late lock.
+  // PLL mode P, two retries of 16 + P, two count windows 71: 425 + 3 P = 929 at the ceiling P = 168 (933 in
+  // the logic bench's retry_two). 2048 cycles (8.2 us at 250 MHz) keep 2.2 times the longest.
   localparam int         TIMEOUT_CYCLES = 2048;
+
+  // PLL mode
+  // PLL mode ends once the phase window's flags have read inside for PE_INSIDE cycles in a row, or at its
+  // ceiling PLL_MAX. The flags count from cycle PE_FROM: cp_en rises in cycle 1, the PFD pairs its first
+  // edges in cycle 2 or 3 and the synchronisers add two, and a disabled PFD reads inside. The ceiling keeps
+  // the architecture's worst sequence, 492 + 3 P with both retries, within the 4 us lock row (P <= 169).
 
   typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, PLL, RETRY, MDLL, FAIL, TIMEOUT} state_t;
 
@@ -66,10 +74,13 @@ module seq (
   logic        armed;
   logic [10:0] attempt;
   logic        expired;
+  logic [4:0]  pe_run;
+  logic        in_window;
 
   assign target    = {1'b0, ndiv, 3'b000};
   assign mdll_mode = state == MDLL;
   assign expired   = armed && !locked && attempt == 11'(TIMEOUT_CYCLES - 1);
+  assign in_window = pe_run == 5'(PE_INSIDE);
 
   // next state
   always_comb begin
@@ -95,7 +106,7 @@ module seq (
       end
       // end of PLL mode: a flag asks for the next band, unless it is an end band or the retries are spent
       PLL:
-        if (cycle == 8'(PLL_CYCLES - 1)) begin
+        if (in_window || cycle == 8'(PLL_MAX - 1)) begin
           cycle_next = '0;
           if (cmp_hi && (band == 4'd15 || retries == MAX_RETRIES)) state_next = FAIL;
           else if (cmp_lo && (band == 4'd0 || retries == MAX_RETRIES)) state_next = FAIL;
@@ -141,6 +152,13 @@ module seq (
       state <= state_next;
       cycle <= cycle_next;
     end
+  end
+
+  // phase window: flag readings inside in a row, in PLL mode from cycle PE_FROM
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) pe_run <= '0;
+    else if (state != PLL || cycle < 8'(PE_FROM) || pe_early || pe_late) pe_run <= '0;
+    else if (!in_window) pe_run <= pe_run + 5'd1;
   end
 
   assign restart      = state_next == SETTLE && state != SETTLE;

@@ -9,6 +9,8 @@ module logic_tb;
   localparam real US             = 1e6;  // ps
   localparam real LOCK_LIMIT_US  = 4.0;
   localparam int  TIMEOUT_CYCLES = 2048;  // ref cycles from a restart to the lock timeout (datasheet)
+  localparam int  PLL_MAX        = 168;   // PLL mode's ceiling, ref cycles (datasheet)
+  localparam int  PE_INSIDE      = 16;    // window readings inside in a row that end PLL mode
 
   // ------------------------------------------------------------------------------
   // reference, logic and model
@@ -91,6 +93,31 @@ module logic_tb;
   // PLL mode starts when vctrl is released
   always @(negedge vc_hold)
     if (rst_n === 1'b1) pll_bands.push_back(band);
+
+  // PLL mode's length and the window readings inside in a row at its end, as the sequencer saw them
+  int pll_len[$];
+  int pll_trail[$];
+  int pll_run   = 0;
+  int pe_trail  = 0;
+  always @(negedge ref_clk) begin
+    if (u_ctrl.u_seq.state == u_ctrl.u_seq.PLL) begin
+      pll_run++;
+      if (u_ctrl.early_s === 1'b1 || u_ctrl.late_s === 1'b1) pe_trail = 0;
+      else pe_trail++;
+    end else if (pll_run > 0) begin
+      pll_len.push_back(pll_run);
+      pll_trail.push_back(pe_trail);
+      pll_run  = 0;
+      pe_trail = 0;
+    end
+  end
+
+  // +pe_outside: the window flags held at late through every PLL mode (a loop that never settles in it)
+  bit pe_outside = 1'b0;
+  always @(negedge ref_clk) begin
+    if (pe_outside && u_ctrl.u_seq.state_next == u_ctrl.u_seq.PLL) force pe_late = 1'b1;
+    else release pe_late;
+  end
 
   // trim steps
   always @(trim) begin
@@ -234,6 +261,34 @@ module logic_tb;
     check(e_k < 10e-12 && e_k > -10e-12, $sformatf("e_k %0.2f ps in lock", e_k * 1e12));
     reg_read(3'd4, d);
     check(d[0] == 1'b1 && d[1] == 1'b0, $sformatf("STATUS %02h", d));
+  endtask
+
+  // PLL mode hands over once the window has read inside for 16 cycles in a row, well before its ceiling
+  task automatic case_pll_window(input int n);
+    set_ref_hz(250e6);
+    start_at(n);
+    expect_lock(t_release, 1.0, "window hand-over");
+    check(pll_len.size() == 1, $sformatf("%0d PLL modes", pll_len.size()));
+    if (pll_len.size() == 1) begin
+      check(pll_len[0] < PLL_MAX, $sformatf("PLL mode of %0d cycles: no hand-over on the window", pll_len[0]));
+      check(pll_trail[0] >= PE_INSIDE, $sformatf("hand-over after %0d readings inside", pll_trail[0]));
+      note($sformatf("pll_cycles=%0d", pll_len[0]));
+    end
+    check(u_ctrl.retries == 0, "a band retry");
+  endtask
+
+  // never inside: PLL mode runs to its ceiling, then MDLL mode and lock as with the fixed count
+  task automatic case_pll_ceiling(input int n);
+    set_ref_hz(250e6);
+    pe_outside = 1'b1;
+    start_at(n);
+    expect_lock(t_release, 1.0, "ceiling");
+    check(pll_len.size() == 1 && pll_len[0] == PLL_MAX,
+          $sformatf("PLL mode of %0d cycles, not the ceiling's %0d", pll_len.size() > 0 ? pll_len[0] : 0,
+                    PLL_MAX));
+    check(u_ctrl.retries == 0, "a band retry");
+    check(search_fail === 1'b0, "search_fail");
+    if (pll_len.size() > 0) note($sformatf("pll_cycles=%0d", pll_len[0]));
   endtask
 
   // Each end case ends in search_fail only after PLL mode at the end band flagged outward.
@@ -634,6 +689,8 @@ module logic_tb;
         else if (case_name == "end_band_n18") case_end_band(18, 15);
         else if (case_name == "band_retry") case_retry(1);
         else if (case_name == "retry_two") case_retry(2);
+        else if (case_name == "pll_window") case_pll_window(18);
+        else if (case_name == "pll_ceiling") case_pll_ceiling(14);
         else if (case_name == "retry_exhausted") case_retry(3);
         else if (case_name == "lo_dead_slow") case_lo_dead_slow();
         else if (case_name == "lo_dead_stop") case_lo_dead_stop();
