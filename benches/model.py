@@ -30,6 +30,7 @@ WORKERS = 2                     # ngspice and Icarus runs at a time, one thread 
 TRIM_CODES = (0, 32, 63)
 DCC_F_GHZ = 3.5                 # the corrector's open-loop curve: slowest edges' share of the period
 DCC_INPUTS = (0.40, 0.60)       # input duty of the lock runs: the ends of the specification's range
+WORST_DCC_INPUT = 0.40          # the worst sequence (both retries, PLL mode at its ceiling), at N = 14 and 18
 RAMP_C_PER_MS = 50.0
 RAMP_KEYS = ("lock_us", "edge_errors", "phase_ps", "trim_steps", "trim_peak_ps", "failures", "temp_end", "dir", "band",
              "residual_pct", "drift_fit_pct", "drift_pct", "trim_asked_pct", "trim_reach_pct", "trim_low", "trim_high",
@@ -353,7 +354,8 @@ def main():
     lock_vvp, ramp_vvp = rd / "model_tb.vvp", rd / "ramp_tb.vvp"
     compile_tb(lock_vvp, ROOT / "tb" / "model_tb.sv")
     compile_tb(ramp_vvp, ROOT / "tb" / "ramp_tb.sv")
-    jobs = [("lock", n, din) for n in NDIVS for din in DCC_INPUTS] + [("ramp", n, None) for n in NDIVS]
+    jobs = ([("lock", n, din) for n in NDIVS for din in DCC_INPUTS] + [("worst", n, WORST_DCC_INPUT) for n in NDIVS]
+            + [("ramp", n, None) for n in NDIVS])
 
     def sim(job):
         kind, n, din = job
@@ -362,6 +364,12 @@ def main():
             text = run_vvp(lock_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+duty_in={din}",
                                                  f"+temp={fit['temp']:g}"])
             return mf.parse_results(text, "lock", ("lock_us", "mdll_us", "dcc_us", "edge_errors", "failures"))
+        if kind == "worst":
+            name = f"worst_n{n}_d{din * 100:.0f}"
+            text = run_vvp(lock_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+duty_in={din}",
+                                                 f"+temp={fit['temp']:g}", "+worst"])
+            return mf.parse_results(text, "worst", ("lock_us", "mdll_us", "dcc_us", "pll_modes", "retries",
+                                                    "edge_errors", "failures"))
         # the tb starts from the worst band residual at the worst recorded drift, the worse direction
         name = f"ramp_n{n}"
         text = run_vvp(ramp_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+rate={RAMP_C_PER_MS}"])
@@ -373,10 +381,12 @@ def main():
         print(f"# {kind} N = {n}" + (f", DCC input {din * 100:.0f} %" if din else "") + ": " +
               ", ".join(f"{k} {v:g}" for k, v in r.items()), flush=True)
     locks = [r for (kind, _, _), r in res.items() if kind == "lock"]
+    worsts = [r for (kind, _, _), r in res.items() if kind == "worst"]
     ramps = [r for (kind, _, _), r in res.items() if kind == "ramp"]
     failures = sum(int(r["failures"]) for r in res.values())
 
     spice.emit("lock_us", max(r["lock_us"] for r in locks))
+    spice.emit("lock_worst_us", max(r["lock_us"] for r in worsts))
     figures = ramp_figures(ramps)
     if not figures:
         print("# ramp: no lock at the cold end; ramp_edge_errors, ramp_phase_ps and ramp_trim_steps not measured",

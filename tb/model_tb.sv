@@ -1,5 +1,5 @@
 // ==============================================================================
-// model_tb.sv           Lock from reset with the DCC, fitted model
+// model_tb.sv           Lock from reset with the DCC, fitted model; +worst: the longest sequence
 // ==============================================================================
 `timescale 1ps / 1fs
 
@@ -40,6 +40,35 @@ module model_tb;
   end
 
   // ------------------------------------------------------------------------------
+  // +worst: both band retries and every PLL mode at its ceiling
+  // ------------------------------------------------------------------------------
+  // The logic's inputs as the worst case reads them: the window flags late through every PLL mode, so none
+  // hands over early; cmp_lo up through the first PLL mode and cmp_hi through the second, so the band steps
+  // down and back and the third PLL mode runs on the searched band.
+  bit worst      = 1'b0;
+  int pll_modes  = 0;
+  int pll_len[$];
+  int pll_run    = 0;
+  always @(negedge ref_clk) begin
+    if (worst && u_ctrl.u_seq.state_next == u_ctrl.u_seq.PLL) begin
+      if (pll_run == 0 && u_ctrl.u_seq.state != u_ctrl.u_seq.PLL) pll_modes++;
+      force pe_late = 1'b1;
+      if (pll_modes == 1) force cmp_lo = 1'b1;
+      if (pll_modes == 2) force cmp_hi = 1'b1;
+    end else begin
+      release pe_late;
+      release cmp_lo;
+      release cmp_hi;
+    end
+    if (u_ctrl.u_seq.state == u_ctrl.u_seq.PLL) begin
+      pll_run++;
+    end else if (pll_run > 0) begin
+      pll_len.push_back(pll_run);
+      pll_run = 0;
+    end
+  end
+
+  // ------------------------------------------------------------------------------
   // reset to lock
   // ------------------------------------------------------------------------------
   initial begin
@@ -54,6 +83,8 @@ module model_tb;
     if (!$value$plusargs("ndiv=%d", n)) $fatal(1, "model_tb: no +ndiv=N");
     if (!$value$plusargs("duty_in=%f", duty_in)) $fatal(1, "model_tb: no +duty_in=D");
     if (!$value$plusargs("temp=%f", temp)) $fatal(1, "model_tb: no +temp=C");
+    worst = $test$plusargs("worst");
+    if (worst) case_name = "worst";
     wait (loaded);
     if (dcc_n == 0) $fatal(1, "model_tb: the parameter file has no DCC");
 
@@ -85,6 +116,16 @@ module model_tb;
     dcc_us = (dcc_settled_at >= 0.0) ? (dcc_settled_at * 1e12 - t_release) / US : RUN_LIMIT_US + HOLD_US;
     check(mdll_us <= LOCK_LIMIT_US && dcc_us <= LOCK_LIMIT_US,
           $sformatf("lock after %0.3f us, DCC settled after %0.3f us", mdll_us, dcc_us));
+    if (worst) begin
+      check(u_ctrl.retries == 2, $sformatf("%0d band retries", u_ctrl.retries));
+      check(pll_len.size() == 3, $sformatf("%0d PLL modes", pll_len.size()));
+      foreach (pll_len[i])
+        check(pll_len[i] == u_ctrl.u_seq.PLL_MAX, $sformatf("PLL mode of %0d cycles", pll_len[i]));
+      $display("RESULT worst lock_us=%0.4f mdll_us=%0.4f dcc_us=%0.4f pll_modes=%0d retries=%0d edge_errors=%0d failures=%0d",
+               (mdll_us > dcc_us) ? mdll_us : dcc_us, mdll_us, dcc_us, pll_len.size(), u_ctrl.retries,
+               edge_errors, failures);
+      $finish;
+    end
     $display("RESULT lock lock_us=%0.4f mdll_us=%0.4f dcc_us=%0.4f edge_errors=%0d failures=%0d band=%0d trim=%0d duty=%0.4f",
              (mdll_us > dcc_us) ? mdll_us : dcc_us, mdll_us, dcc_us, edge_errors, failures, band, trim,
              duty_out * 100.0);
