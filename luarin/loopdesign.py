@@ -355,10 +355,11 @@ def figures(d, n, kvco_hz_per_v=None, r_bypassed=True):
             "crossover_mhz": fc / 1e6, "pm_deg": pll_phase_margin_deg(d.icp_pll, kvco, n, d.r, d.c1, d.c2)}
 
 
+PLL_MAX = 168                   # rtl/seq.sv: PLL mode's ceiling, ref cycles (it hands over earlier on the window)
 SETTLE_COLUMNS = ("corner", "n", "kvco_ghz_per_v", "icp_pll_ua", "r_kohm", "c1_ff", "c2_ff", "residual_pct")
 
 
-def settle_table(path, e_max=40e-12, cycles=96):
+def settle_table(path, e_max=40e-12, cycles=PLL_MAX):
     """PLL-mode settling for each row of a CSV of measured corner values (SETTLE_COLUMNS; lines starting with #
     are notes). Returns one dict a row: the inputs, the crossover and margin, and, from the residual taken
     both ways (ring fast and slow), the worse settling count and peak. A missing column or value raises."""
@@ -401,14 +402,15 @@ def main(argv=None):
         except (OSError, ValueError) as exc:
             print(f"loopdesign: {exc}", file=sys.stderr)
             return 2
-        print("PLL mode from the band search's worst residual, both signs; hand-over at |e| <= 40 ps within 96 cycles")
+        print("PLL mode from the band search's worst residual, both signs; |e| <= 40 ps within the "
+              f"{PLL_MAX}-cycle ceiling")
         print("| corner | N | K_VCO GHz/V | I_cp uA | crossover MHz | PM deg | peak ps | cycles to 40 ps |")
         print("|---|---|---|---|---|---|---|---|")
         for r in rows:
             cyc = "never" if r["cycles"] is None else str(r["cycles"])
             print(f"| {r['corner']} | {r['n']} | {r['kvco_ghz_per_v']} | {r['icp_pll_ua']} | {r['crossover_mhz']:.1f} | "
                   f"{r['pm_deg']:.1f} | {r['peak_ps']:.0f} | {cyc} |")
-        return 0 if all(r["cycles"] is not None and r["cycles"] <= 96 for r in rows) else 1
+        return 0 if all(r["cycles"] is not None and r["cycles"] <= PLL_MAX for r in rows) else 1
     ap = argparse.ArgumentParser(prog="python3 -m luarin.loopdesign", description=__doc__.split("\n")[0])
     ap.add_argument("--kvco", type=float, required=True, help="K_VCO at the design point, Hz/V")
     ap.add_argument("--fout", type=float, required=True, help="output frequency at the design point, Hz")

@@ -15,7 +15,7 @@ C1_NOM = 777e-15
 C2_NOM = 63e-15
 C_TOT = C1_NOM + C2_NOM         # held: it sets the MDLL mode's g_c
 RESIDUAL = 0.052                # the worst band residual of the PLL mode (finding T1)
-PLL_BUDGET = 96                 # the logic's PLL-mode cycles
+PLL_BUDGET = loopdesign.PLL_MAX  # the logic's PLL-mode ceiling (it hands over earlier on the phase window)
 
 
 @dataclass
@@ -86,7 +86,7 @@ def main(argv=None):
     print(f"now: C2 {C2_NOM * 1e15:.0f} fF, R {R_NOM / 1e3:.1f} kOhm: peaking {now.peaking_db:.2f} dB, bandwidth "
           f"{now.bw_min_hz / 1e6:.1f}-{now.bw_max_hz / 1e6:.1f} MHz, settled in {now.settle_cycles} cycles")
     rs = np.arange(50e3, 300e3 + 1, 12.5e3)
-    scales = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5)
+    scales = (0.15, 0.2, 0.22, 0.24, 0.26, 0.28, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5)
     for c2 in (63e-15, 40e-15, 27e-15, 20e-15):
         for limit, tag in ((None, "any settling"), (PLL_BUDGET, f"settled within {PLL_BUDGET} cycles")):
             best = scan(rows, [c2], rs, scales, a.bw_max, limit)

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_pll_peaking.py   PLL-mode peaking against settling
 # ==============================================================================
+import re
 from pathlib import Path
 
 import pytest
@@ -35,3 +36,15 @@ def test_scan_sorts_and_filters():
     assert not pp.scan(rows, [63e-15], [50e3], [1.0], bw_max=1e6)
     slow = pp.scan(rows, [63e-15, 27e-15], [50e3, 150e3], [0.5, 1.0], bw_max=40e6, settle_max=40)
     assert all(c.settle_cycles <= 40 for c in slow)
+
+
+def test_budget_is_the_logic_ceiling():
+    root = Path(__file__).resolve().parents[1]
+    seq = (root / "rtl" / "seq.sv").read_text()
+    ceiling = int(re.search(r"localparam int\s+PLL_MAX\s+=\s+(\d+);", seq).group(1))
+    assert pp.PLL_BUDGET == loopdesign.PLL_MAX == ceiling
+    for tb in ("logic_tb.sv",):
+        text = (root / "tb" / tb).read_text()
+        assert int(re.search(r"localparam int\s+PLL_MAX\s+=\s+(\d+);", text).group(1)) == ceiling
+    # the architecture's worst sequence, 492 + 3 P cycles at 250 MHz, within the 4 us lock row
+    assert (492 + 3 * ceiling) / 250e6 <= 4e-6
