@@ -128,7 +128,7 @@ module model_tb;
     end
     $display("RESULT lock lock_us=%0.4f mdll_us=%0.4f dcc_us=%0.4f edge_errors=%0d failures=%0d band=%0d trim=%0d duty=%0.4f",
              (mdll_us > dcc_us) ? mdll_us : dcc_us, mdll_us, dcc_us, edge_errors, failures, band, trim,
-             duty_out * 100.0);
+             duty_out * 100.0, " pll_cycles=%0d", pll_len.size() > 0 ? pll_len[pll_len.size() - 1] : 0);
     $finish;
   end
 
