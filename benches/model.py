@@ -364,7 +364,7 @@ def main():
             text = run_vvp(lock_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+duty_in={din}",
                                                  f"+temp={fit['temp']:g}"])
             return mf.parse_results(text, "lock", ("lock_us", "mdll_us", "dcc_us", "edge_errors", "failures",
-                                                   "pll_cycles"))
+                                                   "pll_cycles", "pll_e_ps"))
         if kind == "worst":
             name = f"worst_n{n}_d{din * 100:.0f}"
             text = run_vvp(lock_vvp, rd, name, [f"+params={params_path}", f"+ndiv={n}", f"+duty_in={din}",

@@ -48,6 +48,7 @@ module model_tb;
   bit worst      = 1'b0;
   int pll_modes  = 0;
   int pll_len[$];
+  real pll_e[$];
   int pll_run    = 0;
   always @(negedge ref_clk) begin
     if (worst && u_ctrl.u_seq.state_next == u_ctrl.u_seq.PLL) begin
@@ -64,6 +65,7 @@ module model_tb;
       pll_run++;
     end else if (pll_run > 0) begin
       pll_len.push_back(pll_run);
+      pll_e.push_back(e_k);
       pll_run = 0;
     end
   end
@@ -121,14 +123,15 @@ module model_tb;
       check(pll_len.size() == 3, $sformatf("%0d PLL modes", pll_len.size()));
       foreach (pll_len[i])
         check(pll_len[i] == u_ctrl.u_seq.PLL_MAX, $sformatf("PLL mode of %0d cycles", pll_len[i]));
-      $display("RESULT worst lock_us=%0.4f mdll_us=%0.4f dcc_us=%0.4f pll_modes=%0d retries=%0d edge_errors=%0d failures=%0d",
+      $display("RESULT worst lock_us=%0.4f mdll_us=%0.4f dcc_us=%0.4f pll_modes=%0d retries=%0d",
                (mdll_us > dcc_us) ? mdll_us : dcc_us, mdll_us, dcc_us, pll_len.size(), u_ctrl.retries,
-               edge_errors, failures);
+               " edge_errors=%0d failures=%0d", edge_errors, failures);
       $finish;
     end
     $display("RESULT lock lock_us=%0.4f mdll_us=%0.4f dcc_us=%0.4f edge_errors=%0d failures=%0d band=%0d trim=%0d duty=%0.4f",
              (mdll_us > dcc_us) ? mdll_us : dcc_us, mdll_us, dcc_us, edge_errors, failures, band, trim,
-             duty_out * 100.0, " pll_cycles=%0d", pll_len.size() > 0 ? pll_len[pll_len.size() - 1] : 0);
+             duty_out * 100.0, " pll_cycles=%0d pll_e_ps=%0.2f", pll_len.size() > 0 ? pll_len[pll_len.size() - 1] : 0,
+             pll_e.size() > 0 ? pll_e[pll_e.size() - 1] * 1e12 : 0.0);
     $finish;
   end
 
