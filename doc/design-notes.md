@@ -1655,6 +1655,33 @@ Every figure here is schematic unless it says model; each run is named by the co
 - A ramp that never locks now reads its rows as not measured; before, its edge_errors of −1 summed into
   ramp_edges and passed.
 
+### PLL mode: the hand-over on the phase window, and peaking under 1 dB (attempt of the new design)
+- **Logic** (rtl/seq.sv, merged): PLL mode ends after 16 window readings inside in a row (counted from its
+  cycle 8) or at a ceiling of 168 cycles. A flagged PLL mode can still read inside the window with vctrl past
+  VH and retry early, so the worst sequence is forced in tb/model_tb.sv +worst (window flags late in every PLL
+  mode, cmp_lo then cmp_hi) and printed as lock_worst_us (project row lock_worst, 4 µs). The sequence's worst
+  is 425 + 3 P + 4 = 933 cycles at P = 168 (seq.sv counts a retry as 16 + P, where the architecture's sum
+  counts 52 + P). Logic bench with the filter as built (signoff sim on the tree of commit b0153e9): failures
+  0, 23 cases; pll_window hands over after 45 cycles (lock 1.80 µs), pll_ceiling at 168 (2.29 µs), retry_two
+  595 cycles.
+- **Attempt 4 (the first of the new design; helper branch h22-pll, not merged):** R1 220 kΩ, C1 820 fF, C2 20 fF
+  (C1 + C2 kept at 0.84 pF for the MDLL mode) and the PLL-mode pump at I_cp/31 by fins (Ndx 4 × 120, measured
+  I_cp/25.7–28.6). Model bench (signoff sim, commits b91b9ff and a94fc2d): peaking 0.55 / 0.49 / 0.83 dB at
+  tt_025c / ss_105c / ff_m40c, loop_bw 18.4 / 23.5 / 14.5 MHz, lock_worst 3.762 µs, PLL mode 88–168 cycles
+  (17–26 ps at the hand-over at ss, where it reaches its ceiling). It fails twice on transistors:
+  the loop bench at ss_105c, N = 18 reads spur −34.95 dBc against −35 (−35.2 in the CI run of commit 7e216fb;
+  the static error without mismatch 1.26 against 1.10 ps), and at about 1.8 µA the PLL-mode pump has no
+  usable charge against skew (a scratch pump deck at tt_025c with inj_en = 0: about −124 aC a cycle at zero
+  skew and a negative slope, against 7.8 µA of slope and −47 aC as built): the switches' charge, about
+  0.1 fC, swamps I_pll × 20 ps (36 aC), and a −124 aC offset at 1.8 µA would sit near 70 ps, outside the
+  window. Attempt 5: the R bypass at 24 fins a side: −34.92 dBc, g_p 0.072 → 0.064, no better (reverted).
+  Not built: a PLL-mode-only C1 of 2.4–3.2 pF, which keeps I_pll near I_cp/7 (luarin.pll_peaking scan: C1
+  3.2 pF, R 50 kΩ, C2 20 fF, I_pll × 1.0: 0.89 dB, 12.0–20.1 MHz, 144 cycles to 40 ps).
+- Found on the way: the loop bench's free-running preset decks start with uic and the supply up, so the
+  pump's start-up kick lands on vctrl; with C2 at 20 fF it moved vctrl by 100–150 mV for about 4 ns and the
+  tt_025c, N = 18 run locked on band 10 at 435 mV (spur −31.7 dBc). A ramped start or a later free-running
+  window (9–11 ns in a scratch run) mends it (pending deck_starts).
+
 ## Records of built parts (moved from signoff/pending, which lists only what is open)
 
 - **The noise estimate** (noise_estimate): built: luarin/noise.py, estimate(workdir, header, netlist, ndiv) for the model bench, with its decks benches/noise_*.sp and `make phase-noise`: the ring's ISF from charge kicks, .noise of a starved stage at ten points of the cycle, the tuning stage and bias, pump and filter, corrector and buffer, through the MDLL's reset and loop, 10 kHz-125 MHz, the reference noiseless; --param cwire=0.3e-15 runs it at doubled wire loads. On the scaled ring (python3 -m luarin.noise, N = 14 / 18): rj_ps 2.011 / 2.005 at tt_025c (commit c6b44e9), 2.279 / 2.062 at ss_105c and 1.664 / 1.683 at ff_m40c (commit 53fd7e0), inside the project's 2.5 ps budget (jitter_budget) and the specification's 3 ps stretch; at 0.30 fF 1.922 / 1.958, 2.235 / 1.895 and 1.677 / 1.609 ps. The tuning stage's and bias's white noise still sets most of it (1.55-2.06 ps), against the plan's 1.3 ps in all; the free-running ring's estimate lies 14.6-17.9 dB over the thermal floor of a ring at its power (design notes, step 4). The reference's own noise is not in it
