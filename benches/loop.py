@@ -109,7 +109,7 @@ MODEL = os.environ.get("LOOP_MODEL", "1") != "0"
 
 FREERUN_FROM = 1.5e-9           # bias and ring started: the period within 0.5 % of its final value (tt)
 FREERUN_STOP = 3.5e-9           # four or more whole cycles down to 2 GHz
-LOOP_NAMES = ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd"]
+LOOP_NAMES = ["ref", "refg", "fbg", "ck_out", "vctrl", "fb", "ivdd", "pe_early", "pe_late"]
 
 
 def note(text):
@@ -557,6 +557,12 @@ def main():
     out_last = out[(out >= last[0]) & (out < last[-1])]
     inj_last = out_inj[(out_inj >= last[0] - T_REF / 4) & (out_inj < last[-1] + inj_delay + T_REF / n)]
     phase_err = abs(float(np.mean(measure.phase_error(inj_last, last[:-1], n, delay=inj_delay))))
+    # phase window flags (spice/pwin.sp) read 1 ns after each compared ref edge before the steps: none in lock
+    pe_read = [(np.interp(x + 1e-9, t, w["pe_early"]) > half, np.interp(x + 1e-9, t, w["pe_late"]) > half)
+               for x in refg_l]
+    pe_set = [a or b for a, b in pe_read]
+    note("pe_early/pe_late 1 ns after the compared ref edges before the steps: "
+         + " ".join(f"{int(a)}{int(b)}" for a, b in pe_read))
     spur = measure.spur_dbc(out_last, n)
     sel = (t >= last[0]) & (t <= last[-1])
     power = -np.trapezoid(w["ivdd"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
@@ -601,6 +607,7 @@ def main():
         spice.emit("locked", 1 if st.locked and not sign_errors else 0)
         spice.emit("start_err_ps", float(np.max(np.abs(e_l[:4]))) * 1e12)
         spice.emit("sign_errors", sign_errors)
+    spice.emit("pe_flag_cycles", int(sum(pe_set)), "{:d}")
     spice.emit("g_c", fit.g_c)
     spice.emit("g_p", fit.g_p)
     spice.emit("bw_fit_mhz", bw_fit_mhz(fit))

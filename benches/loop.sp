@@ -23,14 +23,15 @@ vcpen cp_en   0 pwl(0 0 {tcp} 0 {tcp+tedge} {vdd})
 * filter at the preset vctrl (the start error), the corrector's control near its settled value
 .ic v(xdut.vctrl)={vstart} v(xdut.xlpf.rz)={vstart} v(xdut.vcont)={vcont0}
 
-.save v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd) v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)
+.save v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd) v(xdut.sel) v(xdut.selb) v(xdut.xring.mx) v(pe_early)
++ v(pe_late)
 .tran {tstep} {tstop} uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd)
+wrdata loop.dat v(ref) v(xdut.refg) v(xdut.fbg) v(ck_out) v(xdut.vctrl) v(fb) i(vdd) v(pe_early) v(pe_late)
 wrdata mux.dat v(xdut.sel) v(xdut.selb) v(xdut.xring.mx)
 .endc
 .end

@@ -32,7 +32,8 @@ vb1 b1 0 {bit(band, 1)*vdd}
 vb2 b2 0 {bit(band, 2)*vdd}
 vb3 b3 0 {bit(band, 3)*vdd}
 
-xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo fb vdd 0 mdll_core
+xdut ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold ck_out hi lo fb pe_early pe_late vdd 0
++ mdll_core
 
 * fcnt stopped: fb sees its input stage; the counter behind it (243 devices, a third more CPU a time point)
 * reaches the loop only through the ideal supply

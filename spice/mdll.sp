@@ -4,10 +4,10 @@
 * Included by the loop bench's deck, not listed as a cell, because a listed parent would hide its children.
 
 .subckt mdll ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold
-+ cnt_en cnt_rst ck_out hi lo c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss
++ cnt_en cnt_rst ck_out hi lo pe_early pe_late c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss
 
 xcore  ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold
-+      ck_out hi lo fb vdd vss  mdll_core
++      ck_out hi lo fb pe_early pe_late vdd vss  mdll_core
 
 * ring-cycle counter for the band search
 xfcnt  fb cnt_en cnt_rst c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss  fcnt
@@ -21,7 +21,7 @@ xfcnt  fb cnt_en cnt_rst c0 c1 c2 c3 c4 c5 c6 c7 c8 ovf vdd vss  fcnt
 * lock run and reaches the loop only through that stage.
 
 .subckt mdll_core ref n0 n1 n2 n3 n4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 rstb inj_en cp_en vc_hold
-+ ck_out hi lo fb vdd vss
++ ck_out hi lo fb pe_early pe_late vdd vss
 
 * bias
 xbias  t0 t1 t2 t3 t4 t5 ibias ibcp ibdcc ibcmp vdd vss                   bias
@@ -34,8 +34,9 @@ xring  ref sel selb vctrl ibias b0 b1 b2 b3 fb refc ck_ring vdd vss        vco_r
 * divider
 xdiv   fb refc n0 n1 n2 n3 n4 rstb inj_en sel selb fbg refg vdd vss       divider
 
-* phase detector, pump, filter, window comparator
+* phase detector, phase window flops, pump, filter, window comparator
 xpfd   refg fbg cp_en up upb dn dnb vdd vss                                pfd
+xpwin  refg fbg cp_en pe_early pe_late vdd vss                            pwin
 xcp    up upb dn dnb ibcp cp_en inj_en vctrl vdd vss                       cp
 xlpf   vctrl vc_hold inj_en vmid vdd vss                                   lpf
 xcmp   vctrl ibcmp hi lo vmid vdd vss                                      wincmp
