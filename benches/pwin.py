@@ -32,6 +32,8 @@ SWEEP_PS = 20.0
 TSTEP = "2p"
 TSTEP_RETRY = "1p"
 _STEP = [TSTEP]
+# The mc = 0 sweep: 4-18 ps in magnitude either side (a bound outside it fails the run, as it would the rows)
+WHOLE_PS = (4.0, 18.0)
 # A seed's sweep: STEP_PS steps within NARROW_PS of each mc = 0 bound; a bound found at a sweep's end runs the
 # whole sweep again for that seed
 NARROW_PS = 2.0
@@ -48,10 +50,11 @@ WANT = [(0, 0)] * 2 + [(0, 0)] + [(1, 0), (0, 1), (1, 0), (0, 1), (0, 0)]
 
 
 def sweep_skews(bounds=None):
-    """The sweep's set skews (ps, rising): -SWEEP_PS to SWEEP_PS in STEP_PS steps, or NARROW_PS either side of
-    each of bounds (early, late; ps)."""
+    """The sweep's set skews (ps, rising): WHOLE_PS in magnitude on either side in STEP_PS steps, or NARROW_PS
+    either side of each of bounds (early, late; ps)."""
     if bounds is None:
-        return list(np.round(np.arange(-SWEEP_PS, SWEEP_PS + STEP_PS / 2, STEP_PS), 3))
+        half = np.round(np.arange(WHOLE_PS[0], WHOLE_PS[1] + STEP_PS / 2, STEP_PS), 3)
+        return list(-half[::-1]) + list(half)
     out = []
     for b in bounds:
         c = np.round(b / STEP_PS) * STEP_PS
