@@ -9,20 +9,25 @@
 .include corner.spice
 .param mc=0
 .include cells.spice
-.options method=gear trtol=1
+* gear, trtol=1: with trap, or gear at the default trtol, decks at ff -40 C stopped (timestep too small) at a
+* 2 ps step as a flop resolved; 1 ps ran through at twice the CPU (benches/pwin.py reruns at 1 ps still).
+* noopiter: at ss devices, -40 C and 0.665 V seed 10's operating point failed its plain Newton iterations and
+* every stepping after them; started straight from gmin stepping it converges (as benches/bias.sp).
+.options method=gear trtol=1 noopiter
 
 .param tstop=45n tstep=2p
 
 * ------------------------------------------------------------------------------
 * bench driver and loads
 * ------------------------------------------------------------------------------
-* two inverters from an ideal source, as in pump_mc.sp: the divider's output gates drive refg and fbg
+* two inverters from an ideal source, as in pump_mc.sp; the second of 3 fins gives refg and fbg about the
+* loop deck's edges (8.3 ps from 20 to 80 %, tt, the divider's output gates into the PFD)
 .subckt bdrv in out vdd vss
 Np1 m in vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nn1 m in vss vss nmos_lvt nfin=2 delvtrand=0
 Np2 out m vdd vdd pmos_lvt nfin=3 delvtrand=0
 Nn2 out m vss vss nmos_lvt nfin=3 delvtrand=0
-Cm m vss 1f
+Cm m vss {cwire}
 Cout out vss {cwire}
 .ends bdrv
 
