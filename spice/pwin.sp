@@ -14,11 +14,11 @@
 * sizes
 * A bound is the delay from r2 (f2) to rck (fck), less the flop's set-up, plus the difference of the two
 * input paths. With gate delays alone (three inverters, then one of 2 fins into 16) the bound read 8.3 ps at
-* ff_m40c and 13.8 at ss_105c, mc = 0: a spread of 1.65 that left no room in 7-15 ps for mismatch. A third of
-* the bound now comes from an ideal resistor into the clock driver's gate (r_spread only, no temperature,
-* supply or mismatch): 8.8 and 13.4 ps, a spread of 1.52. Mismatch (tt 105 C, seeds one group at a time):
-* the 2-fin input inverters give half of it, as a shift of the whole window; 2-fin flop gates gave as much
-* again, so the flops have 6 fins.
+* ff_m40c and 13.6 at ss_105c, mc = 0: a spread of 1.65 that left no room in 7-15 ps for mismatch. Part of
+* the bound now comes from an ideal resistor into the clock driver's gate (r_spread only: no temperature,
+* supply or mismatch): a spread of 1.50. Mismatch (tt 105 C, seeds one group at a time): the 2-fin input
+* inverters give about half of it, as a shift of the whole window; 2-fin flop gates gave as much again, so
+* the flops have 6 fins.
 
 * input buffers
 Nr1p   r1    refg  vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ refg's only load here, 2+2 fins: a quarter of the PFD's 16
@@ -33,12 +33,12 @@ Nf2n   f2    f1    vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/s
 * clock delays: r2 -> rck, f2 -> fck
 Nrc1p  rc1   r2    vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ 4 fins: with 2 this stage's mismatch moved the bound as much as the input's
 Nrc1n  rc1   r2    vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Rrd    rc1   rcr   {4k*r_spread}                                                              $ into 16 fins of gate: 3.5 ps of the 10.8 at tt (0.88 ps a kOhm); sets the window
+Rrd    rc1   rcr   {3.2k*r_spread}                                                            $ into 16 fins of gate, 0.88 ps a kOhm at tt: centres the window (4k: 15.3 ps at ss_105c 105 C, seed 9; 8.2 at ff_m40c)
 Nrc2p  rck   rcr   vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}  $ clock driver: 24 fins of clock gates, sharp so the flop's race is short
 Nrc2n  rck   rcr   vss  vss  nmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nfc1p  fc1   f2    vdd  vdd  pmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}  $ copy of the ref side
 Nfc1n  fc1   f2    vss  vss  nmos_lvt  nfin=4  delvtrand={mc*agauss(0,vt_sigma/sqrt(4),1)}
-Rfd    fc1   fcr   {4k*r_spread}
+Rfd    fc1   fcr   {3.2k*r_spread}
 Nfc2p  fck   fcr   vdd  vdd  pmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 Nfc2n  fck   fcr   vss  vss  nmos_lvt  nfin=8  delvtrand={mc*agauss(0,vt_sigma/sqrt(8),1)}
 
