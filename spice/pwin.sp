@@ -13,12 +13,12 @@
 
 * sizes
 * A bound is the delay from r2 (f2) to rck (fck), less the flop's set-up, plus the difference of the two
-* input paths. With gate delays alone (three inverters, then one of 2 fins into 16) the bound read 8.3 ps at
-* ff_m40c and 13.6 at ss_105c, mc = 0: a spread of 1.65 that left no room in 7-15 ps for mismatch. Part of
+* input paths. With gate delays alone (a 2-fin inverter into the 16-fin clock driver) the bound read 8.3 ps
+* at ff_m40c and 13.6 at ss_105c, mc = 0: a spread of 1.65 that left no room in 7-15 ps for mismatch. Part of
 * the bound now comes from an ideal resistor into the clock driver's gate (r_spread only: no temperature,
-* supply or mismatch): a spread of 1.50. Mismatch (tt 105 C, seeds one group at a time): the 2-fin input
-* inverters give about half of it, as a shift of the whole window; 2-fin flop gates gave as much again, so
-* the flops have 6 fins.
+* supply or mismatch): 8.2 ps at ff_m40c -40 C, 12.7 at ss_105c 105 C, a spread of 1.55. Mismatch (tt 105 C,
+* seeds one group at a time): the 2-fin input inverters give about half of it, as a shift of the whole
+* window; 2-fin flop gates gave as much again, so the flops have 6 fins.
 
 * input buffers
 Nr1p   r1    refg  vdd  vdd  pmos_lvt  nfin=2  delvtrand={mc*agauss(0,vt_sigma/sqrt(2),1)}  $ refg's only load here, 2+2 fins: a quarter of the PFD's 16
