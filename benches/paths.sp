@@ -83,9 +83,10 @@ Vref refs 0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd} {tpre+0.3n} {vdd} {tpre+0.3n+ted
 Xdref refs ref vddr 0 drv_ref
 Xring ref sel selb vcr ibias b0 b1 b2 b3 fb refc ck_ring vddr 0 vco_ring
 Xdiv fb refc n0 n1 n2 n3 n4 rstb inj_en sel selb fbg refg vddr 0 divider
-* loads: refg and fbg each see the PFD's 16 fins of clock gate; ck_ring the corrector's 3-fin input
-Xlrg refg vddr 0 gload p=8 n=8
-Xlfg fbg vddr 0 gload p=8 n=8
+* loads: refg and fbg each see the PFD's 16 fins of clock gate and the phase window's 2+2-fin input inverter;
+* ck_ring the corrector's 3-fin input
+Xlrg refg vddr 0 gload p=10 n=10
+Xlfg fbg vddr 0 gload p=10 n=10
 Xlck ck_ring vddr 0 gload p=3 n=3
 
 * ------------------------------------------------------------------------------

@@ -46,6 +46,8 @@ Vvc vctrl 0 {0.45*vdd}
 * ------------------------------------------------------------------------------
 Xpfd refg fbg vddd up upb dn dnb vddd 0 pfd
 Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
+* the phase window flops beside the PFD load refg and fbg as in the loop (outputs unused)
+Xpw refg fbg en pe_e pe_l vddd 0 pwin
 
 * ------------------------------------------------------------------------------
 * run and measures
