@@ -1635,6 +1635,45 @@ bias 92; logic 64). For part of the run one scratch ngspice run at nice 10 and t
 
 Every figure here is schematic unless it says model; each run is named by the commit of the tree it ran on.
 
+### Phase window flops on transistors (spice/pwin.sp, benches/pwin.*)
+Per side a 2+2-fin input inverter (4 fins on refg and on fbg, against the PFD's 16), a 4-fin buffer, then a 4-fin
+inverter, 3.2 kΩ × r_spread and an 8-fin clock driver; six-NAND flops with 6-fin master gates, preset on cp_en;
+pe_late = NOR(late flop, early flop), so fbg early past its own high phase reads early only, as in the model. The
+bench steps the skew by 0.5 ps (mc = 0 over 4–18 ps either side; seeds 1–10 within 2 ps of the mc = 0 bounds),
+with checks at 0, ±20, −161 and +136 ps and with en low. signoff sim of the pwin bench at each corner and
+temperature end, commit cb6d07f (helper branch h22-pwin), 139–203 CPU-s a run on a loaded host:
+
+| corner | T (°C) | early min–max (ps) | late min–max (ps) | σ early / late (ps) | wrong flags |
+|---|---|---|---|---|---|
+| ss_105c | −40 | 10.23–12.22 | 10.26–12.68 | 0.85 / 0.73 | 0 |
+| ss_105c | 105 | 11.25–13.74 | 11.73–14.27 | 0.92 / 0.79 | 0 |
+| ff_m40c | −40 | 7.26–8.82 | 7.73–9.33 | 0.51 / 0.46 | 0 |
+| ff_m40c | 105 | 8.75–10.24 | 8.77–10.25 | 0.61 / 0.46 | 0 |
+| tt_025c | −40 | 8.80–10.25 | 8.83–10.80 | 0.61 / 0.59 | 0 |
+| tt_025c | 105 | 9.72–11.77 | 10.24–12.29 | 0.76 / 0.59 | 0 |
+
+Against the project's 7–15 ps the margins are thin: 0.26 ps at ff_m40c, −40 °C and 0.73 ps at ss_105c, 105 °C.
+Seed 9 is the worst at every corner (the whole window 1–1.5 ps later). Flags settle 44–84 ps after the later edge;
+2.1–3.6 µW at 250 MHz. Not run: the crossings, doubled wire loads.
+- **2-fin gates throughout, three 2-fin inverters of delay:** σ 1.2–1.4 ps at tt (6 seeds; the input inverters
+  and the flop gates about 1 ps each). Fix: the input buffered 2 → 4 fins, the flops at 6 fins.
+- **Gate delays alone** (commit 2118b73): 8.3 ps at ff_m40c, −40 °C and 13.6–13.8 ps at ss_105c, 105 °C, a
+  spread of 1.65 with about ±1.5 ps of mismatch on top. Fix: part of the delay from a resistor into the clock
+  driver's gate (R spreads ±15 % only): spread 1.55. 4 kΩ (commit c94a98e) read 15.28 ps at ss_105c, 105 °C
+  (seed 9); 3.2 kΩ (commit cb6d07f) 14.27 ps, with 7.26 ps at ff_m40c.
+- **A 2-fin output latch** left the flags unsettled 100 ps after the later edge at ss_105c. Fix: 4 fins.
+- **Numerics:** the pwin deck stopped at 2 ps at ff, −40 °C as a flop resolved (n1 108 mV over vdd, stack nodes
+  94 mV under ground), with trap and with gear. Fix in the bench: gear with trtol = 1 and a 1 ps retry (not
+  needed in the final runs); the operating point at ss, −40 °C, 0.665 V (seed 10) through noopiter, as bias.sp.
+- **The loop with the block** (signoff sim of the loop bench at tt_025c, N = 18, commit cb6d07f): locked,
+  pe_flag_cycles 0 (all eleven held cycles read 00), phase_err_mc0 0.568 ps (0.691 on commit c10f7be),
+  phase_err 2.99 ps (3.11), spur −37.31 dBc (−37.01), g_c 0.232 (0.213), power 1.3697 mW (1.3668). The main
+  deck took 900 against 768 CPU-s (+17 %, the same 59,067 points), the presets 152 against 120.
+- **The window's load in the pump's decks:** with the block on refg and fbg in pump_tran.sp and pump_mc.sp (a
+  scratch copy of commit 8f52ead), cp_offset_signed read 1.2236 against 1.0108 ps at tt_025c and 1.2947 against
+  1.2095 at −40 °C, 0.665 V; the pump's decks now carry the block, and paths.sp's stand-in loads on refg and fbg
+  grew by its 2+2 fins (commit cb91c56).
+
 ### The ramp across trim steps (U5)
 - **The ramp made no trim step, so ramp_phase (0.001 ps) could not fail.** It started where vctrl sat inside
   the window. Fix: tb/ramp_tb.sv holds the band nearest N f_ref through the BAND override, scales the fitted
