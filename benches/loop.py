@@ -335,7 +335,8 @@ def emit_cpu_split(work):
 
 def model_params(path, band, points, vdd, pump_fit, corner):
     """The model's parameter file: the ring a line through the two free-running points of the locked band,
-    the pump's currents, the filter at the corner's spreads."""
+    the pump's currents and its charge a cycle against the skew, the filter at the corner's spreads and the
+    R bypass from the filter's deck."""
     params = mf.header_params(Path(spice.corner_header()).read_text())
     text = Path(spice.cells_netlist()).read_text()
     (v1, f1), (v2, f2) = points
@@ -365,7 +366,13 @@ def model_params(path, band, points, vdd, pump_fit, corner):
         f"i_leak      {pump_fit['leak']:.7g}",
         "g_p         0",
         "pe_window   10e-12",
+        f"# R bypass from the filter's deck at vmid (C_tot there {pump_fit['bypass']['c_tot'] * 1e15:.1f} fF)",
+        f"r_byp       {pump_fit['bypass']['r']:.7g}",
+        "# PFD and pump: net charge a cycle against fbg - refg (the pump's transient deck, vctrl at vmid)",
+        f"cpq_points  {len(pump_fit['qe_skew'])}",
     ]
+    for i, (e, q) in enumerate(zip(pump_fit["qe_skew"], pump_fit["qe_q"])):
+        rows += [f"cpq_e_{i:<5} {e:.7g}", f"cpq_q_{i:<5} {q:.7g}"]
     Path(path).write_text("\n".join(rows) + "\n")
     c_tot = mf.element_value(text, "lpf", "C1", params) + c2
     return k, c_tot
@@ -480,7 +487,7 @@ def main():
     # mismatch decks and the model's pump fit: beside the loop, one process more
     side = ThreadPoolExecutor(max_workers=1)
     mc_runs = side.submit(mismatch, vdd, "mismatch") if MISMATCH else None
-    pump_runs = side.submit(modelbench.pump_fit, vdd) if MODEL else None
+    pump_runs = side.submit(modelbench.pump_fit, vdd, cycle=True) if MODEL else None
 
     # presets
     band, seen, points = preset(n, vdd, work / "preset")
@@ -637,6 +644,17 @@ def main():
             spice.emit(name, measure.step_agreement(e_all[t_at - 1:t_at + length], e_mod[m_at - 1:m_at + length],
                                                     1, length))
         spice.emit("model_g_c", model[3])
+        # the model's own e_k fitted as the transistors' are, over the same cycles: those before the trim steps,
+        # as many lock cycles before the phase step
+        skip = mplan.lock - plan.lock
+        m_phase = np.array([mplan.own_share(k) for k in range(mplan.compared)])
+        m_fit = measure.loop_gains(e_mod[1 + skip:mplan.trim_up], m_phase[1 + skip:mplan.trim_up], offset=True)
+        note(f"model fit over compared cycles {1 + skip}..{mplan.trim_up - 1}: g_c {m_fit.g_c:.4f}, g_p "
+             f"{m_fit.g_p:.4f}, static error {m_fit.e_inf * 1e12:.3f} ps, residual {m_fit.residual_rms * 1e12:.3f} ps "
+             f"rms")
+        spice.emit("gc_model", m_fit.g_c)
+        spice.emit("gp_model", m_fit.g_p)
+        spice.emit("gc_ratio", m_fit.g_c / fit.g_c)
     else:
         note("LOOP_MODEL=0: no model run, so no agree_phase_pct or agree_freq_pct (capture runs outside CI)")
     side.shutdown()

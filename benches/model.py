@@ -82,9 +82,11 @@ def ring_walk(temp, periods, trim_band, vdd, rd):
 # pump, filter, comparator, DCC
 # ------------------------------------------------------------------------------
 
-def pump_fit(vdd):
+def pump_fit(vdd, cycle=False):
     """I_cp at vmid in both modes and the leakage into vctrl: the pump bench's held-state deck with its vmid
-    instances only (up, down, and no pulse carrying the filter; MDLL mode, then PLL mode)."""
+    instances only (up, down, and no pulse carrying the filter; MDLL mode, then PLL mode). cycle (the loop
+    bench's model, a reference cycle at a time) adds the charge a cycle against the skew (pump_charge) and the
+    R bypass (bypass_fit)."""
     wd = spice.run_dir("pump")
     log = spice.run(pumpbench.held_state_deck(wd, spice.corner_header(), spice.cells_netlist(), (0.45,)), wd, "pump_dc")
     out = {}
@@ -94,7 +96,47 @@ def pump_fit(vdd):
             raise spice.SimulationError(f"pump, {mode} mode: a current of the wrong sign (up {iup}, dn {idn})")
         out[mode] = (iup + idn) / 2
     out["leak"] = abs(spice.meas(log, "ilk_mdll_0"))
+    if cycle:
+        out.update(pump_charge(vdd), bypass=bypass_fit(vdd))
     return out
+
+
+BYP_DECK = ROOT / "benches" / "model_byp.sp"
+BYP_Q = 1e-15                   # the bypass deck's charge: a 20 ps error's at I_cp
+
+
+def pump_charge(vdd):
+    """The PFD and pump's net charge a reference cycle against the skew fbg - refg: the pump bench's transient
+    deck (MDLL mode, vctrl held at vmid), its zero-skew cycles averaged. Returns skews (s) and charges (C),
+    the skews rising."""
+    _, rows = pumpbench.tran_run("tran", vdd, "pump_tran")
+    by_off = {}
+    for r in rows:
+        by_off.setdefault(r["off"], []).append((r["skew"] * 1e-12, r["q"]))
+    pts = sorted((float(np.mean([x[0] for x in v])), float(np.mean([x[1] for x in v]))) for v in by_off.values())
+    e, q = [x[0] for x in pts], [x[1] for x in pts]
+    if any(b <= a for a, b in zip(e, e[1:])) or any(b <= a for a, b in zip(q, q[1:])):
+        raise spice.SimulationError(f"pump transient: charge does not rise with skew ({pts})")
+    return dict(qe_skew=e, qe_q=q)
+
+
+def bypass_fit(vdd):
+    """The R bypass in MDLL mode at vmid (benches/model_byp.sp, the filter alone): a charge into vctrl, then
+    R_byp from vctrl's excess over C1's plate, integral Q R_byp C1 / C_tot, and C_tot from the settled step."""
+    wd = spice.run_dir("bypass")
+    pumpbench.deck_inputs(wd, spice.corner_header(), spice.cells_netlist())
+    deck = spice.deck_params(BYP_DECK, dict(vc=f"{mf.VMID * vdd:.5f}", q=f"{BYP_Q:.6g}"))
+    log = spice.run(deck, wd, "model_byp")
+    dv = spice.meas(log, "vcf") - spice.meas(log, "vc0")
+    c_tot = BYP_Q / dv
+    params = mf.header_params(Path(spice.corner_header()).read_text())
+    c1 = mf.element_value(Path(spice.cells_netlist()).read_text(), "lpf", "C1", params)
+    # the excess settles within 2 ns; the leakage's share of the integral taken out with the end's level
+    excess = spice.meas(log, "dint") - spice.meas(log, "dend") * 1.95e-9
+    r_byp = excess / (BYP_Q * c1 / c_tot)
+    if not (dv > 0 and r_byp > 0):
+        raise spice.SimulationError(f"bypass deck: step {dv * 1e3:.4f} mV, R_byp {r_byp:.4g} ohm")
+    return dict(r=r_byp, c_tot=c_tot)
 
 
 DET_DECK = ROOT / "benches" / "model_det.sp"

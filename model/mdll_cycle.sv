@@ -98,6 +98,7 @@ module mdll_cycle
     real vc;
     real d;
     real v_avg;
+    real q;
     int  k;
 
     if (loaded && !$isunknown(band) && !$isunknown(trim)) begin
@@ -124,10 +125,14 @@ module mdll_cycle
         cycles = n;
         compared = ~compared;
 
-        // the pump's charge on C_tot (R bypassed), less the leakage, and the one-cycle kick
-        v2 = clamp(v2 + (i_cp * e - i_leak * t) / ct);
+        // the pump's charge for this skew lands on C2 and reaches C1 through the bypass (tau_b); the ring
+        // runs the next cycle at vctrl's mean over it, the settled level plus the excess that decays
+        q = cp_charge(e);
+        v2 = clamp(v2 + (q - i_leak * t) / ct);
         v1 = v2;
-        v_kick = (g_p == 0.0) ? 0.0 : g_p * e / (n * ring_kt(band, trim, v2, temp));
+        tau = r_byp * c1 * c2 / ct;
+        v_kick = (tau > 0.0) ? (q / c2) * (c1 / ct) * tau * (1.0 - $exp(-t / tau)) / t : 0.0;
+        if (g_p != 0.0) v_kick = v_kick + g_p * e / (n * ring_kt(band, trim, v2, temp));
       end else begin
         // PLL mode: C2 shares the last edge's charge with C1 through R over the cycle; the ring runs at
         // the cycle's mean vctrl, and fb falls behind by the cycles it missed

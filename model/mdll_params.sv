@@ -27,6 +27,12 @@ package mdll_params;
   real c2;
   real i_leak;                // A, drawn from vctrl
   real g_p;                   // one-cycle kick, share of e_k
+  real r_byp;                 // ohm, the R bypass in MDLL mode: the pump's charge reaches C1 through it (0: at once)
+  // PFD and pump, MDLL mode: net charge a reference cycle against the skew fbg - refg (pump transient deck),
+  // linear between the points, the held-state current beyond them; none: i_cp * skew
+  int  cpq_n;
+  real cpq_e[16];             // s
+  real cpq_q[16];             // C
 
   // phase window flops
   real pe_window;             // s
@@ -113,6 +119,15 @@ package mdll_params;
            * (1.0 + tc * (temp - 25.0));
   endfunction
 
+  // net charge into vctrl a reference cycle at skew e (fbg - refg, s), MDLL mode
+  function automatic real cp_charge(input real e);
+    if (cpq_n == 0) return i_cp * e;
+    if (e <= cpq_e[0]) return cpq_q[0] + i_cp * (e - cpq_e[0]);
+    for (int k = 1; k < cpq_n; k++)
+      if (e <= cpq_e[k]) return cpq_q[k - 1] + (cpq_q[k] - cpq_q[k - 1]) * (e - cpq_e[k - 1]) / (cpq_e[k] - cpq_e[k - 1]);
+    return cpq_q[cpq_n - 1] + i_cp * (e - cpq_e[cpq_n - 1]);
+  endfunction
+
   // -dT/dvctrl of one ring period, s/V
   function automatic real ring_kt(input logic [3:0] band, input logic [5:0] trim, input real vctrl,
                                   input real temp);
@@ -180,6 +195,8 @@ package mdll_params;
     foreach (f_band_set[b]) f_band_set[b] = 1'b0;
     n_temps = 0;
     dcc_n = 0;
+    cpq_n = 0;
+    r_byp = 0.0;
     while (!$feof(fd)) begin
       n = $fgets(line, fd);
       if (n <= 0) continue;
@@ -198,6 +215,10 @@ package mdll_params;
       else if (key == "dcc_points" && value >= 2 && value <= 32) dcc_n = int'(value);
       else if ($sscanf(key, "dcc_v_%d", i) == 1 && i >= 0 && i < 32) dcc_v[i] = value;
       else if ($sscanf(key, "dcc_d_%d", i) == 1 && i >= 0 && i < 32) dcc_d[i] = value;
+      else if (key == "cpq_points" && value >= 2 && value <= 16) cpq_n = int'(value);
+      else if ($sscanf(key, "cpq_e_%d", i) == 1 && i >= 0 && i < 16) cpq_e[i] = value;
+      else if ($sscanf(key, "cpq_q_%d", i) == 1 && i >= 0 && i < 16) cpq_q[i] = value;
+      else if (key == "r_byp") r_byp = value;
       else if (key == "dcc_i1") dcc_i1 = value;
       else if (key == "dcc_i2") dcc_i2 = value;
       else if (key == "dcc_c1") dcc_c1 = value;
@@ -253,6 +274,11 @@ package mdll_params;
       required.push_back("dcc_i2");
       required.push_back("dcc_c1");
     end
+    // the pump's charge table is optional as a whole; its skews rise
+    for (int k = 0; k < cpq_n; k++) begin
+      required.push_back($sformatf("cpq_e_%0d", k));
+      required.push_back($sformatf("cpq_q_%0d", k));
+    end
     required.push_back("vdd");
     required.push_back("vmid_frac");
     required.push_back("vl_frac");
@@ -268,6 +294,8 @@ package mdll_params;
     required.push_back("pe_window");
     foreach (required[r])
       if (!was_read(required[r])) $fatal(1, "mdll_params: %s: %s missing", path, required[r]);
+    for (int k = 1; k < cpq_n; k++)
+      if (cpq_e[k] <= cpq_e[k - 1]) $fatal(1, "mdll_params: %s: cpq_e_%0d not above cpq_e_%0d", path, k, k - 1);
     loaded = 1'b1;
   endfunction
 
