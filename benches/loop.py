@@ -333,10 +333,50 @@ def emit_cpu_split(work):
 # the model at this corner
 # ------------------------------------------------------------------------------
 
-def model_params(path, band, points, vdd, pump_fit, corner):
+# The injection's own pull: the whole top with the pump held off (cp_en low) and vctrl at the lock preset, each
+# reference edge moved by its own DITHER_PS (whole multiples of both time steps). The gap g_k (fb's N-th edge
+# against ref, as the ring alone would make it) gives the skew the PFD sees, e_k = E + (1 + a)(g_k - G), and a
+# share b of it stays in the next injection (the conditioner's delay, the ring's memory):
+#     g_k = G + (delta_{k-1} - delta_k) + b (g_{k-1} - G).
+DITHER_PS = (0, 0, 0, 4, 0, -4, 0, -4, 4, 0, 4, -4, 0)
+INJ_SKIP = 2                    # compared edges after the start left out of the fit
+
+
+def inj_fit(work, n, band, vdd, v_lock):
+    """a, b and G (s) of the injection's pull from the pump-off deck at vctrl v_lock (see DITHER_PS)."""
+    work = prepare(work)
+    t_ring_start = T0 + RESET_CYCLES * T_REF
+    t_stop = t_ring_start + len(DITHER_PS) * T_REF + 0.3e-9
+    first = RESET_CYCLES + 1
+    edges = ref_edges(t_stop, lambda k: DITHER_PS[k - first] * 1e-12 if first <= k < first + len(DITHER_PS) else 0.0)
+    (work / "stim.spice").write_text(stim(edges, t_stop))
+    t_rel = T0 + (RESET_CYCLES - 1) * T_REF + T_REF / 2 + 1.0e-9
+    params = dict(ndiv=n, band=band, vstart=f"{v_lock:.6f}", trel=f"{t_rel:.6g}", tcp=f"{2 * t_stop:.6g}",
+                  tstop=f"{t_stop:.6g}", tstep=_STEP[0])
+    spice.run(spice.deck_params(DECK, params), work, "loop", expect=["loop.dat", "mux.dat"])
+    w = spice.read_wrdata(work / "loop.dat", LOOP_NAMES)
+    refg = measure.crossings(w["time"], w["refg"], vdd / 2, "rise")
+    fbg = measure.crossings(w["time"], w["fbg"], vdd / 2, "rise")
+    refg = refg[refg > t_ring_start + T_REF / 2]
+    if len(refg) != len(DITHER_PS):
+        raise spice.SimulationError(f"injection deck: {len(refg)} compared edges, {len(DITHER_PS)} expected")
+    e = measure.edge_errors(refg, fbg)
+    d = np.array(DITHER_PS) * 1e-12
+    k = np.arange(INJ_SKIP, len(e))
+    # e_k = E (1 - b) + (1 + a)(delta_{k-1} - delta_k) + b e_{k-1}
+    x, *_ = np.linalg.lstsq(np.column_stack([np.ones(len(k)), d[k - 1] - d[k], e[k - 1]]), e[k], rcond=None)
+    a, b = x[1] - 1.0, x[2]
+    e_mid = x[0] / (1.0 - b)
+    resid = e[k] - np.column_stack([np.ones(len(k)), d[k - 1] - d[k], e[k - 1]]) @ x
+    note(f"injection deck at vctrl {v_lock * 1e3:.2f} mV, pump off: e_k (ps) {' '.join(f'{v * 1e12:.2f}' for v in e)}; "
+         f"a {a:+.4f}, b {b:+.4f}, E {e_mid * 1e12:.2f} ps, residual {np.sqrt(np.mean(resid ** 2)) * 1e12:.3f} ps rms")
+    return dict(a=float(a), b=float(b), g0=float(e_mid), resid=float(np.sqrt(np.mean(resid ** 2))))
+
+
+def model_params(path, band, points, vdd, pump_fit, corner, inj=None):
     """The model's parameter file: the ring a line through the two free-running points of the locked band,
     the pump's currents and its charge a cycle against the skew, the filter at the corner's spreads and the
-    R bypass from the filter's deck."""
+    R bypass from the filter's deck, and the injection's pull (inj_fit)."""
     params = mf.header_params(Path(spice.corner_header()).read_text())
     text = Path(spice.cells_netlist()).read_text()
     (v1, f1), (v2, f2) = points
@@ -373,6 +413,9 @@ def model_params(path, band, points, vdd, pump_fit, corner):
     ]
     for i, (e, q) in enumerate(zip(pump_fit["qe_skew"], pump_fit["qe_q"])):
         rows += [f"cpq_e_{i:<5} {e:.7g}", f"cpq_q_{i:<5} {q:.7g}"]
+    if inj is not None:
+        rows += ["# injection's pull (the whole top with the pump off, reference edges dithered)",
+                 f"inj_a       {inj['a']:.7g}", f"inj_b       {inj['b']:.7g}", f"inj_g0      {inj['g0']:.7g}"]
     Path(path).write_text("\n".join(rows) + "\n")
     c_tot = mf.element_value(text, "lpf", "C1", params) + c2
     return k, c_tot
@@ -385,13 +428,15 @@ def main_edges(plan, t_ring_start):
     return ref_edges(t_stop, lambda k: plan.shift(k - first) if k >= first else 0.0), t_stop
 
 
-def model_run(work, n, band, points, vdd, pump_fit, e0):
+def model_run(work, n, band, points, vdd, pump_fit, e0, v_lock):
     """The model (model/mdll_cycle.sv) from the preset that gives a first error e0, LOCK_CYCLES to lock, then
-    the same steps as the transistors. Returns e_k (s) and vctrl (V) at the compared edges, the model's g_c."""
+    the same steps as the transistors; the injection's pull measured at v_lock first. Returns e_k (s) and
+    vctrl (V) at the compared edges, the model's g_c."""
     corner = spice.env("SIGNOFF_CORNER")
     plan = Plan(LOCK_CYCLES)
     params = work / "loop_params.txt"
-    k, c_tot = model_params(params, band, points, vdd, pump_fit, corner)
+    inj = inj_fit(work / "inj", n, band, vdd, v_lock)
+    k, c_tot = model_params(params, band, points, vdd, pump_fit, corner, inj)
     v_start = line_v(points, n / (T_REF + e0))
     g_c = n * pump_fit["mdll"] * k / (n * F_REF) ** 2 / c_tot
     edges, _ = main_edges(plan, T0 + RESET_CYCLES * T_REF)
@@ -591,7 +636,7 @@ def main():
     model = None
     if pump_runs is not None:
         e_first = E_START if two_run else float(e_all[0])
-        mplan, m_edges, e_mod, vc_mod, g_c_model = model_run(work, n, band, points, vdd, pump_runs.result(), e_first)
+        mplan, m_edges, e_mod, vc_mod, g_c_model = model_run(work, n, band, points, vdd, pump_runs.result(), e_first, v_start)
         note(f"model e_k (ps): {' '.join(f'{x * 1e12:.2f}' for x in e_mod)}")
         m_st = measure.lock_status(m_edges[:mplan.lock], e_mod[:mplan.lock], vc_mod[:mplan.lock],
                                    np.full(mplan.lock - 1, n), n, window=LOCK_WINDOW)

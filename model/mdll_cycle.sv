@@ -42,6 +42,7 @@ module mdll_cycle
   real  v_kick;
   real  acc;                // ring cycles counted while cnt_en
   real  e;
+  real  g_last;             // the ring's gap at the last edge, less inj_g0
   logic running;
   logic armed;
   logic [3:0] band_last;
@@ -62,6 +63,7 @@ module mdll_cycle
     v_kick = 0.0;
     acc = 0.0;
     e = 0.0;
+    g_last = 0.0;
     running = 1'b0;
     armed = 1'b0;
     c = '0;
@@ -99,6 +101,7 @@ module mdll_cycle
     real d;
     real v_avg;
     real q;
+    real g;
     int  k;
 
     if (loaded && !$isunknown(band) && !$isunknown(trim)) begin
@@ -118,9 +121,12 @@ module mdll_cycle
         cycles = f_a * WIRE_S + f_b * (t - WIRE_S);
         e = 0.0;
       end else if (inj_en && running) begin
-        // injected at the last edge: the N-th edge's error against this one
+        // injected at the last edge: the N-th edge's gap to this one, with the share of the last gap that the
+        // injection kept, and the skew the PFD sees
         u = WIRE_S + (n - f_a * WIRE_S) / f_b;
-        e = u - t;
+        g = u - t + inj_b * g_last;
+        g_last = g - inj_g0;
+        e = inj_g0 + (1.0 + inj_a) * g_last;
         if (e > 0.5 / f_b || e < -0.5 / f_b) edge_errors++;
         cycles = n;
         compared = ~compared;
@@ -156,10 +162,12 @@ module mdll_cycle
       end
 
       // divider restart: the ref edge after rstb_div rises is edge 0
+      if (!inj_en || vc_hold || !cp_en) g_last = 0.0;
       if (!rstb_div) begin
         running = 1'b0;
         armed = 1'b0;
         e = 0.0;
+        g_last = 0.0;
       end else if (!running && !armed) begin
         armed = 1'b1;
       end else if (armed) begin

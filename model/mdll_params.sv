@@ -33,6 +33,11 @@ package mdll_params;
   int  cpq_n;
   real cpq_e[16];             // s
   real cpq_q[16];             // C
+  // injection's pull, MDLL mode: the skew the PFD sees is e = G + (1 + inj_a)(g - G) for the ring's own gap g
+  // (its N-th edge against ref), and inj_b (g - G) stays in the next injection; G is inj_g0 (s)
+  real inj_a;
+  real inj_b;
+  real inj_g0;
 
   // phase window flops
   real pe_window;             // s
@@ -197,6 +202,9 @@ package mdll_params;
     dcc_n = 0;
     cpq_n = 0;
     r_byp = 0.0;
+    inj_a = 0.0;
+    inj_b = 0.0;
+    inj_g0 = 0.0;
     while (!$feof(fd)) begin
       n = $fgets(line, fd);
       if (n <= 0) continue;
@@ -219,6 +227,9 @@ package mdll_params;
       else if ($sscanf(key, "cpq_e_%d", i) == 1 && i >= 0 && i < 16) cpq_e[i] = value;
       else if ($sscanf(key, "cpq_q_%d", i) == 1 && i >= 0 && i < 16) cpq_q[i] = value;
       else if (key == "r_byp") r_byp = value;
+      else if (key == "inj_a") inj_a = value;
+      else if (key == "inj_b") inj_b = value;
+      else if (key == "inj_g0") inj_g0 = value;
       else if (key == "dcc_i1") dcc_i1 = value;
       else if (key == "dcc_i2") dcc_i2 = value;
       else if (key == "dcc_c1") dcc_c1 = value;
