@@ -42,6 +42,7 @@ module mdll_cycle
   real  v_kick;
   real  acc;                // ring cycles counted while cnt_en
   real  e;
+  real  g_last;             // the ring's gap at the last edge, less inj_g0
   logic running;
   logic armed;
   logic [3:0] band_last;
@@ -62,6 +63,7 @@ module mdll_cycle
     v_kick = 0.0;
     acc = 0.0;
     e = 0.0;
+    g_last = 0.0;
     running = 1'b0;
     armed = 1'b0;
     c = '0;
@@ -98,6 +100,8 @@ module mdll_cycle
     real vc;
     real d;
     real v_avg;
+    real q;
+    real g;
     int  k;
 
     if (loaded && !$isunknown(band) && !$isunknown(trim)) begin
@@ -117,17 +121,24 @@ module mdll_cycle
         cycles = f_a * WIRE_S + f_b * (t - WIRE_S);
         e = 0.0;
       end else if (inj_en && running) begin
-        // injected at the last edge: the N-th edge's error against this one
+        // injected at the last edge: the N-th edge's gap to this one, with the share of the last gap that the
+        // injection kept, and the skew the PFD sees
         u = WIRE_S + (n - f_a * WIRE_S) / f_b;
-        e = u - t;
+        g = u - t + inj_b * g_last;
+        g_last = g - inj_g0;
+        e = inj_g0 + (1.0 + inj_a) * g_last;
         if (e > 0.5 / f_b || e < -0.5 / f_b) edge_errors++;
         cycles = n;
         compared = ~compared;
 
-        // the pump's charge on C_tot (R bypassed), less the leakage, and the one-cycle kick
-        v2 = clamp(v2 + (i_cp * e - i_leak * t) / ct);
+        // the pump's charge for this skew lands on C2 and reaches C1 through the bypass (tau_b); the ring
+        // runs the next cycle at vctrl's mean over it, the settled level plus the excess that decays
+        q = cp_charge(e);
+        v2 = clamp(v2 + (q - i_leak * t) / ct);
         v1 = v2;
-        v_kick = (g_p == 0.0) ? 0.0 : g_p * e / (n * ring_kt(band, trim, v2, temp));
+        tau = r_byp * c1 * c2 / ct;
+        v_kick = (tau > 0.0) ? (q / c2) * (c1 / ct) * tau * (1.0 - $exp(-t / tau)) / t : 0.0;
+        if (g_p != 0.0) v_kick = v_kick + g_p * e / (n * ring_kt(band, trim, v2, temp));
       end else begin
         // PLL mode: C2 shares the last edge's charge with C1 through R over the cycle; the ring runs at
         // the cycle's mean vctrl, and fb falls behind by the cycles it missed
@@ -151,10 +162,12 @@ module mdll_cycle
       end
 
       // divider restart: the ref edge after rstb_div rises is edge 0
+      if (!inj_en || vc_hold || !cp_en) g_last = 0.0;
       if (!rstb_div) begin
         running = 1'b0;
         armed = 1'b0;
         e = 0.0;
+        g_last = 0.0;
       end else if (!running && !armed) begin
         armed = 1'b1;
       end else if (armed) begin
