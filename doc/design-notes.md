@@ -1694,6 +1694,44 @@ Seed 9 is the worst at every corner (the whole window 1–1.5 ps later). Flags s
 - A ramp that never locks now reads its rows as not measured; before, its edge_errors of −1 summed into
   ramp_edges and passed.
 
+### The model against the transistors: the loop gains (U5)
+- **The cycle model's g_c read 0.74–0.88 of the transistors'.** It carried the pump's held-state current as its
+  charge per error, no kick and g_p = 0. Each cause was taken out of or added to the model over the same loop
+  runs' own transistor e_k (Icarus only, the same parameter files; helper branch h22-gain), gc_ratio at tt 14 /
+  tt 18 / ss 14 / ss 18 / ff 14 / ff 18:
+
+| model | tt 14 | tt 18 | ss 14 | ss 18 | ff 14 | ff 18 |
+|---|---|---|---|---|---|---|
+| held current, no kick (as before) | 0.739 | 0.880 | 0.859 | 0.763 | 0.836 | 0.761 |
+| + the pump's charge against skew | 0.807 | 0.960 | 0.939 | 0.837 | 0.909 | 0.828 |
+| + the R bypass's kick | 0.807 | 0.961 | 0.939 | 0.838 | 0.911 | 0.829 |
+| + injection's pull (as built) | 0.980 | 1.112 | 1.049 | 0.993 | 1.073 | 0.995 |
+
+  - **The PFD and pump's charge per skew** (pump_tran.sp through the pump bench's tran_run, vctrl held at vmid,
+    a table at 0, ±2, ±5, ±10 and ±20 ps): near lock its slope is 1.10 / 1.17 / 1.13 times the held current at
+    tt / ss / ff, against 1.01–1.04 over ±20 ps (the pump bench's cp_gain_ratio takes the wide slope).
+  - **The R bypass's kick** (benches/model_byp.sp: 1 fC into the filter alone in MDLL mode): R_byp 487 / 693 /
+    329 Ω; g_p +0.006 to +0.027, g_c unchanged.
+  - **Injection's own pull** (the whole top with cp_en low and vctrl at the lock preset, ref's edges dithered by
+    ±4 ps; benches/loop.py inj_fit): the PFD sees 1 + a times the ring's own gap, a = 0.039–0.071, and b =
+    −0.013 to −0.045 of the gap stays in the next injection (fit residual 0.02–0.07 ps). In the tt, N = 14 loop
+    at the phase step's edge refg's delay from ref grows by 0.12 ps, fbg's shrinks by 0.03 ps and fb arrives
+    0.15 ps earlier: 0.30 ps beyond the 4 ps step. The fit reads it mostly as lasting correction.
+  - K_VCO: the line through the two free-running points is within 3 % of the loop's dE/dv at tt (kept).
+- **As built** (signoff sim of the loop bench, commit 1d63e5c unless named; transistors' g_c / model's g_c /
+  gc_ratio, agreement phase / frequency): tt 14 0.2566 / 0.2519 / 0.982, 1.30 / 1.45 %; tt 18 0.2130 / 0.2376 /
+  1.115, 2.80 / 5.07 %; ss 14 0.2023 / 0.2122 / 1.049, 3.95 / 1.92 %; ss 18 0.1909 / 0.1896 / 0.993 (transistors on
+  commit 2362d50, the model part rerun by hand on commit 1d63e5c), 4.39 / 0.71 %; ff 14 0.2471 / 0.2651 / 1.073,
+  5.65 / 6.08 %; ff 18 0.2718 / 0.2705 / 0.995 (main deck stopped at 2 ps, rerun at 1 ps), 5.35 / 2.86 %. Rows
+  model_gc_ratio_min / _max (0.8–1.2) met at all six; the agreement rows read 0.7–6.1 % (5–12 % before).
+- **Open:** gc_ratio at tt_025c, N = 18 is 1.115, over the 10 % aimed at: the loop's charge per skew differs
+  between N = 14 and 18 (66.0e6 against 59.7e6 V/s of settled vctrl a second for the same step), which the pump
+  deck (ibcp an ideal 10 µA) cannot show. g_p is off by up to 0.032 (model 0.039 / 0.043 / 0.067 / 0.075 /
+  0.021 / 0.036 against 0.027 / 0.039 / 0.059 / 0.071 / 0.053 / 0.021); the ff pair errs in opposite directions
+  with N, cause not found. The full event model (model/cp_lpf.sv, mdll_model.sv) that the model, logic and ramp
+  benches run still carries the held current with no kick and no pull, and the model bench writes none of the
+  new keys. The injection deck costs about half a main deck in each loop run.
+
 ### PLL mode: the hand-over on the phase window, and peaking under 1 dB (attempt of the new design)
 - **Logic** (rtl/seq.sv, merged): PLL mode ends after 16 window readings inside in a row (counted from its
   cycle 8) or at a ceiling of 168 cycles. A flagged PLL mode can still read inside the window with vctrl past
