@@ -14,6 +14,7 @@ share) that feeds every starver, and trim scales the whole starving current.
             └──────────────► divider: refg (replica gate)        fbg (N-th edge) ◄──┘             │
                                    │                                │                            │
                                    └──────► pfd ◄───────────────────┘                            │
+                                   pwin ◄────┤ (refg, fbg)  ──► pe_early, pe_late                │
                                              │ up/dn                                             │
                                              ▼                                                   │
                               cp (I_cp; I_cp/7.5 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
@@ -263,15 +264,15 @@ releases the registers. The register map is given in the table below.
 
 ## Layout of the repository
 
-- `spice/`: one block a file (vco_ring, bias, divider, pfd, cp, lpf, wincmp, dcc_cor, outbuf, dcc_det, fcnt)
+- `spice/`: one block a file (vco_ring, bias, divider, pfd, pwin, cp, lpf, wincmp, dcc_cor, outbuf, dcc_det, fcnt)
   and `mdll.sp`, the top that wires them: mdll is mdll_core (every block but fcnt) and fcnt; the loop bench
   runs mdll_core with fcnt's input stage on fb, fcnt being stopped through a lock run (not a listed cell).
 - `benches/`: the benches that signoff runs, each a plain ngspice deck that runs by hand from a folder holding
   `corner.spice` and `cells.spice` (one `.include` each), with a short Python driver that sets its `.param`
   values, writes the PWL points or instance lines a run needs, and reads the output: ring (`ring.sp`,
   `ring_hold.sp`, `ring_leak.sp`), bias (`bias.sp`), div (`div.sp`), dcc (`dcc_cal.sp`, `dcc_release.sp`,
-  `dcc_loop.sp`), loop (`loop.sp`, `loop_free.sp`, `loop_top.inc`), fcnt (`fcnt.sp`), pump (`pump_*.sp`,
-  `paths.sp`), wincmp (`wincmp.sp`), the noise estimate's decks (`noise_*.sp`), and model, which runs the
+  `dcc_loop.sp`), loop (`loop.sp`, `loop_free.sp`, `loop_top.inc`, `model_byp.sp`), fcnt (`fcnt.sp`), pump
+  (`pump_*.sp`, `paths.sp`), wincmp (`wincmp.sp`), pwin (`pwin.sp`, the phase window flops), the noise estimate's decks (`noise_*.sp`), and model, which runs the
   other benches' decks and the logic around the model in Icarus; `ring_inj.py` with `ring_inj.sp` is the
   ring's injection-memory test (finding L1; not a signoff bench: `python benches/ring_inj.py --corner tt_025c`).
 - `luarin/`: measurements (`measure.py`, with the loop's g_c and g_p fit), ngspice plumbing (`spice.py`), loop

@@ -27,6 +27,7 @@ The block diagram is shown below.
             └──────────────► divider: refg (replica gate)        fbg (N-th edge) ◄──┘             │
                                    │                                │                            │
                                    └──────► pfd ◄───────────────────┘                            │
+                                   pwin ◄────┤ (refg, fbg)  ──► pe_early, pe_late                │
                                              │ up/dn                                             │
                                              ▼                                                   │
                               cp (I_cp; I_cp/7.5 in PLL mode) ──► lpf (R bypassed in MDLL mode) ──vctrl──► wincmp ──► hi, lo
@@ -49,18 +50,19 @@ from the logic at the reference rate.
 | b3…b0 | input | ring band, f rises with the code |
 | t5…t0 | input | trim of the ring's starving current, f rises with the code |
 | rstb | input | divider reset, released after a ref falling edge |
-| inj_en | input | 1 for MDLL mode, 0 for PLL mode (the ring free-runs, I_cp divided by 6.5, R in the filter) |
+| inj_en | input | 1 for MDLL mode, 0 for PLL mode (the ring free-runs, I_cp divided by 7.5, R in the filter) |
 | cp_en | input | 1 runs the PFD and pump, 0 parks the pump's sources in the dump branch |
 | vc_hold | input | 1 holds vctrl at vmid through the filter's T-switch |
 | cnt_en, cnt_rst | input | fcnt counts fb / 4 while cnt_en is high, cnt_rst clears the count and ovf |
 | ck_out | output | corrected clock, 30 fF load |
 | hi, lo | output | window comparator flags, vctrl above VH (0.60·vdd) or below VL (0.30·vdd) |
+| pe_early, pe_late | output | phase-window flags: fb's N-th edge more than about 10 ps (7–15 ps over corners and mismatch) before or after ref's, set at each comparison and held to the next; both 0 while cp_en is 0 |
 | c8…c0, ovf | output | fcnt's count, read while cnt_en is low, and its sticky overflow |
 | vdd, vss | supply | 0.7 V ±5 % |
 
-The logic (`rtl/mdll_ctrl.sv`) takes the counts, the flags synchronised by two flops, and pe_early and
-pe_late, two phase-window flags that say whether fb's N-th edge came more than 10 ps early or late. The
-window flops are not built at transistor level yet.
+The logic (`rtl/mdll_ctrl.sv`) takes the counts and the four flags, each synchronised by two flops. The
+phase-window flags come from two flops beside the PFD (`spice/pwin.sp`): each samples one input with the
+other delayed by about 10 ps, so a locked loop reads both flags 0.
 
 ## 3. Registers
 
@@ -81,9 +83,11 @@ The register map is given in Table 2. Writes take effect at a ref rising edge, t
 After reset the logic waits 64 reference cycles for the bias, then searches the band with vctrl held at vmid.
 Each of four binary steps and a fifth count at the chosen band settles for 16 cycles and counts fb / 4 for
 32 cycles, so the target is 8·N counts, and the nearer of the last two bands wins. An overflow is read as a
-count that is high. The loop then runs 96 cycles in PLL mode with the divider released, which brings the
-worst band residual (5.6 % of f) inside 40 ps of phase error at every corner (Table 6). If the comparator
-flags, the band moves by one and PLL mode runs again, at most twice. Injection starts at a reference edge,
+count that is high. The loop then runs in PLL mode with the divider released until the phase-window flags
+have read inside for 16 cycles in a row, or for at most 168 cycles; the worst band residual (5.6 % of f)
+comes inside 40 ps of phase error within 24–34 cycles at every corner (Table 6). If the comparator flags, the
+band moves by one and PLL mode runs again, at most twice. The longest sequence that locks, both retries with
+PLL mode at its ceiling each time, is 933 cycles (lock_worst, model bench). Injection starts at a reference edge,
 and lock is declared after two count windows within ±1 of 8·N with no flag and no phase-window flag over
 the last 16 cycles. The sequence takes about 2 µs at tt (logic bench).
 
