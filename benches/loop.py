@@ -405,6 +405,7 @@ def model_params(path, band, points, vdd, pump_fit, corner, inj=None):
         f"c2          {c2:.7g}",
         f"i_leak      {pump_fit['leak']:.7g}",
         "g_p         0",
+        "# the phase window (the model bench fits it from benches/pwin.py): loop_tb runs no logic and reads no flag",
         "pe_window   10e-12",
         f"# R bypass from the filter's deck at vmid (C_tot there {pump_fit['bypass']['c_tot'] * 1e15:.1f} fF)",
         f"r_byp       {pump_fit['bypass']['r']:.7g}",

@@ -20,6 +20,7 @@ from luarin import spice  # noqa: E402
 from luarin import noise  # noqa: E402
 import dcc as dccbench  # noqa: E402
 import pump as pumpbench  # noqa: E402
+import pwin as pwinbench  # noqa: E402
 import ring as ringbench  # noqa: E402
 import wincmp as wincmpbench  # noqa: E402
 
@@ -220,7 +221,9 @@ def write_params(path, fit, vdd, corner):
     kv("c2", fit["c2"])
     kv("i_leak", fit["pump"]["leak"])
     kv("g_p", 0.0, "R bypassed: no kick of the filter's own; the ring's memory is not in this fit")
-    kv("pe_window", 10e-12)
+    early, late = fit["window"]
+    kv("pe_window", (late - early) / 2, f"phase window flops at mc = 0 (benches/pwin.py): early {early * 1e12:.2f} ps, "
+       f"late {late * 1e12:.2f} ps, the model's window their mean magnitude")
     lines.append("")
     lines.append("# duty-cycle corrector: open-loop duty against vcont at 40 % input, detector currents, C1")
     kv("dcc_points", len(fit["dcc"]["v"]))
@@ -284,7 +287,7 @@ def fit_blocks(vdd, rd):
     f_vm = [1.0 / ringbench.predicted_period(periods, b, mf.VMID) for b in range(16)]
     trim_band = int(np.argmin(np.abs(np.array(f_vm) * 1.05 - 4e9)))
 
-    jobs = [("ring", t) for t in temps] + [("pump", None), ("cmp", None), ("dcc", None)]
+    jobs = [("ring", t) for t in temps] + [("pump", None), ("cmp", None), ("dcc", None), ("pwin", None)]
 
     def one(job):
         kind, t = job
@@ -294,15 +297,18 @@ def fit_blocks(vdd, rd):
             return pump_fit(vdd)
         if kind == "cmp":
             return wincmpbench.run_one(vdd)
+        if kind == "pwin":
+            return pwinbench.model_window(vdd)
         return dcc_fit(vdd, header, netlist, params)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         res = list(ex.map(one, jobs))
     rings = res[:len(temps)]
-    pump, cmp, dcc = res[len(temps):]
+    pump, cmp, dcc, window = res[len(temps):]
     text = Path(netlist).read_text()
     return dict(temps=temps, temp=own, trim_band=trim_band, f=[r[0].tolist() for r in rings],
                 trim_lo=[r[1] for r in rings], trim_hi=[r[2] for r in rings], pump=pump, cmp=cmp, dcc=dcc,
+                window=window,
                 r1=mf.element_value(text, "lpf", "R1", params),
                 c1=mf.element_value(text, "lpf", "C1", params),
                 c2=mf.element_value(text, "lpf", "C2", params) + params.get("cwire", 0.0))
