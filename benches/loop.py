@@ -611,8 +611,10 @@ def main():
     inj_last = out_inj[(out_inj >= last[0] - T_REF / 4) & (out_inj < last[-1] + inj_delay + T_REF / n)]
     phase_err = abs(float(np.mean(measure.phase_error(inj_last, last[:-1], n, delay=inj_delay))))
     # phase window flags (spice/pwin.sp) read 1 ns after each compared ref edge before the steps: none in lock
+    # (the whole form counts the lock criterion's window only: its first cycles settle from E_START, outside it)
+    pe_edges = refg_l if two_run else refg_l[-LOCK_WINDOW:]
     pe_read = [(np.interp(x + 1e-9, t, w["pe_early"]) > half, np.interp(x + 1e-9, t, w["pe_late"]) > half)
-               for x in refg_l]
+               for x in pe_edges]
     pe_set = [a or b for a, b in pe_read]
     note("pe_early/pe_late 1 ns after the compared ref edges before the steps: "
          + " ".join(f"{int(a)}{int(b)}" for a, b in pe_read))
