@@ -1669,6 +1669,11 @@ Seed 9 is the worst at every corner (the whole window 1–1.5 ps later). Flags s
   pe_flag_cycles 0 (all eleven held cycles read 00), phase_err_mc0 0.568 ps (0.691 on commit c10f7be),
   phase_err 2.99 ps (3.11), spur −37.31 dBc (−37.01), g_c 0.232 (0.213), power 1.3697 mW (1.3668). The main
   deck took 900 against 768 CPU-s (+17 %, the same 59,067 points), the presets 152 against 120.
+- **The model's window fitted at the corner:** the model bench runs the window deck at mc = 0 (benches/pwin.py
+  model_window) beside its other fits and writes pe_window as the two bounds' mean magnitude: 10.24 ps at
+  tt_025c (signoff sim of the model bench on the tree of commit de4d294: every row as before but lock_time 1.81 µs
+  with PLL mode's window hand-over, lock_worst 3.762 µs, ramp_trim 21, model_peaking 2.19 dB still missed;
+  fit 558 CPU-s, the run 900 CPU-s beside a CI run).
 - **The window's load in the pump's decks:** with the block on refg and fbg in pump_tran.sp and pump_mc.sp (a
   scratch copy of commit 8f52ead), cp_offset_signed read 1.2236 against 1.0108 ps at tt_025c and 1.2947 against
   1.2095 at −40 °C, 0.665 V; the pump's decks now carry the block, and paths.sp's stand-in loads on refg and fbg
