@@ -46,8 +46,9 @@ Vvc vctrl 0 {0.45*vdd}
 * ------------------------------------------------------------------------------
 Xpfd refg fbg vddd up upb dn dnb vddd 0 pfd
 Xcp up upb dn dnb ibcp en inj_en vctrl vddd 0 cp
-* the phase window flops beside the PFD load refg and fbg as in the loop (outputs unused)
-Xpw refg fbg en pe_e pe_l vddd 0 pwin
+* the phase window flops beside the PFD load refg and fbg as in the loop; their flops held cleared (en low) so that
+* the operating point has one solution (with en high it failed at ss, -40 C, 0.665 V); the input stages still switch
+Xpw refg fbg 0 pe_e pe_l vddd 0 pwin
 
 * ------------------------------------------------------------------------------
 * run and measures
