@@ -109,19 +109,20 @@ reading unlocked with no failure.
 Every row of the specification and the project's own rows are listed in Table 3 with the worst figure over
 the corners (tt_025c at 0.7 V; ss_105c at 0.665 V with R and C +15 %; ff_m40c at 0.735 V with R and C
 −15 %) and their conditions, the margin to the limit and the source of the figure. Table 3 is printed by `python -m luarin.results_table --margins`
-from the CI run of commit 7e216fb (`.ci/run` on a clean clone with an empty HOME). The source
+from the CI run of commit 8ba0ffd (`.ci/run` on a clean clone with an empty HOME; SIGNOFF FAIL on the spur at
+ss_105c, N = 18 and the pump bench's cold run, README). The source
 is the schematic, the model fitted at the corner, the RTL or the flow, as each row names.
 
 | row | limit | worst figure | margin | at | source |
 |---|---|---|---|---|---|
 | loop_lock_tt | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
 | loop_lock | ≥ 1 | 1 | 0 | tt_025c ndiv=14 | schematic |
-| loop_start | ≥ 10 ps | 13 | 3 | ss_105c ndiv=14 | schematic |
-| phase_error | ≤ 6 ps | 4.05 | 1.95 | ff_m40c ndiv=14 | schematic |
-| spur | ≤ -35 dBc | -35.2 | 0.204 | ss_105c ndiv=18 | schematic |
+| loop_start | ≥ 10 ps | 13.6 | 3.59 | ss_105c ndiv=14 | schematic |
+| phase_error | ≤ 6 ps | 4.08 | 1.92 | ss_105c ndiv=18 | schematic |
+| spur | ≤ -35 dBc | -34.6 | -0.418, unmet | ss_105c ndiv=18 | schematic |
 | power | ≤ 20 mW | 1.37 | 18.6 | tt_025c ndiv=18 | schematic |
-| model_phase_step | ≤ 20 % | 12.3 | 7.65 | ss_105c ndiv=18 | model and schematic |
-| model_freq_step | ≤ 20 % | 7.25 | 12.8 | ff_m40c ndiv=14 | model and schematic |
+| model_phase_step | ≤ 20 % | 5.21 | 14.8 | ff_m40c ndiv=18 | model and schematic |
+| model_freq_step | ≤ 20 % | 4.44 | 15.6 | ff_m40c ndiv=14 | model and schematic |
 | range_low | ≤ 3.5 GHz | 3.04 | 0.456 | ff_m40c temp=105 | schematic |
 | range_high | ≥ 4.5 GHz | 5.06 | 0.56 | ss_105c temp=105 | schematic |
 | band_overlap | ≥ 20 % | 44 | 24 | tt_025c temp=105 | schematic |
@@ -133,26 +134,31 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | bias_start | ≥ 1 | 1 | 0 | tt_025c | schematic |
 | jitter | ≤ 4 ps | 2.28 | 1.72 | ss_105c | model |
 | jitter_stretch, stretch | ≤ 3 ps | 2.28 | 0.723 | ss_105c | model |
-| lock_time | ≤ 4 us | 2 | 2 | tt_025c | model |
+| lock_time | ≤ 4 us | 1.86 | 2.14 | ss_105c | model |
 | ramp_edges | ≤ 0 | 0 | 0 | tt_025c | model |
-| ramp_phase | ≤ 20 ps | 0.001 | 20 | tt_025c | model |
+| ramp_phase | ≤ 20 ps | 7.81 | 12.2 | tt_025c | model |
 | loop_bw | ≤ 25 MHz | 21.8 | 3.19 | ss_105c | model |
 | logic_bench | ≤ 0 | 0 | 0 | tt_025c | RTL |
-| logic_cases | ≥ 8 | 21 | 13 | tt_025c | RTL |
+| logic_cases | ≥ 8 | 23 | 15 | tt_025c | RTL |
 | logic_reset | ≤ 0 | 0 | 0 | tt_025c | RTL |
-| flow_setup | ≥ 0 ns | 0.63 | 0.63 | tt_025c | OpenROAD |
-| flow_hold | ≥ 0 ns | 0.0197 | 0.0197 | tt_025c | OpenROAD |
+| flow_setup | ≥ 0 ns | 0.62 | 0.62 | tt_025c | OpenROAD |
+| flow_hold | ≥ 0 ns | 0.0193 | 0.0193 | tt_025c | OpenROAD |
 | flow_route | ≤ 0 | 0 | 0 | tt_025c | OpenROAD |
-| loop_gc_min | ≥ 0.1 | 0.191 | 0.0909 | ss_105c ndiv=18 | schematic |
-| loop_gc_max | ≤ 0.45 | 0.272 | 0.178 | ff_m40c ndiv=18 | schematic |
-| loop_gp_max | ≤ 0.1 | 0.0712 | 0.0288 | ss_105c ndiv=18 | schematic |
-| loop_gp_min | ≥ -0.1 | 0.0207 | 0.121 | ff_m40c ndiv=18 | schematic |
-| loop_bw_fit_max | ≤ 25 MHz | 12.4 | 12.6 | ff_m40c ndiv=18 | schematic |
-| loop_bw_fit_min | ≥ 5 MHz | 7.89 | 2.89 | ss_105c ndiv=18 | schematic |
+| loop_pe_flags | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
+| loop_gc_min | ≥ 0.1 | 0.189 | 0.089 | ss_105c ndiv=18 | schematic |
+| loop_gc_max | ≤ 0.45 | 0.291 | 0.159 | ff_m40c ndiv=18 | schematic |
+| loop_gp_max | ≤ 0.1 | 0.0732 | 0.0268 | ss_105c ndiv=18 | schematic |
+| loop_gp_min | ≥ -0.1 | 0.0159 | 0.116 | ff_m40c ndiv=18 | schematic |
+| model_gc_ratio_min | ≥ 0.8 | 0.929 | 0.129 | ff_m40c ndiv=18 | model and schematic |
+| model_gc_ratio_max | ≤ 1.2 | 1.01 | 0.191 | ss_105c ndiv=14 | model and schematic |
+| loop_bw_fit_max | ≤ 25 MHz | 13.6 | 11.4 | ff_m40c ndiv=18 | schematic |
+| loop_bw_fit_min | ≥ 5 MHz | 7.79 | 2.79 | ss_105c ndiv=18 | schematic |
 | trim_edges | ≤ 0 | 0 | 0 | tt_025c ndiv=14 | schematic |
 | trim_peak | ≤ 20 ps | 10.8 | 9.18 | ss_105c ndiv=14 | schematic |
 | model_peaking | ≤ 1 dB | 3.08 | -2.08, unmet | ff_m40c | model |
 | model_bw_min | ≥ 5 MHz | 6.3 | 1.3 | ss_105c | model |
+| ramp_trim | ≥ 1 | 18 | 17 | ss_105c | model |
+| lock_worst | ≤ 4 us | 3.76 | 0.238 | tt_025c | model |
 | jitter_budget | ≤ 2.5 ps | 2.28 | 0.223 | ss_105c | model |
 | ring_drift | ≤ 4 % | 2.76 | 1.24 | ss_105c temp=-40 | schematic |
 | trim_reach | ≥ 5 % | 5.6 | 0.604 | ff_m40c temp=-40 | schematic |
@@ -173,12 +179,8 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | bias_start_ss_cold | ≥ 1 | 1 | 0 | ss_105c temp=-40 vdd=0.665 | schematic |
 | pump_mismatch | ≤ 3 % | 0.651 | 2.35 | ss_105c | schematic |
 | pump_leak | ≤ 10 nA | 0.0522 | 9.95 | ss_105c | schematic |
-| pump_reset_min | ≥ 15 ps | 16.7 | 1.67 | ff_m40c | schematic |
-| pump_reset_max | ≤ 30 ps | 27.6 | 2.45 | ss_105c | schematic |
-| pump_mismatch_ss_cold | ≤ 3 % | 0.183 | 2.82 | ss_105c temp=-40 vdd=0.665 | schematic |
-| pump_leak_ss_cold | ≤ 10 nA | 0.0109 | 9.99 | ss_105c temp=-40 vdd=0.665 | schematic |
-| pump_reset_min_ss_cold | ≥ 15 ps | 22.8 | 7.77 | ss_105c temp=-40 vdd=0.665 | schematic |
-| pump_reset_max_ss_cold | ≤ 30 ps | 23.8 | 6.16 | ss_105c temp=-40 vdd=0.665 | schematic |
+| pump_reset_min | ≥ 15 ps | 16.6 | 1.62 | ff_m40c | schematic |
+| pump_reset_max | ≤ 30 ps | 27.5 | 2.47 | ss_105c | schematic |
 | wincmp_err | ≤ 10 mV | 7.94 | 2.06 | ff_m40c temp=105 | schematic |
 | wincmp_hyst_min | ≥ 10 mV | 17.4 | 7.42 | ss_105c temp=105 | schematic |
 | wincmp_hyst_max | ≤ 20 mV | 18.7 | 1.26 | ff_m40c temp=105 | schematic |
@@ -191,6 +193,11 @@ is the schematic, the model fitted at the corner, the RTL or the flow, as each r
 | wincmp_power_ss_cold | ≤ 50 uW | 14.8 | 35.2 | ss_105c temp=-40 vdd=0.665 | schematic |
 | fcnt_count | ≤ 0 | 0 | 0 | tt_025c | schematic |
 | fcnt_overflow | ≥ 1 | 1 | 0 | tt_025c | schematic |
+| pwin_early_min | ≥ 7 ps | 7.26 | 0.259 | ff_m40c temp=-40 | schematic |
+| pwin_early_max | ≤ 15 ps | 13.7 | 1.26 | ss_105c temp=105 | schematic |
+| pwin_late_min | ≥ 7 ps | 7.73 | 0.728 | ff_m40c temp=-40 | schematic |
+| pwin_late_max | ≤ 15 ps | 14.3 | 0.729 | ss_105c temp=105 | schematic |
+| pwin_errors | ≤ 0 | 0 | 0 | tt_025c temp=-40 | schematic |
 
 Every row has a figure in that run. Three miss their limits and are listed in `signoff/pending`:
 model_peaking (section 6) and the ring's drift at two crossings, ring_drift_ff_low_supply and
@@ -198,16 +205,16 @@ ring_drift_ss_low_rc (section 9), each with three recorded attempts. The PFD's r
 the corners and 22.8–23.8 ps at ss, −40 °C, 0.665 V, meets the plan's 15–30 ps since its reset chain gained
 two inverters.
 
-The spur's least margin is at ss_105c, N = 18: −35.2 dBc, 0.2 dB. It holds the worst total shift of the ten
-fixed-seed mismatch decks (2.42 / 2.69 / 2.87 ps at tt / ss / ff) added to the static offset at mc = 0, a bound
-rather than a sample. Over 50 seeds the shift's sigma is 1.53 / 1.80 / 1.64 ps and the spur at mean + 3 sigma
+The spur misses at ss_105c, N = 18: −34.6 dBc against −35 (−35.2 dBc before the phase window's input load reached
+the mismatch decks; pending). It holds the worst total shift of the ten fixed-seed mismatch decks (2.37 / 2.96 /
+3.32 ps at tt / ss / ff) added to the static offset at mc = 0, a bound rather than a sample. Over 50 seeds the shift's sigma is 1.53 / 1.80 / 1.64 ps and the spur at mean + 3 sigma
 −31.4 / −29.9 / −31.3 dBc at N = 18 (`doc/pump_balance.md`, make loop-mc on the tree of commit d29583e, before
 the PFD's reset change), against the plan's 0.75 ps and −35 dBc. Added as the bench adds them, a shift of 2.6–3.5 ps
 reaches the spur row at N = 18, 1.3–1.7 sigma above the mean (review U3, pending).
 
 The random jitter is an estimate from device noise (section 8): 2.01 / 2.28 / 1.68 ps at tt_025c / ss_105c
 / ff_m40c with every local net at 0.15 fF and 1.92 / 2.24 / 1.68 ps at 0.30 fF (N = 14). Its figure of merit
-at tt_025c, N = 14, 10·log10(σ²·P / 1 mW), is −232.8 dB (2.011 ps, 1.302 mW).
+at tt_025c, N = 14, 10·log10(σ²·P / 1 mW), is −232.7 dB (2.009 ps, 1.317 mW).
 
 ## 6. Loop design
 
@@ -215,19 +222,20 @@ The loop's figures at each corner are listed in Table 5, from the same CI run. I
 transistors are held in lock for ten cycles, then the reference moves 4 ps later and, five cycles on, its
 period grows by 4 ps. g_c and g_p are fitted by least squares to e_k over those cycles, and bw_fit is the
 −3 dB point of the discrete response with them. The model, fitted at the corner from the bench's own
-free-running runs of the locked band and the pump's deck, runs the same steps after settling from 13 ps;
-each agreement figure is the largest difference of the two e_k series over the step's cycles, as a share of
-the transistors' peak. The model's lasting correction (model g_c, from the pump's held-state current) is
-about 0.7 of the transistors', which the agreement figures carry.
+free-running runs of the locked band, the pump's charge against skew (the PFD and pump's transient deck), the
+filter's bypass kick (a deck of the filter alone) and injection's pull (the whole top with the pump off and the
+reference dithered), runs the same steps after settling from 13 ps; each agreement figure is the largest
+difference of the two e_k series over the step's cycles, as a share of the transistors' peak, and the gain
+ratio is the model's g_c, fitted the same way to its own e_k, over the transistors'. Table 5 is printed by `python -m luarin.results_table --loop` from that run.
 
-| corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) | model g_c | phase step (%) | frequency step (%) |
+| corner | N | g_c | g_p | bw_fit (MHz) | phase error (ps) | spur (dBc) | model / transistors g_c | phase step (%) | frequency step (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025c | 14 | 0.285 | 0.043 | 12.9 | 2.58 | −41.6 | 0.194 | 11.3 | 7.82 |
-| tt_025c | 18 | 0.253 | 0.043 | 11.2 | 2.61 | −39.1 | 0.191 | 8.89 | 5.33 |
-| ss_105c | 14 | 0.237 | 0.062 | 10.2 | 2.20 | −42.9 | 0.168 | 12.6 | 9.84 |
-| ss_105c | 18 | 0.222 | 0.079 | 9.28 | 2.50 | −40.1 | 0.148 | 14.8 | 9.69 |
-| ff_m40c | 14 | 0.314 | 0.007 | 15.0 | 3.32 | −37.8 | 0.209 | 10.0 | 9.93 |
-| ff_m40c | 18 | 0.288 | 0.049 | 13.0 | 4.18 | −35.8 | 0.214 | 10.1 | 8.47 |
+| tt_025c | 14 | 0.263 | 0.0279 | 11.9 | 3.48 | -38.7 | 0.933 | 1.58 | 3.73 |
+| tt_025c | 18 | 0.234 | 0.0336 | 10.3 | 2.82 | -37.7 | 0.988 | 1.19 | 1.38 |
+| ss_105c | 14 | 0.205 | 0.0619 | 8.63 | 3.63 | -37.6 | 1.01 | 3.23 | 0.533 |
+| ss_105c | 18 | 0.189 | 0.0732 | 7.79 | 4.08 | -34.6 | 0.977 | 3.52 | 1.38 |
+| ff_m40c | 14 | 0.261 | 0.0244 | 11.8 | 3.84 | -37.4 | 1.01 | 4.76 | 4.44 |
+| ff_m40c | 18 | 0.291 | 0.0159 | 13.6 | 3.62 | -35.6 | 0.929 | 5.21 | 2.01 |
 
 PLL mode is sized for the band search's worst residual with the measured K_VCO and I_cp at each corner, as
 listed in Table 6 (`python3 -m luarin.loopdesign --settle doc/pll_corners.csv`). The filter is R = 50 kΩ in
@@ -253,7 +261,10 @@ The PLL mode's closed-loop response peaks 1.8 to 3.1 dB (model_peaking, against 
 C2 at 63 fF no choice of R or PLL-mode current brings it under 1.68 dB, and with a smaller C2 the choices
 under 1 dB take 155 to 216 cycles to settle, against the logic's 96-cycle PLL-mode budget
 (`python3 -m luarin.pll_peaking doc/pll_corners.csv` on commit c10a789, the ring before its scaling; the row
-stands in `signoff/pending`).
+stands in `signoff/pending`). A filter of 220 kΩ, 820 fF and 20 fF with the PLL-mode pump at I_cp/31, for the
+logic's 168-cycle ceiling, read 0.49–0.83 dB on the model at every corner but cost the MDLL mode's spur at
+ss_105c, N = 18 (−34.95 dBc on transistors) and left the PLL-mode pump at 1.8 µA without a usable charge against
+skew; it was not merged (design notes, step 7).
 
 ## 7. Power
 
