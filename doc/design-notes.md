@@ -1764,6 +1764,28 @@ Seed 9 is the worst at every corner (the whole window 1–1.5 ps later). Flags s
   tt_025c, N = 18 run locked on band 10 at 435 mV (spur −31.7 dBc). A ramped start or a later free-running
   window (9–11 ns in a scratch run) mends it (pending deck_starts).
 
+### CI run of commit 8ba0ffd
+`.ci/run` on a clean clone with an empty HOME (CI=true, shared/ beside it): **SIGNOFF FAIL**, the spec check 77
+of 85 in 3774 s, the [[fault]] reruns 5 of 5 in 776 s, 4574 s in all; the benches 26,113 CPU-s (loop 15,494 in
+six runs, longest 3774 s wall; ring 2457; model 2595; dcc 1422; pwin 932 in six; wincmp 935; div 828; pump 699,
+its cold run not counted; flow 386; fcnt 203; bias 92; logic 71). Besides the three pending misses:
+- **The spur at ss_105c, N = 18: −34.58 dBc** (−35.2 in the CI run of commit 7e216fb). The pump bench's own
+  mismatch decks at ss_105c, seeds 1–5 (PUMP_MC=1, signoff sim on the trees of commits c10f7be and 8ba0ffd)
+  take it apart: with the window's input inverters on refg and fbg in the pump's decks and 2+2 more fins on the
+  paths deck's stand-in loads, seed 5's pump shift goes from −4.32 to −4.49 ps and its paths shift from +1.63 to
+  +1.53 ps, the total from −2.69 to −2.96 ps; the run's spur without mismatch (−45.47 dBc) with the old shift would
+  sum to −35.17 dBc. Not mended at this step (pending mdll:spec:spur): the window's input load is to be cut, or the
+  pump balance's sigma (finding U3).
+- **The pump bench at the cold slow crossing stopped**: pump_tran.sp with the window flops enabled found no
+  operating point at ss, −40 °C, 0.665 V ("trouble with node ibcp", after gmin stepping), so the four
+  pump_*_ss_cold rows read not measured. Fix (commit 5ba5b70): the flops held cleared (en low) in the pump's
+  decks, the input stages still switching; signoff sim of the pump bench at that crossing on that tree met its
+  rows (reset 22.76–23.84 ps, mismatch 0.183 %).
+- The ff_m40c loop decks at N = 14 and 18 both stopped at 2 ps (node xrd.m, 13.1 and 9.0 ns) and ran at 1 ps.
+- Met with the new parts: pwin rows at every corner and end (7.26–14.27 ps), loop_pe_flags 0 everywhere,
+  gc_ratio 0.929–1.009 (every corner and N within 10 % in this run), ramp_trim 18–21, lock_worst 3.762 µs,
+  lock_time 1.81–1.86 µs.
+
 ## Records of built parts (moved from signoff/pending, which lists only what is open)
 
 - **The noise estimate** (noise_estimate): built: luarin/noise.py, estimate(workdir, header, netlist, ndiv) for the model bench, with its decks benches/noise_*.sp and `make phase-noise`: the ring's ISF from charge kicks, .noise of a starved stage at ten points of the cycle, the tuning stage and bias, pump and filter, corrector and buffer, through the MDLL's reset and loop, 10 kHz-125 MHz, the reference noiseless; --param cwire=0.3e-15 runs it at doubled wire loads. On the scaled ring (python3 -m luarin.noise, N = 14 / 18): rj_ps 2.011 / 2.005 at tt_025c (commit c6b44e9), 2.279 / 2.062 at ss_105c and 1.664 / 1.683 at ff_m40c (commit 53fd7e0), inside the project's 2.5 ps budget (jitter_budget) and the specification's 3 ps stretch; at 0.30 fF 1.922 / 1.958, 2.235 / 1.895 and 1.677 / 1.609 ps. The tuning stage's and bias's white noise still sets most of it (1.55-2.06 ps), against the plan's 1.3 ps in all; the free-running ring's estimate lies 14.6-17.9 dB over the thermal floor of a ring at its power (design notes, step 4). The reference's own noise is not in it
