@@ -213,10 +213,6 @@ def model_window(vdd, tag="model_window"):
     return r["early"], r["late"]
 
 
-def sample_sigma(x):
-    return float(np.std(np.asarray(x, dtype=float), ddof=1))
-
-
 def main():
     t_start = time.time()
     vdd = spice.header_vdd(spice.corner_header())
@@ -241,8 +237,8 @@ def main():
     spice.emit("pwin_early_max_ps", max(early))
     spice.emit("pwin_late_min_ps", min(late))
     spice.emit("pwin_late_max_ps", max(late))
-    spice.emit("pwin_early_sigma_ps", sample_sigma(early[1:]))
-    spice.emit("pwin_late_sigma_ps", sample_sigma(late[1:]))
+    spice.emit("pwin_early_sigma_ps", float(np.std(early[1:], ddof=1)))
+    spice.emit("pwin_late_sigma_ps", float(np.std(late[1:], ddof=1)))
     # wrong flags over all runs; slowest settling after the later edge (ps); supply power at 250 MHz (uW): the
     # mc = 0 deck's mean energy a cycle (its cycles are 225-500 ps) once a reference period
     cycles = plan()[0]
