@@ -186,14 +186,16 @@ def ref_edges(t_stop, shift=lambda k: 0.0):
 _STEP = [TSTEP]
 
 
-def run_loop(work, tag, n, band, v_start, t_stop, edges, trim_steps=(), t_inj=None):
+def run_loop(work, tag, n, band, v_start, t_stop, edges, trim_steps=(), t_inj=None, cp_on=True):
     """One loop deck at TSTEP; a deck that stops on "timestep too small" runs again at TSTEP_RETRY, and so do
     the later decks of this bench run (the step changes the numerics, not the circuit or the check). At
-    ff_m40c, N = 18 decks stopped at 2 ps as the PFD's up and dn rose together (reset)."""
+    ff_m40c, N = 18 decks stopped at 2 ps as the PFD's up and dn rose together (reset). cp_on False holds the
+    pump off through the run (inj_fit)."""
     work = prepare(work)
     (work / "stim.spice").write_text(stim(edges, t_stop, trim_steps, t_inj))
     t_rel = T0 + (RESET_CYCLES - 1) * T_REF + T_REF / 2 + 1.0e-9
-    params = dict(ndiv=n, band=band, vstart=f"{v_start:.6f}", trel=f"{t_rel:.6g}", tcp=f"{t_rel + T_REF:.6g}",
+    t_cp = t_rel + T_REF if cp_on else 2 * t_stop
+    params = dict(ndiv=n, band=band, vstart=f"{v_start:.6f}", trel=f"{t_rel:.6g}", tcp=f"{t_cp:.6g}",
                   tstop=f"{t_stop:.6g}")
     expect = ["loop.dat", "mux.dat"]
     if _STEP[0] != TSTEP_RETRY:
@@ -349,11 +351,8 @@ def inj_fit(work, n, band, vdd, v_lock):
     t_stop = t_ring_start + len(DITHER_PS) * T_REF + 0.3e-9
     first = RESET_CYCLES + 1
     edges = ref_edges(t_stop, lambda k: DITHER_PS[k - first] * 1e-12 if first <= k < first + len(DITHER_PS) else 0.0)
-    (work / "stim.spice").write_text(stim(edges, t_stop))
-    t_rel = T0 + (RESET_CYCLES - 1) * T_REF + T_REF / 2 + 1.0e-9
-    params = dict(ndiv=n, band=band, vstart=f"{v_lock:.6f}", trel=f"{t_rel:.6g}", tcp=f"{2 * t_stop:.6g}",
-                  tstop=f"{t_stop:.6g}", tstep=_STEP[0])
-    spice.run(spice.deck_params(DECK, params), work, "loop", expect=["loop.dat", "mux.dat"])
+    # the main deck's retry at TSTEP_RETRY holds here too: a stop at 2 ps is numerics, not a failed fit
+    run_loop(work, "loop", n, band, v_lock, t_stop, edges, cp_on=False)
     w = spice.read_wrdata(work / "loop.dat", LOOP_NAMES)
     refg = measure.crossings(w["time"], w["refg"], vdd / 2, "rise")
     fbg = measure.crossings(w["time"], w["fbg"], vdd / 2, "rise")
