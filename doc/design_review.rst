@@ -292,7 +292,9 @@ a budget fails), low (a hand-off or a record).
        tree of commit f7448fc; rows at every corner); pending finding_U3
      - ``make loop-mc`` (doc/pump_balance.md); the loop bench's mc_sigma_ps and spur_3sigma_dbc (ten seeds
        in CI); pump rows pump_mismatch, pump_leak, pump_reset_min, pump_reset_max at every corner and the
-       cold slow crossing (the clean-clone CI run named in the README)
+       cold slow crossing (the clean-clone CI run named in the README). Since the phase window flops: the spur
+       at ss_105c, N = 18 misses at −34.58 dBc, the window's input load moving the worst seed's shift from
+       2.69 to 2.96 ps (CI run of commit 8ba0ffd; pending mdll:spec:spur)
    * - U4
      - The corrector gave no clock at ss, −40 °C, 0.665 V
      - crossings report: seed 1, 4.5 GHz, 60 % input, no rising edge at ck_out
@@ -312,8 +314,13 @@ a budget fails), low (a hand-off or a record).
      - high
      - drift at the crossings open after three recorded attempts: 6.50 % and 6.26 % (CI run of commit
        1d571f8), in signoff/pending (the held-on pmos of the ring current mix has Vsg = vdd; a supply-independent
-       CTAT reference is the fix, not built); the ramp and the model's gains are a later step
-     - ring bench rows ring_drift_ff_low_supply and ring_drift_ss_low_rc (pending); model ramp rows
+       CTAT reference is the fix, not built). The ramp starts from the worst band residual at 6.5 % of drift and
+       steps trim 18–21 times, ramp_phase 7.25–7.81 ps; the loop bench's cycle model carries the pump's charge
+       against skew, the bypass kick and injection's pull, gc_ratio 0.929–1.009 (CI run of commit 8ba0ffd). Open:
+       g_p off by up to 0.032, and the event model of the model, logic and ramp benches without these terms
+     - ring bench rows ring_drift_ff_low_supply and ring_drift_ss_low_rc (pending); model rows ramp_edges,
+       ramp_phase, ramp_trim; loop rows model_gc_ratio_min, model_gc_ratio_max (the clean-clone CI run named in
+       the README)
    * - J
      - The jitter estimate stood at 3.98 ps against 4 ps, the starving lines' noise about seven times a
        ring's thermal floor
